@@ -1,0 +1,11 @@
+pub mod app;
+pub mod cell;
+pub mod corner;
+pub mod deck;
+pub mod engine;
+pub mod extract;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod netlist;
+pub mod table;

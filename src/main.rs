@@ -1,0 +1,83 @@
+use anyhow::Result;
+use clap::{Args, Parser, Subcommand};
+use std::path::PathBuf;
+
+use imsettle::app;
+use imsettle::netlist::Kind;
+
+#[derive(Parser)]
+#[command(name = "imsettle", version, about = "Characterises sky130_fd_sc_hd sequential cells with ngspice")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Extract C-only netlists from the kit layout with Magic
+    #[command(after_help = "Example:\n  imsettle extract --cells dfxtp_2,inv_1")]
+    Extract(ExtractArgs),
+    /// Simulate the benches of each cell and write build/results
+    #[command(after_help = "Example:\n  imsettle measure --corner tt_025C_1v80 --cells dfxtp_2")]
+    Measure(RunArgs),
+    /// Write Liberty from the results, without simulating
+    #[command(after_help = "Example:\n  imsettle model --corner tt_025C_1v80 --cells dfxtp_2")]
+    Model(RunArgs),
+    /// Compare the results with the kit's shipped tables
+    #[command(after_help = "Example:\n  imsettle report --corner tt_025C_1v80 --cells dfxtp_2")]
+    Report(RunArgs),
+    /// Check the written models against fresh simulations
+    #[command(after_help = "Example:\n  imsettle verify --corner tt_025C_1v80 --cells dfxtp_2")]
+    Verify(RunArgs),
+    /// Measure, model, report and verify in order
+    #[command(after_help = "Example:\n  imsettle run --corner tt_025C_1v80 --cells dfxtp_2 --workers 2")]
+    Run(RunArgs),
+}
+
+#[derive(Args)]
+struct ExtractArgs {
+    /// cells by short or full name, separated by commas
+    #[arg(long, value_delimiter = ',', default_value = "dfxtp_2,dfrtp_1,sdfxtp_4,edfxtp_1,dfsbp_1,dlxtp_1,inv_1")]
+    cells: Vec<String>,
+    /// folder for the netlists
+    #[arg(long, default_value = "netlists")]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct RunArgs {
+    /// corner name as the sign-off limits list it
+    #[arg(long, default_value = "tt_025C_1v80")]
+    corner: String,
+    /// cells by short or full name, separated by commas
+    #[arg(long, value_delimiter = ',', default_value = "dfxtp_2")]
+    cells: Vec<String>,
+    /// netlist to characterise
+    #[arg(long, value_enum, default_value = "extracted")]
+    netlist: Kind,
+    /// ngspice processes at once (default: the processors this process may use)
+    #[arg(long)]
+    workers: Option<usize>,
+}
+
+impl RunArgs {
+    fn options(&self) -> Result<app::Options> {
+        app::Options::new(&self.corner, &self.cells, self.netlist, self.workers)
+    }
+}
+
+fn main() {
+    let cli = Cli::parse();
+    let done = match cli.command {
+        Command::Extract(args) => app::extract(&args.cells, &args.out),
+        Command::Measure(args) => args.options().and_then(|options| app::measure(&options)),
+        Command::Model(args) => args.options().and_then(|options| app::model(&options)),
+        Command::Report(args) => args.options().and_then(|options| app::report(&options)),
+        Command::Verify(args) => args.options().and_then(|options| app::verify(&options)),
+        Command::Run(args) => args.options().and_then(|options| app::run(&options)),
+    };
+    if let Err(error) = done {
+        eprintln!("imsettle: error: {error:#}");
+        std::process::exit(1);
+    }
+}
