@@ -11,11 +11,6 @@ pub struct Corner {
     pub temp: f64,
 }
 
-#[derive(Deserialize)]
-struct Limits {
-    corner: Vec<Corner>,
-}
-
 pub const LIMITS: &str = "signoff/imsettle.limits.toml";
 
 pub fn corners(root: &Path) -> Result<Vec<Corner>> {

@@ -1,1 +1,239 @@
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
 
+/// A bench template. Engine placeholders are `{{name}}`; single braces stay ngspice expressions.
+/// The lines between `* POINT` and `* END POINT` inside `.control` are repeated once a point.
+#[derive(Clone, Debug)]
+pub struct Template {
+    pub name: String,
+    pub text: String,
+    head: String,
+    block: String,
+    tail: String,
+    results: Vec<String>,
+}
+
+const BEGIN: &str = "* POINT";
+const END: &str = "* END POINT";
+
+impl Template {
+    pub fn load(root: &Path, name: &str) -> Result<Template> {
+        let path = root.join("templates").join(format!("{name}.sp"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("{}: cannot read the template", path.display()))?;
+        Template::parse(name, &text).with_context(|| format!("{}: not a usable template", path.display()))
+    }
+
+    pub fn parse(name: &str, text: &str) -> Result<Template> {
+        let first = text.lines().next().unwrap_or("");
+        if first.trim().is_empty() || first.starts_with('.') {
+            bail!("the first line must be a title line");
+        }
+        let begin = text.find(BEGIN).context("no '* POINT' line")?;
+        let end = text.find(END).context("no '* END POINT' line")?;
+        if end < begin {
+            bail!("'* END POINT' comes before '* POINT'");
+        }
+        let control = text.find(".control").context("no .control section")?;
+        if control > begin {
+            bail!("the point block must lie inside .control");
+        }
+        let block_start = begin + text[begin..].find('\n').map_or(BEGIN.len(), |n| n + 1);
+        let block = text[block_start..end].to_string();
+        let tail_start = end + text[end..].find('\n').map_or(END.len(), |n| n + 1);
+        let results = block
+            .lines()
+            .filter_map(|line| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                match words.as_slice() {
+                    [command, _, name, ..] if command.eq_ignore_ascii_case("meas") || command.eq_ignore_ascii_case("measure") => Some(name.to_string()),
+                    ["let", name, "=", ..] => Some(name.to_string()),
+                    _ => None,
+                }
+            })
+            .collect::<Vec<_>>();
+        if results.is_empty() {
+            bail!("the point block measures nothing");
+        }
+        Ok(Template { name: name.to_string(), text: text.to_string(), head: text[..begin].to_string(), block, tail: text[tail_start..].to_string(), results })
+    }
+
+    pub fn results(&self) -> &[String] {
+        &self.results
+    }
+}
+
+/// Values fixed for a whole deck: models, netlist, corner and options.
+#[derive(Clone, Debug)]
+pub struct Setup {
+    pub values: BTreeMap<String, String>,
+    /// files whose contents the results depend on, hashed into the cache key
+    pub inputs: Vec<PathBuf>,
+}
+
+/// One simulation: `.param` values of the bench.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub params: BTreeMap<String, f64>,
+}
+
+impl Point {
+    pub fn new(pairs: &[(&str, f64)]) -> Point {
+        Point { params: pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect() }
+    }
+
+    pub fn get(&self, name: &str) -> f64 {
+        self.params[name]
+    }
+
+    /// Exact text of the parameters, for cache keys and logs.
+    pub fn key(&self) -> String {
+        self.params.iter().map(|(name, value)| format!("{name}={value:e}")).collect::<Vec<_>>().join(" ")
+    }
+}
+
+/// Exact decimal of a number for ngspice; `{:e}` of an f64 is its shortest round-trip form.
+pub fn number(value: f64) -> String {
+    format!("{value:e}")
+}
+
+fn fill(text: &str, lookup: &dyn Fn(&str) -> Option<String>, what: &str) -> Result<String> {
+    let mut out = String::with_capacity(text.len());
+    let mut rest = text;
+    while let Some(start) = rest.find("{{") {
+        out.push_str(&rest[..start]);
+        let after = &rest[start + 2..];
+        let stop = after.find("}}").with_context(|| format!("{what}: an unclosed '{{{{'"))?;
+        let name = after[..stop].trim();
+        let value = lookup(name).with_context(|| format!("{what}: no value for {{{{{name}}}}}"))?;
+        out.push_str(&value);
+        rest = &after[stop + 2..];
+    }
+    out.push_str(rest);
+    Ok(out)
+}
+
+/// Text of a deck that runs the points in order, each tagged so its results can be told apart.
+pub fn render(template: &Template, setup: &Setup, points: &[Point]) -> Result<String> {
+    let first = points.first().context("a deck needs at least one point")?;
+    let names: Vec<&String> = first.params.keys().collect();
+    if points.iter().any(|point| point.params.keys().collect::<Vec<_>>() != names) {
+        bail!("points of one deck must set the same parameters");
+    }
+    let mut params = String::from(".param");
+    for (name, value) in &first.params {
+        write!(params, " {name}={}", number(*value))?;
+    }
+    let deck_lookup = |name: &str| if name == "params" { Some(params.clone()) } else { setup.values.get(name).cloned() };
+    let mut text = fill(&template.head, &deck_lookup, &template.name)?;
+    for (number_in_deck, point) in points.iter().enumerate() {
+        writeln!(text, "echo @point {number_in_deck}")?;
+        for (name, value) in &point.params {
+            writeln!(text, "alterparam {name} = {}", number(*value))?;
+        }
+        writeln!(text, "reset")?;
+        let point_lookup = |name: &str| point.params.get(name).map(|value| number(*value)).or_else(|| setup.values.get(name).cloned());
+        text.push_str(&fill(&template.block, &point_lookup, &template.name)?);
+        writeln!(text, "echo @results {number_in_deck}")?;
+        for result in template.results() {
+            writeln!(text, "print {result}")?;
+        }
+        writeln!(text, "echo @end {number_in_deck}")?;
+        writeln!(text, "destroy all")?;
+    }
+    text.push_str(&fill(&template.tail, &deck_lookup, &template.name)?);
+    Ok(text)
+}
+
+/// Results of every point of a deck's log, by point number. A result that is absent or not a number
+/// is left out here; the caller decides whether that is allowed.
+pub fn parse_log(log: &str, points: usize, results: &[String]) -> Vec<BTreeMap<String, f64>> {
+    let mut found = vec![BTreeMap::new(); points];
+    let mut current: Option<usize> = None;
+    for line in log.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["@results", number] => current = number.parse().ok().filter(|n| *n < points),
+            ["@end", _] => current = None,
+            [name, "=", value] => {
+                if let (Some(point), Ok(value)) = (current, value.parse::<f64>()) {
+                    if results.iter().any(|result| result.eq_ignore_ascii_case(name)) && value.is_finite() {
+                        found[point].insert(name.to_lowercase(), value);
+                    }
+                }
+            }
+            _ => {}
+        }
+    }
+    found
+}
+
+/// Lines of a log that make every result of the deck worthless.
+pub fn fatal_lines(log: &str) -> Vec<String> {
+    log.lines()
+        .filter(|line| {
+            let lower = line.to_lowercase();
+            lower.contains("fatal error")
+                || lower.contains("timestep too small")
+                || lower.contains("unable to open")
+                || lower.contains("could not find include file")
+                || lower.contains("undefined parameter")
+                || lower.contains("unknown subckt")
+                || lower.contains("simulation(s) aborted")
+        })
+        .map(|line| line.trim().to_string())
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TEXT: &str = "bench title\n{{params}}\nV1 a 0 {vdd}\n.control\n* POINT\ntran 1p {{stop}}\nmeas tran delay trig v(a) val={{half}} rise=1 targ v(b) val={{half}} rise=1\nlet level = v(b)[length(v(b))-1]\n* END POINT\n.endc\n.end\n";
+
+    fn setup() -> Setup {
+        Setup { values: [("half".to_string(), "0.9".to_string())].into(), inputs: vec![] }
+    }
+
+    #[test]
+    fn finds_results_and_repeats_the_block() {
+        let template = Template::parse("t", TEXT).unwrap();
+        assert_eq!(template.results(), ["delay", "level"]);
+        let points = [Point::new(&[("stop", 2e-9)]), Point::new(&[("stop", 3e-9)])];
+        let deck = render(&template, &setup(), &points).unwrap();
+        assert!(deck.starts_with("bench title\n.param stop=2e-9\n"));
+        assert!(deck.contains("alterparam stop = 3e-9\nreset\ntran 1p 3e-9\n"));
+        assert!(deck.contains("val=0.9 rise=1"));
+        assert!(deck.contains("echo @results 1\nprint delay\nprint level\necho @end 1\n"));
+        assert!(deck.trim_end().ends_with(".end"));
+    }
+
+    #[test]
+    fn a_missing_value_or_marker_fails() {
+        let template = Template::parse("t", TEXT).unwrap();
+        assert!(render(&template, &Setup { values: BTreeMap::new(), inputs: vec![] }, &[Point::new(&[("stop", 1e-9)])]).is_err());
+        assert!(render(&template, &setup(), &[]).is_err());
+        assert!(render(&template, &setup(), &[Point::new(&[("stop", 1e-9)]), Point::new(&[("other", 1e-9)])]).is_err());
+        assert!(Template::parse("t", &TEXT.replace("* END POINT\n", "")).is_err());
+        assert!(Template::parse("t", &format!(".title\n{TEXT}")).is_err());
+        assert!(Template::parse("t", &TEXT.replace("meas tran delay", "* meas tran delay").replace("let level", "* let level")).is_err());
+    }
+
+    #[test]
+    fn reads_tagged_results_and_leaves_out_the_rest() {
+        let log = "delay = 1.0e-10 targ= 2 trig= 1\n@results 0\ndelay = 1.234567890123e-10\nlevel = 1.8\n@end 0\n@results 1\nError: no such vector delay\nlevel = nan\n@end 1\n@results 7\ndelay = 5\n@end 7\n";
+        let results = vec!["delay".to_string(), "level".to_string()];
+        let found = parse_log(log, 2, &results);
+        assert_eq!(found[0]["delay"], 1.234567890123e-10);
+        assert_eq!(found[0]["level"], 1.8);
+        assert!(found[1].is_empty());
+    }
+
+    #[test]
+    fn fatal_lines_are_found() {
+        assert_eq!(fatal_lines("ok\nERROR: fatal error in ngspice, exit(1)\n").len(), 1);
+        assert!(fatal_lines("doAnalyses: TRAN:  Timestep too small\n").len() == 1);
+        assert!(fatal_lines("meas tran x failed!\n").is_empty());
+    }
+}

@@ -1,1 +1,492 @@
+use anyhow::{Context, Result, anyhow, bail};
+use std::collections::{BTreeMap, HashMap};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::{Arc, Mutex, mpsc};
 
+use crate::deck::{self, Point, Setup, Template};
+use crate::netlist::hash_bytes;
+
+pub type Outcome = BTreeMap<String, f64>;
+
+/// Most points in one deck.
+pub const DECK_POINTS: usize = 40;
+
+/// One point a search wants simulated.
+#[derive(Clone)]
+pub struct Request {
+    pub template: Arc<Template>,
+    pub setup: Arc<Setup>,
+    pub point: Point,
+    /// results that may be absent, such as a crossing that a failed capture never makes
+    pub optional: Vec<String>,
+}
+
+/// A group advances on its own: it proposes a round of points, gets all their outcomes, and proposes again.
+pub trait Group: Send {
+    fn name(&self) -> String;
+    /// folder of its runs under the cell's
+    fn job(&self) -> String;
+    /// the next round; an empty round ends the group
+    fn propose(&mut self) -> Result<Vec<Request>>;
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()>;
+}
+
+pub struct DeckJob {
+    pub template: Arc<Template>,
+    pub setup: Arc<Setup>,
+    pub points: Vec<Point>,
+    pub folder: PathBuf,
+}
+
+pub trait Simulator: Sync + Send {
+    /// Results of every point in order; a result that the run did not give is absent.
+    fn run(&self, deck: &DeckJob) -> Result<Vec<Outcome>>;
+}
+
+/// ngspice in batch mode, one process and one thread a deck, in the deck's own folder.
+pub struct Ngspice;
+
+impl Simulator for Ngspice {
+    fn run(&self, deck: &DeckJob) -> Result<Vec<Outcome>> {
+        std::fs::create_dir_all(&deck.folder).with_context(|| format!("{}: cannot make the run folder", deck.folder.display()))?;
+        let text = deck::render(&deck.template, &deck.setup, &deck.points)?;
+        let path = deck.folder.join("deck.sp");
+        std::fs::write(&path, text)?;
+        std::fs::write(deck.folder.join(".spiceinit"), SPICEINIT)?;
+        let log_path = deck.folder.join("ngspice.log");
+        let log = std::fs::File::create(&log_path)?;
+        let status = Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(&deck.folder)
+            .env("SPICE_USERINIT_DIR", &deck.folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::null())
+            .stdout(log.try_clone()?)
+            .stderr(log)
+            .status()
+            .map_err(|error| anyhow!("cannot start ngspice ({error}); it must be on PATH"))?;
+        let text = std::fs::read_to_string(&log_path)?;
+        if !status.success() {
+            bail!("ngspice exited with {status} on {}; see {}", path.display(), log_path.display());
+        }
+        if let Some(line) = deck::fatal_lines(&text).first() {
+            bail!("ngspice failed on {}: {line}; see {}", path.display(), log_path.display());
+        }
+        Ok(deck::parse_log(&text, deck.points.len(), deck.template.results()))
+    }
+}
+
+pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=15\n";
+
+/// Results already simulated, one file a point, keyed by everything that decides them.
+pub struct Cache {
+    folder: PathBuf,
+    hashes: Mutex<HashMap<PathBuf, String>>,
+}
+
+impl Cache {
+    pub fn new(folder: PathBuf) -> Cache {
+        Cache { folder, hashes: Mutex::new(HashMap::new()) }
+    }
+
+    fn file_hash(&self, path: &Path) -> Result<String> {
+        if let Some(hash) = self.hashes.lock().unwrap().get(path) {
+            return Ok(hash.clone());
+        }
+        let bytes = std::fs::read(path).with_context(|| format!("{}: cannot read an input of the deck", path.display()))?;
+        let hash = hash_bytes(&bytes);
+        self.hashes.lock().unwrap().insert(path.to_path_buf(), hash.clone());
+        Ok(hash)
+    }
+
+    pub fn key(&self, request: &Request) -> Result<String> {
+        let mut text = request.template.text.clone();
+        for (name, value) in &request.setup.values {
+            text.push_str(&format!("\n{name}={value}"));
+        }
+        for input in &request.setup.inputs {
+            text.push_str(&format!("\n{}", self.file_hash(input)?));
+        }
+        text.push_str(&format!("\n{}\n{}\n{}", request.point.key(), request.optional.join(","), SPICEINIT));
+        Ok(hash_bytes(text.as_bytes()))
+    }
+
+    fn path(&self, key: &str) -> PathBuf {
+        self.folder.join(&key[..2]).join(format!("{key}.json"))
+    }
+
+    pub fn get(&self, key: &str) -> Option<Outcome> {
+        let text = std::fs::read_to_string(self.path(key)).ok()?;
+        serde_json::from_str(&text).ok()
+    }
+
+    pub fn put(&self, key: &str, outcome: &Outcome) -> Result<()> {
+        let path = self.path(key);
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        let scratch = path.with_extension("part");
+        std::fs::write(&scratch, serde_json::to_string(outcome)?)?;
+        std::fs::rename(scratch, path)?;
+        Ok(())
+    }
+}
+
+/// Counts of a stage, for the budget.
+#[derive(Clone, Debug, Default)]
+pub struct Stats {
+    pub transients: usize,
+    pub cached: usize,
+    pub decks: usize,
+}
+
+/// CPU seconds of this process and its reaped children.
+pub fn cpu_seconds() -> f64 {
+    let Ok(text) = std::fs::read_to_string("/proc/self/stat") else { return f64::NAN };
+    let Some(after) = text.rsplit_once(") ").map(|(_, rest)| rest) else { return f64::NAN };
+    let fields: Vec<&str> = after.split_whitespace().collect();
+    // utime, stime, cutime, cstime are fields 14 to 17 of the whole line, 12 to 15 after the name
+    let ticks: f64 = fields.get(11..15).map_or(f64::NAN, |four| four.iter().filter_map(|f| f.parse::<f64>().ok()).sum());
+    ticks / clock_ticks()
+}
+
+fn clock_ticks() -> f64 {
+    let Ok(output) = Command::new("getconf").arg("CLK_TCK").output() else { return 100.0 };
+    String::from_utf8_lossy(&output.stdout).trim().parse().unwrap_or(100.0)
+}
+
+pub struct Engine<S: Simulator> {
+    pub simulator: Arc<S>,
+    pub workers: usize,
+    /// build/runs/CORNER/CELL
+    pub runs: PathBuf,
+    pub cache: Option<Arc<Cache>>,
+    pub stats: Stats,
+}
+
+struct Round {
+    requests: Vec<Request>,
+    keys: Vec<String>,
+    outcomes: Vec<Option<Outcome>>,
+    open: usize,
+    number: usize,
+    folders: Vec<Option<(PathBuf, usize)>>,
+}
+
+enum Message {
+    Done { group: usize, round: usize, slots: Vec<usize>, folder: PathBuf, result: Result<Vec<Outcome>> },
+}
+
+impl<S: Simulator + 'static> Engine<S> {
+    pub fn new(simulator: S, workers: usize, runs: PathBuf, cache: Option<Cache>) -> Engine<S> {
+        Engine { simulator: Arc::new(simulator), workers: workers.max(1), runs, cache: cache.map(Arc::new), stats: Stats::default() }
+    }
+
+    /// Run every group to its end. Groups advance independently; a failed point stops the whole run.
+    pub fn run(&mut self, groups: &mut [Box<dyn Group>]) -> Result<()> {
+        let pool = rayon::ThreadPoolBuilder::new().num_threads(self.workers).build()?;
+        let (sender, receiver) = mpsc::channel::<Message>();
+        let mut rounds: Vec<Option<Round>> = groups.iter().map(|_| None).collect();
+        let mut counts = vec![(0usize, 0usize, 0usize); groups.len()];
+        let mut finished = vec![false; groups.len()];
+        let mut in_flight = 0usize;
+        let mut idle: Vec<usize> = (0..groups.len()).collect();
+
+        loop {
+            // PROPOSE
+            while let Some(index) = idle.pop() {
+                let requests = groups[index].propose().with_context(|| format!("group {}", groups[index].name()))?;
+                if requests.is_empty() {
+                    finished[index] = true;
+                    let (points, simulated, number) = counts[index];
+                    println!("  {}: {points} points, {simulated} simulated, {number} rounds", groups[index].name());
+                    continue;
+                }
+                counts[index].2 += 1;
+                let number = counts[index].2;
+                let mut round = Round {
+                    keys: Vec::with_capacity(requests.len()),
+                    outcomes: vec![None; requests.len()],
+                    open: 0,
+                    number,
+                    folders: vec![None; requests.len()],
+                    requests,
+                };
+                let mut waiting = Vec::new();
+                for (slot, request) in round.requests.iter().enumerate() {
+                    let key = match &self.cache {
+                        Some(cache) => cache.key(request)?,
+                        None => String::new(),
+                    };
+                    match self.cache.as_ref().and_then(|cache| cache.get(&key)) {
+                        Some(outcome) => {
+                            round.outcomes[slot] = Some(outcome);
+                            self.stats.cached += 1;
+                        }
+                        None => waiting.push(slot),
+                    }
+                    round.keys.push(key);
+                }
+                counts[index].0 += round.requests.len();
+                counts[index].1 += waiting.len();
+
+                // PACK
+                let free = self.workers.saturating_sub(in_flight).max(1);
+                let mut batches: BTreeMap<(String, usize), Vec<usize>> = BTreeMap::new();
+                for slot in waiting {
+                    let request = &round.requests[slot];
+                    let setup_id = Arc::as_ptr(&request.setup) as usize;
+                    batches.entry((request.template.name.clone(), setup_id)).or_default().push(slot);
+                }
+                let mut deck_number = 0;
+                for slots in batches.into_values() {
+                    let size = slots.len().div_ceil(free).clamp(1, DECK_POINTS);
+                    for chunk in slots.chunks(size) {
+                        let folder = self.runs.join(groups[index].job()).join(format!("round-{number}")).join(format!("deck-{deck_number}"));
+                        deck_number += 1;
+                        let first = &round.requests[chunk[0]];
+                        let job = DeckJob {
+                            template: first.template.clone(),
+                            setup: first.setup.clone(),
+                            points: chunk.iter().map(|slot| round.requests[*slot].point.clone()).collect(),
+                            folder: folder.clone(),
+                        };
+                        for (position, slot) in chunk.iter().enumerate() {
+                            round.folders[*slot] = Some((folder.clone(), position));
+                        }
+                        let simulator = self.simulator.clone();
+                        let sender = sender.clone();
+                        let slots = chunk.to_vec();
+                        in_flight += 1;
+                        round.open += 1;
+                        self.stats.decks += 1;
+                        self.stats.transients += slots.len();
+                        pool.spawn(move || {
+                            let result = simulator.run(&job);
+                            let _ = sender.send(Message::Done { group: index, round: number, slots, folder, result });
+                        });
+                    }
+                }
+                let complete = round.open == 0;
+                rounds[index] = Some(round);
+                if complete {
+                    self.close(groups, &mut rounds, index, &mut idle)?;
+                }
+            }
+
+            if in_flight == 0 {
+                if finished.iter().all(|done| *done) {
+                    return Ok(());
+                }
+                bail!("no deck is running, yet some groups have not finished");
+            }
+
+            // COLLECT
+            let Message::Done { group, round: number, slots, folder, result } = receiver.recv()?;
+            in_flight -= 1;
+            let outcomes = result.with_context(|| format!("group {}, round {number}, deck {}", groups[group].name(), folder.display()))?;
+            let round = rounds[group].as_mut().context("a deck came back for a group with no open round")?;
+            if outcomes.len() != slots.len() {
+                bail!("{}: {} points sent, {} results read", folder.display(), slots.len(), outcomes.len());
+            }
+            for (slot, outcome) in slots.into_iter().zip(outcomes) {
+                round.outcomes[slot] = Some(outcome);
+            }
+            round.open -= 1;
+            if round.open == 0 {
+                self.close(groups, &mut rounds, group, &mut idle)?;
+            }
+        }
+    }
+
+    /// Check every result of a finished round, cache it and hand it to its group.
+    fn close(&self, groups: &mut [Box<dyn Group>], rounds: &mut [Option<Round>], index: usize, idle: &mut Vec<usize>) -> Result<()> {
+        let round = rounds[index].take().context("no round to close")?;
+        let mut outcomes = Vec::with_capacity(round.requests.len());
+        for (slot, (request, outcome)) in round.requests.iter().zip(round.outcomes).enumerate() {
+            let outcome = outcome.context("a point has no outcome")?;
+            let missing: Vec<&String> = request
+                .template
+                .results()
+                .iter()
+                .filter(|name| !outcome.contains_key(&name.to_lowercase()) && !request.optional.iter().any(|o| o.eq_ignore_ascii_case(name)))
+                .collect();
+            if !missing.is_empty() {
+                let place = match &round.folders[slot] {
+                    Some((folder, position)) => format!("point {position} of {}", folder.join("deck.sp").display()),
+                    None => "a cached point".to_string(),
+                };
+                bail!(
+                    "group {}, round {}: {place} ({}) gave no {}; see its ngspice.log",
+                    groups[index].name(),
+                    round.number,
+                    request.point.key(),
+                    missing.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", ")
+                );
+            }
+            if let (Some(cache), Some(_)) = (&self.cache, &round.folders[slot]) {
+                cache.put(&round.keys[slot], &outcome)?;
+            }
+            outcomes.push(outcome);
+        }
+        groups[index].accept(outcomes).with_context(|| format!("group {}, round {}", groups[index].name(), round.number))?;
+        idle.push(index);
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+pub mod fake {
+    use super::*;
+
+    /// A closed-form simulator: each result is a function of the point's parameters.
+    pub struct Fake {
+        pub formula: Box<dyn Fn(&str, &Point) -> Option<f64> + Send + Sync>,
+        pub decks: Mutex<Vec<usize>>,
+    }
+
+    impl Fake {
+        pub fn new(formula: impl Fn(&str, &Point) -> Option<f64> + Send + Sync + 'static) -> Fake {
+            Fake { formula: Box::new(formula), decks: Mutex::new(Vec::new()) }
+        }
+    }
+
+    impl Simulator for Fake {
+        fn run(&self, deck: &DeckJob) -> Result<Vec<Outcome>> {
+            self.decks.lock().unwrap().push(deck.points.len());
+            Ok(deck
+                .points
+                .iter()
+                .map(|point| {
+                    deck.template.results().iter().filter_map(|name| (self.formula)(name, point).map(|value| (name.to_lowercase(), value))).collect()
+                })
+                .collect())
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::fake::Fake;
+    use super::*;
+
+    const BENCH: &str = "bench\n{{params}}\n.control\n* POINT\ntran 1p 1n\nmeas tran y find v(a) at=1n\n* END POINT\n.endc\n.end\n";
+
+    /// Bisects for the x where y = x * x crosses 2, one point a round.
+    struct Root {
+        low: f64,
+        high: f64,
+        rounds: usize,
+        template: Arc<Template>,
+        setup: Arc<Setup>,
+    }
+
+    impl Group for Root {
+        fn name(&self) -> String {
+            "root".into()
+        }
+        fn job(&self) -> String {
+            "root".into()
+        }
+        fn propose(&mut self) -> Result<Vec<Request>> {
+            if self.high - self.low < 1e-6 || self.rounds >= 60 {
+                return Ok(vec![]);
+            }
+            let middle = 0.5 * (self.low + self.high);
+            Ok(vec![Request { template: self.template.clone(), setup: self.setup.clone(), point: Point::new(&[("x", middle)]), optional: vec![] }])
+        }
+        fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+            self.rounds += 1;
+            let middle = 0.5 * (self.low + self.high);
+            if outcomes[0]["y"] > 2.0 { self.high = middle } else { self.low = middle }
+            Ok(())
+        }
+    }
+
+    /// Proposes a fixed number of points once.
+    struct Many {
+        count: usize,
+        done: bool,
+        template: Arc<Template>,
+        setup: Arc<Setup>,
+        seen: Vec<f64>,
+    }
+
+    impl Group for Many {
+        fn name(&self) -> String {
+            "many".into()
+        }
+        fn job(&self) -> String {
+            "many".into()
+        }
+        fn propose(&mut self) -> Result<Vec<Request>> {
+            if self.done {
+                return Ok(vec![]);
+            }
+            Ok((0..self.count)
+                .map(|k| Request { template: self.template.clone(), setup: self.setup.clone(), point: Point::new(&[("x", k as f64)]), optional: vec![] })
+                .collect())
+        }
+        fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+            self.done = true;
+            self.seen = outcomes.iter().map(|outcome| outcome["y"]).collect();
+            Ok(())
+        }
+    }
+
+    fn parts() -> (Arc<Template>, Arc<Setup>) {
+        (Arc::new(Template::parse("bench", BENCH).unwrap()), Arc::new(Setup { values: BTreeMap::new(), inputs: vec![] }))
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("imsettle-engine-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        folder
+    }
+
+    #[test]
+    fn groups_advance_and_keep_point_order() {
+        let (template, setup) = parts();
+        let mut groups: Vec<Box<dyn Group>> = vec![
+            Box::new(Root { low: 0.0, high: 2.0, rounds: 0, template: template.clone(), setup: setup.clone() }),
+            Box::new(Many { count: 90, done: false, template, setup, seen: vec![] }),
+        ];
+        let mut engine = Engine::new(Fake::new(|_, point| Some(point.get("x") * point.get("x"))), 2, scratch("order"), None);
+        engine.run(&mut groups).unwrap();
+        assert!(engine.stats.transients >= 90 + 20);
+        let decks = engine.simulator.decks.lock().unwrap().clone();
+        assert!(decks.iter().all(|points| *points <= DECK_POINTS));
+    }
+
+    #[test]
+    fn packs_by_free_workers() {
+        let (template, setup) = parts();
+        let mut groups: Vec<Box<dyn Group>> = vec![Box::new(Many { count: 10, done: false, template, setup, seen: vec![] })];
+        let mut engine = Engine::new(Fake::new(|_, point| Some(point.get("x"))), 4, scratch("pack"), None);
+        engine.run(&mut groups).unwrap();
+        let mut decks = engine.simulator.decks.lock().unwrap().clone();
+        decks.sort();
+        assert_eq!(decks, vec![1, 3, 3, 3]);
+    }
+
+    #[test]
+    fn a_missing_result_names_the_point() {
+        let (template, setup) = parts();
+        let mut groups: Vec<Box<dyn Group>> = vec![Box::new(Many { count: 3, done: false, template, setup, seen: vec![] })];
+        let mut engine = Engine::new(Fake::new(|_, point| (point.get("x") != 1.0).then_some(1.0)), 1, scratch("missing"), None);
+        let error = format!("{:#}", engine.run(&mut groups).unwrap_err());
+        assert!(error.contains("x=1e0") && error.contains("gave no y"), "{error}");
+    }
+
+    #[test]
+    fn cached_points_are_not_simulated_twice() {
+        let folder = scratch("cache");
+        let (template, setup) = parts();
+        for expected in [3, 0] {
+            let mut groups: Vec<Box<dyn Group>> =
+                vec![Box::new(Many { count: 3, done: false, template: template.clone(), setup: setup.clone(), seen: vec![] })];
+            let mut engine = Engine::new(Fake::new(|_, point| Some(point.get("x") + 0.5)), 2, folder.join("runs"), Some(Cache::new(folder.join("cache"))));
+            engine.run(&mut groups).unwrap();
+            assert_eq!(engine.stats.transients, expected);
+        }
+    }
+}

@@ -7,5 +7,7 @@ pub mod extract;
 pub mod kit;
 pub mod liberty;
 pub mod measure;
+pub mod models;
 pub mod netlist;
+pub mod results;
 pub mod table;

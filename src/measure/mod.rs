@@ -1,1 +1,105 @@
+pub mod clock_to_q;
+pub mod pins;
 
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+use std::sync::Arc;
+
+use crate::cell::Cell;
+use crate::corner::Corner;
+use crate::deck::{Setup, number};
+use crate::kit::Header;
+use crate::models::Models;
+use crate::netlist::{self, Kind, Netlist};
+
+/// Tolerance of table and search benches.
+pub const TABLE_OPTIONS: &str = "reltol=1e-4";
+
+/// What every bench of one cell at one corner shares.
+pub struct Bench {
+    pub corner: Corner,
+    pub header: Header,
+    pub models: Models,
+    pub netlist: Netlist,
+    /// the file that the decks include
+    pub include: PathBuf,
+    pub cell: Cell,
+    pub ports: Vec<String>,
+}
+
+impl Bench {
+    pub fn new(corner: Corner, header: Header, models: Models, netlist: Netlist, scratch: PathBuf, cell: Cell) -> Result<Bench> {
+        let text = std::fs::read_to_string(&netlist.path).with_context(|| format!("{}: cannot read", netlist.path.display()))?;
+        let ports = netlist::ports(&text, &cell.name).with_context(|| format!("{}: no subcircuit {}", netlist.path.display(), cell.name))?;
+        for pin in &cell.pins {
+            if !ports.contains(&pin.name) {
+                bail!("{}: {} has no port {} that its description names", netlist.path.display(), cell.name, pin.name);
+            }
+        }
+        for port in cell.supplies.keys() {
+            if !ports.contains(port) {
+                bail!("{}: {} has no supply port {port}", netlist.path.display(), cell.name);
+            }
+        }
+        let include = match netlist.kind {
+            Kind::Extracted => netlist.path.clone(),
+            Kind::Plain => {
+                // The kit's file holds every cell; the decks include this one alone.
+                let body = netlist::subcircuit(&text, &cell.name).context("no subcircuit")?;
+                std::fs::create_dir_all(&scratch)?;
+                let path = scratch.join(format!("{}.spice", cell.name));
+                std::fs::write(&path, format!("* {} from {}\n{body}", cell.name, netlist.path.display()))?;
+                path
+            }
+        };
+        Ok(Bench { corner, header, models, netlist, include, cell, ports })
+    }
+
+    pub fn vdd(&self) -> f64 {
+        self.corner.vdd
+    }
+
+    /// Deck-wide values; `extra` adds or replaces.
+    pub fn setup(&self, options: &str, extra: &[(&str, String)]) -> Arc<Setup> {
+        let t = &self.header.thresholds;
+        let vdd = self.vdd();
+        let level = |pct: f64| number(vdd * pct / 100.0);
+        let mut values: BTreeMap<String, String> = [
+            ("models", self.models.lines.join("\n")),
+            ("netlist", self.include.display().to_string()),
+            ("temp", number(self.corner.temp)),
+            ("vdd", number(vdd)),
+            ("options", options.to_string()),
+            ("cell", self.cell.name.clone()),
+            ("ports", self.ports.join(" ")),
+            ("v_in_rise", level(t.input_rise)),
+            ("v_in_fall", level(t.input_fall)),
+            ("v_out_rise", level(t.output_rise)),
+            ("v_out_fall", level(t.output_fall)),
+            ("v_rise_low", level(t.slew_lower_rise)),
+            ("v_rise_high", level(t.slew_upper_rise)),
+            ("v_fall_low", level(t.slew_lower_fall)),
+            ("v_fall_high", level(t.slew_upper_fall)),
+        ]
+        .into_iter()
+        .map(|(name, value)| (name.to_string(), value))
+        .collect();
+        for (name, value) in extra {
+            values.insert(name.to_string(), value.clone());
+        }
+        let mut inputs = self.models.files.clone();
+        inputs.push(self.include.clone());
+        Arc::new(Setup { values, inputs })
+    }
+
+    /// Full swing time of an input ramp whose table index is `slew`.
+    pub fn ramp(&self, slew: f64, rising: bool) -> f64 {
+        self.header.ramp(slew, rising)
+    }
+}
+
+/// Time step that keeps crossings within a fraction of a picosecond on short runs.
+pub fn time_step(stop: f64) -> f64 {
+    (stop / 5000.0).max(2e-12)
+}

@@ -1,0 +1,274 @@
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::sync::Arc;
+
+use super::{Bench, TABLE_OPTIONS, time_step};
+use crate::cell::Arc as CellArc;
+use crate::deck::{Point, Setup, Template, number};
+use crate::engine::{Group, Outcome, Request};
+use crate::results::{ArcTables, Centre};
+use crate::table::{Table, merged};
+
+pub const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// Error allowed between a table and a simulation of the same point: 5% or 2 ps, whichever is larger.
+pub const BOUND_PCT: f64 = 5.0;
+pub const BOUND_SECONDS: f64 = 2e-12;
+/// Refinement passes allowed on each axis.
+pub const PASSES: usize = 2;
+
+pub fn bound(simulated: f64) -> f64 {
+    (BOUND_PCT / 100.0 * simulated.abs()).max(BOUND_SECONDS)
+}
+
+#[derive(Clone, Copy, PartialEq, Debug)]
+enum Phase {
+    Grid,
+    Centres,
+    Done,
+}
+
+type Key = (u64, u64);
+
+fn key(slew: f64, load: f64) -> Key {
+    (slew.to_bits(), load.to_bits())
+}
+
+/// One output arc on the kit's grid, refined where interpolation between grid points misses.
+pub struct ClockToQ {
+    pub label: String,
+    arc: CellArc,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    added: [Vec<f64>; 2],
+    passes: [usize; 2],
+    values: BTreeMap<Key, [f64; 4]>,
+    checked: BTreeMap<Key, Vec<Centre>>,
+    asked: Vec<(f64, f64)>,
+    phase: Phase,
+    template: Arc<Template>,
+    setup: Arc<Setup>,
+    data_ramp: f64,
+    clock_ramp_per_slew: f64,
+}
+
+impl ClockToQ {
+    pub fn new(bench: &Bench, template: Arc<Template>, arc: &CellArc, slews: Vec<f64>, loads: Vec<f64>, data_slew: f64) -> Result<ClockToQ> {
+        if slews.len() < 2 || loads.len() < 2 {
+            bail!("{} {}: the grid needs at least two slews and two loads", bench.cell.name, arc.pin);
+        }
+        let others: Vec<&str> = bench.cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != arc.pin).collect();
+        let side_loads = others.iter().map(|name| format!("Cside_{name} {name} 0 {}", number(loads[0]))).collect::<Vec<_>>().join("\n");
+        let setup = bench.setup(
+            TABLE_OPTIONS,
+            &[
+                ("clock", arc.related_pin.clone()),
+                ("data", arc.data.clone()),
+                ("output", arc.pin.clone()),
+                ("side_loads", side_loads),
+                ("side_sources", String::new()),
+            ],
+        );
+        Ok(ClockToQ {
+            label: format!("{} {}->{} {}", crate::kit::short_name(&bench.cell.name), arc.related_pin, arc.pin, arc.timing_type),
+            arc: arc.clone(),
+            slews,
+            loads,
+            added: [Vec::new(), Vec::new()],
+            passes: [0, 0],
+            values: BTreeMap::new(),
+            checked: BTreeMap::new(),
+            asked: Vec::new(),
+            phase: Phase::Grid,
+            template,
+            setup,
+            data_ramp: bench.ramp(data_slew, true),
+            clock_ramp_per_slew: bench.ramp(1.0, true),
+        })
+    }
+
+    /// Edge times and run length for one point. The half period leaves room for the ramp,
+    /// the output edge into the load, and the data edge before the next clock.
+    pub fn point(&self, slew: f64, load: f64) -> Point {
+        let clock_ramp = self.clock_ramp_per_slew * slew;
+        let settle = 1e-9 + 2.0 * self.data_ramp + 12e3 * load;
+        let period = 2.0 * (clock_ramp + settle);
+        let start = 0.5e-9;
+        let (edge_fall, edge_rise) = if self.arc.positive { (start + period, start + 2.0 * period) } else { (start + 2.0 * period, start + period) };
+        let stop = start + 2.5 * period;
+        Point::new(&[
+            ("clk_slew", slew),
+            ("clk_ramp", clock_ramp),
+            ("data_ramp", self.data_ramp),
+            ("load", load),
+            ("period", period),
+            ("start", start),
+            ("edge_fall", edge_fall),
+            ("edge_rise", edge_rise),
+            ("tstop", stop),
+            ("tstep", time_step(stop)),
+        ])
+    }
+
+    fn request(&self, slew: f64, load: f64) -> Request {
+        Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point(slew, load), optional: vec![] }
+    }
+
+    fn cells(&self) -> Vec<(usize, usize)> {
+        (0..self.slews.len() - 1).flat_map(|i| (0..self.loads.len() - 1).map(move |j| (i, j))).collect()
+    }
+
+    fn centre(&self, i: usize, j: usize) -> (f64, f64) {
+        (0.5 * (self.slews[i] + self.slews[i + 1]), 0.5 * (self.loads[j] + self.loads[j + 1]))
+    }
+
+    fn table(&self, which: usize) -> Result<Table> {
+        let values = self
+            .slews
+            .iter()
+            .map(|slew| self.loads.iter().map(|load| self.values.get(&key(*slew, *load)).map(|four| four[which]).context("grid point not simulated")).collect())
+            .collect::<Result<Vec<Vec<f64>>>>()?;
+        Table::new(self.slews.clone(), self.loads.clone(), values)
+    }
+
+    fn missing(&self) -> Vec<(f64, f64)> {
+        self.slews.iter().flat_map(|slew| self.loads.iter().map(move |load| (*slew, *load))).filter(|(s, l)| !self.values.contains_key(&key(*s, *l))).collect()
+    }
+
+    /// Centres of grid cells not yet checked, keyed by their lower corner and size.
+    fn unchecked(&self) -> Vec<(usize, usize)> {
+        self.cells().into_iter().filter(|(i, j)| !self.checked.contains_key(&cell_key(&self.slews, &self.loads, *i, *j))).collect()
+    }
+
+    pub fn finish(&self) -> Result<ArcTables> {
+        if self.phase != Phase::Done {
+            bail!("{}: the search has not finished", self.label);
+        }
+        let tables = TABLES.iter().enumerate().map(|(which, name)| Ok((name.to_string(), self.table(which)?))).collect::<Result<Vec<_>>>()?;
+        let current: Vec<Key> = self.cells().into_iter().map(|(i, j)| cell_key(&self.slews, &self.loads, i, j)).collect();
+        let centres = self
+            .checked
+            .iter()
+            .flat_map(|(cell, list)| {
+                let last = current.contains(cell);
+                list.iter().cloned().map(move |mut centre| {
+                    centre.last = last;
+                    centre
+                })
+            })
+            .collect();
+        Ok(ArcTables {
+            pin: self.arc.pin.clone(),
+            related_pin: self.arc.related_pin.clone(),
+            timing_type: self.arc.timing_type.clone(),
+            timing_sense: self.arc.timing_sense.clone(),
+            tables,
+            added: self.added.clone(),
+            centres,
+        })
+    }
+}
+
+fn cell_key(slews: &[f64], loads: &[f64], i: usize, j: usize) -> Key {
+    // the four corners decide the cell; the lower corner and the upper one name it
+    let low = key(slews[i], loads[j]);
+    let high = key(slews[i + 1], loads[j + 1]);
+    (low.0 ^ high.0.rotate_left(17), low.1 ^ high.1.rotate_left(17))
+}
+
+/// Check one centre against bilinear interpolation of the four corners, table by table.
+pub fn judge(tables: &[Table], slew: f64, load: f64, simulated: &[f64; 4]) -> Result<Vec<Centre>> {
+    tables
+        .iter()
+        .zip(TABLES)
+        .zip(simulated)
+        .map(|((table, name), simulated)| {
+            Ok(Centre { slew, load, table: name.to_string(), simulated: *simulated, interpolated: table.at(slew, load)?, bound: bound(*simulated), last: false })
+        })
+        .collect()
+}
+
+fn four(outcome: &Outcome, derate: f64) -> Result<[f64; 4]> {
+    let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
+    let values = [get("cell_rise")?, get("cell_fall")?, get("rise_transition")? * derate, get("fall_transition")? * derate];
+    if values.iter().any(|value| !(*value > 0.0)) {
+        bail!("a delay or transition is not positive: {values:?}");
+    }
+    Ok(values)
+}
+
+impl Group for ClockToQ {
+    fn name(&self) -> String {
+        self.label.clone()
+    }
+
+    fn job(&self) -> String {
+        format!("clock_to_q_{}_{}", self.arc.related_pin, self.arc.pin)
+    }
+
+    fn propose(&mut self) -> Result<Vec<Request>> {
+        loop {
+            match self.phase {
+                Phase::Grid => {
+                    let missing = self.missing();
+                    if !missing.is_empty() {
+                        self.asked = missing.clone();
+                        return Ok(missing.into_iter().map(|(s, l)| self.request(s, l)).collect());
+                    }
+                    self.phase = Phase::Centres;
+                }
+                Phase::Centres => {
+                    let cells = self.unchecked();
+                    if cells.is_empty() {
+                        self.phase = Phase::Done;
+                        continue;
+                    }
+                    self.asked = cells.iter().map(|(i, j)| self.centre(*i, *j)).collect();
+                    return Ok(self.asked.iter().map(|(s, l)| self.request(*s, *l)).collect());
+                }
+                Phase::Done => return Ok(vec![]),
+            }
+        }
+    }
+
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        let derate = 1.0;
+        match self.phase {
+            Phase::Grid => {
+                for ((slew, load), outcome) in self.asked.iter().zip(&outcomes) {
+                    let values = four(outcome, derate).with_context(|| format!("slew {slew:e}, load {load:e}"))?;
+                    self.values.insert(key(*slew, *load), values);
+                }
+            }
+            Phase::Centres => {
+                let tables = (0..4).map(|which| self.table(which)).collect::<Result<Vec<_>>>()?;
+                let cells = self.unchecked();
+                let mut slew_points = Vec::new();
+                let mut load_points = Vec::new();
+                for ((i, j), outcome) in cells.iter().zip(&outcomes) {
+                    let (slew, load) = self.centre(*i, *j);
+                    let values = four(outcome, derate).with_context(|| format!("centre slew {slew:e}, load {load:e}"))?;
+                    let centres = judge(&tables, slew, load, &values)?;
+                    if centres.iter().any(Centre::miss) {
+                        slew_points.push(slew);
+                        load_points.push(load);
+                    }
+                    self.checked.insert(cell_key(&self.slews, &self.loads, *i, *j), centres);
+                }
+                // A missed centre adds the midpoints of its cell to both axes, at most twice an axis.
+                for (axis, points) in [slew_points, load_points].into_iter().enumerate() {
+                    if points.is_empty() || self.passes[axis] >= PASSES {
+                        continue;
+                    }
+                    self.passes[axis] += 1;
+                    self.added[axis].extend(&points);
+                    let index = if axis == 0 { &mut self.slews } else { &mut self.loads };
+                    *index = merged(index, &points);
+                }
+                self.phase = Phase::Grid;
+            }
+            Phase::Done => bail!("{}: outcomes after the end", self.label),
+        }
+        Ok(())
+    }
+}

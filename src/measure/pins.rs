@@ -1,0 +1,334 @@
+use anyhow::{Context, Result, bail};
+use std::sync::Arc;
+
+use super::{Bench, TABLE_OPTIONS, time_step};
+use crate::deck::{Point, Setup, Template, number};
+use crate::engine::{Group, Outcome, Request};
+use crate::results::{CapacitanceState, LeakageState, PinCapacitance};
+
+/// Settling allowed after each move of the state sequence.
+const SETTLE: f64 = 2e-9;
+/// Quiet time before the leakage window, and the window itself.
+const QUIET: f64 = 20e-9;
+const WINDOW: f64 = 10e-9;
+
+/// The state in which a pin moves: the stored level and the other input's level.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Move {
+    pub pin: String,
+    pub rising: bool,
+    pub stored: bool,
+    pub side: bool,
+}
+
+/// Parameters of the shared state sequence (see the templates).
+fn sequence(bench: &Bench, clock: &str, data: &str, moved: &Move, last_ramp: f64) -> Vec<(&'static str, f64)> {
+    let ramp = bench.ramp(10e-12, true);
+    let t1 = 0.5e-9;
+    let t2 = t1 + ramp + SETTLE;
+    let t3 = t2 + 3.0 * ramp + SETTLE;
+    let level = |on: bool| if on { 1.0 } else { 0.0 };
+    let (clock_side, clock_last, data_side, data_last) = if moved.pin == clock {
+        (level(!moved.rising), level(moved.rising), level(moved.side), level(moved.side))
+    } else {
+        debug_assert_eq!(moved.pin, data);
+        (level(moved.side), level(moved.side), level(!moved.rising), level(moved.rising))
+    };
+    vec![
+        ("ramp", ramp),
+        ("t1", t1),
+        ("t2", t2),
+        ("t3", t3),
+        ("stored", level(moved.stored)),
+        ("clock_side", clock_side),
+        ("clock_last", clock_last),
+        ("data_side", data_side),
+        ("data_last", data_last),
+        ("last_ramp", last_ramp),
+    ]
+}
+
+fn loads(bench: &Bench, load: f64) -> String {
+    bench.cell.outputs().map(|pin| format!("Cload_{0} {0} 0 {1}", pin.name, number(load))).collect::<Vec<_>>().join("\n")
+}
+
+/// Every move of the clock and data pins, each from both stored levels and both side levels.
+pub fn moves(clock: &str, data: &str) -> Vec<Move> {
+    let mut list = Vec::new();
+    for pin in [clock, data] {
+        for rising in [true, false] {
+            for stored in [false, true] {
+                for side in [false, true] {
+                    list.push(Move { pin: pin.to_string(), rising, stored, side });
+                }
+            }
+        }
+    }
+    list
+}
+
+/// Liberty `when` of a move's state, for the report.
+pub fn when(moved: &Move, clock: &str, data: &str, state: &str) -> String {
+    let other = if moved.pin == clock { data } else { clock };
+    let bang = |on: bool| if on { "" } else { "!" };
+    format!("{}{other}&{}{state}", bang(moved.side), bang(moved.stored))
+}
+
+/// The largest capacitance of each edge; every state must have been measured.
+pub fn worst(states: &[CapacitanceState]) -> Result<(f64, f64)> {
+    let pick = |rising: bool| {
+        states.iter().filter(|state| state.rising == rising).map(|state| state.farads).fold(None, |most: Option<f64>, value| Some(most.map_or(value, |m| m.max(value))))
+    };
+    match (pick(true), pick(false)) {
+        (Some(rise), Some(fall)) if rise > 0.0 && fall > 0.0 => Ok((rise, fall)),
+        _ => bail!("a pin needs a positive capacitance for both edges, from {} states", states.len()),
+    }
+}
+
+pub struct Capacitance {
+    label: String,
+    clock: String,
+    data: String,
+    state: String,
+    moves: Vec<Move>,
+    template: Arc<Template>,
+    setup: Arc<Setup>,
+    points: Vec<Point>,
+    vdd: f64,
+    found: Option<Vec<PinCapacitance>>,
+}
+
+impl Capacitance {
+    pub fn new(bench: &Bench, template: Arc<Template>, clock: &str, data: &str, state: &str, slew: f64, load: f64) -> Capacitance {
+        let setup = bench.setup(
+            TABLE_OPTIONS,
+            &[("clock", clock.to_string()), ("data", data.to_string()), ("loads", loads(bench, load))],
+        );
+        let moves = moves(clock, data);
+        let points = moves
+            .iter()
+            .map(|moved| {
+                let last_ramp = bench.ramp(slew, moved.rising);
+                let mut pairs = sequence(bench, clock, data, moved, last_ramp);
+                let t3 = pairs.iter().find(|(name, _)| *name == "t3").unwrap().1;
+                let stop = t3 + last_ramp + SETTLE;
+                pairs.extend([("clock_ramp", last_ramp), ("data_ramp", last_ramp), ("tstop", stop), ("tstep", time_step(stop))]);
+                Point::new(&pairs)
+            })
+            .collect();
+        Capacitance {
+            label: format!("{} pin capacitance", crate::kit::short_name(&bench.cell.name)),
+            clock: clock.to_string(),
+            data: data.to_string(),
+            state: state.to_string(),
+            moves,
+            template,
+            setup,
+            points,
+            vdd: bench.vdd(),
+            found: None,
+        }
+    }
+
+    pub fn finish(&self) -> Result<Vec<PinCapacitance>> {
+        self.found.clone().context("pin capacitance was not measured")
+    }
+}
+
+impl Group for Capacitance {
+    fn name(&self) -> String {
+        self.label.clone()
+    }
+
+    fn job(&self) -> String {
+        "pin_capacitance".into()
+    }
+
+    fn propose(&mut self) -> Result<Vec<Request>> {
+        if self.found.is_some() {
+            return Ok(vec![]);
+        }
+        Ok(self.points.iter().map(|point| Request { template: self.template.clone(), setup: self.setup.clone(), point: point.clone(), optional: vec![] }).collect())
+    }
+
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        let mut found = Vec::new();
+        for pin in [&self.clock, &self.data] {
+            let name = if pin == &self.clock { "charge_clock" } else { "charge_data" };
+            let states = self
+                .moves
+                .iter()
+                .zip(&outcomes)
+                .filter(|(moved, _)| &moved.pin == pin)
+                .map(|(moved, outcome)| {
+                    let charge = outcome.get(name).copied().with_context(|| format!("no {name}"))?;
+                    Ok(CapacitanceState { when: when(moved, &self.clock, &self.data, &self.state), rising: moved.rising, farads: charge.abs() / self.vdd })
+                })
+                .collect::<Result<Vec<_>>>()?;
+            let (rise, fall) = worst(&states).with_context(|| format!("pin {pin}"))?;
+            found.push(PinCapacitance { pin: pin.clone(), rise, fall, states });
+        }
+        self.found = Some(found);
+        Ok(())
+    }
+}
+
+/// Standing power of one state from the source currents: drawn from the high sources, and
+/// returned through the low ones. The two agree when every current is accounted for.
+pub fn standing_power(outcome: &Outcome, vdd: f64, clock_high: bool, data_high: bool) -> Result<(f64, f64)> {
+    let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
+    let mut high = get("i_vpwr")? + get("i_vpb")?;
+    let mut low = get("i_vgnd")? + get("i_vnb")?;
+    for (name, on) in [("i_clock", clock_high), ("i_data", data_high)] {
+        if on { high += get(name)? } else { low += get(name)? }
+    }
+    // Currents flow out of a source's positive node as negative values.
+    Ok((-vdd * high, vdd * low))
+}
+
+pub struct Leakage {
+    label: String,
+    states: Vec<(bool, bool, bool)>,
+    names: (String, String, String),
+    template: Arc<Template>,
+    setup: Arc<Setup>,
+    points: Vec<Point>,
+    vdd: f64,
+    found: Option<Vec<LeakageState>>,
+}
+
+impl Leakage {
+    pub fn new(bench: &Bench, template: Arc<Template>, clock: &str, data: &str, state: &str, load: f64) -> Leakage {
+        let setup = bench.setup(
+            &format!("{TABLE_OPTIONS} abstol=1e-15"),
+            &[("clock", clock.to_string()), ("data", data.to_string()), ("loads", loads(bench, load))],
+        );
+        let ramp = bench.ramp(10e-12, true);
+        let mut states = Vec::new();
+        for clock_high in [false, true] {
+            for data_high in [false, true] {
+                for stored in [false, true] {
+                    states.push((clock_high, data_high, stored));
+                }
+            }
+        }
+        let level = |on: bool| if on { 1.0 } else { 0.0 };
+        let points = states
+            .iter()
+            .map(|(clock_high, data_high, stored)| {
+                let t1 = 0.5e-9;
+                let t2 = t1 + ramp + SETTLE;
+                let window = t2 + 3.0 * ramp + QUIET;
+                let stop = window + WINDOW;
+                Point::new(&[
+                    ("ramp", ramp),
+                    ("t1", t1),
+                    ("t2", t2),
+                    ("stored", level(*stored)),
+                    ("clock_side", level(*clock_high)),
+                    ("data_side", level(*data_high)),
+                    ("window", window),
+                    ("tstop", stop),
+                    ("tstep", 10e-12),
+                ])
+            })
+            .collect();
+        Leakage {
+            label: format!("{} leakage", crate::kit::short_name(&bench.cell.name)),
+            states,
+            names: (clock.to_string(), data.to_string(), state.to_string()),
+            template,
+            setup,
+            points,
+            vdd: bench.vdd(),
+            found: None,
+        }
+    }
+
+    pub fn finish(&self) -> Result<Vec<LeakageState>> {
+        self.found.clone().context("leakage was not measured")
+    }
+}
+
+impl Group for Leakage {
+    fn name(&self) -> String {
+        self.label.clone()
+    }
+
+    fn job(&self) -> String {
+        "leakage".into()
+    }
+
+    fn propose(&mut self) -> Result<Vec<Request>> {
+        if self.found.is_some() {
+            return Ok(vec![]);
+        }
+        Ok(self.points.iter().map(|point| Request { template: self.template.clone(), setup: self.setup.clone(), point: point.clone(), optional: vec![] }).collect())
+    }
+
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        let bang = |on: bool| if on { "" } else { "!" };
+        let (clock, data, state) = &self.names;
+        let found = self
+            .states
+            .iter()
+            .zip(&outcomes)
+            .map(|((clock_high, data_high, stored), outcome)| {
+                let (power, ground_power) = standing_power(outcome, self.vdd, *clock_high, *data_high)?;
+                Ok(LeakageState { when: format!("{}{clock}&{}{data}&{}{state}", bang(*clock_high), bang(*data_high), bang(*stored)), power, ground_power })
+            })
+            .collect::<Result<Vec<_>>>()?;
+        self.found = Some(found);
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn state(rising: bool, farads: f64) -> CapacitanceState {
+        CapacitanceState { when: String::new(), rising, farads }
+    }
+
+    #[test]
+    fn the_largest_state_wins_in_either_order() {
+        let first = [state(true, 1.0e-15), state(true, 2.0e-15), state(false, 3.0e-15), state(false, 1.5e-15)];
+        let mut second = first.clone();
+        second.reverse();
+        assert_eq!(worst(&first).unwrap(), (2.0e-15, 3.0e-15));
+        assert_eq!(worst(&second).unwrap(), (2.0e-15, 3.0e-15));
+    }
+
+    #[test]
+    fn an_edge_without_states_fails() {
+        assert!(worst(&[state(true, 1e-15)]).is_err());
+        assert!(worst(&[]).is_err());
+        assert!(worst(&[state(true, 1e-15), state(false, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn every_move_of_both_pins() {
+        let list = moves("CLK", "D");
+        assert_eq!(list.len(), 16);
+        assert_eq!(when(&list[0], "CLK", "D", "Q"), "!D&!Q");
+        assert_eq!(when(&list[15], "CLK", "D", "Q"), "CLK&Q");
+    }
+
+    #[test]
+    fn supply_and_ground_power_of_one_state() {
+        // 5 nA leaves VPWR, 1 nA the high clock; 5.5 nA returns in VGND, 0.5 nA in the low data pin
+        let outcome: Outcome = [("i_vpwr", -5e-9), ("i_vpb", 0.0), ("i_vgnd", 5.5e-9), ("i_vnb", 0.0), ("i_clock", -1e-9), ("i_data", 0.5e-9)]
+            .into_iter()
+            .map(|(name, value)| (name.to_string(), value))
+            .collect();
+        let (power, ground) = standing_power(&outcome, 1.8, true, false).unwrap();
+        assert!((power - 1.8 * 6e-9).abs() < 1e-20);
+        assert!((ground - 1.8 * 6e-9).abs() < 1e-20);
+        let (power, _) = standing_power(&outcome, 1.8, false, false).unwrap();
+        assert!((power - 1.8 * 5e-9).abs() < 1e-20);
+        let mut missing = outcome.clone();
+        missing.remove("i_vnb");
+        assert!(standing_power(&missing, 1.8, true, false).is_err());
+    }
+}
