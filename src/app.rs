@@ -1,9 +1,17 @@
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
+use std::sync::Arc;
+use std::time::Instant;
 
+use crate::cell::Cell;
 use crate::corner::{self, Corner};
-use crate::kit::{self, Kit};
-use crate::netlist::Kind;
+use crate::deck::Template;
+use crate::engine::{Cache, Engine, Group, Ngspice, cpu_seconds};
+use crate::kit::{self, Kit, liberty::KitLibrary};
+use crate::measure::{Bench, clock_to_q::ClockToQ, pins};
+use crate::models;
+use crate::netlist::{Kind, Netlist};
+use crate::results::{self, Results, Stage};
 
 pub struct Options {
     pub root: PathBuf,
@@ -30,6 +38,73 @@ impl Options {
             root,
         })
     }
+
+    pub fn build(&self) -> PathBuf {
+        self.netlist.build(&self.root)
+    }
+
+    pub fn results(&self, cell: &str) -> PathBuf {
+        results::path(&self.build(), &self.corner.name, cell)
+    }
+
+    pub fn library(&self, cell: &str) -> PathBuf {
+        self.build().join("lib").join(&self.corner.name).join(format!("{cell}.lib"))
+    }
+
+    pub fn netlist(&self, cell: &str) -> Result<Netlist> {
+        Netlist::locate(&self.root, &self.kit, self.netlist, cell)
+    }
+
+    pub fn shipped(&self) -> Result<KitLibrary> {
+        KitLibrary::read(&self.kit.liberty(&self.corner.name))
+    }
+
+    pub fn command(&self, stage: &str) -> String {
+        let mut line = format!("imsettle {stage} --corner {} --cells {}", self.corner.name, self.cells.iter().map(|c| kit::short_name(c)).collect::<Vec<_>>().join(","));
+        if self.netlist == Kind::Plain {
+            line.push_str(" --netlist plain");
+        }
+        line
+    }
+
+    pub fn engine(&self) -> Engine<Ngspice> {
+        let build = self.build();
+        Engine::new(Ngspice, self.workers, build.join("runs").join(&self.corner.name), Some(Cache::new(build.join("cache"))))
+    }
+
+    pub fn bench(&self, shipped: &KitLibrary, cell: &str) -> Result<Bench> {
+        let description = Cell::load(&self.root, cell)?;
+        let models = models::lean(&self.kit, &self.corner.process)?;
+        Bench::new(self.corner.clone(), shipped.header.clone(), models, self.netlist(cell)?, self.build().join("netlists"), description)
+    }
+}
+
+/// Wall and CPU time of a stage, with the engine's counts.
+pub struct Timer {
+    name: String,
+    wall: Instant,
+    cpu: f64,
+}
+
+impl Timer {
+    pub fn start(name: &str) -> Timer {
+        Timer { name: name.to_string(), wall: Instant::now(), cpu: cpu_seconds() }
+    }
+
+    pub fn stop(self, transients: usize, cached: usize) -> Stage {
+        let stage = Stage {
+            name: self.name,
+            transients,
+            cached,
+            cpu_seconds: cpu_seconds() - self.cpu,
+            wall_seconds: self.wall.elapsed().as_secs_f64(),
+        };
+        println!(
+            "{}: {} transients ({} cached), {:.1} CPU s, {:.1} s wall",
+            stage.name, stage.transients, stage.cached, stage.cpu_seconds, stage.wall_seconds
+        );
+        stage
+    }
 }
 
 pub fn extract(cells: &[String], folder: &Path) -> Result<()> {
@@ -38,20 +113,119 @@ pub fn extract(cells: &[String], folder: &Path) -> Result<()> {
     crate::extract::extract(&kit, &cells, folder)
 }
 
-pub fn measure(_options: &Options) -> Result<()> {
-    bail!("measure is not built")
+/// Slew of the data pin in clock-to-Q benches: the first index of the clock axis.
+fn first(index: &[f64]) -> Result<f64> {
+    index.first().copied().context("empty index")
 }
 
-pub fn model(_options: &Options) -> Result<()> {
-    bail!("model is not built")
+pub fn measure(options: &Options) -> Result<()> {
+    let timer = Timer::start("measure");
+    let shipped = options.shipped()?;
+    let clock_template = Arc::new(Template::load(&options.root, "clock_to_q")?);
+    let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
+    let leakage_template = Arc::new(Template::load(&options.root, "leakage")?);
+
+    struct Work {
+        bench: Bench,
+        arcs: Vec<ClockToQ>,
+        capacitance: pins::Capacitance,
+        leakage: pins::Leakage,
+    }
+    let mut work = Vec::new();
+    for cell in &options.cells {
+        let bench = options.bench(&shipped, cell)?;
+        let mut arcs = Vec::new();
+        for arc in &bench.cell.arcs {
+            let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise")?;
+            arcs.push(ClockToQ::new(&bench, clock_template.clone(), arc, grid.index_1.clone(), grid.index_2.clone(), first(&grid.index_1)?)?);
+        }
+        let arc = bench.cell.arcs.first().with_context(|| format!("{cell} lists no clock arc"))?;
+        let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise")?;
+        let (slew, load) = (first(&grid.index_1)?, first(&grid.index_2)?);
+        let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
+        let leakage = pins::Leakage::new(&bench, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load);
+        work.push(Work { bench, arcs, capacitance, leakage });
+    }
+
+    let mut engine = options.engine();
+    {
+        let mut groups: Vec<&mut dyn Group> = Vec::new();
+        for item in work.iter_mut() {
+            for arc in item.arcs.iter_mut() {
+                groups.push(arc);
+            }
+            groups.push(&mut item.capacitance);
+            groups.push(&mut item.leakage);
+        }
+        engine.run(&mut groups)?;
+    }
+    let stage = timer.stop(engine.stats.transients, engine.stats.cached);
+
+    for item in &work {
+        let results = Results {
+            cell: item.bench.cell.name.clone(),
+            corner: options.corner.name.clone(),
+            netlist_kind: Some(item.bench.netlist.kind),
+            netlist_hash: item.bench.netlist.hash.clone(),
+            netlist_path: relative(&options.root, &item.bench.netlist.path),
+            generator: options.command("measure"),
+            clock_to_q: item.arcs.iter().map(|arc| arc.finish()).collect::<Result<_>>()?,
+            capacitance: item.capacitance.finish()?,
+            leakage: item.leakage.finish()?,
+            stages: vec![stage.clone()],
+        };
+        let path = options.results(&item.bench.cell.name);
+        results.write(&path)?;
+        println!("wrote {}", relative(&options.root, &path));
+    }
+    Ok(())
 }
 
-pub fn report(_options: &Options) -> Result<()> {
-    bail!("report is not built")
+pub fn relative(root: &Path, path: &Path) -> String {
+    path.strip_prefix(root).unwrap_or(path).display().to_string()
 }
 
-pub fn verify(_options: &Options) -> Result<()> {
-    bail!("verify is not built")
+pub fn model(options: &Options) -> Result<()> {
+    let timer = Timer::start("model");
+    let shipped = options.shipped()?;
+    for cell in &options.cells {
+        let netlist = options.netlist(cell)?;
+        let path = options.results(cell);
+        let results = Results::read_for(&path, &netlist)?;
+        let description = Cell::load(&options.root, cell)?;
+        let (width, height) = kit::lef::macro_size(&options.kit.lef(), cell)?;
+        let library = crate::model::library(options, &shipped.header, &description, &results, width * height, &[relative(&options.root, &path)])?;
+        let target = options.library(cell);
+        crate::liberty::writer::write_file(&library, &target)?;
+        for left in crate::model::left_out(&results) {
+            println!("left out of {}: {left}", relative(&options.root, &target));
+        }
+        println!("wrote {}", relative(&options.root, &target));
+    }
+    timer.stop(0, 0);
+    Ok(())
+}
+
+pub fn report(options: &Options) -> Result<()> {
+    let timer = Timer::start("report");
+    let shipped = options.shipped()?;
+    let folder = options.build().join("reports").join(&options.corner.name);
+    let mut all = Vec::new();
+    for cell in &options.cells {
+        let netlist = options.netlist(cell)?;
+        let results = Results::read_for(&options.results(cell), &netlist)?;
+        all.push(results);
+    }
+    crate::report::write(options, &shipped, &all, &folder)?;
+    timer.stop(0, 0);
+    Ok(())
+}
+
+pub fn verify(options: &Options) -> Result<()> {
+    let timer = Timer::start("verify");
+    let (transients, cached) = crate::verify::run(options)?;
+    timer.stop(transients, cached);
+    Ok(())
 }
 
 pub fn run(options: &Options) -> Result<()> {

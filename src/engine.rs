@@ -182,7 +182,7 @@ impl<S: Simulator + 'static> Engine<S> {
     }
 
     /// Run every group to its end. Groups advance independently; a failed point stops the whole run.
-    pub fn run(&mut self, groups: &mut [Box<dyn Group>]) -> Result<()> {
+    pub fn run(&mut self, groups: &mut [&mut dyn Group]) -> Result<()> {
         let pool = rayon::ThreadPoolBuilder::new().num_threads(self.workers).build()?;
         let (sender, receiver) = mpsc::channel::<Message>();
         let mut rounds: Vec<Option<Round>> = groups.iter().map(|_| None).collect();
@@ -299,7 +299,7 @@ impl<S: Simulator + 'static> Engine<S> {
     }
 
     /// Check every result of a finished round, cache it and hand it to its group.
-    fn close(&self, groups: &mut [Box<dyn Group>], rounds: &mut [Option<Round>], index: usize, idle: &mut Vec<usize>) -> Result<()> {
+    fn close(&self, groups: &mut [&mut dyn Group], rounds: &mut [Option<Round>], index: usize, idle: &mut Vec<usize>) -> Result<()> {
         let round = rounds[index].take().context("no round to close")?;
         let mut outcomes = Vec::with_capacity(round.requests.len());
         for (slot, (request, outcome)) in round.requests.iter().zip(round.outcomes).enumerate() {
@@ -446,12 +446,12 @@ mod tests {
     #[test]
     fn groups_advance_and_keep_point_order() {
         let (template, setup) = parts();
-        let mut groups: Vec<Box<dyn Group>> = vec![
-            Box::new(Root { low: 0.0, high: 2.0, rounds: 0, template: template.clone(), setup: setup.clone() }),
-            Box::new(Many { count: 90, done: false, template, setup, seen: vec![] }),
-        ];
+        let mut root = Root { low: 0.0, high: 2.0, rounds: 0, template: template.clone(), setup: setup.clone() };
+        let mut many = Many { count: 90, done: false, template, setup, seen: vec![] };
         let mut engine = Engine::new(Fake::new(|_, point| Some(point.get("x") * point.get("x"))), 2, scratch("order"), None);
-        engine.run(&mut groups).unwrap();
+        engine.run(&mut [&mut root, &mut many]).unwrap();
+        assert!((root.low - 2f64.sqrt()).abs() < 1e-5);
+        assert_eq!(many.seen, (0..90).map(|k| (k * k) as f64).collect::<Vec<_>>());
         assert!(engine.stats.transients >= 90 + 20);
         let decks = engine.simulator.decks.lock().unwrap().clone();
         assert!(decks.iter().all(|points| *points <= DECK_POINTS));
@@ -460,9 +460,9 @@ mod tests {
     #[test]
     fn packs_by_free_workers() {
         let (template, setup) = parts();
-        let mut groups: Vec<Box<dyn Group>> = vec![Box::new(Many { count: 10, done: false, template, setup, seen: vec![] })];
+        let mut many = Many { count: 10, done: false, template, setup, seen: vec![] };
         let mut engine = Engine::new(Fake::new(|_, point| Some(point.get("x"))), 4, scratch("pack"), None);
-        engine.run(&mut groups).unwrap();
+        engine.run(&mut [&mut many]).unwrap();
         let mut decks = engine.simulator.decks.lock().unwrap().clone();
         decks.sort();
         assert_eq!(decks, vec![1, 3, 3, 3]);
@@ -471,9 +471,9 @@ mod tests {
     #[test]
     fn a_missing_result_names_the_point() {
         let (template, setup) = parts();
-        let mut groups: Vec<Box<dyn Group>> = vec![Box::new(Many { count: 3, done: false, template, setup, seen: vec![] })];
+        let mut many = Many { count: 3, done: false, template, setup, seen: vec![] };
         let mut engine = Engine::new(Fake::new(|_, point| (point.get("x") != 1.0).then_some(1.0)), 1, scratch("missing"), None);
-        let error = format!("{:#}", engine.run(&mut groups).unwrap_err());
+        let error = format!("{:#}", engine.run(&mut [&mut many]).unwrap_err());
         assert!(error.contains("x=1e0") && error.contains("gave no y"), "{error}");
     }
 
@@ -482,10 +482,10 @@ mod tests {
         let folder = scratch("cache");
         let (template, setup) = parts();
         for expected in [3, 0] {
-            let mut groups: Vec<Box<dyn Group>> =
-                vec![Box::new(Many { count: 3, done: false, template: template.clone(), setup: setup.clone(), seen: vec![] })];
+            let mut many = Many { count: 3, done: false, template: template.clone(), setup: setup.clone(), seen: vec![] };
             let mut engine = Engine::new(Fake::new(|_, point| Some(point.get("x") + 0.5)), 2, folder.join("runs"), Some(Cache::new(folder.join("cache"))));
-            engine.run(&mut groups).unwrap();
+            engine.run(&mut [&mut many]).unwrap();
+            assert_eq!(many.seen, vec![0.5, 1.5, 2.5]);
             assert_eq!(engine.stats.transients, expected);
         }
     }

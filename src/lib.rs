@@ -11,3 +11,6 @@ pub mod models;
 pub mod netlist;
 pub mod results;
 pub mod table;
+pub mod model;
+pub mod report;
+pub mod verify;

@@ -37,6 +37,8 @@ fn key(slew: f64, load: f64) -> Key {
 /// One output arc on the kit's grid, refined where interpolation between grid points misses.
 pub struct ClockToQ {
     pub label: String,
+    cell: String,
+    derate: f64,
     arc: CellArc,
     slews: Vec<f64>,
     loads: Vec<f64>,
@@ -71,6 +73,8 @@ impl ClockToQ {
         );
         Ok(ClockToQ {
             label: format!("{} {}->{} {}", crate::kit::short_name(&bench.cell.name), arc.related_pin, arc.pin, arc.timing_type),
+            cell: crate::kit::short_name(&bench.cell.name).to_string(),
+            derate: bench.header.slew_derate_from_library,
             arc: arc.clone(),
             slews,
             loads,
@@ -203,7 +207,7 @@ impl Group for ClockToQ {
     }
 
     fn job(&self) -> String {
-        format!("clock_to_q_{}_{}", self.arc.related_pin, self.arc.pin)
+        format!("{}/clock_to_q_{}_{}", self.cell, self.arc.related_pin, self.arc.pin)
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
@@ -232,7 +236,7 @@ impl Group for ClockToQ {
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
-        let derate = 1.0;
+        let derate = self.derate;
         match self.phase {
             Phase::Grid => {
                 for ((slew, load), outcome) in self.asked.iter().zip(&outcomes) {

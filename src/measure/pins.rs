@@ -141,7 +141,7 @@ impl Group for Capacitance {
     }
 
     fn job(&self) -> String {
-        "pin_capacitance".into()
+        format!("{}/pin_capacitance", self.label.split(' ').next().unwrap_or(""))
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
@@ -256,7 +256,7 @@ impl Group for Leakage {
     }
 
     fn job(&self) -> String {
-        "leakage".into()
+        format!("{}/leakage", self.label.split(' ').next().unwrap_or(""))
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
@@ -330,5 +330,100 @@ mod tests {
         let mut missing = outcome.clone();
         missing.remove("i_vnb");
         assert!(standing_power(&missing, 1.8, true, false).is_err());
+    }
+}
+
+/// Second method for one pin and state: the delay of a resistor into the pin, against the same
+/// resistor into a known capacitor. The ratio of the delays is the ratio of the capacitances.
+pub struct ResistorDelay {
+    label: String,
+    pub moved: Move,
+    pub when: String,
+    reference_farads: f64,
+    template: Arc<Template>,
+    setup: Arc<Setup>,
+    point: Point,
+    found: Option<f64>,
+}
+
+/// Resistor of the second method; with about 2 fF it gives some 100 ps, far above the 1 ps step.
+const OHMS: f64 = 50e3;
+const REFERENCE_FARADS: f64 = 2e-15;
+
+impl ResistorDelay {
+    pub fn new(bench: &Bench, template: Arc<Template>, clock: &str, data: &str, state: &str, moved: Move, load: f64) -> Result<ResistorDelay> {
+        if !moved.rising {
+            bail!("the resistor bench compares a rising pin with a rising reference");
+        }
+        let setup = bench.setup(
+            TABLE_OPTIONS,
+            &[
+                ("clock", clock.to_string()),
+                ("data", data.to_string()),
+                ("loads", loads(bench, load)),
+                ("pin", moved.pin.clone()),
+                ("edge", "rise".to_string()),
+                ("v_half", number(0.5 * bench.vdd())),
+            ],
+        );
+        let mut pairs = sequence(bench, clock, data, &moved, 1e-12);
+        let t3 = pairs.iter().find(|(name, _)| *name == "t3").unwrap().1;
+        let stop = t3 + 20.0 * OHMS * REFERENCE_FARADS + SETTLE;
+        let (clock_ohms, data_ohms) = if moved.pin == clock { (OHMS, 1.0) } else { (1.0, OHMS) };
+        pairs.extend([
+            ("step", 1e-12),
+            ("ohms", OHMS),
+            ("clock_ohms", clock_ohms),
+            ("data_ohms", data_ohms),
+            ("reference_farads", REFERENCE_FARADS),
+            ("tstop", stop),
+            ("tstep", 1e-12),
+        ]);
+        Ok(ResistorDelay {
+            label: format!("{} pin {} by resistor delay", crate::kit::short_name(&bench.cell.name), moved.pin),
+            when: when(&moved, clock, data, state),
+            moved,
+            reference_farads: REFERENCE_FARADS,
+            template,
+            setup,
+            point: Point::new(&pairs),
+            found: None,
+        })
+    }
+
+    pub fn finish(&self) -> Result<f64> {
+        self.found.context("the resistor bench did not run")
+    }
+}
+
+/// Capacitance from the two delays of the same resistor.
+pub fn from_delays(pin_delay: f64, reference_delay: f64, reference_farads: f64) -> Result<f64> {
+    if !(pin_delay > 0.0 && reference_delay > 0.0 && reference_farads > 0.0) {
+        bail!("delays {pin_delay:e} and {reference_delay:e} give no capacitance");
+    }
+    Ok(reference_farads * pin_delay / reference_delay)
+}
+
+impl Group for ResistorDelay {
+    fn name(&self) -> String {
+        self.label.clone()
+    }
+
+    fn job(&self) -> String {
+        format!("{}/pin_resistor_delay", self.label.split(' ').next().unwrap_or(""))
+    }
+
+    fn propose(&mut self) -> Result<Vec<Request>> {
+        if self.found.is_some() {
+            return Ok(vec![]);
+        }
+        Ok(vec![Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point.clone(), optional: vec![] }])
+    }
+
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        let outcome = outcomes.first().context("no outcome")?;
+        let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
+        self.found = Some(from_delays(get("pin_delay")?, get("reference_delay")?, self.reference_farads)?);
+        Ok(())
     }
 }
