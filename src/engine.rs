@@ -189,7 +189,7 @@ impl<S: Simulator + 'static> Engine<S> {
         let mut counts = vec![(0usize, 0usize, 0usize); groups.len()];
         let mut finished = vec![false; groups.len()];
         let mut in_flight = 0usize;
-        let mut idle: Vec<usize> = (0..groups.len()).collect();
+        let mut idle: Vec<usize> = (0..groups.len()).rev().collect();
 
         loop {
             // PROPOSE
@@ -230,7 +230,12 @@ impl<S: Simulator + 'static> Engine<S> {
                 counts[index].1 += waiting.len();
 
                 // PACK
-                let free = self.workers.saturating_sub(in_flight).max(1);
+                // With every worker busy, the round is still split for all of them, so that it
+                // does not wait behind others as one long deck.
+                let free = match self.workers.saturating_sub(in_flight) {
+                    0 => self.workers,
+                    some => some,
+                };
                 let mut batches: BTreeMap<(String, usize), Vec<usize>> = BTreeMap::new();
                 for slot in waiting {
                     let request = &round.requests[slot];

@@ -2,7 +2,7 @@ use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::sync::Arc;
 
-use super::{Bench, TABLE_OPTIONS, time_step};
+use super::{Bench, TABLE_OPTIONS, time_step, transition_estimate};
 use crate::cell::Arc as CellArc;
 use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
@@ -110,7 +110,7 @@ impl ClockToQ {
             ("edge_fall", edge_fall),
             ("edge_rise", edge_rise),
             ("tstop", stop),
-            ("tstep", time_step(stop)),
+            ("tstep", time_step(transition_estimate(load))),
         ])
     }
 

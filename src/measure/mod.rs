@@ -99,7 +99,14 @@ impl Bench {
     }
 }
 
-/// Time step that keeps crossings within a fraction of a picosecond on short runs.
-pub fn time_step(stop: f64) -> f64 {
-    (stop / 5000.0).max(2e-12)
+/// Largest time step for a bench whose fastest edge of interest takes about `transition`.
+/// A twentieth of it keeps the measured crossings within a few tenths of a picosecond; at 10 ps
+/// steps a 20 ps output edge read 2 ps long.
+pub fn time_step(transition: f64) -> f64 {
+    (transition / 20.0).clamp(1e-12, 20e-12)
+}
+
+/// Rough output transition of a hd cell into `load`, only to choose the time step.
+pub fn transition_estimate(load: f64) -> f64 {
+    15e-12 + 5e3 * load
 }

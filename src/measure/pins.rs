@@ -1,7 +1,7 @@
 use anyhow::{Context, Result, bail};
 use std::sync::Arc;
 
-use super::{Bench, TABLE_OPTIONS, time_step};
+use super::{Bench, TABLE_OPTIONS, time_step, transition_estimate};
 use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
 use crate::results::{CapacitanceState, LeakageState, PinCapacitance};
@@ -112,7 +112,7 @@ impl Capacitance {
                 let mut pairs = sequence(bench, clock, data, moved, last_ramp);
                 let t3 = pairs.iter().find(|(name, _)| *name == "t3").unwrap().1;
                 let stop = t3 + last_ramp + SETTLE;
-                pairs.extend([("clock_ramp", last_ramp), ("data_ramp", last_ramp), ("tstop", stop), ("tstep", time_step(stop))]);
+                pairs.extend([("clock_ramp", last_ramp), ("data_ramp", last_ramp), ("tstop", stop), ("tstep", time_step(last_ramp.max(transition_estimate(load))))]);
                 Point::new(&pairs)
             })
             .collect();

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan.
+They worked concrete cases through it and reported only faults they could show. Every finding changed
+the plan. A second reading of the plan and the specification added case S1. The table keeps, for each
+finding, the failing case, its severity, the fix and what covers it now. "Not covered yet" names the
+part of the work that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - dlxtp_1 setup_falling with D rising and a 2 ns settled reference. The latch is transparent, so Q
+       rises before GATE falls, the clock-to-Q is negative or absent, no bracket checks out, and the
+       metastability fit would report the offset slope as tau.
+     - high
+     - The latch is timed from its data: pushout uses the D to Q delay, the offset is measured to the
+       closing GATE edge, and the fit uses the delay from the closing edge over points where Q crosses
+       after it.
+     - Not covered yet. Comes with the dlxtp_1 cell (``plan:cell:sky130_fd_sc_hd__dlxtp_1``).
+   * - R2
+     - dfrtp_1 removal: the correct outcome leaves Q at 0, so there is no Q edge and the pushout
+       reference fails. The same holds for SET_B removal and the DE arcs of edfxtp_1.
+     - high
+     - A disturbance bound (Q within 10% of the supply of its rail) replaces pushout on these arcs, and
+       the report names the criterion of every table.
+     - Not covered yet. The criterion and its unit test come with the setup and hold search (second
+       issue, part 4); the arcs come with their cells.
+   * - R3
+     - Yosys ``dfflibmap`` with a library holding only dlxtp_1 or only a scan flop stops with
+       "$_DFF_P_ cannot be legalized", so mapping a synchronizer with each single-cell library fails.
+     - high
+     - The synchronizer is mapped with all written libraries of the corner read together, with a latch
+       design for dlxtp_1 and a reset or set flop for dfrtp_1 and dfsbp_1. sdfxtp_4 is checked
+       structurally and its mapping stands on the pending list.
+     - Not covered yet (``plan:gate:yosys_mapping``).
+   * - R4
+     - ss_100C_1v60, clock slew 0.01 ns, data slew 1.5 ns: shipped setups reach 2.07 ns, so a fixed
+       2 ns settled reference is already pushed out and the setup found is optimistic.
+     - medium
+     - The reference offset is the pass-fail boundary plus both full ramps plus 200 ps, confirmed flat by
+       a second point 1 ns further out (within 0.5%), else an error.
+     - Not covered yet. Comes with the setup and hold search (second issue, part 3), with a fake
+       simulator whose delay still falls at the first reference.
+   * - R5
+     - ``imsettle run --netlist plain`` wrote the same results and Liberty paths as the extracted run, so
+       a cheap model rebuild could leave a library about 30% fast, which sign-off fails.
+     - medium
+     - Plain runs write under ``build/plain/``. Results and Liberty headers record the netlist kind and
+       hash, and the model, report and verify stages refuse a mismatch.
+     - ``netlist::tests::another_kind_or_hash_is_refused`` and
+       ``verify::tests::a_header_of_another_netlist_is_refused``; the plain run named in the README.
+   * - R6
+     - CI budget: each sequential round paid a 4.3 s model load and the t_m bisection needed 33 to 44
+       rounds, so CI came to 52 to 65 minutes on two cores.
+     - high
+     - Decks include only the combined library's FET files. t_m starts from the setup search's pass-fail
+       bracket and stops at 1e-16 s. Pass-fail and pushout share points.
+     - ``tests/models.rs`` keeps the lean files equal to the whole section within 0.05%; the 2-core CI
+       time is in the closing note of the first issue. The t_m parts come with the metastability fit.
+   * - R7
+     - The netlist fault and a bench fault invalidated every packed deck of dfxtp_2, so the sign-off's
+       fault runs characterised the cell again, 1,460 to 2,100 CPU s.
+     - high
+     - Results are cached by point. Writer and fit faults rebuild with ``imsettle model`` only. The
+       netlist fault reruns only the rise-data metastability and the search that seeds it.
+     - ``engine::tests::cached_points_are_not_simulated_twice``; the ps-to-ns fault, whose build reruns
+       only ``imsettle model``. The netlist fault comes with the metastability fit.
+   * - R8
+     - A 1e-18 s t_m bracket is below what the solver resolves at reltol=1e-6 (a 16.7 ps ramp moves
+       1.1e-7 V in 1e-18 s).
+     - medium
+     - Stop at 1e-16 s; fitted points lie at least ten bracket widths from t_m.
+     - Not covered yet. Comes with the metastable point (third issue, part 1).
+   * - R9
+     - 72 constraint searches packed into decks of 40 gave two processes a round, and a one-point t_m
+       round waited for a 24 s deck, so 8 cores ran no faster than 2.
+     - medium
+     - Groups advance on their own, and decks hold ceil(points / free workers) points.
+     - ``engine::tests::groups_advance_and_keep_point_order`` and ``engine::tests::packs_by_free_workers``;
+       the CI runs timed on two and eight cores.
+   * - R10
+     - MTBF recomputed to 1e-9 relative multiplies the error of tau by about 70, so tau written with 10
+       decimals in ns misses the bound.
+     - low
+     - metastability.csv carries round-trip precision, and ``tcl/mtbf.tcl`` reads it.
+     - Not covered yet. Comes with the MTBF recompute (third issue, part 7).
+   * - R11
+     - Constraint tables were never checked between grid points. The shipped D fall setup of dfxtp_2 is
+       105.8, -8.4 and -96.7 ps at clock slews 0.01, 0.5 and 1.5 ns, so interpolation at 1.0 ns can be
+       20 ps off against a 2 ps gate.
+     - medium
+     - Centres of constraint grid cells are searched and midpoints added where interpolation misses by
+       more than 2 ps. The finer bisection also runs between grid points.
+     - Not covered yet. Comes with grid refinement of the constraint tables (second issue, part 5). The
+       clock-to-Q tables already get the same centre check.
+   * - R12
+     - "The largest slope" of delay against ln(distance) picks the least negative slope, the smallest
+       tau, so MTBF comes out high by about 10^16.
+     - medium
+     - tau is the negated slope of the steepest window, the largest tau, with a unit test of unequal
+       windows in both orders.
+     - Not covered yet. Comes with the fit (third issue, part 3) and the smallest-slope fault.
+   * - S1
+     - Setup class figure 30 ps, shipped setup 200 ps, measured 50 ps: the plan calls the shipped value
+       trusted because it lies on the safe side, although it is 150 ps off. A bench error that makes our
+       constraints too small would also make every shipped value look safe.
+     - medium
+     - A shipped constraint is trusted only when it lies within the figure of ours in absolute value.
+       One smaller than ours by more is optimistic, one larger by more is pessimistic, and both are
+       listed as misses.
+     - Not covered yet. Comes with the findings table (second issue, part 10);
+       ``plan:report:pessimistic_verdict``.
