@@ -1,0 +1,250 @@
+use super::{Group, Value};
+use crate::kit::{Header, OperatingConditions, Thresholds, Unit, Units};
+use anyhow::{Context, Result, bail};
+use std::path::Path;
+
+pub(super) fn header(root: &Group, path: &Path) -> Result<Header> {
+    let library = root.name().with_context(|| format!("{}:{}: the library group has no name", path.display(), root.line))?;
+
+    let units = Units {
+        time: unit(root, "time_unit", "s", path)?,
+        voltage: unit(root, "voltage_unit", "V", path)?,
+        current: unit(root, "current_unit", "A", path)?,
+        leakage_power: unit(root, "leakage_power_unit", "W", path)?,
+        capacitive_load: capacitive_load_unit(root, path)?,
+        pulling_resistance: unit(root, "pulling_resistance_unit", "ohm", path)?,
+    };
+
+    let thresholds = Thresholds {
+        input_rise: root.single_number("input_threshold_pct_rise", path)?,
+        input_fall: root.single_number("input_threshold_pct_fall", path)?,
+        output_rise: root.single_number("output_threshold_pct_rise", path)?,
+        output_fall: root.single_number("output_threshold_pct_fall", path)?,
+        slew_lower_rise: root.single_number("slew_lower_threshold_pct_rise", path)?,
+        slew_lower_fall: root.single_number("slew_lower_threshold_pct_fall", path)?,
+        slew_upper_rise: root.single_number("slew_upper_threshold_pct_rise", path)?,
+        slew_upper_fall: root.single_number("slew_upper_threshold_pct_fall", path)?,
+    };
+
+    let mut operating_conditions = Vec::new();
+    for group in root.groups_of("operating_conditions") {
+        let name = group.name().with_context(|| format!("{}:{}: operating_conditions has no name", path.display(), group.line))?;
+        operating_conditions.push(OperatingConditions {
+            name: name.to_string(),
+            process: group.single_number("process", path)?,
+            voltage: group.single_number("voltage", path)?,
+            temperature: group.single_number("temperature", path)?,
+            tree_type: match group.attribute("tree_type") {
+                Some(_) => Some(group.single_text("tree_type", path)?.to_string()),
+                None => None,
+            },
+        });
+    }
+    if operating_conditions.is_empty() {
+        bail!("{}:{}: the library group has no operating_conditions group", path.display(), root.line);
+    }
+    let default_operating_conditions = root.single_text("default_operating_conditions", path)?;
+    if !operating_conditions.iter().any(|conditions| conditions.name == default_operating_conditions) {
+        let line = root.single("default_operating_conditions", path)?.line;
+        bail!(
+            "{}:{line}: default_operating_conditions names {default_operating_conditions}, which no operating_conditions group declares",
+            path.display()
+        );
+    }
+
+    let mut voltage_map = Vec::new();
+    for attribute in root.attributes_named("voltage_map") {
+        let entry = match attribute.values.as_slice() {
+            [Value::Text(name), value] => value.number().map(|voltage| (name.clone(), voltage)),
+            _ => None,
+        };
+        let entry = entry.with_context(|| format!("{}:{}: voltage_map must hold a name and a voltage", path.display(), attribute.line))?;
+        voltage_map.push(entry);
+    }
+    if voltage_map.is_empty() {
+        bail!("{}:{}: the library group has no voltage_map", path.display(), root.line);
+    }
+
+    Ok(Header {
+        library: library.to_string(),
+        delay_model: root.single_text("delay_model", path)?.to_string(),
+        units,
+        thresholds,
+        slew_derate_from_library: root.single_number("slew_derate_from_library", path)?,
+        nom_process: root.single_number("nom_process", path)?,
+        nom_voltage: root.single_number("nom_voltage", path)?,
+        nom_temperature: root.single_number("nom_temperature", path)?,
+        default_operating_conditions: default_operating_conditions.to_string(),
+        operating_conditions,
+        voltage_map,
+    })
+}
+
+/// A unit such as time_unit : "1ns", whose base must be `base`.
+fn unit(root: &Group, name: &str, base: &str, path: &Path) -> Result<Unit> {
+    let text = root.single_text(name, path)?;
+    let line = root.single(name, path)?.line;
+    let split = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(text.len());
+    let multiplier = text[..split].parse::<f64>().ok();
+    let scale = multiplier.zip(prefix_decade(&text[split..], base)).map(|(multiplier, decade)| shift(multiplier, decade));
+    let scale = scale.with_context(|| format!("{}:{line}: {name} \"{text}\" is not a unit of {base}", path.display()))?;
+    Ok(Unit { scale, text: text.to_string() })
+}
+
+/// capacitive_load_unit (1, "pf"), the one unit that Liberty gives as a complex attribute.
+fn capacitive_load_unit(root: &Group, path: &Path) -> Result<Unit> {
+    let attribute = root.single("capacitive_load_unit", path)?;
+    let unit = match attribute.values.as_slice() {
+        [multiplier, Value::Text(suffix)] => multiplier
+            .number()
+            .zip(prefix_decade(suffix, "f"))
+            .map(|(multiplier, decade)| Unit { scale: shift(multiplier, decade), text: format!("{multiplier}{suffix}") }),
+        _ => None,
+    };
+    unit.with_context(|| {
+        format!("{}:{}: capacitive_load_unit must hold a number and a unit of farads such as \"pf\"", path.display(), attribute.line)
+    })
+}
+
+/// Power of ten of a unit suffix such as "ns" or "kohm". The base is matched in any case, the SI prefix exactly.
+fn prefix_decade(suffix: &str, base: &str) -> Option<i32> {
+    let split = suffix.len().checked_sub(base.len())?;
+    if !suffix.is_char_boundary(split) || !suffix[split..].eq_ignore_ascii_case(base) {
+        return None;
+    }
+    match &suffix[..split] {
+        "" => Some(0),
+        "M" => Some(6),
+        "k" | "K" => Some(3),
+        "m" => Some(-3),
+        "u" => Some(-6),
+        "n" => Some(-9),
+        "p" => Some(-12),
+        "f" => Some(-15),
+        _ => None,
+    }
+}
+
+/// Library units to SI. Where the scale is a power of ten the decimal exponent is shifted instead of
+/// multiplying, because 0.01 * 1e-9 lands one step above the double nearest 1e-11.
+pub(super) fn to_si(value: f64, scale: f64) -> f64 {
+    let decade = scale.log10().round() as i32;
+    if shift(1.0, decade) == scale { shift(value, decade) } else { value * scale }
+}
+
+/// value * 10^decades, rounded once from the shortest decimal that gives `value`.
+fn shift(value: f64, decades: i32) -> f64 {
+    let written = format!("{value:e}");
+    let Some((mantissa, exponent)) = written.split_once('e') else {
+        return value * 10f64.powi(decades);
+    };
+    let exponent: i32 = exponent.parse().unwrap_or(0);
+    format!("{mantissa}e{}", exponent + decades).parse().unwrap_or(value * 10f64.powi(decades))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::super::{KitLibrary, case};
+    use super::*;
+
+    fn read_case(name: &str) -> Result<KitLibrary> {
+        KitLibrary::read(&case(name))
+    }
+
+    #[test]
+    fn header_reads_back_exactly() {
+        let header = read_case("flop.lib").unwrap().header;
+        let expected = Header {
+            library: "imsettle_cases".into(),
+            delay_model: "table_lookup".into(),
+            units: Units {
+                time: Unit { scale: 1e-9, text: "1ns".into() },
+                voltage: Unit { scale: 1.0, text: "1V".into() },
+                current: Unit { scale: 1e-3, text: "1mA".into() },
+                leakage_power: Unit { scale: 1e-9, text: "1nW".into() },
+                capacitive_load: Unit { scale: 1e-12, text: "1pf".into() },
+                pulling_resistance: Unit { scale: 1e3, text: "1kohm".into() },
+            },
+            thresholds: Thresholds {
+                input_rise: 51.0,
+                input_fall: 49.0,
+                output_rise: 52.0,
+                output_fall: 48.0,
+                slew_lower_rise: 21.0,
+                slew_lower_fall: 19.0,
+                slew_upper_rise: 81.0,
+                slew_upper_fall: 79.0,
+            },
+            slew_derate_from_library: 0.5,
+            nom_process: 1.0,
+            nom_voltage: 1.8,
+            nom_temperature: 25.0,
+            default_operating_conditions: "tt_025C_1v80".into(),
+            operating_conditions: vec![
+                OperatingConditions {
+                    name: "tt_025C_1v80".into(),
+                    process: 1.0,
+                    voltage: 1.8,
+                    temperature: 25.0,
+                    tree_type: Some("balanced_tree".into()),
+                },
+                OperatingConditions { name: "tt_100C_1v80".into(), process: 1.0, voltage: 1.8, temperature: 100.0, tree_type: None },
+            ],
+            voltage_map: vec![("VGND".into(), 0.0), ("VPWR".into(), 1.8)],
+        };
+        assert_eq!(header, expected);
+    }
+
+    #[test]
+    fn missing_header_attribute_names_it_and_the_file() {
+        let error = read_case("no_derate.lib").unwrap_err().to_string();
+        assert!(error.contains("no_derate.lib:1:"), "{error}");
+        assert!(error.contains("has no slew_derate_from_library"), "{error}");
+    }
+
+    #[test]
+    fn repeated_header_attribute_is_refused() {
+        let error = read_case("twice.lib").unwrap_err().to_string();
+        assert!(error.contains("twice.lib:4: time_unit is given twice"), "{error}");
+        assert!(error.contains("at lines 3 and 4"), "{error}");
+    }
+
+    #[test]
+    fn unknown_default_operating_conditions_is_refused() {
+        let error = read_case("nokit_conditions.lib").unwrap_err().to_string();
+        assert!(error.contains("nokit_conditions.lib:9: default_operating_conditions names nokit"), "{error}");
+    }
+
+    #[test]
+    fn unit_suffixes() {
+        assert_eq!(prefix_decade("ns", "s"), Some(-9));
+        assert_eq!(prefix_decade("ps", "s"), Some(-12));
+        assert_eq!(prefix_decade("kohm", "ohm"), Some(3));
+        assert_eq!(prefix_decade("Mohm", "ohm"), Some(6));
+        assert_eq!(prefix_decade("mV", "V"), Some(-3));
+        assert_eq!(prefix_decade("ff", "f"), Some(-15));
+        assert_eq!(prefix_decade("pF", "f"), Some(-12));
+        assert_eq!(prefix_decade("V", "V"), Some(0));
+        assert_eq!(prefix_decade("ns", "V"), None);
+        assert_eq!(prefix_decade("xs", "s"), None);
+        assert_eq!(prefix_decade("", "ohm"), None);
+    }
+
+    #[test]
+    fn bad_unit_is_refused() {
+        let error = read_case("bad_unit.lib").unwrap_err().to_string();
+        assert!(error.contains("bad_unit.lib:3: time_unit \"1nV\" is not a unit of s"), "{error}");
+    }
+
+    #[test]
+    fn si_conversion_shifts_the_exponent() {
+        assert_eq!(to_si(0.01, 1e-9), 1e-11);
+        assert_eq!(to_si(0.0005, 1e-12), 5e-16);
+        assert_eq!(to_si(-0.0083678, 1e-9), -8.3678e-12);
+        assert_eq!(to_si(2.0, 1e3), 2e3);
+        assert_eq!(to_si(3.0, 1.0), 3.0);
+        assert_eq!(to_si(0.0, 1e-9), 0.0);
+        assert_eq!(to_si(1.5, 2.5), 3.75);
+        assert_eq!(shift(10.0, -12), 1e-11);
+    }
+}

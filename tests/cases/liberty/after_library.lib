@@ -1,0 +1,4 @@
+library ("after_library") {
+    time_unit : "1ns";
+}
+}

@@ -1,0 +1,3 @@
+library ("bad_arguments") {
+    voltage_map("VPWR" 1.8);
+}

@@ -1,0 +1,3 @@
+library ("missing_value") {
+    time_unit : ;
+}

@@ -1,0 +1,3 @@
+cell ("flop") {
+    area : 21.2704;
+}

@@ -1,0 +1,3 @@
+library ("trailing_comma") {
+    voltage_map("VPWR", 1.8, );
+}
