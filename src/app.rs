@@ -123,6 +123,7 @@ pub fn measure(options: &Options) -> Result<()> {
     let shipped = options.shipped()?;
     let clock_template = Arc::new(Template::load(&options.root, "clock_to_q")?);
     let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
+    let state_template = Template::load(&options.root, "leakage_state")?;
     let leakage_template = Arc::new(Template::load(&options.root, "leakage")?);
 
     struct Work {
@@ -143,7 +144,7 @@ pub fn measure(options: &Options) -> Result<()> {
         let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise")?;
         let (slew, load) = (first(&grid.index_1)?, first(&grid.index_2)?);
         let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
-        let leakage = pins::Leakage::new(&bench, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load);
+        let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;
         work.push(Work { bench, arcs, capacitance, leakage });
     }
 

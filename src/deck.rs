@@ -53,7 +53,9 @@ impl Template {
                 }
             })
             .collect::<Vec<_>>();
-        if results.is_empty() {
+        // A block may get its measures later from a deck-wide placeholder (see specialise).
+        let open = block.lines().any(|line| line.trim().starts_with("{{"));
+        if results.is_empty() && !open {
             bail!("the point block measures nothing");
         }
         Ok(Template { name: name.to_string(), text: text.to_string(), head: text[..begin].to_string(), block, tail: text[tail_start..].to_string(), results })
@@ -61,6 +63,14 @@ impl Template {
 
     pub fn results(&self) -> &[String] {
         &self.results
+    }
+
+    /// A template with some deck-wide placeholders filled before the point block is read, for
+    /// benches whose measures depend on the cell (one per inner net, say).
+    pub fn specialise(&self, values: &[(&str, String)]) -> Result<Template> {
+        let lookup = |name: &str| values.iter().find(|(key, _)| *key == name).map(|(_, value)| value.clone()).or_else(|| Some(format!("{{{{{name}}}}}")));
+        let text = fill(&self.text, &lookup, &self.name)?;
+        Template::parse(&self.name, &text)
     }
 }
 
@@ -117,6 +127,9 @@ fn fill(text: &str, lookup: &dyn Fn(&str) -> Option<String>, what: &str) -> Resu
 /// Text of a deck that runs the points in order, each tagged so its results can be told apart.
 pub fn render(template: &Template, setup: &Setup, points: &[Point]) -> Result<String> {
     let first = points.first().context("a deck needs at least one point")?;
+    if template.results().is_empty() {
+        bail!("{}: the point block measures nothing", template.name);
+    }
     let names: Vec<&String> = first.params.keys().collect();
     if points.iter().any(|point| point.params.keys().collect::<Vec<_>>() != names) {
         bail!("points of one deck must set the same parameters");
@@ -157,10 +170,11 @@ pub fn parse_log(log: &str, points: usize, results: &[String]) -> Vec<BTreeMap<S
             ["@results", number] => current = number.parse().ok().filter(|n| *n < points),
             ["@end", _] => current = None,
             [name, "=", value] => {
-                if let (Some(point), Ok(value)) = (current, value.parse::<f64>()) {
-                    if results.iter().any(|result| result.eq_ignore_ascii_case(name)) && value.is_finite() {
-                        found[point].insert(name.to_lowercase(), value);
-                    }
+                if let (Some(point), Ok(value)) = (current, value.parse::<f64>())
+                    && results.iter().any(|result| result.eq_ignore_ascii_case(name))
+                    && value.is_finite()
+                {
+                    found[point].insert(name.to_lowercase(), value);
                 }
             }
             _ => {}

@@ -343,9 +343,11 @@ impl<S: Simulator + 'static> Engine<S> {
 pub mod fake {
     use super::*;
 
+    type Formula = Box<dyn Fn(&str, &Point) -> Option<f64> + Send + Sync>;
+
     /// A closed-form simulator: each result is a function of the point's parameters.
     pub struct Fake {
-        pub formula: Box<dyn Fn(&str, &Point) -> Option<f64> + Send + Sync>,
+        pub formula: Formula,
         pub decks: Mutex<Vec<usize>>,
     }
 

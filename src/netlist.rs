@@ -79,10 +79,10 @@ pub fn subcircuit<'a>(text: &'a str, cell: &str) -> Option<&'a str> {
         let words: Vec<&str> = line.split_whitespace().collect();
         if start.is_none() && words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
             start = Some(offset);
-        } else if let Some(begin) = start {
-            if words.first().is_some_and(|word| word.eq_ignore_ascii_case(".ends")) {
-                return Some(&text[begin..offset + line.len()]);
-            }
+        } else if let Some(begin) = start
+            && words.first().is_some_and(|word| word.eq_ignore_ascii_case(".ends"))
+        {
+            return Some(&text[begin..offset + line.len()]);
         }
         offset += line.len();
     }
@@ -106,6 +106,27 @@ pub fn ports(text: &str, cell: &str) -> Option<Vec<String>> {
     Some(ports)
 }
 
+/// Nets inside a subcircuit that are not its ports, in order of first use.
+pub fn inner_nets(text: &str, cell: &str) -> Option<Vec<String>> {
+    let ports = ports(text, cell)?;
+    let body = subcircuit(text, cell)?;
+    let mut nets: Vec<String> = Vec::new();
+    for line in body.lines().skip(1) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let count = match words.first().map(|word| word.chars().next().unwrap_or(' ').to_ascii_uppercase()) {
+            Some('X') | Some('M') => 4,
+            Some('C') | Some('R') => 2,
+            _ => 0,
+        };
+        for net in words.iter().skip(1).take(count) {
+            if !ports.iter().any(|port| port == net) && !nets.iter().any(|known| known == net) && *net != "0" {
+                nets.push(net.to_string());
+            }
+        }
+    }
+    Some(nets)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -117,6 +138,13 @@ mod tests {
         assert_eq!(subcircuit(TEXT, "a").unwrap(), ".subckt a X Y\nM1 X Y 0 0 n\n.ends\n");
         assert_eq!(ports(TEXT, "b").unwrap(), vec!["P", "Q", "R"]);
         assert!(subcircuit(TEXT, "c").is_none());
+    }
+
+    #[test]
+    fn inner_nets_leave_out_ports() {
+        let text = ".subckt f A Y VSS\nX0 n1 A VSS VSS nfet w=1\nX1 Y n1 n2 VSS nfet w=1\nC0 n2 0 1f\nC1 n1 Y 1f\n.ends\n";
+        assert_eq!(inner_nets(text, "f").unwrap(), vec!["n1", "n2"]);
+        assert!(inner_nets(text, "g").is_none());
     }
 
     #[test]

@@ -114,3 +114,33 @@ impl Results {
         std::fs::write(path, serde_json::to_string_pretty(self)? + "\n").with_context(|| format!("{}: cannot write", path.display()))
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn netlist(kind: Kind, hash: &str) -> Netlist {
+        Netlist { kind, cell: "c".into(), path: "n".into(), hash: hash.into() }
+    }
+
+    #[test]
+    fn plain_outputs_never_land_on_extracted_ones() {
+        let root = Path::new("/p");
+        assert_eq!(path(&Kind::Extracted.build(root), "tt", "c"), Path::new("/p/build/results/tt/c.json"));
+        assert_eq!(path(&Kind::Plain.build(root), "tt", "c"), Path::new("/p/build/plain/results/tt/c.json"));
+    }
+
+    #[test]
+    fn results_of_another_netlist_or_garbled_ones_are_refused() {
+        let folder = std::env::temp_dir().join(format!("imsettle-results-{}", std::process::id()));
+        let file = folder.join("c.json");
+        let results = Results { cell: "c".into(), corner: "tt".into(), netlist_kind: Some(Kind::Plain), netlist_hash: "aa".into(), ..Default::default() };
+        results.write(&file).unwrap();
+        assert!(Results::read_for(&file, &netlist(Kind::Plain, "aa")).is_ok());
+        assert!(Results::read_for(&file, &netlist(Kind::Extracted, "aa")).is_err());
+        assert!(Results::read_for(&file, &netlist(Kind::Plain, "ab")).is_err());
+        std::fs::write(&file, "{\"cell\": ").unwrap();
+        assert!(Results::read(&file).is_err());
+        assert!(Results::read(&folder.join("missing.json")).is_err());
+    }
+}

@@ -26,7 +26,7 @@ impl Table {
             bail!("table values are not {} by {}", self.index_1.len(), columns);
         }
         for index in [&self.index_1, &self.index_2] {
-            if index.windows(2).any(|pair| !(pair[1] > pair[0])) {
+            if index.windows(2).any(|pair| pair[1].is_nan() || pair[1] <= pair[0]) {
                 bail!("table index is not strictly increasing: {index:?}");
             }
         }

@@ -64,7 +64,7 @@ pub fn run(options: &Options) -> Result<(usize, usize)> {
         let netlist = options.netlist(cell)?;
         let results = Results::read_for(&options.results(cell), &netlist)?;
         let library = options.library(cell);
-        check_library_header(&library, &netlist.kind.name().to_string(), &netlist.hash)?;
+        check_library_header(&library, netlist.kind.name(), &netlist.hash)?;
 
         // KIT MEDIAN
         rows.push(median_row(&clock_to_q_entries(&shipped, &results)?, limit, cell)?);

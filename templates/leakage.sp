@@ -1,4 +1,4 @@
-* Standing supply current of a rising-edge flop in one state, set by an earlier clock edge
+* Standing power of a rising-edge flop: DC operating point started from the voltages of a clocked transient
 {{models}}
 .include "{{netlist}}"
 .temp {{temp}}
@@ -12,9 +12,9 @@ Vvpb VPB 0 {vdd}
 Vvgnd VGND 0 0
 Vvnb VNB 0 0
 
-* STIMULUS
-Vclock {{clock}} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} {clock_side*vdd})
-Vdata {{data}} 0 pwl(0 {stored*vdd} {t2+2*ramp} {stored*vdd} {t2+3*ramp} {data_side*vdd})
+* INPUTS
+Vclock {{clock}} 0 {clock_side*vdd}
+Vdata {{data}} 0 {data_side*vdd}
 
 * DEVICE UNDER TEST
 Xdut {{ports}} {{cell}}
@@ -22,15 +22,19 @@ Xdut {{ports}} {{cell}}
 * LOADS
 {{loads}}
 
+* STATE
+{{nodesets}}
+
 .control
 * POINT
-tran {{tstep}} {{tstop}}
-meas tran i_vpwr avg i(Vvpwr) from={{window}} to={{tstop}}
-meas tran i_vpb avg i(Vvpb) from={{window}} to={{tstop}}
-meas tran i_vgnd avg i(Vvgnd) from={{window}} to={{tstop}}
-meas tran i_vnb avg i(Vvnb) from={{window}} to={{tstop}}
-meas tran i_clock avg i(Vclock) from={{window}} to={{tstop}}
-meas tran i_data avg i(Vdata) from={{window}} to={{tstop}}
+op
+let i_vpwr = i(Vvpwr)
+let i_vpb = i(Vvpb)
+let i_vgnd = i(Vvgnd)
+let i_vnb = i(Vvnb)
+let i_clock = i(Vclock)
+let i_data = i(Vdata)
+let output = v({{output}})
 * END POINT
 .endc
 .end

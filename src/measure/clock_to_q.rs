@@ -195,7 +195,7 @@ pub fn judge(tables: &[Table], slew: f64, load: f64, simulated: &[f64; 4]) -> Re
 fn four(outcome: &Outcome, derate: f64) -> Result<[f64; 4]> {
     let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
     let values = [get("cell_rise")?, get("cell_fall")?, get("rise_transition")? * derate, get("fall_transition")? * derate];
-    if values.iter().any(|value| !(*value > 0.0)) {
+    if values.iter().any(|value| value.is_nan() || *value <= 0.0) {
         bail!("a delay or transition is not positive: {values:?}");
     }
     Ok(values)
@@ -265,14 +265,104 @@ impl Group for ClockToQ {
                         continue;
                     }
                     self.passes[axis] += 1;
-                    self.added[axis].extend(&points);
                     let index = if axis == 0 { &mut self.slews } else { &mut self.loads };
-                    *index = merged(index, &points);
+                    let grown = merged(index, &points);
+                    self.added[axis].extend(grown.iter().filter(|point| !index.contains(point)));
+                    *index = grown;
                 }
                 self.phase = Phase::Grid;
             }
             Phase::Done => bail!("{}: outcomes after the end", self.label),
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::engine::{Engine, fake::Fake};
+    use crate::kit::{Kit, liberty::KitLibrary};
+    use crate::netlist::{Kind, Netlist};
+    use std::path::PathBuf;
+
+    const CELL: &str = "sky130_fd_sc_hd__dfxtp_2";
+
+    fn bench() -> Bench {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
+        let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
+        let header = KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
+        let netlist = Netlist::locate(&root, &kit, Kind::Extracted, CELL).unwrap();
+        let description = crate::cell::Cell::load(&root, CELL).unwrap();
+        Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap()
+    }
+
+    fn run(formula: fn(f64, f64) -> f64) -> ArcTables {
+        let bench = bench();
+        let template = Arc::new(Template::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), "clock_to_q").unwrap());
+        let arc = bench.cell.arcs[0].clone();
+        let mut group = ClockToQ::new(&bench, template, &arc, vec![1e-11, 0.5e-9, 1.5e-9], vec![0.5e-15, 12e-15, 300e-15], 1e-11).unwrap();
+        let fake = Fake::new(move |name, point| {
+            let (slew, load) = (point.get("clk_slew"), point.get("load"));
+            Some(match name {
+                "cell_rise" => formula(slew, load),
+                "cell_fall" => 2.8e-10 + 2e3 * load + 0.1 * slew,
+                _ => 2e-11 + 5e3 * load,
+            })
+        });
+        let scratch = std::env::temp_dir().join(format!("imsettle-refine-{}", std::process::id()));
+        let mut engine = Engine::new(fake, 2, scratch, None);
+        engine.run(&mut [&mut group]).unwrap();
+        group.finish().unwrap()
+    }
+
+    #[test]
+    fn a_bend_between_grid_points_adds_its_midpoint() {
+        let tables = run(|slew, load| 3e-10 + 2e3 * load + 0.3 * (slew - 1.0e-9).abs());
+        let slews = &tables.tables[0].1.index_1;
+        assert_eq!(slews, &vec![1e-11, 0.5e-9, 1.0e-9, 1.5e-9]);
+        assert_eq!(tables.added[0], vec![1.0e-9]);
+        assert!(tables.centres.iter().filter(|c| c.last).all(|c| !c.miss()));
+        assert!(tables.centres.iter().any(|c| !c.last && c.miss()));
+    }
+
+    #[test]
+    fn refinement_stops_after_two_passes_an_axis() {
+        // a bend too sharp for two halvings: the miss stays and is reported
+        let tables = run(|slew, load| 3e-10 + 2e3 * load + if slew > 1.2e-9 { 2e-9 } else { 0.0 });
+        assert!(tables.added[0].len() <= 2 * 4);
+        assert!(tables.tables[0].1.index_1.len() <= 3 + 2 * 2);
+        assert!(tables.centres.iter().any(|c| c.last && c.miss()));
+    }
+
+    #[test]
+    fn a_straight_table_needs_no_refinement() {
+        let tables = run(|slew, load| 3e-10 + 2e3 * load + 0.2 * slew);
+        assert!(tables.added.iter().all(Vec::is_empty));
+        assert_eq!(tables.centres.len(), 4 * 4);
+    }
+
+    #[test]
+    fn centre_bound_is_five_percent_or_two_picoseconds() {
+        let centre = |simulated: f64, interpolated: f64| Centre { slew: 0.0, load: 0.0, table: "t".into(), simulated, interpolated, bound: bound(simulated), last: true };
+        // 5% of 100 ps is 5 ps
+        assert!(!centre(100e-12, 104.99e-12).miss());
+        assert!(centre(100e-12, 105.01e-12).miss());
+        assert!(centre(100e-12, 94.99e-12).miss());
+        // 2 ps rules below 40 ps
+        assert!(!centre(20e-12, 21.99e-12).miss());
+        assert!(centre(20e-12, 22.01e-12).miss());
+        assert!(centre(20e-12, 17.99e-12).miss());
+    }
+
+    #[test]
+    fn a_missing_or_negative_result_fails() {
+        let mut outcome: Outcome = TABLES.iter().map(|name| (name.to_string(), 1e-10)).collect();
+        assert!(four(&outcome, 1.0).is_ok());
+        outcome.insert("cell_fall".into(), -1e-12);
+        assert!(four(&outcome, 1.0).is_err());
+        outcome.remove("cell_fall");
+        assert!(four(&outcome, 1.0).is_err());
     }
 }

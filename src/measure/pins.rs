@@ -8,9 +8,6 @@ use crate::results::{CapacitanceState, LeakageState, PinCapacitance};
 
 /// Settling allowed after each move of the state sequence.
 const SETTLE: f64 = 2e-9;
-/// Quiet time before the leakage window, and the window itself.
-const QUIET: f64 = 20e-9;
-const WINDOW: f64 = 10e-9;
 
 /// The state in which a pin moves: the stored level and the other input's level.
 #[derive(Clone, Debug, PartialEq)]
@@ -186,23 +183,44 @@ pub fn standing_power(outcome: &Outcome, vdd: f64, clock_high: bool, data_high: 
     Ok((-vdd * high, vdd * low))
 }
 
+/// Leakage is a DC figure. A transient still draws current from slowly settling nets tens of
+/// nanoseconds after the last edge, so the state is set by clock edges in a transient, and the
+/// operating point is then solved from the voltages that it left.
 pub struct Leakage {
     label: String,
     states: Vec<(bool, bool, bool)>,
     names: (String, String, String),
-    template: Arc<Template>,
-    setup: Arc<Setup>,
+    nets: Vec<String>,
+    state_template: Arc<Template>,
+    operating_template: Arc<Template>,
+    state_setup: Arc<Setup>,
+    operating_base: Setup,
     points: Vec<Point>,
+    voltages: Option<Vec<Outcome>>,
+    setups: Vec<Arc<Setup>>,
     vdd: f64,
     found: Option<Vec<LeakageState>>,
 }
 
+/// gmin across every junction adds vdd times gmin to each off junction, 1.8 pA a junction at the
+/// default 1e-12 S, which is more than the devices' own leakage; the operating point uses 1e-15 S.
+pub const LEAKAGE_OPTIONS: &str = "reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15";
+
 impl Leakage {
-    pub fn new(bench: &Bench, template: Arc<Template>, clock: &str, data: &str, state: &str, load: f64) -> Leakage {
-        let setup = bench.setup(
-            &format!("{TABLE_OPTIONS} abstol=1e-15"),
-            &[("clock", clock.to_string()), ("data", data.to_string()), ("loads", loads(bench, load))],
-        );
+    pub fn new(bench: &Bench, state_template: &Template, operating_template: Arc<Template>, clock: &str, data: &str, state: &str, load: f64) -> Result<Leakage> {
+        let text = std::fs::read_to_string(&bench.include)?;
+        let mut nets: Vec<String> = crate::netlist::inner_nets(&text, &bench.cell.name)
+            .with_context(|| format!("{}: no subcircuit {}", bench.include.display(), bench.cell.name))?
+            .into_iter()
+            .map(|net| format!("xdut.{net}"))
+            .collect();
+        nets.extend(bench.cell.outputs().map(|pin| pin.name.clone()));
+        let measures = nets.iter().enumerate().map(|(k, net)| format!("meas tran node_{k} find v({net}) at={{{{read}}}}")).collect::<Vec<_>>().join("\n");
+        let state_template = Arc::new(state_template.specialise(&[("node_measures", measures)])?);
+        let mut base = vec![("clock", clock.to_string()), ("data", data.to_string()), ("loads", loads(bench, load))];
+        let state_setup = bench.setup(TABLE_OPTIONS, &base);
+        base.push(("output", state.to_string()));
+        let operating_base = (*bench.setup(LEAKAGE_OPTIONS, &base)).clone();
         let ramp = bench.ramp(10e-12, true);
         let mut states = Vec::new();
         for clock_high in [false, true] {
@@ -218,8 +236,7 @@ impl Leakage {
             .map(|(clock_high, data_high, stored)| {
                 let t1 = 0.5e-9;
                 let t2 = t1 + ramp + SETTLE;
-                let window = t2 + 3.0 * ramp + QUIET;
-                let stop = window + WINDOW;
+                let stop = t2 + 3.0 * ramp + SETTLE;
                 Point::new(&[
                     ("ramp", ramp),
                     ("t1", t1),
@@ -227,22 +244,46 @@ impl Leakage {
                     ("stored", level(*stored)),
                     ("clock_side", level(*clock_high)),
                     ("data_side", level(*data_high)),
-                    ("window", window),
+                    ("read", stop - 0.1e-9),
                     ("tstop", stop),
-                    ("tstep", 10e-12),
+                    ("tstep", time_step(transition_estimate(load))),
                 ])
             })
             .collect();
-        Leakage {
+        Ok(Leakage {
             label: format!("{} leakage", crate::kit::short_name(&bench.cell.name)),
             states,
             names: (clock.to_string(), data.to_string(), state.to_string()),
-            template,
-            setup,
+            nets,
+            state_template,
+            operating_template,
+            state_setup,
+            operating_base,
             points,
+            voltages: None,
+            setups: Vec::new(),
             vdd: bench.vdd(),
             found: None,
-        }
+        })
+    }
+
+    /// Setups of the operating-point decks, one a state, since each carries its own nodesets.
+    fn operating_setups(&self, voltages: &[Outcome]) -> Result<Vec<Arc<Setup>>> {
+        voltages
+            .iter()
+            .map(|outcome| {
+                let nodesets = self
+                    .nets
+                    .iter()
+                    .enumerate()
+                    .map(|(k, net)| outcome.get(&format!("node_{k}")).map(|volts| format!(".nodeset v({net})={}", number(*volts))).with_context(|| format!("no voltage of {net}")))
+                    .collect::<Result<Vec<_>>>()?
+                    .join("\n");
+                let mut setup = self.operating_base.clone();
+                setup.values.insert("nodesets".into(), nodesets);
+                Ok(Arc::new(setup))
+            })
+            .collect()
     }
 
     pub fn finish(&self) -> Result<Vec<LeakageState>> {
@@ -263,10 +304,29 @@ impl Group for Leakage {
         if self.found.is_some() {
             return Ok(vec![]);
         }
-        Ok(self.points.iter().map(|point| Request { template: self.template.clone(), setup: self.setup.clone(), point: point.clone(), optional: vec![] }).collect())
+        if self.voltages.is_none() {
+            return Ok(self.points.iter().map(|point| Request { template: self.state_template.clone(), setup: self.state_setup.clone(), point: point.clone(), optional: vec![] }).collect());
+        }
+        let level = |on: bool| if on { 1.0 } else { 0.0 };
+        Ok(self
+            .states
+            .iter()
+            .zip(&self.setups)
+            .map(|((clock_high, data_high, _), setup)| Request {
+                template: self.operating_template.clone(),
+                setup: setup.clone(),
+                point: Point::new(&[("clock_side", level(*clock_high)), ("data_side", level(*data_high))]),
+                optional: vec![],
+            })
+            .collect())
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        if self.voltages.is_none() {
+            self.setups = self.operating_setups(&outcomes)?;
+            self.voltages = Some(outcomes);
+            return Ok(());
+        }
         let bang = |on: bool| if on { "" } else { "!" };
         let (clock, data, state) = &self.names;
         let found = self
@@ -274,62 +334,18 @@ impl Group for Leakage {
             .iter()
             .zip(&outcomes)
             .map(|((clock_high, data_high, stored), outcome)| {
+                let when = format!("{}{clock}&{}{data}&{}{state}", bang(*clock_high), bang(*data_high), bang(*stored));
+                let output = outcome.get("output").copied().context("no output voltage")?;
+                let expected = if *stored { self.vdd } else { 0.0 };
+                if (output - expected).abs() > 0.1 * self.vdd {
+                    bail!("state {when}: the operating point lost the stored level ({state} at {output:.3} V)");
+                }
                 let (power, ground_power) = standing_power(outcome, self.vdd, *clock_high, *data_high)?;
-                Ok(LeakageState { when: format!("{}{clock}&{}{data}&{}{state}", bang(*clock_high), bang(*data_high), bang(*stored)), power, ground_power })
+                Ok(LeakageState { when, power, ground_power })
             })
             .collect::<Result<Vec<_>>>()?;
         self.found = Some(found);
         Ok(())
-    }
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    fn state(rising: bool, farads: f64) -> CapacitanceState {
-        CapacitanceState { when: String::new(), rising, farads }
-    }
-
-    #[test]
-    fn the_largest_state_wins_in_either_order() {
-        let first = [state(true, 1.0e-15), state(true, 2.0e-15), state(false, 3.0e-15), state(false, 1.5e-15)];
-        let mut second = first.clone();
-        second.reverse();
-        assert_eq!(worst(&first).unwrap(), (2.0e-15, 3.0e-15));
-        assert_eq!(worst(&second).unwrap(), (2.0e-15, 3.0e-15));
-    }
-
-    #[test]
-    fn an_edge_without_states_fails() {
-        assert!(worst(&[state(true, 1e-15)]).is_err());
-        assert!(worst(&[]).is_err());
-        assert!(worst(&[state(true, 1e-15), state(false, 0.0)]).is_err());
-    }
-
-    #[test]
-    fn every_move_of_both_pins() {
-        let list = moves("CLK", "D");
-        assert_eq!(list.len(), 16);
-        assert_eq!(when(&list[0], "CLK", "D", "Q"), "!D&!Q");
-        assert_eq!(when(&list[15], "CLK", "D", "Q"), "CLK&Q");
-    }
-
-    #[test]
-    fn supply_and_ground_power_of_one_state() {
-        // 5 nA leaves VPWR, 1 nA the high clock; 5.5 nA returns in VGND, 0.5 nA in the low data pin
-        let outcome: Outcome = [("i_vpwr", -5e-9), ("i_vpb", 0.0), ("i_vgnd", 5.5e-9), ("i_vnb", 0.0), ("i_clock", -1e-9), ("i_data", 0.5e-9)]
-            .into_iter()
-            .map(|(name, value)| (name.to_string(), value))
-            .collect();
-        let (power, ground) = standing_power(&outcome, 1.8, true, false).unwrap();
-        assert!((power - 1.8 * 6e-9).abs() < 1e-20);
-        assert!((ground - 1.8 * 6e-9).abs() < 1e-20);
-        let (power, _) = standing_power(&outcome, 1.8, false, false).unwrap();
-        assert!((power - 1.8 * 5e-9).abs() < 1e-20);
-        let mut missing = outcome.clone();
-        missing.remove("i_vnb");
-        assert!(standing_power(&missing, 1.8, true, false).is_err());
     }
 }
 
@@ -425,5 +441,55 @@ impl Group for ResistorDelay {
         let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
         self.found = Some(from_delays(get("pin_delay")?, get("reference_delay")?, self.reference_farads)?);
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn state(rising: bool, farads: f64) -> CapacitanceState {
+        CapacitanceState { when: String::new(), rising, farads }
+    }
+
+    #[test]
+    fn the_largest_state_wins_in_either_order() {
+        let first = [state(true, 1.0e-15), state(true, 2.0e-15), state(false, 3.0e-15), state(false, 1.5e-15)];
+        let mut second = first.clone();
+        second.reverse();
+        assert_eq!(worst(&first).unwrap(), (2.0e-15, 3.0e-15));
+        assert_eq!(worst(&second).unwrap(), (2.0e-15, 3.0e-15));
+    }
+
+    #[test]
+    fn an_edge_without_states_fails() {
+        assert!(worst(&[state(true, 1e-15)]).is_err());
+        assert!(worst(&[]).is_err());
+        assert!(worst(&[state(true, 1e-15), state(false, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn every_move_of_both_pins() {
+        let list = moves("CLK", "D");
+        assert_eq!(list.len(), 16);
+        assert_eq!(when(&list[0], "CLK", "D", "Q"), "!D&!Q");
+        assert_eq!(when(&list[15], "CLK", "D", "Q"), "CLK&Q");
+    }
+
+    #[test]
+    fn supply_and_ground_power_of_one_state() {
+        // 5 nA leaves VPWR, 1 nA the high clock; 5.5 nA returns in VGND, 0.5 nA in the low data pin
+        let outcome: Outcome = [("i_vpwr", -5e-9), ("i_vpb", 0.0), ("i_vgnd", 5.5e-9), ("i_vnb", 0.0), ("i_clock", -1e-9), ("i_data", 0.5e-9)]
+            .into_iter()
+            .map(|(name, value)| (name.to_string(), value))
+            .collect();
+        let (power, ground) = standing_power(&outcome, 1.8, true, false).unwrap();
+        assert!((power - 1.8 * 6e-9).abs() < 1e-20);
+        assert!((ground - 1.8 * 6e-9).abs() < 1e-20);
+        let (power, _) = standing_power(&outcome, 1.8, false, false).unwrap();
+        assert!((power - 1.8 * 5e-9).abs() < 1e-20);
+        let mut missing = outcome.clone();
+        missing.remove("i_vnb");
+        assert!(standing_power(&missing, 1.8, true, false).is_err());
     }
 }

@@ -1,0 +1,79 @@
+# imsettle
+
+imsettle characterises the sequential cells of the sky130_fd_sc_hd library with ngspice. It generates
+decks from the templates under `templates/`, runs them in batch mode, reads the `.measure` results and
+writes a Liberty file for each cell and corner, with the kit's units, thresholds and index grids. The
+report stage compares every measured table with the kit's shipped Liberty. Every number in its outputs
+comes from its own ngspice runs; the shipped values are read only for the comparison.
+
+The first cell is sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80: clock-to-Q tables on the kit's 7 by 7 grid,
+refined where interpolation between grid points misses, pin capacitance and leakage by state. Setup,
+hold, metastability, the other cells and corners are not built yet; `signoff/pending` lists each.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| Rust (cargo) | builds `imsettle` (clap, rayon, nom; every package the specification names is served) |
+| ngspice 45 | every simulation, one process and one thread a deck |
+| Magic | `imsettle extract`, the C-only extraction of the kit layout |
+| sky130A at `$PDK_ROOT` | device models (`libs.tech/combined`), layout, LEF and shipped Liberty |
+| `signoff` | the project's sign-off, see below |
+
+## Set-up and the main job
+
+    cargo build --release --locked
+    export PDK_ROOT=/opt/pdk
+    target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2
+
+`run` does `measure`, `model`, `report` and `verify` in order; each can be run alone, and each
+subcommand's `--help` gives an example. The outputs are:
+
+| path | contents |
+|---|---|
+| `build/results/CORNER/CELL.json` | measured tables, capacitances, leakage, the netlist kind and hash |
+| `build/lib/CORNER/CELL.lib` | the Liberty file, a whole library |
+| `build/reports/CORNER/` | `summary.md`, `findings.csv`, error histogram |
+| `build/verify/CORNER/verify.csv` | each verification check with both values |
+| `build/runs/CORNER/CELL/JOB/round-N/deck-K/` | every deck and its ngspice log, to rerun with `ngspice -b` |
+| `build/cache/` | results by point, so no point is simulated twice |
+
+`liberty/tt_025C_1v80/` holds a committed copy of the Liberty file, made by `imsettle model` as its
+header comment says, and refreshed with `cp build/lib/tt_025C_1v80/*.lib liberty/tt_025C_1v80/`.
+`netlists/` holds the extracted netlists, made by `imsettle extract` with `tcl/extract.tcl`.
+
+The time to read the whole shipped tt Liberty file is printed by `cargo bench --bench kit_liberty`.
+
+## Tests
+
+    cargo test --release --locked
+
+The tests need ngspice, Magic and the kit at `$PDK_ROOT`, and fail when any is missing. CI
+(`.ci/run`) runs them, characterises dfxtp_2 at tt, runs both sign-off configurations and prints the
+open items.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool installed on the machine that the project needs and does
+not build. `signoff run signoff/imsettle.toml` judges the libraries just built under `build/lib`, and
+`signoff run signoff/library.toml` the committed ones under `liberty/`. Each reads the Liberty with
+OpenSTA and Yosys, simulates the same netlists again and compares. The last line of a run is its verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
+`signoff/pending` with its reason. The files under `signoff/*.limits.toml` are locked copies of the
+specification's limits and corners, and `signoff lock` compares them.
+
+## Why the extracted netlist
+
+The kit's plain SPICE netlist has no diffusion area or perimeter and no wiring capacitance, so its
+clock-to-Q delays are about a third short. We characterise a C-only extraction of the kit's layout,
+with device `ad`, `as`, `pd`, `ps` and every coupling capacitor. The plain netlist stays available as
+`--netlist plain`, whose outputs go under `build/plain/`.
+
+Median error of dfxtp_2 at tt against the shipped tables, over the 49 points of each table
+(`imsettle measure --cells dfxtp_2` and `imsettle report --cells dfxtp_2`, each also with
+`--netlist plain`, run on 2026-12-22):
+
+| netlist | cell_rise | cell_fall | rise_transition | fall_transition | median of absolute errors |
+|---|---|---|---|---|---|
+| plain kit SPICE | -30.4% | -36.4% | -1.6% | -13.9% | 22.3% |
+| extracted (C only) | +0.2% | +4.3% | +6.3% | +0.8% | 4.0% |
