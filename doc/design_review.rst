@@ -31,8 +31,8 @@ part of the work that will cover it.
      - high
      - A disturbance bound (Q within 10% of the supply of its rail) replaces pushout on these arcs, and
        the report names the criterion of every table.
-     - Not covered yet. The criterion and its unit test come with the setup and hold search (second
-       issue, part 4); the arcs come with their cells.
+     - Not covered yet. The criterion and its unit test come with the setup and hold search
+       (``plan:arc:sky130_fd_sc_hd__dfxtp_2/setup_rising``); the arcs come with their cells.
    * - R3
      - Yosys ``dfflibmap`` with a library holding only dlxtp_1 or only a scan flop stops with
        "$_DFF_P_ cannot be legalized", so mapping a synchronizer with each single-cell library fails.
@@ -47,8 +47,8 @@ part of the work that will cover it.
      - medium
      - The reference offset is the pass-fail boundary plus both full ramps plus 200 ps, confirmed flat by
        a second point 1 ns further out (within 0.5%), else an error.
-     - Not covered yet. Comes with the setup and hold search (second issue, part 3), with a fake
-       simulator whose delay still falls at the first reference.
+     - Not covered yet. Comes with the setup and hold search, with a fake simulator whose delay still
+       falls at the first reference (``plan:arc:sky130_fd_sc_hd__dfxtp_2/setup_rising``).
    * - R5
      - ``imsettle run --netlist plain`` wrote the same results and Liberty paths as the extracted run, so
        a cheap model rebuild could leave a library about 30% fast, which sign-off fails.
@@ -63,8 +63,9 @@ part of the work that will cover it.
      - high
      - Decks include only the combined library's FET files. t_m starts from the setup search's pass-fail
        bracket and stops at 1e-16 s. Pass-fail and pushout share points.
-     - ``tests/models.rs`` keeps the lean files equal to the whole section within 0.05%; the 2-core CI
-       time is in the closing note of the first issue. The t_m parts come with the metastability fit.
+     - ``tests/models.rs`` keeps the lean files equal to the whole section within 0.05%. The whole CI
+       run was timed on two cores when the clock-to-Q slice landed. The t_m parts come with the
+       metastability fit (``plan:study:metastability``).
    * - R7
      - The netlist fault and a bench fault invalidated every packed deck of dfxtp_2, so the sign-off's
        fault runs characterised the cell again, 1,460 to 2,100 CPU s.
@@ -78,7 +79,7 @@ part of the work that will cover it.
        1.1e-7 V in 1e-18 s).
      - medium
      - Stop at 1e-16 s; fitted points lie at least ten bracket widths from t_m.
-     - Not covered yet. Comes with the metastable point (third issue, part 1).
+     - Not covered yet. Comes with the metastable point (``plan:study:metastability``).
    * - R9
      - 72 constraint searches packed into decks of 40 gave two processes a round, and a one-point t_m
        round waited for a 24 s deck, so 8 cores ran no faster than 2.
@@ -91,7 +92,7 @@ part of the work that will cover it.
        decimals in ns misses the bound.
      - low
      - metastability.csv carries round-trip precision, and ``tcl/mtbf.tcl`` reads it.
-     - Not covered yet. Comes with the MTBF recompute (third issue, part 7).
+     - Not covered yet. Comes with the MTBF recompute (``plan:gate:mtbf_recompute``).
    * - R11
      - Constraint tables were never checked between grid points. The shipped D fall setup of dfxtp_2 is
        105.8, -8.4 and -96.7 ps at clock slews 0.01, 0.5 and 1.5 ns, so interpolation at 1.0 ns can be
@@ -99,15 +100,16 @@ part of the work that will cover it.
      - medium
      - Centres of constraint grid cells are searched and midpoints added where interpolation misses by
        more than 2 ps. The finer bisection also runs between grid points.
-     - Not covered yet. Comes with grid refinement of the constraint tables (second issue, part 5). The
-       clock-to-Q tables already get the same centre check.
+     - Not covered yet. Comes with grid refinement of the constraint tables
+       (``plan:gate:finer_bisection``). The clock-to-Q tables already get the same centre check
+       (``measure::clock_to_q::tests::a_bend_between_grid_points_adds_its_midpoint``).
    * - R12
      - "The largest slope" of delay against ln(distance) picks the least negative slope, the smallest
        tau, so MTBF comes out high by about 10^16.
      - medium
      - tau is the negated slope of the steepest window, the largest tau, with a unit test of unequal
        windows in both orders.
-     - Not covered yet. Comes with the fit (third issue, part 3) and the smallest-slope fault.
+     - Not covered yet. Comes with the fit and the smallest-slope fault (``plan:fault:smallest_slope``).
    * - S1
      - Setup class figure 30 ps, shipped setup 200 ps, measured 50 ps: the plan calls the shipped value
        trusted because it lies on the safe side, although it is 150 ps off. A bench error that makes our
@@ -116,5 +118,5 @@ part of the work that will cover it.
      - A shipped constraint is trusted only when it lies within the figure of ours in absolute value.
        One smaller than ours by more is optimistic, one larger by more is pessimistic, and both are
        listed as misses.
-     - Not covered yet. Comes with the findings table (second issue, part 10);
-       ``plan:report:pessimistic_verdict``.
+     - Not covered yet. The rule stands in the method notes (Findings report) and comes with the
+       findings table (``plan:report:pessimistic_verdict``).

@@ -54,13 +54,7 @@ pub fn clock_to_q_entries(shipped: &KitLibrary, results: &Results) -> Result<Vec
 
 /// Median of the absolute relative errors; an empty list has none.
 pub fn median_abs(errors: &[f64]) -> Result<f64> {
-    let mut sorted: Vec<f64> = errors.iter().map(|e| e.abs()).collect();
-    if sorted.is_empty() || sorted.iter().any(|e| !e.is_finite()) {
-        bail!("no median of {} errors", sorted.len());
-    }
-    sorted.sort_by(f64::total_cmp);
-    let middle = sorted.len() / 2;
-    Ok(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
+    median(&errors.iter().map(|error| error.abs()).collect::<Vec<_>>())
 }
 
 /// Signed median, to show a bias.

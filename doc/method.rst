@@ -1,0 +1,97 @@
+Method
+======
+
+These notes describe how imsettle measures a cell. The numbers that verification needs are given here
+once; the code takes the same values from its own constants.
+
+Benches
+-------
+
+Every bench is a template under ``templates/`` with a title line. It includes the model files, the
+netlist and one instance of the cell, whose nets carry the cell's port names. VPWR and VPB are tied to
+the corner's supply, VGND and VNB to ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value
+   * - input edge
+     - ideal ramp, full swing in slew / (0.8 - 0.2) / ``slew_derate_from_library``, so a table index is
+       the 20 to 80% time
+   * - delay
+     - 50% of the input to 50% of the output
+   * - transition
+     - 20% to 80% rising, 80% to 20% falling, times ``slew_derate_from_library``
+   * - other outputs
+     - the first load index
+   * - initial state
+     - set by an earlier clock edge in the same transient
+   * - tolerance
+     - ``reltol=1e-4`` for tables; the operating point of leakage at ``reltol=1e-6 vntol=1e-9``
+   * - time step
+     - a twentieth of the expected output edge, from 1 ps to 20 ps
+
+The time step matters. On the 7 by 7 grid of dfxtp_2, a fixed 10 ps step put the 20 ps transitions at
+the small loads up to 2 ps long, while a twentieth of the edge keeps every value within a few tenths of
+a picosecond of a 1 ps run.
+
+The decks load only the FET files of ``libs.tech/combined`` that the corner's section names, about
+three times faster than the whole section. ``tests/models.rs`` keeps the two equal within 0.05% at one
+grid cell of dfxtp_2.
+
+Engine
+------
+
+A deck runs many points in a ``.control`` loop (``alterparam``, ``reset``, ``tran``). Each point is
+tagged by an ``echo`` line, and its results are printed with 15 digits. A result that is absent, not a
+number or follows an ngspice error stops the run with the point and its deck named.
+
+Searches are grouped by cell and table. Each group proposes a round of points, gets all of them back
+and proposes again, without waiting for other groups. A round is packed into decks of
+ceil(points / free workers) points, at most 40; when every worker is busy, the round is split for all
+of them. Each deck runs as one ngspice process with one thread in its own folder under
+``build/runs/``. Results are cached by a hash of the template, the point's parameters and the files
+included, so a point is never simulated twice.
+
+Clock-to-Q tables
+-----------------
+
+Each output arc is run on the kit's grid of the same arc (7 clock slews by 7 loads). One transient per
+point gives both edges: the first clock edge stores a 1, the second carries a 0 to Q and the third a 1.
+The centre of every grid cell is then simulated and compared with bilinear interpolation of its four
+corners. Where any of the four tables misses by more than 5% or 2 ps, whichever is larger, the midpoints
+of that cell are added to both axes and the new points are simulated, at most twice an axis. An arc
+that still misses is left out of the Liberty file.
+
+Pin capacitance
+---------------
+
+Each input moves once in every state that the other input and the stored value allow, at the first
+slew index. Its capacitance is the charge drawn from its source over the edge and the settling after
+it, divided by the swing. Liberty gets the largest value of each edge over the states.
+
+As a second method, ``imsettle verify`` drives D through 50 kOhm with CLK low and Q at 0 and compares the
+50% delay with that of the same resistor into 2 fF. The two must agree within 25%.
+
+Leakage
+-------
+
+Leakage is a DC figure. After the last edge of a transient, the dfxtp_2 supply current still decays
+over microseconds (0.55 nA at 25 ns, 27 pA at 3 us), so the transient only sets the state. The
+operating point is then solved from the voltages that it left (``.nodeset``), at ``gmin=1e-15``.
+The default gmin of 1e-12 S adds 1.8 pA at every off junction, more than the devices' own leakage.
+The power is the current drawn from VPWR, VPB and the inputs held high, times the supply. As a check,
+the current returned through VGND, VNB and the inputs held low must give the same power within 1%.
+
+Findings report
+---------------
+
+Delays and transitions are compared with the shipped tables in percent at the kit's grid points.
+
+Setup and hold are not measured yet. When they are, each class of arc gets one absolute figure, with
+the measurement that sets it. A shipped constraint is trusted only when it lies within that figure of
+ours in absolute value. One smaller than ours by more than the figure is optimistic, and one larger by
+more is pessimistic. Both are listed as misses by cell and arc, because a value far on the safe side is
+still a wrong reference number, and because a bench error that made our constraints too small would
+otherwise make every shipped value look safe.
