@@ -32,13 +32,15 @@ the corner's supply, VGND and VNB to ground.
    * - time step
      - a twentieth of the expected output edge, from 1 ps to 20 ps
 
-The time step matters. On the 7 by 7 grid of dfxtp_2, a fixed 10 ps step put the 20 ps transitions at
-the small loads up to 2 ps long, while a twentieth of the edge keeps every value within a few tenths of
-a picosecond of a 1 ps run.
+The time step matters. The first clock-to-Q deck of ``imsettle measure --cells dfxtp_2`` (nine points
+of the 7 by 7 grid) was rerun with ``ngspice -b`` at fixed steps on 2026-12-22. Against the 2 ps run, a
+10 ps step put the 20 ps transitions at the small loads up to 1.9 ps long (8.6%), and a 5 ps step up to
+0.3 ps. The step is therefore a twentieth of the expected output edge.
 
-The decks load only the FET files of ``libs.tech/combined`` that the corner's section names, about
-three times faster than the whole section. ``tests/models.rs`` keeps the two equal within 0.05% at one
-grid cell of dfxtp_2.
+The decks load only the FET files of ``libs.tech/combined`` that the corner's section names. One
+dfxtp_2 clock-to-Q deck of a single point took 1.8 s with them and 5.6 s with the whole section (run
+with ``ngspice -b`` on 2026-12-22). ``tests/models.rs`` keeps the two equal within 0.05% at one grid
+cell of dfxtp_2.
 
 Engine
 ------
@@ -78,7 +80,9 @@ Leakage
 -------
 
 Leakage is a DC figure. After the last edge of a transient, the dfxtp_2 supply current still decays
-over microseconds (0.55 nA at 25 ns, 27 pA at 3 us), so the transient only sets the state. The
+over microseconds, so the transient only sets the state. In the state !CLK&!D&!Q, the ground current
+averaged over 10 ns was 0.55 nA at 25 ns and 27 pA at 3 us (a leakage deck of
+``imsettle measure --cells dfxtp_2`` extended to 3 us and rerun with ``ngspice -b`` on 2026-12-22). The
 operating point is then solved from the voltages that it left (``.nodeset``), at ``gmin=1e-15``.
 The default gmin of 1e-12 S adds 1.8 pA at every off junction, more than the devices' own leakage.
 The power is the current drawn from VPWR, VPB and the inputs held high, times the supply. As a check,

@@ -136,12 +136,14 @@ pub fn measure(options: &Options) -> Result<()> {
     for cell in &options.cells {
         let bench = options.bench(&shipped, cell)?;
         let mut arcs = Vec::new();
+        let mut first_grid = None;
         for arc in &bench.cell.arcs {
             let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise")?;
             arcs.push(ClockToQ::new(&bench, clock_template.clone(), arc, grid.index_1.clone(), grid.index_2.clone(), first(&grid.index_1)?)?);
+            first_grid.get_or_insert(grid);
         }
         let arc = bench.cell.arcs.first().with_context(|| format!("{cell} lists no clock arc"))?;
-        let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise")?;
+        let grid = first_grid.context("no clock arc grid")?;
         let (slew, load) = (first(&grid.index_1)?, first(&grid.index_2)?);
         let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
         let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;

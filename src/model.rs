@@ -6,20 +6,28 @@ use crate::kit::Header;
 use crate::liberty::{Axes, Cell, Direction, Leakage, Library, NamedTable, PgPin, Pin, Provenance, Timing};
 use crate::results::{ArcTables, Results};
 
+/// Largest relative miss of an arc's final centres, if any misses.
+fn worst_miss(arc: &ArcTables) -> Option<f64> {
+    arc.centres
+        .iter()
+        .filter(|centre| centre.last && centre.miss())
+        .map(|centre| (centre.interpolated - centre.simulated).abs() / centre.simulated.abs())
+        .reduce(f64::max)
+}
+
 /// Arcs whose final grid still misses at a centre; they stay out of the library.
 pub fn left_out(results: &Results) -> Vec<String> {
     results
         .clock_to_q
         .iter()
         .filter_map(|arc| {
-            let worst = arc.centres.iter().filter(|c| c.last && c.miss()).map(|c| (c.interpolated - c.simulated).abs() / c.simulated.abs()).fold(None, |m: Option<f64>, e| Some(m.map_or(e, |m| m.max(e))));
-            worst.map(|error| format!("{} {} {} {}: interpolation misses a centre by {:.1}%", results.cell, arc.related_pin, arc.pin, arc.timing_type, 100.0 * error))
+            worst_miss(arc).map(|error| format!("{} {} {} {}: interpolation misses a centre by {:.1}%", results.cell, arc.related_pin, arc.pin, arc.timing_type, 100.0 * error))
         })
         .collect()
 }
 
 fn kept(arc: &ArcTables) -> bool {
-    !arc.centres.iter().any(|c| c.last && c.miss())
+    worst_miss(arc).is_none()
 }
 
 fn pg_pin(name: &str) -> Result<PgPin> {

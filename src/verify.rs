@@ -34,18 +34,10 @@ pub fn relative_row(check: &str, item: &str, value: f64, reference: f64, bound_p
 
 /// The sign-off limit of the kit median for this kind of netlist, from the locked limits.
 pub fn median_limit(root: &Path, kind: Kind) -> Result<f64> {
-    let path = root.join(crate::corner::LIMITS);
-    let text = std::fs::read_to_string(&path).with_context(|| format!("{}: cannot read the limits", path.display()))?;
-    let value: toml::Value = toml::from_str(&text).with_context(|| format!("{}: garbled", path.display()))?;
-    let key = match kind {
+    crate::corner::limit(root, match kind {
         Kind::Extracted => "reference_extracted_pct",
         Kind::Plain => "reference_plain_pct",
-    };
-    value
-        .get("limits")
-        .and_then(|limits| limits.get(key))
-        .and_then(|v| v.as_float().or(v.as_integer().map(|i| i as f64)))
-        .with_context(|| format!("{}: no [limits] {key}", path.display()))
+    })
 }
 
 pub fn median_row(entries: &[Entry], limit_pct: f64, cell: &str) -> Result<Row> {

@@ -12,6 +12,52 @@ pub struct Unit {
     pub text: String,
 }
 
+impl Unit {
+    /// A unit written as a number and a prefixed base, such as "1ns" or "1kohm". The base is matched
+    /// in any case, the SI prefix exactly.
+    pub fn parse(text: &str, base: &str) -> Option<Unit> {
+        let (amount, suffix) = split_unit(text)?;
+        Some(Unit { scale: shift(amount, prefix_decade(suffix, base)?), text: text.to_string() })
+    }
+}
+
+/// The positive number that begins a unit text, and the rest.
+pub fn split_unit(text: &str) -> Option<(f64, &str)> {
+    let end = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(text.len());
+    let amount: f64 = text[..end].parse().ok()?;
+    (amount > 0.0).then_some((amount, &text[end..]))
+}
+
+/// Power of ten of a unit suffix such as "ns" or "kohm".
+pub fn prefix_decade(suffix: &str, base: &str) -> Option<i32> {
+    let split = suffix.len().checked_sub(base.len())?;
+    if !suffix.is_char_boundary(split) || !suffix[split..].eq_ignore_ascii_case(base) {
+        return None;
+    }
+    match &suffix[..split] {
+        "" => Some(0),
+        "M" => Some(6),
+        "k" | "K" => Some(3),
+        "m" => Some(-3),
+        "u" => Some(-6),
+        "n" => Some(-9),
+        "p" => Some(-12),
+        "f" => Some(-15),
+        _ => None,
+    }
+}
+
+/// value * 10^decades, rounded once from the shortest decimal that gives `value`, because
+/// 0.01 * 1e-9 lands one step above the double nearest 1e-11.
+pub fn shift(value: f64, decades: i32) -> f64 {
+    let written = format!("{value:e}");
+    let Some((mantissa, exponent)) = written.split_once('e') else {
+        return value * 10f64.powi(decades);
+    };
+    let exponent: i32 = exponent.parse().unwrap_or(0);
+    format!("{mantissa}e{}", exponent + decades).parse().unwrap_or(value * 10f64.powi(decades))
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Units {
     pub time: Unit,
@@ -127,4 +173,43 @@ pub fn full_name(cell: &str) -> String {
 
 pub fn short_name(cell: &str) -> &str {
     cell.strip_prefix(LIBRARY).and_then(|rest| rest.strip_prefix("__")).unwrap_or(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unit_texts_give_their_scale() {
+        assert_eq!(Unit::parse("1ns", "s").unwrap().scale, 1e-9);
+        assert_eq!(Unit::parse("1ps", "s").unwrap().scale, 1e-12);
+        assert_eq!(Unit::parse("1pf", "f").unwrap().scale, 1e-12);
+        assert_eq!(Unit::parse("1ff", "f").unwrap().scale, 1e-15);
+        assert_eq!(Unit::parse("1kohm", "ohm").unwrap().scale, 1e3);
+        assert_eq!(Unit::parse("1V", "v").unwrap().scale, 1.0);
+        assert_eq!(Unit::parse("10mA", "a").unwrap().scale, 1e-2);
+    }
+
+    #[test]
+    fn garbled_unit_texts_are_refused() {
+        for (text, base) in [("ns", "s"), ("0ns", "s"), ("1xs", "s"), ("1nW", "s"), ("", "s"), ("1nV", "s")] {
+            assert!(Unit::parse(text, base).is_none(), "{text}");
+        }
+    }
+
+    #[test]
+    fn unit_suffixes() {
+        assert_eq!(prefix_decade("ns", "s"), Some(-9));
+        assert_eq!(prefix_decade("ps", "s"), Some(-12));
+        assert_eq!(prefix_decade("kohm", "ohm"), Some(3));
+        assert_eq!(prefix_decade("Mohm", "ohm"), Some(6));
+        assert_eq!(prefix_decade("mV", "V"), Some(-3));
+        assert_eq!(prefix_decade("ff", "f"), Some(-15));
+        assert_eq!(prefix_decade("pF", "f"), Some(-12));
+        assert_eq!(prefix_decade("V", "V"), Some(0));
+        assert_eq!(prefix_decade("ns", "V"), None);
+        assert_eq!(prefix_decade("xs", "s"), None);
+        assert_eq!(prefix_decade("", "ohm"), None);
+        assert_eq!(shift(10.0, -12), 1e-11);
+    }
 }

@@ -1,5 +1,5 @@
 use super::{Attribute, Axes, Cell, Direction, Library, NamedTable, Pin, PgPin, Provenance, Sequential, Timing};
-use crate::kit::{Header, Units};
+use crate::kit::{Header, Unit, Units, split_unit};
 use anyhow::{Context, Result, bail};
 use std::path::Path;
 
@@ -128,36 +128,6 @@ fn comment(out: &mut Out, provenance: &Provenance) {
 }
 
 // HEADER
-/// SI scale of a Liberty unit such as "1ns", "1kohm" or "1pf", whose base unit ends it.
-fn unit_scale(text: &str, base: &str) -> Result<f64> {
-    let (amount, suffix) = split_unit(text)?;
-    if !suffix.to_ascii_lowercase().ends_with(base) {
-        bail!("unit {text:?} does not end in {base}");
-    }
-    let prefix = &suffix[..suffix.len() - base.len()];
-    let power = match prefix {
-        "" => 1.0,
-        "f" => 1e-15,
-        "p" => 1e-12,
-        "n" => 1e-9,
-        "u" => 1e-6,
-        "m" => 1e-3,
-        "k" | "K" => 1e3,
-        "M" => 1e6,
-        _ => bail!("unit {text:?} has an unknown prefix {prefix:?}"),
-    };
-    Ok(amount * power)
-}
-
-fn split_unit(text: &str) -> Result<(f64, &str)> {
-    let end = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(text.len());
-    let amount: f64 = text[..end].parse().with_context(|| format!("unit {text:?} does not begin with a number"))?;
-    if amount <= 0.0 {
-        bail!("unit {text:?} is not positive");
-    }
-    Ok((amount, &text[end..]))
-}
-
 /// Every unit's text must say the scale that the numbers are divided by.
 fn check_units(units: &Units) -> Result<()> {
     let all = [
@@ -169,7 +139,7 @@ fn check_units(units: &Units) -> Result<()> {
         ("pulling_resistance_unit", &units.pulling_resistance, "ohm"),
     ];
     for (name, unit, base) in all {
-        let scale = unit_scale(&unit.text, base).with_context(|| format!("library header: {name}"))?;
+        let scale = Unit::parse(&unit.text, base).with_context(|| format!("library header: {name} {:?} is not a unit of {base}", unit.text))?.scale;
         if !unit.scale.is_finite() || (unit.scale - scale).abs() > 1e-9 * scale {
             bail!("library header: {name} {:?} is a scale of {scale:e}, not the {:e} given with it", unit.text, unit.scale);
         }
@@ -189,7 +159,7 @@ fn library_header(out: &mut Out, header: &Header) -> Result<()> {
     out.text("current_unit", &units.current.text)?;
     out.text("leakage_power_unit", &units.leakage_power.text)?;
     out.text("pulling_resistance_unit", &units.pulling_resistance.text)?;
-    let (amount, suffix) = split_unit(&units.capacitive_load.text)?;
+    let (amount, suffix) = split_unit(&units.capacitive_load.text).with_context(|| format!("capacitive_load_unit {:?}", units.capacitive_load.text))?;
     out.line(&format!("capacitive_load_unit ({}, {});", number(amount)?, quote(suffix)?));
 
     // THRESHOLDS
@@ -593,26 +563,6 @@ mod tests {
         for value in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
             assert!(number(value).is_err());
         }
-    }
-
-    #[test]
-    fn unit_texts_give_their_scale() {
-        assert_eq!(unit_scale("1ns", "s").unwrap(), 1e-9);
-        assert_eq!(unit_scale("1ps", "s").unwrap(), 1e-12);
-        assert_eq!(unit_scale("1pf", "f").unwrap(), 1e-12);
-        assert_eq!(unit_scale("1ff", "f").unwrap(), 1e-15);
-        assert_eq!(unit_scale("1kohm", "ohm").unwrap(), 1e3);
-        assert_eq!(unit_scale("1V", "v").unwrap(), 1.0);
-        assert_eq!(unit_scale("10mA", "a").unwrap(), 10.0 * 1e-3);
-    }
-
-    #[test]
-    fn garbled_unit_texts_are_refused() {
-        assert!(unit_scale("ns", "s").is_err());
-        assert!(unit_scale("0ns", "s").is_err());
-        assert!(unit_scale("1xs", "s").is_err());
-        assert!(unit_scale("1nW", "s").is_err());
-        assert!(unit_scale("", "s").is_err());
     }
 
     #[test]

@@ -18,31 +18,40 @@ pub struct Move {
     pub side: bool,
 }
 
-/// Parameters of the shared state sequence (see the templates).
-fn sequence(bench: &Bench, clock: &str, data: &str, moved: &Move, last_ramp: f64) -> Vec<(&'static str, f64)> {
+fn level(on: bool) -> f64 {
+    if on { 1.0 } else { 0.0 }
+}
+
+/// Times of the state sequence that the templates share: the clock stores the level at t1, the
+/// inputs take their side levels from t2, and the measured move comes at t3.
+fn timeline(bench: &Bench) -> [(&'static str, f64); 4] {
     let ramp = bench.ramp(10e-12, true);
     let t1 = 0.5e-9;
     let t2 = t1 + ramp + SETTLE;
     let t3 = t2 + 3.0 * ramp + SETTLE;
-    let level = |on: bool| if on { 1.0 } else { 0.0 };
+    [("ramp", ramp), ("t1", t1), ("t2", t2), ("t3", t3)]
+}
+
+/// Parameters of the sequence that ends with one pin's move.
+fn sequence(bench: &Bench, clock: &str, moved: &Move) -> Vec<(&'static str, f64)> {
     let (clock_side, clock_last, data_side, data_last) = if moved.pin == clock {
         (level(!moved.rising), level(moved.rising), level(moved.side), level(moved.side))
     } else {
-        debug_assert_eq!(moved.pin, data);
         (level(moved.side), level(moved.side), level(!moved.rising), level(moved.rising))
     };
-    vec![
-        ("ramp", ramp),
-        ("t1", t1),
-        ("t2", t2),
-        ("t3", t3),
+    let mut pairs = timeline(bench).to_vec();
+    pairs.extend([
         ("stored", level(moved.stored)),
         ("clock_side", clock_side),
         ("clock_last", clock_last),
         ("data_side", data_side),
         ("data_last", data_last),
-        ("last_ramp", last_ramp),
-    ]
+    ]);
+    pairs
+}
+
+fn t3(bench: &Bench) -> f64 {
+    timeline(bench)[3].1
 }
 
 fn loads(bench: &Bench, load: f64) -> String {
@@ -84,6 +93,7 @@ pub fn worst(states: &[CapacitanceState]) -> Result<(f64, f64)> {
 
 pub struct Capacitance {
     label: String,
+    cell: String,
     clock: String,
     data: String,
     state: String,
@@ -106,15 +116,15 @@ impl Capacitance {
             .iter()
             .map(|moved| {
                 let last_ramp = bench.ramp(slew, moved.rising);
-                let mut pairs = sequence(bench, clock, data, moved, last_ramp);
-                let t3 = pairs.iter().find(|(name, _)| *name == "t3").unwrap().1;
-                let stop = t3 + last_ramp + SETTLE;
+                let mut pairs = sequence(bench, clock, moved);
+                let stop = t3(bench) + last_ramp + SETTLE;
                 pairs.extend([("clock_ramp", last_ramp), ("data_ramp", last_ramp), ("tstop", stop), ("tstep", time_step(last_ramp.max(transition_estimate(load))))]);
                 Point::new(&pairs)
             })
             .collect();
         Capacitance {
             label: format!("{} pin capacitance", crate::kit::short_name(&bench.cell.name)),
+            cell: crate::kit::short_name(&bench.cell.name).to_string(),
             clock: clock.to_string(),
             data: data.to_string(),
             state: state.to_string(),
@@ -138,7 +148,7 @@ impl Group for Capacitance {
     }
 
     fn job(&self) -> String {
-        format!("{}/pin_capacitance", self.label.split(' ').next().unwrap_or(""))
+        format!("{}/pin_capacitance", self.cell)
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
@@ -188,6 +198,7 @@ pub fn standing_power(outcome: &Outcome, vdd: f64, clock_high: bool, data_high: 
 /// operating point is then solved from the voltages that it left.
 pub struct Leakage {
     label: String,
+    cell: String,
     states: Vec<(bool, bool, bool)>,
     names: (String, String, String),
     nets: Vec<String>,
@@ -221,7 +232,6 @@ impl Leakage {
         let state_setup = bench.setup(TABLE_OPTIONS, &base);
         base.push(("output", state.to_string()));
         let operating_base = (*bench.setup(LEAKAGE_OPTIONS, &base)).clone();
-        let ramp = bench.ramp(10e-12, true);
         let mut states = Vec::new();
         for clock_high in [false, true] {
             for data_high in [false, true] {
@@ -230,28 +240,26 @@ impl Leakage {
                 }
             }
         }
-        let level = |on: bool| if on { 1.0 } else { 0.0 };
+        // The state stands from t3 on; the inner voltages are read just before the end.
+        let stop = t3(bench);
         let points = states
             .iter()
             .map(|(clock_high, data_high, stored)| {
-                let t1 = 0.5e-9;
-                let t2 = t1 + ramp + SETTLE;
-                let stop = t2 + 3.0 * ramp + SETTLE;
-                Point::new(&[
-                    ("ramp", ramp),
-                    ("t1", t1),
-                    ("t2", t2),
+                let mut pairs = timeline(bench).to_vec();
+                pairs.extend([
                     ("stored", level(*stored)),
                     ("clock_side", level(*clock_high)),
                     ("data_side", level(*data_high)),
                     ("read", stop - 0.1e-9),
                     ("tstop", stop),
                     ("tstep", time_step(transition_estimate(load))),
-                ])
+                ]);
+                Point::new(&pairs)
             })
             .collect();
         Ok(Leakage {
             label: format!("{} leakage", crate::kit::short_name(&bench.cell.name)),
+            cell: crate::kit::short_name(&bench.cell.name).to_string(),
             states,
             names: (clock.to_string(), data.to_string(), state.to_string()),
             nets,
@@ -297,7 +305,7 @@ impl Group for Leakage {
     }
 
     fn job(&self) -> String {
-        format!("{}/leakage", self.label.split(' ').next().unwrap_or(""))
+        format!("{}/leakage", self.cell)
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
@@ -307,7 +315,6 @@ impl Group for Leakage {
         if self.voltages.is_none() {
             return Ok(self.points.iter().map(|point| Request { template: self.state_template.clone(), setup: self.state_setup.clone(), point: point.clone(), optional: vec![] }).collect());
         }
-        let level = |on: bool| if on { 1.0 } else { 0.0 };
         Ok(self
             .states
             .iter()
@@ -353,6 +360,7 @@ impl Group for Leakage {
 /// resistor into a known capacitor. The ratio of the delays is the ratio of the capacitances.
 pub struct ResistorDelay {
     label: String,
+    cell: String,
     pub moved: Move,
     pub when: String,
     reference_farads: f64,
@@ -382,9 +390,8 @@ impl ResistorDelay {
                 ("v_half", number(0.5 * bench.vdd())),
             ],
         );
-        let mut pairs = sequence(bench, clock, data, &moved, 1e-12);
-        let t3 = pairs.iter().find(|(name, _)| *name == "t3").unwrap().1;
-        let stop = t3 + 20.0 * OHMS * REFERENCE_FARADS + SETTLE;
+        let mut pairs = sequence(bench, clock, &moved);
+        let stop = t3(bench) + 20.0 * OHMS * REFERENCE_FARADS + SETTLE;
         let (clock_ohms, data_ohms) = if moved.pin == clock { (OHMS, 1.0) } else { (1.0, OHMS) };
         pairs.extend([
             ("step", 1e-12),
@@ -397,6 +404,7 @@ impl ResistorDelay {
         ]);
         Ok(ResistorDelay {
             label: format!("{} pin {} by resistor delay", crate::kit::short_name(&bench.cell.name), moved.pin),
+            cell: crate::kit::short_name(&bench.cell.name).to_string(),
             when: when(&moved, clock, data, state),
             moved,
             reference_farads: REFERENCE_FARADS,
@@ -426,7 +434,7 @@ impl Group for ResistorDelay {
     }
 
     fn job(&self) -> String {
-        format!("{}/pin_resistor_delay", self.label.split(' ').next().unwrap_or(""))
+        format!("{}/pin_resistor_delay", self.cell)
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {

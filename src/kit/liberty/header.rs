@@ -1,5 +1,5 @@
 use super::{Group, Value};
-use crate::kit::{Header, OperatingConditions, Thresholds, Unit, Units};
+use crate::kit::{Header, OperatingConditions, Thresholds, Unit, Units, prefix_decade, shift};
 use anyhow::{Context, Result, bail};
 use std::path::Path;
 
@@ -84,11 +84,7 @@ pub(super) fn header(root: &Group, path: &Path) -> Result<Header> {
 fn unit(root: &Group, name: &str, base: &str, path: &Path) -> Result<Unit> {
     let text = root.single_text(name, path)?;
     let line = root.single(name, path)?.line;
-    let split = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(text.len());
-    let multiplier = text[..split].parse::<f64>().ok();
-    let scale = multiplier.zip(prefix_decade(&text[split..], base)).map(|(multiplier, decade)| shift(multiplier, decade));
-    let scale = scale.with_context(|| format!("{}:{line}: {name} \"{text}\" is not a unit of {base}", path.display()))?;
-    Ok(Unit { scale, text: text.to_string() })
+    Unit::parse(text, base).with_context(|| format!("{}:{line}: {name} \"{text}\" is not a unit of {base}", path.display()))
 }
 
 /// capacitive_load_unit (1, "pf"), the one unit that Liberty gives as a complex attribute.
@@ -106,40 +102,11 @@ fn capacitive_load_unit(root: &Group, path: &Path) -> Result<Unit> {
     })
 }
 
-/// Power of ten of a unit suffix such as "ns" or "kohm". The base is matched in any case, the SI prefix exactly.
-fn prefix_decade(suffix: &str, base: &str) -> Option<i32> {
-    let split = suffix.len().checked_sub(base.len())?;
-    if !suffix.is_char_boundary(split) || !suffix[split..].eq_ignore_ascii_case(base) {
-        return None;
-    }
-    match &suffix[..split] {
-        "" => Some(0),
-        "M" => Some(6),
-        "k" | "K" => Some(3),
-        "m" => Some(-3),
-        "u" => Some(-6),
-        "n" => Some(-9),
-        "p" => Some(-12),
-        "f" => Some(-15),
-        _ => None,
-    }
-}
-
 /// Library units to SI. Where the scale is a power of ten the decimal exponent is shifted instead of
 /// multiplying, because 0.01 * 1e-9 lands one step above the double nearest 1e-11.
 pub(super) fn to_si(value: f64, scale: f64) -> f64 {
     let decade = scale.log10().round() as i32;
     if shift(1.0, decade) == scale { shift(value, decade) } else { value * scale }
-}
-
-/// value * 10^decades, rounded once from the shortest decimal that gives `value`.
-fn shift(value: f64, decades: i32) -> f64 {
-    let written = format!("{value:e}");
-    let Some((mantissa, exponent)) = written.split_once('e') else {
-        return value * 10f64.powi(decades);
-    };
-    let exponent: i32 = exponent.parse().unwrap_or(0);
-    format!("{mantissa}e{}", exponent + decades).parse().unwrap_or(value * 10f64.powi(decades))
 }
 
 #[cfg(test)]
@@ -213,21 +180,6 @@ mod tests {
     fn unknown_default_operating_conditions_is_refused() {
         let error = read_case("nokit_conditions.lib").unwrap_err().to_string();
         assert!(error.contains("nokit_conditions.lib:9: default_operating_conditions names nokit"), "{error}");
-    }
-
-    #[test]
-    fn unit_suffixes() {
-        assert_eq!(prefix_decade("ns", "s"), Some(-9));
-        assert_eq!(prefix_decade("ps", "s"), Some(-12));
-        assert_eq!(prefix_decade("kohm", "ohm"), Some(3));
-        assert_eq!(prefix_decade("Mohm", "ohm"), Some(6));
-        assert_eq!(prefix_decade("mV", "V"), Some(-3));
-        assert_eq!(prefix_decade("ff", "f"), Some(-15));
-        assert_eq!(prefix_decade("pF", "f"), Some(-12));
-        assert_eq!(prefix_decade("V", "V"), Some(0));
-        assert_eq!(prefix_decade("ns", "V"), None);
-        assert_eq!(prefix_decade("xs", "s"), None);
-        assert_eq!(prefix_decade("", "ohm"), None);
     }
 
     #[test]
