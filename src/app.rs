@@ -51,6 +51,11 @@ impl Options {
         self.build().join("lib").join(&self.corner.name).join(format!("{cell}.lib"))
     }
 
+    /// Arcs of a cell left out of its library, with their errors; empty when none is.
+    pub fn left_out(&self, cell: &str) -> PathBuf {
+        self.build().join("left_out").join(&self.corner.name).join(format!("{cell}.txt"))
+    }
+
     pub fn netlist(&self, cell: &str) -> Result<Netlist> {
         Netlist::locate(&self.root, &self.kit, self.netlist, cell)
     }
@@ -191,6 +196,7 @@ pub fn relative(root: &Path, path: &Path) -> String {
 pub fn model(options: &Options) -> Result<()> {
     let timer = Timer::start("model");
     let shipped = options.shipped()?;
+    let mut left_all = Vec::new();
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
         let path = options.results(cell);
@@ -200,11 +206,21 @@ pub fn model(options: &Options) -> Result<()> {
         let library = crate::model::library(options, &shipped.header, &description, &results, width * height, &[relative(&options.root, &path)])?;
         let target = options.library(cell);
         crate::liberty::writer::write_file(&library, &target)?;
-        for left in crate::model::left_out(&results) {
-            println!("left out of {}: {left}", relative(&options.root, &target));
-        }
         println!("wrote {}", relative(&options.root, &target));
+
+        // LEFT OUT
+        let left = crate::model::left_out(&results);
+        let list = options.left_out(cell);
+        std::fs::create_dir_all(list.parent().context("no folder")?)?;
+        std::fs::write(&list, left.iter().map(|arc| format!("{}  {}\n", arc.key, arc.error)).collect::<String>())?;
+        for arc in &left {
+            println!("left out of {}: {} {}", relative(&options.root, &target), arc.key, arc.error);
+        }
+        left_all.extend(left);
     }
+    let pending_path = options.root.join("signoff/pending");
+    let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("{}: cannot read the open items", pending_path.display()))?;
+    crate::model::check_pending(&pending, &options.corner.name, &options.cells, &left_all).with_context(|| format!("{}", pending_path.display()))?;
     timer.stop(0, 0);
     Ok(())
 }

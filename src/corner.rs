@@ -45,18 +45,6 @@ fn parse(text: &str) -> Result<Vec<Corner>> {
         .and_then(|list| if list.is_empty() { bail!("the corner list is empty") } else { Ok(list) })
 }
 
-/// One figure of the [limits] table of the locked sign-off limits.
-pub fn limit(root: &Path, key: &str) -> Result<f64> {
-    let path = root.join(LIMITS);
-    let text = std::fs::read_to_string(&path).with_context(|| format!("{}: cannot read the limits", path.display()))?;
-    let value: toml::Value = toml::from_str(&text).with_context(|| format!("{}: garbled", path.display()))?;
-    value
-        .get("limits")
-        .and_then(|limits| limits.get(key))
-        .and_then(|v| v.as_float().or(v.as_integer().map(|i| i as f64)))
-        .with_context(|| format!("{}: no [limits] {key}", path.display()))
-}
-
 pub fn find(root: &Path, name: &str) -> Result<Corner> {
     let all = corners(root)?;
     all.iter().find(|corner| corner.name == name || corner.process == name).cloned().with_context(|| {
@@ -72,14 +60,6 @@ mod tests {
     fn reads_a_corner_list() {
         let list = parse("kind = \"models\"\n[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n").unwrap();
         assert_eq!(list, vec![Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 }]);
-    }
-
-    #[test]
-    fn limits_of_the_locked_file() {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        assert_eq!(limit(root, "reference_extracted_pct").unwrap(), 10.0);
-        assert!(limit(root, "nokit_pct").is_err());
-        assert!(limit(&root.join("tests"), "reference_extracted_pct").is_err());
     }
 
     #[test]

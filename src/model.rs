@@ -15,19 +15,76 @@ fn worst_miss(arc: &ArcTables) -> Option<f64> {
         .reduce(f64::max)
 }
 
+/// An arc kept out of the library, under its key on the pending list.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LeftOut {
+    pub key: String,
+    /// the measured error as the pending row must state it
+    pub error: String,
+}
+
 /// Arcs whose final grid still misses at a centre; they stay out of the library.
-pub fn left_out(results: &Results) -> Vec<String> {
+pub fn left_out(results: &Results) -> Vec<LeftOut> {
     results
         .clock_to_q
         .iter()
         .filter_map(|arc| {
-            worst_miss(arc).map(|error| format!("{} {} {} {}: interpolation misses a centre by {:.1}%", results.cell, arc.related_pin, arc.pin, arc.timing_type, 100.0 * error))
+            worst_miss(arc).map(|error| LeftOut {
+                key: format!("left:{}/{}/{}/{}/{}", results.corner, results.cell, arc.related_pin, arc.pin, arc.timing_type),
+                error: format!("misses a centre by {:.1}%", 100.0 * error),
+            })
         })
         .collect()
 }
 
 fn kept(arc: &ArcTables) -> bool {
     worst_miss(arc).is_none()
+}
+
+/// Every left-out arc of these cells must stand on the pending list with its error, and no row of
+/// these cells may claim an arc that is kept.
+pub fn check_pending(pending: &str, corner: &str, cells: &[String], left: &[LeftOut]) -> Result<()> {
+    let rows: Vec<(&str, &str)> = pending
+        .lines()
+        .map(str::trim)
+        .filter(|line| !line.is_empty() && !line.starts_with('#'))
+        .map(|line| line.split_once(char::is_whitespace).map_or((line, ""), |(key, reason)| (key, reason.trim())))
+        .collect();
+    let mut problems = Vec::new();
+    for arc in left {
+        match rows.iter().find(|(key, _)| *key == arc.key) {
+            None => problems.push(format!("{} is left out ({}) but not on the list", arc.key, arc.error)),
+            Some((_, reason)) if !reason.contains(&arc.error) => problems.push(format!("{} {}, but its row says: {reason}", arc.key, arc.error)),
+            Some(_) => {}
+        }
+    }
+    for (key, _) in &rows {
+        let ours = cells.iter().any(|cell| key.starts_with(&format!("left:{corner}/{cell}/")));
+        if ours && !left.iter().any(|arc| arc.key == *key) {
+            problems.push(format!("{key} stands on the list, but the arc is in the library now; remove the row"));
+        }
+    }
+    if !problems.is_empty() {
+        bail!("signoff/pending does not match the arcs left out: {}", problems.join("; "));
+    }
+    Ok(())
+}
+
+/// Every arc of the description must have been measured, with all four tables.
+fn check_arcs(description: &Description, results: &Results) -> Result<()> {
+    for arc in &description.arcs {
+        let found = results
+            .clock_to_q
+            .iter()
+            .find(|tables| tables.pin == arc.pin && tables.related_pin == arc.related_pin && tables.timing_type == arc.timing_type)
+            .with_context(|| format!("results of {}: section clock_to_q has no arc {} to {} ({})", results.cell, arc.related_pin, arc.pin, arc.timing_type))?;
+        for name in crate::measure::clock_to_q::TABLES {
+            if !found.tables.iter().any(|(table, _)| table == name) {
+                bail!("results of {}: section clock_to_q, arc {} to {} ({}), has no {name} table", results.cell, arc.related_pin, arc.pin, arc.timing_type);
+            }
+        }
+    }
+    Ok(())
 }
 
 fn pg_pin(name: &str) -> Result<PgPin> {
@@ -57,6 +114,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
         bail!("the kit's header has no operating_conditions {}", options.corner.name);
     }
     header.default_operating_conditions = options.corner.name.clone();
+    check_arcs(description, results)?;
 
     let mut pins = Vec::new();
     for role in &description.pins {
@@ -115,4 +173,77 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
         },
         cells: vec![cell],
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::results::Centre;
+    use crate::table::Table;
+
+    fn centre(simulated: f64, interpolated: f64, last: bool) -> Centre {
+        Centre { slew: 1e-10, load: 1e-15, table: "cell_rise".into(), simulated, interpolated, bound: crate::measure::clock_to_q::bound(simulated), last }
+    }
+
+    fn arc(centres: Vec<Centre>) -> ArcTables {
+        let table = Table::new(vec![1e-11, 1e-9], vec![1e-15, 1e-13], vec![vec![1e-10, 2e-10], vec![3e-10, 5e-10]]).unwrap();
+        ArcTables {
+            pin: "Q".into(),
+            related_pin: "CLK".into(),
+            timing_type: "rising_edge".into(),
+            timing_sense: "non_unate".into(),
+            tables: crate::measure::clock_to_q::TABLES.iter().map(|name| (name.to_string(), table.clone())).collect(),
+            added: [vec![], vec![]],
+            centres,
+        }
+    }
+
+    fn results(arcs: Vec<ArcTables>) -> Results {
+        Results { cell: "sky130_fd_sc_hd__dfxtp_2".into(), corner: "tt_025C_1v80".into(), clock_to_q: arcs, ..Default::default() }
+    }
+
+    #[test]
+    fn the_worst_miss_wins_in_either_order() {
+        // 100 ps against 110 ps and 130 ps: misses of 10% and 30%
+        let small = centre(100e-12, 110e-12, true);
+        let large = centre(100e-12, 130e-12, true);
+        assert!((worst_miss(&arc(vec![small.clone(), large.clone()])).unwrap() - 0.3).abs() < 1e-12);
+        assert!((worst_miss(&arc(vec![large, small])).unwrap() - 0.3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn only_final_centres_past_the_bound_count() {
+        // 5% of 100 ps is the bound: 104.9 ps is kept, 105.1 ps misses
+        assert!(worst_miss(&arc(vec![centre(100e-12, 104.9e-12, true)])).is_none());
+        assert!(worst_miss(&arc(vec![centre(100e-12, 105.1e-12, true)])).is_some());
+        assert!(worst_miss(&arc(vec![centre(100e-12, 150e-12, false)])).is_none());
+    }
+
+    #[test]
+    fn a_missed_centre_must_stand_on_the_list_with_its_error() {
+        let results = results(vec![arc(vec![centre(100e-12, 106.2e-12, true)])]);
+        let left = left_out(&results);
+        assert_eq!(left, vec![LeftOut { key: "left:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/Q/rising_edge".into(), error: "misses a centre by 6.2%".into() }]);
+        let cells = vec![results.cell.clone()];
+        let listed = "# open items\nleft:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/Q/rising_edge   misses a centre by 6.2% after two passes\n";
+        assert!(check_pending(listed, "tt_025C_1v80", &cells, &left).is_ok());
+        assert!(check_pending("plan:cell:x  not built\n", "tt_025C_1v80", &cells, &left).is_err());
+        assert!(check_pending(&listed.replace("6.2%", "5.2%"), "tt_025C_1v80", &cells, &left).is_err());
+        // a row for an arc that is kept now must go
+        assert!(check_pending(listed, "tt_025C_1v80", &cells, &[]).is_err());
+        assert!(check_pending(listed, "ss_100C_1v60", &cells, &[]).is_ok());
+    }
+
+    #[test]
+    fn an_arc_of_the_description_without_tables_fails() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let description = Description::load(root, "sky130_fd_sc_hd__dfxtp_2").unwrap();
+        assert!(check_arcs(&description, &results(vec![arc(vec![])])).is_ok());
+        let error = check_arcs(&description, &results(vec![])).unwrap_err().to_string();
+        assert!(error.contains("sky130_fd_sc_hd__dfxtp_2: section clock_to_q has no arc CLK to Q"), "{error}");
+        let mut short = arc(vec![]);
+        short.tables.retain(|(name, _)| name != "fall_transition");
+        let error = check_arcs(&description, &results(vec![short])).unwrap_err().to_string();
+        assert!(error.contains("has no fall_transition table"), "{error}");
+    }
 }

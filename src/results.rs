@@ -7,6 +7,7 @@ use crate::table::Table;
 
 /// Everything measured for one cell at one corner; the model and report stages read only this.
 #[derive(Clone, Debug, Default, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Results {
     pub cell: String,
     pub corner: String,
@@ -14,15 +15,14 @@ pub struct Results {
     pub netlist_hash: String,
     pub netlist_path: String,
     pub generator: String,
-    #[serde(default)]
     pub clock_to_q: Vec<ArcTables>,
-    #[serde(default)]
     pub capacitance: Vec<PinCapacitance>,
-    #[serde(default)]
     pub leakage: Vec<LeakageState>,
-    #[serde(default)]
     pub stages: Vec<Stage>,
 }
+
+/// Sections of a results file, each of which must be present and whole.
+const SECTIONS: [&str; 10] = ["cell", "corner", "netlist_kind", "netlist_hash", "netlist_path", "generator", "clock_to_q", "capacitance", "leakage", "stages"];
 
 /// Delay and transition tables of one output arc on its final grid.
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -91,6 +91,19 @@ pub struct Stage {
     pub wall_seconds: f64,
 }
 
+fn check_section(section: &str, part: &serde_json::Value) -> Result<()> {
+    let part = part.clone();
+    match section {
+        "clock_to_q" => serde_json::from_value::<Vec<ArcTables>>(part).map(drop),
+        "capacitance" => serde_json::from_value::<Vec<PinCapacitance>>(part).map(drop),
+        "leakage" => serde_json::from_value::<Vec<LeakageState>>(part).map(drop),
+        "stages" => serde_json::from_value::<Vec<Stage>>(part).map(drop),
+        "netlist_kind" => serde_json::from_value::<Option<Kind>>(part).map(drop),
+        _ => serde_json::from_value::<String>(part).map(drop),
+    }?;
+    Ok(())
+}
+
 pub fn path(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join("results").join(corner).join(format!("{cell}.json"))
 }
@@ -98,7 +111,24 @@ pub fn path(build: &Path, corner: &str, cell: &str) -> PathBuf {
 impl Results {
     pub fn read(path: &Path) -> Result<Results> {
         let text = std::fs::read_to_string(path).with_context(|| format!("{}: no results; run imsettle measure first", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("{}: garbled results file", path.display()))
+        Results::parse(&text).with_context(|| format!("{}: garbled results file", path.display()))
+    }
+
+    /// Each section is read on its own, so that an error names the section as well as the cell.
+    pub fn parse(text: &str) -> Result<Results> {
+        let value: serde_json::Value = serde_json::from_str(text).context("not JSON")?;
+        let object = value.as_object().context("not a JSON object")?;
+        let cell = object.get("cell").and_then(|cell| cell.as_str()).unwrap_or("(no cell)");
+        for key in object.keys() {
+            if !SECTIONS.contains(&key.as_str()) {
+                bail!("cell {cell}: unknown section {key}");
+            }
+        }
+        for section in SECTIONS {
+            let Some(part) = object.get(section) else { bail!("cell {cell}: no section {section}") };
+            check_section(section, part).with_context(|| format!("cell {cell}: section {section} is garbled"))?;
+        }
+        serde_json::from_value(value.clone()).with_context(|| format!("cell {cell}"))
     }
 
     /// Read, and refuse results of another netlist than the current one.
@@ -142,5 +172,34 @@ mod tests {
         std::fs::write(&file, "{\"cell\": ").unwrap();
         assert!(Results::read(&file).is_err());
         assert!(Results::read(&folder.join("missing.json")).is_err());
+    }
+
+    fn whole() -> serde_json::Value {
+        let results = Results { cell: "c".into(), corner: "tt".into(), netlist_kind: Some(Kind::Extracted), netlist_hash: "aa".into(), ..Default::default() };
+        serde_json::to_value(&results).unwrap()
+    }
+
+    #[test]
+    fn a_missing_section_is_named() {
+        assert!(Results::parse(&whole().to_string()).is_ok());
+        for section in ["clock_to_q", "capacitance", "leakage", "stages", "netlist_kind"] {
+            let mut value = whole();
+            value.as_object_mut().unwrap().remove(section);
+            let error = format!("{:#}", Results::parse(&value.to_string()).unwrap_err());
+            assert!(error.contains("cell c: no section") && error.contains(section), "{error}");
+        }
+    }
+
+    #[test]
+    fn a_garbled_section_is_named() {
+        for (section, garbled) in [("clock_to_q", serde_json::json!(5)), ("capacitance", serde_json::json!([{"pin": "D"}])), ("leakage", serde_json::json!({}))] {
+            let mut value = whole();
+            value[section] = garbled;
+            let error = format!("{:#}", Results::parse(&value.to_string()).unwrap_err());
+            assert!(error.contains(&format!("cell c: section {section} is garbled")), "{error}");
+        }
+        let mut value = whole();
+        value["extra"] = serde_json::json!([]);
+        assert!(format!("{:#}", Results::parse(&value.to_string()).unwrap_err()).contains("unknown section extra"));
     }
 }

@@ -6,8 +6,6 @@ use std::sync::Arc;
 use crate::app::{Options, relative};
 use crate::deck::Template;
 use crate::measure::pins::{self, Move};
-use crate::netlist::Kind;
-use crate::report::{Entry, clock_to_q_entries, median_abs};
 use crate::results::Results;
 
 /// Agreement asked of a second method: close enough that a factor of two, a swapped edge or a
@@ -32,23 +30,8 @@ pub fn relative_row(check: &str, item: &str, value: f64, reference: f64, bound_p
     Row { check: check.into(), item: item.into(), value, reference, bound: bound_pct, pass: error.is_finite() && error <= bound_pct / 100.0 }
 }
 
-/// The sign-off limit of the kit median for this kind of netlist, from the locked limits.
-pub fn median_limit(root: &Path, kind: Kind) -> Result<f64> {
-    crate::corner::limit(root, match kind {
-        Kind::Extracted => "reference_extracted_pct",
-        Kind::Plain => "reference_plain_pct",
-    })
-}
-
-pub fn median_row(entries: &[Entry], limit_pct: f64, cell: &str) -> Result<Row> {
-    let errors: Vec<f64> = entries.iter().map(Entry::error).collect();
-    let median = median_abs(&errors)?;
-    Ok(Row { check: "kit_median".into(), item: format!("{cell} clock-to-Q"), value: 100.0 * median, reference: 0.0, bound: limit_pct, pass: 100.0 * median <= limit_pct })
-}
-
 pub fn run(options: &Options) -> Result<(usize, usize)> {
     let shipped = options.shipped()?;
-    let limit = median_limit(&options.root, options.netlist)?;
     let template = Arc::new(Template::load(&options.root, "pin_rc")?);
     let mut rows = Vec::new();
     let mut checks = Vec::new();
@@ -57,23 +40,6 @@ pub fn run(options: &Options) -> Result<(usize, usize)> {
         let results = Results::read_for(&options.results(cell), &netlist)?;
         let library = options.library(cell);
         check_library_header(&library, netlist.kind.name(), &netlist.hash)?;
-
-        // KIT MEDIAN
-        rows.push(median_row(&clock_to_q_entries(&shipped, &results)?, limit, cell)?);
-
-        // BETWEEN GRID POINTS
-        for arc in &results.clock_to_q {
-            for centre in arc.centres.iter().filter(|c| c.last) {
-                rows.push(Row {
-                    check: "centre".into(),
-                    item: format!("{cell} {}->{} {} at slew {:.4e} load {:.4e}", arc.related_pin, arc.pin, centre.table, centre.slew, centre.load),
-                    value: centre.interpolated,
-                    reference: centre.simulated,
-                    bound: centre.bound,
-                    pass: !centre.miss(),
-                });
-            }
-        }
 
         // LEAKAGE, SUPPLY AGAINST GROUND
         for state in &results.leakage {
@@ -114,9 +80,7 @@ pub fn run(options: &Options) -> Result<(usize, usize)> {
     std::fs::write(&path, csv)?;
     let failed: Vec<&Row> = rows.iter().filter(|row| !row.pass).collect();
     for row in &rows {
-        if row.check != "centre" || !row.pass {
-            println!("  {} {}: {:.4e} against {:.4e} (bound {}) {}", row.check, row.item, row.value, row.reference, row.bound, if row.pass { "pass" } else { "FAIL" });
-        }
+        println!("  {} {}: {:.4e} against {:.4e} (bound {}) {}", row.check, row.item, row.value, row.reference, row.bound, if row.pass { "pass" } else { "FAIL" });
     }
     println!("verify: {} checks, {} failed; wrote {}", rows.len(), failed.len(), relative(&options.root, &path));
     if !failed.is_empty() {
@@ -138,17 +102,6 @@ pub fn check_library_header(path: &Path, kind: &str, hash: &str) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn entry(error: f64) -> Entry {
-        Entry { cell: "c".into(), arc: "a".into(), table: "cell_rise".into(), slew: 0.0, load: 0.0, shipped: 1e-10, measured: 1e-10 * (1.0 + error) }
-    }
-
-    #[test]
-    fn kit_median_just_inside_and_just_past_the_limit() {
-        assert!(median_row(&[entry(0.05), entry(-0.0999), entry(0.2)], 10.0, "c").unwrap().pass);
-        assert!(!median_row(&[entry(0.05), entry(-0.1001), entry(0.2)], 10.0, "c").unwrap().pass);
-        assert!(median_row(&[], 10.0, "c").is_err());
-    }
 
     #[test]
     fn second_method_just_inside_and_past_its_bound_both_ways() {

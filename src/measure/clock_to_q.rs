@@ -329,11 +329,17 @@ mod tests {
 
     #[test]
     fn refinement_stops_after_two_passes_an_axis() {
-        // a bend too sharp for two halvings: the miss stays and is reported
+        // A step at 1.2 ns is too sharp for two halvings. The first pass adds 1.0 ns and the midpoints of
+        // both loads, the second 1.25 ns and the four midpoints of the row above 1.0 ns, and the centre at
+        // 1.125 ns still misses, which a third pass would have split.
         let tables = run(|slew, load| 3e-10 + 2e3 * load + if slew > 1.2e-9 { 2e-9 } else { 0.0 });
-        assert!(tables.added[0].len() <= 2 * 4);
-        assert!(tables.tables[0].1.index_1.len() <= 3 + 2 * 2);
-        assert!(tables.centres.iter().any(|c| c.last && c.miss()));
+        let close = |found: &[f64], expected: &[f64]| found.len() == expected.len() && found.iter().zip(expected).all(|(a, b)| (a - b).abs() <= 1e-9 * b.abs());
+        assert!(close(&tables.added[0], &[1.0e-9, 1.25e-9]), "{:?}", tables.added[0]);
+        assert!(close(&tables.added[1], &[6.25e-15, 156e-15, 3.375e-15, 9.125e-15, 84e-15, 228e-15]), "{:?}", tables.added[1]);
+        assert!(close(&tables.tables[0].1.index_1, &[1e-11, 0.5e-9, 1.0e-9, 1.25e-9, 1.5e-9]));
+        assert_eq!(tables.tables[0].1.index_2.len(), 9);
+        let missed: Vec<f64> = tables.centres.iter().filter(|c| c.last && c.miss()).map(|c| c.slew).collect();
+        assert!(!missed.is_empty() && missed.iter().all(|slew| (slew - 1.125e-9).abs() < 1e-18), "{missed:?}");
     }
 
     #[test]

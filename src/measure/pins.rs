@@ -193,6 +193,15 @@ pub fn standing_power(outcome: &Outcome, vdd: f64, clock_high: bool, data_high: 
     Ok((-vdd * high, vdd * low))
 }
 
+/// The output must stay within 10% of the supply of the rail that the state stored.
+pub fn kept_state(output: f64, stored: bool, vdd: f64) -> Result<()> {
+    let rail = if stored { vdd } else { 0.0 };
+    if !((output - rail).abs() <= 0.1 * vdd) {
+        bail!("{output:.4} V lies more than 10% of {vdd} V from its rail");
+    }
+    Ok(())
+}
+
 /// Leakage is a DC figure. A transient still draws current from slowly settling nets tens of
 /// nanoseconds after the last edge, so the state is set by clock edges in a transient, and the
 /// operating point is then solved from the voltages that it left.
@@ -343,10 +352,7 @@ impl Group for Leakage {
             .map(|((clock_high, data_high, stored), outcome)| {
                 let when = format!("{}{clock}&{}{data}&{}{state}", bang(*clock_high), bang(*data_high), bang(*stored));
                 let output = outcome.get("output").copied().context("no output voltage")?;
-                let expected = if *stored { self.vdd } else { 0.0 };
-                if (output - expected).abs() > 0.1 * self.vdd {
-                    bail!("state {when}: the operating point lost the stored level ({state} at {output:.3} V)");
-                }
+                kept_state(output, *stored, self.vdd).with_context(|| format!("state {when}: the operating point lost the stored level of {state}"))?;
                 let (power, ground_power) = standing_power(outcome, self.vdd, *clock_high, *data_high)?;
                 Ok(LeakageState { when, power, ground_power })
             })
@@ -482,6 +488,17 @@ mod tests {
         assert_eq!(list.len(), 16);
         assert_eq!(when(&list[0], "CLK", "D", "Q"), "!D&!Q");
         assert_eq!(when(&list[15], "CLK", "D", "Q"), "CLK&Q");
+    }
+
+    #[test]
+    fn the_stored_level_holds_within_ten_percent_of_its_rail() {
+        // 10% of 1.8 V is 0.18 V
+        assert!(kept_state(0.179, false, 1.8).is_ok());
+        assert!(kept_state(0.181, false, 1.8).is_err());
+        assert!(kept_state(1.621, true, 1.8).is_ok());
+        assert!(kept_state(1.619, true, 1.8).is_err());
+        assert!(kept_state(1.8, false, 1.8).is_err());
+        assert!(kept_state(f64::NAN, true, 1.8).is_err());
     }
 
     #[test]
