@@ -8,7 +8,7 @@ use crate::corner::{self, Corner};
 use crate::deck::Template;
 use crate::engine::{Cache, Engine, Group, Ngspice, cpu_seconds};
 use crate::kit::{self, Kit, liberty::KitLibrary};
-use crate::measure::{Bench, clock_to_q::ClockToQ, pins};
+use crate::measure::{Bench, clock_to_q::ClockToQ, constraint::ConstraintTable, pins};
 use crate::models;
 use crate::netlist::{Kind, Netlist};
 use crate::results::{self, Results, Stage};
@@ -130,12 +130,14 @@ pub fn measure(options: &Options) -> Result<()> {
     let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
     let state_template = Template::load(&options.root, "leakage_state")?;
     let leakage_template = Arc::new(Template::load(&options.root, "leakage")?);
+    let constraint_template = Arc::new(Template::load(&options.root, "constraint")?);
 
     struct Work {
         bench: Bench,
         arcs: Vec<ClockToQ>,
         capacitance: pins::Capacitance,
         leakage: pins::Leakage,
+        constraints: Vec<ConstraintTable>,
     }
     let mut work = Vec::new();
     for cell in &options.cells {
@@ -152,7 +154,8 @@ pub fn measure(options: &Options) -> Result<()> {
         let (slew, load) = (first(&grid.index_1)?, first(&grid.index_2)?);
         let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
         let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;
-        work.push(Work { bench, arcs, capacitance, leakage });
+        let constraints = constraint_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)?;
+        work.push(Work { bench, arcs, capacitance, leakage, constraints });
     }
 
     let mut engine = options.engine();
@@ -164,6 +167,9 @@ pub fn measure(options: &Options) -> Result<()> {
             }
             groups.push(&mut item.capacitance);
             groups.push(&mut item.leakage);
+            for table in item.constraints.iter_mut() {
+                groups.push(table);
+            }
         }
         engine.run(&mut groups)?;
     }
@@ -180,6 +186,7 @@ pub fn measure(options: &Options) -> Result<()> {
             clock_to_q: item.arcs.iter().map(|arc| arc.finish()).collect::<Result<_>>()?,
             capacitance: item.capacitance.finish()?,
             leakage: item.leakage.finish()?,
+            constraints: item.constraints.iter().map(|table| table.finish()).collect::<Result<_>>()?,
             stages: vec![stage.clone()],
         };
         let path = options.results(&item.bench.cell.name);
@@ -187,6 +194,21 @@ pub fn measure(options: &Options) -> Result<()> {
         println!("wrote {}", relative(&options.root, &path));
     }
     Ok(())
+}
+
+/// Every constraint of a cell, both edges of its pin, on the kit's grid of the same arc. The captured
+/// output carries the second load index of the clock arc.
+pub fn constraint_tables(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, loads: &[f64]) -> Result<Vec<ConstraintTable>> {
+    let load = *loads.get(1).context("the clock arc's load index has fewer than two entries")?;
+    let mut tables = Vec::new();
+    for constraint in &bench.cell.constraints {
+        for rising in [true, false] {
+            let name = if rising { "rise_constraint" } else { "fall_constraint" };
+            let grid = shipped.table(&bench.cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, name)?;
+            tables.push(ConstraintTable::measured(bench, template.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?);
+        }
+    }
+    Ok(tables)
 }
 
 pub fn relative(root: &Path, path: &Path) -> String {

@@ -19,6 +19,23 @@ pub struct Cell {
     pub pins: Vec<PinRole>,
     #[serde(rename = "arc", default)]
     pub arcs: Vec<Arc>,
+    /// setup, hold, recovery and removal arcs; a cell may have none
+    #[serde(rename = "constraint", default)]
+    pub constraints: Vec<Constraint>,
+}
+
+/// A timing check of a constrained pin against a clock edge, measured for both edges of the pin.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Constraint {
+    pub pin: String,
+    pub related_pin: String,
+    /// setup_rising or hold_rising
+    pub timing_type: String,
+    /// output whose capture decides pass or fail
+    pub output: String,
+    /// second criterion: pushout where the capture is an output edge, disturbance where the output holds
+    pub criterion: String,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -86,6 +103,17 @@ impl Cell {
         for arc in &self.arcs {
             for name in [&arc.pin, &arc.related_pin, &arc.data] {
                 self.pin(name)?;
+            }
+        }
+        for constraint in &self.constraints {
+            for name in [&constraint.pin, &constraint.related_pin, &constraint.output] {
+                self.pin(name)?;
+            }
+            if !matches!(constraint.timing_type.as_str(), "setup_rising" | "hold_rising") {
+                bail!("constraint of pin {} has timing_type {}, and only setup_rising and hold_rising are measured", constraint.pin, constraint.timing_type);
+            }
+            if !matches!(constraint.criterion.as_str(), "pushout" | "disturbance") {
+                bail!("constraint of pin {} has criterion {}, which is neither pushout nor disturbance", constraint.pin, constraint.criterion);
             }
         }
         if self.ff.is_some() == self.latch.is_some() {

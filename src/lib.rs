@@ -10,6 +10,7 @@ pub mod measure;
 pub mod models;
 pub mod netlist;
 pub mod results;
+pub mod search;
 pub mod table;
 pub mod model;
 pub mod report;

@@ -2,6 +2,7 @@ use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
+pub use crate::measure::constraint::ConstraintTables;
 use crate::netlist::{Kind, Netlist};
 use crate::table::Table;
 
@@ -18,11 +19,12 @@ pub struct Results {
     pub clock_to_q: Vec<ArcTables>,
     pub capacitance: Vec<PinCapacitance>,
     pub leakage: Vec<LeakageState>,
+    pub constraints: Vec<ConstraintTables>,
     pub stages: Vec<Stage>,
 }
 
 /// Sections of a results file, each of which must be present and whole.
-const SECTIONS: [&str; 10] = ["cell", "corner", "netlist_kind", "netlist_hash", "netlist_path", "generator", "clock_to_q", "capacitance", "leakage", "stages"];
+const SECTIONS: [&str; 11] = ["cell", "corner", "netlist_kind", "netlist_hash", "netlist_path", "generator", "clock_to_q", "capacitance", "leakage", "constraints", "stages"];
 
 /// Delay and transition tables of one output arc on its final grid.
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -97,6 +99,7 @@ fn check_section(section: &str, part: &serde_json::Value) -> Result<()> {
         "clock_to_q" => serde_json::from_value::<Vec<ArcTables>>(part).map(drop),
         "capacitance" => serde_json::from_value::<Vec<PinCapacitance>>(part).map(drop),
         "leakage" => serde_json::from_value::<Vec<LeakageState>>(part).map(drop),
+        "constraints" => serde_json::from_value::<Vec<ConstraintTables>>(part).map(drop),
         "stages" => serde_json::from_value::<Vec<Stage>>(part).map(drop),
         "netlist_kind" => serde_json::from_value::<Option<Kind>>(part).map(drop),
         _ => serde_json::from_value::<String>(part).map(drop),
@@ -182,7 +185,7 @@ mod tests {
     #[test]
     fn a_missing_section_is_named() {
         assert!(Results::parse(&whole().to_string()).is_ok());
-        for section in ["clock_to_q", "capacitance", "leakage", "stages", "netlist_kind"] {
+        for section in ["clock_to_q", "capacitance", "leakage", "constraints", "stages", "netlist_kind"] {
             let mut value = whole();
             value.as_object_mut().unwrap().remove(section);
             let error = format!("{:#}", Results::parse(&value.to_string()).unwrap_err());

@@ -1,4 +1,5 @@
 pub mod clock_to_q;
+pub mod constraint;
 pub mod pins;
 
 use anyhow::{Context, Result, bail};

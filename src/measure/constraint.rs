@@ -1,0 +1,577 @@
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::sync::Arc;
+
+use super::{Bench, TABLE_OPTIONS};
+use crate::cell::Constraint;
+use crate::deck::{Point, Setup, Template, number};
+use crate::engine::{Group, Outcome, Request};
+use crate::search::{self, Criterion, Found, Judged, Search, Settings};
+use crate::table::{Table, merged};
+
+/// Error allowed between a constraint table and a search of the same point.
+pub const BOUND_SECONDS: f64 = 2e-12;
+/// Refinement passes allowed on each axis.
+pub const PASSES: usize = 2;
+/// Offsets of the sweep at the first slews, in the constraint's own sense.
+pub const SWEEP_FROM: f64 = -200e-12;
+pub const SWEEP_TO: f64 = 200e-12;
+pub const SWEEP_STEP: f64 = 10e-12;
+/// Largest time step of the constraint benches. At 5 ps the dfxtp_2 setup delays moved by at most
+/// 0.13 ps against a 1 ps step, at a quarter of the run time.
+pub const TIME_STEP: f64 = 5e-12;
+/// Room for the output to settle after the last input edge, before the capture is read.
+const SETTLE: f64 = 1.5e-9;
+/// The settled reference lies beyond the pass-fail boundary by both full ramps and this.
+const REFERENCE_MARGIN: f64 = 200e-12;
+
+/// Which check, which edge of the constrained pin, and the levels that the bench drives.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Kind {
+    pub timing_type: String,
+    pub rising: bool,
+}
+
+impl Kind {
+    pub fn setup(&self) -> bool {
+        self.timing_type.starts_with("setup")
+    }
+
+    /// Levels of the constrained pin: at the first edge, before the offset, and after it.
+    pub fn levels(&self) -> (bool, bool, bool) {
+        let (from, to) = if self.rising { (false, true) } else { (true, false) };
+        if self.setup() { (from, from, to) } else { (to, from, to) }
+    }
+
+    /// The level that a passing capture leaves on the output: the new one for setup, the prior one
+    /// for hold. The first edge stored the other level, so the capture is an output edge.
+    pub fn target(&self) -> bool {
+        let (_, prior, last) = self.levels();
+        if self.setup() { last } else { prior }
+    }
+
+    pub fn table_name(&self) -> &'static str {
+        if self.rising { "rise_constraint" } else { "fall_constraint" }
+    }
+
+    pub fn label(&self) -> String {
+        format!("{} {}", self.timing_type, if self.rising { "rise" } else { "fall" })
+    }
+}
+
+/// Edge times of one point. The offset is `x` from the data threshold crossing to the clock's,
+/// positive when data leads; every event before the capture is placed so that none overlaps.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Timeline {
+    pub first: f64,
+    pub before: f64,
+    pub fall: f64,
+    pub capture: f64,
+    pub moved: f64,
+    pub read: f64,
+    pub stop: f64,
+}
+
+pub fn timeline(x: f64, clock_ramp: f64, clock_fall: f64, data_ramp: f64, clock_share: f64, data_share: f64, load: f64) -> Timeline {
+    let first = 0.2e-9;
+    let before = first + clock_ramp + 0.5e-9;
+    let fall = before + data_ramp + 0.3e-9;
+    let earliest = fall + clock_fall + 0.5e-9;
+    let clock_threshold = earliest + (clock_ramp * clock_share).max(x + data_ramp * data_share);
+    let capture = clock_threshold - clock_ramp * clock_share;
+    let moved = clock_threshold - x - data_ramp * data_share;
+    let stop = (capture + clock_ramp).max(moved + data_ramp) + SETTLE + 12e3 * load;
+    Timeline { first, before, fall, capture, moved, read: stop - 20e-12, stop }
+}
+
+/// A sweep of the offset at the first slews: every point's capture and delay.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sweep {
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    pub points: Vec<Judged>,
+}
+
+impl Sweep {
+    /// The last failing offset and the first passing one above it.
+    pub fn boundary(&self) -> Result<(f64, f64)> {
+        let fail = self.points.iter().filter(|point| !point.captured).map(|point| point.offset).fold(f64::NEG_INFINITY, f64::max);
+        let pass = self.points.iter().filter(|point| point.captured && point.offset > fail).map(|point| point.offset).fold(f64::INFINITY, f64::min);
+        if !fail.is_finite() || !pass.is_finite() {
+            let captured = self.points.iter().filter(|point| point.captured).count();
+            bail!("the offset sweep shows no capture boundary ({captured} of {} points captured)", self.points.len());
+        }
+        Ok((fail, pass))
+    }
+}
+
+/// A grid cell's centre, searched and interpolated from its four corners.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintCentre {
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    pub searched: f64,
+    pub interpolated: f64,
+    /// the centre belongs to a grid cell of the final table
+    pub last: bool,
+}
+
+impl ConstraintCentre {
+    pub fn miss(&self) -> bool {
+        !((self.interpolated - self.searched).abs() <= BOUND_SECONDS)
+    }
+}
+
+/// One constraint table of one edge of the constrained pin, on its final grid.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintTables {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    /// rise_constraint or fall_constraint
+    pub table: String,
+    /// pushout or disturbance; the Liberty table holds this criterion
+    pub criterion: String,
+    pub output: String,
+    pub load: f64,
+    /// index_1 clock slews, index_2 data slews
+    pub pass_fail: Table,
+    pub second: Table,
+    /// settled delay of the pushout reference, where the criterion has one
+    pub settled: Option<Table>,
+    pub added: [Vec<f64>; 2],
+    pub centres: Vec<ConstraintCentre>,
+    pub sweep: Sweep,
+    pub simulated: usize,
+}
+
+type Key = (u64, u64);
+
+fn key(clock_slew: f64, data_slew: f64) -> Key {
+    (clock_slew.to_bits(), data_slew.to_bits())
+}
+
+/// The worst over states at one point.
+#[derive(Clone, Debug)]
+struct Value {
+    pass_fail: f64,
+    second: f64,
+    settled: Option<f64>,
+}
+
+fn worst_value(found: &[Found]) -> Result<Value> {
+    let second = search::worst(&found.iter().map(|f| f.second).collect::<Vec<_>>())?;
+    let settled = found.iter().find(|f| f.second == second).and_then(|f| f.settled);
+    Ok(Value { pass_fail: search::worst(&found.iter().map(|f| f.pass_fail).collect::<Vec<_>>())?, second, settled })
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Place {
+    Grid(Key),
+    Centre(Key),
+}
+
+struct Job {
+    place: Place,
+    clock_slew: f64,
+    data_slew: f64,
+    state: usize,
+    search: Search,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Phase {
+    Sweep,
+    Searches,
+    Done,
+}
+
+/// One bench state of the other pins; each state is searched and the worst one is kept.
+pub struct State {
+    pub name: String,
+    pub setup: Arc<Setup>,
+}
+
+/// Searches of one constraint table: the offset sweep, the grid and the centres of its cells,
+/// refined where interpolation between grid points misses a centre by more than 2 ps.
+pub struct ConstraintTable {
+    pub label: String,
+    cell: String,
+    constraint: Constraint,
+    pub kind: Kind,
+    criterion: Criterion,
+    resolution: f64,
+    states: Vec<State>,
+    template: Arc<Template>,
+    clock_slews: Vec<f64>,
+    data_slews: Vec<f64>,
+    added: [Vec<f64>; 2],
+    passes: [usize; 2],
+    header: crate::kit::Header,
+    vdd: f64,
+    load: f64,
+    phase: Phase,
+    sweep: Option<Sweep>,
+    jobs: Vec<Job>,
+    values: BTreeMap<Key, Value>,
+    centres: BTreeMap<Key, Vec<ConstraintCentre>>,
+    asked: Vec<(usize, usize)>,
+    simulated: usize,
+}
+
+impl ConstraintTable {
+    pub fn new(bench: &Bench, template: Arc<Template>, constraint: &Constraint, rising: bool, clock_slews: Vec<f64>, data_slews: Vec<f64>, load: f64, options: &str, resolution: f64) -> Result<ConstraintTable> {
+        if clock_slews.len() < 2 || data_slews.len() < 2 {
+            bail!("{} {} {}: the grid needs at least two slews on each axis", bench.cell.name, constraint.pin, constraint.timing_type);
+        }
+        let kind = Kind { timing_type: constraint.timing_type.clone(), rising };
+        let vdd = bench.vdd();
+        let criterion = match constraint.criterion.as_str() {
+            "pushout" => Criterion::Pushout { degrade: search::DEGRADE },
+            "disturbance" => Criterion::Disturbance { band: search::BAND, vdd, rail: if kind.target() { vdd } else { 0.0 } },
+            other => bail!("unknown criterion {other}"),
+        };
+        let thresholds = &bench.header.thresholds;
+        let level = |pct: f64| number(vdd * pct / 100.0);
+        let others: Vec<&str> = bench.cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != constraint.output).collect();
+        let side_loads = others.iter().map(|name| format!("Cside_{name} {name} 0 {}", number(load))).collect::<Vec<_>>().join("\n");
+        let output_edge = if kind.target() { "rise" } else { "fall" };
+        let setup = bench.setup(
+            options,
+            &[
+                ("clock", constraint.related_pin.clone()),
+                ("data", constraint.pin.clone()),
+                ("output", constraint.output.clone()),
+                ("side_loads", side_loads),
+                ("side_sources", String::new()),
+                ("v_clock", level(thresholds.input_rise)),
+                ("v_output", level(if kind.target() { thresholds.output_rise } else { thresholds.output_fall })),
+                ("output_edge", output_edge.to_string()),
+            ],
+        );
+        let short = crate::kit::short_name(&bench.cell.name).to_string();
+        Ok(ConstraintTable {
+            label: format!("{short} {}->{} {}", constraint.related_pin, constraint.pin, kind.label()),
+            cell: short,
+            constraint: constraint.clone(),
+            kind,
+            criterion,
+            resolution,
+            states: vec![State { name: String::new(), setup }],
+            template,
+            clock_slews,
+            data_slews,
+            added: [Vec::new(), Vec::new()],
+            passes: [0, 0],
+            header: bench.header.clone(),
+            vdd,
+            load,
+            phase: Phase::Sweep,
+            sweep: None,
+            jobs: Vec::new(),
+            values: BTreeMap::new(),
+            centres: BTreeMap::new(),
+            asked: Vec::new(),
+            simulated: 0,
+        })
+    }
+
+    /// The measured table of the standard options, resolution and sweep.
+    pub fn measured(bench: &Bench, template: Arc<Template>, constraint: &Constraint, rising: bool, clock_slews: Vec<f64>, data_slews: Vec<f64>, load: f64) -> Result<ConstraintTable> {
+        ConstraintTable::new(bench, template, constraint, rising, clock_slews, data_slews, load, TABLE_OPTIONS, search::RESOLUTION)
+    }
+
+    fn ramps(&self, clock_slew: f64, data_slew: f64) -> (f64, f64, f64) {
+        (self.header.ramp(clock_slew, true), self.header.ramp(clock_slew, false), self.header.ramp(data_slew, self.kind.rising))
+    }
+
+    /// Point parameters of an offset in the constraint's own sense.
+    pub fn point(&self, offset: f64, clock_slew: f64, data_slew: f64) -> Point {
+        let (clock_ramp, clock_fall, data_ramp) = self.ramps(clock_slew, data_slew);
+        let thresholds = &self.header.thresholds;
+        let data_share = if self.kind.rising { thresholds.input_rise } else { thresholds.input_fall } / 100.0;
+        let x = if self.kind.setup() { offset } else { -offset };
+        let times = timeline(x, clock_ramp, clock_fall, data_ramp, thresholds.input_rise / 100.0, data_share, self.load);
+        let (initial, prior, last) = self.kind.levels();
+        let level = |high: bool| if high { 1.0 } else { 0.0 };
+        Point::new(&[
+            ("offset", offset),
+            ("clk_slew", clock_slew),
+            ("data_slew", data_slew),
+            ("clk_ramp", clock_ramp),
+            ("clk_fall", clock_fall),
+            ("data_ramp", data_ramp),
+            ("load", self.load),
+            ("initial", level(initial)),
+            ("prior", level(prior)),
+            ("final", level(last)),
+            ("first", times.first),
+            ("before", times.before),
+            ("fall", times.fall),
+            ("capture", times.capture),
+            ("move", times.moved),
+            ("read", times.read),
+            ("tstop", times.stop),
+            ("tstep", TIME_STEP),
+        ])
+    }
+
+    fn request(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Request {
+        Request { template: self.template.clone(), setup: self.states[state].setup.clone(), point: self.point(offset, clock_slew, data_slew), optional: vec!["delay".into()] }
+    }
+
+    /// Capture, delay and output extremes of one outcome.
+    pub fn judge(&self, offset: f64, outcome: &Outcome) -> Result<Judged> {
+        let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
+        let end = get("q_end")?;
+        let target = if self.kind.target() { self.vdd } else { 0.0 };
+        let other = self.vdd - target;
+        let captured = if (end - target).abs() <= search::BAND * self.vdd {
+            true
+        } else if (end - other).abs() <= search::BAND * self.vdd {
+            false
+        } else {
+            bail!("{} settles at {end:.3} V, near neither rail, at offset {offset:e}", self.constraint.output);
+        };
+        Ok(Judged { offset, captured, delay: outcome.get("delay").copied(), low: get("q_low")?, high: get("q_high")? })
+    }
+
+    fn bracket(&self, clock_slew: f64, data_slew: f64) -> Result<(f64, f64)> {
+        let sweep = self.sweep.as_ref().context("no sweep yet")?;
+        let (fail, pass) = sweep.boundary()?;
+        let (first_clock, _, first_data) = self.ramps(sweep.clock_slew, sweep.data_slew);
+        let (clock_ramp, _, data_ramp) = self.ramps(clock_slew, data_slew);
+        let extra = (clock_ramp + data_ramp) - (first_clock + first_data);
+        Ok((fail - extra, pass + extra))
+    }
+
+    fn settings(&self, clock_slew: f64, data_slew: f64) -> Settings {
+        let (clock_ramp, _, data_ramp) = self.ramps(clock_slew, data_slew);
+        Settings { resolution: self.resolution, criterion: self.criterion, reference: clock_ramp + data_ramp + REFERENCE_MARGIN }
+    }
+
+    fn cells(&self) -> Vec<(usize, usize)> {
+        (0..self.clock_slews.len() - 1).flat_map(|i| (0..self.data_slews.len() - 1).map(move |j| (i, j))).collect()
+    }
+
+    fn cell_key(&self, i: usize, j: usize) -> Key {
+        let low = key(self.clock_slews[i], self.data_slews[j]);
+        let high = key(self.clock_slews[i + 1], self.data_slews[j + 1]);
+        (low.0 ^ high.0.rotate_left(17), low.1 ^ high.1.rotate_left(17))
+    }
+
+    fn centre(&self, i: usize, j: usize) -> (f64, f64) {
+        (0.5 * (self.clock_slews[i] + self.clock_slews[i + 1]), 0.5 * (self.data_slews[j] + self.data_slews[j + 1]))
+    }
+
+    /// Searches for every grid point and every cell centre not yet known.
+    fn start_wave(&mut self) -> Result<()> {
+        let mut places = Vec::new();
+        for clock_slew in &self.clock_slews {
+            for data_slew in &self.data_slews {
+                if !self.values.contains_key(&key(*clock_slew, *data_slew)) {
+                    places.push((Place::Grid(key(*clock_slew, *data_slew)), *clock_slew, *data_slew));
+                }
+            }
+        }
+        for (i, j) in self.cells() {
+            let cell = self.cell_key(i, j);
+            if !self.centres.contains_key(&cell) {
+                let (clock_slew, data_slew) = self.centre(i, j);
+                places.push((Place::Centre(cell), clock_slew, data_slew));
+            }
+        }
+        for (place, clock_slew, data_slew) in places {
+            let (low, high) = self.bracket(clock_slew, data_slew)?;
+            for state in 0..self.states.len() {
+                let search = Search::new(low, high, self.settings(clock_slew, data_slew))?;
+                self.jobs.push(Job { place, clock_slew, data_slew, state, search });
+            }
+        }
+        Ok(())
+    }
+
+    fn table(&self, pick: impl Fn(&Value) -> Option<f64>) -> Result<Table> {
+        let values = self
+            .clock_slews
+            .iter()
+            .map(|clock_slew| {
+                self.data_slews
+                    .iter()
+                    .map(|data_slew| self.values.get(&key(*clock_slew, *data_slew)).and_then(&pick).context("grid point not searched"))
+                    .collect()
+            })
+            .collect::<Result<Vec<Vec<f64>>>>()?;
+        Table::new(self.clock_slews.clone(), self.data_slews.clone(), values)
+    }
+
+    /// After a wave: the grid's values, the centres judged, and midpoints added where a centre misses.
+    fn end_wave(&mut self) -> Result<()> {
+        let mut by_place: BTreeMap<(u8, Key), Vec<Found>> = BTreeMap::new();
+        for job in self.jobs.drain(..) {
+            let found = job.search.finish().with_context(|| format!("state {} at clock slew {:e}, data slew {:e}", job.state, job.clock_slew, job.data_slew))?;
+            self.simulated += found.simulated;
+            let slot = match job.place {
+                Place::Grid(key) => (0, key),
+                Place::Centre(key) => (1, key),
+            };
+            by_place.entry(slot).or_default().push(found);
+        }
+        let mut centre_values = BTreeMap::new();
+        for ((kind, key), found) in by_place {
+            let value = worst_value(&found)?;
+            if kind == 0 { self.values.insert(key, value); } else { centre_values.insert(key, value); }
+        }
+
+        let second = self.table(|value| Some(value.second))?;
+        let mut clock_points = Vec::new();
+        let mut data_points = Vec::new();
+        for (i, j) in self.cells() {
+            let cell = self.cell_key(i, j);
+            let Some(value) = centre_values.get(&cell) else { continue };
+            let (clock_slew, data_slew) = self.centre(i, j);
+            let centre = ConstraintCentre { clock_slew, data_slew, searched: value.second, interpolated: second.at(clock_slew, data_slew)?, last: false };
+            if centre.miss() {
+                clock_points.push(clock_slew);
+                data_points.push(data_slew);
+            }
+            self.centres.insert(cell, vec![centre]);
+        }
+
+        // A missed centre adds the midpoints of its cell to both axes, at most twice an axis.
+        let mut grown = false;
+        for (axis, points) in [clock_points, data_points].into_iter().enumerate() {
+            if points.is_empty() || self.passes[axis] >= PASSES {
+                continue;
+            }
+            self.passes[axis] += 1;
+            let index = if axis == 0 { &mut self.clock_slews } else { &mut self.data_slews };
+            let wider = merged(index, &points);
+            self.added[axis].extend(wider.iter().filter(|point| !index.contains(point)));
+            *index = wider;
+            grown = true;
+        }
+        if grown {
+            self.start_wave()?;
+        } else {
+            self.phase = Phase::Done;
+        }
+        Ok(())
+    }
+
+    pub fn finish(&self) -> Result<ConstraintTables> {
+        if self.phase != Phase::Done {
+            bail!("{}: the search has not finished", self.label);
+        }
+        let current: Vec<Key> = self.cells().into_iter().map(|(i, j)| self.cell_key(i, j)).collect();
+        let centres = self
+            .centres
+            .iter()
+            .flat_map(|(cell, list)| {
+                let last = current.contains(cell);
+                list.iter().cloned().map(move |mut centre| {
+                    centre.last = last;
+                    centre
+                })
+            })
+            .collect();
+        let settled = match self.criterion {
+            Criterion::Pushout { .. } => Some(self.table(|value| value.settled)?),
+            Criterion::Disturbance { .. } => None,
+        };
+        Ok(ConstraintTables {
+            pin: self.constraint.pin.clone(),
+            related_pin: self.constraint.related_pin.clone(),
+            timing_type: self.constraint.timing_type.clone(),
+            table: self.kind.table_name().to_string(),
+            criterion: self.criterion.name().to_string(),
+            output: self.constraint.output.clone(),
+            load: self.load,
+            pass_fail: self.table(|value| Some(value.pass_fail))?,
+            second: self.table(|value| Some(value.second))?,
+            settled,
+            added: self.added.clone(),
+            centres,
+            sweep: self.sweep.clone().context("no sweep")?,
+            simulated: self.simulated + self.sweep.as_ref().map_or(0, |sweep| sweep.points.len()),
+        })
+    }
+
+    fn sweep_offsets() -> Vec<f64> {
+        let steps = ((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP).round() as i64;
+        (0..=steps).map(|k| crate::kit::shift(SWEEP_FROM / SWEEP_STEP + k as f64, -11)).collect()
+    }
+}
+
+impl Group for ConstraintTable {
+    fn name(&self) -> String {
+        self.label.clone()
+    }
+
+    fn job(&self) -> String {
+        format!("{}/{}_{}_{}_{}", self.cell, self.constraint.timing_type, self.constraint.related_pin, self.constraint.pin, if self.kind.rising { "rise" } else { "fall" })
+    }
+
+    fn propose(&mut self) -> Result<Vec<Request>> {
+        self.asked.clear();
+        match self.phase {
+            Phase::Sweep => {
+                let (clock_slew, data_slew) = (self.clock_slews[0], self.data_slews[0]);
+                Ok(Self::sweep_offsets().into_iter().map(|offset| self.request(0, offset, clock_slew, data_slew)).collect())
+            }
+            Phase::Searches => {
+                let mut requests = Vec::new();
+                for index in 0..self.jobs.len() {
+                    let offsets = {
+                        let job = &mut self.jobs[index];
+                        job.search.propose().with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?
+                    };
+                    let job = &self.jobs[index];
+                    self.asked.push((index, offsets.len()));
+                    requests.extend(offsets.into_iter().map(|offset| self.request(job.state, offset, job.clock_slew, job.data_slew)));
+                }
+                Ok(requests)
+            }
+            Phase::Done => Ok(vec![]),
+        }
+    }
+
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        match self.phase {
+            Phase::Sweep => {
+                let points = Self::sweep_offsets()
+                    .into_iter()
+                    .zip(&outcomes)
+                    .map(|(offset, outcome)| self.judge(offset, outcome))
+                    .collect::<Result<Vec<_>>>()
+                    .context("offset sweep")?;
+                self.sweep = Some(Sweep { clock_slew: self.clock_slews[0], data_slew: self.data_slews[0], points });
+                self.phase = Phase::Searches;
+                self.start_wave()
+            }
+            Phase::Searches => {
+                let mut rest = outcomes.as_slice();
+                for (index, count) in std::mem::take(&mut self.asked) {
+                    if count == 0 {
+                        continue;
+                    }
+                    let (mine, after) = rest.split_at(count);
+                    rest = after;
+                    let asked = self.jobs[index].search.asked().to_vec();
+                    let judged = asked.iter().zip(mine).map(|(offset, outcome)| self.judge(*offset, outcome)).collect::<Result<Vec<_>>>()?;
+                    let job = &mut self.jobs[index];
+                    job.search.accept(judged).with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?;
+                }
+                if self.jobs.iter().all(|job| job.search.done()) {
+                    self.end_wave()?;
+                }
+                Ok(())
+            }
+            Phase::Done => bail!("{}: outcomes after the end", self.label),
+        }
+    }
+}

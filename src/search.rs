@@ -1,0 +1,430 @@
+use anyhow::{Result, bail};
+use serde::{Deserialize, Serialize};
+
+/// Bracket width at which a measured search stops.
+pub const RESOLUTION: f64 = 0.1e-12;
+/// Bracket widenings allowed before a search gives up.
+pub const WIDENINGS: usize = 4;
+/// Rounds allowed to one search.
+pub const ROUNDS: usize = 60;
+/// Pushout allowed over the settled delay, the kit's own violation_delay_degrade_pct.
+pub const DEGRADE: f64 = 0.10;
+/// The second reference lies this far beyond the first, and the two must agree within FLAT.
+pub const CONFIRM: f64 = 1e-9;
+pub const FLAT: f64 = 0.005;
+/// Share of the supply that a held output may move under the disturbance criterion.
+pub const BAND: f64 = 0.10;
+
+/// What one simulation says at one offset. Offsets are in the constraint's own sense: a larger
+/// offset gives the cell more time, so every criterion passes from some offset on.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Judged {
+    pub offset: f64,
+    /// the output settled at the intended rail
+    pub captured: bool,
+    /// delay to the output's last crossing, where it crossed
+    pub delay: Option<f64>,
+    /// lowest and highest output voltage after the active edge
+    pub low: f64,
+    pub high: f64,
+}
+
+/// The second criterion, decided on the same points as pass-fail.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub enum Criterion {
+    /// the delay is at most (1 + degrade) times the settled delay
+    Pushout { degrade: f64 },
+    /// the output never leaves a band of `band` times vdd around the rail it holds
+    Disturbance { band: f64, vdd: f64, rail: f64 },
+}
+
+impl Criterion {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Criterion::Pushout { .. } => "pushout",
+            Criterion::Disturbance { .. } => "disturbance",
+        }
+    }
+
+    pub fn passes(&self, judged: &Judged, settled: Option<f64>) -> Result<bool> {
+        if !judged.captured {
+            return Ok(false);
+        }
+        match *self {
+            Criterion::Pushout { degrade } => {
+                let Some(settled) = settled else { bail!("pushout needs the settled delay first") };
+                let Some(delay) = judged.delay else { bail!("the output settled at offset {:e} but never crossed", judged.offset) };
+                Ok(delay <= (1.0 + degrade) * settled)
+            }
+            Criterion::Disturbance { band, vdd, rail } => Ok(judged.low >= rail - band * vdd && judged.high <= rail + band * vdd),
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Settings {
+    pub resolution: f64,
+    pub criterion: Criterion,
+    /// distance of the settled reference beyond the pass-fail boundary: both full ramps plus 200 ps
+    pub reference: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Phase {
+    Check,
+    PassFail,
+    Reference,
+    Second,
+    Done,
+}
+
+/// The result of one search: the passing end of each final bracket.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Found {
+    pub pass_fail: f64,
+    pub second: f64,
+    pub settled: Option<f64>,
+    pub simulated: usize,
+    pub widenings: usize,
+    pub rounds: usize,
+}
+
+/// Bisection of one constraint under pass-fail and a second criterion. Pass-fail comes first, then
+/// the settled reference, then the second criterion from every point simulated so far.
+pub struct Search {
+    settings: Settings,
+    phase: Phase,
+    low: f64,
+    high: f64,
+    second_low: f64,
+    second_high: f64,
+    widenings: usize,
+    rounds: usize,
+    settled: Option<f64>,
+    points: Vec<Judged>,
+    asked: Vec<f64>,
+}
+
+impl Search {
+    /// `low` should fail and `high` pass; both are simulated before the bisection starts.
+    pub fn new(low: f64, high: f64, settings: Settings) -> Result<Search> {
+        if !(low < high) || !(settings.resolution > 0.0) {
+            bail!("a search needs low < high and a positive resolution, not [{low:e}, {high:e}] at {:e}", settings.resolution);
+        }
+        Ok(Search { settings, phase: Phase::Check, low, high, second_low: 0.0, second_high: 0.0, widenings: 0, rounds: 0, settled: None, points: Vec::new(), asked: Vec::new() })
+    }
+
+    pub fn done(&self) -> bool {
+        self.phase == Phase::Done
+    }
+
+    /// The offsets of the last proposal, in order.
+    pub fn asked(&self) -> &[f64] {
+        &self.asked
+    }
+
+    pub fn points(&self) -> &[Judged] {
+        &self.points
+    }
+
+    /// Offsets to simulate next; empty once the search has ended.
+    pub fn propose(&mut self) -> Result<Vec<f64>> {
+        let asked = match self.phase {
+            Phase::Check => [self.low, self.high].into_iter().filter(|offset| !self.points.iter().any(|point| point.offset == *offset)).collect(),
+            Phase::PassFail => vec![0.5 * (self.low + self.high)],
+            Phase::Reference => {
+                let first = self.high + self.settings.reference;
+                vec![first, first + CONFIRM]
+            }
+            Phase::Second => vec![0.5 * (self.second_low + self.second_high)],
+            Phase::Done => vec![],
+        };
+        if !asked.is_empty() {
+            self.rounds += 1;
+            if self.rounds > ROUNDS {
+                bail!("no result after {ROUNDS} rounds (bracket [{:e}, {:e}])", self.low, self.high);
+            }
+        }
+        self.asked = asked.clone();
+        Ok(asked)
+    }
+
+    pub fn accept(&mut self, judged: Vec<Judged>) -> Result<()> {
+        if judged.len() != self.asked.len() || judged.iter().zip(&self.asked).any(|(point, offset)| point.offset != *offset) {
+            bail!("the outcomes do not answer the offsets asked");
+        }
+        self.points.extend(judged.iter().cloned());
+        match self.phase {
+            Phase::Check => self.check(),
+            Phase::PassFail => {
+                if judged[0].captured { self.high = judged[0].offset } else { self.low = judged[0].offset }
+                self.after_pass_fail()
+            }
+            Phase::Reference => self.reference(&judged),
+            Phase::Second => {
+                let point = &judged[0];
+                if self.settings.criterion.passes(point, self.settled)? { self.second_high = point.offset } else { self.second_low = point.offset }
+                self.after_second();
+                Ok(())
+            }
+            Phase::Done => bail!("outcomes after the search ended"),
+        }
+    }
+
+    fn check(&mut self) -> Result<()> {
+        let verdict = |offset: f64| self.points.iter().find(|point| point.offset == offset).map(|point| point.captured);
+        let (low, high) = (verdict(self.low), verdict(self.high));
+        let width = self.high - self.low;
+        match (low, high) {
+            (Some(false), Some(true)) => self.after_pass_fail(),
+            _ => {
+                if self.widenings == WIDENINGS {
+                    bail!("no pass-fail bracket after {WIDENINGS} widenings: [{:e}, {:e}] {}", self.low, self.high, describe(low, high));
+                }
+                self.widenings += 1;
+                if low == Some(true) {
+                    self.low -= width;
+                }
+                if high == Some(false) {
+                    self.high += width;
+                }
+                Ok(())
+            }
+        }
+    }
+
+    fn after_pass_fail(&mut self) -> Result<()> {
+        if self.high - self.low >= self.settings.resolution {
+            self.phase = Phase::PassFail;
+            return Ok(());
+        }
+        match self.settings.criterion {
+            Criterion::Pushout { .. } => self.phase = Phase::Reference,
+            Criterion::Disturbance { .. } => self.start_second()?,
+        }
+        Ok(())
+    }
+
+    fn reference(&mut self, judged: &[Judged]) -> Result<()> {
+        let delays: Vec<f64> = judged.iter().filter(|point| point.captured).filter_map(|point| point.delay).collect();
+        let [first, second] = delays[..] else {
+            bail!("the settled references at {:e} and {:e} did not both capture with a delay", judged[0].offset, judged[1].offset);
+        };
+        settled(first, second)?;
+        self.settled = Some(first);
+        self.start_second()
+    }
+
+    /// The second bracket starts from every point simulated so far: the last offset that fails it and
+    /// the first passing one above that.
+    fn start_second(&mut self) -> Result<()> {
+        let mut low = f64::NEG_INFINITY;
+        for point in &self.points {
+            if !self.settings.criterion.passes(point, self.settled)? {
+                low = low.max(point.offset);
+            }
+        }
+        let mut high = f64::INFINITY;
+        for point in &self.points {
+            if point.offset > low && self.settings.criterion.passes(point, self.settled)? {
+                high = high.min(point.offset);
+            }
+        }
+        if !low.is_finite() || !high.is_finite() {
+            bail!("no {} bracket among the {} points simulated", self.settings.criterion.name(), self.points.len());
+        }
+        self.second_low = low;
+        self.second_high = high;
+        self.phase = Phase::Second;
+        self.after_second();
+        Ok(())
+    }
+
+    fn after_second(&mut self) {
+        if self.second_high - self.second_low < self.settings.resolution {
+            self.phase = Phase::Done;
+        }
+    }
+
+    pub fn finish(&self) -> Result<Found> {
+        if self.phase != Phase::Done {
+            bail!("the search has not ended");
+        }
+        Ok(Found {
+            pass_fail: self.high,
+            second: self.second_high,
+            settled: self.settled,
+            simulated: self.points.len(),
+            widenings: self.widenings,
+            rounds: self.rounds,
+        })
+    }
+}
+
+fn describe(low: Option<bool>, high: Option<bool>) -> &'static str {
+    match (low, high) {
+        (Some(true), Some(false)) => "(the low end passes and the high end fails)",
+        (Some(true), _) => "(the low end passes)",
+        (_, Some(false)) => "(the high end fails)",
+        _ => "",
+    }
+}
+
+/// The settled delay must be flat: the second reference, 1 ns further out, within 0.5% of the first.
+pub fn settled(first: f64, second: f64) -> Result<f64> {
+    if !(first > 0.0 && second > 0.0) || (first - second).abs() > FLAT * second {
+        bail!("the settled delay still changes: {first:e} s at the reference and {second:e} s 1 ns further out, more than {}%", 100.0 * FLAT);
+    }
+    Ok(first)
+}
+
+/// The Liberty value over side states or initial states: the largest constraint.
+pub fn worst(values: &[f64]) -> Result<f64> {
+    let mut iter = values.iter().copied();
+    let first = iter.next().ok_or_else(|| anyhow::anyhow!("no state to pick the worst of"))?;
+    iter.try_fold(first, |most, value| if value.is_finite() { Ok(most.max(value)) } else { bail!("a state gave {value}") })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const VDD: f64 = 1.8;
+
+    /// A closed-form cell: capture from `boundary` on, and a delay that grows logarithmically as the
+    /// offset comes within 50 ps of it.
+    fn cell(boundary: f64, settled_delay: f64, scale: f64) -> impl Fn(f64) -> Judged {
+        move |offset| {
+            let captured = offset >= boundary;
+            let delay = captured.then(|| settled_delay + scale * (50e-12 / (offset - boundary).max(1e-18)).ln().max(0.0));
+            Judged { offset, captured, delay, low: 0.0, high: if captured { VDD } else { 0.0 } }
+        }
+    }
+
+    fn pushout(resolution: f64) -> Settings {
+        Settings { resolution, criterion: Criterion::Pushout { degrade: DEGRADE }, reference: 0.3e-9 }
+    }
+
+    fn run(search: &mut Search, simulate: &dyn Fn(f64) -> Judged) -> Result<Found> {
+        loop {
+            let offsets = search.propose()?;
+            if offsets.is_empty() {
+                return search.finish();
+            }
+            search.accept(offsets.into_iter().map(simulate).collect())?;
+        }
+    }
+
+    #[test]
+    fn both_criteria_converge_under_the_resolution() {
+        let simulate = cell(40e-12, 300e-12, 10e-12);
+        let found = run(&mut Search::new(0.0, 100e-12, pushout(RESOLUTION)).unwrap(), &simulate).unwrap();
+        assert!(found.pass_fail >= 40e-12 && found.pass_fail - 40e-12 < RESOLUTION, "{found:?}");
+        // the delay is 330 ps where ln(50 ps / (offset - boundary)) = 3
+        let expected = 40e-12 + 50e-12 * (-3f64).exp();
+        assert!(found.second >= expected && found.second - expected < RESOLUTION, "{found:?}");
+        assert_eq!(found.settled, Some(300e-12));
+        assert_eq!(found.widenings, 0);
+    }
+
+    #[test]
+    fn a_bracket_is_widened_at_most_four_times() {
+        // the boundary at 150 ps lies past the high end of 10 ps; each widening doubles the bracket, to 160 ps at the fourth
+        let simulate = cell(150e-12, 300e-12, 10e-12);
+        let found = run(&mut Search::new(0.0, 10e-12, pushout(RESOLUTION)).unwrap(), &simulate).unwrap();
+        assert_eq!(found.widenings, 4);
+        let error = run(&mut Search::new(0.0, 10e-12, pushout(RESOLUTION)).unwrap(), &cell(700e-12, 300e-12, 10e-12)).unwrap_err().to_string();
+        assert!(error.contains("no pass-fail bracket after 4 widenings") && error.contains("the high end fails"), "{error}");
+        let error = run(&mut Search::new(0.0, 10e-12, pushout(RESOLUTION)).unwrap(), &cell(-700e-12, 300e-12, 10e-12)).unwrap_err().to_string();
+        assert!(error.contains("the low end passes"), "{error}");
+    }
+
+    #[test]
+    fn a_reference_still_falling_is_an_error() {
+        // the delay falls by 1% per ns far beyond the boundary, so the reference is not settled
+        let simulate = |offset: f64| {
+            let mut judged = cell(40e-12, 300e-12, 10e-12)(offset);
+            judged.delay = judged.delay.map(|delay| delay * (1.0 - 0.01 * offset / 1e-9));
+            judged
+        };
+        let error = run(&mut Search::new(0.0, 100e-12, pushout(RESOLUTION)).unwrap(), &simulate).unwrap_err().to_string();
+        assert!(error.contains("the settled delay still changes"), "{error}");
+    }
+
+    #[test]
+    fn flat_within_half_a_percent() {
+        assert!(settled(300e-12, 301.49e-12).is_ok());
+        assert!(settled(300e-12, 298.51e-12).is_ok());
+        assert!(settled(300e-12, 301.51e-12).is_err());
+        assert!(settled(302e-12, 300e-12).is_err());
+        assert!(settled(0.0, 0.0).is_err());
+    }
+
+    #[test]
+    fn pushout_just_inside_and_past_ten_percent() {
+        let criterion = Criterion::Pushout { degrade: DEGRADE };
+        let point = |delay: f64| Judged { offset: 0.0, captured: true, delay: Some(delay), low: 0.0, high: VDD };
+        assert!(criterion.passes(&point(329.9e-12), Some(300e-12)).unwrap());
+        assert!(!criterion.passes(&point(330.1e-12), Some(300e-12)).unwrap());
+        let mut missed = point(300e-12);
+        missed.captured = false;
+        assert!(!criterion.passes(&missed, Some(300e-12)).unwrap());
+        assert!(criterion.passes(&point(300e-12), None).is_err());
+        let mut silent = point(300e-12);
+        silent.delay = None;
+        assert!(criterion.passes(&silent, Some(300e-12)).is_err());
+    }
+
+    #[test]
+    fn disturbance_just_inside_and_past_the_band() {
+        // Q holds 0: 10% of 1.8 V is 0.18 V
+        let criterion = Criterion::Disturbance { band: BAND, vdd: VDD, rail: 0.0 };
+        let point = |high: f64| Judged { offset: 0.0, captured: true, delay: None, low: -0.01, high };
+        assert!(criterion.passes(&point(0.179), None).unwrap());
+        assert!(!criterion.passes(&point(0.181), None).unwrap());
+        let held_high = Criterion::Disturbance { band: BAND, vdd: VDD, rail: VDD };
+        let dip = |low: f64| Judged { offset: 0.0, captured: true, delay: None, low, high: VDD };
+        assert!(held_high.passes(&dip(1.621), None).unwrap());
+        assert!(!held_high.passes(&dip(1.619), None).unwrap());
+    }
+
+    #[test]
+    fn the_disturbance_search_needs_no_reference() {
+        // Q holds 0 from 40 ps on, and a glitch over the band is seen up to 55 ps
+        let simulate = |offset: f64| Judged { offset, captured: offset >= 40e-12, delay: None, low: 0.0, high: if offset >= 55e-12 { 0.05 } else { 0.9 } };
+        let settings = Settings { resolution: RESOLUTION, criterion: Criterion::Disturbance { band: BAND, vdd: VDD, rail: 0.0 }, reference: 0.3e-9 };
+        let found = run(&mut Search::new(0.0, 100e-12, settings).unwrap(), &simulate).unwrap();
+        assert!(found.pass_fail - 40e-12 < RESOLUTION && found.pass_fail >= 40e-12);
+        assert!(found.second - 55e-12 < RESOLUTION && found.second >= 55e-12, "{found:?}");
+        assert_eq!(found.settled, None);
+    }
+
+    #[test]
+    fn the_finer_search_stops_under_its_own_resolution() {
+        let simulate = cell(40e-12, 300e-12, 10e-12);
+        let found = run(&mut Search::new(0.0, 100e-12, pushout(0.01e-12)).unwrap(), &simulate).unwrap();
+        assert!(found.pass_fail - 40e-12 < 0.01e-12);
+        let coarse = run(&mut Search::new(0.0, 100e-12, pushout(RESOLUTION)).unwrap(), &simulate).unwrap();
+        assert!(found.rounds > coarse.rounds);
+    }
+
+    #[test]
+    fn the_worst_state_wins_in_either_order() {
+        assert_eq!(worst(&[12e-12, 30e-12]).unwrap(), 30e-12);
+        assert_eq!(worst(&[30e-12, 12e-12]).unwrap(), 30e-12);
+        assert_eq!(worst(&[-40e-12, -25e-12]).unwrap(), -25e-12);
+        assert_eq!(worst(&[-25e-12, -40e-12]).unwrap(), -25e-12);
+        assert!(worst(&[]).is_err());
+        assert!(worst(&[1e-12, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn bad_inputs_fail() {
+        assert!(Search::new(1.0, 0.0, pushout(RESOLUTION)).is_err());
+        assert!(Search::new(0.0, 1.0, pushout(0.0)).is_err());
+        let mut search = Search::new(0.0, 100e-12, pushout(RESOLUTION)).unwrap();
+        search.propose().unwrap();
+        assert!(search.accept(vec![cell(40e-12, 300e-12, 10e-12)(5e-12)]).is_err());
+        assert!(search.finish().is_err());
+    }
+}

@@ -1,0 +1,38 @@
+* Setup and hold of a rising-edge flop: the first clock edge stores the other level, the constrained pin moves near the second
+{{models}}
+.include "{{netlist}}"
+.temp {{temp}}
+.option {{options}}
+.param vdd={{vdd}}
+{{params}}
+
+* SUPPLIES
+Vvpwr VPWR 0 {vdd}
+Vvpb VPB 0 {vdd}
+Vvgnd VGND 0 0
+Vvnb VNB 0 0
+
+* STIMULUS
+* The clock stores the initial level at its first edge and captures at the second; the pin takes
+* its prior level while the clock is high and moves to its final level at the offset.
+Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+clk_ramp} {vdd} {fall} {vdd} {fall+clk_fall} 0 {capture} 0 {capture+clk_ramp} {vdd})
+Vdata {{data}} 0 pwl(0 {initial*vdd} {before} {initial*vdd} {before+data_ramp} {prior*vdd} {move} {prior*vdd} {move+data_ramp} {final*vdd})
+{{side_sources}}
+
+* DEVICE UNDER TEST
+Xdut {{ports}} {{cell}}
+
+* LOADS
+Cload {{output}} 0 {load}
+{{side_loads}}
+
+.control
+* POINT
+tran {{tstep}} {{tstop}}
+meas tran delay trig v({{clock}}) val={{v_clock}} rise=1 td={{capture}} targ v({{output}}) val={{v_output}} {{output_edge}}=last td={{capture}}
+meas tran q_end find v({{output}}) at={{read}}
+meas tran q_low min v({{output}}) from={{capture}} to={{read}}
+meas tran q_high max v({{output}}) from={{capture}} to={{read}}
+* END POINT
+.endc
+.end
