@@ -17,12 +17,13 @@ the corner's supply, VGND and VNB to ground.
    * - rule
      - value
    * - input edge
-     - ideal ramp, full swing in slew / (0.8 - 0.2) / ``slew_derate_from_library``, so a table index is
-       the 20 to 80% time
+     - ideal ramp, full swing in index * ``slew_derate_from_library`` / (upper - lower slew threshold as
+       a part of the swing), so the time between the slew thresholds is the table index times the derate
    * - delay
      - 50% of the input to 50% of the output
    * - transition
-     - 20% to 80% rising, 80% to 20% falling, times ``slew_derate_from_library``
+     - time between the slew thresholds (20% and 80% in sky130, from the upper one when falling),
+       divided by ``slew_derate_from_library``
    * - other outputs
      - the first load index
    * - initial state
@@ -59,7 +60,9 @@ included, so a point is never simulated twice.
 Clock-to-Q tables
 -----------------
 
-Each output arc is run on the kit's grid of the same arc (7 clock slews by 7 loads). One transient per
+Each output arc is run on the kit's grid of the same arc (7 clock slews by 7 loads). The grid is read
+only from a table whose template names input_net_transition as ``variable_1`` and
+total_output_net_capacitance as ``variable_2``, and any other order is refused. One transient per
 point gives both edges: the first clock edge stores a 1, the second carries a 0 to Q and the third a 1.
 The centre of every grid cell is then simulated and compared with bilinear interpolation of its four
 corners. Where any of the four tables misses by more than 5% or 2 ps, whichever is larger, the midpoints

@@ -8,6 +8,7 @@ use crate::corner::{self, Corner};
 use crate::deck::Template;
 use crate::engine::{Cache, Engine, Group, Ngspice, cpu_seconds};
 use crate::kit::{self, Kit, liberty::KitLibrary};
+use crate::liberty::Axes;
 use crate::measure::{Bench, clock_to_q::ClockToQ, pins};
 use crate::models;
 use crate::netlist::{Kind, Netlist};
@@ -138,7 +139,7 @@ pub fn measure(options: &Options) -> Result<()> {
         let mut arcs = Vec::new();
         let mut first_grid = None;
         for arc in &bench.cell.arcs {
-            let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise")?;
+            let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
             arcs.push(ClockToQ::new(&bench, clock_template.clone(), arc, grid.index_1.clone(), grid.index_2.clone(), first(&grid.index_1)?)?);
             first_grid.get_or_insert(grid);
         }

@@ -4,6 +4,7 @@ use std::path::Path;
 
 use crate::app::{Options, relative};
 use crate::kit::liberty::KitLibrary;
+use crate::liberty::Axes;
 use crate::results::Results;
 
 /// One compared entry of a delay or transition table, at a grid point the kit ships.
@@ -29,7 +30,7 @@ pub fn clock_to_q_entries(shipped: &KitLibrary, results: &Results) -> Result<Vec
     let mut entries = Vec::new();
     for arc in &results.clock_to_q {
         for (name, ours) in &arc.tables {
-            let theirs = shipped.table(&results.cell, &arc.pin, &arc.related_pin, &arc.timing_type, name)?;
+            let theirs = shipped.table(&results.cell, &arc.pin, &arc.related_pin, &arc.timing_type, name, Axes::SlewLoad)?.table;
             for (i, slew) in theirs.index_1.iter().enumerate() {
                 for (j, load) in theirs.index_2.iter().enumerate() {
                     let measured = ours.at(*slew, *load).with_context(|| format!("{} {name}: the kit's point lies outside our grid", results.cell))?;

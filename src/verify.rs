@@ -5,6 +5,7 @@ use std::sync::Arc;
 
 use crate::app::{Options, relative};
 use crate::deck::Template;
+use crate::liberty::Axes;
 use crate::measure::pins::{self, Move};
 use crate::netlist::Kind;
 use crate::report::{Entry, clock_to_q_entries, median_abs};
@@ -84,7 +85,7 @@ pub fn run(options: &Options) -> Result<(usize, usize)> {
         let bench = options.bench(&shipped, cell)?;
         let arc = bench.cell.arcs.first().context("no clock arc")?.clone();
         let moved = Move { pin: arc.data.clone(), rising: true, stored: false, side: false };
-        let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise")?;
+        let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
         let load = *grid.index_2.first().context("empty load index")?;
         checks.push((results, pins::ResistorDelay::new(&bench, template.clone(), &arc.related_pin, &arc.data, &arc.pin, moved, load)?));
     }

@@ -280,13 +280,30 @@ fn one_dimensional_table_gets_one_variable() {
         timing_type: "min_pulse_width".to_string(),
         timing_sense: None,
         when: None,
-        tables: vec![NamedTable { name: "rise_constraint".to_string(), axes: Axes::RelatedConstrained, table }],
+        tables: vec![NamedTable { name: "rise_constraint".to_string(), axes: Axes::Related, table }],
     });
     let text = write(&library).unwrap();
     let declared = text.find("lu_table_template (\"constraint_template_3\")").unwrap();
     let template: Vec<&str> = text[declared..].lines().take(4).map(str::trim).collect();
     assert_eq!(template, ["lu_table_template (\"constraint_template_3\") {", "variable_1 : \"related_pin_transition\";", "index_1 (\"0.01, 0.5, 1.5\");", "}"]);
     assert!(text.contains("values (\"0.21, 0.83, 2.5\");"));
+}
+
+#[test]
+fn axes_that_do_not_fit_the_table_are_refused() {
+    let one = Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], vec![vec![2.1e-10], vec![8.3e-10], vec![2.5e-9]]).unwrap();
+    for (axes, table) in [(Axes::RelatedConstrained, one.clone()), (Axes::SlewLoad, one), (Axes::Related, constraint_table())] {
+        let mut library = small();
+        library.cells[0].pins[0].timing.push(Timing {
+            related_pin: "CLK".to_string(),
+            timing_type: "min_pulse_width".to_string(),
+            timing_sense: None,
+            when: None,
+            tables: vec![NamedTable { name: "rise_constraint".to_string(), axes, table }],
+        });
+        let error = format!("{:#}", write(&library).unwrap_err());
+        assert!(error.contains("table rise_constraint: a table of "), "{error}");
+    }
 }
 
 // DEFINES

@@ -107,11 +107,22 @@ pub struct Header {
 }
 
 impl Header {
-    /// Full swing time of an ideal ramp whose table index is `slew`.
-    pub fn ramp(&self, slew: f64, rising: bool) -> f64 {
+    /// Part of the swing between the slew thresholds of one edge.
+    pub fn span(&self, rising: bool) -> f64 {
         let t = &self.thresholds;
-        let span = if rising { t.slew_upper_rise - t.slew_lower_rise } else { t.slew_upper_fall - t.slew_lower_fall };
-        slew * self.slew_derate_from_library.recip() / (span / 100.0)
+        let percent = if rising { t.slew_upper_rise - t.slew_lower_rise } else { t.slew_upper_fall - t.slew_lower_fall };
+        percent / 100.0
+    }
+
+    /// Full swing time of an ideal ramp whose table index is `slew`. Liberty takes the time between
+    /// the slew thresholds to be the table value times slew_derate_from_library.
+    pub fn ramp(&self, slew: f64, rising: bool) -> f64 {
+        slew * self.slew_derate_from_library / self.span(rising)
+    }
+
+    /// Table value of a transition measured between the slew thresholds.
+    pub fn transition(&self, measured: f64) -> f64 {
+        measured / self.slew_derate_from_library
     }
 }
 
@@ -211,5 +222,38 @@ mod tests {
         assert_eq!(prefix_decade("xs", "s"), None);
         assert_eq!(prefix_decade("", "ohm"), None);
         assert_eq!(shift(10.0, -12), 1e-11);
+    }
+
+    fn derated() -> Header {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/derated.lib");
+        liberty::KitLibrary::read(&path).unwrap().header
+    }
+
+    fn close(value: f64, expected: f64) -> bool {
+        (value - expected).abs() <= 1e-12 * expected.abs()
+    }
+
+    // 30 to 70% thresholds at derate 0.5
+    #[test]
+    fn derated_index_gives_a_longer_ramp() {
+        let header = derated();
+        assert_eq!(header.span(true), 0.4);
+        assert!(close(header.ramp(0.4e-9, true), 0.5e-9), "{}", header.ramp(0.4e-9, true));
+        assert!(close(header.ramp(0.4e-9, false), 0.5e-9), "{}", header.ramp(0.4e-9, false));
+        assert!(close(header.ramp(1.2e-9, true), 1.5e-9));
+    }
+
+    #[test]
+    fn derated_transition_is_written_larger() {
+        let header = derated();
+        assert!(close(header.transition(0.1e-9), 0.2e-9), "{}", header.transition(0.1e-9));
+    }
+
+    #[test]
+    fn written_transition_drives_the_measured_edge_again() {
+        let header = derated();
+        let measured = 0.1e-9;
+        let ramp = header.ramp(header.transition(measured), true);
+        assert!(close(ramp * header.span(true), measured), "{ramp}");
     }
 }

@@ -88,13 +88,39 @@ pub struct Timing {
     pub tables: Vec<NamedTable>,
 }
 
-/// What the axes of a table mean, which decides the template that the writer declares for it.
+/// What the axes of a table mean, which decides the template that the writer declares for it and
+/// the template that a kit table must use.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub enum Axes {
-    /// input_net_transition by total_output_net_capacitance
+    /// input_net_transition by total_output_net_capacitance, delays and transitions
     SlewLoad,
-    /// related_pin_transition by constrained_pin_transition
+    /// related_pin_transition by constrained_pin_transition, setup and hold
     RelatedConstrained,
+    /// related_pin_transition alone, min_pulse_width
+    Related,
+}
+
+impl Axes {
+    /// Template variables in order, variable_1 first.
+    pub fn variables(self) -> &'static [&'static str] {
+        match self {
+            Axes::SlewLoad => &["input_net_transition", "total_output_net_capacitance"],
+            Axes::RelatedConstrained => &["related_pin_transition", "constrained_pin_transition"],
+            Axes::Related => &["related_pin_transition"],
+        }
+    }
+
+    pub fn is_2d(self) -> bool {
+        self.variables().len() == 2
+    }
+}
+
+/// Axis variables as a reader would say them: "a by b", or "a alone".
+pub fn order(variables: &[&str]) -> String {
+    match variables {
+        [one] => format!("{one} alone"),
+        _ => variables.join(" by "),
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]

@@ -1,4 +1,4 @@
-use super::{Attribute, Axes, Cell, Direction, Library, NamedTable, Pin, PgPin, Provenance, Sequential, Timing};
+use super::{Attribute, Axes, Cell, Direction, Library, NamedTable, Pin, PgPin, Provenance, Sequential, Timing, order};
 use crate::kit::{Header, Unit, Units, split_unit};
 use anyhow::{Context, Result, bail};
 use std::path::Path;
@@ -255,14 +255,9 @@ struct Template {
 
 impl Template {
     fn write(&self, out: &mut Out) -> Result<()> {
-        let (variable_1, variable_2) = match self.axes {
-            Axes::SlewLoad => ("input_net_transition", "total_output_net_capacitance"),
-            Axes::RelatedConstrained => ("related_pin_transition", "constrained_pin_transition"),
-        };
         out.open(&format!("lu_table_template ({})", quote(&self.name)?));
-        out.text("variable_1", variable_1)?;
-        if self.index_2.is_some() {
-            out.text("variable_2", variable_2)?;
+        for (number, variable) in self.axes.variables().iter().enumerate() {
+            out.text(&format!("variable_{}", number + 1), variable)?;
         }
         out.line(&format!("index_1 (\"{}\");", self.index_1));
         if let Some(index_2) = &self.index_2 {
@@ -473,12 +468,15 @@ impl<'a> Body<'a> {
         let units = self.units;
         let table = &named.table;
         table.check()?;
+        if table.is_2d() != named.axes.is_2d() {
+            bail!("a table of {} must have {} index", order(named.axes.variables()), if named.axes.is_2d() { "a second" } else { "no second" });
+        }
 
         // Values are times on every axis pair, and only the second index of a delay table is a load.
         let index_1 = list(table.index_1.iter().map(|&slew| time(units, slew))).context("index_1")?;
         let index_2 = match named.axes {
             Axes::SlewLoad => list(table.index_2.iter().map(|&load| capacitance(units, load))),
-            Axes::RelatedConstrained => list(table.index_2.iter().map(|&slew| time(units, slew))),
+            Axes::RelatedConstrained | Axes::Related => list(table.index_2.iter().map(|&slew| time(units, slew))),
         }
         .context("index_2")?;
         let index_2 = table.is_2d().then_some(index_2);
@@ -522,7 +520,7 @@ impl<'a> Body<'a> {
 
         let kind = match axes {
             Axes::SlewLoad => "delay_template",
-            Axes::RelatedConstrained => "constraint_template",
+            Axes::RelatedConstrained | Axes::Related => "constraint_template",
         };
         let stem = match columns {
             Some(columns) => format!("{kind}_{rows}x{columns}"),

@@ -6,6 +6,7 @@ use super::{Bench, TABLE_OPTIONS, time_step, transition_estimate};
 use crate::cell::Arc as CellArc;
 use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
+use crate::kit::Header;
 use crate::results::{ArcTables, Centre};
 use crate::table::{Table, merged};
 
@@ -38,7 +39,7 @@ fn key(slew: f64, load: f64) -> Key {
 pub struct ClockToQ {
     pub label: String,
     cell: String,
-    derate: f64,
+    header: Header,
     arc: CellArc,
     slews: Vec<f64>,
     loads: Vec<f64>,
@@ -74,7 +75,7 @@ impl ClockToQ {
         Ok(ClockToQ {
             label: format!("{} {}->{} {}", crate::kit::short_name(&bench.cell.name), arc.related_pin, arc.pin, arc.timing_type),
             cell: crate::kit::short_name(&bench.cell.name).to_string(),
-            derate: bench.header.slew_derate_from_library,
+            header: bench.header.clone(),
             arc: arc.clone(),
             slews,
             loads,
@@ -192,9 +193,10 @@ pub fn judge(tables: &[Table], slew: f64, load: f64, simulated: &[f64; 4]) -> Re
         .collect()
 }
 
-fn four(outcome: &Outcome, derate: f64) -> Result<[f64; 4]> {
+/// Delays as measured and transitions as the table holds them.
+fn four(outcome: &Outcome, header: &Header) -> Result<[f64; 4]> {
     let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
-    let values = [get("cell_rise")?, get("cell_fall")?, get("rise_transition")? * derate, get("fall_transition")? * derate];
+    let values = [get("cell_rise")?, get("cell_fall")?, header.transition(get("rise_transition")?), header.transition(get("fall_transition")?)];
     if values.iter().any(|value| value.is_nan() || *value <= 0.0) {
         bail!("a delay or transition is not positive: {values:?}");
     }
@@ -236,11 +238,10 @@ impl Group for ClockToQ {
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
-        let derate = self.derate;
         match self.phase {
             Phase::Grid => {
                 for ((slew, load), outcome) in self.asked.iter().zip(&outcomes) {
-                    let values = four(outcome, derate).with_context(|| format!("slew {slew:e}, load {load:e}"))?;
+                    let values = four(outcome, &self.header).with_context(|| format!("slew {slew:e}, load {load:e}"))?;
                     self.values.insert(key(*slew, *load), values);
                 }
             }
@@ -251,7 +252,7 @@ impl Group for ClockToQ {
                 let mut load_points = Vec::new();
                 for ((i, j), outcome) in cells.iter().zip(&outcomes) {
                     let (slew, load) = self.centre(*i, *j);
-                    let values = four(outcome, derate).with_context(|| format!("centre slew {slew:e}, load {load:e}"))?;
+                    let values = four(outcome, &self.header).with_context(|| format!("centre slew {slew:e}, load {load:e}"))?;
                     let centres = judge(&tables, slew, load, &values)?;
                     if centres.iter().any(Centre::miss) {
                         slew_points.push(slew);
@@ -356,13 +357,45 @@ mod tests {
         assert!(centre(20e-12, 17.99e-12).miss());
     }
 
+    fn header(case: &str) -> Header {
+        KitLibrary::read(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(case)).unwrap().header
+    }
+
     #[test]
     fn a_missing_or_negative_result_fails() {
+        let header = header("bad_tables.lib");
         let mut outcome: Outcome = TABLES.iter().map(|name| (name.to_string(), 1e-10)).collect();
-        assert!(four(&outcome, 1.0).is_ok());
+        assert_eq!(four(&outcome, &header).unwrap(), [1e-10; 4]);
         outcome.insert("cell_fall".into(), -1e-12);
-        assert!(four(&outcome, 1.0).is_err());
+        assert!(four(&outcome, &header).is_err());
         outcome.remove("cell_fall");
-        assert!(four(&outcome, 1.0).is_err());
+        assert!(four(&outcome, &header).is_err());
+    }
+
+    // 30 to 70% thresholds at derate 0.5: a measured 0.1 ns edge is written as 0.2 ns, delays as measured.
+    #[test]
+    fn transitions_are_divided_by_the_derate() {
+        let header = header("derated.lib");
+        let outcome: Outcome =
+            [("cell_rise", 0.3e-9), ("cell_fall", 0.25e-9), ("rise_transition", 0.1e-9), ("fall_transition", 0.15e-9)].into_iter().map(|(name, value)| (name.to_string(), value)).collect();
+        let values = four(&outcome, &header).unwrap();
+        assert_eq!(values[..2], [0.3e-9, 0.25e-9]);
+        for (value, expected) in values[2..].iter().zip([0.2e-9, 0.3e-9]) {
+            assert!((value - expected).abs() <= 1e-12 * expected, "{value}");
+        }
+    }
+
+    // the clock ramp of slew index 0.4 ns is the full 0.5 ns swing of a 30 to 70% edge at derate 0.5
+    #[test]
+    fn clock_ramp_follows_the_derate() {
+        let mut bench = bench();
+        bench.header = header("derated.lib");
+        let template = Arc::new(Template::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), "clock_to_q").unwrap());
+        let arc = bench.cell.arcs[0].clone();
+        let group = ClockToQ::new(&bench, template, &arc, vec![1e-11, 0.4e-9], vec![0.5e-15, 12e-15], 0.4e-9).unwrap();
+        let point = group.point(0.4e-9, 0.5e-15);
+        for name in ["clk_ramp", "data_ramp"] {
+            assert!((point.get(name) - 0.5e-9).abs() <= 1e-21, "{name} {}", point.get(name));
+        }
     }
 }

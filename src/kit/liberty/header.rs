@@ -25,6 +25,25 @@ pub(super) fn header(root: &Group, path: &Path) -> Result<Header> {
         slew_upper_rise: root.single_number("slew_upper_threshold_pct_rise", path)?,
         slew_upper_fall: root.single_number("slew_upper_threshold_pct_fall", path)?,
     };
+    for edge in ["rise", "fall"] {
+        let lower_name = format!("slew_lower_threshold_pct_{edge}");
+        let upper_name = format!("slew_upper_threshold_pct_{edge}");
+        let lower = root.single_number(&lower_name, path)?;
+        let upper = root.single_number(&upper_name, path)?;
+        if !(0.0 <= lower && lower < upper && upper <= 100.0) {
+            bail!(
+                "{}:{}: {upper_name} {upper} must lie above {lower_name} {lower} (line {}), both within 0 to 100",
+                path.display(),
+                root.single(&upper_name, path)?.line,
+                root.single(&lower_name, path)?.line
+            );
+        }
+    }
+    let slew_derate_from_library = root.single_number("slew_derate_from_library", path)?;
+    if !(slew_derate_from_library > 0.0 && slew_derate_from_library.is_finite()) {
+        let line = root.single("slew_derate_from_library", path)?.line;
+        bail!("{}:{line}: slew_derate_from_library {slew_derate_from_library} is not a positive factor", path.display());
+    }
 
     let mut operating_conditions = Vec::new();
     for group in root.groups_of("operating_conditions") {
@@ -70,7 +89,7 @@ pub(super) fn header(root: &Group, path: &Path) -> Result<Header> {
         delay_model: root.single_text("delay_model", path)?.to_string(),
         units,
         thresholds,
-        slew_derate_from_library: root.single_number("slew_derate_from_library", path)?,
+        slew_derate_from_library,
         nom_process: root.single_number("nom_process", path)?,
         nom_voltage: root.single_number("nom_voltage", path)?,
         nom_temperature: root.single_number("nom_temperature", path)?,
@@ -186,6 +205,44 @@ mod tests {
     fn bad_unit_is_refused() {
         let error = read_case("bad_unit.lib").unwrap_err().to_string();
         assert!(error.contains("bad_unit.lib:3: time_unit \"1nV\" is not a unit of s"), "{error}");
+    }
+
+    /// derated.lib with one attribute replaced, read from memory under the case's name.
+    fn edited(from: &str, to: &str) -> Result<KitLibrary> {
+        let path = case("derated.lib");
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains(from), "{from}");
+        KitLibrary::parse(&text.replace(from, to), &path)
+    }
+
+    #[test]
+    fn derate_must_be_positive() {
+        let from = "slew_derate_from_library : 0.5;";
+        assert!(edited(from, "slew_derate_from_library : 0.001;").is_ok());
+        for to in ["slew_derate_from_library : 0;", "slew_derate_from_library : -0.5;"] {
+            let error = edited(from, to).unwrap_err().to_string();
+            assert!(error.contains("derated.lib:22: slew_derate_from_library"), "{error}");
+            assert!(error.ends_with("is not a positive factor"), "{error}");
+        }
+    }
+
+    #[test]
+    fn slew_thresholds_must_rise_within_the_swing() {
+        let upper = "slew_upper_threshold_pct_rise : 70;";
+        assert!(edited(upper, "slew_upper_threshold_pct_rise : 30.1;").is_ok());
+        assert!(edited(upper, "slew_upper_threshold_pct_rise : 100;").is_ok());
+        for to in ["slew_upper_threshold_pct_rise : 30;", "slew_upper_threshold_pct_rise : 29;", "slew_upper_threshold_pct_rise : 100.1;"] {
+            let error = edited(upper, to).unwrap_err().to_string();
+            assert!(error.contains("derated.lib:21: slew_upper_threshold_pct_rise"), "{error}");
+            assert!(error.contains("must lie above slew_lower_threshold_pct_rise 30 (line 19)"), "{error}");
+        }
+
+        let lower = "slew_lower_threshold_pct_fall : 30;";
+        assert!(edited(lower, "slew_lower_threshold_pct_fall : 0;").is_ok());
+        for to in ["slew_lower_threshold_pct_fall : -0.1;", "slew_lower_threshold_pct_fall : 70;"] {
+            let error = edited(lower, to).unwrap_err().to_string();
+            assert!(error.contains("derated.lib:20: slew_upper_threshold_pct_fall 70 must lie above"), "{error}");
+        }
     }
 
     #[test]

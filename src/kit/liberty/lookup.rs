@@ -1,6 +1,7 @@
 use super::header::to_si;
 use super::{Group, KitLibrary};
 use crate::kit::full_name;
+use crate::liberty::{Axes, NamedTable, order};
 use crate::table::Table;
 use anyhow::{Context, Result, anyhow, bail};
 
@@ -77,16 +78,30 @@ impl KitLibrary {
         Ok(first)
     }
 
-    /// A delay, transition or constraint table of the one timing group that matches, in seconds and farads.
-    pub fn table(&self, cell: &str, pin: &str, related_pin: &str, timing_type: &str, name: &str) -> Result<Table> {
-        self.find_table(cell, pin, related_pin, timing_type, None, name)
+    /// A delay, transition or constraint table of the one timing group that matches, in seconds and
+    /// farads. Its template must order the axes as `axes` says, for example Axes::SlewLoad for
+    /// cell_rise of a rising_edge arc, Axes::RelatedConstrained for rise_constraint of setup_rising
+    /// or hold_rising, and Axes::Related for rise_constraint of min_pulse_width.
+    pub fn table(&self, cell: &str, pin: &str, related_pin: &str, timing_type: &str, name: &str, axes: Axes) -> Result<NamedTable> {
+        self.find_table(cell, pin, related_pin, timing_type, None, name, axes)
     }
 
     /// As `table`, for the timing group whose `when` is exactly `when`; None picks the group without one.
-    pub fn table_when(&self, cell: &str, pin: &str, related_pin: &str, timing_type: &str, when: Option<&str>, name: &str) -> Result<Table> {
-        self.find_table(cell, pin, related_pin, timing_type, Some(when), name)
+    #[allow(clippy::too_many_arguments)]
+    pub fn table_when(
+        &self,
+        cell: &str,
+        pin: &str,
+        related_pin: &str,
+        timing_type: &str,
+        when: Option<&str>,
+        name: &str,
+        axes: Axes,
+    ) -> Result<NamedTable> {
+        self.find_table(cell, pin, related_pin, timing_type, Some(when), name, axes)
     }
 
+    #[allow(clippy::too_many_arguments)]
     fn find_table(
         &self,
         cell: &str,
@@ -95,7 +110,8 @@ impl KitLibrary {
         timing_type: &str,
         when: Option<Option<&str>>,
         name: &str,
-    ) -> Result<Table> {
+        axes: Axes,
+    ) -> Result<NamedTable> {
         let file = self.path.display();
         let mut arc = format!("cell {cell} pin {pin} arc {related_pin} {timing_type} {name}");
         if let Some(when) = when {
@@ -135,12 +151,13 @@ impl KitLibrary {
         if let Some(again) = tables.next() {
             bail!("{file}:{}: the timing group holds {name} twice, at lines {} and {} ({arc})", again.line, table.line, again.line);
         }
-        self.time_table(table).map_err(|error| annotate(error, &arc))
+        self.time_table(table, axes).map_err(|error| annotate(error, &arc))
     }
 
-    /// Scales a table to SI by the variables of its template. The kit's templates hold placeholder
-    /// indices (1, 2, 3), so a table must carry its own index_1 and index_2; the template's are never used.
-    fn time_table(&self, table: &Group) -> Result<Table> {
+    /// Scales a table to SI by the variables of its template, which must be those of `axes` in the
+    /// same order. The kit's templates hold placeholder indices (1, 2, 3), so a table must carry its
+    /// own index_1 and index_2; the template's are never used.
+    fn time_table(&self, table: &Group, axes: Axes) -> Result<NamedTable> {
         let file = self.path.display();
         let template_name = table.name().with_context(|| format!("{file}:{}: {} names no template", table.line, table.kind))?;
         if template_name == "scalar" {
@@ -161,6 +178,7 @@ impl KitLibrary {
         }
 
         let units = &self.header.units;
+        let mut variables = Vec::new();
         let mut indices = Vec::new();
         for (variable_name, index_name) in [("variable_1", "index_1"), ("variable_2", "index_2")] {
             let variable = match template.attribute(variable_name) {
@@ -174,6 +192,7 @@ impl KitLibrary {
             match (variable, index) {
                 (None, None) => indices.push(Vec::new()),
                 (Some(variable), Some(index)) => {
+                    variables.push(variable);
                     let scale = match axis(variable) {
                         Some(Axis::Time) => units.time.scale,
                         Some(Axis::Capacitance) => units.capacitive_load.scale,
@@ -194,6 +213,16 @@ impl KitLibrary {
         if index_1.is_empty() {
             bail!("{file}:{}: template {template_name} has no variable_1", template.line);
         }
+        if variables != axes.variables() {
+            bail!(
+                "{file}:{}: {} uses template {template_name} (line {}), whose axes are {}, where {} is expected",
+                table.line,
+                table.kind,
+                template.line,
+                order(&variables),
+                order(axes.variables())
+            );
+        }
 
         let values = table.single("values", &self.path)?;
         let mut rows = values.rows(&self.path)?;
@@ -203,7 +232,8 @@ impl KitLibrary {
         for value in rows.iter_mut().flatten() {
             *value = to_si(*value, units.time.scale);
         }
-        Table::new(index_1, index_2, rows).map_err(|error| anyhow!("{file}:{}: {error}", table.line))
+        let scaled = Table::new(index_1, index_2, rows).map_err(|error| anyhow!("{file}:{}: {error}", table.line))?;
+        Ok(NamedTable { name: table.kind.clone(), axes, table: scaled })
     }
 
     /// A pin's capacitance attribute (capacitance, rise_capacitance, fall_capacitance and so on) in farads.
@@ -267,8 +297,14 @@ mod tests {
     }
 
     #[test]
+    fn a_table_keeps_its_name_and_axes() {
+        let named = flop().table("flop", "D", "CLK", "setup_rising", "rise_constraint", Axes::RelatedConstrained).unwrap();
+        assert_eq!((named.name.as_str(), named.axes), ("rise_constraint", Axes::RelatedConstrained));
+    }
+
+    #[test]
     fn delay_table_axes_are_scaled_by_the_template() {
-        let table = flop().table("flop", "Q", "CLK", "rising_edge", "cell_rise").unwrap();
+        let table = flop().table("flop", "Q", "CLK", "rising_edge", "cell_rise", Axes::SlewLoad).unwrap().table;
         assert_eq!(table.index_1, [0.01e-9, 0.1e-9, 1.5e-9]);
         assert_eq!(table.index_2, [0.0005e-12, 0.01e-12, 0.2e-12]);
         assert_eq!(table.values[0], [0.21e-9, 0.25e-9, 0.61e-9]);
@@ -277,14 +313,14 @@ mod tests {
 
     #[test]
     fn corners_keep_their_places() {
-        let table = flop().table("flop", "Q", "CLK", "rising_edge", "cell_fall").unwrap();
+        let table = flop().table("flop", "Q", "CLK", "rising_edge", "cell_fall", Axes::SlewLoad).unwrap().table;
         let corners = [table.values[0][0], table.values[0][2], table.values[2][0], table.values[2][2]];
         assert_eq!(corners, [0.23e-9, 0.57e-9, 0.41e-9, 0.88e-9]);
     }
 
     #[test]
     fn constraint_axes_are_both_times() {
-        let table = flop().table("flop", "D", "CLK", "setup_rising", "rise_constraint").unwrap();
+        let table = flop().table("flop", "D", "CLK", "setup_rising", "rise_constraint", Axes::RelatedConstrained).unwrap().table;
         assert_eq!(table.index_1, [0.01e-9, 0.5e-9, 1.5e-9]);
         assert_eq!(table.index_2, [0.02e-9, 0.6e-9, 1.4e-9]);
         assert_eq!([table.values[0][2], table.values[2][0]], [0.26e-9, -0.04e-9]);
@@ -292,7 +328,7 @@ mod tests {
 
     #[test]
     fn one_dimensional_table() {
-        let table = flop().table("flop", "CLK", "CLK", "min_pulse_width", "rise_constraint").unwrap();
+        let table = flop().table("flop", "CLK", "CLK", "min_pulse_width", "rise_constraint", Axes::Related).unwrap().table;
         assert!(!table.is_2d());
         assert_eq!(table.index_1, [0.01e-9, 0.5e-9, 1.5e-9]);
         assert_eq!(table.values.concat(), [0.18e-9, 0.83e-9, 2.5e-9]);
@@ -308,7 +344,7 @@ mod tests {
     #[test]
     fn ambiguous_timing_lookup_fails() {
         let library = KitLibrary::read(&case("ambiguous.lib")).unwrap();
-        let error = library.table("flop", "D", "CLK", "hold_rising", "rise_constraint").unwrap_err().to_string();
+        let error = library.table("flop", "D", "CLK", "hold_rising", "rise_constraint", Axes::RelatedConstrained).unwrap_err().to_string();
         assert!(
             error.ends_with(
                 "ambiguous.lib:51: 2 timing groups match: line 51 when RESET_B, line 61 when !RESET_B \
@@ -317,38 +353,38 @@ mod tests {
             "{error}"
         );
 
-        let error = library.table("xor", "X", "A", "combinational", "cell_rise").unwrap_err().to_string();
+        let error = library.table("xor", "X", "A", "combinational", "cell_rise", Axes::SlewLoad).unwrap_err().to_string();
         assert!(error.contains("line 77 timing_sense positive_unate, line 86 timing_sense negative_unate"), "{error}");
 
-        let set = library.table_when("flop", "D", "CLK", "hold_rising", Some("RESET_B"), "rise_constraint").unwrap();
-        let reset = library.table_when("flop", "D", "CLK", "hold_rising", Some("!RESET_B"), "rise_constraint").unwrap();
-        assert_eq!((set.values[0][0], reset.values[0][0]), (-0.03e-9, -0.05e-9));
-        assert!(library.table_when("flop", "D", "CLK", "hold_rising", None, "rise_constraint").is_err());
-        assert!(library.table_when("flop", "D", "CLK", "setup_rising", None, "rise_constraint").is_ok());
+        let set = library.table_when("flop", "D", "CLK", "hold_rising", Some("RESET_B"), "rise_constraint", Axes::RelatedConstrained).unwrap();
+        let reset = library.table_when("flop", "D", "CLK", "hold_rising", Some("!RESET_B"), "rise_constraint", Axes::RelatedConstrained).unwrap();
+        assert_eq!((set.table.values[0][0], reset.table.values[0][0]), (-0.03e-9, -0.05e-9));
+        assert!(library.table_when("flop", "D", "CLK", "hold_rising", None, "rise_constraint", Axes::RelatedConstrained).is_err());
+        assert!(library.table_when("flop", "D", "CLK", "setup_rising", None, "rise_constraint", Axes::RelatedConstrained).is_ok());
     }
 
     #[test]
     fn lookup_errors_name_file_cell_pin_and_arc() {
         let library = flop();
-        let error = library.table("flop", "Q", "D", "rising_edge", "cell_rise").unwrap_err().to_string();
+        let error = library.table("flop", "Q", "D", "rising_edge", "cell_rise", Axes::SlewLoad).unwrap_err().to_string();
         assert!(
             error.ends_with("flop.lib:103: pin Q has no timing group that matches (cell flop pin Q arc D rising_edge cell_rise)"),
             "{error}"
         );
 
-        let error = library.table("flop", "QN", "CLK", "rising_edge", "cell_rise").unwrap_err().to_string();
+        let error = library.table("flop", "QN", "CLK", "rising_edge", "cell_rise", Axes::SlewLoad).unwrap_err().to_string();
         assert!(error.ends_with("flop.lib:57: cell flop has no pin QN (cell flop pin QN arc CLK rising_edge cell_rise)"), "{error}");
 
-        let error = library.table("nokit", "Q", "CLK", "rising_edge", "cell_rise").unwrap_err().to_string();
+        let error = library.table("nokit", "Q", "CLK", "rising_edge", "cell_rise", Axes::SlewLoad).unwrap_err().to_string();
         assert!(error.contains("flop.lib:1: the library has no cell nokit"), "{error}");
 
-        let error = library.table("flop", "Q", "CLK", "rising_edge", "retaining_rise").unwrap_err().to_string();
+        let error = library.table("flop", "Q", "CLK", "rising_edge", "retaining_rise", Axes::SlewLoad).unwrap_err().to_string();
         assert!(
             error.ends_with("flop.lib:107: the timing group has no retaining_rise (cell flop pin Q arc CLK rising_edge retaining_rise)"),
             "{error}"
         );
 
-        let error = library.table("flop", "Q", "CLK", "rising_edge", "rise_power").unwrap_err().to_string();
+        let error = library.table("flop", "Q", "CLK", "rising_edge", "rise_power", Axes::SlewLoad).unwrap_err().to_string();
         assert!(error.contains("rise_power is not a delay, transition or constraint table"), "{error}");
     }
 
@@ -356,7 +392,7 @@ mod tests {
     fn table_errors_name_the_line() {
         let library = KitLibrary::read(&case("bad_tables.lib")).unwrap();
         let expect = |pin: &str, message: &str| {
-            let error = library.table("flop", pin, "CLK", "rising_edge", "cell_rise").unwrap_err().to_string();
+            let error = library.table("flop", pin, "CLK", "rising_edge", "cell_rise", Axes::SlewLoad).unwrap_err().to_string();
             assert!(error.contains(message), "{error}");
             assert!(error.ends_with(&format!("(cell flop pin {pin} arc CLK rising_edge cell_rise)")), "{error}");
         };
@@ -367,6 +403,64 @@ mod tests {
         expect("F", "bad_tables.lib:98: table values are not 2 by 2");
         expect("G", "bad_tables.lib:110: table index is not strictly increasing");
         expect("H", "bad_tables.lib:122: cell_rise uses the scalar template");
+    }
+
+    // Each template of swapped_axes.lib lists its variables in an order that no caller expects.
+    #[test]
+    fn swapped_axes_are_refused() {
+        let library = KitLibrary::read(&case("swapped_axes.lib")).unwrap();
+        let refuse = |pin: &str, timing_type: &str, name: &str, axes: Axes, message: &str| {
+            let error = library.table("flop", pin, "CLK", timing_type, name, axes).unwrap_err().to_string();
+            assert!(error.contains(&format!("swapped_axes.lib:{message}")), "{error}");
+            assert!(error.ends_with(&format!("(cell flop pin {pin} arc CLK {timing_type} {name})")), "{error}");
+        };
+        refuse(
+            "Q",
+            "rising_edge",
+            "cell_rise",
+            Axes::SlewLoad,
+            "55: cell_rise uses template del_swapped (line 26), whose axes are total_output_net_capacitance by \
+             input_net_transition, where input_net_transition by total_output_net_capacitance is expected",
+        );
+        refuse(
+            "D",
+            "setup_rising",
+            "rise_constraint",
+            Axes::RelatedConstrained,
+            "72: rise_constraint uses template vio_swapped (line 38), whose axes are constrained_pin_transition by \
+             related_pin_transition, where related_pin_transition by constrained_pin_transition is expected",
+        );
+        refuse(
+            "CLK",
+            "min_pulse_width",
+            "rise_constraint",
+            Axes::Related,
+            "85: rise_constraint uses template pulse_constrained (line 44), whose axes are constrained_pin_transition \
+             alone, where related_pin_transition alone is expected",
+        );
+
+        let kept = library.table("flop", "Q", "CLK", "rising_edge", "cell_fall", Axes::SlewLoad).unwrap();
+        assert_eq!(kept.table.index_2, [0.0005e-12, 0.2e-12]);
+    }
+
+    // A right template still fails when the caller expects another kind of table.
+    #[test]
+    fn unexpected_axes_are_refused_in_both_orders() {
+        let library = flop();
+        let error = library.table("flop", "Q", "CLK", "rising_edge", "cell_rise", Axes::RelatedConstrained).unwrap_err().to_string();
+        assert!(
+            error.contains(
+                "flop.lib:111: cell_rise uses template del_1_3_3 (line 29), whose axes are input_net_transition by \
+                 total_output_net_capacitance, where related_pin_transition by constrained_pin_transition is expected"
+            ),
+            "{error}"
+        );
+        let error = library.table("flop", "D", "CLK", "setup_rising", "rise_constraint", Axes::SlewLoad).unwrap_err().to_string();
+        assert!(error.contains("whose axes are related_pin_transition by constrained_pin_transition, where input_net_transition by"), "{error}");
+        let error = library.table("flop", "D", "CLK", "setup_rising", "rise_constraint", Axes::Related).unwrap_err().to_string();
+        assert!(error.contains("where related_pin_transition alone is expected"), "{error}");
+        let error = library.table("flop", "CLK", "CLK", "min_pulse_width", "rise_constraint", Axes::RelatedConstrained).unwrap_err().to_string();
+        assert!(error.contains("whose axes are related_pin_transition alone, where related_pin_transition by constrained_pin_transition"), "{error}");
     }
 
     #[test]

@@ -177,6 +177,7 @@ pub(crate) fn case(name: &str) -> PathBuf {
 mod tests {
     use super::*;
     use crate::kit::Kit;
+    use crate::liberty::Axes;
 
     #[test]
     fn missing_file_names_the_path() {
@@ -211,9 +212,21 @@ mod tests {
         assert_eq!(header.slew_derate_from_library, 1.0);
         assert_eq!(header.default_operating_conditions, "tt_025C_1v80");
 
-        let table = library.table("sky130_fd_sc_hd__dfxtp_2", "Q", "CLK", "rising_edge", "cell_rise").unwrap();
+        let table = library.table("sky130_fd_sc_hd__dfxtp_2", "Q", "CLK", "rising_edge", "cell_rise", Axes::SlewLoad).unwrap().table;
         assert_eq!((table.index_1.len(), table.index_2.len(), table.values.len()), (7, 7, 7));
         assert_eq!(table.index_1[0], 1e-11);
         assert_eq!(table.index_2[0], 5e-16);
+
+        // constraint tables of D and CLK, in the orders that their benches will expect
+        for timing_type in ["setup_rising", "hold_rising"] {
+            for name in ["rise_constraint", "fall_constraint"] {
+                let table = library.table("dfxtp_2", "D", "CLK", timing_type, name, Axes::RelatedConstrained).unwrap().table;
+                assert_eq!((table.index_1.len(), table.index_2.len()), (3, 3), "{timing_type} {name}");
+            }
+        }
+        for name in ["rise_constraint", "fall_constraint"] {
+            let table = library.table("dfxtp_2", "CLK", "CLK", "min_pulse_width", name, Axes::Related).unwrap().table;
+            assert_eq!((table.index_1.len(), table.index_2.len()), (3, 0), "{name}");
+        }
     }
 }
