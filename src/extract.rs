@@ -1,10 +1,11 @@
 use anyhow::{Context, Result, bail};
-use std::collections::BTreeMap;
+use std::cmp::Ordering;
+use std::fmt;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
-use crate::kit::Kit;
+use crate::kit::{Kit, shift};
 use crate::netlist;
 
 const SCRIPT: &str = include_str!("../tcl/extract.tcl");
@@ -26,15 +27,20 @@ pub fn extract(kit: &Kit, cells: &[String], folder: &Path) -> Result<()> {
     }
 
     let version = magic_version()?;
-    fs::create_dir_all(folder).with_context(|| format!("{}: cannot create the netlist folder", folder.display()))?;
 
+    // Every cell is settled before any is written, so a refused one leaves the folder as it was.
+    let mut done = Vec::new();
     for (cell, layout, reference) in jobs {
         let scratch = Path::new("build").join("extract").join(cell);
         let raw = run_magic(kit, cell, &layout, &scratch)?;
         let raw_path = scratch.join(format!("{cell}.spice"));
         let generator = format!("imsettle extract (tcl/extract.tcl, Magic {version})");
         let settled = settle(&raw, cell, reference, &generator).with_context(|| format!("{}: Magic's netlist of {cell}", raw_path.display()))?;
+        done.push((cell, settled));
+    }
 
+    fs::create_dir_all(folder).with_context(|| format!("{}: cannot create the netlist folder", folder.display()))?;
+    for (cell, settled) in done {
         let target = folder.join(format!("{cell}.spice"));
         write_whole(&target, &settled.text)?;
         let order = if settled.reordered { ", ports put in the kit's order" } else { "" };
@@ -130,11 +136,7 @@ pub fn settle(raw: &str, cell: &str, reference: &str, generator: &str) -> Result
         bail!("{cell} has no capacitors");
     }
 
-    let found = device_models(&magic_cards);
-    let expected = device_models(&cards(reference, 1));
-    if found != expected {
-        bail!("{cell} has devices {} but the kit netlist has {}", describe(&found), describe(&expected));
-    }
+    let devices = compare_devices(raw, cell, reference)?;
 
     // FIXED FORM
     let (text, magic_order) = order_ports(raw, cell, &netlist::ports(reference, cell).unwrap_or_default())?;
@@ -145,7 +147,7 @@ pub fn settle(raw: &str, cell: &str, reference: &str, generator: &str) -> Result
     }
     Ok(Settled {
         text: format!("{header}\n{text}"),
-        devices: found.values().sum(),
+        devices,
         capacitors,
         reordered: magic_order.is_some(),
     })
@@ -235,19 +237,148 @@ fn line_of(text: &str, part: &str) -> usize {
     text[..offset_of(text, part)].matches('\n').count() + 1
 }
 
-fn device_models(cards: &[(usize, String)]) -> BTreeMap<String, usize> {
-    let mut models = BTreeMap::new();
-    for (_, card) in cards {
-        if card.starts_with(['X', 'x', 'M', 'm']) {
-            let model = card.split_whitespace().rfind(|word| !word.contains('=')).unwrap_or("");
-            *models.entry(model.to_string()).or_insert(0) += 1;
-        }
-    }
-    models
+/// A transistor as the kit netlist and Magic's both give it, W and L in micrometres.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub model: String,
+    pub width: f64,
+    pub length: f64,
 }
 
-fn describe(models: &BTreeMap<String, usize>) -> String {
-    let total: usize = models.values().sum();
-    let each: Vec<String> = models.iter().map(|(model, count)| format!("{count} {model}")).collect();
-    format!("{total} ({})", each.join(", "))
+impl fmt::Display for Device {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        write!(formatter, "{} w={} l={}", self.model, self.width, self.length)
+    }
+}
+
+/// Compares the transistors of `cell` in `text` with the kit's subcircuit: model, W and L of each,
+/// as a multiset. Gives the number of transistors.
+pub fn compare_devices(text: &str, cell: &str, reference: &str) -> Result<usize> {
+    let body = netlist::subcircuit(text, cell).with_context(|| format!("no subcircuit {cell}"))?;
+    let found = devices(body, line_of(text, body))?;
+    let expected = devices(reference, 1).with_context(|| format!("the kit's subcircuit {cell}"))?;
+
+    let mut missing = Vec::new();
+    let mut extra = Vec::new();
+    for device in distinct(&found, &expected) {
+        let have = found.iter().filter(|other| *other == device).count();
+        let want = expected.iter().filter(|other| *other == device).count();
+        let count = have.abs_diff(want);
+        let item = if count == 1 { device.to_string() } else { format!("{count} of {device}") };
+        match have.cmp(&want) {
+            Ordering::Less => missing.push(item),
+            Ordering::Greater => extra.push(item),
+            Ordering::Equal => {}
+        }
+    }
+    if missing.is_empty() && extra.is_empty() {
+        return Ok(found.len());
+    }
+
+    let mut differences = Vec::new();
+    if !missing.is_empty() {
+        differences.push(format!("missing {}", missing.join(", ")));
+    }
+    if !extra.is_empty() {
+        differences.push(format!("extra {}", extra.join(", ")));
+    }
+    bail!("{cell} has {} transistors and the kit netlist has {}: {}", found.len(), expected.len(), differences.join("; "))
+}
+
+/// Compares the transistors of `cell` in a netlist file with the kit netlist.
+pub fn check_file(path: &Path, cell: &str, kit_path: &Path, kit_text: &str) -> Result<usize> {
+    let text = fs::read_to_string(path).with_context(|| format!("{}: cannot read the netlist of {cell}", path.display()))?;
+    let reference = netlist::subcircuit(kit_text, cell).with_context(|| format!("{}: no subcircuit {cell}", kit_path.display()))?;
+    compare_devices(&text, cell, reference).with_context(|| format!("{}: transistors of {cell} against {}", path.display(), kit_path.display()))
+}
+
+/// Transistor cards of a subcircuit, X or M, each with four nodes, a model, W and L.
+pub fn devices(body: &str, first_line: usize) -> Result<Vec<Device>> {
+    let mut devices = Vec::new();
+    for (line, card) in cards(body, first_line) {
+        if card.starts_with(['X', 'x', 'M', 'm']) {
+            devices.push(device(&card).with_context(|| format!("line {line}: {card}"))?);
+        }
+    }
+    Ok(devices)
+}
+
+fn device(card: &str) -> Result<Device> {
+    let words: Vec<&str> = card.split_whitespace().collect();
+    let named = words.iter().take_while(|word| !word.contains('=')).count();
+    if named != 6 {
+        bail!("a transistor card must give its name, four nodes and a model before its parameters");
+    }
+
+    let mut width = None;
+    let mut length = None;
+    for word in &words[6..] {
+        let Some((name, value)) = word.split_once('=') else { bail!("{word:?} is not a parameter (name=value)") };
+        let slot = match name.to_ascii_lowercase().as_str() {
+            "w" => &mut width,
+            "l" => &mut length,
+            "ad" | "as" | "pd" | "ps" => continue,
+            _ => bail!("parameter {name} is not one that the device comparison reads"),
+        };
+        if slot.is_some() {
+            bail!("{name} is given twice");
+        }
+        *slot = Some(micrometres(value).with_context(|| format!("{name}={value}"))?);
+    }
+    Ok(Device {
+        model: words[5].to_string(),
+        width: width.context("no w")?,
+        length: length.context("no l")?,
+    })
+}
+
+/// A length in micrometres from a SPICE value. The kit's models set `.option scale=1.0u`, so 0.42
+/// and 420000u are both 0.42 um. A value below 1e-3 would be under a nanometre there, so it is taken
+/// as written in metres (4.2e-07).
+pub fn micrometres(text: &str) -> Result<f64> {
+    let value = spice_number(text).with_context(|| format!("{text:?} is not a SPICE number"))?;
+    if !(value.is_finite() && value > 0.0) {
+        bail!("{text:?} is not a positive length");
+    }
+    Ok(if value < 1e-3 { shift(value, 6) } else { value })
+}
+
+/// A number with an optional SPICE scale factor. Letters after the factor, which SPICE ignores,
+/// are refused here.
+fn spice_number(text: &str) -> Option<f64> {
+    let bytes = text.as_bytes();
+    let mut end = bytes.iter().take_while(|byte| byte.is_ascii_digit() || **byte == b'.').count();
+    if matches!(bytes.get(end), Some(b'e' | b'E')) {
+        let sign = usize::from(matches!(bytes.get(end + 1), Some(b'+' | b'-')));
+        let digits = bytes[(end + 1 + sign).min(bytes.len())..].iter().take_while(|byte| byte.is_ascii_digit()).count();
+        if digits > 0 {
+            end += 1 + sign + digits;
+        }
+    }
+    let mantissa: f64 = text[..end].parse().ok()?;
+    let decades = match text[end..].to_ascii_lowercase().as_str() {
+        "" => 0,
+        "t" => 12,
+        "g" => 9,
+        "meg" => 6,
+        "k" => 3,
+        "m" => -3,
+        "u" => -6,
+        "n" => -9,
+        "p" => -12,
+        "f" => -15,
+        _ => return None,
+    };
+    Some(shift(mantissa, decades))
+}
+
+/// Each device of either list once, in the order first seen.
+fn distinct<'a>(first: &'a [Device], second: &'a [Device]) -> Vec<&'a Device> {
+    let mut seen: Vec<&Device> = Vec::new();
+    for device in first.iter().chain(second) {
+        if !seen.contains(&device) {
+            seen.push(device);
+        }
+    }
+    seen
 }

@@ -14,7 +14,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Extract C-only netlists from the kit layout with Magic
+    /// Extract C-only netlists from the kit layout with Magic and compare their transistors with the kit netlist
     #[command(after_help = "Example:\n  imsettle extract --cells dfxtp_2,inv_1")]
     Extract(ExtractArgs),
     /// Simulate the benches of each cell and write build/results

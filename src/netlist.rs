@@ -45,6 +45,8 @@ pub fn hash_bytes(bytes: &[u8]) -> String {
 }
 
 impl Netlist {
+    /// Reads the netlist as it stands. Its transistors are not compared with the kit here, because a
+    /// netlist changed on purpose must reach ngspice and fail on a measured value.
     pub fn locate(root: &Path, kit: &Kit, kind: Kind, cell: &str) -> Result<Netlist> {
         let path = match kind {
             Kind::Extracted => root.join("netlists").join(format!("{cell}.spice")),

@@ -40,7 +40,15 @@ subcommand's `--help` gives an example. The outputs are:
 
 `liberty/tt_025C_1v80/` holds a committed copy of the Liberty file, made by `imsettle model` as its
 header comment says, and refreshed with `cp build/lib/tt_025C_1v80/*.lib liberty/tt_025C_1v80/`.
-`netlists/` holds the extracted netlists, made by `imsettle extract` with `tcl/extract.tcl`.
+`netlists/` holds the extracted netlists, made by `imsettle extract` with `tcl/extract.tcl`. Before it
+writes any of them, `extract` compares the transistors of each cell with the kit's SPICE netlist of
+that cell, as a multiset of model, W and L, and a missing, extra or resized device stops the run with
+nothing written. Lengths are read in micrometres, as the kit's models set `scale=1.0u` (so 0.42 and
+420000u are equal), and a value below 1e-3 is read in metres (4.2e-07). The test
+`every_committed_netlist_has_the_transistors_of_the_kit_netlist` makes the same comparison for the
+committed netlists of the seven cells. `measure`, `model` and `verify` read `netlists/` as committed
+and do not compare, so that a netlist changed on purpose (one longer transistor, say) reaches ngspice
+and has to be caught by a measured value.
 
 The time to read the whole shipped tt Liberty file is printed by `cargo bench --bench kit_liberty`.
 
@@ -49,14 +57,15 @@ The time to read the whole shipped tt Liberty file is printed by `cargo bench --
     cargo test --release --locked
 
 The tests need ngspice, Magic and the kit at `$PDK_ROOT`, and fail when any is missing. CI
-(`.ci/run`) runs them, characterises dfxtp_2 at tt, runs both sign-off configurations and prints the
-open items.
+(`.ci/run`) re-extracts the seven cells into `build/netlists/`, runs the tests, characterises dfxtp_2
+at tt, runs both sign-off configurations and prints the open items.
 
 ## Sign-off
 
 The project is signed off by `signoff`, a tool installed on the machine that the project needs and does
 not build. `signoff run signoff/imsettle.toml` judges the libraries just built under `build/lib`, and
-`signoff run signoff/library.toml` the committed ones under `liberty/`. Each reads the Liberty with
+`signoff run signoff/library.toml` the committed ones under `liberty/`. The first also compares the
+committed Liberty and netlists with the ones just built under `build/lib` and `build/netlists`. Each reads the Liberty with
 OpenSTA and Yosys, simulates the same netlists again and compares. The last line of a run is its verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 `signoff/pending` with its reason. The files under `signoff/*.limits.toml` are locked copies of the
