@@ -332,15 +332,18 @@ fn device(card: &str) -> Result<Device> {
     })
 }
 
-/// A length in micrometres from a SPICE value. The kit's models set `.option scale=1.0u`, so 0.42
-/// and 420000u are both 0.42 um. A value below 1e-3 would be under a nanometre there, so it is taken
-/// as written in metres (4.2e-07).
+/// A length in micrometres from a SPICE value, read as ngspice reads it under the kit's
+/// `.option scale=1.0u`: 0.42 and 420000u are both 0.42 um. A value under a nanometre there
+/// (4.2e-07, written as if in metres) is refused, because ngspice would simulate it as written.
 pub fn micrometres(text: &str) -> Result<f64> {
     let value = spice_number(text).with_context(|| format!("{text:?} is not a SPICE number"))?;
     if !(value.is_finite() && value > 0.0) {
         bail!("{text:?} is not a positive length");
     }
-    Ok(if value < 1e-3 { shift(value, 6) } else { value })
+    if value < 1e-3 {
+        bail!("{text:?} is under a nanometre at the kit's scale of 1u");
+    }
+    Ok(value)
 }
 
 /// A number with an optional SPICE scale factor. Letters after the factor, which SPICE ignores,

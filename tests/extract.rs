@@ -196,15 +196,21 @@ fn a_device_more_or_less_or_of_another_model_is_refused() {
 // TRANSISTORS AGAINST THE KIT
 
 #[test]
-fn lengths_in_micrometres_metres_or_with_a_scale_factor_are_equal() {
-    for text in ["0.42", "420000u", "420000U", "4.2e-07", "4.2E-7", "420n", "0.00042k", "420000000000000f", "0.42e0"] {
+fn lengths_in_micrometres_or_with_a_scale_factor_are_equal() {
+    for text in ["0.42", "420000u", "420000U", "0.00042k", "420000000000000f", "0.42e0"] {
         assert_eq!(micrometres(text).unwrap(), 0.42, "{text}");
     }
     assert_eq!(micrometres("1e+06u").unwrap(), 1.0);
     assert_eq!(micrometres("150000u").unwrap(), 0.15);
-    assert_eq!(micrometres("1.5e-07").unwrap(), 0.15);
     assert_eq!(micrometres("0.001").unwrap(), 0.001);
-    assert_eq!(micrometres("0.00099").unwrap(), 990.0);
+}
+
+#[test]
+fn lengths_written_in_metres_are_refused_at_the_kit_scale() {
+    // ngspice multiplies these by the scale of 1u as well, so they would simulate as picometres
+    for text in ["4.2e-07", "4.2E-7", "420n", "1.5e-07", "0.00099"] {
+        assert!(micrometres(text).is_err(), "{text}");
+    }
 }
 
 #[test]
@@ -224,12 +230,12 @@ fn a_length_or_width_of_another_value_is_refused_in_either_file() {
     let message = format!("{:#}", compare_devices(&long, "buf", &kit).unwrap_err());
     assert!(message.ends_with("missing sky130_fd_pr__nfet_01v8 w=0.65 l=0.15; extra sky130_fd_pr__nfet_01v8 w=0.65 l=0.3"), "{message}");
 
-    let wide = kit.replace("w=650000u l=150000u", "w=1.3e-06 l=150000u");
+    let wide = kit.replace("w=650000u l=150000u", "w=1300000u l=150000u");
     let message = format!("{:#}", compare_devices(&magic, "buf", &wide).unwrap_err());
     assert!(message.ends_with("missing sky130_fd_pr__nfet_01v8 w=1.3 l=0.15; extra sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"), "{message}");
 
     let metres = magic.replace(x2, "w=6.5e-07 l=1.5e-07");
-    assert_eq!(compare_devices(&metres, "buf", &kit).unwrap(), 4);
+    assert!(compare_devices(&metres, "buf", &kit).is_err());
 }
 
 #[test]
