@@ -9,7 +9,7 @@ use crate::deck::Template;
 use crate::engine::{Cache, Engine, Group, Ngspice, cpu_seconds};
 use crate::kit::{self, Kit, liberty::KitLibrary};
 use crate::liberty::Axes;
-use crate::measure::{Bench, clock_to_q::ClockToQ, constraint::ConstraintTable, pins};
+use crate::measure::{Bench, clock_to_q::ClockToQ, constraint::{CellConstraints, ConstraintTable}, pins};
 use crate::models;
 use crate::netlist::{Kind, Netlist};
 use crate::results::{self, Results, Stage};
@@ -138,7 +138,7 @@ pub fn measure(options: &Options) -> Result<()> {
         arcs: Vec<ClockToQ>,
         capacitance: pins::Capacitance,
         leakage: pins::Leakage,
-        constraints: Vec<ConstraintTable>,
+        constraints: CellConstraints,
     }
     let mut work = Vec::new();
     for cell in &options.cells {
@@ -168,9 +168,7 @@ pub fn measure(options: &Options) -> Result<()> {
             }
             groups.push(&mut item.capacitance);
             groups.push(&mut item.leakage);
-            for table in item.constraints.iter_mut() {
-                groups.push(table);
-            }
+            groups.push(&mut item.constraints);
         }
         engine.run(&mut groups)?;
     }
@@ -187,7 +185,7 @@ pub fn measure(options: &Options) -> Result<()> {
             clock_to_q: item.arcs.iter().map(|arc| arc.finish()).collect::<Result<_>>()?,
             capacitance: item.capacitance.finish()?,
             leakage: item.leakage.finish()?,
-            constraints: item.constraints.iter().map(|table| table.finish()).collect::<Result<_>>()?,
+            constraints: item.constraints.finish()?,
             stages: vec![stage.clone()],
         };
         let path = options.results(&item.bench.cell.name);
@@ -199,17 +197,27 @@ pub fn measure(options: &Options) -> Result<()> {
 
 /// Every constraint of a cell, both edges of its pin, on the kit's grid of the same arc. The captured
 /// output carries the second load index of the clock arc.
-pub fn constraint_tables(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, loads: &[f64]) -> Result<Vec<ConstraintTable>> {
+pub fn constraint_tables(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, loads: &[f64]) -> Result<CellConstraints> {
     let load = *loads.get(1).context("the clock arc's load index has fewer than two entries")?;
+    let mut setups: Vec<((String, String, String), Arc<crate::deck::Setup>)> = Vec::new();
     let mut tables = Vec::new();
     for constraint in &bench.cell.constraints {
+        let pins = (constraint.pin.clone(), constraint.related_pin.clone(), constraint.output.clone());
+        let setup = match setups.iter().find(|(known, _)| *known == pins) {
+            Some((_, setup)) => setup.clone(),
+            None => {
+                let setup = ConstraintTable::setup(bench, constraint, load, crate::measure::TABLE_OPTIONS);
+                setups.push((pins, setup.clone()));
+                setup
+            }
+        };
         for rising in [true, false] {
             let name = if rising { "rise_constraint" } else { "fall_constraint" };
             let grid = shipped.table(&bench.cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, name, Axes::RelatedConstrained)?.table;
-            tables.push(ConstraintTable::measured(bench, template.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?);
+            tables.push(ConstraintTable::measured(bench, template.clone(), setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?);
         }
     }
-    Ok(tables)
+    Ok(CellConstraints::new(&bench.cell.name, tables))
 }
 
 pub fn relative(root: &Path, path: &Path) -> String {

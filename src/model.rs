@@ -4,7 +4,7 @@ use crate::app::Options;
 use crate::cell::Cell as Description;
 use crate::kit::Header;
 use crate::liberty::{Axes, Cell, Direction, Leakage, Library, NamedTable, PgPin, Pin, Provenance, Timing};
-use crate::results::{ArcTables, Results};
+use crate::results::{ArcTables, ConstraintTables, Results};
 
 /// Largest relative miss of an arc's final centres, if any misses.
 fn worst_miss(arc: &ArcTables) -> Option<f64> {
@@ -25,20 +25,28 @@ pub struct LeftOut {
 
 /// Arcs whose final grid still misses at a centre; they stay out of the library.
 pub fn left_out(results: &Results) -> Vec<LeftOut> {
-    results
-        .clock_to_q
-        .iter()
-        .filter_map(|arc| {
-            worst_miss(arc).map(|error| LeftOut {
-                key: format!("left:{}/{}/{}/{}/{}", results.corner, results.cell, arc.related_pin, arc.pin, arc.timing_type),
-                error: format!("misses a centre by {:.1}%", 100.0 * error),
-            })
+    let delays = results.clock_to_q.iter().filter_map(|arc| {
+        worst_miss(arc).map(|error| LeftOut {
+            key: format!("left:{}/{}/{}/{}/{}", results.corner, results.cell, arc.related_pin, arc.pin, arc.timing_type),
+            error: format!("misses a centre by {:.1}%", 100.0 * error),
         })
-        .collect()
+    });
+    let constraints = results.constraints.iter().filter_map(|table| {
+        worst_constraint_miss(table).map(|error| LeftOut {
+            key: format!("left:{}/{}/{}/{}/{}/{}", results.corner, results.cell, table.related_pin, table.pin, table.timing_type, table.table),
+            error: format!("misses a centre by {:.1} ps", error * 1e12),
+        })
+    });
+    delays.chain(constraints).collect()
 }
 
 fn kept(arc: &ArcTables) -> bool {
     worst_miss(arc).is_none()
+}
+
+/// Largest miss in seconds of a constraint table's final centres, if any misses.
+fn worst_constraint_miss(table: &ConstraintTables) -> Option<f64> {
+    table.centres.iter().filter(|centre| centre.last && centre.miss()).map(|centre| (centre.interpolated - centre.searched).abs()).reduce(f64::max)
 }
 
 /// Every left-out arc of these cells must stand on the pending list with its error, and no row of
@@ -81,6 +89,13 @@ fn check_arcs(description: &Description, results: &Results) -> Result<()> {
         for name in crate::measure::clock_to_q::TABLES {
             if !found.tables.iter().any(|(table, _)| table == name) {
                 bail!("results of {}: section clock_to_q, arc {} to {} ({}), has no {name} table", results.cell, arc.related_pin, arc.pin, arc.timing_type);
+            }
+        }
+    }
+    for constraint in &description.constraints {
+        for name in ["rise_constraint", "fall_constraint"] {
+            if !results.constraints.iter().any(|table| table.pin == constraint.pin && table.related_pin == constraint.related_pin && table.timing_type == constraint.timing_type && table.table == name) {
+                bail!("results of {}: section constraints has no {name} of {} against {} ({})", results.cell, constraint.pin, constraint.related_pin, constraint.timing_type);
             }
         }
     }
@@ -146,6 +161,18 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
                 tables: arc.tables.iter().map(|(name, table)| NamedTable { name: name.clone(), axes: Axes::SlewLoad, table: table.clone() }).collect(),
             });
         }
+        for constraint in description.constraints.iter().filter(|constraint| constraint.pin == role.name) {
+            let tables: Vec<NamedTable> = results
+                .constraints
+                .iter()
+                .filter(|table| table.related_pin == constraint.related_pin && table.timing_type == constraint.timing_type && table.pin == role.name)
+                .filter(|table| worst_constraint_miss(table).is_none())
+                .map(|table| NamedTable { name: table.table.clone(), axes: Axes::RelatedConstrained, table: table.second.clone() })
+                .collect();
+            if !tables.is_empty() {
+                pin.timing.push(Timing { related_pin: constraint.related_pin.clone(), timing_type: constraint.timing_type.clone(), timing_sense: None, when: None, tables });
+            }
+        }
         pins.push(pin);
     }
     if results.leakage.is_empty() {
@@ -178,6 +205,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::measure::constraint::{ConstraintCentre, Sweep};
     use crate::results::Centre;
     use crate::table::Table;
 
@@ -234,11 +262,55 @@ mod tests {
         assert!(check_pending(listed, "ss_100C_1v60", &cells, &[]).is_ok());
     }
 
+    fn constraint(timing_type: &str, table: &str, centres: Vec<ConstraintCentre>) -> ConstraintTables {
+        let grid = Table::new(vec![1e-11, 1.5e-9], vec![1e-11, 1.5e-9], vec![vec![50e-12, 250e-12], vec![-40e-12, 110e-12]]).unwrap();
+        ConstraintTables {
+            pin: "D".into(),
+            related_pin: "CLK".into(),
+            timing_type: timing_type.into(),
+            table: table.into(),
+            criterion: "pushout".into(),
+            output: "Q".into(),
+            load: 1.5e-15,
+            pass_fail: grid.clone(),
+            second: grid.clone(),
+            settled: Some(grid),
+            added: [vec![], vec![]],
+            centres,
+            sweep: Sweep { clock_slew: 1e-11, data_slew: 1e-11, points: vec![] },
+            simulated: 0,
+        }
+    }
+
+    fn every_constraint() -> Vec<ConstraintTables> {
+        ["setup_rising", "hold_rising"].iter().flat_map(|kind| ["rise_constraint", "fall_constraint"].map(|table| constraint(kind, table, vec![]))).collect()
+    }
+
+    #[test]
+    fn a_constraint_centre_past_two_picoseconds_is_left_out_with_its_error() {
+        let centre = |interpolated: f64| ConstraintCentre { clock_slew: 0.755e-9, data_slew: 0.755e-9, searched: 100e-12, interpolated, last: true };
+        let mut results = results(vec![arc(vec![])]);
+        results.constraints = vec![constraint("setup_rising", "fall_constraint", vec![centre(101.9e-12)]), constraint("hold_rising", "rise_constraint", vec![centre(97.5e-12)])];
+        let left = left_out(&results);
+        assert_eq!(left, vec![LeftOut { key: "left:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/D/hold_rising/rise_constraint".into(), error: "misses a centre by 2.5 ps".into() }]);
+        // the worst of unequal misses wins in either order
+        let mut both = constraint("setup_rising", "rise_constraint", vec![centre(103e-12), centre(95e-12)]);
+        assert!((worst_constraint_miss(&both).unwrap() - 5e-12).abs() < 1e-18);
+        both.centres.reverse();
+        assert!((worst_constraint_miss(&both).unwrap() - 5e-12).abs() < 1e-18);
+    }
+
     #[test]
     fn an_arc_of_the_description_without_tables_fails() {
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let description = Description::load(root, "sky130_fd_sc_hd__dfxtp_2").unwrap();
-        assert!(check_arcs(&description, &results(vec![arc(vec![])])).is_ok());
+        let mut whole = results(vec![arc(vec![])]);
+        whole.constraints = every_constraint();
+        assert!(check_arcs(&description, &whole).is_ok());
+        let mut short = whole.clone();
+        short.constraints.remove(3);
+        let error = check_arcs(&description, &short).unwrap_err().to_string();
+        assert!(error.contains("section constraints has no fall_constraint of D against CLK (hold_rising)"), "{error}");
         let error = check_arcs(&description, &results(vec![])).unwrap_err().to_string();
         assert!(error.contains("sky130_fd_sc_hd__dfxtp_2: section clock_to_q has no arc CLK to Q"), "{error}");
         let mut short = arc(vec![]);

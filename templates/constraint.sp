@@ -29,7 +29,8 @@ Cload {{output}} 0 {load}
 .control
 * POINT
 tran {{tstep}} {{tstop}}
-meas tran delay trig v({{clock}}) val={{v_clock}} rise=1 td={{capture}} targ v({{output}}) val={{v_output}} {{output_edge}}=last td={{capture}}
+meas tran delay_rise trig v({{clock}}) val={{v_clock}} rise=1 td={{capture}} targ v({{output}}) val={{v_output_rise}} rise=last td={{capture}}
+meas tran delay_fall trig v({{clock}}) val={{v_clock}} rise=1 td={{capture}} targ v({{output}}) val={{v_output_fall}} fall=last td={{capture}}
 meas tran q_end find v({{output}}) at={{read}}
 meas tran q_low min v({{output}}) from={{capture}} to={{read}}
 meas tran q_high max v({{output}}) from={{capture}} to={{read}}

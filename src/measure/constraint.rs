@@ -3,7 +3,7 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::sync::Arc;
 
-use super::{Bench, TABLE_OPTIONS};
+use super::Bench;
 use crate::cell::Constraint;
 use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
@@ -25,6 +25,9 @@ pub const TIME_STEP: f64 = 5e-12;
 const SETTLE: f64 = 1.5e-9;
 /// The settled reference lies beyond the pass-fail boundary by both full ramps and this.
 const REFERENCE_MARGIN: f64 = 200e-12;
+/// Half width of the first bracket of a point inside a searched grid, around the interpolated
+/// pass-fail offset. The centres of dfxtp_2 missed interpolation by at most 14 ps.
+const PREDICTED: f64 = 20e-12;
 
 /// Which check, which edge of the constrained pin, and the levels that the bench drives.
 #[derive(Clone, Debug, PartialEq)]
@@ -83,6 +86,27 @@ pub fn timeline(x: f64, clock_ramp: f64, clock_fall: f64, data_ramp: f64, clock_
     let moved = clock_threshold - x - data_ramp * data_share;
     let stop = (capture + clock_ramp).max(moved + data_ramp) + SETTLE + 12e3 * load;
     Timeline { first, before, fall, capture, moved, read: stop - 20e-12, stop }
+}
+
+/// The axes along which a missed cell bends, from the grid alone: the error of linear interpolation
+/// at the middle of the cell's interval is about h^2/8 times the second derivative, which three
+/// neighbouring grid points give along each axis. An axis is chosen when its estimate is at least
+/// half the other's, so a cell that bends both ways grows both.
+pub fn bending_axes(table: &Table, i: usize, j: usize) -> [bool; 2] {
+    let along = |index: &[f64], k: usize, value: &dyn Fn(usize) -> f64| -> f64 {
+        if index.len() < 3 {
+            return f64::INFINITY;
+        }
+        let first = k.saturating_sub(1).min(index.len() - 3);
+        let (x0, x1, x2) = (index[first], index[first + 1], index[first + 2]);
+        let (y0, y1, y2) = (value(first), value(first + 1), value(first + 2));
+        let second = 2.0 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0);
+        let width = index[k + 1] - index[k];
+        second.abs() * width * width / 8.0
+    };
+    let clock = along(&table.index_1, i, &|k| table.values[k][j]).max(along(&table.index_1, i, &|k| table.values[k][j + 1]));
+    let data = along(&table.index_2, j, &|k| table.values[i][k]).max(along(&table.index_2, j, &|k| table.values[i + 1][k]));
+    [clock >= 0.5 * data, data >= 0.5 * clock]
 }
 
 /// A sweep of the offset at the first slews: every point's capture and delay.
@@ -200,7 +224,7 @@ pub struct State {
 /// refined where interpolation between grid points misses a centre by more than 2 ps.
 pub struct ConstraintTable {
     pub label: String,
-    cell: String,
+    pub cell: String,
     constraint: Constraint,
     pub kind: Kind,
     criterion: Criterion,
@@ -221,10 +245,12 @@ pub struct ConstraintTable {
     centres: BTreeMap<Key, Vec<ConstraintCentre>>,
     asked: Vec<(usize, usize)>,
     simulated: usize,
+    /// pass-fail table of the last complete grid, for the brackets of points inside it
+    known: Option<Table>,
 }
 
 impl ConstraintTable {
-    pub fn new(bench: &Bench, template: Arc<Template>, constraint: &Constraint, rising: bool, clock_slews: Vec<f64>, data_slews: Vec<f64>, load: f64, options: &str, resolution: f64) -> Result<ConstraintTable> {
+    pub fn new(bench: &Bench, template: Arc<Template>, setup: Arc<Setup>, constraint: &Constraint, rising: bool, clock_slews: Vec<f64>, data_slews: Vec<f64>, load: f64, resolution: f64) -> Result<ConstraintTable> {
         if clock_slews.len() < 2 || data_slews.len() < 2 {
             bail!("{} {} {}: the grid needs at least two slews on each axis", bench.cell.name, constraint.pin, constraint.timing_type);
         }
@@ -235,24 +261,6 @@ impl ConstraintTable {
             "disturbance" => Criterion::Disturbance { band: search::BAND, vdd, rail: if kind.target() { vdd } else { 0.0 } },
             other => bail!("unknown criterion {other}"),
         };
-        let thresholds = &bench.header.thresholds;
-        let level = |pct: f64| number(vdd * pct / 100.0);
-        let others: Vec<&str> = bench.cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != constraint.output).collect();
-        let side_loads = others.iter().map(|name| format!("Cside_{name} {name} 0 {}", number(load))).collect::<Vec<_>>().join("\n");
-        let output_edge = if kind.target() { "rise" } else { "fall" };
-        let setup = bench.setup(
-            options,
-            &[
-                ("clock", constraint.related_pin.clone()),
-                ("data", constraint.pin.clone()),
-                ("output", constraint.output.clone()),
-                ("side_loads", side_loads),
-                ("side_sources", String::new()),
-                ("v_clock", level(thresholds.input_rise)),
-                ("v_output", level(if kind.target() { thresholds.output_rise } else { thresholds.output_fall })),
-                ("output_edge", output_edge.to_string()),
-            ],
-        );
         let short = crate::kit::short_name(&bench.cell.name).to_string();
         Ok(ConstraintTable {
             label: format!("{short} {}->{} {}", constraint.related_pin, constraint.pin, kind.label()),
@@ -277,12 +285,35 @@ impl ConstraintTable {
             centres: BTreeMap::new(),
             asked: Vec::new(),
             simulated: 0,
+            known: None,
         })
     }
 
-    /// The measured table of the standard options, resolution and sweep.
-    pub fn measured(bench: &Bench, template: Arc<Template>, constraint: &Constraint, rising: bool, clock_slews: Vec<f64>, data_slews: Vec<f64>, load: f64) -> Result<ConstraintTable> {
-        ConstraintTable::new(bench, template, constraint, rising, clock_slews, data_slews, load, TABLE_OPTIONS, search::RESOLUTION)
+    /// Deck-wide values of one constraint's bench, shared by both edges and both checks of its pin,
+    /// so that their points run in the same decks.
+    pub fn setup(bench: &Bench, constraint: &Constraint, load: f64, options: &str) -> Arc<Setup> {
+        let thresholds = &bench.header.thresholds;
+        let level = |pct: f64| number(bench.vdd() * pct / 100.0);
+        let others: Vec<&str> = bench.cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != constraint.output).collect();
+        let side_loads = others.iter().map(|name| format!("Cside_{name} {name} 0 {}", number(load))).collect::<Vec<_>>().join("\n");
+        bench.setup(
+            options,
+            &[
+                ("clock", constraint.related_pin.clone()),
+                ("data", constraint.pin.clone()),
+                ("output", constraint.output.clone()),
+                ("side_loads", side_loads),
+                ("side_sources", String::new()),
+                ("v_clock", level(thresholds.input_rise)),
+                ("v_output_rise", level(thresholds.output_rise)),
+                ("v_output_fall", level(thresholds.output_fall)),
+            ],
+        )
+    }
+
+    /// The measured table at the search resolution.
+    pub fn measured(bench: &Bench, template: Arc<Template>, setup: Arc<Setup>, constraint: &Constraint, rising: bool, clock_slews: Vec<f64>, data_slews: Vec<f64>, load: f64) -> Result<ConstraintTable> {
+        ConstraintTable::new(bench, template, setup, constraint, rising, clock_slews, data_slews, load, search::RESOLUTION)
     }
 
     fn ramps(&self, clock_slew: f64, data_slew: f64) -> (f64, f64, f64) {
@@ -320,8 +351,8 @@ impl ConstraintTable {
         ])
     }
 
-    fn request(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Request {
-        Request { template: self.template.clone(), setup: self.states[state].setup.clone(), point: self.point(offset, clock_slew, data_slew), optional: vec!["delay".into()] }
+    pub fn request(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Request {
+        Request { template: self.template.clone(), setup: self.states[state].setup.clone(), point: self.point(offset, clock_slew, data_slew), optional: vec!["delay_rise".into(), "delay_fall".into()] }
     }
 
     /// Capture, delay and output extremes of one outcome.
@@ -337,7 +368,8 @@ impl ConstraintTable {
         } else {
             bail!("{} settles at {end:.3} V, near neither rail, at offset {offset:e}", self.constraint.output);
         };
-        Ok(Judged { offset, captured, delay: outcome.get("delay").copied(), low: get("q_low")?, high: get("q_high")? })
+        let delay = outcome.get(if self.kind.target() { "delay_rise" } else { "delay_fall" }).copied();
+        Ok(Judged { offset, captured, delay, low: get("q_low")?, high: get("q_high")? })
     }
 
     fn bracket(&self, clock_slew: f64, data_slew: f64) -> Result<(f64, f64)> {
@@ -349,7 +381,7 @@ impl ConstraintTable {
         Ok((fail - extra, pass + extra))
     }
 
-    fn settings(&self, clock_slew: f64, data_slew: f64) -> Settings {
+    pub fn settings(&self, clock_slew: f64, data_slew: f64) -> Settings {
         let (clock_ramp, _, data_ramp) = self.ramps(clock_slew, data_slew);
         Settings { resolution: self.resolution, criterion: self.criterion, reference: clock_ramp + data_ramp + REFERENCE_MARGIN }
     }
@@ -368,7 +400,8 @@ impl ConstraintTable {
         (0.5 * (self.clock_slews[i] + self.clock_slews[i + 1]), 0.5 * (self.data_slews[j] + self.data_slews[j + 1]))
     }
 
-    /// Searches for every grid point and every cell centre not yet known.
+    /// The next wave: grid points not yet searched, or else the centres of cells not yet checked.
+    /// Points inside a searched grid start from a bracket around the interpolated values.
     fn start_wave(&mut self) -> Result<()> {
         let mut places = Vec::new();
         for clock_slew in &self.clock_slews {
@@ -378,15 +411,23 @@ impl ConstraintTable {
                 }
             }
         }
-        for (i, j) in self.cells() {
-            let cell = self.cell_key(i, j);
-            if !self.centres.contains_key(&cell) {
-                let (clock_slew, data_slew) = self.centre(i, j);
-                places.push((Place::Centre(cell), clock_slew, data_slew));
+        if places.is_empty() {
+            for (i, j) in self.cells() {
+                let cell = self.cell_key(i, j);
+                if !self.centres.contains_key(&cell) {
+                    let (clock_slew, data_slew) = self.centre(i, j);
+                    places.push((Place::Centre(cell), clock_slew, data_slew));
+                }
             }
         }
         for (place, clock_slew, data_slew) in places {
-            let (low, high) = self.bracket(clock_slew, data_slew)?;
+            let (low, high) = match &self.known {
+                Some(pass_fail) => {
+                    let predicted = pass_fail.at(clock_slew, data_slew)?;
+                    (predicted - PREDICTED, predicted + PREDICTED)
+                }
+                None => self.bracket(clock_slew, data_slew)?,
+            };
             for state in 0..self.states.len() {
                 let search = Search::new(low, high, self.settings(clock_slew, data_slew))?;
                 self.jobs.push(Job { place, clock_slew, data_slew, state, search });
@@ -409,7 +450,8 @@ impl ConstraintTable {
         Table::new(self.clock_slews.clone(), self.data_slews.clone(), values)
     }
 
-    /// After a wave: the grid's values, the centres judged, and midpoints added where a centre misses.
+    /// After a wave of grid points the centres follow. After a wave of centres each one is judged,
+    /// and a missed cell adds its midpoint to the axis that bends, at most twice an axis.
     fn end_wave(&mut self) -> Result<()> {
         let mut by_place: BTreeMap<(u8, Key), Vec<Found>> = BTreeMap::new();
         for job in self.jobs.drain(..) {
@@ -424,27 +466,42 @@ impl ConstraintTable {
         let mut centre_values = BTreeMap::new();
         for ((kind, key), found) in by_place {
             let value = worst_value(&found)?;
-            if kind == 0 { self.values.insert(key, value); } else { centre_values.insert(key, value); }
+            if kind == 0 {
+                self.values.insert(key, value);
+            } else {
+                centre_values.insert(key, value);
+            }
+        }
+        if centre_values.is_empty() {
+            self.known = Some(self.table(|value| Some(value.pass_fail))?);
+            self.start_wave()?;
+            if self.jobs.is_empty() {
+                self.phase = Phase::Done;
+            }
+            return Ok(());
         }
 
         let second = self.table(|value| Some(value.second))?;
-        let mut clock_points = Vec::new();
-        let mut data_points = Vec::new();
+        let mut added: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
         for (i, j) in self.cells() {
             let cell = self.cell_key(i, j);
             let Some(value) = centre_values.get(&cell) else { continue };
             let (clock_slew, data_slew) = self.centre(i, j);
             let centre = ConstraintCentre { clock_slew, data_slew, searched: value.second, interpolated: second.at(clock_slew, data_slew)?, last: false };
             if centre.miss() {
-                clock_points.push(clock_slew);
-                data_points.push(data_slew);
+                let [clock, data] = bending_axes(&second, i, j);
+                if clock {
+                    added[0].push(clock_slew);
+                }
+                if data {
+                    added[1].push(data_slew);
+                }
             }
             self.centres.insert(cell, vec![centre]);
         }
 
-        // A missed centre adds the midpoints of its cell to both axes, at most twice an axis.
         let mut grown = false;
-        for (axis, points) in [clock_points, data_points].into_iter().enumerate() {
+        for (axis, points) in added.into_iter().enumerate() {
             if points.is_empty() || self.passes[axis] >= PASSES {
                 continue;
             }
@@ -457,7 +514,8 @@ impl ConstraintTable {
         }
         if grown {
             self.start_wave()?;
-        } else {
+        }
+        if self.jobs.is_empty() {
             self.phase = Phase::Done;
         }
         Ok(())
@@ -573,5 +631,236 @@ impl Group for ConstraintTable {
             }
             Phase::Done => bail!("{}: outcomes after the end", self.label),
         }
+    }
+}
+
+/// Tolerance and resolution of the separate, finer bisection that verify runs.
+pub const FINER_OPTIONS: &str = "reltol=1e-5";
+pub const FINER_RESOLUTION: f64 = 0.01e-12;
+/// Agreement asked of the finer bisection with the written table, on and between grid points.
+pub const FINER_BOUND: f64 = 2e-12;
+/// The finer bracket starts this far below and above the written value; pass-fail lies below it.
+const FINER_BELOW: f64 = 60e-12;
+const FINER_ABOVE: f64 = 10e-12;
+
+/// Where a written table is checked: its corners, its middle grid point, a point a third into its
+/// first interval on both axes and one two thirds into its last.
+pub fn check_points(table: &Table) -> Vec<(String, f64, f64)> {
+    let (first, second) = (&table.index_1, &table.index_2);
+    let (n, m) = (first.len(), second.len());
+    let between = |index: &[f64], k: usize, share: f64| index[k] + share * (index[k + 1] - index[k]);
+    vec![
+        ("corner".to_string(), first[0], second[0]),
+        ("corner".to_string(), first[0], second[m - 1]),
+        ("corner".to_string(), first[n - 1], second[0]),
+        ("corner".to_string(), first[n - 1], second[m - 1]),
+        ("middle".to_string(), first[n / 2], second[m / 2]),
+        ("first interval".to_string(), between(first, 0, 1.0 / 3.0), between(second, 0, 1.0 / 3.0)),
+        ("last interval".to_string(), between(first, n - 2, 2.0 / 3.0), between(second, m - 2, 2.0 / 3.0)),
+    ]
+}
+
+/// One checked point: the written value and the finer search's.
+#[derive(Clone, Debug)]
+pub struct FinerPoint {
+    pub place: String,
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    pub written: f64,
+    pub found: Option<Found>,
+}
+
+impl FinerPoint {
+    pub fn pass(&self) -> bool {
+        self.found.as_ref().is_some_and(|found| (found.second - self.written).abs() <= FINER_BOUND)
+    }
+}
+
+/// The finer bisection of one written table at its check points, each from its own bracket
+/// around the written value, checked by simulation like every other.
+pub struct FinerSearch {
+    pub bench: ConstraintTable,
+    pub points: Vec<FinerPoint>,
+    searches: Vec<Search>,
+    counts: Vec<usize>,
+}
+
+impl FinerSearch {
+    pub fn new(bench: ConstraintTable, written: &Table) -> Result<FinerSearch> {
+        let mut points = Vec::new();
+        let mut searches = Vec::new();
+        for (place, clock_slew, data_slew) in check_points(written) {
+            let value = written.at(clock_slew, data_slew)?;
+            let mut settings = bench.settings(clock_slew, data_slew);
+            settings.resolution = FINER_RESOLUTION;
+            searches.push(Search::new(value - FINER_BELOW, value + FINER_ABOVE, settings)?);
+            points.push(FinerPoint { place, clock_slew, data_slew, written: value, found: None });
+        }
+        Ok(FinerSearch { bench, points, searches, counts: Vec::new() })
+    }
+}
+
+impl Group for FinerSearch {
+    fn name(&self) -> String {
+        format!("{} finer", self.bench.label)
+    }
+
+    fn job(&self) -> String {
+        format!("{}/finer_{}", self.bench.cell, self.bench.kind.label().replace(' ', "_"))
+    }
+
+    fn propose(&mut self) -> Result<Vec<Request>> {
+        self.counts.clear();
+        let mut requests = Vec::new();
+        for (search, point) in self.searches.iter_mut().zip(&self.points) {
+            let offsets = search.propose().with_context(|| format!("{} at clock slew {:e}, data slew {:e}", point.place, point.clock_slew, point.data_slew))?;
+            self.counts.push(offsets.len());
+            requests.extend(offsets.into_iter().map(|offset| self.bench.request(0, offset, point.clock_slew, point.data_slew)));
+        }
+        Ok(requests)
+    }
+
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        let mut rest = outcomes.iter();
+        for ((search, point), count) in self.searches.iter_mut().zip(self.points.iter_mut()).zip(self.counts.clone()) {
+            if count == 0 {
+                continue;
+            }
+            let asked = search.asked().to_vec();
+            let judged = asked.iter().zip(rest.by_ref().take(count)).map(|(offset, outcome)| self.bench.judge(*offset, outcome)).collect::<Result<Vec<_>>>()?;
+            search.accept(judged).with_context(|| format!("{} at clock slew {:e}, data slew {:e}", point.place, point.clock_slew, point.data_slew))?;
+            if search.done() {
+                point.found = Some(search.finish()?);
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Every constraint table of one cell as a single group, so that each round of all of them is
+/// packed into the same decks.
+pub struct CellConstraints {
+    pub tables: Vec<ConstraintTable>,
+    cell: String,
+    counts: Vec<usize>,
+}
+
+impl CellConstraints {
+    pub fn new(cell: &str, tables: Vec<ConstraintTable>) -> CellConstraints {
+        CellConstraints { tables, cell: crate::kit::short_name(cell).to_string(), counts: Vec::new() }
+    }
+
+    pub fn finish(&self) -> Result<Vec<ConstraintTables>> {
+        self.tables.iter().map(ConstraintTable::finish).collect()
+    }
+}
+
+impl Group for CellConstraints {
+    fn name(&self) -> String {
+        format!("{} constraints", self.cell)
+    }
+
+    fn job(&self) -> String {
+        format!("{}/constraints", self.cell)
+    }
+
+    fn propose(&mut self) -> Result<Vec<Request>> {
+        self.counts.clear();
+        let mut requests = Vec::new();
+        for table in self.tables.iter_mut() {
+            let mine = table.propose().with_context(|| table.label.clone())?;
+            self.counts.push(mine.len());
+            requests.extend(mine);
+        }
+        Ok(requests)
+    }
+
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        if outcomes.len() != self.counts.iter().sum::<usize>() {
+            bail!("{} outcomes for {} points asked", outcomes.len(), self.counts.iter().sum::<usize>());
+        }
+        let mut rest = outcomes.into_iter();
+        for (table, count) in self.tables.iter_mut().zip(self.counts.clone()) {
+            if count > 0 {
+                let mine: Vec<Outcome> = rest.by_ref().take(count).collect();
+                table.accept(mine).with_context(|| table.label.clone())?;
+            }
+        }
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kind(timing_type: &str, rising: bool) -> Kind {
+        Kind { timing_type: timing_type.into(), rising }
+    }
+
+    #[test]
+    fn levels_make_every_capture_an_output_edge() {
+        // initial, prior and final level of the pin; the output starts at the initial level
+        assert_eq!(kind("setup_rising", true).levels(), (false, false, true));
+        assert_eq!(kind("setup_rising", false).levels(), (true, true, false));
+        assert_eq!(kind("hold_rising", true).levels(), (true, false, true));
+        assert_eq!(kind("hold_rising", false).levels(), (false, true, false));
+        for (timing_type, rising) in [("setup_rising", true), ("setup_rising", false), ("hold_rising", true), ("hold_rising", false)] {
+            let kind = kind(timing_type, rising);
+            assert_ne!(kind.levels().0, kind.target(), "{timing_type} {rising}");
+        }
+        assert_eq!(kind("hold_rising", true).table_name(), "rise_constraint");
+    }
+
+    #[test]
+    fn the_timeline_keeps_every_event_in_order() {
+        let ramp = 2.5e-9;
+        for x in [-6e-9, -0.1e-9, 0.0, 0.05e-9, 6e-9] {
+            let t = timeline(x, ramp, ramp, ramp, 0.5, 0.5, 1.5e-15);
+            assert!(t.first + ramp < t.before && t.before + ramp < t.fall && t.fall + ramp < t.capture, "{x}: {t:?}");
+            assert!(t.fall + ramp < t.moved, "{x}: {t:?}");
+            // the offset between the two threshold crossings is exactly x
+            assert!(((t.capture + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
+            assert!(t.read > t.capture + ramp && t.read > t.moved + ramp && t.stop > t.read);
+        }
+    }
+
+    fn point(offset: f64, captured: bool) -> Judged {
+        Judged { offset, captured, delay: captured.then_some(300e-12), low: 0.0, high: 1.8 }
+    }
+
+    #[test]
+    fn the_sweep_gives_the_last_failure_and_the_first_pass_above_it() {
+        let sweep = Sweep { clock_slew: 1e-11, data_slew: 1e-11, points: vec![point(-10e-12, false), point(0.0, true), point(10e-12, false), point(20e-12, true), point(30e-12, true)] };
+        assert_eq!(sweep.boundary().unwrap(), (10e-12, 20e-12));
+        let none = Sweep { points: vec![point(0.0, true), point(10e-12, true)], ..sweep.clone() };
+        assert!(none.boundary().unwrap_err().to_string().contains("no capture boundary"));
+        let all_fail = Sweep { points: vec![point(0.0, false)], ..sweep.clone() };
+        assert!(all_fail.boundary().is_err());
+        assert!(Sweep { points: vec![], ..sweep }.boundary().is_err());
+    }
+
+    #[test]
+    fn a_centre_misses_just_past_two_picoseconds_either_way() {
+        let centre = |interpolated: f64| ConstraintCentre { clock_slew: 0.0, data_slew: 0.0, searched: 100e-12, interpolated, last: true };
+        assert!(!centre(101.99e-12).miss());
+        assert!(centre(102.01e-12).miss());
+        assert!(!centre(98.01e-12).miss());
+        assert!(centre(97.99e-12).miss());
+        assert!(centre(f64::NAN).miss());
+    }
+
+    #[test]
+    fn a_cell_grows_the_axis_along_which_it_bends() {
+        let index = vec![10e-12, 500e-12, 1500e-12];
+        // bends along the clock slew only, then along the data slew only, then along both
+        let table = |value: &dyn Fn(f64, f64) -> f64| Table::new(index.clone(), index.clone(), index.iter().map(|c| index.iter().map(|d| value(*c, *d)).collect()).collect()).unwrap();
+        let clock = table(&|c, d| 1e9 * (c - 500e-12).powi(2) + 0.1 * d);
+        assert_eq!(bending_axes(&clock, 0, 0), [true, false]);
+        assert_eq!(bending_axes(&clock, 1, 1), [true, false]);
+        let data = table(&|c, d| 0.1 * c + 1e9 * (d - 500e-12).powi(2));
+        assert_eq!(bending_axes(&data, 0, 1), [false, true]);
+        let both = table(&|c, d| 1e9 * ((c - 500e-12).powi(2) + (d - 500e-12).powi(2)));
+        assert_eq!(bending_axes(&both, 0, 0), [true, true]);
     }
 }
