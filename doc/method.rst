@@ -49,12 +49,26 @@ A deck runs many points in a ``.control`` loop (``alterparam``, ``reset``, ``tra
 tagged by an ``echo`` line, and its results are printed with 15 digits. A result that is absent, not a
 number or follows an ngspice error stops the run with the point and its deck named.
 
+A transient that stops with "timestep too small" is never a verdict, because the measures after it
+still print values of the partial waveform. The point is found by the tags around the message, its
+values are dropped, and it is run once more in a deck of its own (``rerun-K`` in the deck's folder)
+with a tenth of its ``tstep``, which is also its largest step. A second stop fails the run with the
+point and both decks named. Note that ngspice exits with status 1 when the last transient of a deck
+stopped this way, which is read as that point's stop and nothing else.
+
 Searches are grouped by cell and table. Each group proposes a round of points, gets all of them back
 and proposes again, without waiting for other groups. A round is packed into decks of
 ceil(points / free workers) points, at most 40; when every worker is busy, the round is split for all
 of them. Each deck runs as one ngspice process with one thread in its own folder under
 ``build/runs/``. Results are cached by a hash of the template, the point's parameters and the files
 included, so a point is never simulated twice.
+
+Every ngspice process runs in a process group of its own. On SIGINT or SIGTERM, imsettle sends SIGTERM
+to every running group, SIGKILL to any left 2 s later, and exits with 128 plus the signal. Cache
+entries, results and Liberty files are written beside their target and renamed, and no write is left
+half done at the exit, so a rerun resumes from the cache. ``tests/interrupt.rs`` interrupts a measure of
+dfxtp_2 once its 49 grid points are cached and checks that the resumed run writes the same Liberty file
+as an uninterrupted one.
 
 Clock-to-Q tables
 -----------------

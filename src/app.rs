@@ -87,23 +87,18 @@ pub struct Timer {
 }
 
 impl Timer {
-    pub fn start(name: &str) -> Timer {
-        Timer { name: name.to_string(), wall: Instant::now(), cpu: cpu_seconds() }
+    pub fn start(name: &str) -> Result<Timer> {
+        Ok(Timer { name: name.to_string(), wall: Instant::now(), cpu: cpu_seconds().with_context(|| format!("{name}: no CPU time at the start"))? })
     }
 
-    pub fn stop(self, transients: usize, cached: usize) -> Stage {
-        let stage = Stage {
-            name: self.name,
-            transients,
-            cached,
-            cpu_seconds: cpu_seconds() - self.cpu,
-            wall_seconds: self.wall.elapsed().as_secs_f64(),
-        };
+    pub fn stop(self, transients: usize, cached: usize) -> Result<Stage> {
+        let cpu = cpu_seconds().with_context(|| format!("{}: no CPU time at the end", self.name))?;
+        let stage = Stage { name: self.name, transients, cached, cpu_seconds: cpu - self.cpu, wall_seconds: self.wall.elapsed().as_secs_f64() };
         println!(
             "{}: {} transients ({} cached), {:.1} CPU s, {:.1} s wall",
             stage.name, stage.transients, stage.cached, stage.cpu_seconds, stage.wall_seconds
         );
-        stage
+        Ok(stage)
     }
 }
 
@@ -119,7 +114,7 @@ fn first(index: &[f64]) -> Result<f64> {
 }
 
 pub fn measure(options: &Options) -> Result<()> {
-    let timer = Timer::start("measure");
+    let timer = Timer::start("measure")?;
     let shipped = options.shipped()?;
     let clock_template = Arc::new(Template::load(&options.root, "clock_to_q")?);
     let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
@@ -162,7 +157,7 @@ pub fn measure(options: &Options) -> Result<()> {
         }
         engine.run(&mut groups)?;
     }
-    let stage = timer.stop(engine.stats.transients, engine.stats.cached);
+    let stage = timer.stop(engine.stats.transients, engine.stats.cached)?;
 
     for item in &work {
         let results = Results {
@@ -189,7 +184,7 @@ pub fn relative(root: &Path, path: &Path) -> String {
 }
 
 pub fn model(options: &Options) -> Result<()> {
-    let timer = Timer::start("model");
+    let timer = Timer::start("model")?;
     let shipped = options.shipped()?;
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
@@ -205,12 +200,12 @@ pub fn model(options: &Options) -> Result<()> {
         }
         println!("wrote {}", relative(&options.root, &target));
     }
-    timer.stop(0, 0);
+    timer.stop(0, 0)?;
     Ok(())
 }
 
 pub fn report(options: &Options) -> Result<()> {
-    let timer = Timer::start("report");
+    let timer = Timer::start("report")?;
     let shipped = options.shipped()?;
     let folder = options.build().join("reports").join(&options.corner.name);
     let mut all = Vec::new();
@@ -220,14 +215,14 @@ pub fn report(options: &Options) -> Result<()> {
         all.push(results);
     }
     crate::report::write(options, &shipped, &all, &folder)?;
-    timer.stop(0, 0);
+    timer.stop(0, 0)?;
     Ok(())
 }
 
 pub fn verify(options: &Options) -> Result<()> {
-    let timer = Timer::start("verify");
+    let timer = Timer::start("verify")?;
     let (transients, cached) = crate::verify::run(options)?;
-    timer.stop(transients, cached);
+    timer.stop(transients, cached)?;
     Ok(())
 }
 

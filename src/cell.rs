@@ -69,7 +69,11 @@ impl Cell {
     pub fn load(root: &Path, name: &str) -> Result<Cell> {
         let path = root.join("cells").join(format!("{}.toml", crate::kit::short_name(name)));
         let text = std::fs::read_to_string(&path).with_context(|| format!("{}: no description of {name}", path.display()))?;
-        let cell: Cell = toml::from_str(&text).with_context(|| format!("{}: cannot read the cell description", path.display()))?;
+        Cell::parse(&text, &path)
+    }
+
+    fn parse(text: &str, path: &Path) -> Result<Cell> {
+        let cell: Cell = toml::from_str(text).with_context(|| format!("{}: cannot read the cell description", path.display()))?;
         cell.check().with_context(|| format!("{}: the cell description is not consistent", path.display()))?;
         Ok(cell)
     }
@@ -88,9 +92,7 @@ impl Cell {
                 self.pin(name)?;
             }
         }
-        if self.ff.is_some() == self.latch.is_some() {
-            bail!("a cell holds exactly one of ff and latch");
-        }
+        self.sequential()?;
         for (port, net) in &self.supplies {
             if net != "vdd" && net != "0" {
                 bail!("supply {port} ties to {net}, which is neither vdd nor 0");
@@ -115,25 +117,87 @@ impl Cell {
         if pin.direction == "output" { Direction::Output } else { Direction::Input }
     }
 
-    pub fn sequential(&self) -> Sequential {
+    /// The storage group, every attribute that Liberty needs present and not empty.
+    pub fn sequential(&self) -> Result<Sequential> {
         match (&self.ff, &self.latch) {
-            (Some(ff), _) => Sequential::Ff {
-                state: ff.state.clone(),
-                inverted: ff.inverted.clone(),
-                clocked_on: ff.clocked_on.clone().unwrap_or_default(),
-                next_state: ff.next_state.clone().unwrap_or_default(),
-                clear: ff.clear.clone(),
-                preset: ff.preset.clone(),
-            },
-            (_, Some(latch)) => Sequential::Latch {
-                state: latch.state.clone(),
-                inverted: latch.inverted.clone(),
-                enable: latch.enable.clone().unwrap_or_default(),
-                data_in: latch.data_in.clone().unwrap_or_default(),
-                clear: latch.clear.clone(),
-                preset: latch.preset.clone(),
-            },
-            _ => unreachable!("checked on load"),
+            (Some(ff), None) => Ok(Sequential::Ff {
+                state: required("ff", "state", Some(&ff.state))?,
+                inverted: required("ff", "inverted", Some(&ff.inverted))?,
+                clocked_on: required("ff", "clocked_on", ff.clocked_on.as_ref())?,
+                next_state: required("ff", "next_state", ff.next_state.as_ref())?,
+                clear: optional("ff", "clear", ff.clear.as_ref())?,
+                preset: optional("ff", "preset", ff.preset.as_ref())?,
+            }),
+            (None, Some(latch)) => Ok(Sequential::Latch {
+                state: required("latch", "state", Some(&latch.state))?,
+                inverted: required("latch", "inverted", Some(&latch.inverted))?,
+                enable: required("latch", "enable", latch.enable.as_ref())?,
+                data_in: required("latch", "data_in", latch.data_in.as_ref())?,
+                clear: optional("latch", "clear", latch.clear.as_ref())?,
+                preset: optional("latch", "preset", latch.preset.as_ref())?,
+            }),
+            _ => bail!("a cell holds exactly one of [ff] and [latch]"),
         }
+    }
+}
+
+fn required(group: &str, attribute: &str, value: Option<&String>) -> Result<String> {
+    match value {
+        None => bail!("[{group}] has no {attribute}"),
+        Some(text) if text.trim().is_empty() => bail!("[{group}] {attribute} is empty"),
+        Some(text) => Ok(text.clone()),
+    }
+}
+
+fn optional(group: &str, attribute: &str, value: Option<&String>) -> Result<Option<String>> {
+    value.map(|_| required(group, attribute, value)).transpose()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FF: &str = "name = \"x\"\nsupplies = { VPWR = \"vdd\", VGND = \"0\" }\n\n[ff]\nstate = \"IQ\"\ninverted = \"IQ_N\"\nclocked_on = \"CLK\"\nnext_state = \"D\"\n\n[[pin]]\nname = \"CLK\"\ndirection = \"input\"\nrole = \"clock\"\n";
+
+    fn parse(text: &str) -> Result<Cell> {
+        Cell::parse(text, Path::new("cells/x.toml"))
+    }
+
+    fn error(text: &str) -> String {
+        format!("{:#}", parse(text).unwrap_err())
+    }
+
+    #[test]
+    fn a_whole_storage_group_loads() {
+        assert!(matches!(parse(FF).unwrap().sequential().unwrap(), Sequential::Ff { clocked_on, next_state, .. } if clocked_on == "CLK" && next_state == "D"));
+        let latch = FF.replace("[ff]", "[latch]").replace("clocked_on", "enable").replace("next_state", "data_in");
+        assert!(matches!(parse(&latch).unwrap().sequential().unwrap(), Sequential::Latch { enable, data_in, .. } if enable == "CLK" && data_in == "D"));
+    }
+
+    #[test]
+    fn a_missing_ff_attribute_names_the_file_and_attribute() {
+        let text = error(&FF.replace("clocked_on = \"CLK\"\n", ""));
+        assert!(text.contains("cells/x.toml") && text.contains("[ff] has no clocked_on"), "{text}");
+        let text = error(&FF.replace("next_state = \"D\"\n", ""));
+        assert!(text.contains("cells/x.toml") && text.contains("[ff] has no next_state"), "{text}");
+        let text = error(&FF.replace("\"D\"", "\" \""));
+        assert!(text.contains("[ff] next_state is empty"), "{text}");
+        assert!(error(&FF.replace("state = \"IQ\"", "state = \"\"")).contains("[ff] state is empty"));
+    }
+
+    #[test]
+    fn a_missing_latch_attribute_names_the_file_and_attribute() {
+        let latch = FF.replace("[ff]", "[latch]");
+        let text = error(&latch.replace("clocked_on", "data_in").replace("next_state = \"D\"\n", ""));
+        assert!(text.contains("cells/x.toml") && text.contains("[latch] has no enable"), "{text}");
+        let text = error(&latch.replace("clocked_on", "enable").replace("next_state = \"D\"\n", ""));
+        assert!(text.contains("cells/x.toml") && text.contains("[latch] has no data_in"), "{text}");
+    }
+
+    #[test]
+    fn exactly_one_storage_group() {
+        assert!(error(&FF.replace("[ff]\n", "[latch]\nstate = \"IQ\"\ninverted = \"IQ_N\"\nenable = \"CLK\"\ndata_in = \"D\"\n\n[ff]\n")).contains("exactly one"));
+        let none = FF.replace("[ff]\nstate = \"IQ\"\ninverted = \"IQ_N\"\nclocked_on = \"CLK\"\nnext_state = \"D\"\n", "");
+        assert!(error(&none).contains("exactly one"));
     }
 }

@@ -183,21 +183,57 @@ pub fn parse_log(log: &str, points: usize, results: &[String]) -> Vec<BTreeMap<S
     found
 }
 
-/// Lines of a log that make every result of the deck worthless.
-pub fn fatal_lines(log: &str) -> Vec<String> {
-    log.lines()
-        .filter(|line| {
-            let lower = line.to_lowercase();
-            lower.contains("fatal error")
-                || lower.contains("timestep too small")
-                || lower.contains("unable to open")
-                || lower.contains("could not find include file")
-                || lower.contains("undefined parameter")
-                || lower.contains("unknown subckt")
-                || lower.contains("simulation(s) aborted")
-        })
-        .map(|line| line.trim().to_string())
-        .collect()
+/// How one point of a deck's log ended.
+#[derive(Debug, PartialEq)]
+pub enum Reading {
+    Done(BTreeMap<String, f64>),
+    /// The transient stopped with a time step too small. Measures after it may still print values
+    /// of the partial waveform, so none is kept.
+    Aborted,
+}
+
+/// Text of log lines that make every result of a deck worthless.
+const FATAL: [&str; 7] = [
+    "fatal error",
+    "timestep too small",
+    "unable to open",
+    "could not find include file",
+    "undefined parameter",
+    "unknown subckt",
+    "simulation(s) aborted",
+];
+
+/// Every point of a deck's log, or the first line that fails the whole deck. A time step too small
+/// fails only its own point, and only between the tags `@point K` and `@results K`; ngspice writes
+/// it to standard error after flushing the tags at the start of the transient.
+pub fn read_log(log: &str, points: usize, results: &[String]) -> Result<Vec<Reading>> {
+    let mut aborted = vec![false; points];
+    let mut inside: Option<usize> = None;
+    for line in log.lines() {
+        match line.split_whitespace().collect::<Vec<_>>().as_slice() {
+            ["@point", number] => inside = number.parse().ok().filter(|n| *n < points),
+            ["@results", _] => inside = None,
+            _ => {}
+        }
+        let lower = line.to_lowercase();
+        if let Some(point) = inside {
+            if lower.contains("timestep too small") {
+                aborted[point] = true;
+                continue;
+            }
+            if aborted[point] && lower.contains("simulation(s) aborted") {
+                continue;
+            }
+        }
+        if FATAL.iter().any(|text| lower.contains(text)) {
+            bail!("{}", line.trim());
+        }
+    }
+    Ok(parse_log(log, points, results)
+        .into_iter()
+        .zip(aborted)
+        .map(|(found, aborted)| if aborted { Reading::Aborted } else { Reading::Done(found) })
+        .collect())
 }
 
 #[cfg(test)]
@@ -244,10 +280,29 @@ mod tests {
         assert!(found[1].is_empty());
     }
 
+    const ABORT: &str = "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-23: trouble with node \"b\"\n\n\ntran simulation(s) aborted\n";
+
+    fn point_log(number: usize, body: &str, value: &str) -> String {
+        format!("@point {number}\nReset re-loads circuit bench\n{body}No. of Data Rows : 166\ny = {value}\n@results {number}\ny = {value}\n@end {number}\n")
+    }
+
     #[test]
-    fn fatal_lines_are_found() {
-        assert_eq!(fatal_lines("ok\nERROR: fatal error in ngspice, exit(1)\n").len(), 1);
-        assert!(fatal_lines("doAnalyses: TRAN:  Timestep too small\n").len() == 1);
-        assert!(fatal_lines("meas tran x failed!\n").is_empty());
+    fn an_aborted_point_among_good_ones_is_no_verdict() {
+        let log = [point_log(0, "", "1"), point_log(1, ABORT, "0.5"), point_log(2, "", "3")].concat();
+        let readings = read_log(&log, 3, &["y".to_string()]).unwrap();
+        assert_eq!(readings[0], Reading::Done([("y".to_string(), 1.0)].into()));
+        assert_eq!(readings[1], Reading::Aborted);
+        assert_eq!(readings[2], Reading::Done([("y".to_string(), 3.0)].into()));
+    }
+
+    #[test]
+    fn other_fatal_lines_and_stray_aborts_fail_the_deck() {
+        let results = ["y".to_string()];
+        assert!(read_log(&[point_log(0, "ERROR: fatal error in ngspice, exit(1)\n", "1")].concat(), 1, &results).is_err());
+        assert!(read_log(&[point_log(0, "tran simulation(s) aborted\n", "1")].concat(), 1, &results).is_err());
+        assert!(read_log(&format!("{ABORT}{}", point_log(0, "", "1")), 1, &results).is_err());
+        assert!(read_log(&[point_log(0, "", "1"), ABORT.to_string()].concat(), 1, &results).is_err());
+        assert!(read_log(&point_log(3, ABORT, "1"), 1, &results).is_err());
+        assert!(read_log(&point_log(0, "meas tran x failed!\n", "1"), 1, &results).is_ok());
     }
 }

@@ -4,7 +4,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::{Arc, Mutex, mpsc};
 
-use crate::deck::{self, Point, Setup, Template};
+use crate::deck::{self, Point, Reading, Setup, Template};
+use crate::interrupt;
 use crate::netlist::hash_bytes;
 
 pub type Outcome = BTreeMap<String, f64>;
@@ -49,32 +50,75 @@ pub struct Ngspice;
 
 impl Simulator for Ngspice {
     fn run(&self, deck: &DeckJob) -> Result<Vec<Outcome>> {
-        std::fs::create_dir_all(&deck.folder).with_context(|| format!("{}: cannot make the run folder", deck.folder.display()))?;
-        let text = deck::render(&deck.template, &deck.setup, &deck.points)?;
-        let path = deck.folder.join("deck.sp");
-        std::fs::write(&path, text)?;
-        std::fs::write(deck.folder.join(".spiceinit"), SPICEINIT)?;
-        let log_path = deck.folder.join("ngspice.log");
-        let log = std::fs::File::create(&log_path)?;
-        let status = Command::new("ngspice")
+        settle(deck, simulate)
+    }
+}
+
+/// Log of one deck run in its folder.
+fn simulate(deck: &DeckJob) -> Result<String> {
+    std::fs::create_dir_all(&deck.folder).with_context(|| format!("{}: cannot make the run folder", deck.folder.display()))?;
+    let text = deck::render(&deck.template, &deck.setup, &deck.points)?;
+    let path = deck.folder.join("deck.sp");
+    std::fs::write(&path, text)?;
+    std::fs::write(deck.folder.join(".spiceinit"), SPICEINIT)?;
+    let log_path = deck.folder.join("ngspice.log");
+    let log = std::fs::File::create(&log_path)?;
+    let status = interrupt::run(
+        Command::new("ngspice")
             .args(["-b", "deck.sp"])
             .current_dir(&deck.folder)
             .env("SPICE_USERINIT_DIR", &deck.folder)
             .env("OMP_NUM_THREADS", "1")
             .stdin(Stdio::null())
             .stdout(log.try_clone()?)
-            .stderr(log)
-            .status()
-            .map_err(|error| anyhow!("cannot start ngspice ({error}); it must be on PATH"))?;
-        let text = std::fs::read_to_string(&log_path)?;
-        if !status.success() {
-            bail!("ngspice exited with {status} on {}; see {}", path.display(), log_path.display());
-        }
-        if let Some(line) = deck::fatal_lines(&text).first() {
-            bail!("ngspice failed on {}: {line}; see {}", path.display(), log_path.display());
-        }
-        Ok(deck::parse_log(&text, deck.points.len(), deck.template.results()))
+            .stderr(log),
+    )
+    .map_err(|error| anyhow!("cannot run ngspice on {} ({error:#}); it must be on PATH", path.display()))?;
+    let text = std::fs::read_to_string(&log_path)?;
+
+    // ngspice exits with 1 when the last transient of a deck stops with a time step too small, as
+    // if no simulation had run; the log then reads as that point aborted.
+    let last_aborted = || {
+        status.code() == Some(1)
+            && text.contains("no simulations run")
+            && matches!(deck::read_log(&text, deck.points.len(), deck.template.results()).ok().and_then(|mut readings| readings.pop()), Some(Reading::Aborted))
+    };
+    if !status.success() && !last_aborted() {
+        bail!("ngspice exited with {status} on {}; see {}", path.display(), log_path.display());
     }
+    Ok(text)
+}
+
+/// Outcomes of a deck, each aborted point run again once in a deck of its own with a tenth of its
+/// time step. A second abort fails the run.
+fn settle(deck: &DeckJob, simulate: impl Fn(&DeckJob) -> Result<String>) -> Result<Vec<Outcome>> {
+    let readings = read(deck, &simulate(deck)?)?;
+    let mut outcomes = Vec::with_capacity(readings.len());
+    for (number, reading) in readings.into_iter().enumerate() {
+        let outcome = match reading {
+            Reading::Done(outcome) => outcome,
+            Reading::Aborted => {
+                let point = &deck.points[number];
+                let place = format!("point {number} ({}) of {}", point.key(), deck.folder.join("deck.sp").display());
+                let mut finer = point.clone();
+                let step = finer.params.get_mut("tstep").with_context(|| format!("{place}: time step too small, and the point has no tstep to divide"))?;
+                *step /= 10.0;
+                let rerun = DeckJob { template: deck.template.clone(), setup: deck.setup.clone(), points: vec![finer], folder: deck.folder.join(format!("rerun-{number}")) };
+                println!("  {place}: time step too small, run again with a tenth of its tstep in {}", rerun.folder.display());
+                match read(&rerun, &simulate(&rerun)?)?.pop() {
+                    Some(Reading::Done(outcome)) => outcome,
+                    _ => bail!("{place}: time step too small, and again with a tenth of its tstep in {}", rerun.folder.join("deck.sp").display()),
+                }
+            }
+        };
+        outcomes.push(outcome);
+    }
+    Ok(outcomes)
+}
+
+fn read(deck: &DeckJob, log: &str) -> Result<Vec<Reading>> {
+    deck::read_log(log, deck.points.len(), deck.template.results())
+        .with_context(|| format!("ngspice failed on {}; see {}", deck.folder.join("deck.sp").display(), deck.folder.join("ngspice.log").display()))
 }
 
 pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=15\n";
@@ -122,12 +166,7 @@ impl Cache {
     }
 
     pub fn put(&self, key: &str, outcome: &Outcome) -> Result<()> {
-        let path = self.path(key);
-        std::fs::create_dir_all(path.parent().unwrap())?;
-        let scratch = path.with_extension("part");
-        std::fs::write(&scratch, serde_json::to_string(outcome)?)?;
-        std::fs::rename(scratch, path)?;
-        Ok(())
+        interrupt::write_whole(&self.path(key), serde_json::to_string(outcome)?.as_bytes())
     }
 }
 
@@ -140,18 +179,29 @@ pub struct Stats {
 }
 
 /// CPU seconds of this process and its reaped children.
-pub fn cpu_seconds() -> f64 {
-    let Ok(text) = std::fs::read_to_string("/proc/self/stat") else { return f64::NAN };
-    let Some(after) = text.rsplit_once(") ").map(|(_, rest)| rest) else { return f64::NAN };
-    let fields: Vec<&str> = after.split_whitespace().collect();
-    // utime, stime, cutime, cstime are fields 14 to 17 of the whole line, 12 to 15 after the name
-    let ticks: f64 = fields.get(11..15).map_or(f64::NAN, |four| four.iter().filter_map(|f| f.parse::<f64>().ok()).sum());
-    ticks / clock_ticks()
+pub fn cpu_seconds() -> Result<f64> {
+    const STAT: &str = "/proc/self/stat";
+    let text = std::fs::read_to_string(STAT).with_context(|| format!("{STAT}: cannot read the CPU time"))?;
+    let ticks = stat_ticks(&text).with_context(|| format!("{STAT}: no CPU time in '{}'", text.trim()))?;
+    Ok(ticks / clock_ticks()?)
 }
 
-fn clock_ticks() -> f64 {
-    let Ok(output) = Command::new("getconf").arg("CLK_TCK").output() else { return 100.0 };
-    String::from_utf8_lossy(&output.stdout).trim().parse().unwrap_or(100.0)
+/// utime, stime, cutime and cstime of a stat line: fields 14 to 17, 12 to 15 after the name. The
+/// name may hold spaces and parentheses, so the fields start after its last ") ".
+fn stat_ticks(line: &str) -> Result<f64> {
+    let (_, after) = line.rsplit_once(") ").context("no ') ' after the process name")?;
+    let fields: Vec<&str> = after.split_whitespace().collect();
+    let four = fields.get(11..15).with_context(|| format!("{} fields after the name, 15 needed", fields.len()))?;
+    four.iter().map(|field| field.parse::<u64>().map(|ticks| ticks as f64).with_context(|| format!("'{field}' is not a count of clock ticks"))).sum()
+}
+
+fn clock_ticks() -> Result<f64> {
+    let output = Command::new("getconf").arg("CLK_TCK").output().context("cannot run getconf CLK_TCK for the clock ticks a second")?;
+    let text = String::from_utf8_lossy(&output.stdout);
+    match text.trim().parse::<f64>() {
+        Ok(ticks) if output.status.success() && ticks > 0.0 => Ok(ticks),
+        _ => bail!("getconf CLK_TCK gave no clock ticks a second ({}): '{}'", output.status, text.trim()),
+    }
 }
 
 pub struct Engine<S: Simulator> {
@@ -495,5 +545,98 @@ mod tests {
             assert_eq!(many.seen, vec![0.5, 1.5, 2.5]);
             assert_eq!(engine.stats.transients, expected);
         }
+    }
+
+    // CPU TIME
+    const STAT: &str = "4242 (imsettle) S 1 4242 4242 0 -1 4194560 2000 0 0 0 150 30 12 8 20 0 9 0 100 0 0 18446744073709551615\n";
+
+    #[test]
+    fn reads_the_four_times_of_a_stat_line() {
+        assert_eq!(stat_ticks(STAT).unwrap(), 200.0);
+        let odd = STAT.replace("(imsettle)", "(a) b (c d) ) e)");
+        assert_eq!(stat_ticks(&odd).unwrap(), 200.0);
+        assert!(cpu_seconds().unwrap() >= 0.0);
+    }
+
+    #[test]
+    fn a_garbled_stat_line_fails() {
+        assert!(stat_ticks(&STAT.replace("(imsettle) ", "imsettle ")).is_err());
+        assert!(stat_ticks(&STAT.replace(" 150 ", " 15x ")).is_err());
+        assert!(stat_ticks(&STAT.replace(" 8 20 ", " -8 20 ")).is_err());
+        assert!(stat_ticks("4242 (imsettle) S 1 4242 4242 0 -1 4194560 2000 0 0 0 150 30 12\n").is_err());
+        assert!(stat_ticks("").is_err());
+    }
+
+    // ABORTED TRANSIENTS
+    fn point_log(number: usize, aborted: bool, value: f64) -> String {
+        let abort = if aborted { "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-23: trouble with node \"b\"\ntran simulation(s) aborted\n" } else { "" };
+        format!("@point {number}\n{abort}y = {value:e}\n@results {number}\ny = {value:e}\n@end {number}\n")
+    }
+
+    fn three_points() -> DeckJob {
+        let (template, setup) = parts();
+        let points = (0..3).map(|k| Point::new(&[("x", k as f64), ("tstep", 1e-11)])).collect();
+        DeckJob { template, setup, points, folder: PathBuf::from("/runs/deck-0") }
+    }
+
+    #[test]
+    fn an_aborted_point_is_run_again_with_a_tenth_of_its_step() {
+        let decks = Mutex::new(Vec::new());
+        let outcomes = settle(&three_points(), |deck| {
+            decks.lock().unwrap().push((deck.folder.clone(), deck.points.clone()));
+            Ok(match deck.points.len() {
+                3 => [point_log(0, false, 1.0), point_log(1, true, 99.0), point_log(2, false, 3.0)].concat(),
+                _ => point_log(0, false, 2.0),
+            })
+        })
+        .unwrap();
+        let values: Vec<f64> = outcomes.iter().map(|outcome| outcome["y"]).collect();
+        assert_eq!(values, [1.0, 2.0, 3.0]);
+        let decks = decks.into_inner().unwrap();
+        assert_eq!(decks.len(), 2);
+        assert_eq!(decks[1].0, PathBuf::from("/runs/deck-0/rerun-1"));
+        assert_eq!(decks[1].1, vec![Point::new(&[("x", 1.0), ("tstep", 1e-12)])]);
+    }
+
+    #[test]
+    fn a_second_abort_fails_and_names_the_point() {
+        let error = settle(&three_points(), |deck| {
+            Ok(match deck.points.len() {
+                3 => [point_log(0, false, 1.0), point_log(1, true, 99.0), point_log(2, false, 3.0)].concat(),
+                _ => point_log(0, true, 2.0),
+            })
+        })
+        .unwrap_err();
+        let text = format!("{error:#}");
+        assert!(text.contains("point 1 (tstep=1e-11 x=1e0) of /runs/deck-0/deck.sp") && text.contains("/runs/deck-0/rerun-1/deck.sp"), "{text}");
+    }
+
+    #[test]
+    fn an_aborted_point_without_a_time_step_fails() {
+        let mut deck = three_points();
+        deck.points[1].params.remove("tstep");
+        let logs = |deck: &DeckJob| Ok(if deck.points.len() == 3 { [point_log(0, false, 1.0), point_log(1, true, 99.0), point_log(2, false, 3.0)].concat() } else { point_log(0, false, 2.0) });
+        let error = format!("{:#}", settle(&deck, logs).unwrap_err());
+        assert!(error.contains("point 1 (x=1e0)") && error.contains("no tstep"), "{error}");
+    }
+
+    #[test]
+    fn ngspice_reruns_an_aborted_point_and_fails_on_the_second_abort() {
+        let template = Arc::new(Template::parse("no_solution", include_str!("../tests/cases/engine/no_solution.sp")).unwrap());
+        let setup = Arc::new(Setup { values: BTreeMap::new(), inputs: vec![] });
+        let folder = scratch("ngspice");
+        let point = |vh: f64| Point::new(&[("vh", vh), ("tstep", 1e-11)]);
+        let deck = |points: Vec<Point>, name: &str| DeckJob { template: template.clone(), setup: setup.clone(), points, folder: folder.join(name) };
+
+        let good = Ngspice.run(&deck(vec![point(-0.2), point(-0.3)], "good")).unwrap();
+        assert_eq!(good.iter().map(|outcome| outcome["y"]).collect::<Vec<_>>(), [1.0, 1.0]);
+
+        let error = format!("{:#}", Ngspice.run(&deck(vec![point(-0.2), point(2.0), point(-0.3)], "aborted")).unwrap_err());
+        assert!(error.contains("point 1 (tstep=1e-11 vh=2e0)") && error.contains("aborted/rerun-1/deck.sp"), "{error}");
+        let rerun = std::fs::read_to_string(folder.join("aborted/rerun-1/deck.sp")).unwrap();
+        assert!(rerun.contains("tran 1e-12 3n"), "{rerun}");
+        let error = format!("{:#}", Ngspice.run(&deck(vec![point(-0.2), point(2.0)], "last")).unwrap_err());
+        assert!(error.contains("point 1 (tstep=1e-11 vh=2e0)") && error.contains("last/rerun-1/deck.sp"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

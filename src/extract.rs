@@ -1,9 +1,10 @@
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::{Command, Stdio};
 
+use crate::interrupt::write_whole;
 use crate::kit::Kit;
 use crate::netlist;
 
@@ -36,7 +37,7 @@ pub fn extract(kit: &Kit, cells: &[String], folder: &Path) -> Result<()> {
         let settled = settle(&raw, cell, reference, &generator).with_context(|| format!("{}: Magic's netlist of {cell}", raw_path.display()))?;
 
         let target = folder.join(format!("{cell}.spice"));
-        write_whole(&target, &settled.text)?;
+        write_whole(&target, settled.text.as_bytes())?;
         let order = if settled.reordered { ", ports put in the kit's order" } else { "" };
         println!("{}: {} devices, {} capacitors{order}", target.display(), settled.devices, settled.capacitors);
     }
@@ -93,13 +94,6 @@ fn run_magic(kit: &Kit, cell: &str, layout: &Path, scratch: &Path) -> Result<Str
         bail!("magic wrote no netlist of {cell} (no {}); see {}", path.display(), log.display());
     }
     fs::read_to_string(&path).with_context(|| format!("{}: cannot read", path.display()))
-}
-
-fn write_whole(path: &Path, text: &str) -> Result<()> {
-    let mut partial = PathBuf::from(path);
-    partial.as_mut_os_string().push(".partial");
-    fs::write(&partial, text).with_context(|| format!("{}: cannot write", partial.display()))?;
-    fs::rename(&partial, path).with_context(|| format!("{}: cannot write", path.display()))
 }
 
 /// A netlist of Magic's, checked against the kit and put in a fixed form.

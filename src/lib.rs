@@ -4,6 +4,7 @@ pub mod corner;
 pub mod deck;
 pub mod engine;
 pub mod extract;
+pub mod interrupt;
 pub mod kit;
 pub mod liberty;
 pub mod measure;

@@ -2,7 +2,7 @@ use anyhow::Result;
 use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
-use imsettle::app;
+use imsettle::{app, interrupt};
 use imsettle::netlist::Kind;
 
 #[derive(Parser)]
@@ -68,6 +68,10 @@ impl RunArgs {
 
 fn main() {
     let cli = Cli::parse();
+    if let Err(error) = interrupt::install() {
+        eprintln!("imsettle: error: {error:#}");
+        std::process::exit(1);
+    }
     let done = match cli.command {
         Command::Extract(args) => app::extract(&args.cells, &args.out),
         Command::Measure(args) => args.options().and_then(|options| app::measure(&options)),
@@ -76,8 +80,8 @@ fn main() {
         Command::Verify(args) => args.options().and_then(|options| app::verify(&options)),
         Command::Run(args) => args.options().and_then(|options| app::run(&options)),
     };
-    if let Err(error) = done {
-        eprintln!("imsettle: error: {error:#}");
-        std::process::exit(1);
+    match done {
+        Ok(()) => interrupt::exit(0),
+        Err(error) => interrupt::fail(&error),
     }
 }

@@ -98,7 +98,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
         area,
         footprint: description.footprint.clone(),
         pg_pins: description.supplies.keys().map(|name| pg_pin(name)).collect::<Result<_>>()?,
-        sequential: Some(description.sequential()),
+        sequential: Some(description.sequential()?),
         pins,
         leakage: results.leakage.iter().map(|state| Leakage { when: state.when.clone(), value: state.power }).collect(),
         attributes: Vec::new(),

@@ -110,8 +110,7 @@ impl Results {
     }
 
     pub fn write(&self, path: &Path) -> Result<()> {
-        std::fs::create_dir_all(path.parent().context("results path has no folder")?)?;
-        std::fs::write(path, serde_json::to_string_pretty(self)? + "\n").with_context(|| format!("{}: cannot write", path.display()))
+        crate::interrupt::write_whole(path, (serde_json::to_string_pretty(self)? + "\n").as_bytes())
     }
 }
 

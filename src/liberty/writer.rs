@@ -35,15 +35,7 @@ pub fn write(library: &Library) -> Result<String> {
 
 pub fn write_file(library: &Library, path: &Path) -> Result<()> {
     let text = write(library).with_context(|| format!("{}: cannot write the library", path.display()))?;
-    if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
-        std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot create the folder", folder.display()))?;
-    }
-
-    // Write beside the target and rename, so a failed write leaves the previous library whole.
-    let mut partial = path.as_os_str().to_owned();
-    partial.push(".partial");
-    std::fs::write(&partial, text).with_context(|| format!("{}: cannot write", Path::new(&partial).display()))?;
-    std::fs::rename(&partial, path).with_context(|| format!("{}: cannot replace", path.display()))
+    crate::interrupt::write_whole(path, text.as_bytes())
 }
 
 // UNIT CONVERSION

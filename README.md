@@ -27,7 +27,9 @@ hold, metastability, the other cells and corners are not built yet; `signoff/pen
     target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2
 
 `run` does `measure`, `model`, `report` and `verify` in order; each can be run alone, and each
-subcommand's `--help` gives an example. The outputs are:
+subcommand's `--help` gives an example. Ctrl-C or SIGTERM ends every running ngspice process and exits
+with status 130 or 143, leaving no partial output, and the next run takes up the cached points. The
+outputs are:
 
 | path | contents |
 |---|---|
