@@ -2,9 +2,10 @@ use anyhow::{Context, Result, bail};
 use std::cmp::Ordering;
 use std::fmt;
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::{Command, Stdio};
 
+use crate::interrupt::write_whole;
 use crate::kit::{Kit, shift};
 use crate::netlist;
 
@@ -42,7 +43,7 @@ pub fn extract(kit: &Kit, cells: &[String], folder: &Path) -> Result<()> {
     fs::create_dir_all(folder).with_context(|| format!("{}: cannot create the netlist folder", folder.display()))?;
     for (cell, settled) in done {
         let target = folder.join(format!("{cell}.spice"));
-        write_whole(&target, &settled.text)?;
+        write_whole(&target, settled.text.as_bytes())?;
         let order = if settled.reordered { ", ports put in the kit's order" } else { "" };
         println!("{}: {} devices, {} capacitors{order}", target.display(), settled.devices, settled.capacitors);
     }
@@ -99,13 +100,6 @@ fn run_magic(kit: &Kit, cell: &str, layout: &Path, scratch: &Path) -> Result<Str
         bail!("magic wrote no netlist of {cell} (no {}); see {}", path.display(), log.display());
     }
     fs::read_to_string(&path).with_context(|| format!("{}: cannot read", path.display()))
-}
-
-fn write_whole(path: &Path, text: &str) -> Result<()> {
-    let mut partial = PathBuf::from(path);
-    partial.as_mut_os_string().push(".partial");
-    fs::write(&partial, text).with_context(|| format!("{}: cannot write", partial.display()))?;
-    fs::rename(&partial, path).with_context(|| format!("{}: cannot write", path.display()))
 }
 
 /// A netlist of Magic's, checked against the kit and put in a fixed form.
