@@ -153,7 +153,85 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
             }
         }
     }
-    summary.push_str("\nSetup, hold and metastability are not measured yet, so this report has no constraint findings.\n");
+    // CONSTRAINTS
+    let mut classes: Vec<(&'static str, f64)> = Vec::new();
+    for results in all {
+        for table in &results.constraints {
+            let class = crate::findings::class(&table.timing_type);
+            let figure = crate::findings::class_figure([table]);
+            match classes.iter_mut().find(|(known, _)| *known == class) {
+                Some((_, worst)) => *worst = worst.max(figure),
+                None => classes.push((class, figure)),
+            }
+        }
+    }
+    let figure = |class: &str| classes.iter().find(|(known, _)| *known == class).map_or(f64::NAN, |(_, figure)| *figure);
+    let mut constraint_csv = String::from("cell,arc,clock_slew_ns,data_slew_ns,shipped_ps,ours_ps,criterion,pass_fail_ps,verdict\n");
+    let mut misses = Vec::new();
+    summary.push_str("\n## Setup and hold against the shipped tables\n\nOur value is the pushout criterion (the delay at most 10% over its settled value) where the capture is an output edge, and the disturbance criterion where the output holds. A shipped value is trusted when it lies within the figure of its class of ours, either way.\n\n| class | figure ps | set by |\n|---|---|---|\n");
+    for (class, worst) in &classes {
+        writeln!(summary, "| {class} | {:.1} | the worst miss of bilinear interpolation at the final centres of our {class} tables, at least 2 ps |", worst * 1e12)?;
+    }
+    summary.push_str("\n| cell | arc | points | trusted | optimistic | pessimistic | largest difference ps |\n|---|---|---|---|---|---|---|\n");
+    for results in all {
+        let findings = crate::findings::constraint_findings(shipped, results, &figure)?;
+        let mut arcs: Vec<&str> = findings.iter().map(|finding| finding.arc.as_str()).collect();
+        arcs.dedup();
+        for arc in arcs {
+            let mine: Vec<&crate::findings::Finding> = findings.iter().filter(|finding| finding.arc == arc).collect();
+            let count = |verdict: crate::findings::Verdict| mine.iter().filter(|finding| finding.verdict == verdict).count();
+            let largest = mine.iter().map(|finding| finding.shipped - finding.second).fold(0.0f64, |most, difference| if difference.abs() > most.abs() { difference } else { most });
+            writeln!(
+                summary,
+                "| {} | {arc} | {} | {} | {} | {} | {:+.1} |",
+                results.cell,
+                mine.len(),
+                count(crate::findings::Verdict::Trusted),
+                count(crate::findings::Verdict::Optimistic),
+                count(crate::findings::Verdict::Pessimistic),
+                largest * 1e12
+            )?;
+        }
+        for finding in &findings {
+            writeln!(
+                constraint_csv,
+                "{},{},{:.4},{:.4},{:.2},{:.2},{},{:.2},{}",
+                finding.cell,
+                finding.arc,
+                finding.clock_slew * 1e9,
+                finding.data_slew * 1e9,
+                finding.shipped * 1e12,
+                finding.second * 1e12,
+                finding.criterion,
+                finding.pass_fail * 1e12,
+                finding.verdict.name()
+            )?;
+            if finding.verdict != crate::findings::Verdict::Trusted {
+                misses.push(format!("- {} {} at clock slew {:.3} ns, data slew {:.3} ns: shipped {:.1} ps, ours {:.1} ps ({})", finding.cell, finding.arc, finding.clock_slew * 1e9, finding.data_slew * 1e9, finding.shipped * 1e12, finding.second * 1e12, finding.verdict.name()));
+            }
+        }
+
+        // OFFSET SWEEPS
+        for name in ["rise_constraint", "fall_constraint"] {
+            let setup = results.constraints.iter().find(|table| table.table == name && table.timing_type.starts_with("setup"));
+            let hold = results.constraints.iter().find(|table| table.table == name && table.timing_type.starts_with("hold"));
+            if let (Some(setup), Some(hold)) = (setup, hold) {
+                let file = format!("{}_{}_sweep.svg", crate::kit::short_name(&results.cell), setup.pin);
+                let file = if name == "rise_constraint" { file.replace("_sweep", "_rise_sweep") } else { file.replace("_sweep", "_fall_sweep") };
+                std::fs::write(folder.join(&file), crate::findings::sweep_plot(&results.cell, setup, hold)?)?;
+            }
+        }
+    }
+    if classes.is_empty() {
+        summary.push_str("\nNo constraint was measured for these cells.\n");
+    } else {
+        writeln!(summary, "\n### Misses\n\n{} shipped values lie outside the figure of ours.\n", misses.len())?;
+        for line in &misses {
+            writeln!(summary, "{line}")?;
+        }
+    }
+    summary.push_str("\nMetastability is not measured yet.\n");
+    std::fs::write(folder.join("constraint_findings.csv"), constraint_csv)?;
 
     std::fs::write(folder.join("findings.csv"), csv)?;
     std::fs::write(folder.join("summary.md"), summary)?;

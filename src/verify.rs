@@ -6,6 +6,7 @@ use std::sync::Arc;
 use crate::app::{Options, relative};
 use crate::deck::Template;
 use crate::liberty::Axes;
+use crate::measure::constraint::{ConstraintTable, FINER_BOUND, FINER_OPTIONS, FINER_RESOLUTION, FinerSearch};
 use crate::measure::pins::{self, Move};
 use crate::results::Results;
 
@@ -34,8 +35,10 @@ pub fn relative_row(check: &str, item: &str, value: f64, reference: f64, bound_p
 pub fn run(options: &Options) -> Result<(usize, usize)> {
     let shipped = options.shipped()?;
     let template = Arc::new(Template::load(&options.root, "pin_rc")?);
+    let constraint_template = Arc::new(Template::load(&options.root, "constraint")?);
     let mut rows = Vec::new();
     let mut checks = Vec::new();
+    let mut finer = Vec::new();
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
         let results = Results::read_for(&options.results(cell), &netlist)?;
@@ -53,13 +56,46 @@ pub fn run(options: &Options) -> Result<(usize, usize)> {
         let moved = Move { pin: arc.data.clone(), rising: true, stored: false, side: false };
         let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
         let load = *grid.index_2.first().context("empty load index")?;
-        checks.push((results, pins::ResistorDelay::new(&bench, template.clone(), &arc.related_pin, &arc.data, &arc.pin, moved, load)?));
+        let resistor = pins::ResistorDelay::new(&bench, template.clone(), &arc.related_pin, &arc.data, &arc.pin, moved, load)?;
+
+        // FINER BISECTION
+        // A table in the library is checked on and between its grid points against the written values;
+        // one left out is checked on its grid against the measured values.
+        let written = crate::kit::liberty::KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))?;
+        let constraint_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
+        for table in &results.constraints {
+            let description = bench.cell.constraints.iter().find(|c| c.pin == table.pin && c.related_pin == table.related_pin && c.timing_type == table.timing_type).with_context(|| format!("{cell}: the description has no constraint {} of {}", table.timing_type, table.pin))?;
+            let setup = ConstraintTable::setup(&bench, description, constraint_load, FINER_OPTIONS);
+            let rising = table.table == "rise_constraint";
+            let probe = ConstraintTable::new(&bench, constraint_template.clone(), setup, description, rising, table.second.index_1.clone(), table.second.index_2.clone(), constraint_load, FINER_RESOLUTION)?;
+            let in_library = written.table(cell, &table.pin, &table.related_pin, &table.timing_type, &table.table, Axes::RelatedConstrained).ok();
+            let search = match &in_library {
+                Some(named) => FinerSearch::new(probe, &named.table, true)?,
+                None => FinerSearch::new(probe, &table.second, false)?,
+            };
+            finer.push((format!("{cell} {} {}->{} {}{}", table.timing_type, table.related_pin, table.pin, table.table, if in_library.is_some() { "" } else { " (left out)" }), search));
+        }
+        checks.push((results, resistor));
     }
 
     let mut engine = options.engine();
     {
         let mut groups: Vec<&mut dyn crate::engine::Group> = checks.iter_mut().map(|(_, check)| check as &mut dyn crate::engine::Group).collect();
+        groups.extend(finer.iter_mut().map(|(_, search)| search as &mut dyn crate::engine::Group));
         engine.run(&mut groups)?;
+    }
+    for (item, search) in &finer {
+        for point in &search.points {
+            let found = point.found.as_ref().with_context(|| format!("{item}: the finer search at {} did not end", point.place))?;
+            rows.push(Row {
+                check: "finer_bisection".into(),
+                item: format!("{item} {} at clock slew {:.4e} data slew {:.4e}", point.place, point.clock_slew, point.data_slew),
+                value: found.second,
+                reference: point.written,
+                bound: FINER_BOUND,
+                pass: point.pass(),
+            });
+        }
     }
     for (results, check) in &checks {
         let by_charge = results

@@ -450,8 +450,11 @@ impl ConstraintTable {
         Table::new(self.clock_slews.clone(), self.data_slews.clone(), values)
     }
 
-    /// After a wave of grid points the centres follow. After a wave of centres each one is judged,
-    /// and a missed cell adds its midpoint to the axis that bends, at most twice an axis.
+    /// After a wave of grid points the centres follow. After a wave of centres each one is judged.
+    /// Of the cells that miss, the one that misses most on each axis that bends adds its midpoint to
+    /// that axis, at most twice an axis. One point an axis a pass keeps a table to 25 grid points,
+    /// because a point costs a whole search (some 25 transients); adding the midpoints of every missed
+    /// cell took dfxtp_2 to 64 grid points and 68 centres a table, 11,382 transients for the four.
     fn end_wave(&mut self) -> Result<()> {
         let mut by_place: BTreeMap<(u8, Key), Vec<Found>> = BTreeMap::new();
         for job in self.jobs.drain(..) {
@@ -482,23 +485,23 @@ impl ConstraintTable {
         }
 
         let second = self.table(|value| Some(value.second))?;
-        let mut added: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
+        let mut worst: [Option<(f64, f64)>; 2] = [None, None];
         for (i, j) in self.cells() {
             let cell = self.cell_key(i, j);
             let Some(value) = centre_values.get(&cell) else { continue };
             let (clock_slew, data_slew) = self.centre(i, j);
             let centre = ConstraintCentre { clock_slew, data_slew, searched: value.second, interpolated: second.at(clock_slew, data_slew)?, last: false };
             if centre.miss() {
-                let [clock, data] = bending_axes(&second, i, j);
-                if clock {
-                    added[0].push(clock_slew);
-                }
-                if data {
-                    added[1].push(data_slew);
+                let miss = (centre.interpolated - centre.searched).abs();
+                for (axis, (bends, midpoint)) in bending_axes(&second, i, j).into_iter().zip([clock_slew, data_slew]).enumerate() {
+                    if bends && worst[axis].is_none_or(|(most, _)| miss > most) {
+                        worst[axis] = Some((miss, midpoint));
+                    }
                 }
             }
             self.centres.insert(cell, vec![centre]);
         }
+        let added = worst.map(|pick| pick.map(|(_, midpoint)| vec![midpoint]).unwrap_or_default());
 
         let mut grown = false;
         for (axis, points) in added.into_iter().enumerate() {
@@ -686,10 +689,12 @@ pub struct FinerSearch {
 }
 
 impl FinerSearch {
-    pub fn new(bench: ConstraintTable, written: &Table) -> Result<FinerSearch> {
+    /// `between` adds the two points between grid points; a table left out of the library is
+    /// checked on its grid alone.
+    pub fn new(bench: ConstraintTable, written: &Table, between: bool) -> Result<FinerSearch> {
         let mut points = Vec::new();
         let mut searches = Vec::new();
-        for (place, clock_slew, data_slew) in check_points(written) {
+        for (place, clock_slew, data_slew) in check_points(written).into_iter().filter(|(place, _, _)| between || place == "corner" || place == "middle") {
             let value = written.at(clock_slew, data_slew)?;
             let mut settings = bench.settings(clock_slew, data_slew);
             settings.resolution = FINER_RESOLUTION;

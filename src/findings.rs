@@ -1,0 +1,169 @@
+use anyhow::{Context, Result, bail};
+
+use crate::kit::liberty::KitLibrary;
+use crate::liberty::Axes;
+use crate::measure::constraint::{BOUND_SECONDS, ConstraintTables};
+use crate::plot::{self, Series};
+use crate::results::Results;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Verdict {
+    Trusted,
+    Optimistic,
+    Pessimistic,
+}
+
+impl Verdict {
+    pub fn name(self) -> &'static str {
+        match self {
+            Verdict::Trusted => "trusted",
+            Verdict::Optimistic => "optimistic",
+            Verdict::Pessimistic => "pessimistic",
+        }
+    }
+}
+
+/// A shipped constraint is trusted within the figure of ours, either way. Smaller than ours by more
+/// is optimistic; larger by more is pessimistic, and a miss as well.
+pub fn verdict(shipped: f64, ours: f64, figure: f64) -> Verdict {
+    if shipped < ours - figure {
+        Verdict::Optimistic
+    } else if shipped > ours + figure {
+        Verdict::Pessimistic
+    } else {
+        Verdict::Trusted
+    }
+}
+
+/// The class of a constraint arc, which shares one figure.
+pub fn class(timing_type: &str) -> &'static str {
+    if timing_type.starts_with("setup") {
+        "setup"
+    } else if timing_type.starts_with("hold") {
+        "hold"
+    } else if timing_type.starts_with("recovery") {
+        "recovery"
+    } else {
+        "removal"
+    }
+}
+
+/// The figure of a class: the worst miss of bilinear interpolation at the final centres of our own
+/// tables of that class, and never less than the 2 ps to which the tables are held.
+pub fn class_figure<'a>(tables: impl IntoIterator<Item = &'a ConstraintTables>) -> f64 {
+    tables
+        .into_iter()
+        .flat_map(|table| table.centres.iter().filter(|centre| centre.last))
+        .map(|centre| (centre.interpolated - centre.searched).abs())
+        .fold(BOUND_SECONDS, f64::max)
+}
+
+#[derive(Clone, Debug)]
+pub struct Finding {
+    pub cell: String,
+    pub arc: String,
+    pub class: &'static str,
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    pub shipped: f64,
+    pub second: f64,
+    pub pass_fail: f64,
+    pub criterion: String,
+    pub verdict: Verdict,
+}
+
+/// Every constraint of ours at the kit's grid points, judged against the shipped value.
+pub fn constraint_findings(shipped: &KitLibrary, results: &Results, figure: &dyn Fn(&str) -> f64) -> Result<Vec<Finding>> {
+    let mut findings = Vec::new();
+    for table in &results.constraints {
+        let theirs = shipped.table(&results.cell, &table.pin, &table.related_pin, &table.timing_type, &table.table, Axes::RelatedConstrained)?.table;
+        let class = class(&table.timing_type);
+        for (i, clock_slew) in theirs.index_1.iter().enumerate() {
+            for (j, data_slew) in theirs.index_2.iter().enumerate() {
+                let place = || format!("{} {} {}: the kit's point ({clock_slew:e}, {data_slew:e}) lies outside our grid", results.cell, table.timing_type, table.table);
+                let second = table.second.at(*clock_slew, *data_slew).with_context(place)?;
+                let pass_fail = table.pass_fail.at(*clock_slew, *data_slew).with_context(place)?;
+                let shipped_value = theirs.values[i][j];
+                findings.push(Finding {
+                    cell: results.cell.clone(),
+                    arc: format!("{} {}->{} {}", table.timing_type, table.related_pin, table.pin, table.table),
+                    class,
+                    clock_slew: *clock_slew,
+                    data_slew: *data_slew,
+                    shipped: shipped_value,
+                    second,
+                    pass_fail,
+                    criterion: table.criterion.clone(),
+                    verdict: verdict(shipped_value, second, figure(class)),
+                });
+            }
+        }
+    }
+    Ok(findings)
+}
+
+/// Clock-to-Q against the offset for one edge of the constrained pin, on a semi-log plot: the setup
+/// bench's captures of the new level and the hold bench's captures of the prior one, both placed
+/// by the time that data leads the clock.
+pub fn sweep_plot(cell: &str, setup: &ConstraintTables, hold: &ConstraintTables) -> Result<String> {
+    if setup.table != hold.table || !setup.timing_type.starts_with("setup") || !hold.timing_type.starts_with("hold") {
+        bail!("a sweep plot needs the setup and hold tables of one edge, not {} {} and {} {}", setup.timing_type, setup.table, hold.timing_type, hold.table);
+    }
+    let branch = |table: &ConstraintTables, sign: f64| -> Vec<(f64, f64)> {
+        let mut points: Vec<(f64, f64)> = table.sweep.points.iter().filter(|point| point.captured).filter_map(|point| point.delay.map(|delay| (sign * point.offset * 1e12, delay))).collect();
+        points.sort_by(|a, b| a.0.total_cmp(&b.0));
+        points
+    };
+    let edge = if setup.table == "rise_constraint" { "rising" } else { "falling" };
+    plot::semilog(
+        &format!("{cell}: clock-to-Q against the offset, {} {edge}, clock slew {:.3} ns, data slew {:.3} ns", setup.pin, setup.sweep.clock_slew * 1e9, setup.sweep.data_slew * 1e9),
+        "data leads the clock by (ps)",
+        "clock-to-Q (s)",
+        &[
+            Series { name: "new level captured".into(), colour: "#1f5fa8", points: branch(setup, 1.0), joined: true },
+            Series { name: "prior level kept".into(), colour: "#c0392b", points: branch(hold, -1.0), joined: true },
+        ],
+    )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn verdicts_just_inside_and_past_the_figure_both_ways() {
+        let figure = 3e-12;
+        assert_eq!(verdict(50e-12, 52.9e-12, figure), Verdict::Trusted);
+        assert_eq!(verdict(50e-12, 53.1e-12, figure), Verdict::Optimistic);
+        assert_eq!(verdict(56e-12, 53.1e-12, figure), Verdict::Trusted);
+        assert_eq!(verdict(56.2e-12, 53.1e-12, figure), Verdict::Pessimistic);
+        // a shipped value far on the safe side is a miss too
+        assert_eq!(verdict(200e-12, 50e-12, 30e-12), Verdict::Pessimistic);
+        assert_eq!(verdict(-40e-12, -28e-12, figure), Verdict::Optimistic);
+    }
+
+    #[test]
+    fn the_class_figure_is_the_worst_final_miss_and_at_least_two_picoseconds() {
+        use crate::measure::constraint::ConstraintCentre;
+        let centre = |miss: f64, last: bool| ConstraintCentre { clock_slew: 0.0, data_slew: 0.0, searched: 100e-12, interpolated: 100e-12 + miss, last };
+        let mut table: ConstraintTables = serde_json::from_str(TABLE).unwrap();
+        table.centres = vec![centre(1e-12, true), centre(-3.2e-12, true), centre(9e-12, false)];
+        assert!((class_figure([&table]) - 3.2e-12).abs() < 1e-18);
+        table.centres.reverse();
+        assert!((class_figure([&table]) - 3.2e-12).abs() < 1e-18);
+        table.centres = vec![centre(0.5e-12, true)];
+        assert_eq!(class_figure([&table]), 2e-12);
+    }
+
+    const TABLE: &str = r#"{"pin":"D","related_pin":"CLK","timing_type":"setup_rising","table":"rise_constraint","criterion":"pushout","output":"Q","load":1e-15,
+        "pass_fail":{"index_1":[1e-11,1e-9],"index_2":[1e-11,1e-9],"values":[[1e-11,2e-11],[3e-11,4e-11]]},
+        "second":{"index_1":[1e-11,1e-9],"index_2":[1e-11,1e-9],"values":[[1e-11,2e-11],[3e-11,4e-11]]},
+        "settled":null,"added":[[],[]],"centres":[],"sweep":{"clock_slew":1e-11,"data_slew":1e-11,"points":[]},"simulated":0}"#;
+
+    #[test]
+    fn classes_of_constraint_arcs() {
+        assert_eq!(class("setup_falling"), "setup");
+        assert_eq!(class("hold_rising"), "hold");
+        assert_eq!(class("removal_rising"), "removal");
+    }
+}
