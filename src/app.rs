@@ -9,10 +9,11 @@ use crate::deck::Template;
 use crate::engine::{Cache, Engine, Group, Ngspice, cpu_seconds};
 use crate::kit::{self, Kit, liberty::KitLibrary};
 use crate::liberty::Axes;
+use crate::measure::metastability::Metastability;
 use crate::measure::{Bench, clock_to_q::ClockToQ, constraint::{CellConstraints, ConstraintTable}, pins};
 use crate::models;
 use crate::netlist::{Kind, Netlist};
-use crate::results::{self, Results, Stage};
+use crate::results::{self, MetaResults, Results, Stage};
 
 pub struct Options {
     pub root: PathBuf,
@@ -134,6 +135,7 @@ pub fn measure(options: &Options) -> Result<()> {
         capacitance: pins::Capacitance,
         leakage: pins::Leakage,
         constraints: CellConstraints,
+        metastability: Vec<Metastability>,
     }
     let mut work = Vec::new();
     for cell in &options.cells {
@@ -151,7 +153,8 @@ pub fn measure(options: &Options) -> Result<()> {
         let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
         let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;
         let constraints = constraint_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)?;
-        work.push(Work { bench, arcs, capacitance, leakage, constraints });
+        let metastability = metastability_groups(&bench, &shipped, constraint_template.clone(), &grid.index_2, &["rise", "fall"])?;
+        work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability });
     }
 
     let mut engine = options.engine();
@@ -164,6 +167,9 @@ pub fn measure(options: &Options) -> Result<()> {
             groups.push(&mut item.capacitance);
             groups.push(&mut item.leakage);
             groups.push(&mut item.constraints);
+            for sweep in item.metastability.iter_mut() {
+                groups.push(sweep);
+            }
         }
         engine.run(&mut groups)?;
     }
@@ -186,6 +192,80 @@ pub fn measure(options: &Options) -> Result<()> {
         let path = options.results(&item.bench.cell.name);
         results.write(&path)?;
         println!("wrote {}", relative(&options.root, &path));
+        write_metastability(options, &item.bench, &item.metastability, &stage)?;
+    }
+    Ok(())
+}
+
+fn write_metastability(options: &Options, bench: &Bench, sweeps: &[Metastability], stage: &Stage) -> Result<()> {
+    if sweeps.is_empty() {
+        return Ok(());
+    }
+    let results = MetaResults {
+        cell: bench.cell.name.clone(),
+        corner: options.corner.name.clone(),
+        netlist_kind: bench.netlist.kind,
+        netlist_hash: bench.netlist.hash.clone(),
+        generator: options.command("metastability"),
+        sweeps: sweeps.iter().map(Metastability::finish).collect::<Result<_>>()?,
+        stages: vec![stage.clone()],
+    };
+    let path = crate::results::meta_path(&options.build(), &options.corner.name, &bench.cell.name);
+    results.write(&path)?;
+    println!("wrote {}", relative(&options.root, &path));
+    Ok(())
+}
+
+/// The metastable point and the sweep near it for each asked edge of the data pin of the cell's
+/// setup check, at the first slews of its table.
+pub fn metastability_groups(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, loads: &[f64], edges: &[&str]) -> Result<Vec<Metastability>> {
+    let Some(constraint) = bench.cell.constraints.iter().find(|constraint| constraint.timing_type.starts_with("setup")) else {
+        return Ok(Vec::new());
+    };
+    let load = *loads.get(1).context("the clock arc's load index has fewer than two entries")?;
+    let table_setup = ConstraintTable::setup(bench, constraint, load, crate::measure::TABLE_OPTIONS);
+    let tight_setup = ConstraintTable::setup(bench, constraint, load, crate::measure::metastability::META_OPTIONS);
+    let mut groups = Vec::new();
+    for edge in edges {
+        let rising = match *edge {
+            "rise" => true,
+            "fall" => false,
+            other => bail!("edge {other} is neither rise nor fall"),
+        };
+        let name = if rising { "rise_constraint" } else { "fall_constraint" };
+        let grid = shipped.table(&bench.cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, name, Axes::RelatedConstrained)?.table;
+        let table = ConstraintTable::measured(bench, template.clone(), table_setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?;
+        let tight = ConstraintTable::measured(bench, template.clone(), tight_setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?;
+        groups.push(Metastability::new(table, tight, crate::measure::metastability::distances())?);
+    }
+    Ok(groups)
+}
+
+/// Only the metastable points and sweeps of some edges, with the setup search that seeds them.
+pub fn metastability(options: &Options, edges: &[String]) -> Result<()> {
+    let timer = Timer::start("metastability")?;
+    let shipped = options.shipped()?;
+    let template = Arc::new(Template::load(&options.root, "constraint")?);
+    let edges: Vec<&str> = edges.iter().map(String::as_str).collect();
+    let mut work = Vec::new();
+    for cell in &options.cells {
+        let bench = options.bench(&shipped, cell)?;
+        let arc = bench.cell.arcs.first().with_context(|| format!("{cell} lists no clock arc"))?;
+        let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
+        let groups = metastability_groups(&bench, &shipped, template.clone(), &grid.index_2, &edges)?;
+        if groups.is_empty() {
+            bail!("{cell} has no setup check to find a metastable point on");
+        }
+        work.push((bench, groups));
+    }
+    let mut engine = options.engine();
+    {
+        let mut groups: Vec<&mut dyn Group> = work.iter_mut().flat_map(|(_, groups)| groups.iter_mut().map(|group| group as &mut dyn Group)).collect();
+        engine.run(&mut groups)?;
+    }
+    let stage = timer.stop(engine.stats.transients, engine.stats.cached)?;
+    for (bench, groups) in &work {
+        write_metastability(options, bench, groups, &stage)?;
     }
     Ok(())
 }

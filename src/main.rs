@@ -20,6 +20,9 @@ enum Command {
     /// Simulate the benches of each cell and write build/results
     #[command(after_help = "Example:\n  imsettle measure --corner tt_025C_1v80 --cells dfxtp_2")]
     Measure(RunArgs),
+    /// Find the metastable point and sweep near it, with the setup search that seeds it
+    #[command(after_help = "Example:\n  imsettle metastability --corner tt_025C_1v80 --cells dfxtp_2 --edges rise")]
+    Metastability(MetaArgs),
     /// Write Liberty from the results, without simulating
     #[command(after_help = "Example:\n  imsettle model --corner tt_025C_1v80 --cells dfxtp_2")]
     Model(RunArgs),
@@ -60,6 +63,15 @@ struct RunArgs {
     workers: Option<usize>,
 }
 
+#[derive(Args)]
+struct MetaArgs {
+    #[command(flatten)]
+    run: RunArgs,
+    /// edges of the data pin, separated by commas
+    #[arg(long, value_delimiter = ',', default_value = "rise,fall")]
+    edges: Vec<String>,
+}
+
 impl RunArgs {
     fn options(&self) -> Result<app::Options> {
         app::Options::new(&self.corner, &self.cells, self.netlist, self.workers)
@@ -75,6 +87,7 @@ fn main() {
     let done = match cli.command {
         Command::Extract(args) => app::extract(&args.cells, &args.out),
         Command::Measure(args) => args.options().and_then(|options| app::measure(&options)),
+        Command::Metastability(args) => args.run.options().and_then(|options| app::metastability(&options, &args.edges)),
         Command::Model(args) => args.options().and_then(|options| app::model(&options)),
         Command::Report(args) => args.options().and_then(|options| app::report(&options)),
         Command::Verify(args) => args.options().and_then(|options| app::verify(&options)),

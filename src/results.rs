@@ -205,3 +205,39 @@ mod tests {
         assert!(format!("{:#}", Results::parse(&value.to_string()).unwrap_err()).contains("unknown section extra"));
     }
 }
+
+/// The metastable points and sweeps of one cell, kept apart from the tables so that a change of the
+/// netlist can rebuild them alone.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MetaResults {
+    pub cell: String,
+    pub corner: String,
+    pub netlist_kind: Kind,
+    pub netlist_hash: String,
+    pub generator: String,
+    pub sweeps: Vec<crate::measure::metastability::MetaSweep>,
+    pub stages: Vec<Stage>,
+}
+
+pub fn meta_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
+    build.join("results").join(corner).join(format!("{cell}.metastability.json"))
+}
+
+impl MetaResults {
+    /// Read, and refuse results of another netlist than the current one.
+    pub fn read_for(path: &Path, netlist: &Netlist) -> Result<MetaResults> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("{}: no metastability results; run imsettle measure or imsettle metastability first", path.display()))?;
+        let results: MetaResults = serde_json::from_str(&text).with_context(|| format!("{}: garbled metastability results", path.display()))?;
+        netlist.check(results.netlist_kind, &results.netlist_hash, &path.display().to_string())?;
+        Ok(results)
+    }
+
+    pub fn write(&self, path: &Path) -> Result<()> {
+        crate::interrupt::write_whole(path, (serde_json::to_string_pretty(self)? + "\n").as_bytes())
+    }
+
+    pub fn sweep(&self, edge: &str) -> Result<&crate::measure::metastability::MetaSweep> {
+        self.sweeps.iter().find(|sweep| sweep.edge == edge).with_context(|| format!("{}: no metastability sweep of the {edge} edge", self.cell))
+    }
+}

@@ -36,6 +36,8 @@ pub enum Criterion {
     Pushout { degrade: f64 },
     /// the output never leaves a band of `band` times vdd around the rail it holds
     Disturbance { band: f64, vdd: f64, rail: f64 },
+    /// no second criterion: the search ends with the pass-fail bracket (the metastable point)
+    PassFail,
 }
 
 impl Criterion {
@@ -43,6 +45,7 @@ impl Criterion {
         match self {
             Criterion::Pushout { .. } => "pushout",
             Criterion::Disturbance { .. } => "disturbance",
+            Criterion::PassFail => "pass-fail",
         }
     }
 
@@ -57,6 +60,7 @@ impl Criterion {
                 Ok(delay <= (1.0 + degrade) * settled)
             }
             Criterion::Disturbance { band, vdd, rail } => Ok(judged.low >= rail - band * vdd && judged.high <= rail + band * vdd),
+            Criterion::PassFail => Ok(true),
         }
     }
 }
@@ -201,6 +205,10 @@ impl Search {
         match self.settings.criterion {
             Criterion::Pushout { .. } => self.phase = Phase::Reference,
             Criterion::Disturbance { .. } => self.start_second()?,
+            Criterion::PassFail => {
+                (self.second_low, self.second_high) = (self.low, self.high);
+                self.phase = Phase::Done;
+            }
         }
         Ok(())
     }
@@ -244,6 +252,11 @@ impl Search {
         if self.second_high - self.second_low < self.settings.resolution {
             self.phase = Phase::Done;
         }
+    }
+
+    /// The final pass-fail bracket.
+    pub fn bracket(&self) -> (f64, f64) {
+        (self.low, self.high)
     }
 
     pub fn finish(&self) -> Result<Found> {
@@ -406,6 +419,23 @@ mod tests {
         assert!(found.pass_fail - 40e-12 < 0.01e-12);
         let coarse = run(&mut Search::new(0.0, 100e-12, pushout(RESOLUTION)).unwrap(), &simulate).unwrap();
         assert!(found.rounds > coarse.rounds);
+    }
+
+    #[test]
+    fn the_metastable_point_stops_under_its_bracket_of_a_tenth_of_a_femtosecond() {
+        // from a 0.1 ps bracket, 1e-16 s takes ten halvings; the last bracket is under it and the
+        // one before was not
+        let boundary = 40.0123456789e-12;
+        let simulate = |offset: f64| Judged { offset, captured: offset >= boundary, delay: None, low: 0.0, high: VDD };
+        let settings = Settings { resolution: 1e-16, criterion: Criterion::PassFail, reference: 0.0 };
+        let mut search = Search::new(39.95e-12, 40.05e-12, settings).unwrap();
+        let found = run(&mut search, &simulate).unwrap();
+        let (low, high) = search.bracket();
+        assert!(high - low < 1e-16 && 2.0 * (high - low) >= 1e-16, "{low:e} {high:e}");
+        assert!(low < boundary && boundary <= high);
+        assert_eq!(found.rounds, 1 + 10);
+        assert_eq!(found.second, found.pass_fail);
+        assert_eq!(found.settled, None);
     }
 
     #[test]

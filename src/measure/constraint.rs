@@ -316,6 +316,15 @@ impl ConstraintTable {
         ConstraintTable::new(bench, template, setup, constraint, rising, clock_slews, data_slews, load, search::RESOLUTION)
     }
 
+    pub fn constraint(&self) -> &Constraint {
+        &self.constraint
+    }
+
+    /// The first index of both axes, where the sweep and metastability run.
+    pub fn first_slews(&self) -> (f64, f64) {
+        (self.clock_slews[0], self.data_slews[0])
+    }
+
     fn ramps(&self, clock_slew: f64, data_slew: f64) -> (f64, f64, f64) {
         (self.header.ramp(clock_slew, true), self.header.ramp(clock_slew, false), self.header.ramp(data_slew, self.kind.rising))
     }
@@ -542,7 +551,7 @@ impl ConstraintTable {
             .collect();
         let settled = match self.criterion {
             Criterion::Pushout { .. } => Some(self.table(|value| value.settled)?),
-            Criterion::Disturbance { .. } => None,
+            Criterion::Disturbance { .. } | Criterion::PassFail => None,
         };
         Ok(ConstraintTables {
             pin: self.constraint.pin.clone(),
@@ -562,7 +571,7 @@ impl ConstraintTable {
         })
     }
 
-    fn sweep_offsets() -> Vec<f64> {
+    pub fn sweep_offsets() -> Vec<f64> {
         let steps = ((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP).round() as i64;
         (0..=steps).map(|k| crate::kit::shift(SWEEP_FROM / SWEEP_STEP + k as f64, -11)).collect()
     }

@@ -1,0 +1,257 @@
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+
+use super::constraint::{ConstraintTable, Sweep};
+use crate::engine::{Group, Outcome, Request};
+use crate::search::{Criterion, Found, Judged, Search, Settings};
+
+/// Tolerances of the metastable point and the sweeps near it.
+pub const META_OPTIONS: &str = "reltol=1e-6 abstol=1e-15 vntol=1e-9";
+/// The metastable point's bisection stops at this bracket. The solver resolves about 1e-17 s at these
+/// tolerances, so a finer bracket would be decided by solver error.
+pub const META_RESOLUTION: f64 = 1e-16;
+/// Every fitted point lies at least this many bracket widths from the metastable point.
+pub const CLEARANCE: f64 = 10.0;
+
+/// Distances from the metastable point: nine points a level at steps of 10, 1, 0.1 and 0.01 ps.
+pub fn distances() -> Vec<f64> {
+    levels(&[-11, -12, -13, -14], 9, 1)
+}
+
+/// The denser sweep that verify fits by the same rule: steps a third as long at the same levels,
+/// and a last level at 0.001 ps, so three times the points down to a 0.001 ps step.
+pub fn denser_distances() -> Vec<f64> {
+    let mut all = levels(&[-11, -12, -13, -14], 27, 3);
+    all.extend(levels(&[-15], 9, 1));
+    all.sort_by(f64::total_cmp);
+    all
+}
+
+/// `count` points at steps of 10^decade / `split` for each decade, from one step on.
+fn levels(decades: &[i32], count: usize, split: usize) -> Vec<f64> {
+    let mut all: Vec<f64> = decades
+        .iter()
+        .flat_map(|decade| (1..=count).map(move |k| crate::kit::shift(k as f64, *decade) / split as f64))
+        .collect();
+    all.sort_by(f64::total_cmp);
+    all
+}
+
+/// One measured point of the refined sweep.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MetaPoint {
+    /// seconds beyond the metastable point, on the capture side
+    pub distance: f64,
+    /// clock-to-Q from the clock's threshold crossing
+    pub delay: f64,
+}
+
+/// The metastable point of one edge of the data pin and the sweep near it.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MetaSweep {
+    pub pin: String,
+    pub related_pin: String,
+    /// rise or fall of the data pin
+    pub edge: String,
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    /// the bracket of the metastable point; t_m is its middle
+    pub low: f64,
+    pub high: f64,
+    pub t_m: f64,
+    /// settled clock-to-Q and pushout setup of the setup search at the same slews
+    pub settled: f64,
+    pub setup: f64,
+    pub pass_fail_setup: f64,
+    pub points: Vec<MetaPoint>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Phase {
+    Sweep,
+    Setup,
+    Point,
+    Near,
+    Done,
+}
+
+/// The metastable point by pass-fail bisection at tight tolerances, from the pass-fail bracket of
+/// the setup search at the first slews, then clock-to-Q at fixed distances on the capture side.
+/// The offset sweep and the setup search are the same points as the constraint table's, so in a
+/// whole run they come from the cache.
+pub struct Metastability {
+    table: ConstraintTable,
+    tight: ConstraintTable,
+    distances: Vec<f64>,
+    phase: Phase,
+    sweep: Option<Sweep>,
+    setup: Option<Search>,
+    found: Option<Found>,
+    point: Option<Search>,
+    asked: Vec<f64>,
+    result: Option<MetaSweep>,
+}
+
+impl Metastability {
+    /// `table` runs at the table tolerance and `tight` at META_OPTIONS; both are benches of the
+    /// setup check of one edge.
+    pub fn new(table: ConstraintTable, tight: ConstraintTable, distances: Vec<f64>) -> Result<Metastability> {
+        if !table.kind.setup() || table.kind != tight.kind {
+            bail!("{}: the metastable point is found on the setup bench of one edge", table.label);
+        }
+        Ok(Metastability { table, tight, distances, phase: Phase::Sweep, sweep: None, setup: None, found: None, point: None, asked: Vec::new(), result: None })
+    }
+
+    /// A sweep near a metastable point already found, as verify runs it.
+    pub fn near(table: ConstraintTable, tight: ConstraintTable, known: &MetaSweep, distances: Vec<f64>) -> Result<Metastability> {
+        let mut search = Metastability::new(table, tight, distances)?;
+        search.result = Some(MetaSweep { points: Vec::new(), ..known.clone() });
+        search.phase = Phase::Near;
+        Ok(search)
+    }
+
+    pub fn finish(&self) -> Result<MetaSweep> {
+        if self.phase != Phase::Done {
+            bail!("{}: the metastability sweep has not ended", self.table.label);
+        }
+        self.result.clone().context("no result")
+    }
+
+    fn first(&self) -> (f64, f64) {
+        self.table.first_slews()
+    }
+}
+
+/// The distances must all clear the bracket by CLEARANCE widths.
+pub fn check_clearance(distances: &[f64], low: f64, high: f64) -> Result<()> {
+    let width = high - low;
+    match distances.iter().find(|distance| !(**distance >= CLEARANCE * width)) {
+        Some(distance) => bail!("a point at {distance:e} s lies within {CLEARANCE} bracket widths ({width:e} s) of the metastable point"),
+        None => Ok(()),
+    }
+}
+
+impl Group for Metastability {
+    fn name(&self) -> String {
+        format!("{} metastability", self.table.label)
+    }
+
+    fn job(&self) -> String {
+        format!("{}/metastability_{}", self.table.cell, self.table.kind.label().replace(' ', "_"))
+    }
+
+    fn propose(&mut self) -> Result<Vec<Request>> {
+        let (clock_slew, data_slew) = self.first();
+        let (bench, offsets) = match self.phase {
+            Phase::Sweep => (&self.table, ConstraintTable::sweep_offsets()),
+            Phase::Setup => (&self.table, self.setup.as_mut().context("no setup search")?.propose()?),
+            Phase::Point => (&self.tight, self.point.as_mut().context("no bisection")?.propose()?),
+            Phase::Near => {
+                let result = self.result.as_ref().context("no metastable point")?;
+                check_clearance(&self.distances, result.low, result.high)?;
+                (&self.tight, self.distances.iter().map(|distance| result.t_m + distance).collect())
+            }
+            Phase::Done => return Ok(vec![]),
+        };
+        self.asked = offsets.clone();
+        Ok(offsets.into_iter().map(|offset| bench.request(0, offset, clock_slew, data_slew)).collect())
+    }
+
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        let bench = if matches!(self.phase, Phase::Point | Phase::Near) { &self.tight } else { &self.table };
+        let judged = self.asked.iter().zip(&outcomes).map(|(offset, outcome)| bench.judge(*offset, outcome)).collect::<Result<Vec<Judged>>>()?;
+        let (clock_slew, data_slew) = self.first();
+        match self.phase {
+            Phase::Sweep => {
+                let sweep = Sweep { clock_slew, data_slew, points: judged };
+                let (low, high) = sweep.boundary()?;
+                self.setup = Some(Search::new(low, high, self.table.settings(clock_slew, data_slew))?);
+                self.sweep = Some(sweep);
+                self.phase = Phase::Setup;
+            }
+            Phase::Setup => {
+                let search = self.setup.as_mut().context("no setup search")?;
+                search.accept(judged)?;
+                if search.done() {
+                    let found = search.finish()?;
+                    let (low, high) = search.bracket();
+                    let settings = Settings { resolution: META_RESOLUTION, criterion: Criterion::PassFail, reference: 0.0 };
+                    self.point = Some(Search::new(low, high, settings)?);
+                    self.found = Some(found);
+                    self.phase = Phase::Point;
+                }
+            }
+            Phase::Point => {
+                let search = self.point.as_mut().context("no bisection")?;
+                search.accept(judged)?;
+                if search.done() {
+                    let (low, high) = search.bracket();
+                    let found = self.found.as_ref().context("no setup")?;
+                    self.result = Some(MetaSweep {
+                        pin: self.table.constraint().pin.clone(),
+                        related_pin: self.table.constraint().related_pin.clone(),
+                        edge: if self.table.kind.rising { "rise".into() } else { "fall".into() },
+                        clock_slew,
+                        data_slew,
+                        low,
+                        high,
+                        t_m: 0.5 * (low + high),
+                        settled: found.settled.context("the setup search has no settled delay")?,
+                        setup: found.second,
+                        pass_fail_setup: found.pass_fail,
+                        points: Vec::new(),
+                    });
+                    self.phase = Phase::Near;
+                }
+            }
+            Phase::Near => {
+                let result = self.result.as_mut().context("no metastable point")?;
+                let mut points = Vec::new();
+                for (distance, point) in self.distances.iter().zip(&judged) {
+                    let Some(delay) = point.delay.filter(|_| point.captured) else {
+                        bail!("no capture at {distance:e} s beyond the metastable point {:e} s", result.t_m);
+                    };
+                    points.push(MetaPoint { distance: *distance, delay });
+                }
+                result.points = points;
+                self.phase = Phase::Done;
+            }
+            Phase::Done => bail!("outcomes after the end"),
+        }
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn nine_points_a_level_over_four_decades() {
+        let all = distances();
+        assert_eq!(all.len(), 36);
+        assert_eq!(all[0], 1e-14);
+        assert_eq!(all[8], 9e-14);
+        assert_eq!(all[9], 1e-13);
+        assert_eq!(all[35], 9e-11);
+    }
+
+    #[test]
+    fn the_denser_sweep_has_three_times_the_points_down_to_a_thousandth_of_a_picosecond() {
+        let all = denser_distances();
+        assert_eq!(all.len(), 3 * 36 + 9);
+        assert_eq!(all[0], 1e-15);
+        assert!((all.last().unwrap() - 9e-11).abs() < 1e-24);
+    }
+
+    #[test]
+    fn fitted_points_clear_the_bracket_by_ten_widths() {
+        // a bracket of 1e-16 s allows 1e-15 s and refuses anything nearer
+        assert!(check_clearance(&[1e-15, 1e-14], 0.0, 1e-16).is_ok());
+        assert!(check_clearance(&[0.99e-15, 1e-14], 0.0, 1e-16).is_err());
+        assert!(check_clearance(&[1e-14, 0.99e-15], 0.0, 1e-16).is_err());
+        assert!(check_clearance(&[f64::NAN], 0.0, 1e-16).is_err());
+    }
+}
