@@ -5,6 +5,7 @@ pub mod deck;
 pub mod engine;
 pub mod extract;
 pub mod findings;
+pub mod fit;
 pub mod interrupt;
 pub mod kit;
 pub mod liberty;
