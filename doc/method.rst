@@ -105,6 +105,20 @@ The default gmin of 1e-12 S adds 1.8 pA at every off junction, more than the dev
 The power is the current drawn from VPWR, VPB and the inputs held high, times the supply. As a check,
 the current returned through VGND, VNB and the inputs held low must give the same power within 1%.
 
+FO4
+---
+
+The metastability figure K is tau over the fanout-of-four inverter delay, as in the talk "The
+Devolution of Synchronizers" (slides "Latch Model" and "New rule of thumb"). FO4 is measured on a
+chain of six sky130_fd_sc_hd__inv_1 driven by an ideal 50 ps ramp. Every stage output also drives three
+more inv_1 inputs, placed as separate instances with their outputs open. FO4 is the mean of the
+rising and falling 50% delays of the fourth stage, from one transient with both input edges, at
+``reltol=1e-4`` and a largest step of 1 ps.
+
+As a second method, a ring of eleven such stages is started by holding one node low for the
+operating point. Its period, read between the fourth and fifth rising crossings of one node, must be
+twice the stage count times FO4 within 10%.
+
 Findings report
 ---------------
 

@@ -1,5 +1,6 @@
 pub mod clock_to_q;
 pub mod constraint;
+pub mod fo4;
 pub mod pins;
 
 use anyhow::{Context, Result, bail};
