@@ -13,7 +13,7 @@ use crate::measure::metastability::Metastability;
 use crate::measure::{Bench, clock_to_q::ClockToQ, constraint::{CellConstraints, ConstraintTable}, pins};
 use crate::models;
 use crate::netlist::{Kind, Netlist};
-use crate::results::{self, MetaResults, Results, Stage};
+use crate::results::{self, Fo4Results, MetaResults, Results, Stage};
 
 pub struct Options {
     pub root: PathBuf,
@@ -51,6 +51,17 @@ impl Options {
 
     pub fn library(&self, cell: &str) -> PathBuf {
         self.build().join("lib").join(&self.corner.name).join(format!("{cell}.lib"))
+    }
+
+    /// The metastability model of the cells of a model run.
+    pub fn metastability_csv(&self) -> PathBuf {
+        self.build().join("meta").join(&self.corner.name).join("metastability.csv")
+    }
+
+    /// FO4 of the corner, refused when it was measured on another inverter netlist.
+    pub fn fo4(&self) -> Result<Fo4Results> {
+        let inverter = self.netlist(crate::measure::fo4::INVERTER)?;
+        Fo4Results::read_for(&results::fo4_path(&self.build(), &self.corner.name), &inverter)
     }
 
     /// Arcs of a cell left out of its library, with their errors; empty when none is.
@@ -157,9 +168,14 @@ pub fn measure(options: &Options) -> Result<()> {
         work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability });
     }
 
+    // FO4 OF THE CORNER
+    let inverter = options.netlist(crate::measure::fo4::INVERTER)?;
+    let fo4_setup = crate::measure::fo4::setup(&options.corner, &crate::models::lean(&options.kit, &options.corner.process)?, &inverter, &options.build().join("netlists"))?;
+    let mut chain = crate::measure::fo4::Chain::new(&options.corner, Arc::new(Template::load(&options.root, "fo4_chain")?), fo4_setup);
+
     let mut engine = options.engine();
     {
-        let mut groups: Vec<&mut dyn Group> = Vec::new();
+        let mut groups: Vec<&mut dyn Group> = vec![&mut chain];
         for item in work.iter_mut() {
             for arc in item.arcs.iter_mut() {
                 groups.push(arc);
@@ -174,6 +190,18 @@ pub fn measure(options: &Options) -> Result<()> {
         engine.run(&mut groups)?;
     }
     let stage = timer.stop(engine.stats.transients, engine.stats.cached)?;
+
+    let fo4 = Fo4Results {
+        corner: options.corner.name.clone(),
+        netlist_kind: inverter.kind,
+        netlist_hash: inverter.hash.clone(),
+        netlist_path: relative(&options.root, &inverter.path),
+        generator: options.command("measure"),
+        fo4: chain.finish()?,
+    };
+    let path = crate::results::fo4_path(&options.build(), &options.corner.name);
+    fo4.write(&path)?;
+    println!("wrote {} (FO4 {:.2} ps)", relative(&options.root, &path), fo4.fo4.fo4 * 1e12);
 
     for item in &work {
         let results = Results {
@@ -303,13 +331,29 @@ pub fn model(options: &Options) -> Result<()> {
     let timer = Timer::start("model")?;
     let shipped = options.shipped()?;
     let mut left_all = Vec::new();
+    let mut rows = Vec::new();
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
         let path = options.results(cell);
         let results = Results::read_for(&path, &netlist)?;
         let description = Cell::load(&options.root, cell)?;
         let (width, height) = kit::lef::macro_size(&options.kit.lef(), cell)?;
-        let library = crate::model::library(options, &shipped.header, &description, &results, width * height, &[relative(&options.root, &path)])?;
+        let mut sources = vec![relative(&options.root, &path)];
+
+        // METASTABILITY
+        let mut attributes = Vec::new();
+        if description.constraints.iter().any(|constraint| constraint.timing_type.starts_with("setup")) {
+            let meta_path = results::meta_path(&options.build(), &options.corner.name, cell);
+            let meta = MetaResults::read_for(&meta_path, &netlist)?;
+            let fo4 = options.fo4()?;
+            let mine = crate::model::metastability_rows(&meta, fo4.fo4.fo4)?;
+            attributes = crate::model::metastability_attributes(&mine, fo4.fo4.fo4);
+            rows.extend(mine);
+            sources.push(relative(&options.root, &meta_path));
+            sources.push(relative(&options.root, &results::fo4_path(&options.build(), &options.corner.name)));
+        }
+        let mut library = crate::model::library(options, &shipped.header, &description, &results, width * height, &sources)?;
+        library.cells[0].attributes = attributes;
         let target = options.library(cell);
         crate::liberty::writer::write_file(&library, &target)?;
         println!("wrote {}", relative(&options.root, &target));
@@ -323,6 +367,14 @@ pub fn model(options: &Options) -> Result<()> {
             println!("left out of {}: {} {}", relative(&options.root, &target), arc.key, arc.error);
         }
         left_all.extend(left);
+    }
+    if !rows.is_empty() {
+        let csv = options.metastability_csv();
+        crate::fit::write_csv(&csv, &rows)?;
+        for row in &rows {
+            println!("{} {}: tau {:.3} ps, T0 {:.4e} s, MTBF {:.4e} s, K {:.4}", row.cell, row.edge, row.tau * 1e12, row.t0, row.mtbf, row.k);
+        }
+        println!("wrote {}", relative(&options.root, &csv));
     }
     let pending_path = options.root.join("signoff/pending");
     let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("{}: cannot read the open items", pending_path.display()))?;
@@ -346,9 +398,9 @@ pub fn report(options: &Options) -> Result<()> {
     Ok(())
 }
 
-pub fn verify(options: &Options) -> Result<()> {
+pub fn verify(options: &Options, checks: &[String]) -> Result<()> {
     let timer = Timer::start("verify")?;
-    let (transients, cached) = crate::verify::run(options)?;
+    let (transients, cached) = crate::verify::run(options, checks)?;
     timer.stop(transients, cached)?;
     Ok(())
 }
@@ -357,5 +409,5 @@ pub fn run(options: &Options) -> Result<()> {
     measure(options)?;
     model(options)?;
     report(options)?;
-    verify(options)
+    verify(options, &["all".to_string()])
 }

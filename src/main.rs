@@ -30,8 +30,8 @@ enum Command {
     #[command(after_help = "Example:\n  imsettle report --corner tt_025C_1v80 --cells dfxtp_2")]
     Report(RunArgs),
     /// Check the written models against fresh simulations
-    #[command(after_help = "Example:\n  imsettle verify --corner tt_025C_1v80 --cells dfxtp_2")]
-    Verify(RunArgs),
+    #[command(after_help = "Example:\n  imsettle verify --corner tt_025C_1v80 --cells dfxtp_2 --checks committed_tau")]
+    Verify(VerifyArgs),
     /// Measure, model, report and verify in order
     #[command(after_help = "Example:\n  imsettle run --corner tt_025C_1v80 --cells dfxtp_2 --workers 2")]
     Run(RunArgs),
@@ -72,6 +72,16 @@ struct MetaArgs {
     edges: Vec<String>,
 }
 
+#[derive(Args)]
+struct VerifyArgs {
+    #[command(flatten)]
+    run: RunArgs,
+    /// checks to run, separated by commas: leakage_ground, capacitance_second_method, finer_bisection,
+    /// fo4_ring, denser_tau, unseen_points, mtbf_recompute, committed_tau
+    #[arg(long, value_delimiter = ',', default_value = "all")]
+    checks: Vec<String>,
+}
+
 impl RunArgs {
     fn options(&self) -> Result<app::Options> {
         app::Options::new(&self.corner, &self.cells, self.netlist, self.workers)
@@ -90,7 +100,7 @@ fn main() {
         Command::Metastability(args) => args.run.options().and_then(|options| app::metastability(&options, &args.edges)),
         Command::Model(args) => args.options().and_then(|options| app::model(&options)),
         Command::Report(args) => args.options().and_then(|options| app::report(&options)),
-        Command::Verify(args) => args.options().and_then(|options| app::verify(&options)),
+        Command::Verify(args) => args.run.options().and_then(|options| app::verify(&options, &args.checks)),
         Command::Run(args) => args.options().and_then(|options| app::run(&options)),
     };
     match done {

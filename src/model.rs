@@ -4,7 +4,9 @@ use crate::app::Options;
 use crate::cell::Cell as Description;
 use crate::kit::Header;
 use crate::liberty::{Axes, Cell, Direction, Leakage, Library, NamedTable, PgPin, Pin, Provenance, Timing};
-use crate::results::{ArcTables, ConstraintTables, Results};
+use crate::fit;
+use crate::liberty::Attribute;
+use crate::results::{ArcTables, ConstraintTables, MetaResults, Results};
 
 /// Largest relative miss of an arc's final centres, if any misses.
 fn worst_miss(arc: &ArcTables) -> Option<f64> {
@@ -76,6 +78,37 @@ pub fn check_pending(pending: &str, corner: &str, cells: &[String], left: &[Left
         bail!("signoff/pending does not match the arcs left out: {}", problems.join("; "));
     }
     Ok(())
+}
+
+/// The fitted model of both data edges of a cell.
+pub fn metastability_rows(meta: &MetaResults, fo4: f64) -> Result<Vec<fit::Metastability>> {
+    fit::EDGES
+        .iter()
+        .map(|edge| {
+            let sweep = meta.sweep(edge)?;
+            let points: Vec<fit::Point> = sweep.points.iter().map(|point| fit::Point { distance: point.distance, delay: point.delay }).collect();
+            let fitted = fit::fit(&points, sweep.settled).with_context(|| format!("{} {edge}", meta.cell))?;
+            fit::Metastability::new(&meta.cell, edge, sweep.t_m, &fitted, sweep.settled, sweep.setup, fo4).with_context(|| format!("{} {edge}", meta.cell))
+        })
+        .collect()
+}
+
+/// The model as user attributes of the cell group, each with its unit in its name.
+pub fn metastability_attributes(rows: &[fit::Metastability], fo4: f64) -> Vec<(String, Attribute)> {
+    let mut attributes = vec![("fo4_ns".to_string(), Attribute::Float(fo4 * 1e9))];
+    for row in rows {
+        let edge = &row.edge;
+        attributes.extend([
+            (format!("metastable_point_{edge}_ns"), Attribute::Float(row.metastable_point * 1e9)),
+            (format!("tau_{edge}_ns"), Attribute::Float(row.tau * 1e9)),
+            (format!("t0_{edge}_ns"), Attribute::Float(row.t0 * 1e9)),
+            (format!("window_low_{edge}_ns"), Attribute::Float(row.window_low * 1e9)),
+            (format!("window_high_{edge}_ns"), Attribute::Float(row.window_high * 1e9)),
+            (format!("mtbf_300mhz_150mhz_{edge}_s"), Attribute::Float(row.mtbf)),
+            (format!("k_{edge}"), Attribute::Float(row.k)),
+        ]);
+    }
+    attributes
 }
 
 /// Every arc of the description must have been measured, with all four tables.

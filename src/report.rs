@@ -230,7 +230,51 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
             writeln!(summary, "{line}")?;
         }
     }
-    summary.push_str("\nMetastability is not measured yet.\n");
+    // METASTABILITY
+    let mut rows = Vec::new();
+    for results in all {
+        let netlist = options.netlist(&results.cell)?;
+        let meta_path = crate::results::meta_path(&options.build(), &options.corner.name, &results.cell);
+        if !meta_path.exists() && results.constraints.iter().all(|table| !table.timing_type.starts_with("setup")) {
+            continue;
+        }
+        let meta = crate::results::MetaResults::read_for(&meta_path, &netlist)?;
+        let fo4 = options.fo4()?;
+        for (row, edge) in crate::model::metastability_rows(&meta, fo4.fo4.fo4)?.into_iter().zip(crate::fit::EDGES) {
+            let sweep = meta.sweep(edge)?;
+            let points: Vec<crate::fit::Point> = sweep.points.iter().map(|point| crate::fit::Point { distance: point.distance, delay: point.delay }).collect();
+            let fitted = crate::fit::fit(&points, sweep.settled)?;
+            let title = format!("{}: clock-to-Q against the distance from the metastable point, {} {edge}", results.cell, sweep.pin);
+            std::fs::write(folder.join(format!("{}_{}_{edge}_metastability.svg", crate::kit::short_name(&results.cell), sweep.pin)), crate::plot::metastability(&title, &points, &fitted)?)?;
+            rows.push(row);
+        }
+    }
+    if rows.is_empty() {
+        summary.push_str("\nNo metastability was measured for these cells.\n");
+    } else {
+        summary.push_str("\n## Metastability\n\ntau and T0 come from the steepest window of five points on the semi-log plot of clock-to-Q against the distance from the metastable point, among the points pushed out by more than 10%. MTBF is that of a two-flop synchronizer at a 300 MHz clock and 150 MHz data, with S the clock period less the pushout setup of the same cell at the same slews.\n\n| cell | edge | t_m ps | tau ps | T0 s | window s | S ns | MTBF s | FO4 ps | K = tau/FO4 |\n|---|---|---|---|---|---|---|---|---|---|\n");
+        for row in &rows {
+            writeln!(
+                summary,
+                "| {} | {} | {:.4} | {:.3} | {:.4e} | {:.0e} to {:.0e} | {:.4} | {:.4e} | {:.2} | {:.4} |",
+                row.cell, row.edge, row.metastable_point * 1e12, row.tau * 1e12, row.t0, row.window_low, row.window_high, row.settling * 1e9, row.mtbf, row.fo4 * 1e12, row.k
+            )?;
+        }
+        summary.push_str("\nMTBF against the settling time S:\n\n| cell | edge |");
+        let settlings: Vec<f64> = (1..=8).map(|k| crate::kit::shift(k as f64 * 0.5, -9)).collect();
+        for settling in &settlings {
+            write!(summary, " {:.1} ns |", settling * 1e9)?;
+        }
+        writeln!(summary, "\n|---|---|{}", "---|".repeat(settlings.len()))?;
+        for row in &rows {
+            write!(summary, "| {} | {} |", row.cell, row.edge)?;
+            for (_, mtbf) in crate::fit::mtbf_table(row.tau, row.t0, &settlings, crate::fit::CLOCK, crate::fit::DATA)? {
+                write!(summary, " {mtbf:.3e} |")?;
+            }
+            summary.push('\n');
+        }
+        crate::fit::write_csv(&folder.join("metastability.csv"), &rows)?;
+    }
     std::fs::write(folder.join("constraint_findings.csv"), constraint_csv)?;
 
     std::fs::write(folder.join("findings.csv"), csv)?;

@@ -241,3 +241,32 @@ impl MetaResults {
         self.sweeps.iter().find(|sweep| sweep.edge == edge).with_context(|| format!("{}: no metastability sweep of the {edge} edge", self.cell))
     }
 }
+
+/// FO4 of the inverter chain at one corner, for K = tau / FO4 of every cell.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Fo4Results {
+    pub corner: String,
+    pub netlist_kind: Kind,
+    pub netlist_hash: String,
+    pub netlist_path: String,
+    pub generator: String,
+    pub fo4: crate::measure::fo4::Fo4,
+}
+
+pub fn fo4_path(build: &Path, corner: &str) -> PathBuf {
+    build.join("results").join(corner).join("fo4.json")
+}
+
+impl Fo4Results {
+    pub fn read_for(path: &Path, netlist: &Netlist) -> Result<Fo4Results> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("{}: no FO4 results; run imsettle measure first", path.display()))?;
+        let results: Fo4Results = serde_json::from_str(&text).with_context(|| format!("{}: garbled FO4 results", path.display()))?;
+        netlist.check(results.netlist_kind, &results.netlist_hash, &path.display().to_string())?;
+        Ok(results)
+    }
+
+    pub fn write(&self, path: &Path) -> Result<()> {
+        crate::interrupt::write_whole(path, (serde_json::to_string_pretty(self)? + "\n").as_bytes())
+    }
+}

@@ -8,7 +8,8 @@ use crate::deck::Template;
 use crate::liberty::Axes;
 use crate::measure::constraint::{ConstraintTable, FINER_BOUND, FINER_OPTIONS, FINER_RESOLUTION, FinerSearch};
 use crate::measure::pins::{self, Move};
-use crate::results::Results;
+use crate::measure::metastability::{MetaSweep, Metastability, denser_distances};
+use crate::results::{self, MetaResults, Results};
 
 /// Agreement asked of a second method: close enough that a factor of two, a swapped edge or a
 /// wrong source shows. The resistor delay weighs the pin's charge near the start of its swing,
@@ -32,56 +33,137 @@ pub fn relative_row(check: &str, item: &str, value: f64, reference: f64, bound_p
     Row { check: check.into(), item: item.into(), value, reference, bound: bound_pct, pass: error.is_finite() && error <= bound_pct / 100.0 }
 }
 
-pub fn run(options: &Options) -> Result<(usize, usize)> {
+/// Every check of verify, in the order they run. `--checks` picks some.
+pub const CHECKS: [&str; 8] = ["leakage_ground", "capacitance_second_method", "finer_bisection", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau"];
+
+/// Agreement asked of tau with a denser sweep, of the model with fresh runs at points it never
+/// saw, of MTBF recomputed by Tcl, and of tau with the committed report.
+pub const DENSER_PCT: f64 = 25.0;
+pub const UNSEEN_PCT: f64 = 5.0;
+pub const UNSEEN_SECONDS: f64 = 2e-12;
+pub const MTBF_RELATIVE: f64 = 1e-9;
+pub const COMMITTED_PCT: f64 = 1.0;
+
+/// The committed short report, whose tau a change of the netlist or the fit must not move.
+pub fn committed_report(root: &Path, corner: &str) -> std::path::PathBuf {
+    root.join("reports").join(corner).join("metastability.csv")
+}
+
+pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
+    for check in checks {
+        if !CHECKS.contains(&check.as_str()) && check != "all" {
+            bail!("there is no check {check}; the checks are {}", CHECKS.join(", "));
+        }
+    }
+    let wanted = |name: &str| checks.iter().any(|check| check == name || check == "all");
     let shipped = options.shipped()?;
     let template = Arc::new(Template::load(&options.root, "pin_rc")?);
     let constraint_template = Arc::new(Template::load(&options.root, "constraint")?);
     let mut rows = Vec::new();
-    let mut checks = Vec::new();
+    let mut resistors = Vec::new();
     let mut finer = Vec::new();
+    let mut near = Vec::new();
+
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
-        let results = Results::read_for(&options.results(cell), &netlist)?;
-        let library = options.library(cell);
-        check_library_header(&library, netlist.kind.name(), &netlist.hash)?;
+        let bench = options.bench(&shipped, cell)?;
+        let arc = bench.cell.arcs.first().context("no clock arc")?.clone();
+        let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
+        let constraint_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
+        let needs_results = ["leakage_ground", "capacitance_second_method", "finer_bisection"].iter().any(|name| wanted(name));
+        let results = if needs_results { Some(Results::read_for(&options.results(cell), &netlist)?) } else { None };
 
         // LEAKAGE, SUPPLY AGAINST GROUND
-        for state in &results.leakage {
-            rows.push(relative_row("leakage_ground", &format!("{cell} {}", state.when), state.power, state.ground_power, LEAKAGE_PCT));
+        if let (true, Some(results)) = (wanted("leakage_ground"), &results) {
+            for state in &results.leakage {
+                rows.push(relative_row("leakage_ground", &format!("{cell} {}", state.when), state.power, state.ground_power, LEAKAGE_PCT));
+            }
         }
 
         // CAPACITANCE BY A SECOND METHOD
-        let bench = options.bench(&shipped, cell)?;
-        let arc = bench.cell.arcs.first().context("no clock arc")?.clone();
-        let moved = Move { pin: arc.data.clone(), rising: true, stored: false, side: false };
-        let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
-        let load = *grid.index_2.first().context("empty load index")?;
-        let resistor = pins::ResistorDelay::new(&bench, template.clone(), &arc.related_pin, &arc.data, &arc.pin, moved, load)?;
+        if let (true, Some(results)) = (wanted("capacitance_second_method"), &results) {
+            let moved = Move { pin: arc.data.clone(), rising: true, stored: false, side: false };
+            let load = *grid.index_2.first().context("empty load index")?;
+            resistors.push((results.clone(), pins::ResistorDelay::new(&bench, template.clone(), &arc.related_pin, &arc.data, &arc.pin, moved, load)?));
+        }
 
         // FINER BISECTION
         // A table in the library is checked on and between its grid points against the written values;
         // one left out is checked on its grid against the measured values.
-        let written = crate::kit::liberty::KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))?;
-        let constraint_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
-        for table in &results.constraints {
-            let description = bench.cell.constraints.iter().find(|c| c.pin == table.pin && c.related_pin == table.related_pin && c.timing_type == table.timing_type).with_context(|| format!("{cell}: the description has no constraint {} of {}", table.timing_type, table.pin))?;
-            let setup = ConstraintTable::setup(&bench, description, constraint_load, FINER_OPTIONS);
-            let rising = table.table == "rise_constraint";
-            let probe = ConstraintTable::new(&bench, constraint_template.clone(), setup, description, rising, table.second.index_1.clone(), table.second.index_2.clone(), constraint_load, FINER_RESOLUTION)?;
-            let in_library = written.table(cell, &table.pin, &table.related_pin, &table.timing_type, &table.table, Axes::RelatedConstrained).ok();
-            let search = match &in_library {
-                Some(named) => FinerSearch::new(probe, &named.table, true)?,
-                None => FinerSearch::new(probe, &table.second, false)?,
-            };
-            finer.push((format!("{cell} {} {}->{} {}{}", table.timing_type, table.related_pin, table.pin, table.table, if in_library.is_some() { "" } else { " (left out)" }), search));
+        if let (true, Some(results)) = (wanted("finer_bisection"), &results) {
+            let library = options.library(cell);
+            check_library_header(&library, netlist.kind.name(), &netlist.hash)?;
+            let written = crate::kit::liberty::KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))?;
+            for table in &results.constraints {
+                let description = bench.cell.constraints.iter().find(|c| c.pin == table.pin && c.related_pin == table.related_pin && c.timing_type == table.timing_type).with_context(|| format!("{cell}: the description has no constraint {} of {}", table.timing_type, table.pin))?;
+                let setup = ConstraintTable::setup(&bench, description, constraint_load, FINER_OPTIONS);
+                let rising = table.table == "rise_constraint";
+                let probe = ConstraintTable::new(&bench, constraint_template.clone(), setup, description, rising, table.second.index_1.clone(), table.second.index_2.clone(), constraint_load, FINER_RESOLUTION)?;
+                let in_library = written.table(cell, &table.pin, &table.related_pin, &table.timing_type, &table.table, Axes::RelatedConstrained).ok();
+                let search = match &in_library {
+                    Some(named) => FinerSearch::new(probe, &named.table, true)?,
+                    None => FinerSearch::new(probe, &table.second, false)?,
+                };
+                finer.push((format!("{cell} {} {}->{} {}{}", table.timing_type, table.related_pin, table.pin, table.table, if in_library.is_some() { "" } else { " (left out)" }), search));
+            }
         }
-        checks.push((results, resistor));
+
+        // METASTABILITY
+        let has_setup = bench.cell.constraints.iter().any(|constraint| constraint.timing_type.starts_with("setup"));
+        if has_setup && (wanted("denser_tau") || wanted("unseen_points")) {
+            let meta = MetaResults::read_for(&results::meta_path(&options.build(), &options.corner.name, cell), &netlist)?;
+            let model = crate::fit::read_csv(&options.metastability_csv())?;
+            for edge in crate::fit::EDGES {
+                let sweep = meta.sweep(edge)?.clone();
+                let row = model.iter().find(|row| row.cell == *cell && row.edge == edge).with_context(|| format!("{}: no row of {cell} {edge}", options.metastability_csv().display()))?.clone();
+                for (check, distances) in [("denser_tau", denser_distances()), ("unseen_points", unseen_distances(&sweep, &row)?)] {
+                    if !wanted(check) {
+                        continue;
+                    }
+                    let group = crate::app::metastability_groups(&bench, &shipped, constraint_template.clone(), &grid.index_2, &[edge])?.pop().context("no setup check")?;
+                    let (table, tight) = group.into_benches();
+                    near.push((check, row.clone(), sweep.clone(), Metastability::near(table, tight, &sweep, distances, check)?));
+                }
+            }
+        }
+
+        // TAU AGAINST THE COMMITTED REPORT
+        if has_setup && wanted("committed_tau") {
+            let meta = MetaResults::read_for(&results::meta_path(&options.build(), &options.corner.name, cell), &netlist)?;
+            let committed = crate::fit::read_csv(&committed_report(&options.root, &options.corner.name))?;
+            if meta.sweeps.is_empty() {
+                bail!("{cell}: the metastability results hold no sweep");
+            }
+            for sweep in &meta.sweeps {
+                let fitted = crate::fit::fit(&points_of(sweep), sweep.settled).with_context(|| format!("{cell} {}", sweep.edge))?;
+                let reference = committed.iter().find(|row| row.cell == *cell && row.edge == sweep.edge).with_context(|| format!("the committed report has no tau of {cell} {}", sweep.edge))?;
+                rows.push(relative_row("committed_tau", &format!("{cell} {}", sweep.edge), fitted.tau, reference.tau, COMMITTED_PCT));
+            }
+        }
+    }
+
+    // MTBF RECOMPUTED BY TCL
+    if wanted("mtbf_recompute") {
+        rows.extend(mtbf_rows(&options.root, &options.metastability_csv())?);
+    }
+
+    // FO4 BY A RING
+    let mut ring = None;
+    if wanted("fo4_ring") {
+        let fo4 = options.fo4()?;
+        let inverter = options.netlist(crate::measure::fo4::INVERTER)?;
+        let setup = crate::measure::fo4::setup(&options.corner, &crate::models::lean(&options.kit, &options.corner.process)?, &inverter, &options.build().join("netlists"))?;
+        ring = Some((fo4.fo4.fo4, crate::measure::fo4::Ring::new(&options.corner, Arc::new(Template::load(&options.root, "fo4_ring")?), setup, fo4.fo4.fo4)?));
     }
 
     let mut engine = options.engine();
     {
-        let mut groups: Vec<&mut dyn crate::engine::Group> = checks.iter_mut().map(|(_, check)| check as &mut dyn crate::engine::Group).collect();
+        let mut groups: Vec<&mut dyn crate::engine::Group> = resistors.iter_mut().map(|(_, check)| check as &mut dyn crate::engine::Group).collect();
         groups.extend(finer.iter_mut().map(|(_, search)| search as &mut dyn crate::engine::Group));
+        groups.extend(near.iter_mut().map(|(_, _, _, search)| search as &mut dyn crate::engine::Group));
+        if let Some((_, ring)) = ring.as_mut() {
+            groups.push(ring);
+        }
         engine.run(&mut groups)?;
     }
     for (item, search) in &finer {
@@ -97,7 +179,7 @@ pub fn run(options: &Options) -> Result<(usize, usize)> {
             });
         }
     }
-    for (results, check) in &checks {
+    for (results, check) in &resistors {
         let by_charge = results
             .capacitance
             .iter()
@@ -105,6 +187,26 @@ pub fn run(options: &Options) -> Result<(usize, usize)> {
             .and_then(|pin| pin.states.iter().find(|state| state.rising && state.when == check.when))
             .with_context(|| format!("{}: no charge result of {} rising in state {}", results.cell, check.moved.pin, check.when))?;
         rows.push(relative_row("capacitance_second_method", &format!("{} {} rise {}", results.cell, check.moved.pin, check.when), check.finish()?, by_charge.farads, CAPACITANCE_PCT));
+    }
+    for (check, row, _, search) in &near {
+        let fresh = search.finish()?;
+        let item = format!("{} {}", row.cell, row.edge);
+        match *check {
+            "denser_tau" => {
+                let denser = crate::fit::fit(&points_of(&fresh), fresh.settled).with_context(|| format!("{item}: the denser sweep"))?;
+                rows.push(relative_row("denser_tau", &item, row.tau, denser.tau, DENSER_PCT));
+            }
+            _ => rows.extend(unseen_rows(&item, row, &fresh)),
+        }
+    }
+    if let Some((fo4, ring)) = &ring {
+        let period = ring.finish()?;
+        let expected = 2.0 * ring.stages as f64 * fo4;
+        let pass = crate::measure::fo4::ring_check(period, ring.stages, *fo4).is_ok();
+        rows.push(Row { check: "fo4_ring".into(), item: format!("inv_1 ring of {} stages", ring.stages), value: period, reference: expected, bound: crate::measure::fo4::RING_PCT, pass });
+    }
+    if rows.is_empty() {
+        bail!("verify ran no check");
     }
 
     let folder = options.build().join("verify").join(&options.corner.name);
@@ -114,16 +216,82 @@ pub fn run(options: &Options) -> Result<(usize, usize)> {
         writeln!(csv, "{},{},{:.9e},{:.9e},{},{}", row.check, row.item, row.value, row.reference, row.bound, if row.pass { "pass" } else { "fail" })?;
     }
     let path = folder.join("verify.csv");
-    std::fs::write(&path, csv)?;
+    crate::interrupt::write_whole(&path, csv.as_bytes())?;
     let failed: Vec<&Row> = rows.iter().filter(|row| !row.pass).collect();
     for row in &rows {
-        println!("  {} {}: {:.4e} against {:.4e} (bound {}) {}", row.check, row.item, row.value, row.reference, row.bound, if row.pass { "pass" } else { "FAIL" });
+        println!("  {} {}: {:.6e} against {:.6e} (bound {}) {}", row.check, row.item, row.value, row.reference, row.bound, if row.pass { "pass" } else { "FAIL" });
     }
     println!("verify: {} checks, {} failed; wrote {}", rows.len(), failed.len(), relative(&options.root, &path));
     if !failed.is_empty() {
         bail!("{} checks failed: {}", failed.len(), failed.iter().map(|row| format!("{} {}", row.check, row.item)).collect::<Vec<_>>().join("; "));
     }
     Ok((engine.stats.transients, engine.stats.cached))
+}
+
+fn points_of(sweep: &MetaSweep) -> Vec<crate::fit::Point> {
+    sweep.points.iter().map(|point| crate::fit::Point { distance: point.distance, delay: point.delay }).collect()
+}
+
+/// Points the fit never saw: the geometric middle of each pair of neighbours in the winning window.
+pub fn unseen_distances(sweep: &MetaSweep, row: &crate::fit::Metastability) -> Result<Vec<f64>> {
+    let mut window: Vec<f64> = sweep.points.iter().map(|point| point.distance).filter(|distance| *distance >= row.window_low && *distance <= row.window_high).collect();
+    window.sort_by(f64::total_cmp);
+    if window.len() < 2 {
+        bail!("{} {}: the winning window holds {} points of the sweep", row.cell, row.edge, window.len());
+    }
+    Ok(window.windows(2).map(|pair| (pair[0] * pair[1]).sqrt()).collect())
+}
+
+/// Clock-to-Q of the fitted line at a distance from the metastable point: with ln(T0/2) = a / tau,
+/// the line a - tau ln(d) is tau ln(T0 / 2d).
+pub fn model_delay(row: &crate::fit::Metastability, distance: f64) -> f64 {
+    row.tau * (row.t0 / (2.0 * distance)).ln()
+}
+
+/// The model's delay against each fresh point: worst error 5% or 2 ps, whichever is larger.
+pub fn unseen_rows(item: &str, row: &crate::fit::Metastability, fresh: &MetaSweep) -> Vec<Row> {
+    fresh
+        .points
+        .iter()
+        .map(|point| {
+            let model = model_delay(row, point.distance);
+            let bound = (UNSEEN_PCT / 100.0 * point.delay.abs()).max(UNSEEN_SECONDS);
+            Row {
+                check: "unseen_points".into(),
+                item: format!("{item} at {:.3e} s from t_m", point.distance),
+                value: model,
+                reference: point.delay,
+                bound,
+                pass: (model - point.delay).abs() <= bound,
+            }
+        })
+        .collect()
+}
+
+/// MTBF as tcl/mtbf.tcl recomputes it from tau, T0 and S of the model file.
+pub fn mtbf_rows(root: &Path, csv: &Path) -> Result<Vec<Row>> {
+    let output = std::process::Command::new("tclsh")
+        .arg(root.join("tcl/mtbf.tcl"))
+        .arg(csv)
+        .output()
+        .context("cannot run tclsh; it must be on PATH")?;
+    if !output.status.success() {
+        bail!("tcl/mtbf.tcl failed on {}: {}", csv.display(), String::from_utf8_lossy(&output.stderr).trim());
+    }
+    let text = String::from_utf8(output.stdout).context("tcl/mtbf.tcl printed no text")?;
+    let mut rows = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let [cell, edge, recomputed, written, _] = words[..] else { bail!("tcl/mtbf.tcl printed a line that is not five words: {line}") };
+        let number = |word: &str| word.parse::<f64>().with_context(|| format!("tcl/mtbf.tcl printed {word}, not a number"));
+        let (recomputed, written) = (number(recomputed)?, number(written)?);
+        let error = ((written - recomputed) / recomputed).abs();
+        rows.push(Row { check: "mtbf_recompute".into(), item: format!("{cell} {edge}"), value: written, reference: recomputed, bound: MTBF_RELATIVE, pass: error <= MTBF_RELATIVE });
+    }
+    if rows.is_empty() {
+        bail!("tcl/mtbf.tcl recomputed no MTBF from {}", csv.display());
+    }
+    Ok(rows)
 }
 
 /// The written library must name the netlist that the results came from.

@@ -84,13 +84,16 @@ pub fn delays(outcome: &Outcome) -> Result<Fo4> {
 }
 
 /// The ring period must be twice the stage count times FO4, within 10%.
+/// Agreement asked of the ring's period with twice its stage count times FO4.
+pub const RING_PCT: f64 = 10.0;
+
 pub fn ring_check(period: f64, stages: usize, fo4: f64) -> Result<()> {
     if !(period > 0.0 && fo4 > 0.0) || stages.is_multiple_of(2) {
         bail!("no ring check from a period of {period:e} s, {stages} stages and FO4 {fo4:e} s");
     }
     let expected = 2.0 * stages as f64 * fo4;
     let ratio = period / expected;
-    if !((ratio - 1.0).abs() <= 0.1) {
+    if !((ratio - 1.0).abs() <= RING_PCT / 100.0) {
         bail!("the ring period {period:e} s is {ratio:.4} times 2 x {stages} x FO4 ({expected:e} s), not within 10%");
     }
     Ok(())

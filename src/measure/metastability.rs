@@ -18,16 +18,20 @@ pub fn distances() -> Vec<f64> {
     levels(&[-11, -12, -13, -14], 9, 1)
 }
 
-/// The denser sweep that verify fits by the same rule: steps a third as long at the same levels,
-/// and a last level at 0.001 ps, so three times the points down to a 0.001 ps step.
+/// The denser sweep that verify fits by the same rule: at each level steps a third as long over the
+/// same span (27 points from one step to nine and two thirds), and a last level of nine points at
+/// 0.001 ps, so three times the points and more down to a 0.001 ps step.
 pub fn denser_distances() -> Vec<f64> {
-    let mut all = levels(&[-11, -12, -13, -14], 27, 3);
-    all.extend(levels(&[-15], 9, 1));
+    let mut all: Vec<f64> = [-11, -12, -13, -14]
+        .iter()
+        .flat_map(|decade| (3..=29).map(move |k| crate::kit::shift(k as f64, *decade) / 3.0))
+        .collect();
+    all.extend((1..=9).map(|k| crate::kit::shift(k as f64, -15)));
     all.sort_by(f64::total_cmp);
     all
 }
 
-/// `count` points at steps of 10^decade / `split` for each decade, from one step on.
+/// Nine points a level at steps of 10^decade, from one step on.
 fn levels(decades: &[i32], count: usize, split: usize) -> Vec<f64> {
     let mut all: Vec<f64> = decades
         .iter()
@@ -92,6 +96,8 @@ pub struct Metastability {
     point: Option<Search>,
     asked: Vec<f64>,
     result: Option<MetaSweep>,
+    /// name of the run folder under the cell's
+    purpose: String,
 }
 
 impl Metastability {
@@ -101,15 +107,22 @@ impl Metastability {
         if !table.kind.setup() || table.kind != tight.kind {
             bail!("{}: the metastable point is found on the setup bench of one edge", table.label);
         }
-        Ok(Metastability { table, tight, distances, phase: Phase::Sweep, sweep: None, setup: None, found: None, point: None, asked: Vec::new(), result: None })
+        Ok(Metastability { table, tight, distances, phase: Phase::Sweep, sweep: None, setup: None, found: None, point: None, asked: Vec::new(), result: None, purpose: "metastability".into() })
     }
 
-    /// A sweep near a metastable point already found, as verify runs it.
-    pub fn near(table: ConstraintTable, tight: ConstraintTable, known: &MetaSweep, distances: Vec<f64>) -> Result<Metastability> {
+    /// A sweep near a metastable point already found, as verify runs it, in run folders named for
+    /// its purpose.
+    pub fn near(table: ConstraintTable, tight: ConstraintTable, known: &MetaSweep, distances: Vec<f64>, purpose: &str) -> Result<Metastability> {
         let mut search = Metastability::new(table, tight, distances)?;
+        search.purpose = purpose.to_string();
         search.result = Some(MetaSweep { points: Vec::new(), ..known.clone() });
         search.phase = Phase::Near;
         Ok(search)
+    }
+
+    /// The two benches, to start another sweep near the same point.
+    pub fn into_benches(self) -> (ConstraintTable, ConstraintTable) {
+        (self.table, self.tight)
     }
 
     pub fn finish(&self) -> Result<MetaSweep> {
@@ -135,11 +148,11 @@ pub fn check_clearance(distances: &[f64], low: f64, high: f64) -> Result<()> {
 
 impl Group for Metastability {
     fn name(&self) -> String {
-        format!("{} metastability", self.table.label)
+        format!("{} {}", self.table.label, self.purpose)
     }
 
     fn job(&self) -> String {
-        format!("{}/metastability_{}", self.table.cell, self.table.kind.label().replace(' ', "_"))
+        format!("{}/{}_{}", self.table.cell, self.purpose, self.table.kind.label().replace(' ', "_"))
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
@@ -243,7 +256,9 @@ mod tests {
         let all = denser_distances();
         assert_eq!(all.len(), 3 * 36 + 9);
         assert_eq!(all[0], 1e-15);
-        assert!((all.last().unwrap() - 9e-11).abs() < 1e-24);
+        assert_eq!(all[9], 1e-14);
+        assert!((all.last().unwrap() - 29e-11 / 3.0).abs() < 1e-24);
+        assert!(all.windows(2).all(|pair| pair[1] > pair[0] * (1.0 + 1e-9)), "two points at one distance");
     }
 
     #[test]
