@@ -105,6 +105,100 @@ The default gmin of 1e-12 S adds 1.8 pA at every off junction, more than the dev
 The power is the current drawn from VPWR, VPB and the inputs held high, times the supply. As a check,
 the current returned through VGND, VNB and the inputs held low must give the same power within 1%.
 
+Setup and hold
+--------------
+
+A constraint is searched in its own sense: a larger offset gives the cell more time. For setup the
+offset runs from the data's 50% crossing to the clock's, positive when data leads. For hold it runs
+from the clock's crossing to the data's, positive when data changes after the clock. The bench
+(``templates/constraint.sp``) stores the other level with a first clock edge, so every capture is an
+edge of Q, and Q carries the second load index of the clock arc (1.45 fF for dfxtp_2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - check, D edge
+     - D at the first edge, before the offset, after it
+     - Q after a passing capture
+   * - setup, rise
+     - 0, 0, 1
+     - 1
+   * - setup, fall
+     - 1, 1, 0
+     - 0
+   * - hold, rise
+     - 1, 0, 1
+     - 0
+   * - hold, fall
+     - 0, 1, 0
+     - 1
+
+Each point is decided by two criteria on the same transient. Pass-fail asks that Q ends within 10% of
+the supply of the intended rail; a Q between the rails at the end is an error. Pushout also asks that
+the delay from the clock to Q's last crossing is at most 1.10 times the settled delay. The settled
+delay is simulated at the pass-fail boundary plus both full ramps plus 200 ps, and a second point
+1 ns further out must agree within 0.5%, else the search fails. Where the correct outcome leaves Q
+unchanged, the second criterion is that Q stays within 10% of the supply of its rail.
+
+A search first simulates both ends of its bracket and widens it at most four times, then bisects
+pass-fail to under 0.1 ps, then takes the settled reference, then bisects pushout from every point
+simulated so far to under 0.1 ps. The passing end of each bracket is the value. The brackets of the
+first grid come from an offset sweep at the first slews (10 ps steps from -200 ps to 200 ps), widened
+by the growth of the ramps. Later points start 20 ps either side of the interpolated pass-fail value.
+The time step is 5 ps at most. Against 1 ps it moved the dfxtp_2 setup delays by at most 0.13 ps
+(one deck of 32 points rerun with ``ngspice -b`` at both steps on 2026-12-22).
+
+The table starts on the kit's 3 by 3 grid. The centre of every grid cell is searched and compared with
+bilinear interpolation of its corners. Where a centre misses by more than 2 ps, the cell that misses
+most on each axis along which it bends adds its midpoint to that axis, at most twice an axis. The
+bend is judged from the grid, by the second divided difference along each axis. An axis is grown
+when its estimated error is at least half the other's. One point an axis a pass keeps a table to
+25 grid points, because every point is a whole search of some 25 transients. A table whose final
+centres still miss is left out of the Liberty file and stands on ``signoff/pending`` with its worst
+miss. Where more than one state of the other pins or of Q is legal, each is searched and the Liberty
+value is the largest.
+
+For dfxtp_2 at tt all four tables are left out (``imsettle measure --cells dfxtp_2`` on 2026-12-22).
+Their surfaces bend most at the smallest slews, where two halvings of the kit's intervals leave
+centres 4.9 to 13.8 ps off. An earlier run that added the midpoint of every missed cell to both
+axes went to 64 grid points and 68 centres a table, 11,382 transients for the four, and still
+missed by 2.5 to 3.2 ps in the first interval.
+
+``imsettle verify`` runs a separate bisection to 0.01 ps at ``reltol=1e-5`` with its own settled
+reference. A table in the library is checked at its four corners, its middle grid point, a third
+into its first interval and two thirds into its last on both axes, against the written value. A table
+left out is checked at its grid points against the measured value. Every point must agree within 2 ps.
+
+Metastability
+-------------
+
+At the first slews of each D edge, the metastable point t_m is bisected on the setup bench under
+pass-fail at ``reltol=1e-6 abstol=1e-15 vntol=1e-9``. It starts from the 0.1 ps pass-fail bracket of
+the setup search at the same slews and stops under 1e-16 s. Clock-to-Q is then simulated at 9 points
+a level at distances of 10, 1, 0.1 and 0.01 ps steps beyond t_m on the capture side. Every point must
+lie at least ten bracket widths from t_m.
+
+The fit follows On Metastability Resilience of Multi-Gate MOSFETs, section II. A least-squares line of
+delay against ln(distance) is fitted over every window of five consecutive points whose delay is more
+than 1.10 times the settled delay. The delay falls as the distance grows, so tau is the negated slope,
+and the steepest window (the largest tau) is taken with its intercept a. Then T0 = 2 exp(a / tau),
+with the absolute clock-to-Q on the delay axis, and MTBF = exp(S / tau) / (T0 f_clk f_D), equation (2),
+at f_clk = 300 MHz and f_D = 150 MHz (The Devolution of Synchronizers, "Reliability example"). For a
+two-flop synchronizer S is the clock period less the pushout setup at the same slews. K is tau over
+the FO4 of the corner, and no value of K is assumed.
+
+The model is written to ``build/meta/CORNER/metastability.csv`` with every number in its shortest
+exact form, and to the cell's Liberty group as ``define``\ d attributes with their unit in the name.
+``imsettle verify`` holds it to four checks:
+
+- tau within 25% of tau fitted by the same rule on a denser sweep (27 points a level at a third of
+  the step, and nine at 0.001 ps);
+- the fitted line within 5% or 2 ps of fresh runs at the geometric middles of the winning window's
+  neighbouring points, which the fit never saw;
+- MTBF recomputed by ``tcl/mtbf.tcl`` from tau, T0 and S within 1e-9 relative;
+- tau within 1% of the committed ``reports/tt_025C_1v80/metastability.csv``, so that a change of the
+  netlist or the fit shows.
+
 FO4
 ---
 
@@ -124,9 +218,10 @@ Findings report
 
 Delays and transitions are compared with the shipped tables in percent at the kit's grid points.
 
-Setup and hold are not measured yet. When they are, each class of arc gets one absolute figure, with
-the measurement that sets it. A shipped constraint is trusted only when it lies within that figure of
-ours in absolute value. One smaller than ours by more than the figure is optimistic, and one larger by
+Setup and hold are compared in picoseconds at the kit's grid points. Each class of arc (setup, hold)
+gets one absolute figure: the worst miss of bilinear interpolation at the final centres of our own
+tables of that class, and at least 2 ps. A shipped constraint is trusted only when it lies within
+that figure of ours in absolute value. One smaller than ours by more than the figure is optimistic, and one larger by
 more is pessimistic. Both are listed as misses by cell and arc, because a value far on the safe side is
 still a wrong reference number, and because a bench error that made our constraints too small would
 otherwise make every shipped value look safe.
