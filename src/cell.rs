@@ -22,6 +22,9 @@ pub struct Cell {
     /// setup, hold, recovery and removal arcs; a cell may have none
     #[serde(rename = "constraint", default)]
     pub constraints: Vec<Constraint>,
+    /// pulse width checks; a cell may have none
+    #[serde(rename = "pulse", default)]
+    pub pulses: Vec<Pulse>,
 }
 
 /// A timing check of a constrained pin against a clock edge, measured for both edges of the pin.
@@ -76,6 +79,22 @@ pub struct Arc {
     /// output follows data (true) or its inverse
     #[serde(default = "yes")]
     pub positive: bool,
+    /// an input held high while the arc is measured, such as the enable of a transparent latch
+    pub held_high: Option<String>,
+}
+
+/// A shortest pulse on a clock or enable pin after which the output keeps the new level.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Pulse {
+    pub pin: String,
+    /// min_pulse_width
+    pub timing_type: String,
+    /// high or low
+    pub level: String,
+    /// data pin whose level the pulse stores, and the output that must keep it
+    pub data: String,
+    pub output: String,
 }
 
 fn yes() -> bool {
@@ -105,16 +124,27 @@ impl Cell {
             }
         }
         for arc in &self.arcs {
-            for name in [&arc.pin, &arc.related_pin, &arc.data] {
+            for name in [&arc.pin, &arc.related_pin, &arc.data].into_iter().chain(&arc.held_high) {
                 self.pin(name)?;
+            }
+            if !matches!(arc.timing_type.as_str(), "rising_edge" | "combinational") {
+                bail!("arc {} to {} has timing_type {}, and only rising_edge and combinational are measured", arc.related_pin, arc.pin, arc.timing_type);
+            }
+        }
+        for pulse in &self.pulses {
+            for name in [&pulse.pin, &pulse.data, &pulse.output] {
+                self.pin(name)?;
+            }
+            if pulse.timing_type != "min_pulse_width" || !matches!(pulse.level.as_str(), "high" | "low") {
+                bail!("pulse of pin {} must be a min_pulse_width of level high or low, not {} {}", pulse.pin, pulse.timing_type, pulse.level);
             }
         }
         for constraint in &self.constraints {
             for name in [&constraint.pin, &constraint.related_pin, &constraint.output] {
                 self.pin(name)?;
             }
-            if !matches!(constraint.timing_type.as_str(), "setup_rising" | "hold_rising") {
-                bail!("constraint of pin {} has timing_type {}, and only setup_rising and hold_rising are measured", constraint.pin, constraint.timing_type);
+            if !matches!(constraint.timing_type.as_str(), "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling") {
+                bail!("constraint of pin {} has timing_type {}, and only setup and hold on a rising or falling edge are measured", constraint.pin, constraint.timing_type);
             }
             if !matches!(constraint.criterion.as_str(), "pushout" | "disturbance") {
                 bail!("constraint of pin {} has criterion {}, which is neither pushout nor disturbance", constraint.pin, constraint.criterion);
