@@ -138,7 +138,8 @@ pub fn measure(options: &Options) -> Result<()> {
     let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
     let state_template = Template::load(&options.root, "leakage_state")?;
     let leakage_template = Arc::new(Template::load(&options.root, "leakage")?);
-    let constraint_template = Arc::new(Template::load(&options.root, "constraint")?);
+    let flop_constraint = Arc::new(Template::load(&options.root, "constraint")?);
+    let latch_constraint = Arc::new(Template::load(&options.root, "constraint_latch")?);
 
     struct Work {
         bench: Bench,
@@ -163,8 +164,9 @@ pub fn measure(options: &Options) -> Result<()> {
         let (slew, load) = (first(&grid.index_1)?, first(&grid.index_2)?);
         let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
         let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;
+        let constraint_template = if bench.cell.latch.is_some() { latch_constraint.clone() } else { flop_constraint.clone() };
         let constraints = constraint_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)?;
-        let metastability = metastability_groups(&bench, &shipped, constraint_template.clone(), &grid.index_2, &["rise", "fall"])?;
+        let metastability = metastability_groups(&bench, &shipped, constraint_template, &grid.index_2, &["rise", "fall"])?;
         work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability });
     }
 
@@ -273,14 +275,13 @@ pub fn metastability_groups(bench: &Bench, shipped: &KitLibrary, template: Arc<T
 pub fn metastability(options: &Options, edges: &[String]) -> Result<()> {
     let timer = Timer::start("metastability")?;
     let shipped = options.shipped()?;
-    let template = Arc::new(Template::load(&options.root, "constraint")?);
     let edges: Vec<&str> = edges.iter().map(String::as_str).collect();
     let mut work = Vec::new();
     for cell in &options.cells {
         let bench = options.bench(&shipped, cell)?;
         let arc = bench.cell.arcs.first().with_context(|| format!("{cell} lists no clock arc"))?;
         let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
-        let groups = metastability_groups(&bench, &shipped, template.clone(), &grid.index_2, &edges)?;
+        let groups = metastability_groups(&bench, &shipped, constraint_template(options, &bench)?, &grid.index_2, &edges)?;
         if groups.is_empty() {
             bail!("{cell} has no setup check to find a metastable point on");
         }
@@ -296,6 +297,12 @@ pub fn metastability(options: &Options, edges: &[String]) -> Result<()> {
         write_metastability(options, bench, groups, &stage)?;
     }
     Ok(())
+}
+
+/// The constraint bench of a flop or of a latch.
+pub fn constraint_template(options: &Options, bench: &Bench) -> Result<Arc<Template>> {
+    let name = if bench.cell.latch.is_some() { "constraint_latch" } else { "constraint" };
+    Ok(Arc::new(Template::load(&options.root, name)?))
 }
 
 /// Every constraint of a cell, both edges of its pin, on the kit's grid of the same arc. The captured
@@ -331,6 +338,7 @@ pub fn model(options: &Options) -> Result<()> {
     let timer = Timer::start("model")?;
     let shipped = options.shipped()?;
     let mut left_all = Vec::new();
+    let mut kept_all = Vec::new();
     let mut rows = Vec::new();
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
@@ -367,6 +375,7 @@ pub fn model(options: &Options) -> Result<()> {
             println!("left out of {}: {} {}", relative(&options.root, &target), arc.key, arc.error);
         }
         left_all.extend(left);
+        kept_all.extend(crate::model::kept_keys(&results));
     }
     if !rows.is_empty() {
         let csv = options.metastability_csv();
@@ -378,7 +387,7 @@ pub fn model(options: &Options) -> Result<()> {
     }
     let pending_path = options.root.join("signoff/pending");
     let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("{}: cannot read the open items", pending_path.display()))?;
-    crate::model::check_pending(&pending, &options.corner.name, &options.cells, &left_all).with_context(|| format!("{}", pending_path.display()))?;
+    crate::model::check_pending(&pending, &left_all, &kept_all).with_context(|| format!("{}", pending_path.display()))?;
     timer.stop(0, 0)?;
     Ok(())
 }

@@ -49,6 +49,16 @@ impl Fit {
 /// of "On Metastability Resilience of Multi-Gate MOSFETs" is read as the steepest window, the largest
 /// tau. The least negative slope would give the smallest tau and an MTBF high by many decades.
 pub fn fit(points: &[Point], settled: f64) -> Result<Fit> {
+    let pushed: Vec<bool> = points.iter().map(|point| point.delay > (1.0 + DEGRADE) * settled).collect();
+    fit_where(points, settled, &pushed)
+}
+
+/// The same fit, with the pushout filter given point by point. A latch is fitted on its delay from
+/// the closing edge, while the filter looks at its delay from the data.
+pub fn fit_where(points: &[Point], settled: f64, pushed: &[bool]) -> Result<Fit> {
+    if pushed.len() != points.len() {
+        bail!("{} filter marks for {} points", pushed.len(), points.len());
+    }
     if !(settled.is_finite() && settled > 0.0) {
         bail!("the settled delay must be positive, not {settled:e} s");
     }
@@ -57,18 +67,19 @@ pub fn fit(points: &[Point], settled: f64) -> Result<Fit> {
             bail!("point {number} (distance {:e} s, delay {:e} s): both must be positive", point.distance, point.delay);
         }
     }
-    let mut sorted = points.to_vec();
-    sorted.sort_by(|a, b| a.distance.total_cmp(&b.distance));
+    let mut order: Vec<usize> = (0..points.len()).collect();
+    order.sort_by(|a, b| points[*a].distance.total_cmp(&points[*b].distance));
+    let sorted: Vec<Point> = order.iter().map(|k| points[*k].clone()).collect();
+    let marks: Vec<bool> = order.iter().map(|k| pushed[*k]).collect();
     if let Some(pair) = sorted.windows(2).find(|pair| pair[0].distance == pair[1].distance) {
         bail!("two points at the distance {:e} s", pair[0].distance);
     }
 
     // STEEPEST WINDOW
-    let threshold = (1.0 + DEGRADE) * settled;
     let mut taus = Vec::new();
     let mut best: Option<(f64, f64, usize)> = None;
     for (start, window) in sorted.windows(WINDOW).enumerate() {
-        if window.iter().any(|point| point.delay <= threshold) {
+        if marks[start..start + WINDOW].iter().any(|pushed| !pushed) {
             continue;
         }
         let (slope, intercept) = line(window);
@@ -81,7 +92,7 @@ pub fn fit(points: &[Point], settled: f64) -> Result<Fit> {
         }
     }
     let Some((tau, intercept, start)) = best else {
-        let pushed = sorted.iter().filter(|point| point.delay > threshold).count();
+        let pushed = marks.iter().filter(|pushed| **pushed).count();
         bail!(
             "no {WINDOW} points in a row are pushed out by more than {}% over the settled {settled:e} s ({pushed} of {} points are)",
             100.0 * DEGRADE,
@@ -510,4 +521,21 @@ mod tests {
         assert!(Metastability::new("c", "rise", 0.0, &fit, 500.0 * PS, 80.0 * PS, 0.0).is_err());
         assert!(Metastability::new("c", "up", 0.0, &fit, 500.0 * PS, 80.0 * PS, 17.0 * PS).is_err());
     }
+
+    #[test]
+    fn the_filter_can_come_from_another_delay() {
+        // five points on a line of tau 20 ps; unmarked points never enter a window, in any order
+        let points: Vec<Point> = (1..=6).map(|k| Point { distance: k as f64 * 1e-13, delay: 400e-12 - 20e-12 * (k as f64 * 1e-13).ln() }).collect();
+        let all = [true; 6];
+        assert!((fit_where(&points, 300e-12, &all).unwrap().tau - 20e-12).abs() < 1e-18);
+        let mut first_out = all;
+        first_out[0] = false;
+        let fitted = fit_where(&points, 300e-12, &first_out).unwrap();
+        assert_eq!(fitted.window_low, 2e-13);
+        let mut two_out = first_out;
+        two_out[5] = false;
+        assert!(fit_where(&points, 300e-12, &two_out).is_err());
+        assert!(fit_where(&points, 300e-12, &all[..5]).is_err());
+    }
 }
+

@@ -27,19 +27,27 @@ pub struct LeftOut {
 
 /// Arcs whose final grid still misses at a centre; they stay out of the library.
 pub fn left_out(results: &Results) -> Vec<LeftOut> {
-    let delays = results.clock_to_q.iter().filter_map(|arc| {
-        worst_miss(arc).map(|error| LeftOut {
-            key: format!("left:{}/{}/{}/{}/{}", results.corner, results.cell, arc.related_pin, arc.pin, arc.timing_type),
-            error: format!("misses a centre by {:.1}%", 100.0 * error),
-        })
-    });
-    let constraints = results.constraints.iter().filter_map(|table| {
-        worst_constraint_miss(table).map(|error| LeftOut {
-            key: format!("left:{}/{}/{}/{}/{}/{}", results.corner, results.cell, table.related_pin, table.pin, table.timing_type, table.table),
-            error: format!("misses a centre by {:.1} ps", error * 1e12),
-        })
-    });
+    let delays = results.clock_to_q.iter().filter_map(|arc| worst_miss(arc).map(|error| LeftOut { key: arc_key(results, arc), error: format!("misses a centre by {:.1}%", 100.0 * error) }));
+    let constraints = results
+        .constraints
+        .iter()
+        .filter_map(|table| worst_constraint_miss(table).map(|error| LeftOut { key: constraint_key(results, table), error: format!("misses a centre by {:.1} ps", error * 1e12) }));
     delays.chain(constraints).collect()
+}
+
+/// Keys of the arcs measured and written, which no row of the list may claim.
+pub fn kept_keys(results: &Results) -> Vec<String> {
+    let delays = results.clock_to_q.iter().filter(|arc| kept(arc)).map(|arc| arc_key(results, arc));
+    let constraints = results.constraints.iter().filter(|table| worst_constraint_miss(table).is_none()).map(|table| constraint_key(results, table));
+    delays.chain(constraints).collect()
+}
+
+fn arc_key(results: &Results, arc: &ArcTables) -> String {
+    format!("left:{}/{}/{}/{}/{}", results.corner, results.cell, arc.related_pin, arc.pin, arc.timing_type)
+}
+
+fn constraint_key(results: &Results, table: &ConstraintTables) -> String {
+    format!("left:{}/{}/{}/{}/{}/{}", results.corner, results.cell, table.related_pin, table.pin, table.timing_type, table.table)
 }
 
 fn kept(arc: &ArcTables) -> bool {
@@ -51,9 +59,9 @@ fn worst_constraint_miss(table: &ConstraintTables) -> Option<f64> {
     table.centres.iter().filter(|centre| centre.last && centre.miss()).map(|centre| (centre.interpolated - centre.searched).abs()).reduce(f64::max)
 }
 
-/// Every left-out arc of these cells must stand on the pending list with its error, and no row of
-/// these cells may claim an arc that is kept.
-pub fn check_pending(pending: &str, corner: &str, cells: &[String], left: &[LeftOut]) -> Result<()> {
+/// Every left-out arc must stand on the pending list with its error, and no row may claim an arc
+/// that was measured and kept.
+pub fn check_pending(pending: &str, left: &[LeftOut], kept: &[String]) -> Result<()> {
     let rows: Vec<(&str, &str)> = pending
         .lines()
         .map(str::trim)
@@ -69,8 +77,7 @@ pub fn check_pending(pending: &str, corner: &str, cells: &[String], left: &[Left
         }
     }
     for (key, _) in &rows {
-        let ours = cells.iter().any(|cell| key.starts_with(&format!("left:{corner}/{cell}/")));
-        if ours && !left.iter().any(|arc| arc.key == *key) {
+        if kept.iter().any(|known| known == key) {
             problems.push(format!("{key} stands on the list, but the arc is in the library now; remove the row"));
         }
     }
@@ -86,8 +93,7 @@ pub fn metastability_rows(meta: &MetaResults, fo4: f64) -> Result<Vec<fit::Metas
         .iter()
         .map(|edge| {
             let sweep = meta.sweep(edge)?;
-            let points: Vec<fit::Point> = sweep.points.iter().map(|point| fit::Point { distance: point.distance, delay: point.delay }).collect();
-            let fitted = fit::fit(&points, sweep.settled).with_context(|| format!("{} {edge}", meta.cell))?;
+            let fitted = sweep.fit().with_context(|| format!("{} {edge}", meta.cell))?;
             fit::Metastability::new(&meta.cell, edge, sweep.t_m, &fitted, sweep.settled, sweep.setup, fo4).with_context(|| format!("{} {edge}", meta.cell))
         })
         .collect()
@@ -285,14 +291,15 @@ mod tests {
         let results = results(vec![arc(vec![centre(100e-12, 106.2e-12, true)])]);
         let left = left_out(&results);
         assert_eq!(left, vec![LeftOut { key: "left:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/Q/rising_edge".into(), error: "misses a centre by 6.2%".into() }]);
-        let cells = vec![results.cell.clone()];
         let listed = "# open items\nleft:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/Q/rising_edge   misses a centre by 6.2% after two passes\n";
-        assert!(check_pending(listed, "tt_025C_1v80", &cells, &left).is_ok());
-        assert!(check_pending("plan:cell:x  not built\n", "tt_025C_1v80", &cells, &left).is_err());
-        assert!(check_pending(&listed.replace("6.2%", "5.2%"), "tt_025C_1v80", &cells, &left).is_err());
-        // a row for an arc that is kept now must go
-        assert!(check_pending(listed, "tt_025C_1v80", &cells, &[]).is_err());
-        assert!(check_pending(listed, "ss_100C_1v60", &cells, &[]).is_ok());
+        assert!(kept_keys(&results).is_empty());
+        assert!(check_pending(listed, &left, &[]).is_ok());
+        assert!(check_pending("plan:cell:x  not built\n", &left, &[]).is_err());
+        assert!(check_pending(&listed.replace("6.2%", "5.2%"), &left, &[]).is_err());
+        // a row for an arc that is kept now must go; one for an arc not measured in this run may stay
+        let whole = super::tests::results(vec![arc(vec![])]);
+        assert!(check_pending(listed, &[], &kept_keys(&whole)).is_err());
+        assert!(check_pending(listed, &[], &[]).is_ok());
     }
 
     fn constraint(timing_type: &str, table: &str, centres: Vec<ConstraintCentre>) -> ConstraintTables {

@@ -242,8 +242,8 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
         let fo4 = options.fo4()?;
         for (row, edge) in crate::model::metastability_rows(&meta, fo4.fo4.fo4)?.into_iter().zip(crate::fit::EDGES) {
             let sweep = meta.sweep(edge)?;
-            let points: Vec<crate::fit::Point> = sweep.points.iter().map(|point| crate::fit::Point { distance: point.distance, delay: point.delay }).collect();
-            let fitted = crate::fit::fit(&points, sweep.settled)?;
+            let (points, _) = sweep.fit_points()?;
+            let fitted = sweep.fit()?;
             let title = format!("{}: clock-to-Q against the distance from the metastable point, {} {edge}", results.cell, sweep.pin);
             std::fs::write(folder.join(format!("{}_{}_{edge}_metastability.svg", crate::kit::short_name(&results.cell), sweep.pin)), crate::plot::metastability(&title, &points, &fitted)?)?;
             rows.push(row);

@@ -24,6 +24,8 @@ pub struct Judged {
     pub captured: bool,
     /// delay to the output's last crossing, where it crossed
     pub delay: Option<f64>,
+    /// of a latch: the same crossing timed from the closing edge of its enable
+    pub closing: Option<f64>,
     /// lowest and highest output voltage after the active edge
     pub low: f64,
     pub high: f64,
@@ -310,7 +312,7 @@ mod tests {
         move |offset| {
             let captured = offset >= boundary;
             let delay = captured.then(|| settled_delay + scale * (50e-12 / (offset - boundary).max(1e-18)).ln().max(0.0));
-            Judged { offset, captured, delay, low: 0.0, high: if captured { VDD } else { 0.0 } }
+            Judged { offset, captured, delay, closing: None, low: 0.0, high: if captured { VDD } else { 0.0 } }
         }
     }
 
@@ -376,7 +378,7 @@ mod tests {
     #[test]
     fn pushout_just_inside_and_past_ten_percent() {
         let criterion = Criterion::Pushout { degrade: DEGRADE };
-        let point = |delay: f64| Judged { offset: 0.0, captured: true, delay: Some(delay), low: 0.0, high: VDD };
+        let point = |delay: f64| Judged { offset: 0.0, captured: true, delay: Some(delay), closing: None, low: 0.0, high: VDD };
         assert!(criterion.passes(&point(329.9e-12), Some(300e-12)).unwrap());
         assert!(!criterion.passes(&point(330.1e-12), Some(300e-12)).unwrap());
         let mut missed = point(300e-12);
@@ -392,11 +394,11 @@ mod tests {
     fn disturbance_just_inside_and_past_the_band() {
         // Q holds 0: 10% of 1.8 V is 0.18 V
         let criterion = Criterion::Disturbance { band: BAND, vdd: VDD, rail: 0.0 };
-        let point = |high: f64| Judged { offset: 0.0, captured: true, delay: None, low: -0.01, high };
+        let point = |high: f64| Judged { offset: 0.0, captured: true, delay: None, closing: None, low: -0.01, high };
         assert!(criterion.passes(&point(0.179), None).unwrap());
         assert!(!criterion.passes(&point(0.181), None).unwrap());
         let held_high = Criterion::Disturbance { band: BAND, vdd: VDD, rail: VDD };
-        let dip = |low: f64| Judged { offset: 0.0, captured: true, delay: None, low, high: VDD };
+        let dip = |low: f64| Judged { offset: 0.0, captured: true, delay: None, closing: None, low, high: VDD };
         assert!(held_high.passes(&dip(1.621), None).unwrap());
         assert!(!held_high.passes(&dip(1.619), None).unwrap());
     }
@@ -404,7 +406,7 @@ mod tests {
     #[test]
     fn the_disturbance_search_needs_no_reference() {
         // Q holds 0 from 40 ps on, and a glitch over the band is seen up to 55 ps
-        let simulate = |offset: f64| Judged { offset, captured: offset >= 40e-12, delay: None, low: 0.0, high: if offset >= 55e-12 { 0.05 } else { 0.9 } };
+        let simulate = |offset: f64| Judged { offset, closing: None, captured: offset >= 40e-12, delay: None, low: 0.0, high: if offset >= 55e-12 { 0.05 } else { 0.9 } };
         let settings = Settings { resolution: RESOLUTION, criterion: Criterion::Disturbance { band: BAND, vdd: VDD, rail: 0.0 }, reference: 0.3e-9 };
         let found = run(&mut Search::new(0.0, 100e-12, settings).unwrap(), &simulate).unwrap();
         assert!(found.pass_fail - 40e-12 < RESOLUTION && found.pass_fail >= 40e-12);
@@ -426,7 +428,7 @@ mod tests {
         // from a 0.1 ps bracket, 1e-16 s takes ten halvings; the last bracket is under it and the
         // one before was not
         let boundary = 40.0123456789e-12;
-        let simulate = |offset: f64| Judged { offset, captured: offset >= boundary, delay: None, low: 0.0, high: VDD };
+        let simulate = |offset: f64| Judged { offset, closing: None, captured: offset >= boundary, delay: None, low: 0.0, high: VDD };
         let settings = Settings { resolution: 1e-16, criterion: Criterion::PassFail, reference: 0.0 };
         let mut search = Search::new(39.95e-12, 40.05e-12, settings).unwrap();
         let found = run(&mut search, &simulate).unwrap();

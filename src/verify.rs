@@ -58,7 +58,6 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     let wanted = |name: &str| checks.iter().any(|check| check == name || check == "all");
     let shipped = options.shipped()?;
     let template = Arc::new(Template::load(&options.root, "pin_rc")?);
-    let constraint_template = Arc::new(Template::load(&options.root, "constraint")?);
     let mut rows = Vec::new();
     let mut resistors = Vec::new();
     let mut finer = Vec::new();
@@ -67,6 +66,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
         let bench = options.bench(&shipped, cell)?;
+        let constraint_template = crate::app::constraint_template(options, &bench)?;
         let arc = bench.cell.arcs.first().context("no clock arc")?.clone();
         let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
         let constraint_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
@@ -135,7 +135,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
                 bail!("{cell}: the metastability results hold no sweep");
             }
             for sweep in &meta.sweeps {
-                let fitted = crate::fit::fit(&points_of(sweep), sweep.settled).with_context(|| format!("{cell} {}", sweep.edge))?;
+                let fitted = sweep.fit().with_context(|| format!("{cell} {}", sweep.edge))?;
                 let reference = committed.iter().find(|row| row.cell == *cell && row.edge == sweep.edge).with_context(|| format!("the committed report has no tau of {cell} {}", sweep.edge))?;
                 rows.push(relative_row("committed_tau", &format!("{cell} {}", sweep.edge), fitted.tau, reference.tau, COMMITTED_PCT));
             }
@@ -193,7 +193,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         let item = format!("{} {}", row.cell, row.edge);
         match *check {
             "denser_tau" => {
-                let denser = crate::fit::fit(&points_of(&fresh), fresh.settled).with_context(|| format!("{item}: the denser sweep"))?;
+                let denser = fresh.fit().with_context(|| format!("{item}: the denser sweep"))?;
                 rows.push(relative_row("denser_tau", &item, row.tau, denser.tau, DENSER_PCT));
             }
             _ => rows.extend(unseen_rows(&item, row, &fresh)),
@@ -226,10 +226,6 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         bail!("{} checks failed: {}", failed.len(), failed.iter().map(|row| format!("{} {}", row.check, row.item)).collect::<Vec<_>>().join("; "));
     }
     Ok((engine.stats.transients, engine.stats.cached))
-}
-
-fn points_of(sweep: &MetaSweep) -> Vec<crate::fit::Point> {
-    sweep.points.iter().map(|point| crate::fit::Point { distance: point.distance, delay: point.delay }).collect()
 }
 
 /// Points the fit never saw: the geometric middle of each pair of neighbours in the winning window.

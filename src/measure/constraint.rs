@@ -34,6 +34,8 @@ const PREDICTED: f64 = 20e-12;
 pub struct Kind {
     pub timing_type: String,
     pub rising: bool,
+    /// a transparent latch, timed from its data to the closing edge of its enable
+    pub latch: bool,
 }
 
 impl Kind {
@@ -41,14 +43,22 @@ impl Kind {
         self.timing_type.starts_with("setup")
     }
 
-    /// Levels of the constrained pin: at the first edge, before the offset, and after it.
+    /// Levels of the constrained pin: at the first edge, before the offset, and after it. A latch is
+    /// transparent before it closes, so its output already holds the prior level in a hold search.
     pub fn levels(&self) -> (bool, bool, bool) {
         let (from, to) = if self.rising { (false, true) } else { (true, false) };
-        if self.setup() { (from, from, to) } else { (to, from, to) }
+        if self.setup() || self.latch { (from, from, to) } else { (to, from, to) }
+    }
+
+    /// The level of the pin once a latch has closed: back to the prior level after a setup, so that a
+    /// capture that did not hold shows.
+    pub fn last(&self) -> bool {
+        let (_, prior, last) = self.levels();
+        if self.setup() { prior } else { last }
     }
 
     /// The level that a passing capture leaves on the output: the new one for setup, the prior one
-    /// for hold. The first edge stored the other level, so the capture is an output edge.
+    /// for hold. For a flop the first edge stored the other level, so the capture is an output edge.
     pub fn target(&self) -> bool {
         let (_, prior, last) = self.levels();
         if self.setup() { last } else { prior }
@@ -107,6 +117,29 @@ pub fn bending_axes(table: &Table, i: usize, j: usize) -> [bool; 2] {
     let clock = along(&table.index_1, i, &|k| table.values[k][j]).max(along(&table.index_1, i, &|k| table.values[k][j + 1]));
     let data = along(&table.index_2, j, &|k| table.values[i][k]).max(along(&table.index_2, j, &|k| table.values[i + 1][k]));
     [clock >= 0.5 * data, data >= 0.5 * clock]
+}
+
+/// Edge times of one point of a latch. The offset is `x` from the data threshold crossing to the
+/// closing edge's, positive when data leads; the pin moves back once the latch is closed.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatchTimeline {
+    pub before: f64,
+    pub close: f64,
+    pub moved: f64,
+    pub back: f64,
+    pub read: f64,
+    pub stop: f64,
+}
+
+pub fn latch_timeline(x: f64, close_ramp: f64, data_ramp: f64, close_share: f64, data_share: f64, load: f64) -> LatchTimeline {
+    let before = 0.2e-9;
+    let earliest = before + data_ramp + 0.5e-9;
+    let close_threshold = earliest + (close_ramp * close_share).max(x + data_ramp * data_share);
+    let close = close_threshold - close_ramp * close_share;
+    let moved = close_threshold - x - data_ramp * data_share;
+    let back = (close + close_ramp).max(moved + data_ramp) + SETTLE;
+    let stop = back + data_ramp + SETTLE + 12e3 * load;
+    LatchTimeline { before, close, moved, back, read: stop - 20e-12, stop }
 }
 
 /// A sweep of the offset at the first slews: every point's capture and delay.
@@ -254,7 +287,7 @@ impl ConstraintTable {
         if clock_slews.len() < 2 || data_slews.len() < 2 {
             bail!("{} {} {}: the grid needs at least two slews on each axis", bench.cell.name, constraint.pin, constraint.timing_type);
         }
-        let kind = Kind { timing_type: constraint.timing_type.clone(), rising };
+        let kind = Kind { timing_type: constraint.timing_type.clone(), rising, latch: bench.cell.latch.is_some() };
         let vdd = bench.vdd();
         let criterion = match constraint.criterion.as_str() {
             "pushout" => Criterion::Pushout { degrade: search::DEGRADE },
@@ -296,19 +329,23 @@ impl ConstraintTable {
         let level = |pct: f64| number(bench.vdd() * pct / 100.0);
         let others: Vec<&str> = bench.cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != constraint.output).collect();
         let side_loads = others.iter().map(|name| format!("Cside_{name} {name} 0 {}", number(load))).collect::<Vec<_>>().join("\n");
-        bench.setup(
-            options,
-            &[
-                ("clock", constraint.related_pin.clone()),
-                ("data", constraint.pin.clone()),
-                ("output", constraint.output.clone()),
-                ("side_loads", side_loads),
-                ("side_sources", String::new()),
-                ("v_clock", level(thresholds.input_rise)),
-                ("v_output_rise", level(thresholds.output_rise)),
-                ("v_output_fall", level(thresholds.output_fall)),
-            ],
-        )
+        let mut values = vec![
+            ("clock", constraint.related_pin.clone()),
+            ("data", constraint.pin.clone()),
+            ("output", constraint.output.clone()),
+            ("side_loads", side_loads),
+            ("side_sources", String::new()),
+            ("v_clock", level(thresholds.input_rise)),
+            ("v_output_rise", level(thresholds.output_rise)),
+            ("v_output_fall", level(thresholds.output_fall)),
+        ];
+        // A latch closes on a falling edge and is timed from its data.
+        if bench.cell.latch.is_some() {
+            values[5] = ("v_clock", level(thresholds.input_fall));
+            values.push(("v_data_rise", level(thresholds.input_rise)));
+            values.push(("v_data_fall", level(thresholds.input_fall)));
+        }
+        bench.setup(options, &values)
     }
 
     /// The measured table at the search resolution.
@@ -333,8 +370,33 @@ impl ConstraintTable {
     pub fn point(&self, offset: f64, clock_slew: f64, data_slew: f64) -> Point {
         let (clock_ramp, clock_fall, data_ramp) = self.ramps(clock_slew, data_slew);
         let thresholds = &self.header.thresholds;
-        let data_share = if self.kind.rising { thresholds.input_rise } else { thresholds.input_fall } / 100.0;
+        // share of a ramp before its threshold crossing; a falling ramp crosses its threshold late
+        let data_share = if self.kind.rising { thresholds.input_rise / 100.0 } else { 1.0 - thresholds.input_fall / 100.0 };
         let x = if self.kind.setup() { offset } else { -offset };
+        if self.kind.latch {
+            let times = latch_timeline(x, clock_fall, data_ramp, 1.0 - thresholds.input_fall / 100.0, data_share, self.load);
+            let (initial, prior, last) = self.kind.levels();
+            let level = |high: bool| if high { 1.0 } else { 0.0 };
+            return Point::new(&[
+                ("offset", offset),
+                ("clk_slew", clock_slew),
+                ("data_slew", data_slew),
+                ("clk_ramp", clock_fall),
+                ("data_ramp", data_ramp),
+                ("load", self.load),
+                ("initial", level(initial)),
+                ("prior", level(prior)),
+                ("final", level(last)),
+                ("last", level(self.kind.last())),
+                ("before", times.before),
+                ("capture", times.close),
+                ("move", times.moved),
+                ("back", times.back),
+                ("read", times.read),
+                ("tstop", times.stop),
+                ("tstep", TIME_STEP),
+            ]);
+        }
         let times = timeline(x, clock_ramp, clock_fall, data_ramp, thresholds.input_rise / 100.0, data_share, self.load);
         let (initial, prior, last) = self.kind.levels();
         let level = |high: bool| if high { 1.0 } else { 0.0 };
@@ -361,7 +423,7 @@ impl ConstraintTable {
     }
 
     pub fn request(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Request {
-        Request { template: self.template.clone(), setup: self.states[state].setup.clone(), point: self.point(offset, clock_slew, data_slew), optional: vec!["delay_rise".into(), "delay_fall".into()] }
+        Request { template: self.template.clone(), setup: self.states[state].setup.clone(), point: self.point(offset, clock_slew, data_slew), optional: ["delay_rise", "delay_fall", "closing_rise", "closing_fall"].map(String::from).to_vec() }
     }
 
     /// Capture, delay and output extremes of one outcome.
@@ -378,7 +440,8 @@ impl ConstraintTable {
             bail!("{} settles at {end:.3} V, near neither rail, at offset {offset:e}", self.constraint.output);
         };
         let delay = outcome.get(if self.kind.target() { "delay_rise" } else { "delay_fall" }).copied();
-        Ok(Judged { offset, captured, delay, low: get("q_low")?, high: get("q_high")? })
+        let closing = if self.kind.latch { outcome.get(if self.kind.target() { "closing_rise" } else { "closing_fall" }).copied() } else { None };
+        Ok(Judged { offset, captured, delay, closing, low: get("q_low")?, high: get("q_high")? })
     }
 
     fn bracket(&self, clock_slew: f64, data_slew: f64) -> Result<(f64, f64)> {
@@ -809,7 +872,7 @@ mod tests {
     use super::*;
 
     fn kind(timing_type: &str, rising: bool) -> Kind {
-        Kind { timing_type: timing_type.into(), rising }
+        Kind { timing_type: timing_type.into(), rising, latch: false }
     }
 
     #[test]
@@ -827,6 +890,28 @@ mod tests {
     }
 
     #[test]
+    fn a_latch_holds_the_prior_level_before_a_hold_and_moves_back_after_a_setup() {
+        let latch = |timing_type: &str, rising: bool| Kind { timing_type: timing_type.into(), rising, latch: true };
+        assert_eq!(latch("setup_falling", true).levels(), (false, false, true));
+        assert!(latch("setup_falling", true).target() && !latch("setup_falling", true).last());
+        assert_eq!(latch("hold_falling", true).levels(), (false, false, true));
+        assert!(!latch("hold_falling", true).target() && latch("hold_falling", true).last());
+        assert_eq!(latch("hold_falling", false).levels(), (true, true, false));
+        assert!(latch("hold_falling", false).target());
+    }
+
+    #[test]
+    fn the_latch_timeline_closes_at_the_offset_and_moves_back_after() {
+        let ramp = 2.5e-9;
+        for x in [-6e-9, 0.0, 0.05e-9, 6e-9] {
+            let t = latch_timeline(x, ramp, ramp, 0.5, 0.5, 1.5e-15);
+            assert!(t.before + ramp < t.moved && t.before + ramp < t.close, "{x}: {t:?}");
+            assert!(((t.close + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
+            assert!(t.back > t.close + ramp && t.back > t.moved + ramp && t.read > t.back + ramp && t.stop > t.read);
+        }
+    }
+
+    #[test]
     fn the_timeline_keeps_every_event_in_order() {
         let ramp = 2.5e-9;
         for x in [-6e-9, -0.1e-9, 0.0, 0.05e-9, 6e-9] {
@@ -840,7 +925,7 @@ mod tests {
     }
 
     fn point(offset: f64, captured: bool) -> Judged {
-        Judged { offset, captured, delay: captured.then_some(300e-12), low: 0.0, high: 1.8 }
+        Judged { offset, captured, delay: captured.then_some(300e-12), closing: None, low: 0.0, high: 1.8 }
     }
 
     #[test]

@@ -47,8 +47,35 @@ fn levels(decades: &[i32], count: usize, split: usize) -> Vec<f64> {
 pub struct MetaPoint {
     /// seconds beyond the metastable point, on the capture side
     pub distance: f64,
-    /// clock-to-Q from the clock's threshold crossing
+    /// clock-to-Q from the clock's threshold crossing; of a latch, from its closing edge, which is
+    /// negative where the output crossed before the latch closed
     pub delay: f64,
+    /// of a latch: the same crossing timed from the data, which the pushout filter looks at
+    pub data_delay: Option<f64>,
+}
+
+impl MetaSweep {
+    /// The points and the pushout filter of the fit. A latch's point where the output crossed
+    /// before the latch closed is never fitted.
+    pub fn fit_points(&self) -> Result<(Vec<crate::fit::Point>, Vec<bool>)> {
+        let threshold = (1.0 + crate::search::DEGRADE) * self.settled;
+        let mut points = Vec::new();
+        let mut pushed = Vec::new();
+        for point in &self.points {
+            match point.data_delay {
+                None => pushed.push(point.delay > threshold),
+                Some(_) if point.delay <= 0.0 => continue,
+                Some(data_delay) => pushed.push(data_delay > threshold),
+            }
+            points.push(crate::fit::Point { distance: point.distance, delay: point.delay });
+        }
+        Ok((points, pushed))
+    }
+
+    pub fn fit(&self) -> Result<crate::fit::Fit> {
+        let (points, pushed) = self.fit_points()?;
+        crate::fit::fit_where(&points, self.settled, &pushed)
+    }
 }
 
 /// The metastable point of one edge of the data pin and the sweep near it.
@@ -226,7 +253,13 @@ impl Group for Metastability {
                     let Some(delay) = point.delay.filter(|_| point.captured) else {
                         bail!("no capture at {distance:e} s beyond the metastable point {:e} s", result.t_m);
                     };
-                    points.push(MetaPoint { distance: *distance, delay });
+                    let meta = if self.table.kind.latch {
+                        let closing = point.closing.with_context(|| format!("no crossing after the closing edge at {distance:e} s beyond the metastable point"))?;
+                        MetaPoint { distance: *distance, delay: closing, data_delay: Some(delay) }
+                    } else {
+                        MetaPoint { distance: *distance, delay, data_delay: None }
+                    };
+                    points.push(meta);
                 }
                 result.points = points;
                 self.phase = Phase::Done;
@@ -259,6 +292,23 @@ mod tests {
         assert_eq!(all[9], 1e-14);
         assert!((all.last().unwrap() - 29e-11 / 3.0).abs() < 1e-24);
         assert!(all.windows(2).all(|pair| pair[1] > pair[0] * (1.0 + 1e-9)), "two points at one distance");
+    }
+
+    fn sweep(points: Vec<MetaPoint>) -> MetaSweep {
+        MetaSweep { pin: "D".into(), related_pin: "GATE".into(), edge: "rise".into(), clock_slew: 1e-11, data_slew: 1e-11, low: 0.0, high: 1e-16, t_m: 5e-17, settled: 200e-12, setup: 50e-12, pass_fail_setup: 40e-12, points }
+    }
+
+    #[test]
+    fn a_latch_point_that_crossed_before_the_close_is_never_fitted() {
+        let point = |distance: f64, closing: f64, data: f64| MetaPoint { distance, delay: closing, data_delay: Some(data) };
+        // the filter looks at the delay from the data: 221 ps passes 10% over 200 ps, 219 ps does not
+        let (points, pushed) = sweep(vec![point(1e-14, 150e-12, 400e-12), point(2e-14, -5e-12, 230e-12), point(3e-14, 120e-12, 219e-12), point(4e-14, 110e-12, 221e-12)]).fit_points().unwrap();
+        assert_eq!(points.iter().map(|p| p.distance).collect::<Vec<_>>(), vec![1e-14, 3e-14, 4e-14]);
+        assert_eq!(pushed, vec![true, false, true]);
+        // a flop's own delay decides
+        let flop = |distance: f64, delay: f64| MetaPoint { distance, delay, data_delay: None };
+        let (_, pushed) = sweep(vec![flop(1e-14, 221e-12), flop(2e-14, 219e-12)]).fit_points().unwrap();
+        assert_eq!(pushed, vec![true, false]);
     }
 
     #[test]

@@ -1,0 +1,42 @@
+* Setup and hold of a transparent-high latch: the data pin moves near the closing edge of the enable, then moves back
+{{models}}
+.include "{{netlist}}"
+.temp {{temp}}
+.option {{options}}
+.param vdd={{vdd}}
+{{params}}
+
+* SUPPLIES
+Vvpwr VPWR 0 {vdd}
+Vvpb VPB 0 {vdd}
+Vvgnd VGND 0 0
+Vvnb VNB 0 0
+
+* STIMULUS
+* The enable is high from the start, so the output takes the initial level; the pin takes its prior
+* level, moves to its final level at the offset from the closing edge, and takes its last level once
+* the latch is closed, which a passing capture must not pass on.
+Vclock {{clock}} 0 pwl(0 {vdd} {capture} {vdd} {capture+clk_ramp} 0)
+Vdata {{data}} 0 pwl(0 {initial*vdd} {before} {initial*vdd} {before+data_ramp} {prior*vdd} {move} {prior*vdd} {move+data_ramp} {final*vdd} {back} {final*vdd} {back+data_ramp} {last*vdd})
+{{side_sources}}
+
+* DEVICE UNDER TEST
+Xdut {{ports}} {{cell}}
+
+* LOADS
+Cload {{output}} 0 {load}
+{{side_loads}}
+
+.control
+* POINT
+tran {{tstep}} {{tstop}}
+meas tran delay_rise trig v({{data}}) val={{v_data_rise}} rise=1 td={{move}} targ v({{output}}) val={{v_output_rise}} rise=last td={{move}}
+meas tran delay_fall trig v({{data}}) val={{v_data_fall}} fall=1 td={{move}} targ v({{output}}) val={{v_output_fall}} fall=last td={{move}}
+meas tran closing_rise trig v({{clock}}) val={{v_clock}} fall=1 td={{capture}} targ v({{output}}) val={{v_output_rise}} rise=last td={{move}}
+meas tran closing_fall trig v({{clock}}) val={{v_clock}} fall=1 td={{capture}} targ v({{output}}) val={{v_output_fall}} fall=last td={{move}}
+meas tran q_end find v({{output}}) at={{read}}
+meas tran q_low min v({{output}}) from={{capture}} to={{read}}
+meas tran q_high max v({{output}}) from={{capture}} to={{read}}
+* END POINT
+.endc
+.end
