@@ -40,7 +40,10 @@ part of the work that will cover it.
      - The synchronizer is mapped with all written libraries of the corner read together, with a latch
        design for dlxtp_1 and a reset or set flop for dfrtp_1 and dfsbp_1. sdfxtp_4 is checked
        structurally and its mapping stands on the pending list.
-     - Not covered yet (``plan:gate:yosys_mapping``).
+     - ``tests/mapping.rs`` maps the synchronizer with the committed tt libraries and the latch
+       design with a case library of dlxtp_1, and fails a synchronizer mapped with that library
+       alone. The reset and set flops come with dfrtp_1 and dfsbp_1, and sdfxtp_4 with its cell
+       (``plan:gate:yosys_mapping``).
    * - R4
      - ss_100C_1v60, clock slew 0.01 ns, data slew 1.5 ns: shipped setups reach 2.07 ns, so a fixed
        2 ns settled reference is already pushed out and the setup found is optimistic.

@@ -225,3 +225,35 @@ that figure of ours in absolute value. One smaller than ours by more than the fi
 more is pessimistic. Both are listed as misses by cell and arc, because a value far on the safe side is
 still a wrong reference number, and because a bench error that made our constraints too small would
 otherwise make every shipped value look safe.
+
+Mapping
+-------
+
+The written libraries must map with Yosys. ``yosys/map.tcl`` elaborates a design without abc
+(``proc``, ``flatten``, ``opt_clean``, ``simplemap``) and maps its registers with one ``dfflibmap``
+over every library given. Yosys stops with "cannot be legalized" when no library holds a cell for a
+register, so a library of a latch alone cannot map a flop. The synchronizer is therefore mapped with
+every written library of the corner read together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - registers
+     - expected cell
+   * - ``yosys/synchronizer.v``
+     - two rising-edge flops in series on one clock, no reset
+     - sky130_fd_sc_hd__dfxtp_2
+   * - ``yosys/latch.v``
+     - one latch, transparent while the enable is high
+     - sky130_fd_sc_hd__dlxtp_1
+
+The script prints a ``register`` line for each storage cell before mapping, a ``cell`` line for each
+cell after it and an ``unmapped`` line for each storage cell left, then ``done`` with the three counts
+from ``select -count``. Every register must become the expected cell. A Yosys error, a line that does
+not parse, a count that disagrees with its lines and a storage cell left unmapped each fail the check.
+
+``dfflibmap`` maps a latch onto a cell with a ``latch`` group that names ``enable`` and ``data_in``
+and an output pin whose function is the group's state. Among cells that fit a register it takes the
+one of least area. A copy of the dfxtp_2 library renamed to dfxtp_1 with less area took both flops
+of the synchronizer, so a second plain D flop in the corner moves the expected cell.

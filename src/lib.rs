@@ -9,6 +9,7 @@ pub mod fit;
 pub mod interrupt;
 pub mod kit;
 pub mod liberty;
+pub mod mapping;
 pub mod measure;
 pub mod models;
 pub mod netlist;

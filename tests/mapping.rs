@@ -1,0 +1,70 @@
+use std::path::{Path, PathBuf};
+
+use imsettle::mapping::{self, LATCH, SYNCHRONIZER};
+
+const DFXTP_2: &str = "sky130_fd_sc_hd__dfxtp_2";
+const DLXTP_1: &str = "sky130_fd_sc_hd__dlxtp_1";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn committed(root: &Path) -> Vec<PathBuf> {
+    mapping::libraries(&root.join("liberty/tt_025C_1v80")).unwrap()
+}
+
+fn case(root: &Path, name: &str) -> PathBuf {
+    root.join("tests/cases/mapping").join(name)
+}
+
+#[test]
+fn synchronizer_maps_both_flops_to_dfxtp_2() {
+    let root = root();
+    let registers = mapping::map(&root, &SYNCHRONIZER, &committed(&root), DFXTP_2).unwrap();
+    let mut nets: Vec<&str> = registers.iter().map(|register| register.net.as_str()).collect();
+    nets.sort();
+    assert_eq!(nets, ["meta", "sync_out"]);
+    assert!(registers.iter().all(|register| register.pass && register.after == DFXTP_2), "{registers:?}");
+}
+
+#[test]
+fn latch_maps_to_dlxtp_1_with_the_corner_read_together() {
+    let root = root();
+    let mut libraries = committed(&root);
+    libraries.push(case(&root, "dlxtp_1.lib"));
+    let registers = mapping::map(&root, &LATCH, &libraries, DLXTP_1).unwrap();
+    assert_eq!(registers.len(), 1);
+    assert_eq!((registers[0].net.as_str(), registers[0].before.as_str(), registers[0].after.as_str()), ("q", "$_DLATCH_P_", DLXTP_1));
+    assert!(registers[0].pass);
+}
+
+#[test]
+fn latch_without_a_latch_cell_fails_naming_it() {
+    let root = root();
+    let error = format!("{:#}", mapping::map(&root, &LATCH, &committed(&root), DLXTP_1).unwrap_err());
+    assert!(error.contains("$_DLATCH_P_") && error.contains("net q"), "{error}");
+}
+
+#[test]
+fn synchronizer_with_only_a_latch_library_fails() {
+    let root = root();
+    let error = format!("{:#}", mapping::map(&root, &SYNCHRONIZER, &[case(&root, "dlxtp_1.lib")], DFXTP_2).unwrap_err());
+    assert!(error.contains("$_DFF_P_") && error.contains("net meta") && error.contains("net sync_out"), "{error}");
+}
+
+#[test]
+fn a_smaller_plain_flop_takes_the_synchronizer_and_misses() {
+    let root = root();
+    let mut libraries = committed(&root);
+    libraries.push(case(&root, "small_flop.lib"));
+    let registers = mapping::map(&root, &SYNCHRONIZER, &libraries, DFXTP_2).unwrap();
+    assert_eq!(registers.len(), 2);
+    assert!(registers.iter().all(|register| !register.pass && register.after == "small_flop"), "{registers:?}");
+}
+
+#[test]
+fn a_missing_library_fails_before_yosys_runs() {
+    let root = root();
+    let error = format!("{:#}", mapping::map(&root, &SYNCHRONIZER, &[case(&root, "nokit.lib")], DFXTP_2).unwrap_err());
+    assert!(error.contains("nokit.lib"), "{error}");
+}
