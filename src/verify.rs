@@ -34,7 +34,7 @@ pub fn relative_row(check: &str, item: &str, value: f64, reference: f64, bound_p
 }
 
 /// Every check of verify, in the order they run. `--checks` picks some.
-pub const CHECKS: [&str; 8] = ["leakage_ground", "capacitance_second_method", "finer_bisection", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau"];
+pub const CHECKS: [&str; 9] = ["leakage_ground", "capacitance_second_method", "finer_bisection", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau", "mapping"];
 
 /// Agreement asked of tau with a denser sweep, of the model with fresh runs at points it never
 /// saw, of MTBF recomputed by Tcl, and of tau with the committed report.
@@ -138,6 +138,29 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
                 let fitted = sweep.fit().with_context(|| format!("{cell} {}", sweep.edge))?;
                 let reference = committed.iter().find(|row| row.cell == *cell && row.edge == sweep.edge).with_context(|| format!("the committed report has no tau of {cell} {}", sweep.edge))?;
                 rows.push(relative_row("committed_tau", &format!("{cell} {}", sweep.edge), fitted.tau, reference.tau, COMMITTED_PCT));
+            }
+        }
+    }
+
+    // MAPPING
+    // The synchronizer is mapped with every written library of the corner read together, because
+    // Yosys stops on a library that holds only a latch. The latch design needs the written latch.
+    if wanted("mapping") {
+        let libraries = crate::mapping::libraries(&options.build().join("lib").join(&options.corner.name))?;
+        let written = |cell: &str| libraries.iter().any(|path| path.file_stem().is_some_and(|stem| stem == cell));
+        for (design, cell) in [(&crate::mapping::SYNCHRONIZER, "sky130_fd_sc_hd__dfxtp_2"), (&crate::mapping::LATCH, "sky130_fd_sc_hd__dlxtp_1")] {
+            if !written(cell) {
+                continue;
+            }
+            for register in crate::mapping::map(&options.root, design, &libraries, cell)? {
+                rows.push(Row {
+                    check: "mapping".into(),
+                    item: format!("{} {} ({}) to {}", design.top, register.instance, register.net, register.after),
+                    value: if register.pass { 1.0 } else { 0.0 },
+                    reference: 1.0,
+                    bound: 0.0,
+                    pass: register.pass,
+                });
             }
         }
     }
