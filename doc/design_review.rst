@@ -31,8 +31,9 @@ part of the work that will cover it.
      - high
      - A disturbance bound (Q within 10% of the supply of its rail) replaces pushout on these arcs, and
        the report names the criterion of every table.
-     - Not covered yet. The criterion and its unit test come with the setup and hold search
-       (``plan:arc:sky130_fd_sc_hd__dfxtp_2/setup_rising``); the arcs come with their cells.
+     - ``search::tests::disturbance_just_inside_and_past_the_band`` and
+       ``search::tests::the_disturbance_search_needs_no_reference``; the hold of dlxtp_1 uses it. The
+       removal and DE arcs come with their cells.
    * - R3
      - Yosys ``dfflibmap`` with a library holding only dlxtp_1 or only a scan flop stops with
        "$_DFF_P_ cannot be legalized", so mapping a synchronizer with each single-cell library fails.
@@ -42,16 +43,17 @@ part of the work that will cover it.
        structurally and its mapping stands on the pending list.
      - ``tests/mapping.rs`` maps the synchronizer with the committed tt libraries and the latch
        design with a case library of dlxtp_1, and fails a synchronizer mapped with that library
-       alone. The reset and set flops come with dfrtp_1 and dfsbp_1, and sdfxtp_4 with its cell
-       (``plan:gate:yosys_mapping``).
+       alone; the ``mapping`` check of ``imsettle verify`` on the libraries just written. The reset
+       and set flops come with dfrtp_1 and dfsbp_1, and sdfxtp_4 with its cell
+       (``plan:gate:mapping_reset_set_scan``).
    * - R4
      - ss_100C_1v60, clock slew 0.01 ns, data slew 1.5 ns: shipped setups reach 2.07 ns, so a fixed
        2 ns settled reference is already pushed out and the setup found is optimistic.
      - medium
      - The reference offset is the pass-fail boundary plus both full ramps plus 200 ps, confirmed flat by
        a second point 1 ns further out (within 0.5%), else an error.
-     - Not covered yet. Comes with the setup and hold search, with a fake simulator whose delay still
-       falls at the first reference (``plan:arc:sky130_fd_sc_hd__dfxtp_2/setup_rising``).
+     - ``search::tests::a_reference_still_falling_is_an_error`` and
+       ``search::tests::flat_within_half_a_percent``.
    * - R5
      - ``imsettle run --netlist plain`` wrote the same results and Liberty paths as the extracted run, so
        a cheap model rebuild could leave a library about 30% fast, which sign-off fails.
@@ -66,23 +68,26 @@ part of the work that will cover it.
      - high
      - Decks include only the combined library's FET files. t_m starts from the setup search's pass-fail
        bracket and stops at 1e-16 s. Pass-fail and pushout share points.
-     - ``tests/models.rs`` keeps the lean files equal to the whole section within 0.05%. The whole CI
-       run was timed on two cores when the clock-to-Q slice landed. The t_m parts come with the
-       metastability fit (``plan:study:metastability``).
+     - ``tests/models.rs`` keeps the lean files equal to the whole section within 0.05%;
+       ``search::tests::the_metastable_point_stops_under_its_bracket_of_a_tenth_of_a_femtosecond``; the
+       CI runs timed on two cores, named in each closing note.
    * - R7
      - The netlist fault and a bench fault invalidated every packed deck of dfxtp_2, so the sign-off's
        fault runs characterised the cell again, 1,460 to 2,100 CPU s.
      - high
      - Results are cached by point. Writer and fit faults rebuild with ``imsettle model`` only. The
        netlist fault reruns only the rise-data metastability and the search that seeds it.
-     - ``engine::tests::cached_points_are_not_simulated_twice``; the ps-to-ns fault, whose build reruns
-       only ``imsettle model``. The netlist fault comes with the metastability fit.
+     - ``engine::tests::cached_points_are_not_simulated_twice``; the ps-to-ns and smallest-slope faults,
+       whose builds rerun no simulation, and the feedback-length fault, whose build is
+       ``imsettle metastability --edges rise`` alone (its time is in the CI log).
    * - R8
      - A 1e-18 s t_m bracket is below what the solver resolves at reltol=1e-6 (a 16.7 ps ramp moves
        1.1e-7 V in 1e-18 s).
      - medium
      - Stop at 1e-16 s; fitted points lie at least ten bracket widths from t_m.
-     - Not covered yet. Comes with the metastable point (``plan:study:metastability``).
+     - ``search::tests::the_metastable_point_stops_under_its_bracket_of_a_tenth_of_a_femtosecond`` and
+       ``measure::metastability::tests::fitted_points_clear_the_bracket_by_ten_widths``. The check at
+       reltol=1e-7 is row R15.
    * - R9
      - 72 constraint searches packed into decks of 40 gave two processes a round, and a one-point t_m
        round waited for a 24 s deck, so 8 cores ran no faster than 2.
@@ -95,7 +100,7 @@ part of the work that will cover it.
        decimals in ns misses the bound.
      - low
      - metastability.csv carries round-trip precision, and ``tcl/mtbf.tcl`` reads it.
-     - Not covered yet. Comes with the MTBF recompute (``plan:gate:mtbf_recompute``).
+     - The ``mtbf_recompute`` check of ``imsettle verify`` and ``tests/metastability.rs``.
    * - R11
      - Constraint tables were never checked between grid points. The shipped D fall setup of dfxtp_2 is
        105.8, -8.4 and -96.7 ps at clock slews 0.01, 0.5 and 1.5 ns, so interpolation at 1.0 ns can be
@@ -103,16 +108,16 @@ part of the work that will cover it.
      - medium
      - Centres of constraint grid cells are searched and midpoints added where interpolation misses by
        more than 2 ps. The finer bisection also runs between grid points.
-     - Not covered yet. Comes with grid refinement of the constraint tables
-       (``plan:gate:finer_bisection``). The clock-to-Q tables already get the same centre check
-       (``measure::clock_to_q::tests::a_bend_between_grid_points_adds_its_midpoint``).
+     - The centre check of ``imsettle measure`` and the ``finer_bisection`` check of ``imsettle verify``.
+       The dfxtp_2 tables still miss after refinement and are left out (row R13).
    * - R12
      - "The largest slope" of delay against ln(distance) picks the least negative slope, the smallest
        tau, so MTBF comes out high by about 10^16.
      - medium
      - tau is the negated slope of the steepest window, the largest tau, with a unit test of unequal
        windows in both orders.
-     - Not covered yet. Comes with the fit and the smallest-slope fault (``plan:fault:smallest_slope``).
+     - ``fit::tests`` (windows of unequal slope in both orders) and the smallest-slope fault, caught by
+       the ``committed_tau`` check.
    * - S1
      - Setup class figure 30 ps, shipped setup 200 ps, measured 50 ps: the plan calls the shipped value
        trusted because it lies on the safe side, although it is 150 ps off. A bench error that makes our
@@ -121,5 +126,31 @@ part of the work that will cover it.
      - A shipped constraint is trusted only when it lies within the figure of ours in absolute value.
        One smaller than ours by more is optimistic, one larger by more is pessimistic, and both are
        listed as misses.
-     - Not covered yet. The rule stands in the method notes (Findings report) and comes with the
-       findings table (``plan:report:pessimistic_verdict``).
+     - ``findings::tests::verdicts_just_inside_and_past_the_figure_both_ways``; the findings table of
+       ``imsettle report``.
+   * - R13
+     - dfxtp_2 at tt: adding the midpoint of every missed cell to both axes took each constraint table
+       to 64 grid points and 68 centres, 11,382 transients and 4,900 CPU s for the four tables on
+       eight workers, beyond the CI budget, and the first intervals still missed by 2.5 to 3.2 ps.
+     - high
+     - Each pass adds one midpoint an axis, from the cell that misses most, on the axis along which
+       it bends. A table that still misses is left out of the Liberty and stands on the list with
+       its worst miss.
+     - ``measure::constraint::tests::a_cell_grows_the_axis_along_which_it_bends``; the ``left:`` rows
+       of ``signoff/pending``, which ``imsettle model`` checks.
+   * - R14
+     - The feedback-length fault changes the dfxtp_2 netlist, and every results file carries the hash
+       of its netlist, so rebuilding the metastability alone made the whole results file refused.
+     - medium
+     - The metastable points and sweeps are written to a results file of their own, and
+       ``imsettle metastability --edges rise`` rebuilds them with the setup search that seeds them.
+     - The feedback-length fault entry of ``signoff/imsettle.toml``.
+   * - R15
+     - The check of R8 at reltol=1e-7 moved the metastable point of dfxtp_2 by 3.3e-14 s (rise) and
+       -2.7e-15 s (fall) from reltol=1e-6, hundreds of times the 1e-16 s bracket, so the point is
+       decided by the tolerance long before the solver's resolution.
+     - low
+     - None. Each sweep is taken at the tolerance of its own point, and tau moved by 1.7% (rise) and
+       1.9% (fall) between the two tolerances, inside the 25% of the denser check.
+     - One run of ``imsettle metastability --cells dfxtp_2`` with the tolerance changed, named in the
+       closing note of the metastability work.
