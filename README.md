@@ -7,8 +7,13 @@ report stage compares every measured table with the kit's shipped Liberty. Every
 comes from its own ngspice runs; the shipped values are read only for the comparison.
 
 The first cell is sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80: clock-to-Q tables on the kit's 7 by 7 grid,
-refined where interpolation between grid points misses, pin capacitance and leakage by state. Setup,
-hold, metastability, the other cells and corners are not built yet; `signoff/pending` lists each.
+refined where interpolation between grid points misses, pin capacitance and leakage by state, setup and
+hold by bisection under pass-fail and pushout, and metastability (the metastable point, tau and T0,
+MTBF of a two-flop synchronizer, FO4 of inv_1 and K = tau/FO4). Its four setup and hold tables are
+measured and reported but left out of the Liberty file, because bilinear interpolation still misses
+them between grid points by more than 2 ps; `signoff/pending` names each with its miss. The latch
+dlxtp_1 is described in `cells/` and is being built; the other cells and corners are not built yet.
+The method, with every bound, is in `doc/method.rst`.
 
 ## Requirements
 
@@ -18,6 +23,8 @@ hold, metastability, the other cells and corners are not built yet; `signoff/pen
 | ngspice 45 | every simulation, one process and one thread a deck |
 | Magic | `imsettle extract`, the C-only extraction of the kit layout |
 | sky130A at `$PDK_ROOT` | device models (`libs.tech/combined`), layout, LEF and shipped Liberty |
+| `tclsh` | `tcl/mtbf.tcl`, the second computation of MTBF |
+| Yosys | the mapping check of `imsettle verify` (`yosys/`) |
 | `signoff` | the project's sign-off, see below |
 
 ## Set-up and the main job
@@ -27,26 +34,34 @@ hold, metastability, the other cells and corners are not built yet; `signoff/pen
     target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2
 
 `run` does `measure`, `model`, `report` and `verify` in order; each can be run alone, and each
-subcommand's `--help` gives an example. Ctrl-C or SIGTERM ends every running ngspice process and exits
+subcommand's `--help` gives an example. `imsettle metastability --edges rise` rebuilds the metastability
+results alone, and `imsettle verify --checks committed_tau` runs some checks only. Ctrl-C or SIGTERM ends every running ngspice process and exits
 with status 130 or 143, leaving no partial output, and the next run takes up the cached points. The
 outputs are:
 
 | path | contents |
 |---|---|
-| `build/results/CORNER/CELL.json` | measured tables, capacitances, leakage, the netlist kind and hash |
-| `build/lib/CORNER/CELL.lib` | the Liberty file, a whole library |
-| `build/reports/CORNER/` | `summary.md`, `findings.csv`, error histogram |
+| `build/results/CORNER/CELL.json` | measured tables, constraints with their offset sweeps, capacitances, leakage, the netlist kind and hash |
+| `build/results/CORNER/CELL.metastability.json` | metastable points and the sweeps near them |
+| `build/results/CORNER/fo4.json` | FO4 of the inv_1 chain |
+| `build/lib/CORNER/CELL.lib` | the Liberty file, a whole library, with the metastability model as `define`d attributes |
+| `build/meta/CORNER/metastability.csv` | t_m, tau, T0, the fit's window, MTBF, FO4 and K, every number in its shortest exact form |
+| `build/left_out/CORNER/CELL.txt` | arcs left out of the Liberty file with their measured misses |
+| `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `metastability.csv`, histogram and plots |
 | `build/verify/CORNER/verify.csv` | each verification check with both values |
 | `build/runs/CORNER/CELL/JOB/round-N/deck-K/` | every deck and its ngspice log, to rerun with `ngspice -b` |
 | `build/cache/` | results by point, so no point is simulated twice |
 
 `liberty/tt_025C_1v80/` holds a committed copy of the Liberty file, made by `imsettle model` as its
 header comment says, and refreshed with `cp build/lib/tt_025C_1v80/*.lib liberty/tt_025C_1v80/`.
+`reports/tt_025C_1v80/` holds a short copy of the report (`summary.md` names the command that made
+it) and its `metastability.csv`, against which `imsettle verify` holds tau within 1%.
 `netlists/` holds the extracted netlists, made by `imsettle extract` with `tcl/extract.tcl`. Before it
 writes any of them, `extract` compares the transistors of each cell with the kit's SPICE netlist of
 that cell, as a multiset of model, W and L, and a missing, extra or resized device stops the run with
 nothing written. Lengths are read in micrometres, as the kit's models set `scale=1.0u` (so 0.42 and
-420000u are equal), and a value below 1e-3 is read in metres (4.2e-07). The test
+420000u are equal), and a value below 1e-3 (4.2e-07, written as if in metres) is refused, because
+ngspice would simulate it as written. The test
 `every_committed_netlist_has_the_transistors_of_the_kit_netlist` makes the same comparison for the
 committed netlists of the seven cells. `measure`, `model` and `verify` read `netlists/` as committed
 and do not compare, so that a netlist changed on purpose (one longer transistor, say) reaches ngspice
@@ -60,7 +75,8 @@ The time to read the whole shipped tt Liberty file is printed by `cargo bench --
 
 The tests need ngspice, Magic and the kit at `$PDK_ROOT`, and fail when any is missing. CI
 (`.ci/run`) re-extracts the seven cells into `build/netlists/`, runs the tests, characterises dfxtp_2
-at tt, runs both sign-off configurations and prints the open items.
+at tt with `imsettle run`, runs both sign-off configurations and prints the open items. It fails when
+a built accuracy gate stands on the list.
 
 ## Sign-off
 
