@@ -185,10 +185,13 @@ pub fn measure(options: &Options) -> Result<()> {
             groups.push(&mut item.capacitance);
             groups.push(&mut item.leakage);
             groups.push(&mut item.constraints);
-            for sweep in item.metastability.iter_mut() {
-                groups.push(sweep);
-            }
         }
+        engine.run(&mut groups)?;
+    }
+    // The metastability groups start with the same sweep and setup search as the constraint
+    // tables, so they run after them and take those points from the cache.
+    {
+        let mut groups: Vec<&mut dyn Group> = work.iter_mut().flat_map(|item| item.metastability.iter_mut().map(|sweep| sweep as &mut dyn Group)).collect();
         engine.run(&mut groups)?;
     }
     let stage = timer.stop(engine.stats.transients, engine.stats.cached)?;
