@@ -83,12 +83,25 @@ corners. Where any of the four tables misses by more than 5% or 2 ps, whichever 
 of that cell are added to both axes and the new points are simulated, at most twice an axis. An arc
 that still misses is left out of the Liberty file.
 
+The transparent arc of a latch (D to Q while GATE is held high) runs on the kit's grid of the same arc,
+7 data slews by 7 loads, with the same centre check and refinement (``templates/data_to_q.sp``). GATE
+rises first, at the first slew index, and stays high. D then falls and rises in one transient, each
+edge at the point's slew. A point is refused unless Q lies within 10% of the supply of D's level just
+before D's first edge, and GATE stays above 90% of the supply from then to the end. Each delay
+must be positive, so Q crosses after D.
+
 Pin capacitance
 ---------------
 
 Each input moves once in every state that the other input and the stored value allow, at the first
 slew index. Its capacitance is the charge drawn from its source over the edge and the settling after
 it, divided by the swing. Liberty gets the largest value of each edge over the states.
+
+While a latch's enable is high, Q follows D, so a state with the enable high and a stored level unlike
+D's never stands and is left out, here and in leakage. dlxtp_1 then has 12 moves where dfxtp_2 has 16,
+and 6 leakage states (the six that the kit lists) where dfxtp_2 has 8. Both kinds use the same
+sequence. The enable is high from the first edge on, so where it stays high, the level that D then
+takes is the stored one.
 
 As a second method, ``imsettle verify`` drives D through 50 kOhm with CLK low and Q at 0 and compares the
 50% delay with that of the same resistor into 2 fF. The two must agree within 25%.
@@ -104,6 +117,29 @@ operating point is then solved from the voltages that it left (``.nodeset``), at
 The default gmin of 1e-12 S adds 1.8 pA at every off junction, more than the devices' own leakage.
 The power is the current drawn from VPWR, VPB and the inputs held high, times the supply. As a check,
 the current returned through VGND, VNB and the inputs held low must give the same power within 1%.
+
+Pulse width
+-----------
+
+The min_pulse_width of a latch's enable is the shortest high pulse after which Q keeps the new level
+(``templates/pulse_width.sp``). A first pulse stores the other level, D moves while the latch is
+closed, and the measured pulse follows, with D held to the end. The width runs between the 50%
+crossings of the pulse's two edges. The deck measures it, and it must be the width asked within
+0.01 ps. A pulse narrower than its ramps allow never reaches vdd and is the triangle that its two
+ramps make. Q must end within 10% of the supply of the new rail to pass and within 10% of the old one
+to fail, and anywhere else is an error. Q carries the second load index of the enable arc, and D and
+the first pulse have the first slew index.
+
+Each slew of the kit's grid and each level of D is bisected under pass-fail to under 0.1 ps, from a
+bracket of 10 ps and the full swing plus 1 ns. The Liberty value is the larger of the two levels. The
+time step follows the rule of the tables, taken from the faster of the pulse's ramp and the expected
+output edge, which gives 1 ps for dlxtp_1. At a fifth of that step its widths at tt moved by less than
+0.01 ps (the pulse group run on dlxtp_1 at both steps on 2026-12-22).
+
+In the same run, the pulses that kept Q at the slews 0.5 ns and 1.5 ns were triangles of 242 ps and
+279 ps. The kit's values there, 0.833 ns and 2.5 ns, are the full ramps of those slews, the shortest
+pulses that reach vdd. Any pulse that reaches vdd and is at least as wide as ours lies above our
+triangle at every instant.
 
 Setup and hold
 --------------

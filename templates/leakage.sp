@@ -1,4 +1,4 @@
-* Standing power of a rising-edge flop: DC operating point started from the voltages of a clocked transient
+* Standing power of a rising-edge flop or a latch: DC operating point started from the voltages of a clocked transient
 {{models}}
 .include "{{netlist}}"
 .temp {{temp}}

@@ -1,4 +1,4 @@
-* State of a rising-edge flop set by an earlier clock edge: the voltage of every inner net at the end
+* State of a rising-edge flop or a latch set by an earlier clock or enable edge: the voltage of every inner net at the end
 {{models}}
 .include "{{netlist}}"
 .temp {{temp}}

@@ -1,4 +1,4 @@
-* Input pin charge of a rising-edge flop: the state is set by an earlier clock edge, then one pin moves
+* Input pin charge of a rising-edge flop or a latch open high: the state is set by an earlier clock or enable edge, then one pin moves
 {{models}}
 .include "{{netlist}}"
 .temp {{temp}}
@@ -14,7 +14,8 @@ Vvnb VNB 0 0
 
 * STIMULUS
 * The clock captures the stored level at t1, takes its side level at t2 and makes its last move at t3.
-* Data holds the stored level, moves to its side level at t2 plus one ramp and makes its last move at t3.
+* Data holds the stored level, moves to its side level at t2 plus two ramps and makes its last move at t3.
+* A latch enable that stays high from t1 passes that side level on, which then is the stored one.
 Vclock {{clock}} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} {clock_side*vdd} {t3} {clock_side*vdd} {t3+clock_ramp} {clock_last*vdd})
 Vdata {{data}} 0 pwl(0 {stored*vdd} {t2+2*ramp} {stored*vdd} {t2+3*ramp} {data_side*vdd} {t3} {data_side*vdd} {t3+data_ramp} {data_last*vdd})
 
@@ -29,6 +30,7 @@ Xdut {{ports}} {{cell}}
 tran {{tstep}} {{tstop}}
 meas tran charge_clock integ i(Vclock) from={{t3}} to={{tstop}}
 meas tran charge_data integ i(Vdata) from={{t3}} to={{tstop}}
+meas tran q_before find v({{output}}) at={{t3}}
 * END POINT
 .endc
 .end

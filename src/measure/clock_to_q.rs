@@ -8,6 +8,7 @@ use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
 use crate::kit::Header;
 use crate::results::{ArcTables, Centre};
+use crate::search::BAND;
 use crate::table::{Table, merged};
 
 pub const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
@@ -35,12 +36,58 @@ fn key(slew: f64, load: f64) -> Key {
     (slew.to_bits(), load.to_bits())
 }
 
-/// One output arc on the kit's grid, refined where interpolation between grid points misses.
+/// What moves the output in the bench: a clock edge that carries the data, or the data itself
+/// through a latch whose enable is held high.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Drive {
+    ClockEdge,
+    Transparent { enable: String },
+}
+
+impl Drive {
+    pub fn of(arc: &CellArc) -> Result<Drive> {
+        match (arc.timing_type.as_str(), &arc.held_high) {
+            ("rising_edge", None) => Ok(Drive::ClockEdge),
+            ("combinational", Some(enable)) => Ok(Drive::Transparent { enable: enable.clone() }),
+            ("combinational", None) => bail!("arc {} to {} is combinational with no enable held high, and only the transparent arc of a latch is measured", arc.related_pin, arc.pin),
+            (other, _) => bail!("arc {} to {} has timing_type {other}, which has no bench here", arc.related_pin, arc.pin),
+        }
+    }
+
+    /// Name of the bench template under templates/.
+    pub fn template(&self) -> &'static str {
+        match self {
+            Drive::ClockEdge => "clock_to_q",
+            Drive::Transparent { .. } => "data_to_q",
+        }
+    }
+
+    /// Levels of a transparent bench: the output followed the data, which starts high, and the
+    /// enable stayed within 10% of the supply of its rail while the data moved.
+    pub fn followed(&self, outcome: &Outcome, vdd: f64, positive: bool) -> Result<()> {
+        let Drive::Transparent { enable } = self else { return Ok(()) };
+        let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
+        let (before, lowest) = (get("q_before")?, get("enable_low")?);
+        let rail = if positive { vdd } else { 0.0 };
+        if !((before - rail).abs() <= BAND * vdd) {
+            bail!("the output lies at {before:.3} V before the first data edge, so it did not follow the data");
+        }
+        if !(lowest >= (1.0 - BAND) * vdd) {
+            bail!("{enable} fell to {lowest:.3} V while the data moved");
+        }
+        Ok(())
+    }
+}
+
+/// One output arc on the kit's grid, refined where interpolation between grid points misses. The
+/// arc is a clock edge's or, for a latch held open, the data pin's.
 pub struct ClockToQ {
     pub label: String,
     cell: String,
     header: Header,
     arc: CellArc,
+    drive: Drive,
+    vdd: f64,
     slews: Vec<f64>,
     loads: Vec<f64>,
     added: [Vec<f64>; 2],
@@ -51,32 +98,65 @@ pub struct ClockToQ {
     phase: Phase,
     template: Arc<Template>,
     setup: Arc<Setup>,
+    /// full swing of the input that the table does not index: the data of a clock edge, the enable of a latch
     data_ramp: f64,
-    clock_ramp_per_slew: f64,
+    rise_ramp_per_slew: f64,
+    fall_ramp_per_slew: f64,
 }
 
 impl ClockToQ {
+    /// `data_slew` is the slew of the input that the table does not index: the data pin of a clock
+    /// edge, or the enable of a transparent latch. The template must be the one that `Drive::template` names.
     pub fn new(bench: &Bench, template: Arc<Template>, arc: &CellArc, slews: Vec<f64>, loads: Vec<f64>, data_slew: f64) -> Result<ClockToQ> {
         if slews.len() < 2 || loads.len() < 2 {
             bail!("{} {}: the grid needs at least two slews and two loads", bench.cell.name, arc.pin);
         }
+        let drive = Drive::of(arc).with_context(|| bench.cell.name.clone())?;
+        if template.name != drive.template() {
+            bail!("{} {} to {}: a {} arc runs on the {} bench, not on {}", bench.cell.name, arc.related_pin, arc.pin, arc.timing_type, drive.template(), template.name);
+        }
         let others: Vec<&str> = bench.cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != arc.pin).collect();
         let side_loads = others.iter().map(|name| format!("Cside_{name} {name} 0 {}", number(loads[0]))).collect::<Vec<_>>().join("\n");
-        let setup = bench.setup(
-            TABLE_OPTIONS,
-            &[
-                ("clock", arc.related_pin.clone()),
-                ("data", arc.data.clone()),
-                ("output", arc.pin.clone()),
-                ("side_loads", side_loads),
-                ("side_sources", String::new()),
-            ],
-        );
+        let setup = match &drive {
+            Drive::ClockEdge => bench.setup(
+                TABLE_OPTIONS,
+                &[
+                    ("clock", arc.related_pin.clone()),
+                    ("data", arc.data.clone()),
+                    ("output", arc.pin.clone()),
+                    ("side_loads", side_loads),
+                    ("side_sources", String::new()),
+                ],
+            ),
+            Drive::Transparent { enable } => {
+                // The data starts high, so a positive arc's output falls at the first data edge.
+                let thresholds = &bench.header.thresholds;
+                let level = |pct: f64| number(bench.vdd() * pct / 100.0);
+                let (fall_edge, rise_edge) = if arc.positive { ("fall", "rise") } else { ("rise", "fall") };
+                let trigger = |edge: &str| level(if edge == "rise" { thresholds.input_rise } else { thresholds.input_fall });
+                bench.setup(
+                    TABLE_OPTIONS,
+                    &[
+                        ("enable", enable.clone()),
+                        ("data", arc.related_pin.clone()),
+                        ("output", arc.pin.clone()),
+                        ("side_loads", side_loads),
+                        ("side_sources", String::new()),
+                        ("data_edge_fall", fall_edge.to_string()),
+                        ("data_edge_rise", rise_edge.to_string()),
+                        ("v_data_fall", trigger(fall_edge)),
+                        ("v_data_rise", trigger(rise_edge)),
+                    ],
+                )
+            }
+        };
         Ok(ClockToQ {
             label: format!("{} {}->{} {}", crate::kit::short_name(&bench.cell.name), arc.related_pin, arc.pin, arc.timing_type),
             cell: crate::kit::short_name(&bench.cell.name).to_string(),
             header: bench.header.clone(),
             arc: arc.clone(),
+            drive,
+            vdd: bench.vdd(),
             slews,
             loads,
             added: [Vec::new(), Vec::new()],
@@ -88,14 +168,26 @@ impl ClockToQ {
             template,
             setup,
             data_ramp: bench.ramp(data_slew, true),
-            clock_ramp_per_slew: bench.ramp(1.0, true),
+            rise_ramp_per_slew: bench.ramp(1.0, true),
+            fall_ramp_per_slew: bench.ramp(1.0, false),
         })
+    }
+
+    pub fn drive(&self) -> &Drive {
+        &self.drive
+    }
+
+    pub fn point(&self, slew: f64, load: f64) -> Point {
+        match self.drive {
+            Drive::ClockEdge => self.clock_point(slew, load),
+            Drive::Transparent { .. } => self.data_point(slew, load),
+        }
     }
 
     /// Edge times and run length for one point. The half period leaves room for the ramp,
     /// the output edge into the load, and the data edge before the next clock.
-    pub fn point(&self, slew: f64, load: f64) -> Point {
-        let clock_ramp = self.clock_ramp_per_slew * slew;
+    fn clock_point(&self, slew: f64, load: f64) -> Point {
+        let clock_ramp = self.rise_ramp_per_slew * slew;
         let settle = 1e-9 + 2.0 * self.data_ramp + 12e3 * load;
         let period = 2.0 * (clock_ramp + settle);
         let start = 0.5e-9;
@@ -111,6 +203,31 @@ impl ClockToQ {
             ("edge_fall", edge_fall),
             ("edge_rise", edge_rise),
             ("tstop", stop),
+            ("tstep", time_step(transition_estimate(load))),
+        ])
+    }
+
+    /// The enable opens at the start, and the data falls and rises once it is settled open. Each
+    /// edge is followed by room for both data ramps and the output edge into the load.
+    fn data_point(&self, slew: f64, load: f64) -> Point {
+        let (fall_ramp, rise_ramp) = (self.fall_ramp_per_slew * slew, self.rise_ramp_per_slew * slew);
+        let settle = 1e-9 + fall_ramp + rise_ramp + 12e3 * load;
+        let start = 0.5e-9;
+        let first = start + self.data_ramp + settle;
+        let second = first + fall_ramp + settle;
+        let (edge_fall, edge_rise) = if self.arc.positive { (first, second) } else { (second, first) };
+        Point::new(&[
+            ("data_slew", slew),
+            ("data_fall_ramp", fall_ramp),
+            ("data_rise_ramp", rise_ramp),
+            ("enable_ramp", self.data_ramp),
+            ("load", load),
+            ("start", start),
+            ("first", first),
+            ("second", second),
+            ("edge_fall", edge_fall),
+            ("edge_rise", edge_rise),
+            ("tstop", second + rise_ramp + settle),
             ("tstep", time_step(transition_estimate(load))),
         ])
     }
@@ -209,7 +326,7 @@ impl Group for ClockToQ {
     }
 
     fn job(&self) -> String {
-        format!("{}/clock_to_q_{}_{}", self.cell, self.arc.related_pin, self.arc.pin)
+        format!("{}/{}_{}_{}", self.cell, self.drive.template(), self.arc.related_pin, self.arc.pin)
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
@@ -242,6 +359,7 @@ impl Group for ClockToQ {
             Phase::Grid => {
                 for ((slew, load), outcome) in self.asked.iter().zip(&outcomes) {
                     let values = four(outcome, &self.header).with_context(|| format!("slew {slew:e}, load {load:e}"))?;
+                    self.drive.followed(outcome, self.vdd, self.arc.positive).with_context(|| format!("slew {slew:e}, load {load:e}"))?;
                     self.values.insert(key(*slew, *load), values);
                 }
             }
@@ -253,6 +371,7 @@ impl Group for ClockToQ {
                 for ((i, j), outcome) in cells.iter().zip(&outcomes) {
                     let (slew, load) = self.centre(*i, *j);
                     let values = four(outcome, &self.header).with_context(|| format!("centre slew {slew:e}, load {load:e}"))?;
+                    self.drive.followed(outcome, self.vdd, self.arc.positive).with_context(|| format!("centre slew {slew:e}, load {load:e}"))?;
                     let centres = judge(&tables, slew, load, &values)?;
                     if centres.iter().any(Centre::miss) {
                         slew_points.push(slew);
@@ -288,14 +407,19 @@ mod tests {
     use std::path::PathBuf;
 
     const CELL: &str = "sky130_fd_sc_hd__dfxtp_2";
+    const LATCH: &str = "sky130_fd_sc_hd__dlxtp_1";
 
     fn bench() -> Bench {
+        bench_of(CELL)
+    }
+
+    fn bench_of(cell: &str) -> Bench {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
         let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
         let header = KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
-        let netlist = Netlist::locate(&root, &kit, Kind::Extracted, CELL).unwrap();
-        let description = crate::cell::Cell::load(&root, CELL).unwrap();
+        let netlist = Netlist::locate(&root, &kit, Kind::Extracted, cell).unwrap();
+        let description = crate::cell::Cell::load(&root, cell).unwrap();
         Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap()
     }
 
@@ -403,5 +527,84 @@ mod tests {
         for name in ["clk_ramp", "data_ramp"] {
             assert!((point.get(name) - 0.5e-9).abs() <= 1e-21, "{name} {}", point.get(name));
         }
+    }
+
+    // TRANSPARENT LATCH
+    fn template(name: &str) -> Arc<Template> {
+        Arc::new(Template::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), name).unwrap())
+    }
+
+    #[test]
+    fn each_arc_gets_its_own_bench() {
+        let latch = bench_of(LATCH);
+        assert_eq!(Drive::of(&latch.cell.arcs[0]).unwrap(), Drive::ClockEdge);
+        assert_eq!(Drive::of(&latch.cell.arcs[1]).unwrap(), Drive::Transparent { enable: "GATE".into() });
+        assert_eq!(Drive::of(&bench().cell.arcs[0]).unwrap().template(), "clock_to_q");
+        let mut open = latch.cell.arcs[1].clone();
+        open.held_high = None;
+        assert!(Drive::of(&open).unwrap_err().to_string().contains("no enable held high"));
+        open.timing_type = "falling_edge".into();
+        assert!(Drive::of(&open).unwrap_err().to_string().contains("falling_edge"));
+        let (grid, loads) = (vec![1e-11, 1.5e-9], vec![0.5e-15, 160e-15]);
+        let error = ClockToQ::new(&latch, template("clock_to_q"), &latch.cell.arcs[1], grid.clone(), loads.clone(), 1e-11).err().unwrap().to_string();
+        assert!(error.contains("runs on the data_to_q bench, not on clock_to_q"), "{error}");
+        assert!(ClockToQ::new(&latch, template("data_to_q"), &latch.cell.arcs[0], grid, loads, 1e-11).is_err());
+    }
+
+    #[test]
+    fn the_enable_opens_before_the_data_moves() {
+        let latch = bench_of(LATCH);
+        let group = ClockToQ::new(&latch, template("data_to_q"), &latch.cell.arcs[1], vec![1e-11, 1.5e-9], vec![0.5e-15, 160e-15], 1e-11).unwrap();
+        assert_eq!(group.job(), "dlxtp_1/data_to_q_D_Q");
+        let point = group.point(1.5e-9, 160e-15);
+        let (fall_ramp, rise_ramp) = (point.get("data_fall_ramp"), point.get("data_rise_ramp"));
+        assert!(point.get("start") + point.get("enable_ramp") < point.get("first"));
+        assert!(point.get("first") + fall_ramp < point.get("second") && point.get("second") + rise_ramp < point.get("tstop"));
+        // positive unate: the output falls at the first data edge, which is a fall
+        assert_eq!((point.get("edge_fall"), point.get("edge_rise")), (point.get("first"), point.get("second")));
+        let mut negative = latch.cell.arcs[1].clone();
+        negative.positive = false;
+        let inverted = ClockToQ::new(&latch, template("data_to_q"), &negative, vec![1e-11, 1.5e-9], vec![0.5e-15, 160e-15], 1e-11).unwrap().point(1.5e-9, 160e-15);
+        assert_eq!((inverted.get("edge_fall"), inverted.get("edge_rise")), (point.get("second"), point.get("first")));
+    }
+
+    #[test]
+    fn the_output_follows_the_data_and_the_enable_stays_high() {
+        // 10% of 1.8 V is 0.18 V
+        let drive = Drive::Transparent { enable: "GATE".into() };
+        let outcome = |before: f64, lowest: f64| -> Outcome { [("q_before".to_string(), before), ("enable_low".to_string(), lowest)].into() };
+        assert!(drive.followed(&outcome(1.621, 1.621), 1.8, true).is_ok());
+        assert!(drive.followed(&outcome(1.619, 1.8), 1.8, true).unwrap_err().to_string().contains("did not follow"));
+        assert!(drive.followed(&outcome(0.179, 1.8), 1.8, false).is_ok());
+        assert!(drive.followed(&outcome(0.181, 1.8), 1.8, false).is_err());
+        assert!(drive.followed(&outcome(1.8, 1.619), 1.8, true).unwrap_err().to_string().contains("GATE fell"));
+        assert!(drive.followed(&[("q_before".to_string(), 1.8)].into(), 1.8, true).is_err());
+        assert!(Drive::ClockEdge.followed(&Outcome::new(), 1.8, true).is_ok());
+    }
+
+    #[test]
+    fn a_transparent_arc_refines_like_a_clock_arc() {
+        let latch = bench_of(LATCH);
+        let mut group = ClockToQ::new(&latch, template("data_to_q"), &latch.cell.arcs[1], vec![1e-11, 0.5e-9, 1.5e-9], vec![0.5e-15, 12e-15, 300e-15], 1e-11).unwrap();
+        let fake = Fake::new(|name, point| {
+            let (slew, load) = (point.get("data_slew"), point.get("load"));
+            Some(match name {
+                "cell_rise" => 3e-10 + 2e3 * load + 0.3 * (slew - 1.0e-9).abs(),
+                "cell_fall" => 2.1e-10 + 2e3 * load + 0.1 * slew,
+                "q_before" => 1.8,
+                "enable_low" => 1.8,
+                _ => 2e-11 + 5e3 * load,
+            })
+        });
+        let scratch = std::env::temp_dir().join(format!("imsettle-transparent-{}", std::process::id()));
+        Engine::new(fake, 2, scratch.clone(), None).run(&mut [&mut group]).unwrap();
+        let tables = group.finish().unwrap();
+        assert_eq!((tables.related_pin.as_str(), tables.timing_type.as_str()), ("D", "combinational"));
+        assert_eq!(tables.added[0], vec![1.0e-9]);
+
+        let mut stuck = ClockToQ::new(&latch, template("data_to_q"), &latch.cell.arcs[1], vec![1e-11, 1.5e-9], vec![0.5e-15, 300e-15], 1e-11).unwrap();
+        let fake = Fake::new(|name, _| Some(if name == "q_before" { 0.0 } else if name == "enable_low" { 1.8 } else { 1e-10 }));
+        let error = format!("{:#}", Engine::new(fake, 2, scratch, None).run(&mut [&mut stuck]).unwrap_err());
+        assert!(error.contains("did not follow the data"), "{error}");
     }
 }

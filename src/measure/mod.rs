@@ -3,6 +3,7 @@ pub mod constraint;
 pub mod fo4;
 pub mod metastability;
 pub mod pins;
+pub mod pulse_width;
 
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;

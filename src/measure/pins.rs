@@ -23,7 +23,8 @@ fn level(on: bool) -> f64 {
 }
 
 /// Times of the state sequence that the templates share: the clock stores the level at t1, the
-/// inputs take their side levels from t2, and the measured move comes at t3.
+/// inputs take their side levels from t2, and the measured move comes at t3. A latch's enable
+/// passes the data from t1 instead, so where it stays high the data's side level is the stored one.
 fn timeline(bench: &Bench) -> [(&'static str, f64); 4] {
     let ramp = bench.ramp(10e-12, true);
     let t1 = 0.5e-9;
@@ -58,19 +59,44 @@ fn loads(bench: &Bench, load: f64) -> String {
     bench.cell.outputs().map(|pin| format!("Cload_{0} {0} 0 {1}", pin.name, number(load))).collect::<Vec<_>>().join("\n")
 }
 
-/// Every move of the clock and data pins, each from both stored levels and both side levels.
-pub fn moves(clock: &str, data: &str) -> Vec<Move> {
+/// Whether a state can stand. While a latch's enable is high its output follows the data, so a
+/// stored level other than the data's is never reached. A flop holds any level.
+pub fn possible(latch: bool, clock_high: bool, data_high: bool, stored: bool) -> bool {
+    !(latch && clock_high && data_high != stored)
+}
+
+/// Every move of the clock and data pins, each from both stored levels and both side levels, where
+/// the state before the move can stand.
+pub fn moves(clock: &str, data: &str, latch: bool) -> Vec<Move> {
     let mut list = Vec::new();
     for pin in [clock, data] {
         for rising in [true, false] {
             for stored in [false, true] {
                 for side in [false, true] {
-                    list.push(Move { pin: pin.to_string(), rising, stored, side });
+                    let (clock_high, data_high) = if pin == clock { (!rising, side) } else { (side, !rising) };
+                    if possible(latch, clock_high, data_high, stored) {
+                        list.push(Move { pin: pin.to_string(), rising, stored, side });
+                    }
                 }
             }
         }
     }
     list
+}
+
+/// Levels of the clock, the data and the stored value of every leakage state that can stand.
+pub fn leakage_states(latch: bool) -> Vec<(bool, bool, bool)> {
+    let mut states = Vec::new();
+    for clock_high in [false, true] {
+        for data_high in [false, true] {
+            for stored in [false, true] {
+                if possible(latch, clock_high, data_high, stored) {
+                    states.push((clock_high, data_high, stored));
+                }
+            }
+        }
+    }
+    states
 }
 
 /// Liberty `when` of a move's state, for the report.
@@ -109,9 +135,9 @@ impl Capacitance {
     pub fn new(bench: &Bench, template: Arc<Template>, clock: &str, data: &str, state: &str, slew: f64, load: f64) -> Capacitance {
         let setup = bench.setup(
             TABLE_OPTIONS,
-            &[("clock", clock.to_string()), ("data", data.to_string()), ("loads", loads(bench, load))],
+            &[("clock", clock.to_string()), ("data", data.to_string()), ("output", state.to_string()), ("loads", loads(bench, load))],
         );
-        let moves = moves(clock, data);
+        let moves = moves(clock, data, bench.cell.latch.is_some());
         let points = moves
             .iter()
             .map(|moved| {
@@ -168,8 +194,11 @@ impl Group for Capacitance {
                 .zip(&outcomes)
                 .filter(|(moved, _)| &moved.pin == pin)
                 .map(|(moved, outcome)| {
+                    let state = when(moved, &self.clock, &self.data, &self.state);
+                    let held = outcome.get("q_before").copied().context("no q_before")?;
+                    kept_state(held, moved.stored, self.vdd).with_context(|| format!("pin {pin} in state {state}: {} did not hold the stored level before the move", self.state))?;
                     let charge = outcome.get(name).copied().with_context(|| format!("no {name}"))?;
-                    Ok(CapacitanceState { when: when(moved, &self.clock, &self.data, &self.state), rising: moved.rising, farads: charge.abs() / self.vdd })
+                    Ok(CapacitanceState { when: state, rising: moved.rising, farads: charge.abs() / self.vdd })
                 })
                 .collect::<Result<Vec<_>>>()?;
             let (rise, fall) = worst(&states).with_context(|| format!("pin {pin}"))?;
@@ -241,14 +270,7 @@ impl Leakage {
         let state_setup = bench.setup(TABLE_OPTIONS, &base);
         base.push(("output", state.to_string()));
         let operating_base = (*bench.setup(LEAKAGE_OPTIONS, &base)).clone();
-        let mut states = Vec::new();
-        for clock_high in [false, true] {
-            for data_high in [false, true] {
-                for stored in [false, true] {
-                    states.push((clock_high, data_high, stored));
-                }
-            }
-        }
+        let states = leakage_states(bench.cell.latch.is_some());
         // The state stands from t3 on; the inner voltages are read just before the end.
         let stop = t3(bench);
         let points = states
@@ -484,10 +506,54 @@ mod tests {
 
     #[test]
     fn every_move_of_both_pins() {
-        let list = moves("CLK", "D");
+        let list = moves("CLK", "D", false);
         assert_eq!(list.len(), 16);
         assert_eq!(when(&list[0], "CLK", "D", "Q"), "!D&!Q");
         assert_eq!(when(&list[15], "CLK", "D", "Q"), "CLK&Q");
+    }
+
+    fn named(list: &[Move], pin: &str, rising: bool) -> Vec<String> {
+        list.iter().filter(|moved| moved.pin == pin && moved.rising == rising).map(|moved| when(moved, "GATE", "D", "Q")).collect()
+    }
+
+    #[test]
+    fn a_latch_moves_only_from_states_that_stand() {
+        let list = moves("GATE", "D", true);
+        assert_eq!(list.len(), 12);
+        // the enable rises from a closed latch in every state, and falls only where Q equals D
+        assert_eq!(named(&list, "GATE", true), ["!D&!Q", "D&!Q", "!D&Q", "D&Q"]);
+        assert_eq!(named(&list, "GATE", false), ["!D&!Q", "D&Q"]);
+        // with the enable high, D moves away from the level that Q followed
+        assert_eq!(named(&list, "D", true), ["!GATE&!Q", "GATE&!Q", "!GATE&Q"]);
+        assert_eq!(named(&list, "D", false), ["!GATE&!Q", "!GATE&Q", "GATE&Q"]);
+        assert_eq!(moves("GATE", "D", false).len(), 16);
+    }
+
+    #[test]
+    fn a_latch_leaks_in_six_states_and_a_flop_in_eight() {
+        let name = |(clock, data, stored): (bool, bool, bool)| format!("{}{}{}", u8::from(clock), u8::from(data), u8::from(stored));
+        let flop: Vec<String> = leakage_states(false).into_iter().map(name).collect();
+        assert_eq!(flop, ["000", "001", "010", "011", "100", "101", "110", "111"]);
+        let latch: Vec<String> = leakage_states(true).into_iter().map(name).collect();
+        assert_eq!(latch, ["000", "001", "010", "011", "100", "111"]);
+    }
+
+    #[test]
+    fn the_kind_of_cell_comes_from_its_description() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        for (cell, states, moved) in [("dfxtp_2", 8, 16), ("dlxtp_1", 6, 12)] {
+            let latch = crate::cell::Cell::load(&root, cell).unwrap().latch.is_some();
+            assert_eq!((leakage_states(latch).len(), moves("C", "D", latch).len()), (states, moved), "{cell}");
+        }
+    }
+
+    #[test]
+    fn only_an_open_latch_forbids_a_stored_level() {
+        assert!(possible(true, false, true, false));
+        assert!(possible(true, true, true, true));
+        assert!(!possible(true, true, true, false));
+        assert!(!possible(true, true, false, true));
+        assert!(possible(false, true, false, true));
     }
 
     #[test]
