@@ -208,7 +208,7 @@ impl PulseWidth {
         }
         let end = get("q_end")?;
         let captured = captured(end, output_rising, self.vdd).with_context(|| format!("after a pulse of {:.4} ps", width * 1e12))?;
-        Ok(Judged { offset: width, captured, delay: None, low: get("q_low")?, high: get("q_high")? })
+        Ok(Judged { offset: width, captured, delay: None, closing: None, low: get("q_low")?, high: get("q_high")? })
     }
 
     pub fn finish(&self) -> Result<PulseWidths> {
