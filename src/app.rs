@@ -134,7 +134,7 @@ fn first(index: &[f64]) -> Result<f64> {
 pub fn measure(options: &Options) -> Result<()> {
     let timer = Timer::start("measure")?;
     let shipped = options.shipped()?;
-    let clock_template = Arc::new(Template::load(&options.root, "clock_to_q")?);
+    let pulse_template = Arc::new(Template::load(&options.root, "pulse_width")?);
     let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
     let state_template = Template::load(&options.root, "leakage_state")?;
     let leakage_template = Arc::new(Template::load(&options.root, "leakage")?);
@@ -148,26 +148,36 @@ pub fn measure(options: &Options) -> Result<()> {
         leakage: pins::Leakage,
         constraints: CellConstraints,
         metastability: Vec<Metastability>,
+        pulses: Vec<crate::measure::pulse_width::PulseWidth>,
     }
     let mut work = Vec::new();
     for cell in &options.cells {
         let bench = options.bench(&shipped, cell)?;
-        let mut arcs = Vec::new();
-        let mut first_grid = None;
-        for arc in &bench.cell.arcs {
-            let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
-            arcs.push(ClockToQ::new(&bench, clock_template.clone(), arc, grid.index_1.clone(), grid.index_2.clone(), first(&grid.index_1)?)?);
-            first_grid.get_or_insert(grid);
-        }
-        let arc = bench.cell.arcs.first().with_context(|| format!("{cell} lists no clock arc"))?;
-        let grid = first_grid.context("no clock arc grid")?;
+        let first_arc = bench.cell.arcs.first().with_context(|| format!("{cell} lists no clock arc"))?;
+        let grid = shipped.table(cell, &first_arc.pin, &first_arc.related_pin, &first_arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
         let (slew, load) = (first(&grid.index_1)?, first(&grid.index_2)?);
+        let mut arcs = Vec::new();
+        for arc in &bench.cell.arcs {
+            let drive = crate::measure::clock_to_q::Drive::of(arc)?;
+            let template = Arc::new(Template::load(&options.root, drive.template())?);
+            let arc_grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
+            // the data edge of a clock arc, or the enable that opens a transparent one, at the first slew
+            arcs.push(ClockToQ::new(&bench, template, arc, arc_grid.index_1.clone(), arc_grid.index_2.clone(), slew)?);
+        }
+        let arc = first_arc;
         let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
         let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;
         let constraint_template = if bench.cell.latch.is_some() { latch_constraint.clone() } else { flop_constraint.clone() };
         let constraints = constraint_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)?;
         let metastability = metastability_groups(&bench, &shipped, constraint_template, &grid.index_2, &["rise", "fall"])?;
-        work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability });
+        let mut pulses = Vec::new();
+        for pulse in &bench.cell.pulses {
+            let name = if pulse.level == "high" { "rise_constraint" } else { "fall_constraint" };
+            let pulse_grid = shipped.table(cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, Axes::Related)?.table;
+            let pulse_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
+            pulses.push(crate::measure::pulse_width::PulseWidth::new(&bench, pulse_template.clone(), pulse, pulse_grid.index_1.clone(), slew, pulse_load)?);
+        }
+        work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability, pulses });
     }
 
     // FO4 OF THE CORNER
@@ -185,6 +195,9 @@ pub fn measure(options: &Options) -> Result<()> {
             groups.push(&mut item.capacitance);
             groups.push(&mut item.leakage);
             groups.push(&mut item.constraints);
+            for pulse in item.pulses.iter_mut() {
+                groups.push(pulse);
+            }
         }
         engine.run(&mut groups)?;
     }
@@ -220,6 +233,7 @@ pub fn measure(options: &Options) -> Result<()> {
             capacitance: item.capacitance.finish()?,
             leakage: item.leakage.finish()?,
             constraints: item.constraints.finish()?,
+            pulses: item.pulses.iter().map(|pulse| pulse.finish()).collect::<Result<_>>()?,
             stages: vec![stage.clone()],
         };
         let path = options.results(&item.bench.cell.name);

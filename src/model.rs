@@ -131,6 +131,11 @@ fn check_arcs(description: &Description, results: &Results) -> Result<()> {
             }
         }
     }
+    for pulse in &description.pulses {
+        if !results.pulses.iter().any(|found| found.pin == pulse.pin && found.level == pulse.level) {
+            bail!("results of {}: section pulses has no {} of {} {}", results.cell, pulse.timing_type, pulse.pin, pulse.level);
+        }
+    }
     for constraint in &description.constraints {
         for name in ["rise_constraint", "fall_constraint"] {
             if !results.constraints.iter().any(|table| table.pin == constraint.pin && table.related_pin == constraint.related_pin && table.timing_type == constraint.timing_type && table.table == name) {
@@ -198,6 +203,16 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
                 timing_sense: Some(arc.timing_sense.clone()),
                 when: None,
                 tables: arc.tables.iter().map(|(name, table)| NamedTable { name: name.clone(), axes: Axes::SlewLoad, table: table.clone() }).collect(),
+            });
+        }
+        for pulse in results.pulses.iter().filter(|pulse| pulse.pin == role.name) {
+            let name = if pulse.level == "high" { "rise_constraint" } else { "fall_constraint" };
+            pin.timing.push(Timing {
+                related_pin: pulse.pin.clone(),
+                timing_type: pulse.timing_type.clone(),
+                timing_sense: None,
+                when: None,
+                tables: vec![NamedTable { name: name.to_string(), axes: Axes::Related, table: pulse.table.clone() }],
             });
         }
         for constraint in description.constraints.iter().filter(|constraint| constraint.pin == role.name) {

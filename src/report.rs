@@ -153,6 +153,21 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
             }
         }
     }
+    // PULSE WIDTHS
+    if all.iter().any(|results| !results.pulses.is_empty()) {
+        summary.push_str("\n## Pulse width\n\nOur value is the shortest pulse, between its 50% crossings, after which the output keeps the new level, the larger of the two levels stored.\n\n| cell | pin | level | slew ns | shipped ps | measured ps |\n|---|---|---|---|---|---|\n");
+        for results in all {
+            for pulse in &results.pulses {
+                let name = if pulse.level == "high" { "rise_constraint" } else { "fall_constraint" };
+                let theirs = shipped.table(&results.cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, crate::liberty::Axes::Related)?.table;
+                for (slew, row) in theirs.index_1.iter().zip(&theirs.values) {
+                    let ours = pulse.table.at(*slew, 0.0).with_context(|| format!("{} {}: the kit's slew {slew:e} lies outside our grid", results.cell, pulse.pin))?;
+                    writeln!(summary, "| {} | {} | {} | {:.3} | {:.2} | {:.2} |", results.cell, pulse.pin, pulse.level, slew * 1e9, row[0] * 1e12, ours * 1e12)?;
+                }
+            }
+        }
+    }
+
     // CONSTRAINTS
     let mut classes: Vec<(&'static str, f64)> = Vec::new();
     for results in all {
