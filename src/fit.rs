@@ -103,6 +103,21 @@ pub fn fit_where(points: &[Point], settled: f64, pushed: &[bool]) -> Result<Fit>
     if !(tau > 0.0) {
         bail!("no resolution: the steepest window, {:e} s to {:e} s, has the slope {:e}, which is not negative", window[0].distance, window[WINDOW - 1].distance, -tau);
     }
+    // SOLVER FLOOR
+    // Near the metastable point the delay falls with every step away from it. Where it rises or stays
+    // between two neighbours that both pass the filter, the solver's error is above the step, and
+    // the steepest window would fit that noise.
+    for (pair, marked) in sorted.windows(2).zip(marks.windows(2)) {
+        if marked[0] && marked[1] && !(pair[1].delay < pair[0].delay) {
+            bail!(
+                "the delay does not fall with the distance: {:e} s at {:e} s, then {:e} s at {:e} s; the solver's error is above the step there",
+                pair[0].delay,
+                pair[0].distance,
+                pair[1].delay,
+                pair[1].distance
+            );
+        }
+    }
     let t0 = 2.0 * (intercept / tau).exp();
     if !(t0.is_finite() && t0 > 0.0) {
         bail!("T0 = 2 exp({intercept:e} / {tau:e}) is out of range");
@@ -365,6 +380,26 @@ mod tests {
         points[4].delay = 100.0 * PS;
         let error = fit(&points, 500.0 * PS).unwrap_err().to_string();
         assert!(error.contains("8 of 9"), "{error}");
+    }
+
+    #[test]
+    fn a_delay_that_does_not_fall_between_fitted_neighbours_fails() {
+        // the fourth point a hair above, at and a hair below the third
+        let line = on_line(400.0 * PS, 20.0 * PS, &[-34.0, -33.0, -32.0, -31.0, -30.0, -29.0]);
+        for (shift, fails) in [(1e-3 * PS, true), (0.0, true), (-1e-3 * PS, false)] {
+            let mut points = line.clone();
+            points[3].delay = points[2].delay + shift;
+            let result = fit(&points, 300.0 * PS);
+            assert_eq!(result.is_err(), fails, "{shift:e}: {result:?}");
+            if fails {
+                let error = result.unwrap_err().to_string();
+                assert!(error.contains("does not fall") && error.contains(&format!("{:e}", points[3].distance)), "{error}");
+            }
+        }
+        // a rise next to a point that the filter leaves out is not fitted, so it stands
+        let mut points = line.clone();
+        points[5].delay = 100.0 * PS;
+        assert!(fit(&points, 300.0 * PS).is_ok());
     }
 
     #[test]

@@ -86,11 +86,22 @@ pub struct Timeline {
     pub stop: f64,
 }
 
-pub fn timeline(x: f64, clock_ramp: f64, clock_fall: f64, data_ramp: f64, clock_share: f64, data_share: f64, load: f64) -> Timeline {
+/// Ramps of the edges that only set a state before the timed edges: the first clock edge and its
+/// fall, and the data's move to its prior level (a latch: its move back once closed). They take the
+/// ramps of the grid's first slews at every point, so that a slow point does not spend its time on
+/// edges that nothing is measured from; at the first slews they equal the timed ramps.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct SetRamps {
+    pub clock_rise: f64,
+    pub clock_fall: f64,
+    pub data: f64,
+}
+
+pub fn timeline(x: f64, clock_ramp: f64, data_ramp: f64, set: SetRamps, clock_share: f64, data_share: f64, load: f64) -> Timeline {
     let first = 0.2e-9;
-    let before = first + clock_ramp + 0.5e-9;
-    let fall = before + data_ramp + 0.3e-9;
-    let earliest = fall + clock_fall + 0.5e-9;
+    let before = first + set.clock_rise + 0.5e-9;
+    let fall = before + set.data + 0.3e-9;
+    let earliest = fall + set.clock_fall + 0.5e-9;
     let clock_threshold = earliest + (clock_ramp * clock_share).max(x + data_ramp * data_share);
     let capture = clock_threshold - clock_ramp * clock_share;
     let moved = clock_threshold - x - data_ramp * data_share;
@@ -131,14 +142,14 @@ pub struct LatchTimeline {
     pub stop: f64,
 }
 
-pub fn latch_timeline(x: f64, close_ramp: f64, data_ramp: f64, close_share: f64, data_share: f64, load: f64) -> LatchTimeline {
+pub fn latch_timeline(x: f64, close_ramp: f64, data_ramp: f64, set: SetRamps, close_share: f64, data_share: f64, load: f64) -> LatchTimeline {
     let before = 0.2e-9;
-    let earliest = before + data_ramp + 0.5e-9;
+    let earliest = before + set.data + 0.5e-9;
     let close_threshold = earliest + (close_ramp * close_share).max(x + data_ramp * data_share);
     let close = close_threshold - close_ramp * close_share;
     let moved = close_threshold - x - data_ramp * data_share;
     let back = (close + close_ramp).max(moved + data_ramp) + SETTLE;
-    let stop = back + data_ramp + SETTLE + 12e3 * load;
+    let stop = back + set.data + SETTLE + 12e3 * load;
     LatchTimeline { before, close, moved, back, read: stop - 20e-12, stop }
 }
 
@@ -366,6 +377,15 @@ impl ConstraintTable {
         (self.header.ramp(clock_slew, true), self.header.ramp(clock_slew, false), self.header.ramp(data_slew, self.kind.rising))
     }
 
+    /// Ramps of the state-setting edges: those of the first slews of the grid, the data's in the
+    /// direction of its move to the prior level (a latch: of its move back, the same pair of levels).
+    fn set_ramps(&self) -> SetRamps {
+        let (clock_slew, data_slew) = self.first_slews();
+        let (initial, prior, last) = self.kind.levels();
+        let rising = if self.kind.latch { self.kind.last() > last } else { prior > initial };
+        SetRamps { clock_rise: self.header.ramp(clock_slew, true), clock_fall: self.header.ramp(clock_slew, false), data: self.header.ramp(data_slew, rising) }
+    }
+
     /// Point parameters of an offset in the constraint's own sense.
     pub fn point(&self, offset: f64, clock_slew: f64, data_slew: f64) -> Point {
         let (clock_ramp, clock_fall, data_ramp) = self.ramps(clock_slew, data_slew);
@@ -373,8 +393,9 @@ impl ConstraintTable {
         // share of a ramp before its threshold crossing; a falling ramp crosses its threshold late
         let data_share = if self.kind.rising { thresholds.input_rise / 100.0 } else { 1.0 - thresholds.input_fall / 100.0 };
         let x = if self.kind.setup() { offset } else { -offset };
+        let set = self.set_ramps();
         if self.kind.latch {
-            let times = latch_timeline(x, clock_fall, data_ramp, 1.0 - thresholds.input_fall / 100.0, data_share, self.load);
+            let times = latch_timeline(x, clock_fall, data_ramp, set, 1.0 - thresholds.input_fall / 100.0, data_share, self.load);
             let (initial, prior, last) = self.kind.levels();
             let level = |high: bool| if high { 1.0 } else { 0.0 };
             return Point::new(&[
@@ -383,6 +404,7 @@ impl ConstraintTable {
                 ("data_slew", data_slew),
                 ("clk_ramp", clock_fall),
                 ("data_ramp", data_ramp),
+                ("set_data", set.data),
                 ("load", self.load),
                 ("initial", level(initial)),
                 ("prior", level(prior)),
@@ -397,7 +419,7 @@ impl ConstraintTable {
                 ("tstep", TIME_STEP),
             ]);
         }
-        let times = timeline(x, clock_ramp, clock_fall, data_ramp, thresholds.input_rise / 100.0, data_share, self.load);
+        let times = timeline(x, clock_ramp, data_ramp, set, thresholds.input_rise / 100.0, data_share, self.load);
         let (initial, prior, last) = self.kind.levels();
         let level = |high: bool| if high { 1.0 } else { 0.0 };
         Point::new(&[
@@ -405,8 +427,10 @@ impl ConstraintTable {
             ("clk_slew", clock_slew),
             ("data_slew", data_slew),
             ("clk_ramp", clock_ramp),
-            ("clk_fall", clock_fall),
             ("data_ramp", data_ramp),
+            ("set_rise", set.clock_rise),
+            ("set_fall", set.clock_fall),
+            ("set_data", set.data),
             ("load", self.load),
             ("initial", level(initial)),
             ("prior", level(prior)),
@@ -900,28 +924,42 @@ mod tests {
         assert!(latch("hold_falling", false).target());
     }
 
+    /// State-setting ramps equal to the timed ones, and short against long timed ramps.
+    fn set_cases(ramp: f64) -> [SetRamps; 2] {
+        [SetRamps { clock_rise: ramp, clock_fall: ramp, data: ramp }, SetRamps { clock_rise: 16.7e-12, clock_fall: 16.7e-12, data: 16.7e-12 }]
+    }
+
     #[test]
     fn the_latch_timeline_closes_at_the_offset_and_moves_back_after() {
         let ramp = 2.5e-9;
-        for x in [-6e-9, 0.0, 0.05e-9, 6e-9] {
-            let t = latch_timeline(x, ramp, ramp, 0.5, 0.5, 1.5e-15);
-            assert!(t.before + ramp < t.moved && t.before + ramp < t.close, "{x}: {t:?}");
-            assert!(((t.close + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
-            assert!(t.back > t.close + ramp && t.back > t.moved + ramp && t.read > t.back + ramp && t.stop > t.read);
+        for set in set_cases(ramp) {
+            for x in [-6e-9, 0.0, 0.05e-9, 6e-9] {
+                let t = latch_timeline(x, ramp, ramp, set, 0.5, 0.5, 1.5e-15);
+                assert!(t.before + set.data < t.moved && t.before + set.data < t.close, "{x}: {t:?}");
+                assert!(((t.close + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
+                assert!(t.back > t.close + ramp && t.back > t.moved + ramp && t.read > t.back + set.data && t.stop > t.read);
+            }
         }
+        // short state-setting ramps shorten the slowest point
+        let [slow, fast] = set_cases(ramp).map(|set| latch_timeline(0.0, ramp, ramp, set, 0.5, 0.5, 1.5e-15).stop);
+        assert!(fast < slow - 4e-9, "{fast:e} against {slow:e}");
     }
 
     #[test]
     fn the_timeline_keeps_every_event_in_order() {
         let ramp = 2.5e-9;
-        for x in [-6e-9, -0.1e-9, 0.0, 0.05e-9, 6e-9] {
-            let t = timeline(x, ramp, ramp, ramp, 0.5, 0.5, 1.5e-15);
-            assert!(t.first + ramp < t.before && t.before + ramp < t.fall && t.fall + ramp < t.capture, "{x}: {t:?}");
-            assert!(t.fall + ramp < t.moved, "{x}: {t:?}");
-            // the offset between the two threshold crossings is exactly x
-            assert!(((t.capture + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
-            assert!(t.read > t.capture + ramp && t.read > t.moved + ramp && t.stop > t.read);
+        for set in set_cases(ramp) {
+            for x in [-6e-9, -0.1e-9, 0.0, 0.05e-9, 6e-9] {
+                let t = timeline(x, ramp, ramp, set, 0.5, 0.5, 1.5e-15);
+                assert!(t.first + set.clock_rise < t.before && t.before + set.data < t.fall && t.fall + set.clock_fall < t.capture, "{x}: {t:?}");
+                assert!(t.fall + set.clock_fall < t.moved, "{x}: {t:?}");
+                // the offset between the two threshold crossings is exactly x
+                assert!(((t.capture + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
+                assert!(t.read > t.capture + ramp && t.read > t.moved + ramp && t.stop > t.read);
+            }
         }
+        let [slow, fast] = set_cases(ramp).map(|set| timeline(0.0, ramp, ramp, set, 0.5, 0.5, 1.5e-15).stop);
+        assert!(fast < slow - 7e-9, "{fast:e} against {slow:e}");
     }
 
     fn point(offset: f64, captured: bool) -> Judged {
