@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan.
-They worked concrete cases through it and reported only faults they could show. Every finding changed
-the plan. A second reading of the plan and the specification added case S1. The table keeps, for each
-finding, the failing case, its severity, the fix and what covers it now. "Not covered yet" names the
-part of the work that will cover it.
+The faults found in the plan before any design work, with case S1 from a second reading of the
+plan and the specification, and the findings of the work since. Each row keeps the failing case, its
+severity, the fix and what covers it now. "Not covered yet" names the part of the work that will
+cover it.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +23,10 @@ part of the work that will cover it.
      - The latch is timed from its data: pushout uses the D to Q delay, the offset is measured to the
        closing GATE edge, and the fit uses the delay from the closing edge over points where Q crosses
        after it.
-     - Not covered yet. Comes with the dlxtp_1 cell (``plan:cell:sky130_fd_sc_hd__dlxtp_1``).
+     - ``measure::constraint::tests::a_latch_holds_the_prior_level_before_a_hold_and_moves_back_after_a_setup``,
+       ``measure::constraint::tests::the_latch_timeline_closes_at_the_offset_and_moves_back_after`` and
+       ``measure::metastability::tests::a_latch_point_that_crossed_before_the_close_is_never_fitted``;
+       the dlxtp_1 constraint and metastability runs of ``imsettle run --cells dfxtp_2,dlxtp_1``.
    * - R2
      - dfrtp_1 removal: the correct outcome leaves Q at 0, so there is no Q edge and the pushout
        reference fails. The same holds for SET_B removal and the DE arcs of edfxtp_1.
@@ -87,7 +89,7 @@ part of the work that will cover it.
      - Stop at 1e-16 s; fitted points lie at least ten bracket widths from t_m.
      - ``search::tests::the_metastable_point_stops_under_its_bracket_of_a_tenth_of_a_femtosecond`` and
        ``measure::metastability::tests::fitted_points_clear_the_bracket_by_ten_widths``. The check at
-       reltol=1e-7 is row R15.
+       reltol=1e-7 and 1e-8 is row R15.
    * - R9
      - 72 constraint searches packed into decks of 40 gave two processes a round, and a one-point t_m
        round waited for a 24 s deck, so 8 cores ran no faster than 2.
@@ -146,11 +148,14 @@ part of the work that will cover it.
        ``imsettle metastability --edges rise`` rebuilds them with the setup search that seeds them.
      - The feedback-length fault entry of ``signoff/imsettle.toml``.
    * - R15
-     - The check of R8 at reltol=1e-7 moved the metastable point of dfxtp_2 by 3.3e-14 s (rise) and
-       -2.7e-15 s (fall) from reltol=1e-6, hundreds of times the 1e-16 s bracket, so the point is
-       decided by the tolerance long before the solver's resolution.
-     - low
-     - None. Each sweep is taken at the tolerance of its own point, and tau moved by 1.7% (rise) and
-       1.9% (fall) between the two tolerances, inside the 25% of the denser check.
-     - One run of ``imsettle metastability --cells dfxtp_2`` with the tolerance changed, named in the
-       closing note of the metastability work.
+     - At reltol=1e-6 the metastable point of each cell moved by about 3e-14 s against reltol=1e-8,
+       three times the 0.01 ps step, and the dlxtp_1 fall sweep rose between 0.03 and 0.04 ps, so the
+       steepest window fitted solver noise: tau 112.8 ps against 61.0 ps at reltol=1e-8.
+     - high
+     - The metastable point and its sweeps run at reltol=1e-8 abstol=1e-16 vntol=1e-10. From reltol=1e-7
+       to 1e-8 the point moved by 6e-15 to 9e-15 s and the sweep delays by at most 5.2 ps near t_m, and
+       reltol=1e-9 stops with "timestep too small". The fit refuses a sweep whose delay does not fall
+       between two neighbouring fitted points.
+     - ``fit::tests::a_delay_that_does_not_fall_between_fitted_neighbours_fails``; the comparison ran
+       ``imsettle metastability --cells dfxtp_2,dlxtp_1`` with the tolerance changed in a scratch copy,
+       at reltol=1e-7, 1e-8 and 1e-9.

@@ -148,7 +148,11 @@ A constraint is searched in its own sense: a larger offset gives the cell more t
 offset runs from the data's 50% crossing to the clock's, positive when data leads. For hold it runs
 from the clock's crossing to the data's, positive when data changes after the clock. The bench
 (``templates/constraint.sp``) stores the other level with a first clock edge, so every capture is an
-edge of Q, and Q carries the second load index of the clock arc (1.45 fF for dfxtp_2).
+edge of Q, and Q carries the second load index of the clock arc (1.45 fF for dfxtp_2). Only the
+capture edge and the data's move at the offset take the point's slews. The edges before them, which
+only set the stored level, take the ramps of the grid's first slews, so a point at 1.5 ns slews does
+not spend 7.5 ns on them. This cut the measure of dfxtp_2 and dlxtp_1 from 3786 to 3059 CPU s
+(``imsettle measure --cells dfxtp_2,dlxtp_1 --workers 7`` before and after, on 2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -209,10 +213,17 @@ Metastability
 -------------
 
 At the first slews of each D edge, the metastable point t_m is bisected on the setup bench under
-pass-fail at ``reltol=1e-6 abstol=1e-15 vntol=1e-9``. It starts from the 0.1 ps pass-fail bracket of
+pass-fail at ``reltol=1e-8 abstol=1e-16 vntol=1e-10``. It starts from the 0.1 ps pass-fail bracket of
 the setup search at the same slews and stops under 1e-16 s. Clock-to-Q is then simulated at 9 points
 a level at distances of 10, 1, 0.1 and 0.01 ps steps beyond t_m on the capture side. Every point must
 lie at least ten bracket widths from t_m.
+
+The tolerance is set by the 0.01 ps step. At ``reltol=1e-6`` the metastable point of each cell moved
+by about 3e-14 s against ``reltol=1e-8``, three steps, and the dlxtp_1 fall sweep rose between 0.03
+and 0.04 ps, so the steepest window fitted noise (tau 112.8 ps against 61 ps). From ``reltol=1e-7``
+to ``1e-8`` the point moved by 6e-15 to 9e-15 s and every sweep fell steadily, and at ``reltol=1e-9``
+ngspice stops with "timestep too small". The fit refuses a sweep whose delay does not fall between
+two neighbouring fitted points, because there the solver's error is above the step.
 
 The fit follows On Metastability Resilience of Multi-Gate MOSFETs, section II. A least-squares line of
 delay against ln(distance) is fitted over every window of five consecutive points whose delay is more

@@ -6,9 +6,9 @@ use crate::engine::{Group, Outcome, Request};
 use crate::search::{Criterion, Found, Judged, Search, Settings};
 
 /// Tolerances of the metastable point and the sweeps near it.
-pub const META_OPTIONS: &str = "reltol=1e-6 abstol=1e-15 vntol=1e-9";
-/// The metastable point's bisection stops at this bracket. The solver resolves about 1e-17 s at these
-/// tolerances, so a finer bracket would be decided by solver error.
+pub const META_OPTIONS: &str = "reltol=1e-8 abstol=1e-16 vntol=1e-10";
+/// The metastable point's bisection stops at this bracket. The tolerances decide the point to a few
+/// 1e-15 s (it moved by under 1e-14 s from reltol=1e-7 to 1e-8), so a finer bracket adds nothing.
 pub const META_RESOLUTION: f64 = 1e-16;
 /// Every fitted point lies at least this many bracket widths from the metastable point.
 pub const CLEARANCE: f64 = 10.0;
