@@ -13,6 +13,7 @@ use crate::measure::metastability::Metastability;
 use crate::measure::{Bench, clock_to_q::ClockToQ, constraint::{CellConstraints, ConstraintTable}, pins};
 use crate::models;
 use crate::netlist::{Kind, Netlist};
+use crate::progress;
 use crate::results::{self, Fo4Results, MetaResults, Results, Stage};
 
 pub struct Options {
@@ -87,7 +88,9 @@ impl Options {
 
     pub fn engine(&self) -> Engine<Ngspice> {
         let build = self.build();
-        Engine::new(Ngspice, self.workers, build.join("runs").join(&self.corner.name), Some(Cache::new(build.join("cache"))))
+        let mut engine = Engine::new(Ngspice, self.workers, build.join("runs").join(&self.corner.name), Some(Cache::new(build.join("cache"))));
+        engine.progress = progress::Mode::of_stdout();
+        engine
     }
 
     pub fn bench(&self, shipped: &KitLibrary, cell: &str) -> Result<Bench> {

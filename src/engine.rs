@@ -3,10 +3,12 @@ use std::collections::{BTreeMap, HashMap};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::{Arc, Mutex, mpsc};
+use std::time::Instant;
 
 use crate::deck::{self, Point, Reading, Setup, Template};
 use crate::interrupt;
 use crate::netlist::hash_bytes;
+use crate::progress::{self, Mode, Progress};
 
 pub type Outcome = BTreeMap<String, f64>;
 
@@ -104,7 +106,7 @@ fn settle(deck: &DeckJob, simulate: impl Fn(&DeckJob) -> Result<String>) -> Resu
                 let step = finer.params.get_mut("tstep").with_context(|| format!("{place}: time step too small, and the point has no tstep to divide"))?;
                 *step /= 10.0;
                 let rerun = DeckJob { template: deck.template.clone(), setup: deck.setup.clone(), points: vec![finer], folder: deck.folder.join(format!("rerun-{number}")) };
-                println!("  {place}: time step too small, run again with a tenth of its tstep in {}", rerun.folder.display());
+                progress::say(&format!("  {place}: time step too small, run again with a tenth of its tstep in {}", rerun.folder.display()));
                 match read(&rerun, &simulate(&rerun)?)?.pop() {
                     Some(Reading::Done(outcome)) => outcome,
                     _ => bail!("{place}: time step too small, and again with a tenth of its tstep in {}", rerun.folder.join("deck.sp").display()),
@@ -211,6 +213,9 @@ pub struct Engine<S: Simulator> {
     pub runs: PathBuf,
     pub cache: Option<Arc<Cache>>,
     pub stats: Stats,
+    /// Lines unless the caller sets Bars, because bars are drawn past the capture of test output
+    pub progress: Mode,
+    started: Instant,
 }
 
 struct Round {
@@ -228,7 +233,7 @@ enum Message {
 
 impl<S: Simulator + 'static> Engine<S> {
     pub fn new(simulator: S, workers: usize, runs: PathBuf, cache: Option<Cache>) -> Engine<S> {
-        Engine { simulator: Arc::new(simulator), workers: workers.max(1), runs, cache: cache.map(Arc::new), stats: Stats::default() }
+        Engine { simulator: Arc::new(simulator), workers: workers.max(1), runs, cache: cache.map(Arc::new), stats: Stats::default(), progress: Mode::Lines, started: Instant::now() }
     }
 
     /// Run every group to its end. Groups advance independently; a failed point stops the whole run.
@@ -240,6 +245,7 @@ impl<S: Simulator + 'static> Engine<S> {
         let mut finished = vec![false; groups.len()];
         let mut in_flight = 0usize;
         let mut idle: Vec<usize> = (0..groups.len()).rev().collect();
+        let mut progress = Progress::new(self.progress, self.started, groups.iter().map(|group| group.name()).collect());
 
         loop {
             // PROPOSE
@@ -248,7 +254,7 @@ impl<S: Simulator + 'static> Engine<S> {
                 if requests.is_empty() {
                     finished[index] = true;
                     let (points, simulated, number) = counts[index];
-                    println!("  {}: {points} points, {simulated} simulated, {number} rounds", groups[index].name());
+                    progress.finish(index, &format!("  {}: {points} points, {simulated} simulated, {number} rounds", groups[index].name()));
                     continue;
                 }
                 counts[index].2 += 1;
@@ -278,6 +284,7 @@ impl<S: Simulator + 'static> Engine<S> {
                 }
                 counts[index].0 += round.requests.len();
                 counts[index].1 += waiting.len();
+                progress.round(index, number, round.requests.len(), round.requests.len() - waiting.len());
 
                 // PACK
                 // With every worker busy, the round is still split for all of them, so that it
@@ -343,6 +350,7 @@ impl<S: Simulator + 'static> Engine<S> {
             if outcomes.len() != slots.len() {
                 bail!("{}: {} points sent, {} results read", folder.display(), slots.len(), outcomes.len());
             }
+            progress.deck(group, slots.len());
             for (slot, outcome) in slots.into_iter().zip(outcomes) {
                 round.outcomes[slot] = Some(outcome);
             }

@@ -14,6 +14,7 @@ pub mod measure;
 pub mod models;
 pub mod netlist;
 pub mod plot;
+pub mod progress;
 pub mod results;
 pub mod search;
 pub mod table;

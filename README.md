@@ -36,8 +36,15 @@ The method, with every bound, is in `doc/method.rst`.
 `run` does `measure`, `model`, `report` and `verify` in order; each can be run alone, and each
 subcommand's `--help` gives an example. `imsettle metastability --edges rise` rebuilds the metastability
 results alone, and `imsettle verify --checks committed_tau` runs some checks only. Ctrl-C or SIGTERM ends every running ngspice process and exits
-with status 130 or 143, leaving no partial output, and the next run takes up the cached points. The
-outputs are:
+with status 130 or 143, leaving no partial output, and the next run takes up the cached points.
+
+While simulating, a terminal shows one bar for each running group, with its points done of the
+points proposed so far (the total grows as adaptive searches propose rounds), its round and the
+seconds since simulation began. When the output is not a terminal, as in a CI log or a pipe, a plain
+line is printed instead for every round that goes to ngspice
+(`  dfxtp_2 constraints: round N, DONE of PLANNED points, SECONDS s`). Rounds taken whole from the
+cache print no such line. Every group ends with a line giving its points, simulated points and rounds.
+None of this reaches the results or the Liberty file. The outputs are:
 
 | path | contents |
 |---|---|
