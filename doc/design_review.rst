@@ -63,7 +63,8 @@ cover it.
      - Plain runs write under ``build/plain/``. Results and Liberty headers record the netlist kind and
        hash, and the model, report and verify stages refuse a mismatch.
      - ``netlist::tests::another_kind_or_hash_is_refused`` and
-       ``verify::tests::a_header_of_another_netlist_is_refused``; the plain run named in the README.
+       ``verify::tests::a_header_of_another_netlist_is_refused``; ``imsettle run --netlist plain``,
+       whose medians the README gives.
    * - R6
      - CI budget: each sequential round paid a 4.3 s model load and the t_m bisection needed 33 to 44
        rounds, so CI came to 52 to 65 minutes on two cores.
@@ -72,7 +73,8 @@ cover it.
        bracket and stops at 1e-16 s. Pass-fail and pushout share points.
      - ``tests/models.rs`` keeps the lean files equal to the whole section within 0.05%;
        ``search::tests::the_metastable_point_stops_under_its_bracket_of_a_tenth_of_a_femtosecond``; the
-       CI runs timed on two cores, named in each closing note.
+       CI run on two cores (``taskset -c 0,1 bash .ci/run`` on a clean clone), whose stage
+       times the CI log prints.
    * - R7
      - The netlist fault and a bench fault invalidated every packed deck of dfxtp_2, so the sign-off's
        fault runs characterised the cell again, 1,460 to 2,100 CPU s.
@@ -96,7 +98,8 @@ cover it.
      - medium
      - Groups advance on their own, and decks hold ceil(points / free workers) points.
      - ``engine::tests::groups_advance_and_keep_point_order`` and ``engine::tests::packs_by_free_workers``;
-       the CI runs timed on two and eight cores.
+       the CI run on two cores (``taskset -c 0,1 bash .ci/run`` on a clean clone) and
+       ``imsettle run --cells dfxtp_2,dlxtp_1 --workers 7``, which print their CPU and wall seconds.
    * - R10
      - MTBF recomputed to 1e-9 relative multiplies the error of tau by about 70, so tau written with 10
        decimals in ns misses the bound.
