@@ -74,7 +74,8 @@ fn run_magic(kit: &Kit, cell: &str, layout: &Path, scratch: &Path) -> Result<Str
     fs::write(&script, SCRIPT).with_context(|| format!("{}: cannot write", script.display()))?;
 
     // Magic reads commands from standard input once the script ends, so give it none.
-    let output = Command::new("magic")
+    let output = crate::interrupt::output(
+        Command::new("magic")
         .arg("-dnull")
         .arg("-noconsole")
         .arg("-rcfile")
@@ -83,9 +84,9 @@ fn run_magic(kit: &Kit, cell: &str, layout: &Path, scratch: &Path) -> Result<Str
         .env("IMSETTLE_LAYOUT", layout)
         .env("IMSETTLE_FOLDER", &scratch)
         .current_dir(&scratch)
-        .stdin(Stdio::null())
-        .output()
-        .context("cannot run magic; it must be on PATH")?;
+        .stdin(Stdio::null()),
+    )
+    .context("cannot run magic; it must be on PATH")?;
 
     let log = scratch.join("magic.log");
     let mut transcript = output.stdout.clone();

@@ -4,7 +4,8 @@ use signal_hook::iterator::Signals;
 use std::collections::BTreeSet;
 use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
-use std::process::{Command, ExitStatus};
+use std::io::Read;
+use std::process::{Child, Command, ExitStatus, Output, Stdio};
 use std::sync::{Mutex, MutexGuard};
 use std::time::Duration;
 
@@ -56,7 +57,7 @@ fn stop(signal: i32) -> ! {
 
     let _files = lock(&FILES);
     let name = if signal == SIGINT { "SIGINT" } else { "SIGTERM" };
-    eprintln!("imsettle: stopped by {name}; ended {ended} running ngspice processes");
+    eprintln!("imsettle: stopped by {name}; ended {ended} running child processes (ngspice, Magic or Yosys)");
     std::process::exit(128 + signal)
 }
 
@@ -78,17 +79,40 @@ fn kill_all(groups: &Groups, signal: i32) {
 
 /// Runs a command in a process group of its own, which a signal to this process ends.
 pub fn run(command: &mut Command) -> Result<ExitStatus> {
-    command.process_group(0);
-    let mut child = {
-        let mut groups = lock(&GROUPS);
-        if groups.stopping {
-            bail!("stopped by a signal");
-        }
-        let child = command.spawn()?;
-        groups.running.insert(child.id() as i32);
-        child
-    };
+    let mut child = spawn(command)?;
+    watch(&mut child)
+}
 
+/// As `run`, keeping what the command prints on stdout and stderr.
+pub fn output(command: &mut Command) -> Result<Output> {
+    command.stdout(Stdio::piped()).stderr(Stdio::piped());
+    let mut child = spawn(command)?;
+    let readers = [child.stdout.take().map(|pipe| Box::new(pipe) as Box<dyn Read + Send>), child.stderr.take().map(|pipe| Box::new(pipe) as Box<dyn Read + Send>)].map(|pipe| {
+        std::thread::spawn(move || -> std::io::Result<Vec<u8>> {
+            let mut text = Vec::new();
+            if let Some(mut pipe) = pipe {
+                pipe.read_to_end(&mut text)?;
+            }
+            Ok(text)
+        })
+    });
+    let status = watch(&mut child)?;
+    let [stdout, stderr] = readers.map(|reader| reader.join().map_err(|_| anyhow::anyhow!("a reader of the child's output panicked")));
+    Ok(Output { status, stdout: stdout??, stderr: stderr?? })
+}
+
+fn spawn(command: &mut Command) -> Result<Child> {
+    command.process_group(0);
+    let mut groups = lock(&GROUPS);
+    if groups.stopping {
+        bail!("stopped by a signal");
+    }
+    let child = command.spawn()?;
+    groups.running.insert(child.id() as i32);
+    Ok(child)
+}
+
+fn watch(child: &mut Child) -> Result<ExitStatus> {
     // Wait for the exit without reaping, so the handler never signals a group id that is free
     // again; the child is reaped under the lock once it has left the registry.
     let pid = child.id() as i32;
@@ -160,6 +184,17 @@ mod tests {
         std::fs::remove_file(&file).unwrap();
         assert!(!run(&mut Command::new("false")).unwrap().success());
         assert!(run(&mut Command::new("/nonexistent/imsettle-tool")).is_err());
+    }
+
+    #[test]
+    fn output_keeps_both_streams_of_a_grouped_child() {
+        // more than a pipe holds, so the streams are read while the child runs
+        let script = "test \"$(cut -d' ' -f5 /proc/$$/stat)\" = $$ || exit 9; head -c 200000 /dev/zero | tr '\\0' o; echo; echo said >&2; exit 4";
+        let output = output(Command::new("sh").args(["-c", script])).unwrap();
+        assert_eq!(output.status.code(), Some(4));
+        assert_eq!(output.stdout.len(), 200_001);
+        assert_eq!(output.stderr, b"said\n");
+        assert!(super::output(&mut Command::new("/nonexistent/imsettle-tool")).is_err());
     }
 
     #[test]

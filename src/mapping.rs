@@ -65,13 +65,7 @@ pub fn map(root: &Path, design: &Design, libraries: &[PathBuf], expected: &str) 
     }
 
     // A short TMPDIR, because abc can hang on a long one should the script ever run it.
-    let output = Command::new("yosys")
-        .arg("-q")
-        .arg("-p")
-        .arg(format!("tcl {}", words.join(" ")))
-        .env("TMPDIR", "/tmp")
-        .stdin(Stdio::null())
-        .output()
+    let output = crate::interrupt::output(Command::new("yosys").arg("-q").arg("-p").arg(format!("tcl {}", words.join(" "))).env("TMPDIR", "/tmp").stdin(Stdio::null()))
         .context("cannot run yosys; it must be on PATH")?;
     let stdout = String::from_utf8(output.stdout).with_context(|| format!("{}: Yosys printed text that is not UTF-8", design.top))?;
     let stderr = String::from_utf8_lossy(&output.stderr);

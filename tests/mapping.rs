@@ -41,7 +41,9 @@ fn latch_maps_to_dlxtp_1_with_the_corner_read_together() {
 #[test]
 fn latch_without_a_latch_cell_fails_naming_it() {
     let root = root();
-    let error = format!("{:#}", mapping::map(&root, &LATCH, &committed(&root), DLXTP_1).unwrap_err());
+    let flops: Vec<PathBuf> = committed(&root).into_iter().filter(|library| !library.to_string_lossy().contains("dlxtp")).collect();
+    assert!(!flops.is_empty());
+    let error = format!("{:#}", mapping::map(&root, &LATCH, &flops, DLXTP_1).unwrap_err());
     assert!(error.contains("$_DLATCH_P_") && error.contains("net q"), "{error}");
 }
 
