@@ -266,8 +266,9 @@ Findings report
 Delays and transitions are compared with the shipped tables in percent at the kit's grid points.
 
 Setup and hold are compared in picoseconds at the kit's grid points. Each class of arc (setup, hold)
-gets one absolute figure: the worst miss of bilinear interpolation at the final centres of our own
-tables of that class, and at least 2 ps. A shipped constraint is trusted only when it lies within
+gets one absolute figure, 2 ps, the bound within which the finer bisection of ``imsettle verify``
+holds each grid value of ours. No interpolation enters at the grid points, so the misses of our
+tables between them do not widen it. A shipped constraint is trusted only when it lies within
 that figure of ours in absolute value. One smaller than ours by more than the figure is optimistic, and one larger by
 more is pessimistic. Both are listed as misses by cell and arc, because a value far on the safe side is
 still a wrong reference number, and because a bench error that made our constraints too small would

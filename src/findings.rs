@@ -48,15 +48,9 @@ pub fn class(timing_type: &str) -> &'static str {
     }
 }
 
-/// The figure of a class: the worst miss of bilinear interpolation at the final centres of our own
-/// tables of that class, and never less than the 2 ps to which the tables are held.
-pub fn class_figure<'a>(tables: impl IntoIterator<Item = &'a ConstraintTables>) -> f64 {
-    tables
-        .into_iter()
-        .flat_map(|table| table.centres.iter().filter(|centre| centre.last))
-        .map(|centre| (centre.interpolated - centre.searched).abs())
-        .fold(BOUND_SECONDS, f64::max)
-}
+/// The figure of every class: the 2 ps within which the finer-bisection gate of verify holds each
+/// grid value of ours. The findings are taken at grid points, where no interpolation enters.
+pub const CLASS_FIGURE: f64 = BOUND_SECONDS;
 
 #[derive(Clone, Debug)]
 pub struct Finding {
@@ -141,24 +135,6 @@ mod tests {
         assert_eq!(verdict(200e-12, 50e-12, 30e-12), Verdict::Pessimistic);
         assert_eq!(verdict(-40e-12, -28e-12, figure), Verdict::Optimistic);
     }
-
-    #[test]
-    fn the_class_figure_is_the_worst_final_miss_and_at_least_two_picoseconds() {
-        use crate::measure::constraint::ConstraintCentre;
-        let centre = |miss: f64, last: bool| ConstraintCentre { clock_slew: 0.0, data_slew: 0.0, searched: 100e-12, interpolated: 100e-12 + miss, last };
-        let mut table: ConstraintTables = serde_json::from_str(TABLE).unwrap();
-        table.centres = vec![centre(1e-12, true), centre(-3.2e-12, true), centre(9e-12, false)];
-        assert!((class_figure([&table]) - 3.2e-12).abs() < 1e-18);
-        table.centres.reverse();
-        assert!((class_figure([&table]) - 3.2e-12).abs() < 1e-18);
-        table.centres = vec![centre(0.5e-12, true)];
-        assert_eq!(class_figure([&table]), 2e-12);
-    }
-
-    const TABLE: &str = r#"{"pin":"D","related_pin":"CLK","timing_type":"setup_rising","table":"rise_constraint","criterion":"pushout","output":"Q","load":1e-15,
-        "pass_fail":{"index_1":[1e-11,1e-9],"index_2":[1e-11,1e-9],"values":[[1e-11,2e-11],[3e-11,4e-11]]},
-        "second":{"index_1":[1e-11,1e-9],"index_2":[1e-11,1e-9],"values":[[1e-11,2e-11],[3e-11,4e-11]]},
-        "settled":null,"added":[[],[]],"centres":[],"sweep":{"clock_slew":1e-11,"data_slew":1e-11,"points":[]},"simulated":0}"#;
 
     #[test]
     fn classes_of_constraint_arcs() {

@@ -169,23 +169,21 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     }
 
     // CONSTRAINTS
-    let mut classes: Vec<(&'static str, f64)> = Vec::new();
+    let mut classes: Vec<&'static str> = Vec::new();
     for results in all {
         for table in &results.constraints {
             let class = crate::findings::class(&table.timing_type);
-            let figure = crate::findings::class_figure([table]);
-            match classes.iter_mut().find(|(known, _)| *known == class) {
-                Some((_, worst)) => *worst = worst.max(figure),
-                None => classes.push((class, figure)),
+            if !classes.contains(&class) {
+                classes.push(class);
             }
         }
     }
-    let figure = |class: &str| classes.iter().find(|(known, _)| *known == class).map_or(f64::NAN, |(_, figure)| *figure);
+    let figure = |_: &str| crate::findings::CLASS_FIGURE;
     let mut constraint_csv = String::from("cell,arc,clock_slew_ns,data_slew_ns,shipped_ps,ours_ps,criterion,pass_fail_ps,verdict\n");
     let mut misses = Vec::new();
     summary.push_str("\n## Setup and hold against the shipped tables\n\nOur value is the pushout criterion (the delay at most 10% over its settled value) where the capture is an output edge, and the disturbance criterion where the output holds. A shipped value is trusted when it lies within the figure of its class of ours, either way.\n\n| class | figure ps | set by |\n|---|---|---|\n");
-    for (class, worst) in &classes {
-        writeln!(summary, "| {class} | {:.1} | the worst miss of bilinear interpolation at the final centres of our {class} tables, at least 2 ps |", worst * 1e12)?;
+    for class in &classes {
+        writeln!(summary, "| {class} | {:.1} | the finer-bisection gate of `imsettle verify`, which holds each grid value of ours within it against a separate bisection to 0.01 ps at reltol=1e-5 |", crate::findings::CLASS_FIGURE * 1e12)?;
     }
     summary.push_str("\n| cell | arc | points | trusted | optimistic | pessimistic | largest difference ps |\n|---|---|---|---|---|---|---|\n");
     for results in all {

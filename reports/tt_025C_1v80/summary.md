@@ -67,29 +67,33 @@ Our value is the pushout criterion (the delay at most 10% over its settled value
 
 | class | figure ps | set by |
 |---|---|---|
-| setup | 14.8 | the worst miss of bilinear interpolation at the final centres of our setup tables, at least 2 ps |
-| hold | 15.6 | the worst miss of bilinear interpolation at the final centres of our hold tables, at least 2 ps |
+| setup | 2.0 | the finer-bisection gate of `imsettle verify`, which holds each grid value of ours within it against a separate bisection to 0.01 ps at reltol=1e-5 |
+| hold | 2.0 | the finer-bisection gate of `imsettle verify`, which holds each grid value of ours within it against a separate bisection to 0.01 ps at reltol=1e-5 |
 
 | cell | arc | points | trusted | optimistic | pessimistic | largest difference ps |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_2 | setup_rising CLK->D rise_constraint | 9 | 4 | 5 | 0 | -38.7 |
-| sky130_fd_sc_hd__dfxtp_2 | setup_rising CLK->D fall_constraint | 9 | 1 | 8 | 0 | -69.9 |
-| sky130_fd_sc_hd__dfxtp_2 | hold_rising CLK->D rise_constraint | 9 | 6 | 1 | 2 | +32.6 |
-| sky130_fd_sc_hd__dfxtp_2 | hold_rising CLK->D fall_constraint | 9 | 5 | 0 | 4 | +38.4 |
-| sky130_fd_sc_hd__dlxtp_1 | setup_falling GATE->D rise_constraint | 9 | 4 | 0 | 5 | +50.2 |
-| sky130_fd_sc_hd__dlxtp_1 | setup_falling GATE->D fall_constraint | 9 | 3 | 2 | 4 | +62.6 |
-| sky130_fd_sc_hd__dlxtp_1 | hold_falling GATE->D rise_constraint | 9 | 3 | 6 | 0 | -82.9 |
-| sky130_fd_sc_hd__dlxtp_1 | hold_falling GATE->D fall_constraint | 9 | 4 | 3 | 2 | -61.2 |
+| sky130_fd_sc_hd__dfxtp_2 | setup_rising CLK->D rise_constraint | 9 | 1 | 7 | 1 | -38.7 |
+| sky130_fd_sc_hd__dfxtp_2 | setup_rising CLK->D fall_constraint | 9 | 0 | 9 | 0 | -69.9 |
+| sky130_fd_sc_hd__dfxtp_2 | hold_rising CLK->D rise_constraint | 9 | 1 | 3 | 5 | +32.6 |
+| sky130_fd_sc_hd__dfxtp_2 | hold_rising CLK->D fall_constraint | 9 | 1 | 2 | 6 | +38.4 |
+| sky130_fd_sc_hd__dlxtp_1 | setup_falling GATE->D rise_constraint | 9 | 1 | 1 | 7 | +50.2 |
+| sky130_fd_sc_hd__dlxtp_1 | setup_falling GATE->D fall_constraint | 9 | 0 | 3 | 6 | +62.6 |
+| sky130_fd_sc_hd__dlxtp_1 | hold_falling GATE->D rise_constraint | 9 | 1 | 7 | 1 | -82.9 |
+| sky130_fd_sc_hd__dlxtp_1 | hold_falling GATE->D fall_constraint | 9 | 1 | 5 | 3 | -61.2 |
 
 ### Misses
 
-42 shipped values lie outside the figure of ours.
+66 shipped values lie outside the figure of ours.
 
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D rise_constraint at clock slew 0.010 ns, data slew 0.010 ns: shipped 55.7 ps, ours 72.1 ps (optimistic)
+- sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D rise_constraint at clock slew 0.010 ns, data slew 0.500 ns: shipped 172.3 ps, ours 182.4 ps (optimistic)
+- sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D rise_constraint at clock slew 0.010 ns, data slew 1.500 ns: shipped 255.7 ps, ours 253.3 ps (pessimistic)
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D rise_constraint at clock slew 0.500 ns, data slew 0.010 ns: shipped -15.7 ps, ours -0.2 ps (optimistic)
+- sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D rise_constraint at clock slew 0.500 ns, data slew 0.500 ns: shipped 86.2 ps, ours 97.9 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D rise_constraint at clock slew 1.500 ns, data slew 0.010 ns: shipped -45.4 ps, ours -6.7 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D rise_constraint at clock slew 1.500 ns, data slew 0.500 ns: shipped 51.6 ps, ours 85.5 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D rise_constraint at clock slew 1.500 ns, data slew 1.500 ns: shipped 111.9 ps, ours 134.6 ps (optimistic)
+- sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D fall_constraint at clock slew 0.010 ns, data slew 0.010 ns: shipped 105.8 ps, ours 113.2 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D fall_constraint at clock slew 0.010 ns, data slew 0.500 ns: shipped 320.0 ps, ours 335.1 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D fall_constraint at clock slew 0.010 ns, data slew 1.500 ns: shipped 623.1 ps, ours 666.5 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D fall_constraint at clock slew 0.500 ns, data slew 0.010 ns: shipped -8.4 ps, ours 7.0 ps (optimistic)
@@ -98,35 +102,55 @@ Our value is the pushout criterion (the delay at most 10% over its settled value
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D fall_constraint at clock slew 1.500 ns, data slew 0.010 ns: shipped -96.7 ps, ours -63.3 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D fall_constraint at clock slew 1.500 ns, data slew 0.500 ns: shipped 110.2 ps, ours 152.3 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 setup_rising CLK->D fall_constraint at clock slew 1.500 ns, data slew 1.500 ns: shipped 404.8 ps, ours 474.8 ps (optimistic)
+- sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D rise_constraint at clock slew 0.010 ns, data slew 0.500 ns: shipped -130.4 ps, ours -126.2 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D rise_constraint at clock slew 0.010 ns, data slew 1.500 ns: shipped -184.6 ps, ours -165.1 ps (optimistic)
+- sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D rise_constraint at clock slew 0.500 ns, data slew 0.010 ns: shipped 35.6 ps, ours 24.6 ps (pessimistic)
+- sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D rise_constraint at clock slew 0.500 ns, data slew 0.500 ns: shipped -60.3 ps, ours -64.0 ps (pessimistic)
+- sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D rise_constraint at clock slew 0.500 ns, data slew 1.500 ns: shipped -113.2 ps, ours -102.0 ps (optimistic)
 - sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D rise_constraint at clock slew 1.500 ns, data slew 0.010 ns: shipped 57.9 ps, ours 25.3 ps (pessimistic)
 - sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D rise_constraint at clock slew 1.500 ns, data slew 0.500 ns: shipped -35.4 ps, ours -61.5 ps (pessimistic)
+- sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D rise_constraint at clock slew 1.500 ns, data slew 1.500 ns: shipped -88.3 ps, ours -99.0 ps (pessimistic)
+- sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D fall_constraint at clock slew 0.010 ns, data slew 0.010 ns: shipped -39.5 ps, ours -33.9 ps (optimistic)
+- sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D fall_constraint at clock slew 0.010 ns, data slew 0.500 ns: shipped -240.3 ps, ours -237.4 ps (optimistic)
+- sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D fall_constraint at clock slew 0.500 ns, data slew 0.010 ns: shipped 69.7 ps, ours 67.0 ps (pessimistic)
+- sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D fall_constraint at clock slew 0.500 ns, data slew 0.500 ns: shipped -132.3 ps, ours -141.1 ps (pessimistic)
 - sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D fall_constraint at clock slew 0.500 ns, data slew 1.500 ns: shipped -402.5 ps, ours -425.0 ps (pessimistic)
 - sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D fall_constraint at clock slew 1.500 ns, data slew 0.010 ns: shipped 145.8 ps, ours 129.0 ps (pessimistic)
 - sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D fall_constraint at clock slew 1.500 ns, data slew 0.500 ns: shipped -53.7 ps, ours -77.5 ps (pessimistic)
 - sky130_fd_sc_hd__dfxtp_2 hold_rising CLK->D fall_constraint at clock slew 1.500 ns, data slew 1.500 ns: shipped -326.4 ps, ours -364.8 ps (pessimistic)
+- sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D rise_constraint at clock slew 0.010 ns, data slew 0.010 ns: shipped 194.9 ps, ours 205.4 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D rise_constraint at clock slew 0.010 ns, data slew 1.500 ns: shipped 311.8 ps, ours 294.1 ps (pessimistic)
+- sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D rise_constraint at clock slew 0.500 ns, data slew 0.010 ns: shipped 106.4 ps, ours 101.8 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D rise_constraint at clock slew 0.500 ns, data slew 0.500 ns: shipped 190.0 ps, ours 171.9 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D rise_constraint at clock slew 0.500 ns, data slew 1.500 ns: shipped 219.7 ps, ours 183.9 ps (pessimistic)
+- sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D rise_constraint at clock slew 1.500 ns, data slew 0.010 ns: shipped 47.4 ps, ours 35.4 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D rise_constraint at clock slew 1.500 ns, data slew 0.500 ns: shipped 127.3 ps, ours 97.4 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D rise_constraint at clock slew 1.500 ns, data slew 1.500 ns: shipped 155.8 ps, ours 105.6 ps (pessimistic)
+- sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D fall_constraint at clock slew 0.010 ns, data slew 0.010 ns: shipped 37.4 ps, ours 33.3 ps (pessimistic)
+- sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D fall_constraint at clock slew 0.010 ns, data slew 0.500 ns: shipped 196.7 ps, ours 205.7 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D fall_constraint at clock slew 0.010 ns, data slew 1.500 ns: shipped 365.6 ps, ours 407.0 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D fall_constraint at clock slew 0.500 ns, data slew 0.010 ns: shipped -136.5 ps, ours -155.5 ps (pessimistic)
+- sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D fall_constraint at clock slew 0.500 ns, data slew 0.500 ns: shipped 22.8 ps, ours 16.8 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D fall_constraint at clock slew 0.500 ns, data slew 1.500 ns: shipped 188.0 ps, ours 214.0 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D fall_constraint at clock slew 1.500 ns, data slew 0.010 ns: shipped -312.7 ps, ours -375.3 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D fall_constraint at clock slew 1.500 ns, data slew 0.500 ns: shipped -154.7 ps, ours -204.6 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 setup_falling GATE->D fall_constraint at clock slew 1.500 ns, data slew 1.500 ns: shipped 6.9 ps, ours -10.1 ps (pessimistic)
+- sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D rise_constraint at clock slew 0.010 ns, data slew 0.010 ns: shipped -183.5 ps, ours -195.2 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D rise_constraint at clock slew 0.010 ns, data slew 1.500 ns: shipped -303.0 ps, ours -285.7 ps (optimistic)
+- sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D rise_constraint at clock slew 0.500 ns, data slew 0.010 ns: shipped -85.3 ps, ours -73.2 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D rise_constraint at clock slew 0.500 ns, data slew 0.500 ns: shipped -170.1 ps, ours -148.8 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D rise_constraint at clock slew 0.500 ns, data slew 1.500 ns: shipped -202.3 ps, ours -161.8 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D rise_constraint at clock slew 1.500 ns, data slew 0.010 ns: shipped 3.0 ps, ours 56.4 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D rise_constraint at clock slew 1.500 ns, data slew 0.500 ns: shipped -84.3 ps, ours -20.0 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D rise_constraint at clock slew 1.500 ns, data slew 1.500 ns: shipped -116.4 ps, ours -33.5 ps (optimistic)
+- sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D fall_constraint at clock slew 0.010 ns, data slew 0.500 ns: shipped -186.6 ps, ours -199.4 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D fall_constraint at clock slew 0.010 ns, data slew 1.500 ns: shipped -356.7 ps, ours -402.3 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D fall_constraint at clock slew 0.500 ns, data slew 0.010 ns: shipped 147.9 ps, ours 164.9 ps (optimistic)
+- sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D fall_constraint at clock slew 0.500 ns, data slew 0.500 ns: shipped -12.6 ps, ours -10.3 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D fall_constraint at clock slew 0.500 ns, data slew 1.500 ns: shipped -179.1 ps, ours -209.6 ps (pessimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D fall_constraint at clock slew 1.500 ns, data slew 0.010 ns: shipped 326.5 ps, ours 387.7 ps (optimistic)
 - sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D fall_constraint at clock slew 1.500 ns, data slew 0.500 ns: shipped 166.0 ps, ours 212.5 ps (optimistic)
+- sky130_fd_sc_hd__dlxtp_1 hold_falling GATE->D fall_constraint at clock slew 1.500 ns, data slew 1.500 ns: shipped 2.0 ps, ours 15.2 ps (optimistic)
 
 ## Metastability
 
