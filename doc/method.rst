@@ -304,3 +304,64 @@ not parse, a count that disagrees with its lines and a storage cell left unmappe
 and an output pin whose function is the group's state. Among cells that fit a register it takes the
 one of least area. A copy of the dfxtp_2 library renamed to dfxtp_1 with less area took both flops
 of the synchronizer, so a second plain D flop in the corner moves the expected cell.
+
+Timed paths
+-----------
+
+OpenSTA must time a path of the written cells as ngspice times the same transistors, within 10% of
+the data arrival, relative to ngspice. The design ``tcl/paths.v`` chains two dfxtp_2 (U1.Q drives
+U2.D), passes U2.Q through the latch L1 (dlxtp_1, GATE held high) and ends at the D of a third
+dfxtp_2, U3. All three flops are on CLK.
+
+``tcl/paths.tcl`` reads every written library of the corner, links the design and propagates the
+clock over ideal wires, with no wire load, parasitics or ``set_load``, so each output sees only the
+pin capacitance of the next input. GATE is set to 1 by case analysis. The clock's input transition is
+the fourth slew of the kit's clock axis of dfxtp_2 (0.122 ns at tt). It is a grid value, so that both
+tools see exactly the same clock edge, and not the first, 10 ps, which is sharper than a clock net
+delivers. Neither cell has a setup table in the library, so the paths are unconstrained, and the
+script prints the arrival of every pin of the paths to U2/D and U3/D, rise and fall. OpenSTA finds no
+path that ends at L1/Q, so the latch output is read on the path to U3/D. The script also prints the
+arrival and slew of the clock at each flop, which must be zero and the asked slew.
+
+``templates/timed_path.sp`` places the same four instances from the extracted netlists, with GATE
+tied to the supply and the clock a ramp of the same slew by the library's thresholds and derate. D
+of U1 is low at the first clock edge, high at the second and low from the third on. One transient
+of four edges, 4 ns apart, then launches a rising and a falling edge at U2.D and, one edge later, at
+L1.Q. Each arrival runs from the clock's 50% crossing to the output's, at ``reltol=1e-4`` with a
+largest step of 1 ps, and must fall within the period. L1/Q and U3/D are one net, so they share
+their measure. A missing figure, a line of OpenSTA output that does not parse, an OpenSTA warning
+or error, or a clock at a flop other than asked fails the check.
+
+The deck was rerun with ``ngspice -b`` on 2026-12-22. At a 0.5 ps step the arrivals moved by at most
+0.01 ps. At a 2 ns period they moved by up to 0.5 ps, because D then changes 0.5 ns before the
+capturing edge, so the bench keeps 4 ns.
+
+At tt (``imsettle verify --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1 --checks timed_paths`` on
+2026-12-22, libraries and results of ``imsettle run --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrival
+     - OpenSTA
+     - ngspice
+     - error
+   * - U2/D rise
+     - 327.885 ps
+     - 326.323 ps
+     - +0.48%
+   * - U2/D fall
+     - 346.719 ps
+     - 345.602 ps
+     - +0.32%
+   * - L1/Q and U3/D rise
+     - 654.580 ps
+     - 653.346 ps
+     - +0.19%
+   * - L1/Q and U3/D fall
+     - 571.177 ps
+     - 568.779 ps
+     - +0.42%
+
+With cell_rise and cell_fall of the D to Q arc exchanged in a copy of the written dlxtp_1 library,
+the same command failed at L1/Q by -15.1% rising and +18.0% falling.

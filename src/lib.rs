@@ -13,6 +13,7 @@ pub mod mapping;
 pub mod measure;
 pub mod models;
 pub mod netlist;
+pub mod paths;
 pub mod plot;
 pub mod progress;
 pub mod results;

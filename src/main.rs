@@ -33,7 +33,7 @@ enum Command {
     #[command(after_help = "Example:\n  imsettle verify --corner tt_025C_1v80 --cells dfxtp_2 --checks committed_tau")]
     Verify(VerifyArgs),
     /// Measure, model, report and verify in order
-    #[command(after_help = "Example:\n  imsettle run --corner tt_025C_1v80 --cells dfxtp_2 --workers 2")]
+    #[command(after_help = "Example:\n  imsettle run --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1 --workers 2")]
     Run(RunArgs),
 }
 
@@ -77,7 +77,7 @@ struct VerifyArgs {
     #[command(flatten)]
     run: RunArgs,
     /// checks to run, separated by commas: leakage_ground, capacitance_second_method, finer_bisection,
-    /// fo4_ring, denser_tau, unseen_points, mtbf_recompute, committed_tau
+    /// fo4_ring, denser_tau, unseen_points, mtbf_recompute, committed_tau, mapping, timed_paths
     #[arg(long, value_delimiter = ',', default_value = "all")]
     checks: Vec<String>,
 }

@@ -5,10 +5,13 @@ use std::sync::Arc;
 
 use crate::app::{Options, relative};
 use crate::deck::Template;
+use crate::kit::liberty::KitLibrary;
 use crate::liberty::Axes;
 use crate::measure::constraint::{ConstraintTable, FINER_BOUND, FINER_OPTIONS, FINER_RESOLUTION, FinerSearch};
 use crate::measure::pins::{self, Move};
 use crate::measure::metastability::{MetaSweep, Metastability, denser_distances};
+use crate::measure::timed_path::{self, TimedPath};
+use crate::paths::Arrival;
 use crate::results::{self, MetaResults, Results};
 
 /// Agreement asked of a second method: close enough that a factor of two, a swapped edge or a
@@ -34,7 +37,7 @@ pub fn relative_row(check: &str, item: &str, value: f64, reference: f64, bound_p
 }
 
 /// Every check of verify, in the order they run. `--checks` picks some.
-pub const CHECKS: [&str; 9] = ["leakage_ground", "capacitance_second_method", "finer_bisection", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau", "mapping"];
+pub const CHECKS: [&str; 10] = ["leakage_ground", "capacitance_second_method", "finer_bisection", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau", "mapping", "timed_paths"];
 
 /// Agreement asked of tau with a denser sweep, of the model with fresh runs at points it never
 /// saw, of MTBF recomputed by Tcl, and of tau with the committed report.
@@ -179,6 +182,13 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         ring = Some((fo4.fo4.fo4, crate::measure::fo4::Ring::new(&options.corner, Arc::new(Template::load(&options.root, "fo4_ring")?), setup, fo4.fo4.fo4)?));
     }
 
+    // TIMED PATHS
+    // OpenSTA runs before any simulation, so that a library it cannot read fails at once.
+    let mut timed = None;
+    if wanted("timed_paths") {
+        timed = Some(timed_paths(options, &shipped)?);
+    }
+
     let mut engine = options.engine();
     {
         let mut groups: Vec<&mut dyn crate::engine::Group> = resistors.iter_mut().map(|(_, check)| check as &mut dyn crate::engine::Group).collect();
@@ -186,6 +196,9 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         groups.extend(near.iter_mut().map(|(_, _, _, search)| search as &mut dyn crate::engine::Group));
         if let Some((_, ring)) = ring.as_mut() {
             groups.push(ring);
+        }
+        if let Some((_, path)) = timed.as_mut() {
+            groups.push(path);
         }
         engine.run(&mut groups)?;
     }
@@ -228,6 +241,9 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         let pass = crate::measure::fo4::ring_check(period, ring.stages, *fo4).is_ok();
         rows.push(Row { check: "fo4_ring".into(), item: format!("inv_1 ring of {} stages", ring.stages), value: period, reference: expected, bound: crate::measure::fo4::RING_PCT, pass });
     }
+    if let Some((sta, path)) = &timed {
+        rows.extend(crate::paths::compare(sta, &path.finish()?)?);
+    }
     if rows.is_empty() {
         bail!("verify ran no check");
     }
@@ -249,6 +265,29 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         bail!("{} checks failed: {}", failed.len(), failed.iter().map(|row| format!("{} {}", row.check, row.item)).collect::<Vec<_>>().join("; "));
     }
     Ok((engine.stats.transients, engine.stats.cached))
+}
+
+/// OpenSTA's arrivals on every written library of the corner, and the bench of the same path. Both
+/// cells must be written from the netlists that the bench simulates.
+fn timed_paths(options: &Options, shipped: &KitLibrary) -> Result<(Vec<Arrival>, TimedPath)> {
+    let flop = options.bench(shipped, timed_path::FLOP)?;
+    let latch = options.bench(shipped, timed_path::LATCH)?;
+    for bench in [&flop, &latch] {
+        check_library_header(&options.library(&bench.cell.name), bench.netlist.kind.name(), &bench.netlist.hash)
+            .with_context(|| format!("the timed paths need the libraries of {} and {}", timed_path::FLOP, timed_path::LATCH))?;
+    }
+    let libraries = crate::mapping::libraries(&options.build().join("lib").join(&options.corner.name))?;
+
+    // CLOCK SLEW FROM THE KIT'S GRID
+    let arc = flop.cell.arcs.first().with_context(|| format!("{} lists no clock arc", timed_path::FLOP))?;
+    let grid = shipped.table(timed_path::FLOP, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
+    let clock_slew = *grid.index_1.get(timed_path::CLOCK_SLEW_INDEX).with_context(|| format!("{}: the clock slew axis has {} entries", timed_path::FLOP, grid.index_1.len()))?;
+
+    let folder = options.build().join("verify").join(&options.corner.name);
+    let sta = crate::paths::run(&options.root, &libraries, clock_slew, timed_path::PERIOD, &folder)?;
+    let template = Arc::new(Template::load(&options.root, "timed_path")?);
+    let setup = timed_path::setup(&flop, &latch)?;
+    Ok((sta, TimedPath::new(&flop, template, setup, clock_slew)))
 }
 
 /// Points the fit never saw: the geometric middle of each pair of neighbours in the winning window.

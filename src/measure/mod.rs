@@ -4,6 +4,7 @@ pub mod fo4;
 pub mod metastability;
 pub mod pins;
 pub mod pulse_width;
+pub mod timed_path;
 
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;

@@ -25,18 +25,22 @@ The method, with every bound, is in `doc/method.rst`.
 | sky130A at `$PDK_ROOT` | device models (`libs.tech/combined`), layout, LEF and shipped Liberty |
 | `tclsh` | `tcl/mtbf.tcl`, the second computation of MTBF |
 | Yosys | the mapping check of `imsettle verify` (`yosys/`) |
+| OpenSTA (`sta`) | the timed-path check of `imsettle verify` (`tcl/paths.tcl` on `tcl/paths.v`) |
 | `signoff` | the project's sign-off, see below |
 
 ## Set-up and the main job
 
     cargo build --release --locked
     export PDK_ROOT=/opt/pdk
-    target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2
+    target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1
 
 `run` does `measure`, `model`, `report` and `verify` in order; each can be run alone, and each
 subcommand's `--help` gives an example. `imsettle metastability --edges rise` rebuilds the metastability
-results alone, and `imsettle verify --checks committed_tau` runs some checks only. Ctrl-C or SIGTERM ends every running ngspice process and exits
-with status 130 or 143, leaving no partial output, and the next run takes up the cached points.
+results alone, and `imsettle verify --checks committed_tau` runs some checks only. Among the checks,
+`timed_paths` times `tcl/paths.v` in OpenSTA on the written libraries of dfxtp_2 and dlxtp_1 against
+ngspice of the same transistors, so a run of all checks needs both cells written. Ctrl-C or SIGTERM
+ends every running ngspice process and exits with status 130 or 143, leaving no partial output, and
+the next run takes up the cached points.
 
 While simulating, a terminal shows one bar for each running group, with its points done of the
 points proposed so far (the total grows as adaptive searches propose rounds), its round and the
@@ -56,6 +60,7 @@ None of this reaches the results or the Liberty file. The outputs are:
 | `build/left_out/CORNER/CELL.txt` | arcs left out of the Liberty file with their measured misses |
 | `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `metastability.csv`, histogram and plots |
 | `build/verify/CORNER/verify.csv` | each verification check with both values |
+| `build/verify/CORNER/timed_paths.tcl` | the OpenSTA run of the timed paths, to rerun with `sta -no_init -no_splash -exit`, and its `.log` |
 | `build/runs/CORNER/CELL/JOB/round-N/deck-K/` | every deck and its ngspice log, to rerun with `ngspice -b` |
 | `build/cache/` | results by point, so no point is simulated twice |
 
@@ -80,9 +85,9 @@ The time to read the whole shipped tt Liberty file is printed by `cargo bench --
 
     cargo test --release --locked
 
-The tests need ngspice, Magic and the kit at `$PDK_ROOT`, and fail when any is missing. CI
+The tests need ngspice, Magic, Yosys, OpenSTA and the kit at `$PDK_ROOT`, and fail when any is missing. CI
 (`.ci/run`) re-extracts the seven cells into `build/netlists/`, runs the tests, characterises dfxtp_2
-at tt with `imsettle run`, runs both sign-off configurations and prints the open items. It fails when
+and dlxtp_1 at tt with `imsettle run`, runs both sign-off configurations and prints the open items. It fails when
 a built accuracy gate stands on the list.
 
 ## Sign-off
