@@ -509,6 +509,20 @@ mod tests {
     }
 
     #[test]
+    fn a_cached_outcome_reads_back_to_the_same_doubles() {
+        let cache = Cache::new(scratch("roundtrip"));
+        // doubles whose shortest form needs 17 digits, and neighbours one ulp apart
+        let values = [0.1 + 0.2, 2.8478260869565216e-10, f64::from_bits(2.8478260869565216e-10f64.to_bits() + 1), 6.904106214977519e-11, -1.7976931348623157e308, 5e-324];
+        let outcome: Outcome = values.iter().enumerate().map(|(index, value)| (format!("v{index}"), *value)).collect();
+        cache.put("abcdef", &outcome).unwrap();
+        let back = cache.get("abcdef").unwrap();
+        for (name, value) in &outcome {
+            assert_eq!(back[name].to_bits(), value.to_bits(), "{name}");
+        }
+        std::fs::remove_dir_all(&cache.folder).unwrap();
+    }
+
+    #[test]
     fn groups_advance_and_keep_point_order() {
         let (template, setup) = parts();
         let mut root = Root { low: 0.0, high: 2.0, rounds: 0, template: template.clone(), setup: setup.clone() };
