@@ -147,12 +147,21 @@ impl Cache {
     }
 
     pub fn key(&self, request: &Request) -> Result<String> {
+        // Each included file enters by its contents, so moving the kit or the project keeps the key.
+        let mut contents = Vec::new();
+        for input in &request.setup.inputs {
+            contents.push((input.display().to_string(), self.file_hash(input)?));
+        }
         let mut text = request.template.text.clone();
         for (name, value) in &request.setup.values {
+            let mut value = value.clone();
+            for (path, hash) in &contents {
+                value = value.replace(path.as_str(), hash);
+            }
             text.push_str(&format!("\n{name}={value}"));
         }
-        for input in &request.setup.inputs {
-            text.push_str(&format!("\n{}", self.file_hash(input)?));
+        for (_, hash) in &contents {
+            text.push_str(&format!("\n{hash}"));
         }
         text.push_str(&format!("\n{}\n{}\n{}", request.point.key(), request.optional.join(","), SPICEINIT));
         Ok(hash_bytes(text.as_bytes()))
@@ -506,6 +515,30 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("imsettle-engine-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);
         folder
+    }
+
+    #[test]
+    fn the_key_follows_the_contents_of_an_included_file_and_not_its_path() {
+        let folder = scratch("key");
+        let (first, second, other) = (folder.join("kit/a/models.spice"), folder.join("moved/models.spice"), folder.join("kit/b/models.spice"));
+        for (path, text) in [(&first, "* models one\n"), (&second, "* models one\n"), (&other, "* models two\n")] {
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            std::fs::write(path, text).unwrap();
+        }
+        let cache = Cache::new(folder.join("cache"));
+        let (template, _) = parts();
+        let request = |path: &PathBuf| Request {
+            template: template.clone(),
+            setup: Arc::new(Setup { values: [("models".to_string(), format!(".include \"{}\"", path.display()))].into(), inputs: vec![path.clone()] }),
+            point: Point::new(&[("x", 1.0)]),
+            optional: vec![],
+        };
+        let key = cache.key(&request(&first)).unwrap();
+        assert_eq!(cache.key(&request(&second)).unwrap(), key);
+        assert_ne!(Cache::new(folder.join("cache")).key(&request(&other)).unwrap(), key);
+        std::fs::remove_file(&second).unwrap();
+        assert!(Cache::new(folder.join("cache")).key(&request(&second)).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
