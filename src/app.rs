@@ -100,27 +100,44 @@ impl Options {
     }
 }
 
-/// Wall and CPU time of a stage, with the engine's counts.
+/// Wall and CPU time of a stage, with the engine's counts. Each stage adds a line to the run log of
+/// its corner, so that results files hold no timings and two runs give equal ones.
 pub struct Timer {
     name: String,
+    command: String,
+    log: PathBuf,
     wall: Instant,
     cpu: f64,
 }
 
 impl Timer {
-    pub fn start(name: &str) -> Result<Timer> {
-        Ok(Timer { name: name.to_string(), wall: Instant::now(), cpu: cpu_seconds().with_context(|| format!("{name}: no CPU time at the start"))? })
+    pub fn start(name: &str, options: &Options) -> Result<Timer> {
+        Ok(Timer {
+            name: name.to_string(),
+            command: options.command(name),
+            log: options.build().join("runs").join(&options.corner.name).join("stages.log"),
+            wall: Instant::now(),
+            cpu: cpu_seconds().with_context(|| format!("{name}: no CPU time at the start"))?,
+        })
     }
 
     pub fn stop(self, transients: usize, cached: usize) -> Result<Stage> {
         let cpu = cpu_seconds().with_context(|| format!("{}: no CPU time at the end", self.name))?;
         let stage = Stage { name: self.name, transients, cached, cpu_seconds: cpu - self.cpu, wall_seconds: self.wall.elapsed().as_secs_f64() };
-        println!(
-            "{}: {} transients ({} cached), {:.1} CPU s, {:.1} s wall",
-            stage.name, stage.transients, stage.cached, stage.cpu_seconds, stage.wall_seconds
-        );
+        let line = format!("{}: {} transients ({} cached), {:.1} CPU s, {:.1} s wall", stage.name, stage.transients, stage.cached, stage.cpu_seconds, stage.wall_seconds);
+        println!("{line}");
+        append_line(&self.log, &format!("{}  {line}", self.command))?;
         Ok(stage)
     }
+}
+
+fn append_line(path: &Path, line: &str) -> Result<()> {
+    use std::io::Write;
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot create the folder", folder.display()))?;
+    }
+    let mut file = std::fs::OpenOptions::new().create(true).append(true).open(path).with_context(|| format!("{}: cannot open the run log", path.display()))?;
+    writeln!(file, "{line}").with_context(|| format!("{}: cannot write the run log", path.display()))
 }
 
 pub fn extract(cells: &[String], folder: &Path) -> Result<()> {
@@ -135,7 +152,7 @@ fn first(index: &[f64]) -> Result<f64> {
 }
 
 pub fn measure(options: &Options) -> Result<()> {
-    let timer = Timer::start("measure")?;
+    let timer = Timer::start("measure", options)?;
     let shipped = options.shipped()?;
     let pulse_template = Arc::new(Template::load(&options.root, "pulse_width")?);
     let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
@@ -210,7 +227,7 @@ pub fn measure(options: &Options) -> Result<()> {
         let mut groups: Vec<&mut dyn Group> = work.iter_mut().flat_map(|item| item.metastability.iter_mut().map(|sweep| sweep as &mut dyn Group)).collect();
         engine.run(&mut groups)?;
     }
-    let stage = timer.stop(engine.stats.transients, engine.stats.cached)?;
+    timer.stop(engine.stats.transients, engine.stats.cached)?;
 
     let fo4 = Fo4Results {
         corner: options.corner.name.clone(),
@@ -237,17 +254,16 @@ pub fn measure(options: &Options) -> Result<()> {
             leakage: item.leakage.finish()?,
             constraints: item.constraints.finish()?,
             pulses: item.pulses.iter().map(|pulse| pulse.finish()).collect::<Result<_>>()?,
-            stages: vec![stage.clone()],
         };
         let path = options.results(&item.bench.cell.name);
         results.write(&path)?;
         println!("wrote {}", relative(&options.root, &path));
-        write_metastability(options, &item.bench, &item.metastability, &stage)?;
+        write_metastability(options, &item.bench, &item.metastability)?;
     }
     Ok(())
 }
 
-fn write_metastability(options: &Options, bench: &Bench, sweeps: &[Metastability], stage: &Stage) -> Result<()> {
+fn write_metastability(options: &Options, bench: &Bench, sweeps: &[Metastability]) -> Result<()> {
     if sweeps.is_empty() {
         return Ok(());
     }
@@ -258,7 +274,6 @@ fn write_metastability(options: &Options, bench: &Bench, sweeps: &[Metastability
         netlist_hash: bench.netlist.hash.clone(),
         generator: options.command("metastability"),
         sweeps: sweeps.iter().map(Metastability::finish).collect::<Result<_>>()?,
-        stages: vec![stage.clone()],
     };
     let path = crate::results::meta_path(&options.build(), &options.corner.name, &bench.cell.name);
     results.write(&path)?;
@@ -293,7 +308,7 @@ pub fn metastability_groups(bench: &Bench, shipped: &KitLibrary, template: Arc<T
 
 /// Only the metastable points and sweeps of some edges, with the setup search that seeds them.
 pub fn metastability(options: &Options, edges: &[String]) -> Result<()> {
-    let timer = Timer::start("metastability")?;
+    let timer = Timer::start("metastability", options)?;
     let shipped = options.shipped()?;
     let edges: Vec<&str> = edges.iter().map(String::as_str).collect();
     let mut work = Vec::new();
@@ -312,9 +327,9 @@ pub fn metastability(options: &Options, edges: &[String]) -> Result<()> {
         let mut groups: Vec<&mut dyn Group> = work.iter_mut().flat_map(|(_, groups)| groups.iter_mut().map(|group| group as &mut dyn Group)).collect();
         engine.run(&mut groups)?;
     }
-    let stage = timer.stop(engine.stats.transients, engine.stats.cached)?;
+    timer.stop(engine.stats.transients, engine.stats.cached)?;
     for (bench, groups) in &work {
-        write_metastability(options, bench, groups, &stage)?;
+        write_metastability(options, bench, groups)?;
     }
     Ok(())
 }
@@ -355,7 +370,7 @@ pub fn relative(root: &Path, path: &Path) -> String {
 }
 
 pub fn model(options: &Options) -> Result<()> {
-    let timer = Timer::start("model")?;
+    let timer = Timer::start("model", options)?;
     let shipped = options.shipped()?;
     let mut left_all = Vec::new();
     let mut kept_all = Vec::new();
@@ -413,7 +428,7 @@ pub fn model(options: &Options) -> Result<()> {
 }
 
 pub fn report(options: &Options) -> Result<()> {
-    let timer = Timer::start("report")?;
+    let timer = Timer::start("report", options)?;
     let shipped = options.shipped()?;
     let folder = options.build().join("reports").join(&options.corner.name);
     let mut all = Vec::new();
@@ -428,7 +443,7 @@ pub fn report(options: &Options) -> Result<()> {
 }
 
 pub fn verify(options: &Options, checks: &[String]) -> Result<()> {
-    let timer = Timer::start("verify")?;
+    let timer = Timer::start("verify", options)?;
     let (transients, cached) = crate::verify::run(options, checks)?;
     timer.stop(transients, cached)?;
     Ok(())

@@ -21,11 +21,10 @@ pub struct Results {
     pub leakage: Vec<LeakageState>,
     pub constraints: Vec<ConstraintTables>,
     pub pulses: Vec<crate::measure::pulse_width::PulseWidths>,
-    pub stages: Vec<Stage>,
 }
 
 /// Sections of a results file, each of which must be present and whole.
-const SECTIONS: [&str; 12] = ["cell", "corner", "netlist_kind", "netlist_hash", "netlist_path", "generator", "clock_to_q", "capacitance", "leakage", "constraints", "pulses", "stages"];
+const SECTIONS: [&str; 11] = ["cell", "corner", "netlist_kind", "netlist_hash", "netlist_path", "generator", "clock_to_q", "capacitance", "leakage", "constraints", "pulses"];
 
 /// Delay and transition tables of one output arc on its final grid.
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -102,7 +101,6 @@ fn check_section(section: &str, part: &serde_json::Value) -> Result<()> {
         "leakage" => serde_json::from_value::<Vec<LeakageState>>(part).map(drop),
         "constraints" => serde_json::from_value::<Vec<ConstraintTables>>(part).map(drop),
         "pulses" => serde_json::from_value::<Vec<crate::measure::pulse_width::PulseWidths>>(part).map(drop),
-        "stages" => serde_json::from_value::<Vec<Stage>>(part).map(drop),
         "netlist_kind" => serde_json::from_value::<Option<Kind>>(part).map(drop),
         _ => serde_json::from_value::<String>(part).map(drop),
     }?;
@@ -186,7 +184,7 @@ mod tests {
     #[test]
     fn a_missing_section_is_named() {
         assert!(Results::parse(&whole().to_string()).is_ok());
-        for section in ["clock_to_q", "capacitance", "leakage", "constraints", "pulses", "stages", "netlist_kind"] {
+        for section in ["clock_to_q", "capacitance", "leakage", "constraints", "pulses", "netlist_kind"] {
             let mut value = whole();
             value.as_object_mut().unwrap().remove(section);
             let error = format!("{:#}", Results::parse(&value.to_string()).unwrap_err());
@@ -219,7 +217,6 @@ pub struct MetaResults {
     pub netlist_hash: String,
     pub generator: String,
     pub sweeps: Vec<crate::measure::metastability::MetaSweep>,
-    pub stages: Vec<Stage>,
 }
 
 pub fn meta_path(build: &Path, corner: &str, cell: &str) -> PathBuf {

@@ -62,7 +62,8 @@ None of this reaches the results or the Liberty file. The outputs are:
 | `build/verify/CORNER/verify.csv` | each verification check with both values |
 | `build/verify/CORNER/timed_paths.tcl` | the OpenSTA run of the timed paths, to rerun with `sta -no_init -no_splash -exit`, and its `.log` |
 | `build/runs/CORNER/CELL/JOB/round-N/deck-K/` | every deck and its ngspice log, to rerun with `ngspice -b` |
-| `build/cache/` | results by point, so no point is simulated twice |
+| `build/runs/CORNER/stages.log` | one line a stage run: the command, transients, CPU and wall seconds |
+| `build/cache/` | results by point, keyed by the deck and the contents of every file it includes, so no point is simulated twice |
 
 `liberty/tt_025C_1v80/` holds a committed copy of the Liberty file, made by `imsettle model` as its
 header comment says, and refreshed with `cp build/lib/tt_025C_1v80/*.lib liberty/tt_025C_1v80/`.
