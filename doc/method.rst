@@ -121,25 +121,89 @@ the current returned through VGND, VNB and the inputs held low must give the sam
 Pulse width
 -----------
 
-The min_pulse_width of a latch's enable is the shortest high pulse after which Q keeps the new level
-(``templates/pulse_width.sp``). A first pulse stores the other level, D moves while the latch is
-closed, and the measured pulse follows, with D held to the end. The width runs between the 50%
-crossings of the pulse's two edges. The deck measures it, and it must be the width asked within
-0.01 ps. A pulse narrower than its ramps allow never reaches vdd and is the triangle that its two
-ramps make. Q must end within 10% of the supply of the new rail to pass and within 10% of the old one
-to fail, and anywhere else is an error. Q carries the second load index of the enable arc, and D and
-the first pulse have the first slew index.
+The min_pulse_width of a latch's enable or of a flop's clock is the shortest pulse after which Q
+keeps the new level that D took before the pulse. An earlier rising edge of the same transient first
+stores the other level. D then moves, settles at least 0.5 ns before the measured pulse begins and
+holds to the end. The width runs between the 50% crossings of the pulse's two edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin and pulse
+     - Liberty table
+     - bench
+     - before the measured pulse
+     - what the pulse times
+   * - dlxtp_1 GATE high
+     - rise_constraint
+     - ``templates/pulse_width.sp``
+     - a first pulse stores the old level, and D moves while GATE is low
+     - the latch taking D before the falling edge closes it
+   * - dfxtp_2 CLK high
+     - rise_constraint
+     - ``templates/pulse_width.sp``
+     - a first pulse stores the old level, and D moves while CLK is low, so the master takes it
+     - the slave taking the master's level before the falling edge closes it
+   * - dfxtp_2 CLK low
+     - fall_constraint
+     - ``templates/pulse_width_low.sp``
+     - a first rising edge stores the old level, CLK stays high, and D moves while the master is
+       closed
+     - the master taking D before the rising edge that ends the pulse closes it
+
+Only the enable of a latch open high and the clock of a rising-edge flop (``clocked_on`` the bare pin
+name) are measured, and any other pulse in a cell description is refused. The high and low tables of
+one pin go in one min_pulse_width timing group, as in the kit's Liberty.
+
+The deck measures the width, and it must be the width asked within 0.01 ps. Both edges of the
+measured pulse take the ramp of the point's slew. A pulse narrower than its ramps allow never reaches
+the far rail and is the triangle that its two ramps make, peaking below vdd when high and dipping
+above ground when low. Q is read 1.5 ns after the pulse's last ramp ends, plus a margin for the load.
+It must lie within 10% of the supply of the new rail to pass and within 10% of the old one to fail,
+and anywhere else is an error. Q carries the second load index of the clock arc, and D and the first
+edges have the first slew index.
 
 Each slew of the kit's grid and each level of D is bisected under pass-fail to under 0.1 ps, from a
 bracket of 10 ps and the full swing plus 1 ns. The Liberty value is the larger of the two levels. The
 time step follows the rule of the tables, taken from the faster of the pulse's ramp and the expected
-output edge, which gives 1 ps for dlxtp_1. At a fifth of that step its widths at tt moved by less than
-0.01 ps (the pulse group run on dlxtp_1 at both steps on 2026-12-22).
+output edge, which gives 1 to 1.1 ps for both cells. At a fifth of that step the widths of dlxtp_1 at
+tt moved by less than 0.01 ps (the pulse group run on dlxtp_1 at both steps on 2026-12-22). For
+dfxtp_2, the last passing and the last failing pulse of each of its 12 searches were run again at a
+fifth of the step, and every one kept its outcome (rerun on 2026-12-22 from the results below).
 
-In the same run, the pulses that kept Q at the slews 0.5 ns and 1.5 ns were triangles of 242 ps and
-279 ps. The kit's values there, 0.833 ns and 2.5 ns, are the full ramps of those slews, the shortest
-pulses that reach vdd. Any pulse that reaches vdd and is at least as wide as ours lies above our
-triangle at every instant.
+The widths at tt, against the kit's, come from ``imsettle measure --cells dfxtp_2,dlxtp_1`` run on
+2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pulse
+     - slew ns
+     - ours ps
+     - kit ps
+   * - dlxtp_1 GATE high
+     - 0.01, 0.5, 1.5
+     - 171.6, 242.3, 278.8
+     - 177.5, 833.3, 2500
+   * - dfxtp_2 CLK high
+     - 0.01, 0.5, 1.5
+     - 160.2, 283.8, 355.3
+     - 178.6, 833.3, 2500
+   * - dfxtp_2 CLK low
+     - 0.01, 0.5, 1.5
+     - 220.9, 503.6, 918.7
+     - 209.3, 833.3, 2500
+
+At the slews 0.5 ns and 1.5 ns every passing pulse was a triangle. The passing low pulse of dfxtp_2
+at 1.5 ns dips to 32% of vdd. The kit's values there, 0.833 ns and 2.5 ns, are the full ramps of those
+slews, the shortest pulses that reach the far rail. Any pulse that reaches the far rail and is at
+least as wide as ours lies beyond our triangle at every instant.
+
+Note that OpenSTA 3.1.0 takes the required width from these tables only in a cell that also has a
+setup or hold arc. In our libraries, which leave both out, ``report_check_types -min_pulse_width``
+gives the check of CLK or GATE a required width of 0. With the kit's setup_rising group added to pin D
+of our dfxtp_2 library, it gave our values at every slew (``sta`` with ``read_liberty``, one
+dfxtp_2 and ``set_clock_transition``, run on 2026-12-22).
 
 Setup and hold
 --------------

@@ -137,7 +137,8 @@ fn first(index: &[f64]) -> Result<f64> {
 pub fn measure(options: &Options) -> Result<()> {
     let timer = Timer::start("measure")?;
     let shipped = options.shipped()?;
-    let pulse_template = Arc::new(Template::load(&options.root, "pulse_width")?);
+    let high_pulse = Arc::new(Template::load(&options.root, crate::measure::pulse_width::template_name("high")?)?);
+    let low_pulse = Arc::new(Template::load(&options.root, crate::measure::pulse_width::template_name("low")?)?);
     let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
     let state_template = Template::load(&options.root, "leakage_state")?;
     let leakage_template = Arc::new(Template::load(&options.root, "leakage")?);
@@ -175,10 +176,11 @@ pub fn measure(options: &Options) -> Result<()> {
         let metastability = metastability_groups(&bench, &shipped, constraint_template, &grid.index_2, &["rise", "fall"])?;
         let mut pulses = Vec::new();
         for pulse in &bench.cell.pulses {
-            let name = if pulse.level == "high" { "rise_constraint" } else { "fall_constraint" };
+            let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
             let pulse_grid = shipped.table(cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, Axes::Related)?.table;
             let pulse_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
-            pulses.push(crate::measure::pulse_width::PulseWidth::new(&bench, pulse_template.clone(), pulse, pulse_grid.index_1.clone(), slew, pulse_load)?);
+            let template = if pulse.level == "high" { high_pulse.clone() } else { low_pulse.clone() };
+            pulses.push(crate::measure::pulse_width::PulseWidth::new(&bench, template, pulse, pulse_grid.index_1.clone(), slew, pulse_load)?);
         }
         work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability, pulses });
     }

@@ -238,6 +238,12 @@ impl<S: Simulator + 'static> Engine<S> {
 
     /// Run every group to its end. Groups advance independently; a failed point stops the whole run.
     pub fn run(&mut self, groups: &mut [&mut dyn Group]) -> Result<()> {
+        // Two groups in one folder would write over each other's decks and read each other's logs.
+        let mut jobs: Vec<(String, String)> = groups.iter().map(|group| (group.job(), group.name())).collect();
+        jobs.sort();
+        if let Some(pair) = jobs.windows(2).find(|pair| pair[0].0 == pair[1].0) {
+            bail!("groups {} and {} share the run folder {}", pair[0].1, pair[1].1, pair[0].0);
+        }
         let pool = rayon::ThreadPoolBuilder::new().num_threads(self.workers).build()?;
         let (sender, receiver) = mpsc::channel::<Message>();
         let mut rounds: Vec<Option<Round>> = groups.iter().map(|_| None).collect();
@@ -531,6 +537,17 @@ mod tests {
         let mut decks = engine.simulator.decks.lock().unwrap().clone();
         decks.sort();
         assert_eq!(decks, vec![1, 3, 3, 3]);
+    }
+
+    #[test]
+    fn two_groups_of_one_run_folder_are_refused() {
+        let (template, setup) = parts();
+        let mut first = Many { count: 3, done: false, template: template.clone(), setup: setup.clone(), seen: vec![] };
+        let mut second = Many { count: 3, done: false, template, setup, seen: vec![] };
+        let mut engine = Engine::new(Fake::new(|_, point| Some(point.get("x"))), 2, scratch("shared"), None);
+        let error = engine.run(&mut [&mut first, &mut second]).unwrap_err().to_string();
+        assert!(error.contains("groups many and many share the run folder many"), "{error}");
+        assert_eq!(engine.stats.transients, 0);
     }
 
     #[test]

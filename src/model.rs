@@ -146,6 +146,24 @@ fn check_arcs(description: &Description, results: &Results) -> Result<()> {
     Ok(())
 }
 
+/// The min_pulse_width group of a pin, its high pulse as rise_constraint and its low pulse as
+/// fall_constraint, or none when no pulse of the pin was measured.
+fn pulse_timing(results: &Results, pin: &str) -> Result<Option<Timing>> {
+    let mut tables: Vec<NamedTable> = Vec::new();
+    for pulse in results.pulses.iter().filter(|pulse| pulse.pin == pin) {
+        if pulse.timing_type != "min_pulse_width" {
+            bail!("results of {}: pulse of {pin} has timing_type {}, not min_pulse_width", results.cell, pulse.timing_type);
+        }
+        let name = crate::measure::pulse_width::constraint_name(&pulse.level).with_context(|| format!("results of {}: pulse of {pin}", results.cell))?;
+        if tables.iter().any(|table| table.name == name) {
+            bail!("results of {}: pin {pin} has two {} pulses", results.cell, pulse.level);
+        }
+        tables.push(NamedTable { name: name.to_string(), axes: Axes::Related, table: pulse.table.clone() });
+    }
+    tables.sort_by_key(|table| table.name != "rise_constraint");
+    Ok((!tables.is_empty()).then(|| Timing { related_pin: pin.to_string(), timing_type: "min_pulse_width".to_string(), timing_sense: None, when: None, tables }))
+}
+
 fn pg_pin(name: &str) -> Result<PgPin> {
     let (pg_type, bias, connection) = match name {
         "VPWR" => ("primary_power", Some("VPB"), None),
@@ -205,16 +223,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
                 tables: arc.tables.iter().map(|(name, table)| NamedTable { name: name.clone(), axes: Axes::SlewLoad, table: table.clone() }).collect(),
             });
         }
-        for pulse in results.pulses.iter().filter(|pulse| pulse.pin == role.name) {
-            let name = if pulse.level == "high" { "rise_constraint" } else { "fall_constraint" };
-            pin.timing.push(Timing {
-                related_pin: pulse.pin.clone(),
-                timing_type: pulse.timing_type.clone(),
-                timing_sense: None,
-                when: None,
-                tables: vec![NamedTable { name: name.to_string(), axes: Axes::Related, table: pulse.table.clone() }],
-            });
-        }
+        pin.timing.extend(pulse_timing(results, &role.name)?);
         for constraint in description.constraints.iter().filter(|constraint| constraint.pin == role.name) {
             let tables: Vec<NamedTable> = results
                 .constraints
@@ -355,13 +364,54 @@ mod tests {
         assert!((worst_constraint_miss(&both).unwrap() - 5e-12).abs() < 1e-18);
     }
 
+    fn pulse(level: &str, width: f64) -> crate::measure::pulse_width::PulseWidths {
+        crate::measure::pulse_width::PulseWidths {
+            pin: "CLK".into(),
+            timing_type: "min_pulse_width".into(),
+            level: level.into(),
+            output: "Q".into(),
+            load: 1.45e-15,
+            table: Table::new(vec![1e-11, 5e-10], vec![], vec![vec![width], vec![width + 1e-10]]).unwrap(),
+            searches: vec![],
+        }
+    }
+
+    #[test]
+    fn both_pulses_of_a_clock_share_one_timing_group() {
+        let mut both = results(vec![]);
+        both.pulses = vec![pulse("low", 2.1e-10), pulse("high", 1.8e-10)];
+        for _ in 0..2 {
+            let timing = pulse_timing(&both, "CLK").unwrap().unwrap();
+            assert_eq!((timing.related_pin.as_str(), timing.timing_type.as_str()), ("CLK", "min_pulse_width"));
+            let tables: Vec<(&str, f64)> = timing.tables.iter().map(|table| (table.name.as_str(), table.table.values[0][0])).collect();
+            assert_eq!(tables, [("rise_constraint", 1.8e-10), ("fall_constraint", 2.1e-10)]);
+            both.pulses.reverse();
+        }
+        assert!(pulse_timing(&both, "D").unwrap().is_none());
+        let mut twice = both.clone();
+        twice.pulses[0].level = "high".into();
+        twice.pulses[1].level = "high".into();
+        assert!(pulse_timing(&twice, "CLK").unwrap_err().to_string().contains("pin CLK has two high pulses"));
+        let mut garbled = both.clone();
+        garbled.pulses[0].level = "middle".into();
+        assert!(format!("{:#}", pulse_timing(&garbled, "CLK").unwrap_err()).contains("not middle"));
+        garbled.pulses[0].level = "high".into();
+        garbled.pulses[0].timing_type = "min_period".into();
+        assert!(pulse_timing(&garbled, "CLK").is_err());
+    }
+
     #[test]
     fn an_arc_of_the_description_without_tables_fails() {
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let description = Description::load(root, "sky130_fd_sc_hd__dfxtp_2").unwrap();
         let mut whole = results(vec![arc(vec![])]);
         whole.constraints = every_constraint();
+        whole.pulses = vec![pulse("high", 1.8e-10), pulse("low", 2.1e-10)];
         assert!(check_arcs(&description, &whole).is_ok());
+        let mut short = whole.clone();
+        short.pulses.remove(1);
+        let error = check_arcs(&description, &short).unwrap_err().to_string();
+        assert!(error.contains("section pulses has no min_pulse_width of CLK low"), "{error}");
         let mut short = whole.clone();
         short.constraints.remove(3);
         let error = check_arcs(&description, &short).unwrap_err().to_string();

@@ -155,10 +155,10 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     }
     // PULSE WIDTHS
     if all.iter().any(|results| !results.pulses.is_empty()) {
-        summary.push_str("\n## Pulse width\n\nOur value is the shortest pulse, between its 50% crossings, after which the output keeps the new level, the larger of the two levels stored.\n\n| cell | pin | level | slew ns | shipped ps | measured ps |\n|---|---|---|---|---|---|\n");
+        summary.push_str("\n## Pulse width\n\nOur value is the shortest pulse, between its 50% crossings, after which the output keeps the new level that the data took before the pulse, the larger of the two levels stored. A low pulse of a flop clock ends with the rising edge that stores.\n\n| cell | pin | level | slew ns | shipped ps | measured ps |\n|---|---|---|---|---|---|\n");
         for results in all {
             for pulse in &results.pulses {
-                let name = if pulse.level == "high" { "rise_constraint" } else { "fall_constraint" };
+                let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
                 let theirs = shipped.table(&results.cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, crate::liberty::Axes::Related)?.table;
                 for (slew, row) in theirs.index_1.iter().zip(&theirs.values) {
                     let ours = pulse.table.at(*slew, 0.0).with_context(|| format!("{} {}: the kit's slew {slew:e} lies outside our grid", results.cell, pulse.pin))?;

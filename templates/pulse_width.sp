@@ -1,4 +1,4 @@
-* Pulse width of a latch enable: a first pulse stores the old level, the data moves while the latch is closed, and a second pulse must store the new level
+* High pulse width of a latch enable or a rising-edge flop clock: a first pulse stores the old level, the data moves while the cell holds it, and a second pulse must store the new level
 {{models}}
 .include "{{netlist}}"
 .temp {{temp}}
@@ -14,7 +14,7 @@ Vvnb VNB 0 0
 
 * STIMULUS
 * A second pulse narrower than its ramps never reaches the supply; top and down are then on its two sides.
-Venable {{enable}} 0 pwl(0 0 {first} 0 {first+data_ramp} {vdd} {close} {vdd} {close+data_ramp} 0 {open} 0 {top} {top_share*vdd} {down} {down_share*vdd} {gone} 0)
+Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+data_ramp} {vdd} {close} {vdd} {close+data_ramp} 0 {open} 0 {top} {top_share*vdd} {down} {down_share*vdd} {gone} 0)
 Vdata {{data}} 0 pwl(0 {old*vdd} {move} {old*vdd} {move+data_ramp} {new*vdd})
 
 * DEVICE UNDER TEST
@@ -26,7 +26,7 @@ Cload {{output}} 0 {load}
 .control
 * POINT
 tran {{tstep}} {{tstop}}
-meas tran measured_width trig v({{enable}}) val={{v_in_rise}} rise=1 td={{open}} targ v({{enable}}) val={{v_in_fall}} fall=1 td={{open}}
+meas tran measured_width trig v({{clock}}) val={{v_in_rise}} rise=1 td={{open}} targ v({{clock}}) val={{v_in_fall}} fall=1 td={{open}}
 meas tran q_before find v({{output}}) at={{open}}
 meas tran q_end find v({{output}}) at={{read}}
 meas tran q_low min v({{output}}) from={{gone}} to={{read}}

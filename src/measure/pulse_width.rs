@@ -10,7 +10,7 @@ use crate::kit::Header;
 use crate::search::{self, BAND, Criterion, Found, Judged, Search, Settings};
 use crate::table::Table;
 
-/// The failing end of every first bracket, far below any pulse that a latch could keep.
+/// The failing end of every first bracket, far below any pulse that a latch or flop could keep.
 pub const SHORTEST: f64 = 10e-12;
 /// The passing end lies this far beyond a pulse that just reaches the full swing.
 pub const BEYOND_SWING: f64 = 1e-9;
@@ -43,6 +43,30 @@ pub fn shape(open: f64, width: f64, rise_ramp: f64, fall_ramp: f64, rise_share: 
     let top = (1.0 + open / rise_ramp + falls / fall_ramp) / (1.0 / rise_ramp + 1.0 / fall_ramp);
     let top_share = (top - open) / rise_ramp;
     Shape { top, top_share, down: 0.5 * (top + gone), down_share: 0.5 * top_share, gone }
+}
+
+/// A low pulse as the same shape in depths below the supply. Its falling crossing at `fall_share`
+/// of the supply lies `1 - fall_share` deep, and its rising crossing `1 - rise_share` deep.
+pub fn dip(open: f64, width: f64, fall_ramp: f64, rise_ramp: f64, fall_share: f64, rise_share: f64) -> Shape {
+    shape(open, width, fall_ramp, rise_ramp, 1.0 - fall_share, 1.0 - rise_share)
+}
+
+/// Liberty's table of a pulse level in a min_pulse_width group.
+pub fn constraint_name(level: &str) -> Result<&'static str> {
+    match level {
+        "high" => Ok("rise_constraint"),
+        "low" => Ok("fall_constraint"),
+        other => bail!("a pulse is high or low, not {other}"),
+    }
+}
+
+/// The template of a bench by the level of its pulse.
+pub fn template_name(level: &str) -> Result<&'static str> {
+    match level {
+        "high" => Ok("pulse_width"),
+        "low" => Ok("pulse_width_low"),
+        other => bail!("a pulse is high or low, not {other}"),
+    }
 }
 
 /// Pass-fail of one pulse. The output passes within 10% of the supply of the level that the pulse
@@ -90,12 +114,14 @@ struct Job {
     search: Search,
 }
 
-/// Bisection of the shortest high pulse of a latch's enable after which the output keeps the
-/// data, for both levels that the data can store, at every slew of the enable.
+/// Bisection of the shortest pulse after which the output keeps the data, for both levels that the
+/// data can store, at every slew of the pulsed pin. The pin is the enable of a latch open high
+/// (high pulse) or the clock of a rising-edge flop (high or low pulse).
 pub struct PulseWidth {
     pub label: String,
     cell: String,
     pulse: Pulse,
+    low: bool,
     header: Header,
     template: Arc<Template>,
     setup: Arc<Setup>,
@@ -113,18 +139,29 @@ impl PulseWidth {
     pub fn new(bench: &Bench, template: Arc<Template>, pulse: &Pulse, slews: Vec<f64>, data_slew: f64, load: f64) -> Result<PulseWidth> {
         let cell = &bench.cell;
         let short = crate::kit::short_name(&cell.name).to_string();
-        let enable = cell.latch.as_ref().and_then(|latch| latch.enable.as_deref());
-        if enable != Some(pulse.pin.as_str()) || pulse.level != "high" {
-            bail!("{}: the pulse width is measured on the enable of a latch that is open high, and {} {} is not one", cell.name, pulse.pin, pulse.level);
+        let pin = Some(pulse.pin.as_str());
+        // A flop's clocked_on that is the bare pin name stores on the rising edge.
+        let measured = match (&cell.latch, &cell.ff) {
+            (Some(latch), _) => latch.enable.as_deref() == pin && pulse.level == "high",
+            (None, Some(ff)) => ff.clocked_on.as_deref() == pin,
+            (None, None) => false,
+        };
+        if !measured {
+            bail!("{}: the pulse width is measured high on the enable of a latch open high, or high and low on the clock of a rising-edge flop, and {} {} is neither", cell.name, pulse.pin, pulse.level);
+        }
+        let name = template_name(&pulse.level)?;
+        if template.name != name {
+            bail!("{} {} {}: the bench is {name}, not {}", cell.name, pulse.pin, pulse.level, template.name);
         }
         if slews.is_empty() {
             bail!("{} {}: no slew to measure the pulse width at", cell.name, pulse.pin);
         }
-        let setup = bench.setup(TABLE_OPTIONS, &[("enable", pulse.pin.clone()), ("data", pulse.data.clone()), ("output", pulse.output.clone())]);
+        let setup = bench.setup(TABLE_OPTIONS, &[("clock", pulse.pin.clone()), ("data", pulse.data.clone()), ("output", pulse.output.clone())]);
         let mut group = PulseWidth {
             label: format!("{short} {} {} {}", pulse.pin, pulse.timing_type, pulse.level),
             cell: short,
             pulse: pulse.clone(),
+            low: pulse.level == "low",
             header: bench.header.clone(),
             template,
             setup,
@@ -153,27 +190,29 @@ impl PulseWidth {
         (self.header.thresholds.input_rise / 100.0, self.header.thresholds.input_fall / 100.0)
     }
 
-    /// The shortest pulse, between its crossings, that reaches the full swing.
+    /// The shortest pulse, between its crossings, that reaches the full swing, high or low.
     fn swing(&self, slew: f64) -> f64 {
         let (rise_ramp, fall_ramp) = self.ramps(slew);
         let (rise_share, fall_share) = self.shares();
         rise_share * rise_ramp + (1.0 - fall_share) * fall_ramp
     }
 
-    /// A first pulse stores the old level, the data then moves to the new one while the latch is
-    /// closed, and the measured pulse follows. The data holds until the end.
+    /// A first rising edge stores the old level, the data then moves to the new one while the cell
+    /// holds, and the measured pulse follows. The data holds until the end. Before a high pulse the
+    /// first pulse has ended, so a latch is closed and a flop's master follows the data. Before a
+    /// low pulse the clock has stayed high, so a flop's master is closed.
     pub fn point(&self, width: f64, slew: f64, output_rising: bool) -> Point {
         let (rise_ramp, fall_ramp) = self.ramps(slew);
         let (rise_share, fall_share) = self.shares();
         let output_time = 12e3 * self.load;
         let first = 0.2e-9;
-        let close = first + self.data_ramp + 1e-9 + output_time;
-        let moved = close + self.data_ramp + 0.5e-9;
+        let stored = first + self.data_ramp + 1e-9 + output_time;
+        let moved = if self.low { stored } else { stored + self.data_ramp + 0.5e-9 };
         let open = moved + self.data_ramp + 0.5e-9;
-        let shape = shape(open, width, rise_ramp, fall_ramp, rise_share, fall_share);
+        let shape = if self.low { dip(open, width, fall_ramp, rise_ramp, fall_share, rise_share) } else { shape(open, width, rise_ramp, fall_ramp, rise_share, fall_share) };
         let read = shape.gone + SETTLE + output_time;
         let level = |high: bool| if high { 1.0 } else { 0.0 };
-        Point::new(&[
+        let mut params = vec![
             ("wanted", width),
             ("slew", slew),
             ("load", self.load),
@@ -181,7 +220,6 @@ impl PulseWidth {
             ("new", level(output_rising)),
             ("data_ramp", self.data_ramp),
             ("first", first),
-            ("close", close),
             ("move", moved),
             ("open", open),
             ("top", shape.top),
@@ -192,7 +230,11 @@ impl PulseWidth {
             ("read", read),
             ("tstop", read + 20e-12),
             ("tstep", time_step(transition_estimate(self.load).min(rise_ramp).min(fall_ramp))),
-        ])
+        ];
+        if !self.low {
+            params.push(("close", stored));
+        }
+        Point::new(&params)
     }
 
     /// Pass-fail of one outcome, once the deck shows the pulse asked for and the old level before it.
@@ -204,7 +246,7 @@ impl PulseWidth {
         }
         let before = get("q_before")?;
         if captured(before, !output_rising, self.vdd).ok() != Some(true) {
-            bail!("{} lies at {before:.3} V before the pulse, so the first pulse did not store the old level", self.pulse.output);
+            bail!("{} lies at {before:.3} V before the pulse, so the first edge did not store the old level", self.pulse.output);
         }
         let end = get("q_end")?;
         let captured = captured(end, output_rising, self.vdd).with_context(|| format!("after a pulse of {:.4} ps", width * 1e12))?;
@@ -243,7 +285,7 @@ impl Group for PulseWidth {
     }
 
     fn job(&self) -> String {
-        format!("{}/pulse_width_{}", self.cell, self.pulse.pin)
+        format!("{}/pulse_width_{}_{}", self.cell, self.pulse.pin, self.pulse.level)
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
@@ -291,7 +333,8 @@ mod tests {
     use crate::netlist::{Kind, Netlist};
     use std::path::PathBuf;
 
-    const CELL: &str = "sky130_fd_sc_hd__dlxtp_1";
+    const LATCH: &str = "sky130_fd_sc_hd__dlxtp_1";
+    const FLOP: &str = "sky130_fd_sc_hd__dfxtp_2";
     const VDD: f64 = 1.8;
 
     #[test]
@@ -330,6 +373,24 @@ mod tests {
         assert_eq!((full.top_share, full.down_share), (1.0, 1.0));
     }
 
+    #[test]
+    fn a_low_pulse_is_as_wide_as_asked_at_unequal_thresholds() {
+        let open = 2e-9;
+        // thresholds as parts of the supply, each order, and unequal ramps for a dip that stops short of ground
+        for (fall_share, rise_share) in [(0.5, 0.5), (0.4, 0.6), (0.6, 0.4)] {
+            for (width, fall_ramp, rise_ramp) in [(300e-12, 16.7e-12, 16.7e-12), (600e-12, 0.8e-9, 2.5e-9), (2.5e-9, 2.5e-9, 0.8e-9)] {
+                let dip = dip(open, width, fall_ramp, rise_ramp, fall_share, rise_share);
+                assert!(open < dip.top && dip.top < dip.down && dip.down < dip.gone, "{width:e}: {dip:?}");
+                let falling = open + (dip.top - open) * (1.0 - fall_share) / dip.top_share;
+                let rising = dip.gone - (dip.gone - dip.down) * (1.0 - rise_share) / dip.down_share;
+                assert!(falling <= dip.top && dip.top <= rising, "{width:e}: the crossings {falling:e} and {rising:e} do not lie on the sides of {dip:?}");
+                assert!((rising - falling - width).abs() < 1e-21, "{width:e} at {fall_share} and {rise_share}: {dip:?}");
+            }
+        }
+        let runt = dip(open, 600e-12, 0.8e-9, 2.5e-9, 0.5, 0.5);
+        assert!(runt.top_share < 1.0, "{runt:?}");
+    }
+
     fn bench(cell: &str) -> Bench {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
@@ -340,8 +401,19 @@ mod tests {
         Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap()
     }
 
-    fn template() -> Arc<Template> {
-        Arc::new(Template::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), "pulse_width").unwrap())
+    fn template(level: &str) -> Arc<Template> {
+        Arc::new(Template::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), template_name(level).unwrap()).unwrap())
+    }
+
+    fn group(bench: &Bench, pulse: &Pulse, slews: Vec<f64>) -> Result<PulseWidth> {
+        PulseWidth::new(bench, template(&pulse.level), pulse, slews, 0.01e-9, 1.3e-15)
+    }
+
+    fn refused(result: Result<PulseWidth>) -> String {
+        match result {
+            Ok(group) => panic!("{} was accepted", group.label),
+            Err(error) => error.to_string(),
+        }
     }
 
     /// The shortest pulse that keeps each level, by slew; the rising output needs more at the
@@ -355,9 +427,8 @@ mod tests {
         }
     }
 
-    fn run(bench: &Bench, stuck: bool) -> Result<PulseWidths> {
-        let pulse = bench.cell.pulses[0].clone();
-        let mut group = PulseWidth::new(bench, template(), &pulse, vec![0.01e-9, 0.5e-9], 0.01e-9, 1.3e-15)?;
+    fn run(bench: &Bench, pulse: &Pulse, stuck: bool) -> Result<PulseWidths> {
+        let mut group = group(bench, pulse, vec![0.01e-9, 0.5e-9])?;
         let vdd = bench.vdd();
         let fake = Fake::new(move |name, point| {
             let (width, old, new) = (point.get("wanted"), point.get("old"), point.get("new"));
@@ -370,44 +441,119 @@ mod tests {
                 _ => return None,
             })
         });
-        let scratch = std::env::temp_dir().join(format!("imsettle-pulse-{}", std::process::id()));
+        let scratch = std::env::temp_dir().join(format!("imsettle-pulse-{}-{}", std::process::id(), group.label.replace(' ', "-")));
         let mut engine = Engine::new(fake, 2, scratch, None);
         engine.run(&mut [&mut group])?;
         group.finish()
     }
 
+    /// Every pulse of both cells: the latch's enable high, the flop's clock high and low.
+    fn every_pulse() -> Vec<(Bench, Pulse)> {
+        let mut all = Vec::new();
+        for cell in [LATCH, FLOP] {
+            for pulse in bench(cell).cell.pulses {
+                all.push((bench(cell), pulse));
+            }
+        }
+        assert_eq!(all.iter().map(|(_, pulse)| format!("{} {}", pulse.pin, pulse.level)).collect::<Vec<_>>(), ["GATE high", "CLK high", "CLK low"]);
+        all
+    }
+
     #[test]
     fn each_slew_keeps_the_wider_of_its_two_edges() {
-        let widths = run(&bench(CELL), false).unwrap();
-        assert_eq!(widths.table.index_1, vec![0.01e-9, 0.5e-9]);
-        assert!(widths.table.index_2.is_empty());
-        for (row, expected) in widths.table.values.iter().zip([177e-12, 412e-12]) {
-            assert!(row[0] >= expected && row[0] - expected < search::RESOLUTION, "{row:?}");
-        }
-        assert_eq!(widths.searches.len(), 4);
-        for found in &widths.searches {
-            assert!(found.failed < limit(found.slew, found.output_rising) && found.width - found.failed < search::RESOLUTION, "{found:?}");
+        for (bench, pulse) in every_pulse() {
+            let widths = run(&bench, &pulse, false).unwrap();
+            assert_eq!((widths.pin.as_str(), widths.level.as_str()), (pulse.pin.as_str(), pulse.level.as_str()));
+            assert_eq!(widths.table.index_1, vec![0.01e-9, 0.5e-9]);
+            assert!(widths.table.index_2.is_empty());
+            for (row, expected) in widths.table.values.iter().zip([177e-12, 412e-12]) {
+                assert!(row[0] >= expected && row[0] - expected < search::RESOLUTION, "{} {}: {row:?}", pulse.pin, pulse.level);
+            }
+            assert_eq!(widths.searches.len(), 4);
+            for found in &widths.searches {
+                assert!(found.failed < limit(found.slew, found.output_rising) && found.width - found.failed < search::RESOLUTION, "{found:?}");
+            }
         }
     }
 
     #[test]
-    fn a_latch_that_never_takes_the_new_level_fails() {
-        let error = format!("{:#}", run(&bench(CELL), true).unwrap_err());
-        assert!(error.contains("no pass-fail bracket after 4 widenings"), "{error}");
+    fn both_pulses_of_a_clock_run_together() {
+        let flop = bench(FLOP);
+        let mut high = group(&flop, &flop.cell.pulses[0], vec![0.01e-9]).unwrap();
+        let mut low = group(&flop, &flop.cell.pulses[1], vec![0.01e-9]).unwrap();
+        assert_ne!(high.job(), low.job());
+        let fake = Fake::new(move |name, point| {
+            let end = if point.get("wanted") >= 150e-12 { point.get("new") } else { point.get("old") } * VDD;
+            Some(match name {
+                "measured_width" => point.get("wanted"),
+                "q_before" => point.get("old") * VDD,
+                "q_end" | "q_low" | "q_high" => end,
+                _ => return None,
+            })
+        });
+        let scratch = std::env::temp_dir().join(format!("imsettle-pulse-{}-together", std::process::id()));
+        Engine::new(fake, 2, scratch, None).run(&mut [&mut high, &mut low]).unwrap();
+        for widths in [high.finish().unwrap(), low.finish().unwrap()] {
+            assert!(widths.table.values[0][0] - 150e-12 < search::RESOLUTION, "{widths:?}");
+        }
     }
 
     #[test]
-    fn only_the_enable_of_a_latch_has_a_pulse_width_here() {
-        let latch = bench(CELL);
+    fn a_cell_that_never_takes_the_new_level_fails() {
+        for (bench, pulse) in every_pulse() {
+            let error = format!("{:#}", run(&bench, &pulse, true).unwrap_err());
+            assert!(error.contains("no pass-fail bracket after 4 widenings"), "{} {}: {error}", pulse.pin, pulse.level);
+        }
+    }
+
+    #[test]
+    fn the_data_settles_before_the_measured_pulse() {
+        for (bench, pulse) in every_pulse() {
+            let group = group(&bench, &pulse, vec![0.01e-9]).unwrap();
+            for (slew, rising) in [(0.01e-9, true), (1.5e-9, false)] {
+                let point = group.point(200e-12, slew, rising);
+                let at = |name: &str| point.get(name);
+                let edge = if pulse.level == "high" { at("close") } else { at("first") };
+                assert!(edge + at("data_ramp") + 0.5e-9 <= at("move"), "{} {}: {point:?}", pulse.pin, pulse.level);
+                assert!(at("move") + at("data_ramp") + 0.5e-9 <= at("open"), "{} {}: {point:?}", pulse.pin, pulse.level);
+                assert!(at("open") < at("top") && at("top") < at("down") && at("down") < at("gone") && at("gone") < at("read") && at("read") < at("tstop"), "{point:?}");
+                assert_eq!((at("old"), at("new")), if rising { (0.0, 1.0) } else { (1.0, 0.0) });
+            }
+        }
+    }
+
+    #[test]
+    fn the_low_bench_fills_every_value() {
+        let flop = bench(FLOP);
+        let group = group(&flop, &flop.cell.pulses[1], vec![0.01e-9]).unwrap();
+        let deck = crate::deck::render(&group.template, &group.setup, &[group.point(200e-12, 0.01e-9, true)]).unwrap();
+        assert!(!deck.contains("{{"), "{deck}");
+        assert!(deck.lines().any(|line| line.starts_with("Vclock CLK 0 pwl(0 0 {first} 0 {first+data_ramp} {vdd} {open} {vdd}")), "{deck}");
+        let values = &group.setup.values;
+        assert!(deck.contains(&format!("trig v(CLK) val={} fall=1", values["v_in_fall"])) && deck.contains(&format!("targ v(CLK) val={} rise=1", values["v_in_rise"])), "{deck}");
+    }
+
+    #[test]
+    fn a_pulse_is_measured_on_a_latch_enable_or_a_rising_flop_clock() {
+        let latch = bench(LATCH);
         let mut pulse = latch.cell.pulses[0].clone();
+        assert!(group(&latch, &pulse, vec![0.01e-9]).is_ok());
+        assert!(refused(group(&latch, &pulse, vec![])).contains("no slew"));
         pulse.level = "low".into();
-        assert!(PulseWidth::new(&latch, template(), &pulse, vec![0.01e-9], 0.01e-9, 1.3e-15).is_err());
-        let flop = bench("sky130_fd_sc_hd__dfxtp_2");
-        pulse.level = "high".into();
-        pulse.pin = "CLK".into();
-        assert!(PulseWidth::new(&flop, template(), &pulse, vec![0.01e-9], 0.01e-9, 1.3e-15).is_err());
-        pulse.pin = "GATE".into();
-        assert!(PulseWidth::new(&latch, template(), &pulse, vec![], 0.01e-9, 1.3e-15).is_err());
+        assert!(refused(group(&latch, &pulse, vec![0.01e-9])).contains("GATE low is neither"));
+
+        let mut flop = bench(FLOP);
+        for pulse in &flop.cell.pulses {
+            assert!(group(&flop, pulse, vec![0.01e-9]).is_ok(), "{} {}", pulse.pin, pulse.level);
+        }
+        let mut data = flop.cell.pulses[0].clone();
+        data.pin = "D".into();
+        assert!(refused(group(&flop, &data, vec![0.01e-9])).contains("D high is neither"));
+        let low = flop.cell.pulses[1].clone();
+        let error = refused(PulseWidth::new(&flop, template("high"), &low, vec![0.01e-9], 0.01e-9, 1.3e-15));
+        assert!(error.contains("the bench is pulse_width_low, not pulse_width"), "{error}");
+        flop.cell.ff.as_mut().unwrap().clocked_on = Some("!CLK".into());
+        assert!(refused(group(&flop, &low, vec![0.01e-9])).contains("CLK low is neither"));
     }
 
     fn outcome(pairs: &[(&str, f64)]) -> Outcome {
@@ -415,17 +561,28 @@ mod tests {
     }
 
     #[test]
-    fn a_wrong_pulse_or_a_missing_old_level_fails() {
-        let latch = bench(CELL);
-        let group = PulseWidth::new(&latch, template(), &latch.cell.pulses[0], vec![0.01e-9], 0.01e-9, 1.3e-15).unwrap();
-        let good = [("measured_width", 200e-12), ("q_before", 0.0), ("q_end", 1.8), ("q_low", 1.7), ("q_high", 1.8)];
-        assert!(group.judge(200e-12, true, &outcome(&good)).unwrap().captured);
-        let mut wide = good;
-        wide[0].1 = 200.02e-12;
-        assert!(group.judge(200e-12, true, &outcome(&wide)).unwrap_err().to_string().contains("not the 200.0000 ps asked"));
-        let mut unstored = good;
-        unstored[1].1 = 1.8;
-        assert!(group.judge(200e-12, true, &outcome(&unstored)).unwrap_err().to_string().contains("did not store the old level"));
-        assert!(group.judge(200e-12, true, &outcome(&good[1..])).is_err());
+    fn a_wrong_pulse_a_missing_old_level_or_a_garbled_end_fails() {
+        for (bench, pulse) in every_pulse() {
+            let group = group(&bench, &pulse, vec![0.01e-9]).unwrap();
+            let good = [("measured_width", 200e-12), ("q_before", 0.0), ("q_end", 1.8), ("q_low", 1.7), ("q_high", 1.8)];
+            assert!(group.judge(200e-12, true, &outcome(&good)).unwrap().captured);
+            let mut short = good;
+            short[2].1 = 0.01;
+            assert!(!group.judge(200e-12, true, &outcome(&short)).unwrap().captured);
+            let mut wide = good;
+            wide[0].1 = 200.02e-12;
+            assert!(group.judge(200e-12, true, &outcome(&wide)).unwrap_err().to_string().contains("not the 200.0000 ps asked"));
+            let mut unstored = good;
+            unstored[1].1 = 1.8;
+            assert!(group.judge(200e-12, true, &outcome(&unstored)).unwrap_err().to_string().contains("did not store the old level"));
+            assert!(group.judge(200e-12, true, &outcome(&good[1..])).is_err());
+            let mut between = good;
+            between[2].1 = 0.9;
+            assert!(format!("{:#}", group.judge(200e-12, true, &outcome(&between)).unwrap_err()).contains("near neither rail"));
+            between[2].1 = f64::NAN;
+            assert!(group.judge(200e-12, true, &outcome(&between)).is_err());
+            let missing: Vec<(&str, f64)> = good.iter().copied().filter(|(name, _)| *name != "q_end").collect();
+            assert!(group.judge(200e-12, true, &outcome(&missing)).unwrap_err().to_string().contains("no q_end"));
+        }
     }
 }

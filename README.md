@@ -7,9 +7,10 @@ report stage compares every measured table with the kit's shipped Liberty. Every
 comes from its own ngspice runs; the shipped values are read only for the comparison.
 
 The first cell is sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80: clock-to-Q tables on the kit's 7 by 7 grid,
-refined where interpolation between grid points misses, pin capacitance and leakage by state, setup and
-hold by bisection under pass-fail and pushout, and metastability (the metastable point, tau and T0,
-MTBF of a two-flop synchronizer, FO4 of inv_1 and K = tau/FO4). Its four setup and hold tables are
+refined where interpolation between grid points misses, pin capacitance and leakage by state, the
+shortest high and low pulse on CLK, setup and hold by bisection under pass-fail and pushout, and
+metastability (the metastable point, tau and T0, MTBF of a two-flop synchronizer, FO4 of inv_1 and
+K = tau/FO4). Its four setup and hold tables are
 measured and reported but left out of the Liberty file, because bilinear interpolation still misses
 them between grid points by more than 2 ps; `signoff/pending` names each with its miss. The latch
 dlxtp_1 is described in `cells/` and is being built; the other cells and corners are not built yet.

@@ -53,10 +53,16 @@ Our value is the largest over the states in which the pin moves.
 
 ## Pulse width
 
-Our value is the shortest pulse, between its 50% crossings, after which the output keeps the new level, the larger of the two levels stored.
+Our value is the shortest pulse, between its 50% crossings, after which the output keeps the new level that the data took before the pulse, the larger of the two levels stored. A low pulse of a flop clock ends with the rising edge that stores.
 
 | cell | pin | level | slew ns | shipped ps | measured ps |
 |---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_2 | CLK | high | 0.010 | 178.57 | 160.23 |
+| sky130_fd_sc_hd__dfxtp_2 | CLK | high | 0.500 | 833.33 | 283.82 |
+| sky130_fd_sc_hd__dfxtp_2 | CLK | high | 1.500 | 2500.00 | 355.35 |
+| sky130_fd_sc_hd__dfxtp_2 | CLK | low | 0.010 | 209.33 | 220.93 |
+| sky130_fd_sc_hd__dfxtp_2 | CLK | low | 0.500 | 833.33 | 503.62 |
+| sky130_fd_sc_hd__dfxtp_2 | CLK | low | 1.500 | 2500.00 | 918.66 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE | high | 0.010 | 177.47 | 171.59 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE | high | 0.500 | 833.33 | 242.31 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE | high | 1.500 | 2500.00 | 278.82 |
