@@ -30,6 +30,7 @@ the corner's supply, VGND and VNB to ground.
      - set by an earlier clock edge in the same transient
    * - tolerance
      - ``reltol=1e-4`` for tables; the operating point of leakage at ``reltol=1e-6 vntol=1e-9``
+       and ``itl1=2000``
    * - time step
      - a twentieth of the expected output edge, from 1 ps to 20 ps
 
@@ -118,6 +119,18 @@ The default gmin of 1e-12 S adds 1.8 pA at every off junction, more than the dev
 The power is the current drawn from VPWR, VPB and the inputs held high, times the supply. As a check,
 the current returned through VGND, VNB and the inputs held low must give the same power within 1%.
 
+Q must keep its stored level within 10% of the supply at the operating point, or the run stops, and
+the operating point must be reached by Newton iteration from the carried voltages. Every fallback of
+ngspice (gmin stepping, source stepping, the transient operating point) starts again from zero volts,
+and at ff_n40C_1v95 three of the eight states of dfxtp_2 fell back and stored the other level. The
+stacked inner nodes (``a_561_413#`` and ``a_1017_47#`` in !CLK&D&Q) stand far from their DC levels
+when the transient ends, because at -40 C the currents that settle them are tiny, and the iteration
+needs up to 347 steps against the default limit of 100 (``itl1``). The limit is therefore 2000, and
+``templates/leakage.sp`` refuses a log that names any fallback. With these, every state of dfxtp_2 and
+dlxtp_1 holds at tt, ss and ff, where the iteration took at most 41, 31 and 347 steps (the decks of
+``tests/leakage.rs`` with ``rusage totiter`` after the ``op``, run on 2026-12-22). The state that failed
+first is kept as ``tests/cases/leakage/dfxtp_2_ff_not_clk_d_q.toml``.
+
 Pulse width
 -----------
 
@@ -180,7 +193,10 @@ A search first simulates both ends of its bracket and widens it at most four tim
 pass-fail to under 0.1 ps, then takes the settled reference, then bisects pushout from every point
 simulated so far to under 0.1 ps. The passing end of each bracket is the value. The brackets of the
 first grid come from an offset sweep at the first slews (10 ps steps from -200 ps to 200 ps), widened
-by the growth of the ramps. Later points start 20 ps either side of the interpolated pass-fail value.
+by the growth of the ramps. Where every point of the sweep failed, it goes on with the same span just
+above, and where every point passed, just below, at most four times. The shipped ss setup of dfxtp_2
+with D falling is 266 ps at the first slews, beyond the first span. Later points start 20 ps either
+side of the interpolated pass-fail value.
 The time step is 5 ps at most. Against 1 ps it moved the dfxtp_2 setup delays by at most 0.13 ps
 (one deck of 32 points rerun with ``ngspice -b`` at both steps on 2026-12-22).
 

@@ -13,7 +13,7 @@ use crate::measure::metastability::Metastability;
 use crate::measure::{Bench, clock_to_q::ClockToQ, constraint::{CellConstraints, ConstraintTable}, pins};
 use crate::models;
 use crate::netlist::{Kind, Netlist};
-use crate::results::{self, Fo4Results, MetaResults, Results, Stage};
+use crate::results::{self, Benches, Fo4Results, MetaResults, Results, Stage};
 
 pub struct Options {
     pub root: PathBuf,
@@ -21,11 +21,12 @@ pub struct Options {
     pub corner: Corner,
     pub cells: Vec<String>,
     pub netlist: Kind,
+    pub models: models::Set,
     pub workers: usize,
 }
 
 impl Options {
-    pub fn new(corner: &str, cells: &[String], netlist: Kind, workers: Option<usize>) -> Result<Options> {
+    pub fn new(corner: &str, cells: &[String], netlist: Kind, models: models::Set, workers: Option<usize>) -> Result<Options> {
         let root = std::env::current_dir()?;
         let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
         if workers == 0 {
@@ -36,13 +37,18 @@ impl Options {
             kit: Kit::from_env()?,
             cells: cells.iter().map(|cell| kit::full_name(cell)).collect(),
             netlist,
+            models,
             workers,
             root,
         })
     }
 
     pub fn build(&self) -> PathBuf {
-        self.netlist.build(&self.root)
+        self.models.build(&self.netlist.build(&self.root))
+    }
+
+    pub fn models(&self) -> Result<models::Models> {
+        models::load(&self.kit, self.models, &self.corner.process)
     }
 
     pub fn results(&self, cell: &str) -> PathBuf {
@@ -61,7 +67,7 @@ impl Options {
     /// FO4 of the corner, refused when it was measured on another inverter netlist.
     pub fn fo4(&self) -> Result<Fo4Results> {
         let inverter = self.netlist(crate::measure::fo4::INVERTER)?;
-        Fo4Results::read_for(&results::fo4_path(&self.build(), &self.corner.name), &inverter)
+        Fo4Results::read_for(&results::fo4_path(&self.build(), &self.corner.name), &inverter, self.models)
     }
 
     /// Arcs of a cell left out of its library, with their errors; empty when none is.
@@ -82,6 +88,9 @@ impl Options {
         if self.netlist == Kind::Plain {
             line.push_str(" --netlist plain");
         }
+        if self.models == models::Set::Discrete {
+            line.push_str(" --models discrete");
+        }
         line
     }
 
@@ -92,7 +101,7 @@ impl Options {
 
     pub fn bench(&self, shipped: &KitLibrary, cell: &str) -> Result<Bench> {
         let description = Cell::load(&self.root, cell)?;
-        let models = models::lean(&self.kit, &self.corner.process)?;
+        let models = self.models()?;
         Bench::new(self.corner.clone(), shipped.header.clone(), models, self.netlist(cell)?, self.build().join("netlists"), description)
     }
 }
@@ -131,7 +140,8 @@ fn first(index: &[f64]) -> Result<f64> {
     index.first().copied().context("empty index")
 }
 
-pub fn measure(options: &Options) -> Result<()> {
+pub fn measure(options: &Options, benches: Benches) -> Result<()> {
+    let every = benches == Benches::All;
     let timer = Timer::start("measure")?;
     let shipped = options.shipped()?;
     let pulse_template = Arc::new(Template::load(&options.root, "pulse_width")?);
@@ -182,15 +192,22 @@ pub fn measure(options: &Options) -> Result<()> {
 
     // FO4 OF THE CORNER
     let inverter = options.netlist(crate::measure::fo4::INVERTER)?;
-    let fo4_setup = crate::measure::fo4::setup(&options.corner, &crate::models::lean(&options.kit, &options.corner.process)?, &inverter, &options.build().join("netlists"))?;
+    let fo4_models = options.models()?;
+    let fo4_setup = crate::measure::fo4::setup(&options.corner, &fo4_models, &inverter, &options.build().join("netlists"))?;
     let mut chain = crate::measure::fo4::Chain::new(&options.corner, Arc::new(Template::load(&options.root, "fo4_chain")?), fo4_setup);
 
     let mut engine = options.engine();
     {
-        let mut groups: Vec<&mut dyn Group> = vec![&mut chain];
+        let mut groups: Vec<&mut dyn Group> = Vec::new();
+        if every {
+            groups.push(&mut chain);
+        }
         for item in work.iter_mut() {
             for arc in item.arcs.iter_mut() {
                 groups.push(arc);
+            }
+            if !every {
+                continue;
             }
             groups.push(&mut item.capacitance);
             groups.push(&mut item.leakage);
@@ -203,43 +220,52 @@ pub fn measure(options: &Options) -> Result<()> {
     }
     // The metastability groups start with the same sweep and setup search as the constraint
     // tables, so they run after them and take those points from the cache.
-    {
+    if every {
         let mut groups: Vec<&mut dyn Group> = work.iter_mut().flat_map(|item| item.metastability.iter_mut().map(|sweep| sweep as &mut dyn Group)).collect();
         engine.run(&mut groups)?;
     }
     let stage = timer.stop(engine.stats.transients, engine.stats.cached)?;
 
-    let fo4 = Fo4Results {
-        corner: options.corner.name.clone(),
-        netlist_kind: inverter.kind,
-        netlist_hash: inverter.hash.clone(),
-        netlist_path: relative(&options.root, &inverter.path),
-        generator: options.command("measure"),
-        fo4: chain.finish()?,
-    };
-    let path = crate::results::fo4_path(&options.build(), &options.corner.name);
-    fo4.write(&path)?;
-    println!("wrote {} (FO4 {:.2} ps)", relative(&options.root, &path), fo4.fo4.fo4 * 1e12);
+    if every {
+        let fo4 = Fo4Results {
+            corner: options.corner.name.clone(),
+            netlist_kind: inverter.kind,
+            netlist_hash: inverter.hash.clone(),
+            models: fo4_models.set,
+            netlist_path: relative(&options.root, &inverter.path),
+            generator: options.command("measure"),
+            fo4: chain.finish()?,
+        };
+        let path = crate::results::fo4_path(&options.build(), &options.corner.name);
+        fo4.write(&path)?;
+        println!("wrote {} (FO4 {:.2} ps)", relative(&options.root, &path), fo4.fo4.fo4 * 1e12);
+    }
 
+    // Where the clock-to-Q tables ran alone, the other sections stay empty and the results say so.
+    let generator = if every { options.command("measure") } else { options.command("measure") + " --benches clock-to-q" };
     for item in &work {
         let results = Results {
             cell: item.bench.cell.name.clone(),
             corner: options.corner.name.clone(),
             netlist_kind: Some(item.bench.netlist.kind),
+            models: Some(item.bench.models.set),
+            benches,
             netlist_hash: item.bench.netlist.hash.clone(),
             netlist_path: relative(&options.root, &item.bench.netlist.path),
-            generator: options.command("measure"),
+            generator: generator.clone(),
             clock_to_q: item.arcs.iter().map(|arc| arc.finish()).collect::<Result<_>>()?,
-            capacitance: item.capacitance.finish()?,
-            leakage: item.leakage.finish()?,
-            constraints: item.constraints.finish()?,
-            pulses: item.pulses.iter().map(|pulse| pulse.finish()).collect::<Result<_>>()?,
+            capacitance: if every { item.capacitance.finish()? } else { Vec::new() },
+            leakage: if every { item.leakage.finish()? } else { Vec::new() },
+            constraints: if every { item.constraints.finish()? } else { Vec::new() },
+            pulses: if every { item.pulses.iter().map(|pulse| pulse.finish()).collect::<Result<_>>()? } else { Vec::new() },
             stages: vec![stage.clone()],
         };
         let path = options.results(&item.bench.cell.name);
         results.write(&path)?;
-        println!("wrote {}", relative(&options.root, &path));
-        write_metastability(options, &item.bench, &item.metastability, &stage)?;
+        println!("wrote {}{}", relative(&options.root, &path), if every { "" } else { " (clock-to-Q tables alone)" });
+        if every {
+            write_metastability(options, &item.bench, &item.metastability, &stage)?;
+        }
     }
     Ok(())
 }
@@ -253,6 +279,7 @@ fn write_metastability(options: &Options, bench: &Bench, sweeps: &[Metastability
         corner: options.corner.name.clone(),
         netlist_kind: bench.netlist.kind,
         netlist_hash: bench.netlist.hash.clone(),
+        models: bench.models.set,
         generator: options.command("metastability"),
         sweeps: sweeps.iter().map(Metastability::finish).collect::<Result<_>>()?,
         stages: vec![stage.clone()],
@@ -360,7 +387,8 @@ pub fn model(options: &Options) -> Result<()> {
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
         let path = options.results(cell);
-        let results = Results::read_for(&path, &netlist)?;
+        let results = Results::read_for(&path, &netlist, options.models)?;
+        results.require_every_bench(&path)?;
         let description = Cell::load(&options.root, cell)?;
         let (width, height) = kit::lef::macro_size(&options.kit.lef(), cell)?;
         let mut sources = vec![relative(&options.root, &path)];
@@ -369,7 +397,7 @@ pub fn model(options: &Options) -> Result<()> {
         let mut attributes = Vec::new();
         if description.constraints.iter().any(|constraint| constraint.timing_type.starts_with("setup")) {
             let meta_path = results::meta_path(&options.build(), &options.corner.name, cell);
-            let meta = MetaResults::read_for(&meta_path, &netlist)?;
+            let meta = MetaResults::read_for(&meta_path, &netlist, options.models)?;
             let fo4 = options.fo4()?;
             let mine = crate::model::metastability_rows(&meta, fo4.fo4.fo4)?;
             attributes = crate::model::metastability_attributes(&mine, fo4.fo4.fo4);
@@ -416,7 +444,7 @@ pub fn report(options: &Options) -> Result<()> {
     let mut all = Vec::new();
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
-        let results = Results::read_for(&options.results(cell), &netlist)?;
+        let results = Results::read_for(&options.results(cell), &netlist, options.models)?;
         all.push(results);
     }
     crate::report::write(options, &shipped, &all, &folder)?;
@@ -432,7 +460,7 @@ pub fn verify(options: &Options, checks: &[String]) -> Result<()> {
 }
 
 pub fn run(options: &Options) -> Result<()> {
-    measure(options)?;
+    measure(options, Benches::All)?;
     model(options)?;
     report(options)?;
     verify(options, &["all".to_string()])

@@ -13,6 +13,7 @@ pub struct Template {
     block: String,
     tail: String,
     results: Vec<String>,
+    refused: Vec<String>,
 }
 
 const BEGIN: &str = "* POINT";
@@ -58,11 +59,26 @@ impl Template {
         if results.is_empty() && !open {
             bail!("the point block measures nothing");
         }
-        Ok(Template { name: name.to_string(), text: text.to_string(), head: text[..begin].to_string(), block, tail: text[tail_start..].to_string(), results })
+        let refused = text
+            .lines()
+            .filter_map(|line| match line.split_whitespace().collect::<Vec<_>>().as_slice() {
+                ["*", "REFUSE", words @ ..] => Some(words.join(" ").to_lowercase()),
+                _ => None,
+            })
+            .collect::<Vec<_>>();
+        if refused.iter().any(String::is_empty) {
+            bail!("a '* REFUSE' line names no text");
+        }
+        Ok(Template { name: name.to_string(), text: text.to_string(), head: text[..begin].to_string(), block, tail: text[tail_start..].to_string(), results, refused })
     }
 
     pub fn results(&self) -> &[String] {
         &self.results
+    }
+
+    /// Texts that void a deck wherever its log prints them, from the template's `* REFUSE` lines.
+    pub fn refused(&self) -> &[String] {
+        &self.refused
     }
 
     /// A template with some deck-wide placeholders filled before the point block is read, for
@@ -203,6 +219,17 @@ const FATAL: [&str; 7] = [
     "simulation(s) aborted",
 ];
 
+/// Fails on the first log line that holds a text the template refuses.
+pub fn refuse(log: &str, refused: &[String]) -> Result<()> {
+    for line in log.lines() {
+        let lower = line.to_lowercase();
+        if refused.iter().any(|text| lower.contains(text.as_str())) {
+            bail!("ngspice printed \"{}\", which this bench refuses", line.trim());
+        }
+    }
+    Ok(())
+}
+
 /// Every point of a deck's log, or the first line that fails the whole deck. A time step too small
 /// fails only its own point, and only between the tags `@point K` and `@results K`; ngspice writes
 /// it to standard error after flushing the tags at the start of the transient.
@@ -304,5 +331,19 @@ mod tests {
         assert!(read_log(&[point_log(0, "", "1"), ABORT.to_string()].concat(), 1, &results).is_err());
         assert!(read_log(&point_log(3, ABORT, "1"), 1, &results).is_err());
         assert!(read_log(&point_log(0, "meas tran x failed!\n", "1"), 1, &results).is_ok());
+    }
+
+    #[test]
+    fn a_refused_note_fails_the_deck_wherever_it_stands() {
+        let template = Template::parse("t", &TEXT.replace("V1 a", "* REFUSE gmin stepping\n* REFUSE Transient op started\nV1 a")).unwrap();
+        assert_eq!(template.refused(), ["gmin stepping", "transient op started"]);
+        let good = point_log(0, "", "1");
+        assert!(refuse(&good, template.refused()).is_ok());
+        for note in ["Note: Starting dynamic gmin stepping\n", "Note: Transient op started\n"] {
+            assert!(refuse(&format!("{note}{good}"), template.refused()).is_err());
+            assert!(refuse(&point_log(0, note, "1"), template.refused()).is_err());
+        }
+        assert!(refuse(&format!("Note: Starting dynamic gmin stepping\n{good}"), Template::parse("t", TEXT).unwrap().refused()).is_ok());
+        assert!(Template::parse("t", &TEXT.replace("V1 a", "* REFUSE\nV1 a")).is_err());
     }
 }

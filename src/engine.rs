@@ -117,7 +117,8 @@ fn settle(deck: &DeckJob, simulate: impl Fn(&DeckJob) -> Result<String>) -> Resu
 }
 
 fn read(deck: &DeckJob, log: &str) -> Result<Vec<Reading>> {
-    deck::read_log(log, deck.points.len(), deck.template.results())
+    deck::refuse(log, deck.template.refused())
+        .and_then(|()| deck::read_log(log, deck.points.len(), deck.template.results()))
         .with_context(|| format!("ngspice failed on {}; see {}", deck.folder.join("deck.sp").display(), deck.folder.join("ngspice.log").display()))
 }
 

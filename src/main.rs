@@ -3,7 +3,9 @@ use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
 use imsettle::{app, interrupt};
+use imsettle::models;
 use imsettle::netlist::Kind;
+use imsettle::results::Benches;
 
 #[derive(Parser)]
 #[command(name = "imsettle", version, about = "Characterises sky130_fd_sc_hd sequential cells with ngspice")]
@@ -18,8 +20,8 @@ enum Command {
     #[command(after_help = "Example:\n  imsettle extract --cells dfxtp_2,inv_1")]
     Extract(ExtractArgs),
     /// Simulate the benches of each cell and write build/results
-    #[command(after_help = "Example:\n  imsettle measure --corner tt_025C_1v80 --cells dfxtp_2")]
-    Measure(RunArgs),
+    #[command(after_help = "Examples:\n  imsettle measure --corner tt_025C_1v80 --cells dfxtp_2\n  imsettle measure --corner ss_100C_1v60 --cells dfxtp_2 --models discrete --benches clock-to-q")]
+    Measure(MeasureArgs),
     /// Find the metastable point and sweep near it, with the setup search that seeds it
     #[command(after_help = "Example:\n  imsettle metastability --corner tt_025C_1v80 --cells dfxtp_2 --edges rise")]
     Metastability(MetaArgs),
@@ -58,9 +60,23 @@ struct RunArgs {
     /// netlist to characterise
     #[arg(long, value_enum, default_value = "extracted")]
     netlist: Kind,
+    /// device models: the continuous set that the sign-off simulates, or the kit's discrete set,
+    /// whose outputs go under build/discrete/ for comparison only
+    #[arg(long, value_enum, default_value = "combined")]
+    models: models::Set,
     /// ngspice processes at once (default: the processors this process may use)
     #[arg(long)]
     workers: Option<usize>,
+}
+
+#[derive(Args)]
+struct MeasureArgs {
+    #[command(flatten)]
+    run: RunArgs,
+    /// benches to run: all of them, or the clock-to-Q tables alone for a comparison with the
+    /// shipped tables, which no library is made from
+    #[arg(long, value_enum, default_value = "all")]
+    benches: Benches,
 }
 
 #[derive(Args)]
@@ -84,7 +100,7 @@ struct VerifyArgs {
 
 impl RunArgs {
     fn options(&self) -> Result<app::Options> {
-        app::Options::new(&self.corner, &self.cells, self.netlist, self.workers)
+        app::Options::new(&self.corner, &self.cells, self.netlist, self.models, self.workers)
     }
 }
 
@@ -96,7 +112,7 @@ fn main() {
     }
     let done = match cli.command {
         Command::Extract(args) => app::extract(&args.cells, &args.out),
-        Command::Measure(args) => args.options().and_then(|options| app::measure(&options)),
+        Command::Measure(args) => args.run.options().and_then(|options| app::measure(&options, args.benches)),
         Command::Metastability(args) => args.run.options().and_then(|options| app::metastability(&options, &args.edges)),
         Command::Model(args) => args.options().and_then(|options| app::model(&options)),
         Command::Report(args) => args.options().and_then(|options| app::report(&options)),

@@ -250,6 +250,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
             version: env!("CARGO_PKG_VERSION").to_string(),
             netlist_kind: results.netlist_kind.context("results name no netlist kind")?.name().to_string(),
             netlist_hash: results.netlist_hash.clone(),
+            models: results.models.context("results name no model set")?.name().to_string(),
             results: sources.to_vec(),
         },
         cells: vec![cell],

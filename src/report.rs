@@ -105,10 +105,15 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     std::fs::create_dir_all(folder)?;
     let mut csv = String::from("cell,arc,table,slew_ns,load_pf,shipped,measured,error_pct\n");
     let mut summary = format!(
-        "# Findings at {}\n\nMade by `{}` from the {} netlists.\n\n## Clock-to-Q against the shipped tables\n\n| cell | table | entries | median error | median of absolute errors |\n|---|---|---|---|---|\n",
+        "# Findings at {}\n\nMade by `{}` from the {} netlists with the {} device models ({}).\n\n## Clock-to-Q against the shipped tables\n\n| cell | table | entries | median error | median of absolute errors |\n|---|---|---|---|---|\n",
         options.corner.name,
         options.command("report"),
-        options.netlist.name()
+        options.netlist.name(),
+        options.models.name(),
+        match options.models {
+            crate::models::Set::Combined => "continuous, as the sign-off simulates",
+            crate::models::Set::Discrete => "binned, for comparison only",
+        }
     );
     let mut every = Vec::new();
     for results in all {
@@ -127,7 +132,16 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     }
     let overall = median_abs(&every)?;
     writeln!(summary, "\nThe median of the absolute errors over all {} entries is {:.2}%.", every.len(), 100.0 * overall)?;
-    println!("clock-to-Q median error against the shipped tables: {:.2}% over {} entries ({} netlists)", 100.0 * overall, every.len(), options.netlist.name());
+    for results in all.iter().filter(|results| results.benches == crate::results::Benches::ClockToQ) {
+        writeln!(summary, "\nOnly the clock-to-Q tables of {} were measured (`--benches clock-to-q`), so the sections below hold nothing of it.", results.cell)?;
+    }
+    println!(
+        "clock-to-Q median error against the shipped tables: {:.2}% over {} entries ({} netlists, {} models)",
+        100.0 * overall,
+        every.len(),
+        options.netlist.name(),
+        options.models.name()
+    );
 
     summary.push_str("\n## Pin capacitance\n\nOur value is the largest over the states in which the pin moves.\n\n| cell | pin | edge | shipped fF | measured fF | error |\n|---|---|---|---|---|---|\n");
     for results in all {
@@ -250,10 +264,10 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     for results in all {
         let netlist = options.netlist(&results.cell)?;
         let meta_path = crate::results::meta_path(&options.build(), &options.corner.name, &results.cell);
-        if !meta_path.exists() && results.constraints.iter().all(|table| !table.timing_type.starts_with("setup")) {
+        if results.benches == crate::results::Benches::ClockToQ || (!meta_path.exists() && results.constraints.iter().all(|table| !table.timing_type.starts_with("setup"))) {
             continue;
         }
-        let meta = crate::results::MetaResults::read_for(&meta_path, &netlist)?;
+        let meta = crate::results::MetaResults::read_for(&meta_path, &netlist, options.models)?;
         let fo4 = options.fo4()?;
         for (row, edge) in crate::model::metastability_rows(&meta, fo4.fo4.fo4)?.into_iter().zip(crate::fit::EDGES) {
             let sweep = meta.sweep(edge)?;

@@ -3,8 +3,20 @@ use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
 pub use crate::measure::constraint::ConstraintTables;
+use crate::models::Set;
 use crate::netlist::{Kind, Netlist};
 use crate::table::Table;
+
+/// Which benches a measure ran.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize, Deserialize, clap::ValueEnum)]
+#[serde(rename_all = "snake_case")]
+pub enum Benches {
+    /// every bench of the cell, as its library needs
+    #[default]
+    All,
+    /// the clock-to-Q tables alone, for a comparison with the shipped tables
+    ClockToQ,
+}
 
 /// Everything measured for one cell at one corner; the model and report stages read only this.
 #[derive(Clone, Debug, Default, Serialize, Deserialize)]
@@ -15,6 +27,8 @@ pub struct Results {
     pub netlist_kind: Option<Kind>,
     pub netlist_hash: String,
     pub netlist_path: String,
+    pub models: Option<Set>,
+    pub benches: Benches,
     pub generator: String,
     pub clock_to_q: Vec<ArcTables>,
     pub capacitance: Vec<PinCapacitance>,
@@ -25,7 +39,7 @@ pub struct Results {
 }
 
 /// Sections of a results file, each of which must be present and whole.
-const SECTIONS: [&str; 12] = ["cell", "corner", "netlist_kind", "netlist_hash", "netlist_path", "generator", "clock_to_q", "capacitance", "leakage", "constraints", "pulses", "stages"];
+const SECTIONS: [&str; 14] = ["cell", "corner", "netlist_kind", "netlist_hash", "netlist_path", "models", "benches", "generator", "clock_to_q", "capacitance", "leakage", "constraints", "pulses", "stages"];
 
 /// Delay and transition tables of one output arc on its final grid.
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -104,6 +118,8 @@ fn check_section(section: &str, part: &serde_json::Value) -> Result<()> {
         "pulses" => serde_json::from_value::<Vec<crate::measure::pulse_width::PulseWidths>>(part).map(drop),
         "stages" => serde_json::from_value::<Vec<Stage>>(part).map(drop),
         "netlist_kind" => serde_json::from_value::<Option<Kind>>(part).map(drop),
+        "models" => serde_json::from_value::<Option<Set>>(part).map(drop),
+        "benches" => serde_json::from_value::<Benches>(part).map(drop),
         _ => serde_json::from_value::<String>(part).map(drop),
     }?;
     Ok(())
@@ -136,12 +152,21 @@ impl Results {
         serde_json::from_value(value.clone()).with_context(|| format!("cell {cell}"))
     }
 
-    /// Read, and refuse results of another netlist than the current one.
-    pub fn read_for(path: &Path, netlist: &Netlist) -> Result<Results> {
+    /// Read, and refuse results of another netlist or model set than the current ones.
+    pub fn read_for(path: &Path, netlist: &Netlist, models: Set) -> Result<Results> {
         let results = Results::read(path)?;
         let Some(kind) = results.netlist_kind else { bail!("{}: the results name no netlist kind", path.display()) };
         netlist.check(kind, &results.netlist_hash, &path.display().to_string())?;
+        models.check(results.models, &path.display().to_string())?;
         Ok(results)
+    }
+
+    /// A library and its checks need every bench; a comparison of the clock-to-Q tables does not.
+    pub fn require_every_bench(&self, path: &Path) -> Result<()> {
+        if self.benches != Benches::All {
+            bail!("{}: the measure ran the clock-to-Q tables alone (--benches clock-to-q); rerun imsettle measure without --benches", path.display());
+        }
+        Ok(())
     }
 
     pub fn write(&self, path: &Path) -> Result<()> {
@@ -165,28 +190,76 @@ mod tests {
     }
 
     #[test]
+    fn discrete_outputs_never_land_on_combined_ones() {
+        let root = Path::new("/p");
+        let build = |kind: Kind, models: Set| models.build(&kind.build(root));
+        assert_eq!(path(&build(Kind::Extracted, Set::Combined), "tt", "c"), Path::new("/p/build/results/tt/c.json"));
+        assert_eq!(path(&build(Kind::Extracted, Set::Discrete), "tt", "c"), Path::new("/p/build/discrete/results/tt/c.json"));
+        assert_eq!(path(&build(Kind::Plain, Set::Discrete), "tt", "c"), Path::new("/p/build/plain/discrete/results/tt/c.json"));
+        assert_eq!(meta_path(&build(Kind::Extracted, Set::Discrete), "tt", "c"), Path::new("/p/build/discrete/results/tt/c.metastability.json"));
+        assert_eq!(fo4_path(&build(Kind::Extracted, Set::Discrete), "tt"), Path::new("/p/build/discrete/results/tt/fo4.json"));
+    }
+
+    #[test]
     fn results_of_another_netlist_or_garbled_ones_are_refused() {
         let folder = std::env::temp_dir().join(format!("imsettle-results-{}", std::process::id()));
         let file = folder.join("c.json");
-        let results = Results { cell: "c".into(), corner: "tt".into(), netlist_kind: Some(Kind::Plain), netlist_hash: "aa".into(), ..Default::default() };
+        let results = Results { cell: "c".into(), corner: "tt".into(), netlist_kind: Some(Kind::Plain), netlist_hash: "aa".into(), models: Some(Set::Combined), ..Default::default() };
         results.write(&file).unwrap();
-        assert!(Results::read_for(&file, &netlist(Kind::Plain, "aa")).is_ok());
-        assert!(Results::read_for(&file, &netlist(Kind::Extracted, "aa")).is_err());
-        assert!(Results::read_for(&file, &netlist(Kind::Plain, "ab")).is_err());
+        assert!(Results::read_for(&file, &netlist(Kind::Plain, "aa"), Set::Combined).is_ok());
+        assert!(Results::read_for(&file, &netlist(Kind::Extracted, "aa"), Set::Combined).is_err());
+        assert!(Results::read_for(&file, &netlist(Kind::Plain, "ab"), Set::Combined).is_err());
         std::fs::write(&file, "{\"cell\": ").unwrap();
         assert!(Results::read(&file).is_err());
         assert!(Results::read(&folder.join("missing.json")).is_err());
     }
 
+    #[test]
+    fn clock_to_q_alone_is_refused_where_every_bench_is_needed() {
+        let path = Path::new("c.json");
+        let whole = Results { cell: "c".into(), ..Default::default() };
+        assert!(whole.require_every_bench(path).is_ok());
+        let error = format!("{:#}", Results { benches: Benches::ClockToQ, ..whole.clone() }.require_every_bench(path).unwrap_err());
+        assert!(error.contains("clock-to-Q tables alone"), "{error}");
+        let mut value = serde_json::to_value(&whole).unwrap();
+        value["benches"] = serde_json::json!("some");
+        assert!(Results::parse(&value.to_string()).is_err());
+    }
+
+    #[test]
+    fn discrete_results_are_never_read_as_combined_ones() {
+        let folder = std::env::temp_dir().join(format!("imsettle-results-models-{}", std::process::id()));
+        let extracted = netlist(Kind::Extracted, "aa");
+        let file = folder.join("c.json");
+        let results = Results { cell: "c".into(), corner: "tt".into(), netlist_kind: Some(Kind::Extracted), netlist_hash: "aa".into(), models: Some(Set::Discrete), ..Default::default() };
+        results.write(&file).unwrap();
+        assert!(Results::read_for(&file, &extracted, Set::Discrete).is_ok());
+        let error = format!("{:#}", Results::read_for(&file, &extracted, Set::Combined).unwrap_err());
+        assert!(error.contains("discrete models, not the combined ones"), "{error}");
+        Results { models: None, ..results }.write(&file).unwrap();
+        assert!(Results::read_for(&file, &extracted, Set::Combined).is_err());
+        assert!(Results::read_for(&file, &extracted, Set::Discrete).is_err());
+
+        let meta = MetaResults { cell: "c".into(), corner: "tt".into(), netlist_kind: Kind::Extracted, netlist_hash: "aa".into(), models: Set::Discrete, generator: "g".into(), sweeps: vec![], stages: vec![] };
+        let meta_file = folder.join("c.metastability.json");
+        meta.write(&meta_file).unwrap();
+        assert!(MetaResults::read_for(&meta_file, &extracted, Set::Discrete).is_ok());
+        assert!(MetaResults::read_for(&meta_file, &extracted, Set::Combined).is_err());
+        let text = std::fs::read_to_string(&meta_file).unwrap().replace("  \"models\": \"discrete\",\n", "");
+        std::fs::write(&meta_file, text).unwrap();
+        assert!(MetaResults::read_for(&meta_file, &extracted, Set::Discrete).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
     fn whole() -> serde_json::Value {
-        let results = Results { cell: "c".into(), corner: "tt".into(), netlist_kind: Some(Kind::Extracted), netlist_hash: "aa".into(), ..Default::default() };
+        let results = Results { cell: "c".into(), corner: "tt".into(), netlist_kind: Some(Kind::Extracted), netlist_hash: "aa".into(), models: Some(Set::Combined), ..Default::default() };
         serde_json::to_value(&results).unwrap()
     }
 
     #[test]
     fn a_missing_section_is_named() {
         assert!(Results::parse(&whole().to_string()).is_ok());
-        for section in ["clock_to_q", "capacitance", "leakage", "constraints", "pulses", "stages", "netlist_kind"] {
+        for section in ["clock_to_q", "capacitance", "leakage", "constraints", "pulses", "stages", "netlist_kind", "models", "benches"] {
             let mut value = whole();
             value.as_object_mut().unwrap().remove(section);
             let error = format!("{:#}", Results::parse(&value.to_string()).unwrap_err());
@@ -217,6 +290,7 @@ pub struct MetaResults {
     pub corner: String,
     pub netlist_kind: Kind,
     pub netlist_hash: String,
+    pub models: Set,
     pub generator: String,
     pub sweeps: Vec<crate::measure::metastability::MetaSweep>,
     pub stages: Vec<Stage>,
@@ -227,11 +301,12 @@ pub fn meta_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
 }
 
 impl MetaResults {
-    /// Read, and refuse results of another netlist than the current one.
-    pub fn read_for(path: &Path, netlist: &Netlist) -> Result<MetaResults> {
+    /// Read, and refuse results of another netlist or model set than the current ones.
+    pub fn read_for(path: &Path, netlist: &Netlist, models: Set) -> Result<MetaResults> {
         let text = std::fs::read_to_string(path).with_context(|| format!("{}: no metastability results; run imsettle measure or imsettle metastability first", path.display()))?;
         let results: MetaResults = serde_json::from_str(&text).with_context(|| format!("{}: garbled metastability results", path.display()))?;
         netlist.check(results.netlist_kind, &results.netlist_hash, &path.display().to_string())?;
+        models.check(Some(results.models), &path.display().to_string())?;
         Ok(results)
     }
 
@@ -252,6 +327,7 @@ pub struct Fo4Results {
     pub netlist_kind: Kind,
     pub netlist_hash: String,
     pub netlist_path: String,
+    pub models: Set,
     pub generator: String,
     pub fo4: crate::measure::fo4::Fo4,
 }
@@ -261,10 +337,11 @@ pub fn fo4_path(build: &Path, corner: &str) -> PathBuf {
 }
 
 impl Fo4Results {
-    pub fn read_for(path: &Path, netlist: &Netlist) -> Result<Fo4Results> {
+    pub fn read_for(path: &Path, netlist: &Netlist, models: Set) -> Result<Fo4Results> {
         let text = std::fs::read_to_string(path).with_context(|| format!("{}: no FO4 results; run imsettle measure first", path.display()))?;
         let results: Fo4Results = serde_json::from_str(&text).with_context(|| format!("{}: garbled FO4 results", path.display()))?;
         netlist.check(results.netlist_kind, &results.netlist_hash, &path.display().to_string())?;
+        models.check(Some(results.models), &path.display().to_string())?;
         Ok(results)
     }
 

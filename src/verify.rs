@@ -56,6 +56,10 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         }
     }
     let wanted = |name: &str| checks.iter().any(|check| check == name || check == "all");
+    // The committed report was simulated with the combined models, so it is no reference for another set.
+    if options.models != crate::models::Set::Combined && wanted("committed_tau") {
+        bail!("committed_tau compares with the committed report of the combined models, not the {} ones; name the other checks with --checks", options.models.name());
+    }
     let shipped = options.shipped()?;
     let template = Arc::new(Template::load(&options.root, "pin_rc")?);
     let mut rows = Vec::new();
@@ -71,7 +75,10 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
         let constraint_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
         let needs_results = ["leakage_ground", "capacitance_second_method", "finer_bisection"].iter().any(|name| wanted(name));
-        let results = if needs_results { Some(Results::read_for(&options.results(cell), &netlist)?) } else { None };
+        let results = if needs_results { Some(Results::read_for(&options.results(cell), &netlist, options.models)?) } else { None };
+        if let Some(results) = &results {
+            results.require_every_bench(&options.results(cell))?;
+        }
 
         // LEAKAGE, SUPPLY AGAINST GROUND
         if let (true, Some(results)) = (wanted("leakage_ground"), &results) {
@@ -92,7 +99,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         // one left out is checked on its grid against the measured values.
         if let (true, Some(results)) = (wanted("finer_bisection"), &results) {
             let library = options.library(cell);
-            check_library_header(&library, netlist.kind.name(), &netlist.hash)?;
+            check_library_header(&library, netlist.kind.name(), &netlist.hash, options.models)?;
             let written = crate::kit::liberty::KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))?;
             for table in &results.constraints {
                 let description = bench.cell.constraints.iter().find(|c| c.pin == table.pin && c.related_pin == table.related_pin && c.timing_type == table.timing_type).with_context(|| format!("{cell}: the description has no constraint {} of {}", table.timing_type, table.pin))?;
@@ -111,7 +118,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         // METASTABILITY
         let has_setup = bench.cell.constraints.iter().any(|constraint| constraint.timing_type.starts_with("setup"));
         if has_setup && (wanted("denser_tau") || wanted("unseen_points")) {
-            let meta = MetaResults::read_for(&results::meta_path(&options.build(), &options.corner.name, cell), &netlist)?;
+            let meta = MetaResults::read_for(&results::meta_path(&options.build(), &options.corner.name, cell), &netlist, options.models)?;
             let model = crate::fit::read_csv(&options.metastability_csv())?;
             for edge in crate::fit::EDGES {
                 let sweep = meta.sweep(edge)?.clone();
@@ -129,7 +136,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
 
         // TAU AGAINST THE COMMITTED REPORT
         if has_setup && wanted("committed_tau") {
-            let meta = MetaResults::read_for(&results::meta_path(&options.build(), &options.corner.name, cell), &netlist)?;
+            let meta = MetaResults::read_for(&results::meta_path(&options.build(), &options.corner.name, cell), &netlist, options.models)?;
             let committed = crate::fit::read_csv(&committed_report(&options.root, &options.corner.name))?;
             if meta.sweeps.is_empty() {
                 bail!("{cell}: the metastability results hold no sweep");
@@ -175,7 +182,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     if wanted("fo4_ring") {
         let fo4 = options.fo4()?;
         let inverter = options.netlist(crate::measure::fo4::INVERTER)?;
-        let setup = crate::measure::fo4::setup(&options.corner, &crate::models::lean(&options.kit, &options.corner.process)?, &inverter, &options.build().join("netlists"))?;
+        let setup = crate::measure::fo4::setup(&options.corner, &options.models()?, &inverter, &options.build().join("netlists"))?;
         ring = Some((fo4.fo4.fo4, crate::measure::fo4::Ring::new(&options.corner, Arc::new(Template::load(&options.root, "fo4_ring")?), setup, fo4.fo4.fo4)?));
     }
 
@@ -313,12 +320,15 @@ pub fn mtbf_rows(root: &Path, csv: &Path) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
-/// The written library must name the netlist that the results came from.
-pub fn check_library_header(path: &Path, kind: &str, hash: &str) -> Result<()> {
+/// The written library must name the netlist and the model set that the results came from.
+pub fn check_library_header(path: &Path, kind: &str, hash: &str, models: crate::models::Set) -> Result<()> {
     let text = std::fs::read_to_string(path).with_context(|| format!("{}: no library; run imsettle model first", path.display()))?;
     let head: String = text.lines().take(12).collect::<Vec<_>>().join("\n");
     if !head.contains(hash) || !head.contains(kind) {
         bail!("{}: the header names another netlist than the {kind} one with hash {}; rerun imsettle model", path.display(), &hash[..12.min(hash.len())]);
+    }
+    if !head.contains(&format!("models: {}", models.name())) {
+        bail!("{}: the header names no {} models; rerun imsettle model with --models {}", path.display(), models.name(), models.name());
     }
     Ok(())
 }
@@ -326,6 +336,7 @@ pub fn check_library_header(path: &Path, kind: &str, hash: &str) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::models::Set;
 
     #[test]
     fn second_method_just_inside_and_past_its_bound_both_ways() {
@@ -342,11 +353,14 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("imsettle-verify-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let path = folder.join("x.lib");
+        std::fs::write(&path, "/* models: combined\n   netlist extracted sha256 abcdef0123456789 */\nlibrary (x) {\n}\n").unwrap();
+        assert!(check_library_header(&path, "extracted", "abcdef0123456789", Set::Combined).is_ok());
+        assert!(check_library_header(&path, "plain", "abcdef0123456789", Set::Combined).is_err());
+        assert!(check_library_header(&path, "extracted", "abcdef0123456780", Set::Combined).is_err());
+        assert!(check_library_header(&path, "extracted", "abcdef0123456789", Set::Discrete).is_err());
+        assert!(check_library_header(&folder.join("missing.lib"), "extracted", "abc", Set::Combined).is_err());
         std::fs::write(&path, "/* netlist extracted sha256 abcdef0123456789 */\nlibrary (x) {\n}\n").unwrap();
-        assert!(check_library_header(&path, "extracted", "abcdef0123456789").is_ok());
-        assert!(check_library_header(&path, "plain", "abcdef0123456789").is_err());
-        assert!(check_library_header(&path, "extracted", "abcdef0123456780").is_err());
-        assert!(check_library_header(&folder.join("missing.lib"), "extracted", "abc").is_err());
+        assert!(check_library_header(&path, "extracted", "abcdef0123456789", Set::Combined).is_err());
     }
 
     #[test]

@@ -23,7 +23,12 @@ Xdut {{ports}} {{cell}}
 {{loads}}
 
 * STATE
+* Every fallback of ngspice after the Newton iteration (gmin stepping, source stepping, a transient
+* operating point) starts again from zero volts and can settle in the other stored level.
 {{nodesets}}
+* REFUSE gmin stepping
+* REFUSE source stepping
+* REFUSE transient op started
 
 .control
 * POINT

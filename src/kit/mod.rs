@@ -168,6 +168,10 @@ impl Kit {
         self.root.join("libs.tech").join("combined")
     }
 
+    pub fn discrete(&self) -> PathBuf {
+        self.root.join("libs.tech").join("ngspice")
+    }
+
     pub fn magic_tech(&self) -> PathBuf {
         self.root.join("libs.tech").join("magic").join("sky130A.tech")
     }

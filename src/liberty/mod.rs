@@ -11,6 +11,8 @@ pub struct Provenance {
     pub version: String,
     pub netlist_kind: String,
     pub netlist_hash: String,
+    /// the kit's device model set that the results were simulated with
+    pub models: String,
     pub results: Vec<String>,
 }
 

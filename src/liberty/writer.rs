@@ -86,6 +86,9 @@ fn check_provenance(provenance: &Provenance) -> Result<()> {
     if provenance.netlist_kind.trim().is_empty() {
         bail!("provenance has no netlist kind");
     }
+    if provenance.models.trim().is_empty() {
+        bail!("provenance has no model set");
+    }
     if hash.is_empty() {
         bail!("provenance has no netlist hash");
     }
@@ -102,7 +105,7 @@ fn check_provenance(provenance: &Provenance) -> Result<()> {
         bail!("provenance names no results files");
     }
 
-    let texts = [&provenance.command, &provenance.version, &provenance.netlist_kind].into_iter().chain(&provenance.results);
+    let texts = [&provenance.command, &provenance.version, &provenance.netlist_kind, &provenance.models].into_iter().chain(&provenance.results);
     for text in texts {
         if text.contains("*/") || text.contains(['\n', '\r']) {
             bail!("provenance text {text:?} would break the header comment");
@@ -116,6 +119,7 @@ fn comment(out: &mut Out, provenance: &Provenance) {
     for results in &provenance.results {
         out.line(&format!("   results: {results}"));
     }
+    out.line(&format!("   models: {}", provenance.models));
     out.line(&format!("   netlist: {}, sha256 {} */", provenance.netlist_kind, provenance.netlist_hash));
 }
 

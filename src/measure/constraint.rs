@@ -18,6 +18,9 @@ pub const PASSES: usize = 2;
 pub const SWEEP_FROM: f64 = -200e-12;
 pub const SWEEP_TO: f64 = 200e-12;
 pub const SWEEP_STEP: f64 = 10e-12;
+/// Windows of the same size that the sweep may add above or below the first. The shipped ss setup of
+/// dfxtp_2 with a falling D is 266 ps at the first slews, past the first window.
+pub const SWEEP_WIDENINGS: i64 = 4;
 /// Largest time step of the constraint benches. At 5 ps the dfxtp_2 setup delays moved by at most
 /// 0.13 ps against a 1 ps step, at a quarter of the run time.
 pub const TIME_STEP: f64 = 5e-12;
@@ -162,6 +165,48 @@ pub struct Sweep {
     pub points: Vec<Judged>,
 }
 
+/// Offsets of sweep window `window`: 0 is SWEEP_FROM to SWEEP_TO, 1 the same span just above it and -1
+/// just below.
+pub fn window_offsets(window: i64) -> Vec<f64> {
+    let steps = ((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP).round() as i64;
+    (0..=steps).map(|k| crate::kit::shift(SWEEP_FROM / SWEEP_STEP + (window * (steps + 1) + k) as f64, -11)).collect()
+}
+
+/// The sweep as it grows: where every point so far failed it goes on above, and where every point
+/// passed it goes on below, at most SWEEP_WIDENINGS windows away from the first.
+#[derive(Clone, Debug, Default)]
+pub struct GrowingSweep {
+    window: i64,
+    points: Vec<Judged>,
+}
+
+impl GrowingSweep {
+    pub fn offsets(&self) -> Vec<f64> {
+        window_offsets(self.window)
+    }
+
+    /// Takes the points of the last window, and gives the whole sweep once it holds a boundary.
+    pub fn accept(&mut self, judged: Vec<Judged>, clock_slew: f64, data_slew: f64) -> Result<Option<Sweep>> {
+        self.points.extend(judged);
+        self.points.sort_by(|a, b| a.offset.total_cmp(&b.offset));
+        let sweep = Sweep { clock_slew, data_slew, points: self.points.clone() };
+        let captured = sweep.points.iter().filter(|point| point.captured).count();
+        let side = match captured {
+            0 => 1,
+            all if all == sweep.points.len() => -1,
+            _ => {
+                sweep.boundary()?;
+                return Ok(Some(sweep));
+            }
+        };
+        if (self.window + side).abs() > SWEEP_WIDENINGS {
+            sweep.boundary().with_context(|| format!("from {:e} s to {:e} s", sweep.points[0].offset, sweep.points[sweep.points.len() - 1].offset))?;
+        }
+        self.window += side;
+        Ok(None)
+    }
+}
+
 impl Sweep {
     /// The last failing offset and the first passing one above it.
     pub fn boundary(&self) -> Result<(f64, f64)> {
@@ -283,6 +328,7 @@ pub struct ConstraintTable {
     vdd: f64,
     load: f64,
     phase: Phase,
+    growing: GrowingSweep,
     sweep: Option<Sweep>,
     jobs: Vec<Job>,
     values: BTreeMap<Key, Value>,
@@ -323,6 +369,7 @@ impl ConstraintTable {
             vdd,
             load,
             phase: Phase::Sweep,
+            growing: GrowingSweep::default(),
             sweep: None,
             jobs: Vec::new(),
             values: BTreeMap::new(),
@@ -658,10 +705,6 @@ impl ConstraintTable {
         })
     }
 
-    pub fn sweep_offsets() -> Vec<f64> {
-        let steps = ((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP).round() as i64;
-        (0..=steps).map(|k| crate::kit::shift(SWEEP_FROM / SWEEP_STEP + k as f64, -11)).collect()
-    }
 }
 
 impl Group for ConstraintTable {
@@ -678,7 +721,7 @@ impl Group for ConstraintTable {
         match self.phase {
             Phase::Sweep => {
                 let (clock_slew, data_slew) = (self.clock_slews[0], self.data_slews[0]);
-                Ok(Self::sweep_offsets().into_iter().map(|offset| self.request(0, offset, clock_slew, data_slew)).collect())
+                Ok(self.growing.offsets().into_iter().map(|offset| self.request(0, offset, clock_slew, data_slew)).collect())
             }
             Phase::Searches => {
                 let mut requests = Vec::new();
@@ -700,13 +743,10 @@ impl Group for ConstraintTable {
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
         match self.phase {
             Phase::Sweep => {
-                let points = Self::sweep_offsets()
-                    .into_iter()
-                    .zip(&outcomes)
-                    .map(|(offset, outcome)| self.judge(offset, outcome))
-                    .collect::<Result<Vec<_>>>()
-                    .context("offset sweep")?;
-                self.sweep = Some(Sweep { clock_slew: self.clock_slews[0], data_slew: self.data_slews[0], points });
+                let points = self.growing.offsets().into_iter().zip(&outcomes).map(|(offset, outcome)| self.judge(offset, outcome)).collect::<Result<Vec<_>>>().context("offset sweep")?;
+                let (clock_slew, data_slew) = (self.clock_slews[0], self.data_slews[0]);
+                let Some(sweep) = self.growing.accept(points, clock_slew, data_slew)? else { return Ok(()) };
+                self.sweep = Some(sweep);
                 self.phase = Phase::Searches;
                 self.start_wave()
             }
@@ -975,6 +1015,48 @@ mod tests {
         let all_fail = Sweep { points: vec![point(0.0, false)], ..sweep.clone() };
         assert!(all_fail.boundary().is_err());
         assert!(Sweep { points: vec![], ..sweep }.boundary().is_err());
+    }
+
+    fn judged(offsets: &[f64], boundary: f64) -> Vec<Judged> {
+        offsets.iter().map(|offset| point(*offset, *offset >= boundary)).collect()
+    }
+
+    #[test]
+    fn the_first_window_is_the_sweep_as_it_stood() {
+        let first = window_offsets(0);
+        assert_eq!((first.len(), first[0], first[40]), (41, -2.0000000000000003e-10, 1.9999999999999996e-10));
+        assert!((window_offsets(1)[0] - 210e-12).abs() < 1e-24 && (window_offsets(-1)[40] + 210e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn the_sweep_grows_towards_its_boundary_on_either_side() {
+        // 266 ps lies in the window above the first, -700 ps two windows below it
+        for (boundary, windows) in [(266e-12, 2), (-700e-12, 3), (0.5e-12, 1)] {
+            let mut growing = GrowingSweep::default();
+            let mut runs = 0;
+            let sweep = loop {
+                runs += 1;
+                if let Some(sweep) = growing.accept(judged(&growing.offsets(), boundary), 1e-11, 1e-11).unwrap() {
+                    break sweep;
+                }
+            };
+            let (fail, pass) = sweep.boundary().unwrap();
+            assert!(fail < boundary && boundary <= pass && pass - fail < 11e-12, "{boundary:e}: {fail:e} {pass:e}");
+            assert_eq!((runs, sweep.points.len()), (windows, 41 * windows), "{boundary:e}");
+        }
+    }
+
+    #[test]
+    fn a_sweep_without_a_boundary_stops_after_the_last_widening() {
+        for boundary in [1.0, -1.0] {
+            let mut growing = GrowingSweep::default();
+            let error = (0..=SWEEP_WIDENINGS).find_map(|_| growing.accept(judged(&growing.offsets(), boundary), 1e-11, 1e-11).err()).unwrap();
+            assert!(format!("{error:#}").contains("no capture boundary"), "{error:#}");
+        }
+        // captures on both sides of a failure are no boundary to widen towards
+        let mut growing = GrowingSweep::default();
+        let mixed: Vec<Judged> = growing.offsets().iter().map(|offset| point(*offset, *offset < 0.0)).collect();
+        assert!(growing.accept(mixed, 1e-11, 1e-11).is_err());
     }
 
     #[test]

@@ -1,7 +1,7 @@
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
-use super::constraint::{ConstraintTable, Sweep};
+use super::constraint::{ConstraintTable, GrowingSweep, Sweep};
 use crate::engine::{Group, Outcome, Request};
 use crate::search::{Criterion, Found, Judged, Search, Settings};
 
@@ -117,6 +117,7 @@ pub struct Metastability {
     tight: ConstraintTable,
     distances: Vec<f64>,
     phase: Phase,
+    growing: GrowingSweep,
     sweep: Option<Sweep>,
     setup: Option<Search>,
     found: Option<Found>,
@@ -134,7 +135,7 @@ impl Metastability {
         if !table.kind.setup() || table.kind != tight.kind {
             bail!("{}: the metastable point is found on the setup bench of one edge", table.label);
         }
-        Ok(Metastability { table, tight, distances, phase: Phase::Sweep, sweep: None, setup: None, found: None, point: None, asked: Vec::new(), result: None, purpose: "metastability".into() })
+        Ok(Metastability { table, tight, distances, phase: Phase::Sweep, growing: GrowingSweep::default(), sweep: None, setup: None, found: None, point: None, asked: Vec::new(), result: None, purpose: "metastability".into() })
     }
 
     /// A sweep near a metastable point already found, as verify runs it, in run folders named for
@@ -185,7 +186,7 @@ impl Group for Metastability {
     fn propose(&mut self) -> Result<Vec<Request>> {
         let (clock_slew, data_slew) = self.first();
         let (bench, offsets) = match self.phase {
-            Phase::Sweep => (&self.table, ConstraintTable::sweep_offsets()),
+            Phase::Sweep => (&self.table, self.growing.offsets()),
             Phase::Setup => (&self.table, self.setup.as_mut().context("no setup search")?.propose()?),
             Phase::Point => (&self.tight, self.point.as_mut().context("no bisection")?.propose()?),
             Phase::Near => {
@@ -205,7 +206,7 @@ impl Group for Metastability {
         let (clock_slew, data_slew) = self.first();
         match self.phase {
             Phase::Sweep => {
-                let sweep = Sweep { clock_slew, data_slew, points: judged };
+                let Some(sweep) = self.growing.accept(judged, clock_slew, data_slew)? else { return Ok(()) };
                 let (low, high) = sweep.boundary()?;
                 self.setup = Some(Search::new(low, high, self.table.settings(clock_slew, data_slew))?);
                 self.sweep = Some(sweep);

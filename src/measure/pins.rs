@@ -246,14 +246,16 @@ pub struct Leakage {
     operating_base: Setup,
     points: Vec<Point>,
     voltages: Option<Vec<Outcome>>,
-    setups: Vec<Arc<Setup>>,
     vdd: f64,
     found: Option<Vec<LeakageState>>,
 }
 
 /// gmin across every junction adds vdd times gmin to each off junction, 1.8 pA a junction at the
 /// default 1e-12 S, which is more than the devices' own leakage; the operating point uses 1e-15 S.
-pub const LEAKAGE_OPTIONS: &str = "reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15";
+/// At ff and -40 C the stacked inner nodes that the transient leaves far from their DC levels take
+/// the Newton iteration up to 347 steps, past the default limit of 100, and every fallback of
+/// ngspice restarts from zero volts, so the limit is raised to 2000 and the template refuses them.
+pub const LEAKAGE_OPTIONS: &str = "reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15 itl1=2000";
 
 impl Leakage {
     pub fn new(bench: &Bench, state_template: &Template, operating_template: Arc<Template>, clock: &str, data: &str, state: &str, load: f64) -> Result<Leakage> {
@@ -300,29 +302,51 @@ impl Leakage {
             operating_base,
             points,
             voltages: None,
-            setups: Vec::new(),
             vdd: bench.vdd(),
             found: None,
         })
     }
 
-    /// Setups of the operating-point decks, one a state, since each carries its own nodesets.
-    fn operating_setups(&self, voltages: &[Outcome]) -> Result<Vec<Arc<Setup>>> {
-        voltages
+    pub fn nets(&self) -> &[String] {
+        &self.nets
+    }
+
+    /// Position of a state in the bench's order, by the levels of clock, data and stored value.
+    pub fn index(&self, clock_high: bool, data_high: bool, stored: bool) -> Option<usize> {
+        self.states.iter().position(|state| *state == (clock_high, data_high, stored))
+    }
+
+    /// The operating point of one state, started from the voltages that its transient left. Each
+    /// state gets its own setup, since each carries its own nodesets.
+    pub fn operating_point(&self, index: usize, voltages: &Outcome) -> Result<Request> {
+        let (clock_high, data_high, _) = *self.states.get(index).with_context(|| format!("{}: no state {index}", self.label))?;
+        let nodesets = self
+            .nets
             .iter()
-            .map(|outcome| {
-                let nodesets = self
-                    .nets
-                    .iter()
-                    .enumerate()
-                    .map(|(k, net)| outcome.get(&format!("node_{k}")).map(|volts| format!(".nodeset v({net})={}", number(*volts))).with_context(|| format!("no voltage of {net}")))
-                    .collect::<Result<Vec<_>>>()?
-                    .join("\n");
-                let mut setup = self.operating_base.clone();
-                setup.values.insert("nodesets".into(), nodesets);
-                Ok(Arc::new(setup))
-            })
-            .collect()
+            .enumerate()
+            .map(|(k, net)| voltages.get(&format!("node_{k}")).map(|volts| format!(".nodeset v({net})={}", number(*volts))).with_context(|| format!("no voltage of {net}")))
+            .collect::<Result<Vec<_>>>()?
+            .join("\n");
+        let mut setup = self.operating_base.clone();
+        setup.values.insert("nodesets".into(), nodesets);
+        Ok(Request {
+            template: self.operating_template.clone(),
+            setup: Arc::new(setup),
+            point: Point::new(&[("clock_side", level(clock_high)), ("data_side", level(data_high))]),
+            optional: vec![],
+        })
+    }
+
+    /// Standing power of one state from its operating point, which must have kept the stored level.
+    pub fn state(&self, index: usize, outcome: &Outcome) -> Result<LeakageState> {
+        let (clock_high, data_high, stored) = *self.states.get(index).with_context(|| format!("{}: no state {index}", self.label))?;
+        let bang = |on: bool| if on { "" } else { "!" };
+        let (clock, data, state) = &self.names;
+        let when = format!("{}{clock}&{}{data}&{}{state}", bang(clock_high), bang(data_high), bang(stored));
+        let output = outcome.get("output").copied().context("no output voltage")?;
+        kept_state(output, stored, self.vdd).with_context(|| format!("state {when}: the operating point lost the stored level of {state}"))?;
+        let (power, ground_power) = standing_power(outcome, self.vdd, clock_high, data_high)?;
+        Ok(LeakageState { when, power, ground_power })
     }
 
     pub fn finish(&self) -> Result<Vec<LeakageState>> {
@@ -343,43 +367,18 @@ impl Group for Leakage {
         if self.found.is_some() {
             return Ok(vec![]);
         }
-        if self.voltages.is_none() {
-            return Ok(self.points.iter().map(|point| Request { template: self.state_template.clone(), setup: self.state_setup.clone(), point: point.clone(), optional: vec![] }).collect());
+        match &self.voltages {
+            None => Ok(self.points.iter().map(|point| Request { template: self.state_template.clone(), setup: self.state_setup.clone(), point: point.clone(), optional: vec![] }).collect()),
+            Some(voltages) => voltages.iter().enumerate().map(|(index, outcome)| self.operating_point(index, outcome)).collect(),
         }
-        Ok(self
-            .states
-            .iter()
-            .zip(&self.setups)
-            .map(|((clock_high, data_high, _), setup)| Request {
-                template: self.operating_template.clone(),
-                setup: setup.clone(),
-                point: Point::new(&[("clock_side", level(*clock_high)), ("data_side", level(*data_high))]),
-                optional: vec![],
-            })
-            .collect())
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
         if self.voltages.is_none() {
-            self.setups = self.operating_setups(&outcomes)?;
             self.voltages = Some(outcomes);
             return Ok(());
         }
-        let bang = |on: bool| if on { "" } else { "!" };
-        let (clock, data, state) = &self.names;
-        let found = self
-            .states
-            .iter()
-            .zip(&outcomes)
-            .map(|((clock_high, data_high, stored), outcome)| {
-                let when = format!("{}{clock}&{}{data}&{}{state}", bang(*clock_high), bang(*data_high), bang(*stored));
-                let output = outcome.get("output").copied().context("no output voltage")?;
-                kept_state(output, *stored, self.vdd).with_context(|| format!("state {when}: the operating point lost the stored level of {state}"))?;
-                let (power, ground_power) = standing_power(outcome, self.vdd, *clock_high, *data_high)?;
-                Ok(LeakageState { when, power, ground_power })
-            })
-            .collect::<Result<Vec<_>>>()?;
-        self.found = Some(found);
+        self.found = Some(outcomes.iter().enumerate().map(|(index, outcome)| self.state(index, outcome)).collect::<Result<Vec<_>>>()?);
         Ok(())
     }
 }

@@ -12,26 +12,51 @@ hold by bisection under pass-fail and pushout, and metastability (the metastable
 MTBF of a two-flop synchronizer, FO4 of inv_1 and K = tau/FO4). Its four setup and hold tables are
 measured and reported but left out of the Liberty file, because bilinear interpolation still misses
 them between grid points by more than 2 ps; `signoff/pending` names each with its miss. The latch
-dlxtp_1 is described in `cells/` and is being built; the other cells and corners are not built yet.
-The method, with every bound, is in `doc/method.rst`.
+dlxtp_1 is described in `cells/` and is being built, and the other cells are not built yet. The ss and
+ff corners run, but stay out of the library (see "Other corners"). The method, with every bound, is in
+`doc/method.rst`.
 
 ## Requirements
 
 | tool | use |
 |---|---|
-| Rust (cargo) | builds `imsettle` (clap, rayon, nom; every package the specification names is served) |
+| Rust (cargo) | builds `imsettle` from the crates below |
 | ngspice 45 | every simulation, one process and one thread a deck |
 | Magic | `imsettle extract`, the C-only extraction of the kit layout |
-| sky130A at `$PDK_ROOT` | device models (`libs.tech/combined`), layout, LEF and shipped Liberty |
+| sky130A at `$PDK_ROOT` | device models (`libs.tech/combined`, and `libs.tech/ngspice` for `--models discrete`), layout, LEF and shipped Liberty |
 | `tclsh` | `tcl/mtbf.tcl`, the second computation of MTBF |
 | Yosys | the mapping check of `imsettle verify` (`yosys/`) |
 | `signoff` | the project's sign-off, see below |
 
+The crates are those of `Cargo.toml`, at the versions that `Cargo.lock` fixes:
+
+| crate | use |
+|---|---|
+| anyhow | errors with their context |
+| clap | the command line |
+| libc | signals and waits for the ngspice process groups |
+| nom | the Liberty reader |
+| rayon | the pool of ngspice workers |
+| serde, serde_json | results files and the cache |
+| sha2 | netlist hashes and cache keys |
+| signal-hook | Ctrl-C and SIGTERM |
+| toml | cell descriptions and the corner list |
+
 ## Set-up and the main job
 
+cargo must be on `PATH`. rustup installs it in `$HOME/.cargo/bin` (`/root/.cargo/bin` on this
+machine), so a new shell needs `export PATH=$HOME/.cargo/bin:$PATH`. The first build fetches the crates
+above from crates.io into cargo's home, and later builds use those copies.
+
+    export PATH=$HOME/.cargo/bin:$PATH
     cargo build --release --locked
     export PDK_ROOT=/opt/pdk
-    target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2
+    target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1
+
+`--workers` sets the number of ngspice processes at once, and defaults to the processors that the
+process may use. On a shared machine it should be set lower. The main job above took 3786 CPU s and
+657 s wall on 7 workers (`imsettle run --cells dfxtp_2,dlxtp_1`, run on 2026-12-22). Every stage
+prints its CPU seconds, wall time and transient count.
 
 `run` does `measure`, `model`, `report` and `verify` in order; each can be run alone, and each
 subcommand's `--help` gives an example. `imsettle metastability --edges rise` rebuilds the metastability
@@ -41,13 +66,13 @@ outputs are:
 
 | path | contents |
 |---|---|
-| `build/results/CORNER/CELL.json` | measured tables, constraints with their offset sweeps, capacitances, leakage, the netlist kind and hash |
+| `build/results/CORNER/CELL.json` | measured tables, constraints with their offset sweeps, capacitances, leakage, the netlist kind and hash, the model set |
 | `build/results/CORNER/CELL.metastability.json` | metastable points and the sweeps near them |
 | `build/results/CORNER/fo4.json` | FO4 of the inv_1 chain |
 | `build/lib/CORNER/CELL.lib` | the Liberty file, a whole library, with the metastability model as `define`d attributes |
 | `build/meta/CORNER/metastability.csv` | t_m, tau, T0, the fit's window, MTBF, FO4 and K, every number in its shortest exact form |
 | `build/left_out/CORNER/CELL.txt` | arcs left out of the Liberty file with their measured misses |
-| `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `metastability.csv`, histogram and plots |
+| `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `metastability.csv`, the histogram of clock-to-Q errors `clock_to_q_errors.svg`, and plots |
 | `build/verify/CORNER/verify.csv` | each verification check with both values |
 | `build/runs/CORNER/CELL/JOB/round-N/deck-K/` | every deck and its ngspice log, to rerun with `ngspice -b` |
 | `build/cache/` | results by point, so no point is simulated twice |
@@ -104,3 +129,66 @@ Median error of dfxtp_2 at tt against the shipped tables, over the 49 points of 
 |---|---|---|---|---|---|
 | plain kit SPICE | -30.4% | -36.4% | -1.6% | -13.9% | 22.3% |
 | extracted (C only) | +0.2% | +4.3% | +6.3% | +0.8% | 4.0% |
+
+## Other corners
+
+`--corner ss_100C_1v60` and `--corner ff_n40C_1v95` run the same benches at the kit's slow and fast
+corners. Neither corner is written into `liberty/`, and both stand on `signoff/pending` with the
+medians below until a corner issue decides them. We stay on the continuous models of
+`libs.tech/combined`, which the sign-off simulates.
+
+`--models discrete` loads the kit's discrete (binned) models of `libs.tech/ngspice` instead, for
+comparison only. The decks include the FET files that the corner's section of that library names
+(the binned and mismatch files of `nfet_01v8` and `pfet_01v8_hvt`, and `all.spice`), and the test
+`lean_discrete_models_equal_the_whole_section` holds them to the whole section. The outputs go under
+`build/discrete/`, in the same layout as `build/`, so they never reach `build/lib` or `liberty/`. The
+results files and the Liberty header name the model set, `summary.md` states it, and `model`, `report`
+and `verify` refuse results of the other set. `verify --checks committed_tau` is refused with it,
+because the committed report holds the continuous models, so a comparison is made with `measure` and
+`report`. `measure --benches clock-to-q` runs the clock-to-Q tables alone. `report` then compares
+them and says that nothing else was measured, and `model` and `verify` refuse such results.
+
+Median error of the dfxtp_2 clock-to-Q tables against the shipped tables of the same corner, over the
+49 points of each table:
+
+| corner | models | cell_rise | cell_fall | rise_transition | fall_transition | median of absolute errors |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | continuous | +0.2% | +4.3% | +6.3% | +0.8% | 4.0% |
+| tt_025C_1v80 | discrete | -6.0% | -2.2% | -6.6% | -10.7% | 5.9% |
+| ss_100C_1v60 | continuous | -18.1% | -11.2% | -8.4% | -17.3% | 13.9% |
+| ss_100C_1v60 | discrete | -4.5% | -0.4% | -1.6% | -10.0% | 3.8% |
+| ff_n40C_1v95 | continuous | +14.2% | +16.2% | +25.9% | +7.9% | 17.1% |
+| ff_n40C_1v95 | discrete | -7.1% | -4.9% | -9.0% | -11.2% | 8.4% |
+
+The runs, all on 2026-12-22 with `--cells dfxtp_2 --workers 2`, each followed by `imsettle report`
+with the same options:
+
+| corner | models | command | measure stage |
+|---|---|---|---|
+| tt_025C_1v80 | continuous | `imsettle measure --corner tt_025C_1v80 --benches clock-to-q` | 85 transients, 67.4 CPU s, 41.0 s wall |
+| tt_025C_1v80 | discrete | `imsettle measure --corner tt_025C_1v80 --models discrete` | 5011 transients, 1581.8 CPU s, 833.9 s wall |
+| ss_100C_1v60 | continuous | `imsettle measure --corner ss_100C_1v60 --benches clock-to-q` | from the cache of whole measures that stopped (see below) |
+| ss_100C_1v60 | discrete | `imsettle measure --corner ss_100C_1v60 --models discrete --benches clock-to-q` | from the cache of whole measures that stopped (see below) |
+| ff_n40C_1v95 | continuous | `imsettle measure --corner ff_n40C_1v95` | 4481 transients, 1281.7 CPU s, 794.5 s wall |
+| ff_n40C_1v95 | discrete | `imsettle measure --corner ff_n40C_1v95 --models discrete` | 4699 transients, 1557.5 CPU s, 860.6 s wall |
+
+We read these runs as follows:
+
+- The shipped ss and ff tables appear to follow the discrete models. Against them the discrete set
+  misses by 3.8% to 8.4% at all three corners, and the continuous set by 4.0% at tt but 13.9% at ss and
+  17.1% at ff. The ratio of the ss cell_rise to the tt cell_rise at the smallest slew and load
+  (0.01 ns, 0.0005 pF) is 2.09 in the shipped tables, 2.12 with the discrete models and 1.67 with the
+  continuous ones.
+- The ff measure used to stop in the leakage bench, where the operating point of state !CLK&D&Q lost
+  its stored level (3 of the 8 states flipped at ff, none at tt or ss). The Newton iteration from the
+  voltages of the state transient needed more than ngspice's 100 iterations, and each fallback of
+  ngspice starts again from zero volts. `doc/method.rst` (Leakage) gives the cause and the fix, and
+  every state of dfxtp_2 and dlxtp_1 now holds at all three corners.
+- At ss the whole measure stops in the metastability bench with either model set. The bisection
+  towards the metastable point reaches offsets where Q is still between the rails when the bench reads
+  it, 1.5 ns after the clock edge (1.208 V at 89.88 ps with the continuous models). The ss medians
+  above are therefore from the clock-to-Q tables alone, simulated by the whole measure before it
+  stopped. With the discrete models the setup search also read an unresolved Q (0.899 V at 98.44 ps).
+- The shipped ss setup of dfxtp_2 with D falling is 266 ps at the first slews, beyond the first offset
+  sweep (-200 ps to +200 ps). The sweep now adds a window of the same span above or below, at most four
+  times, where every point so far failed or passed.
