@@ -184,11 +184,12 @@ We read these runs as follows:
   voltages of the state transient needed more than ngspice's 100 iterations, and each fallback of
   ngspice starts again from zero volts. `doc/method.rst` (Leakage) gives the cause and the fix, and
   every state of dfxtp_2 and dlxtp_1 now holds at all three corners.
-- At ss the whole measure stops in the metastability bench with either model set. The bisection
-  towards the metastable point reaches offsets where Q is still between the rails when the bench reads
-  it, 1.5 ns after the clock edge (1.208 V at 89.88 ps with the continuous models). The ss medians
-  above are therefore from the clock-to-Q tables alone, simulated by the whole measure before it
-  stopped. With the discrete models the setup search also read an unresolved Q (0.899 V at 98.44 ps).
+- At ss the whole measure (`imsettle measure --corner ss_100C_1v60`, with either model set) stops on
+  a Q that is still between the rails when the bench reads it, 1.5 ns after the clock edge. With the
+  continuous models this happens in the bisection towards the metastable point of the rising D
+  (1.208 V at an offset of 89.88 ps), and with the discrete models already in the setup search of the
+  same edge (0.899 V at 98.44 ps). The ss medians above are therefore from the clock-to-Q tables alone,
+  which these runs had simulated before they stopped.
 - The shipped ss setup of dfxtp_2 with D falling is 266 ps at the first slews, beyond the first offset
   sweep (-200 ps to +200 ps). The sweep now adds a window of the same span above or below, at most four
   times, where every point so far failed or passed.
