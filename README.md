@@ -6,16 +6,16 @@ writes a Liberty file for each cell and corner, with the kit's units, thresholds
 report stage compares every measured table with the kit's shipped Liberty. Every number in its outputs
 comes from its own ngspice runs; the shipped values are read only for the comparison.
 
-The first cell is sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80: clock-to-Q tables on the kit's 7 by 7 grid,
-refined where interpolation between grid points misses, pin capacitance and leakage by state, the
-shortest high and low pulse on CLK, setup and hold by bisection under pass-fail and pushout, and
-metastability (the metastable point, tau and T0, MTBF of a two-flop synchronizer, FO4 of inv_1 and
-K = tau/FO4). Its four setup and hold tables are
-measured and reported but left out of the Liberty file, because bilinear interpolation still misses
-them between grid points by more than 2 ps; `signoff/pending` names each with its miss. The latch
-dlxtp_1 is described in `cells/` and is being built, and the other cells are not built yet. The ss and
-ff corners run, but stay out of the library (see "Other corners"). The method, with every bound, is in
-`doc/method.rst`.
+Two cells are built at tt_025C_1v80. The flop sky130_fd_sc_hd__dfxtp_2 has clock-to-Q tables on the
+kit's 7 by 7 grid, refined where interpolation between grid points misses, pin capacitance and leakage
+by state, the shortest high and low pulse on CLK, setup and hold by bisection under pass-fail and
+pushout, and metastability (the metastable point, tau and T0, MTBF of a two-flop synchronizer, FO4 of
+inv_1 and K = tau/FO4). The latch sky130_fd_sc_hd__dlxtp_1 has the same, timed from its data and the
+closing GATE edge, with its D to Q arc and the shortest GATE high pulse. The setup and hold tables of
+both cells are measured and reported but left out of the Liberty files, because bilinear
+interpolation still misses them between grid points by more than 2 ps; `signoff/pending` names each
+with its miss. The other cells are not built yet. The ss and ff corners run, but stay out of the
+library (see "Other corners"). The method, with every bound, is in `doc/method.rst`.
 
 ## Requirements
 
@@ -114,8 +114,9 @@ The time to read the whole shipped tt Liberty file is printed by `cargo bench --
 
 The tests need ngspice, Magic, Yosys, OpenSTA and the kit at `$PDK_ROOT`, and fail when any is missing. CI
 (`.ci/run`) re-extracts the seven cells into `build/netlists/`, runs the tests, characterises dfxtp_2
-and dlxtp_1 at tt with `imsettle run`, runs both sign-off configurations and prints the open items. It fails when
-a built accuracy gate stands on the list.
+and dlxtp_1 at tt with `imsettle run`, runs both sign-off configurations and prints the open items. It
+fails when a built accuracy gate stands on the list. On two cores it took 33 min on 2026-12-22
+(`taskset -c 0,1 bash .ci/run` on a clean clone), 25 min of them in `imsettle run`.
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `imsettle report --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1` from the extracted netlists.
+Made by `imsettle report --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1` from the extracted netlists with the combined device models (continuous, as the sign-off simulates).
 
 ## Clock-to-Q against the shipped tables
 
