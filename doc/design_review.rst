@@ -162,3 +162,28 @@ cover it.
      - ``fit::tests::a_delay_that_does_not_fall_between_fitted_neighbours_fails``; the comparison ran
        ``imsettle metastability --cells dfxtp_2,dlxtp_1`` with the tolerance changed in a scratch copy,
        at reltol=1e-7, 1e-8 and 1e-9.
+   * - R16
+     - ff_n40C_1v95, dfxtp_2 leakage state !CLK&D&Q: two stacked inner nodes end the clocked transient
+       far from their DC levels, Newton needs 165 iterations against ngspice's limit of 100, and the
+       gmin-stepping fallback zeroes the carried voltages, so Q lost its stored level (3 of 8 states).
+     - high
+     - The leakage operating point runs with ``itl1=2000`` (the worst state needed 347 iterations),
+       and the leakage bench refuses a log that reports gmin stepping, source stepping or a transient
+       operating point.
+     - ``tests/leakage.rs`` (``the_ff_state_that_lost_its_level_keeps_it`` on a committed case of the
+       carried voltages, and ``every_state_keeps_its_level_at_ss_and_ff``) and
+       ``deck::tests::a_refused_note_fails_the_deck_wherever_it_stands``.
+   * - R17
+     - ss_100C_1v60: the constraint and metastability benches read Q 1.5 ns after the last edge, and
+       near the metastable point Q is still between the rails there (1.208 V at 89.88 ps in the
+       rising-D bisection), so a full ss measure stops.
+     - medium
+     - None yet. The ss corner stays out of the library.
+     - Not covered yet (``plan:corner:settle_time``).
+   * - R18
+     - OpenSTA 3.1.0 reads the required pulse width of dfxtp_2 CLK and dlxtp_1 GATE as 0 while the
+       cell has no setup or hold arc, so STA does not use the widths that the library carries.
+     - medium
+     - None in the library. The widths are written and reported; STA uses them once a constraint
+       table is written.
+     - Not covered yet (``plan:sta:min_pulse_width``).
