@@ -25,6 +25,24 @@ pub struct Request {
     pub optional: Vec<String>,
 }
 
+impl Request {
+    /// The one point of a single-transient bench, until its result is in.
+    pub fn single(done: bool, template: &Arc<Template>, setup: &Arc<Setup>, point: &Point) -> Vec<Request> {
+        if done {
+            return vec![];
+        }
+        vec![Request { template: template.clone(), setup: setup.clone(), point: point.clone(), optional: vec![] }]
+    }
+}
+
+/// The outcome of a single-transient round.
+pub fn only(outcomes: &[Outcome]) -> Result<&Outcome> {
+    match outcomes {
+        [outcome] => Ok(outcome),
+        _ => bail!("{} outcomes for a single point", outcomes.len()),
+    }
+}
+
 /// A group advances on its own: it proposes a round of points, gets all their outcomes, and proposes again.
 pub trait Group: Send {
     fn name(&self) -> String;
@@ -546,6 +564,18 @@ mod tests {
         std::fs::remove_file(&second).unwrap();
         assert!(Cache::new(folder.join("cache")).key(&request(&second)).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_single_bench_asks_once_and_takes_exactly_one_outcome() {
+        let (template, setup) = parts();
+        let point = Point::new(&[("x", 1.0)]);
+        assert_eq!(Request::single(false, &template, &setup, &point).len(), 1);
+        assert!(Request::single(true, &template, &setup, &point).is_empty());
+        let outcome: Outcome = [("y".to_string(), 2.0)].into();
+        assert_eq!(only(std::slice::from_ref(&outcome)).unwrap()["y"], 2.0);
+        assert!(only(&[]).is_err());
+        assert!(only(&[outcome.clone(), outcome]).is_err());
     }
 
     #[test]

@@ -139,14 +139,11 @@ impl Group for Chain {
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
-        if self.found.is_some() {
-            return Ok(vec![]);
-        }
-        Ok(vec![Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point.clone(), optional: vec![] }])
+        Ok(Request::single(self.found.is_some(), &self.template, &self.setup, &self.point))
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
-        let outcome = outcomes.first().context("no outcome")?;
+        let outcome = crate::engine::only(&outcomes)?;
         self.found = Some(delays(outcome).with_context(|| format!("point {}", self.point.key()))?);
         Ok(())
     }
@@ -195,14 +192,11 @@ impl Group for Ring {
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
-        if self.found.is_some() {
-            return Ok(vec![]);
-        }
-        Ok(vec![Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point.clone(), optional: vec![] }])
+        Ok(Request::single(self.found.is_some(), &self.template, &self.setup, &self.point))
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
-        let outcome = outcomes.first().context("no outcome")?;
+        let outcome = crate::engine::only(&outcomes)?;
         let period = outcome.get("period").copied().with_context(|| format!("point {}: no period", self.point.key()))?;
         if !(period > 0.0) {
             bail!("point {}: the ring period {period:e} s is not positive", self.point.key());

@@ -465,14 +465,11 @@ impl Group for ResistorDelay {
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
-        if self.found.is_some() {
-            return Ok(vec![]);
-        }
-        Ok(vec![Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point.clone(), optional: vec![] }])
+        Ok(Request::single(self.found.is_some(), &self.template, &self.setup, &self.point))
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
-        let outcome = outcomes.first().context("no outcome")?;
+        let outcome = crate::engine::only(&outcomes)?;
         let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
         self.found = Some(from_delays(get("pin_delay")?, get("reference_delay")?, self.reference_farads)?);
         Ok(())

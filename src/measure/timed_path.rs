@@ -107,14 +107,11 @@ impl Group for TimedPath {
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
-        if self.found.is_some() {
-            return Ok(vec![]);
-        }
-        Ok(vec![Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point.clone(), optional: vec![] }])
+        Ok(Request::single(self.found.is_some(), &self.template, &self.setup, &self.point))
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
-        let outcome = outcomes.first().context("no outcome")?;
+        let outcome = crate::engine::only(&outcomes)?;
         self.found = Some(arrivals(outcome, PERIOD).with_context(|| format!("point {}", self.point.key()))?);
         Ok(())
     }
