@@ -115,8 +115,9 @@ The time to read the whole shipped tt Liberty file is printed by `cargo bench --
 The tests need ngspice, Magic, Yosys, OpenSTA and the kit at `$PDK_ROOT`, and fail when any is missing. CI
 (`.ci/run`) re-extracts the seven cells into `build/netlists/`, runs the tests, characterises dfxtp_2
 and dlxtp_1 at tt with `imsettle run`, runs both sign-off configurations and prints the open items. It
-fails when a built accuracy gate stands on the list. On two cores it took 33 min on 2026-12-22
-(`taskset -c 0,1 bash .ci/run` on a clean clone), 25 min of them in `imsettle run`.
+fails when a built accuracy gate stands on the list. On two cores (`taskset -c 0,1 bash .ci/run` on a
+clean clone, 2026-12-22) it took 43 min at commit 42516cf, 32 min of them in `imsettle run`, and 33
+min at commit b4e4cb5 with fewer benches on a less loaded host.
 
 ## Sign-off
 
