@@ -12,7 +12,8 @@ use imsettle::netlist::{Kind, Netlist};
 
 const CELL: &str = "sky130_fd_sc_hd__dfxtp_2";
 
-fn clock_to_q(models: Models, folder: &str, slews: Vec<f64>, loads: Vec<f64>) -> Vec<f64> {
+/// The clock-to-Q bench of dfxtp_2 at tt on the given model files.
+fn bench_group(models: Models, slews: Vec<f64>, loads: Vec<f64>) -> ClockToQ {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
     let corner = corner::find(&root, "tt_025C_1v80").unwrap();
@@ -21,7 +22,11 @@ fn clock_to_q(models: Models, folder: &str, slews: Vec<f64>, loads: Vec<f64>) ->
     let bench = Bench::new(corner, shipped.header.clone(), models, netlist, root.join("build/netlists"), Cell::load(&root, CELL).unwrap()).unwrap();
     let template = Arc::new(Template::load(&root, "clock_to_q").unwrap());
     let arc = bench.cell.arcs[0].clone();
-    let mut group = ClockToQ::new(&bench, template, &arc, slews, loads, 10e-12).unwrap();
+    ClockToQ::new(&bench, template, &arc, slews, loads, 10e-12).unwrap()
+}
+
+fn clock_to_q(models: Models, folder: &str, slews: Vec<f64>, loads: Vec<f64>) -> Vec<f64> {
+    let mut group = bench_group(models, slews, loads);
     let scratch = std::env::temp_dir().join(format!("imsettle-models-{folder}-{}", std::process::id()));
     let mut engine = Engine::new(Ngspice, 2, scratch, None);
     engine.run(&mut [&mut group]).unwrap();
@@ -46,15 +51,7 @@ fn lean_models_equal_the_whole_section() {
 
 /// The first point of the same bench, alone in its deck.
 fn first_point(models: Models, folder: &str) -> Outcome {
-    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
-    let corner = corner::find(&root, "tt_025C_1v80").unwrap();
-    let shipped = KitLibrary::read(&kit.liberty(&corner.name)).unwrap();
-    let netlist = Netlist::locate(&root, &kit, Kind::Extracted, CELL).unwrap();
-    let bench = Bench::new(corner, shipped.header.clone(), models, netlist, root.join("build/netlists"), Cell::load(&root, CELL).unwrap()).unwrap();
-    let template = Arc::new(Template::load(&root, "clock_to_q").unwrap());
-    let arc = bench.cell.arcs[0].clone();
-    let mut group = ClockToQ::new(&bench, template, &arc, SLEWS.to_vec(), LOADS.to_vec(), 10e-12).unwrap();
+    let mut group = bench_group(models, SLEWS.to_vec(), LOADS.to_vec());
     let request = group.propose().unwrap().remove(0);
     let scratch = std::env::temp_dir().join(format!("imsettle-models-{folder}-{}", std::process::id()));
     let deck = DeckJob { template: request.template, setup: request.setup, points: vec![request.point], folder: scratch.clone() };
