@@ -113,8 +113,8 @@ cover it.
      - medium
      - Centres of constraint grid cells are searched and midpoints added where interpolation misses by
        more than 2 ps. The finer bisection also runs between grid points.
-     - The centre check of ``imsettle measure`` and the ``finer_bisection`` check of ``imsettle verify``.
-       The dfxtp_2 tables still miss after refinement and are left out (row R13).
+     - The centre check of ``imsettle measure`` and the ``finer_bisection`` check of ``imsettle verify``
+       at 7 points of each of the eight tables (row R13).
    * - R12
      - "The largest slope" of delay against ln(distance) picks the least negative slope, the smallest
        tau, so MTBF comes out high by about 10^16.
@@ -137,12 +137,26 @@ cover it.
      - dfxtp_2 at tt: adding the midpoint of every missed cell to both axes took each constraint table
        to 64 grid points and 68 centres, 11,382 transients and 4,900 CPU s for the four tables on
        eight workers, beyond the CI budget, and the first intervals still missed by 2.5 to 3.2 ps.
+       Two passes of one midpoint an axis then left every table of dfxtp_2 and dlxtp_1 out, missing a
+       centre by 3.8 to 15.6 ps. A probe (a scratch program, not committed) searched 12 slews from
+       0.01 to 1.5 ns along the kit's grid lines of all eight tables on 2026-12-23: each constraint
+       bends in an S over the whole slew range, and a spline through the probe needs 8 to 10 slews an
+       axis, placed for the purpose, before linear interpolation stays within 1 ps.
      - high
-     - Each pass adds one midpoint an axis, from the cell that misses most, on the axis along which
-       it bends. A table that still misses is left out of the Liberty and stands on the list with
-       its worst miss.
-     - ``measure::constraint::tests::a_cell_grows_the_axis_along_which_it_bends``; the ``left:`` rows
-       of ``signoff/pending``, which ``imsettle model`` checks.
+     - Each pass adds the logarithmic midpoint, to 0.1 ps, of the interval of every cell that misses,
+       on each axis along which it bends, at most four passes an axis. A centre is decided by two
+       simulations of the table's criterion at the interpolated value less and plus 2 ps, after the
+       settled reference; a centre that misses in the final grid is then searched for the size of its
+       miss. A point added to the kit's grid is searched under the table's criterion alone, from 20 ps
+       either side of interpolation, with its reference beyond the pass-fail boundary interpolated on
+       the kit's grid. Pass-fail is searched and reported on the kit's grid. ``imsettle measure
+       --cells dfxtp_2,dlxtp_1`` on 2026-12-23 held every final centre of all eight tables, on grids of
+       7 by 8 to 14 by 9 slews.
+     - ``search::tests::a_decision_tells_within_from_either_side_just_past_the_bracket``,
+       ``measure::constraint::tests::a_table_that_bends_along_the_clock_grows_that_axis_until_its_centres_hold``
+       and ``measure::constraint::tests::a_step_that_four_passes_cannot_follow_is_searched_for_its_miss``;
+       the ``left:`` rows of ``signoff/pending``, which ``imsettle model`` checks, and the
+       ``finer_bisection`` check of ``imsettle verify``.
    * - R14
      - The feedback-length fault changes the dfxtp_2 netlist, and every results file carries the hash
        of its netlist, so rebuilding the metastability alone made the whole results file refused.
@@ -184,6 +198,8 @@ cover it.
      - OpenSTA 3.1.0 reads the required pulse width of dfxtp_2 CLK and dlxtp_1 GATE as 0 while the
        cell has no setup or hold arc, so STA does not use the widths that the library carries.
      - medium
-     - None in the library. The widths are written and reported; STA uses them once a constraint
-       table is written.
+     - The setup and hold tables are now written. With them, OpenSTA 3.1.0 reported a required low
+       pulse of 0.50 ns at U1/CLK of ``tcl/paths.v`` at a 0.5 ns clock transition (a probe with
+       ``report_check_types -min_pulse_width`` on 2026-12-23), the written 503.6 ps. No check of the
+       project compares the widths that STA reads yet.
      - Not covered yet (``plan:sta:min_pulse_width``).

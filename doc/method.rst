@@ -257,37 +257,42 @@ delay is simulated at the pass-fail boundary plus both full ramps plus 200 ps, a
 1 ns further out must agree within 0.5%, else the search fails. Where the correct outcome leaves Q
 unchanged, the second criterion is that Q stays within 10% of the supply of its rail.
 
-A search first simulates both ends of its bracket and widens it at most four times, then bisects
-pass-fail to under 0.1 ps, then takes the settled reference, then bisects pushout from every point
-simulated so far to under 0.1 ps. The passing end of each bracket is the value. The brackets of the
-first grid come from an offset sweep at the first slews (10 ps steps from -200 ps to 200 ps), widened
-by the growth of the ramps. Where every point of the sweep failed, it goes on with the same span just
-above, and where every point passed, just below, at most four times. The shipped ss setup of dfxtp_2
-with D falling is 266 ps at the first slews, beyond the first span. Later points start 20 ps either
-side of the interpolated pass-fail value.
+A search on the kit's grid first simulates both ends of its bracket and widens it at most four times,
+then bisects pass-fail to under 0.1 ps, then takes the settled reference, then bisects the second
+criterion from every point simulated so far to under 0.1 ps. The passing end of each bracket is the
+value. Its brackets come from an offset sweep at the first slews (10 ps steps from -200 ps to 200 ps),
+widened by the growth of the ramps. Where every point of the sweep failed, it goes on with the same
+span just above, and where every point passed, just below, at most four times. The shipped ss setup of
+dfxtp_2 with D falling is 266 ps at the first slews, beyond the first span.
 The time step is 5 ps at most. Against 1 ps it moved the dfxtp_2 setup delays by at most 0.13 ps
 (one deck of 32 points rerun with ``ngspice -b`` at both steps on 2026-12-22).
 
-The table starts on the kit's 3 by 3 grid. The centre of every grid cell is searched and compared with
-bilinear interpolation of its corners. Where a centre misses by more than 2 ps, the cell that misses
-most on each axis along which it bends adds its midpoint to that axis, at most twice an axis. The
-bend is judged from the grid, by the second divided difference along each axis. An axis is grown
-when its estimated error is at least half the other's. One point an axis a pass keeps a table to
-25 grid points, because every point is a whole search of some 25 transients. A table whose final
-centres still miss is left out of the Liberty file and stands on ``signoff/pending`` with its worst
-miss. Where more than one state of the other pins or of Q is legal, each is searched and the Liberty
-value is the largest.
+The table starts on the kit's 3 by 3 grid, where pass-fail and the second criterion are both searched
+and reported. The centre of every grid cell is then decided: the table's criterion is simulated at the
+bilinear interpolation of the cell's corners less 2 ps and plus 2 ps, after the settled reference at
+that centre, and the centre holds when the lower run fails and the upper one passes. Every cell whose
+centre misses adds the midpoint of the logarithms of its interval, rounded to 0.1 ps, to each axis
+along which it bends, at most four passes an axis. The bend is judged from the grid, by the second
+divided difference along each axis, and an axis is grown when its estimated error is at least half the
+other's. The logarithmic midpoint suits axes that span 0.01 to 1.5 ns, whose constraints bend most at
+the short slews. A point added to the grid is searched under the table's criterion alone, from 20 ps
+either side of the interpolated value, with its settled reference both full ramps and 200 ps beyond the
+pass-fail boundary interpolated on the kit's grid. A centre that still misses in the final grid is
+searched for the size of its miss, and its table is left out of the Liberty file and stands on
+``signoff/pending`` with its worst miss. Where more than one state of the other pins or of Q is legal,
+each is searched and the Liberty value is the largest.
 
-For dfxtp_2 at tt all four tables are left out (``imsettle measure --cells dfxtp_2`` on 2026-12-22).
-Their surfaces bend most at the smallest slews, where two halvings of the kit's intervals leave
-centres 4.9 to 13.8 ps off. An earlier run that added the midpoint of every missed cell to both
-axes went to 64 grid points and 68 centres a table, 11,382 transients for the four, and still
-missed by 2.5 to 3.2 ps in the first interval.
+At tt (``imsettle measure --cells dfxtp_2,dlxtp_1`` on 2026-12-23) every final centre of the eight
+tables holds, on grids of 7 by 8 to 14 by 9 slews, and all are written. Two passes of one midpoint an
+axis had left every table out, 3.8 to 15.6 ps off at a centre. Design review R13 has the probe
+behind the change.
 
 ``imsettle verify`` runs a separate bisection to 0.01 ps at ``reltol=1e-5`` with its own settled
 reference. A table in the library is checked at its four corners, its middle grid point, a third
 into its first interval and two thirds into its last on both axes, against the written value. A table
-left out is checked at its grid points against the measured value. Every point must agree within 2 ps.
+left out is checked at its corners and middle grid point against the measured value. Every point must
+agree within 2 ps. At tt the 56 points of the eight tables agree within 1.61 ps (``imsettle verify
+--cells dfxtp_2,dlxtp_1`` on 2026-12-23).
 
 Metastability
 -------------

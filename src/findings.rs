@@ -63,6 +63,8 @@ pub struct Finding {
     pub second: f64,
     pub pass_fail: f64,
     pub criterion: String,
+    /// the capacitance on the captured output in the bench
+    pub load: f64,
     pub verdict: Verdict,
 }
 
@@ -88,6 +90,7 @@ pub fn constraint_findings(shipped: &KitLibrary, results: &Results, figure: &dyn
                     second,
                     pass_fail,
                     criterion: table.criterion.clone(),
+                    load: table.load,
                     verdict: verdict(shipped_value, second, figure(class)),
                 });
             }

@@ -56,7 +56,8 @@ fn kept(arc: &ArcTables) -> bool {
 
 /// Largest miss in seconds of a constraint table's final centres, if any misses.
 fn worst_constraint_miss(table: &ConstraintTables) -> Option<f64> {
-    table.centres.iter().filter(|centre| centre.last && centre.miss()).map(|centre| (centre.interpolated - centre.searched).abs()).reduce(f64::max)
+    // the measure searches every miss of the final grid; one that was not searched counts as infinite
+    table.centres.iter().filter(|centre| centre.last && centre.miss()).map(|centre| centre.missed_by().unwrap_or(f64::INFINITY)).reduce(f64::max)
 }
 
 /// Every left-out arc must stand on the pending list with its error, and no row may claim an arc
@@ -270,6 +271,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
 mod tests {
     use super::*;
     use crate::measure::constraint::{ConstraintCentre, Sweep};
+    use crate::search::Decision;
     use crate::results::Centre;
     use crate::table::Table;
 
@@ -353,7 +355,7 @@ mod tests {
 
     #[test]
     fn a_constraint_centre_past_two_picoseconds_is_left_out_with_its_error() {
-        let centre = |interpolated: f64| ConstraintCentre { clock_slew: 0.755e-9, data_slew: 0.755e-9, searched: 100e-12, interpolated, last: true };
+        let centre = |interpolated: f64| ConstraintCentre { clock_slew: 0.755e-9, data_slew: 0.755e-9, searched: Some(100e-12), interpolated, decision: if (interpolated - 100e-12).abs() <= 2e-12 { Decision::Within } else if interpolated > 100e-12 { Decision::Below } else { Decision::Above }, last: true };
         let mut results = results(vec![arc(vec![])]);
         results.constraints = vec![constraint("setup_rising", "fall_constraint", vec![centre(101.9e-12)]), constraint("hold_rising", "rise_constraint", vec![centre(97.5e-12)])];
         let left = left_out(&results);

@@ -193,7 +193,7 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
         }
     }
     let figure = |_: &str| crate::findings::CLASS_FIGURE;
-    let mut constraint_csv = String::from("cell,arc,clock_slew_ns,data_slew_ns,shipped_ps,ours_ps,criterion,pass_fail_ps,verdict\n");
+    let mut constraint_csv = String::from("cell,arc,clock_slew_ns,data_slew_ns,shipped_ps,ours_ps,difference_ps,criterion,pass_fail_ps,q_load_pf,verdict\n");
     let mut misses = Vec::new();
     summary.push_str("\n## Setup and hold against the shipped tables\n\nOur value is the pushout criterion (the delay at most 10% over its settled value) where the capture is an output edge, and the disturbance criterion where the output holds. A shipped value is trusted when it lies within the figure of its class of ours, either way.\n\n| class | figure ps | set by |\n|---|---|---|\n");
     for class in &classes {
@@ -222,15 +222,17 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
         for finding in &findings {
             writeln!(
                 constraint_csv,
-                "{},{},{:.4},{:.4},{:.2},{:.2},{},{:.2},{}",
+                "{},{},{:.4},{:.4},{:.2},{:.2},{:+.2},{},{:.2},{:.5},{}",
                 finding.cell,
                 finding.arc,
                 finding.clock_slew * 1e9,
                 finding.data_slew * 1e9,
                 finding.shipped * 1e12,
                 finding.second * 1e12,
+                (finding.shipped - finding.second) * 1e12,
                 finding.criterion,
                 finding.pass_fail * 1e12,
+                finding.load * 1e12,
                 finding.verdict.name()
             )?;
             if finding.verdict != crate::findings::Verdict::Trusted {

@@ -145,20 +145,12 @@ impl Search {
             Phase::Second => vec![0.5 * (self.second_low + self.second_high)],
             Phase::Done => vec![],
         };
-        if !asked.is_empty() {
-            self.rounds += 1;
-            if self.rounds > ROUNDS {
-                bail!("no result after {ROUNDS} rounds (bracket [{:e}, {:e}])", self.low, self.high);
-            }
-        }
-        self.asked = asked.clone();
-        Ok(asked)
+        self.asked = counted(&mut self.rounds, asked, (self.low, self.high))?;
+        Ok(self.asked.clone())
     }
 
     pub fn accept(&mut self, judged: Vec<Judged>) -> Result<()> {
-        if judged.len() != self.asked.len() || judged.iter().zip(&self.asked).any(|(point, offset)| point.offset != *offset) {
-            bail!("the outcomes do not answer the offsets asked");
-        }
+        answers(&judged, &self.asked)?;
         self.points.extend(judged.iter().cloned());
         match self.phase {
             Phase::Check => self.check(),
@@ -276,6 +268,25 @@ impl Search {
     }
 }
 
+/// Counts a round that asks for points, at most ROUNDS a search.
+fn counted(rounds: &mut usize, asked: Vec<f64>, bracket: (f64, f64)) -> Result<Vec<f64>> {
+    if !asked.is_empty() {
+        *rounds += 1;
+        if *rounds > ROUNDS {
+            bail!("no result after {ROUNDS} rounds (bracket [{:e}, {:e}])", bracket.0, bracket.1);
+        }
+    }
+    Ok(asked)
+}
+
+/// The outcomes must answer the offsets asked, in order.
+fn answers(judged: &[Judged], asked: &[f64]) -> Result<()> {
+    if judged.len() != asked.len() || judged.iter().zip(asked).any(|(point, offset)| point.offset != *offset) {
+        bail!("the outcomes do not answer the offsets asked");
+    }
+    Ok(())
+}
+
 fn describe(low: Option<bool>, high: Option<bool>) -> &'static str {
     match (low, high) {
         (Some(true), Some(false)) => "(the low end passes and the high end fails)",
@@ -291,6 +302,182 @@ pub fn settled(first: f64, second: f64) -> Result<f64> {
         bail!("the settled delay still changes: {first:e} s at the reference and {second:e} s 1 ns further out, more than {}%", 100.0 * FLAT);
     }
     Ok(first)
+}
+
+/// Where the settled delay of a second-criterion search comes from.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Reference {
+    /// simulated at this offset and 1 ns further out, before the bracket is checked
+    At(f64),
+    /// already settled at this point by an earlier search
+    Known(f64),
+    /// the criterion has no reference (disturbance)
+    None,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum SecondPhase {
+    Reference,
+    Check,
+    Bisect,
+    Done,
+}
+
+/// Whether a decision bracket holds the criterion's boundary.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub enum Decision {
+    /// the low end fails and the high end passes
+    Within,
+    /// both ends pass: the boundary lies below the bracket
+    Below,
+    /// the high end fails: the boundary lies above the bracket
+    Above,
+}
+
+/// The result of a second-criterion search: the passing end of its final bracket, or, for a
+/// decision, which side of the bracket the boundary lies on.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SecondFound {
+    pub second: Option<f64>,
+    pub decision: Option<Decision>,
+    pub settled: Option<f64>,
+    pub simulated: usize,
+    pub widenings: usize,
+}
+
+/// Bisection of the second criterion alone, for points whose pass-fail boundary is not reported:
+/// the settled reference first (pushout), then both ends of the bracket, widened at most
+/// WIDENINGS times, then halving to the resolution. A decision stops once both ends are known.
+pub struct SecondSearch {
+    settings: Settings,
+    reference: Reference,
+    decide: bool,
+    phase: SecondPhase,
+    low: f64,
+    high: f64,
+    widenings: usize,
+    rounds: usize,
+    settled: Option<f64>,
+    decision: Option<Decision>,
+    points: Vec<Judged>,
+    asked: Vec<f64>,
+}
+
+impl SecondSearch {
+    /// A search to the resolution from `[low, high]`.
+    pub fn new(low: f64, high: f64, settings: Settings, reference: Reference) -> Result<SecondSearch> {
+        SecondSearch::start(low, high, settings, reference, false)
+    }
+
+    /// Two simulations, at `low` and `high`, that say whether the boundary lies between them.
+    pub fn decide(low: f64, high: f64, settings: Settings, reference: Reference) -> Result<SecondSearch> {
+        SecondSearch::start(low, high, settings, reference, true)
+    }
+
+    fn start(low: f64, high: f64, settings: Settings, reference: Reference, decide: bool) -> Result<SecondSearch> {
+        if !(low < high) || !(settings.resolution > 0.0) {
+            bail!("a search needs low < high and a positive resolution, not [{low:e}, {high:e}] at {:e}", settings.resolution);
+        }
+        let (phase, settled) = match (settings.criterion, reference) {
+            (Criterion::Pushout { .. }, Reference::At(offset)) if offset.is_finite() => (SecondPhase::Reference, None),
+            (Criterion::Pushout { .. }, Reference::Known(delay)) if delay > 0.0 => (SecondPhase::Check, Some(delay)),
+            (Criterion::Pushout { .. }, _) => bail!("a pushout search needs a settled reference, not {reference:?}"),
+            (Criterion::Disturbance { .. }, Reference::None) => (SecondPhase::Check, None),
+            (criterion, _) => bail!("a second-criterion search of {} with {reference:?}", criterion.name()),
+        };
+        Ok(SecondSearch { settings, reference, decide, phase, low, high, widenings: 0, rounds: 0, settled, decision: None, points: Vec::new(), asked: Vec::new() })
+    }
+
+    pub fn done(&self) -> bool {
+        self.phase == SecondPhase::Done
+    }
+
+    pub fn asked(&self) -> &[f64] {
+        &self.asked
+    }
+
+    pub fn propose(&mut self) -> Result<Vec<f64>> {
+        let asked = match self.phase {
+            SecondPhase::Reference => match self.reference {
+                Reference::At(offset) => vec![offset, offset + CONFIRM],
+                _ => bail!("no reference offset"),
+            },
+            SecondPhase::Check => [self.low, self.high].into_iter().filter(|offset| !self.points.iter().any(|point| point.offset == *offset)).collect(),
+            SecondPhase::Bisect => vec![0.5 * (self.low + self.high)],
+            SecondPhase::Done => vec![],
+        };
+        self.asked = counted(&mut self.rounds, asked, (self.low, self.high))?;
+        Ok(self.asked.clone())
+    }
+
+    pub fn accept(&mut self, judged: Vec<Judged>) -> Result<()> {
+        answers(&judged, &self.asked)?;
+        match self.phase {
+            SecondPhase::Reference => {
+                let delays: Vec<f64> = judged.iter().filter(|point| point.captured).filter_map(|point| point.delay).collect();
+                let [first, second] = delays[..] else {
+                    bail!("the settled references at {:e} and {:e} did not both capture with a delay", judged[0].offset, judged[1].offset);
+                };
+                self.settled = Some(settled(first, second)?);
+                self.phase = SecondPhase::Check;
+            }
+            SecondPhase::Check => {
+                self.points.extend(judged);
+                let verdict = |offset: f64| -> Result<Option<bool>> {
+                    match self.points.iter().find(|point| point.offset == offset) {
+                        Some(point) => Ok(Some(self.settings.criterion.passes(point, self.settled)?)),
+                        None => Ok(None),
+                    }
+                };
+                let (low, high) = (verdict(self.low)?, verdict(self.high)?);
+                if self.decide {
+                    self.decision = Some(match (low, high) {
+                        (Some(false), Some(true)) => Decision::Within,
+                        (Some(true), Some(true)) => Decision::Below,
+                        _ => Decision::Above,
+                    });
+                    self.phase = SecondPhase::Done;
+                    return Ok(());
+                }
+                match (low, high) {
+                    (Some(false), Some(true)) => self.after_bisect(),
+                    _ => {
+                        if self.widenings == WIDENINGS {
+                            bail!("no {} bracket after {WIDENINGS} widenings: [{:e}, {:e}] {}", self.settings.criterion.name(), self.low, self.high, describe(low, high));
+                        }
+                        self.widenings += 1;
+                        let width = self.high - self.low;
+                        if low == Some(true) {
+                            self.low -= width;
+                        }
+                        if high == Some(false) {
+                            self.high += width;
+                        }
+                    }
+                }
+            }
+            SecondPhase::Bisect => {
+                let point = &judged[0];
+                if self.settings.criterion.passes(point, self.settled)? { self.high = point.offset } else { self.low = point.offset }
+                self.points.extend(judged);
+                self.after_bisect();
+            }
+            SecondPhase::Done => bail!("outcomes after the search ended"),
+        }
+        Ok(())
+    }
+
+    fn after_bisect(&mut self) {
+        self.phase = if self.high - self.low < self.settings.resolution { SecondPhase::Done } else { SecondPhase::Bisect };
+    }
+
+    pub fn finish(&self) -> Result<SecondFound> {
+        if self.phase != SecondPhase::Done {
+            bail!("the search has not ended");
+        }
+        let simulated = self.points.len() + if matches!(self.reference, Reference::At(_)) { 2 } else { 0 };
+        Ok(SecondFound { second: (!self.decide).then_some(self.high), decision: self.decision, settled: self.settled, simulated, widenings: self.widenings })
+    }
 }
 
 /// The Liberty value over side states or initial states: the largest constraint.
@@ -448,6 +635,67 @@ mod tests {
         assert_eq!(worst(&[-25e-12, -40e-12]).unwrap(), -25e-12);
         assert!(worst(&[]).is_err());
         assert!(worst(&[1e-12, f64::NAN]).is_err());
+    }
+
+    fn run_second(search: &mut SecondSearch, simulate: &dyn Fn(f64) -> Judged) -> Result<SecondFound> {
+        loop {
+            let offsets = search.propose()?;
+            if offsets.is_empty() {
+                return search.finish();
+            }
+            search.accept(offsets.into_iter().map(simulate).collect())?;
+        }
+    }
+
+    #[test]
+    fn the_second_search_alone_finds_the_pushout_of_the_full_search() {
+        let simulate = cell(40e-12, 300e-12, 10e-12);
+        let full = run(&mut Search::new(0.0, 100e-12, pushout(RESOLUTION)).unwrap(), &simulate).unwrap();
+        let alone = run_second(&mut SecondSearch::new(30e-12, 60e-12, pushout(RESOLUTION), Reference::At(0.6e-9)).unwrap(), &simulate).unwrap();
+        let second = alone.second.unwrap();
+        assert!((second - full.second).abs() < RESOLUTION, "{alone:?} {full:?}");
+        assert_eq!(alone.settled, Some(300e-12));
+        // two references, two ends and the halvings of 30 ps to under 0.1 ps
+        assert_eq!(alone.simulated, 2 + 2 + 9);
+        let known = run_second(&mut SecondSearch::new(30e-12, 60e-12, pushout(RESOLUTION), Reference::Known(300e-12)).unwrap(), &simulate).unwrap();
+        assert_eq!(known.second, alone.second);
+        assert_eq!(known.simulated, 2 + 9);
+    }
+
+    #[test]
+    fn a_second_bracket_is_widened_at_most_four_times() {
+        // the pushout boundary lies near 42.5 ps, above a bracket ending at 20 ps; the high end moves
+        // to 30 ps and then to 50 ps
+        let simulate = cell(40e-12, 300e-12, 10e-12);
+        let found = run_second(&mut SecondSearch::new(10e-12, 20e-12, pushout(RESOLUTION), Reference::Known(300e-12)).unwrap(), &simulate).unwrap();
+        assert_eq!(found.widenings, 2);
+        let error = run_second(&mut SecondSearch::new(10e-12, 11e-12, pushout(RESOLUTION), Reference::Known(300e-12)).unwrap(), &simulate).unwrap_err().to_string();
+        assert!(error.contains("no pushout bracket after 4 widenings") && error.contains("the high end fails"), "{error}");
+    }
+
+    #[test]
+    fn a_decision_tells_within_from_either_side_just_past_the_bracket() {
+        let simulate = cell(40e-12, 300e-12, 10e-12);
+        let boundary = 40e-12 + 50e-12 * (-3f64).exp();
+        let decide = |low: f64, high: f64| run_second(&mut SecondSearch::decide(low, high, pushout(RESOLUTION), Reference::Known(300e-12)).unwrap(), &simulate).unwrap();
+        let within = decide(boundary - 2e-12, boundary + 2e-12);
+        assert_eq!((within.decision, within.second, within.simulated), (Some(Decision::Within), None, 2));
+        assert_eq!(decide(boundary + 0.01e-12, boundary + 4e-12).decision, Some(Decision::Below));
+        assert_eq!(decide(boundary - 4e-12, boundary - 0.01e-12).decision, Some(Decision::Above));
+    }
+
+    #[test]
+    fn a_second_search_without_its_reference_fails() {
+        assert!(SecondSearch::new(0.0, 1e-12, pushout(RESOLUTION), Reference::None).is_err());
+        assert!(SecondSearch::new(0.0, 1e-12, pushout(RESOLUTION), Reference::At(f64::NAN)).is_err());
+        assert!(SecondSearch::new(1e-12, 0.0, pushout(RESOLUTION), Reference::Known(300e-12)).is_err());
+        let disturbance = Settings { resolution: RESOLUTION, criterion: Criterion::Disturbance { band: BAND, vdd: VDD, rail: 0.0 }, reference: 0.0 };
+        assert!(SecondSearch::new(0.0, 1e-12, disturbance, Reference::Known(300e-12)).is_err());
+        // a reference that did not capture
+        let mut search = SecondSearch::new(0.0, 100e-12, pushout(RESOLUTION), Reference::At(-1e-9)).unwrap();
+        let offsets = search.propose().unwrap();
+        let error = search.accept(offsets.into_iter().map(cell(40e-12, 300e-12, 10e-12)).collect()).unwrap_err().to_string();
+        assert!(error.contains("did not both capture"), "{error}");
     }
 
     #[test]

@@ -29,7 +29,8 @@ set_input_transition $clock_slew [get_ports CLK]
 set_case_analysis 1 [get_ports GATE]
 
 # PATHS
-# Neither flop nor latch has a setup table in the written libraries, so every path is unconstrained.
+# The flops and the latch carry setup and hold tables, so the paths to U2/D and U3/D are constrained;
+# -unconstrained keeps a path that no check constrains in the list as well.
 # The latch output is read on the path to U3/D, because OpenSTA finds no path that ends at L1/Q.
 set lines {}
 foreach endpoint {U2/D U3/D} {

@@ -7,13 +7,14 @@ use super::Bench;
 use crate::cell::Constraint;
 use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
-use crate::search::{self, Criterion, Found, Judged, Search, Settings};
+use crate::search::{self, Criterion, Decision, Found, Judged, Reference, Search, SecondFound, SecondSearch, Settings};
 use crate::table::{Table, merged};
 
 /// Error allowed between a constraint table and a search of the same point.
 pub const BOUND_SECONDS: f64 = 2e-12;
-/// Refinement passes allowed on each axis.
-pub const PASSES: usize = 2;
+/// Refinement passes allowed on each axis. Each pass adds a point to every interval whose cell
+/// misses; the dfxtp_2 and dlxtp_1 tables of design review R13 needed more than two.
+pub const PASSES: usize = 4;
 /// Offsets of the sweep at the first slews, in the constraint's own sense.
 pub const SWEEP_FROM: f64 = -200e-12;
 pub const SWEEP_TO: f64 = 200e-12;
@@ -220,21 +221,31 @@ impl Sweep {
     }
 }
 
-/// A grid cell's centre, searched and interpolated from its four corners.
+/// A grid cell's centre: bilinear interpolation of its four corners, and the table's criterion
+/// simulated at that value less and plus the bound. Only a centre that misses is searched, for the
+/// size of its miss, and only where it stays in the final grid.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ConstraintCentre {
     pub clock_slew: f64,
     pub data_slew: f64,
-    pub searched: f64,
     pub interpolated: f64,
+    /// where the boundary lies against interpolated -/+ BOUND_SECONDS
+    pub decision: Decision,
+    /// the searched boundary of a centre that misses in the final grid
+    pub searched: Option<f64>,
     /// the centre belongs to a grid cell of the final table
     pub last: bool,
 }
 
 impl ConstraintCentre {
     pub fn miss(&self) -> bool {
-        !((self.interpolated - self.searched).abs() <= BOUND_SECONDS)
+        self.decision != Decision::Within
+    }
+
+    /// The size of a searched miss.
+    pub fn missed_by(&self) -> Option<f64> {
+        self.searched.map(|searched| (self.interpolated - searched).abs())
     }
 }
 
@@ -251,8 +262,9 @@ pub struct ConstraintTables {
     pub criterion: String,
     pub output: String,
     pub load: f64,
-    /// index_1 clock slews, index_2 data slews
+    /// pass-fail on the kit's grid, where the findings compare it; index_1 clock slews, index_2 data slews
     pub pass_fail: Table,
+    /// the second criterion on the final grid
     pub second: Table,
     /// settled delay of the pushout reference, where the criterion has one
     pub settled: Option<Table>,
@@ -268,10 +280,10 @@ fn key(clock_slew: f64, data_slew: f64) -> Key {
     (clock_slew.to_bits(), data_slew.to_bits())
 }
 
-/// The worst over states at one point.
+/// The worst over states at one point; pass-fail is searched on the kit's grid alone.
 #[derive(Clone, Debug)]
 struct Value {
-    pass_fail: f64,
+    pass_fail: Option<f64>,
     second: f64,
     settled: Option<f64>,
 }
@@ -279,13 +291,48 @@ struct Value {
 fn worst_value(found: &[Found]) -> Result<Value> {
     let second = search::worst(&found.iter().map(|f| f.second).collect::<Vec<_>>())?;
     let settled = found.iter().find(|f| f.second == second).and_then(|f| f.settled);
-    Ok(Value { pass_fail: search::worst(&found.iter().map(|f| f.pass_fail).collect::<Vec<_>>())?, second, settled })
+    Ok(Value { pass_fail: Some(search::worst(&found.iter().map(|f| f.pass_fail).collect::<Vec<_>>())?), second, settled })
+}
+
+fn worst_second(found: &[SecondFound]) -> Result<Value> {
+    let values = found.iter().map(|f| f.second.context("a decision has no boundary")).collect::<Result<Vec<_>>>()?;
+    let second = search::worst(&values)?;
+    let settled = found.iter().find(|f| f.second == Some(second)).and_then(|f| f.settled);
+    Ok(Value { pass_fail: None, second, settled })
+}
+
+/// Where the largest boundary over states lies against a bracket, from each state's decision: above
+/// it if any state's is, below it if every state's is, else within.
+pub fn worst_decision(decisions: &[Decision]) -> Result<Decision> {
+    if decisions.is_empty() {
+        bail!("no state to decide");
+    }
+    Ok(if decisions.contains(&Decision::Above) {
+        Decision::Above
+    } else if decisions.iter().all(|decision| *decision == Decision::Below) {
+        Decision::Below
+    } else {
+        Decision::Within
+    })
+}
+
+/// The point added to an interval of a slew axis: the midpoint of the logarithms, rounded to 0.1 ps,
+/// because the slews span 150 to 1 and the constraints bend most at the short ones.
+pub fn added_slew(low: f64, high: f64) -> f64 {
+    let middle = (low * high).sqrt();
+    crate::kit::shift((crate::kit::shift(middle, 13)).round(), -13)
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 enum Place {
     Grid(Key),
     Centre(Key),
+    Miss(Key),
+}
+
+enum Searching {
+    Both(Search),
+    Second(SecondSearch),
 }
 
 struct Job {
@@ -293,7 +340,37 @@ struct Job {
     clock_slew: f64,
     data_slew: f64,
     state: usize,
-    search: Search,
+    search: Searching,
+}
+
+impl Job {
+    fn propose(&mut self) -> Result<Vec<f64>> {
+        match &mut self.search {
+            Searching::Both(search) => search.propose(),
+            Searching::Second(search) => search.propose(),
+        }
+    }
+
+    fn asked(&self) -> Vec<f64> {
+        match &self.search {
+            Searching::Both(search) => search.asked().to_vec(),
+            Searching::Second(search) => search.asked().to_vec(),
+        }
+    }
+
+    fn accept(&mut self, judged: Vec<Judged>) -> Result<()> {
+        match &mut self.search {
+            Searching::Both(search) => search.accept(judged),
+            Searching::Second(search) => search.accept(judged),
+        }
+    }
+
+    fn done(&self) -> bool {
+        match &self.search {
+            Searching::Both(search) => search.done(),
+            Searching::Second(search) => search.done(),
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -309,8 +386,8 @@ pub struct State {
     pub setup: Arc<Setup>,
 }
 
-/// Searches of one constraint table: the offset sweep, the grid and the centres of its cells,
-/// refined where interpolation between grid points misses a centre by more than 2 ps.
+/// Searches of one constraint table: the offset sweep, the kit's grid under both criteria, the
+/// centres of its cells, and the points added where interpolation misses a centre by more than 2 ps.
 pub struct ConstraintTable {
     pub label: String,
     pub cell: String,
@@ -320,6 +397,7 @@ pub struct ConstraintTable {
     resolution: f64,
     states: Vec<State>,
     template: Arc<Template>,
+    kit: [Vec<f64>; 2],
     clock_slews: Vec<f64>,
     data_slews: Vec<f64>,
     added: [Vec<f64>; 2],
@@ -332,11 +410,13 @@ pub struct ConstraintTable {
     sweep: Option<Sweep>,
     jobs: Vec<Job>,
     values: BTreeMap<Key, Value>,
-    centres: BTreeMap<Key, Vec<ConstraintCentre>>,
+    centres: BTreeMap<Key, ConstraintCentre>,
+    /// settled delays of the decided centres, for the search of a miss
+    centre_settled: BTreeMap<Key, Option<f64>>,
     asked: Vec<(usize, usize)>,
     simulated: usize,
-    /// pass-fail table of the last complete grid, for the brackets of points inside it
-    known: Option<Table>,
+    /// second-criterion table of the last complete grid, and pass-fail on the kit's grid
+    known: Option<(Table, Table)>,
 }
 
 impl ConstraintTable {
@@ -361,6 +441,7 @@ impl ConstraintTable {
             resolution,
             states: vec![State { name: String::new(), setup }],
             template,
+            kit: [clock_slews.clone(), data_slews.clone()],
             clock_slews,
             data_slews,
             added: [Vec::new(), Vec::new()],
@@ -374,6 +455,7 @@ impl ConstraintTable {
             jobs: Vec::new(),
             values: BTreeMap::new(),
             centres: BTreeMap::new(),
+            centre_settled: BTreeMap::new(),
             asked: Vec::new(),
             simulated: 0,
             known: None,
@@ -529,6 +611,15 @@ impl ConstraintTable {
         Settings { resolution: self.resolution, criterion: self.criterion, reference: clock_ramp + data_ramp + REFERENCE_MARGIN }
     }
 
+    /// The settled reference of a point whose pass-fail boundary is not searched: both full ramps and
+    /// 200 ps beyond the boundary interpolated on the kit's grid.
+    fn reference(&self, pass_fail: &Table, clock_slew: f64, data_slew: f64) -> Result<Reference> {
+        Ok(match self.criterion {
+            Criterion::Pushout { .. } => Reference::At(pass_fail.at(clock_slew, data_slew)? + self.settings(clock_slew, data_slew).reference),
+            Criterion::Disturbance { .. } | Criterion::PassFail => Reference::None,
+        })
+    }
+
     fn cells(&self) -> Vec<(usize, usize)> {
         (0..self.clock_slews.len() - 1).flat_map(|i| (0..self.data_slews.len() - 1).map(move |j| (i, j))).collect()
     }
@@ -543,111 +634,177 @@ impl ConstraintTable {
         (0.5 * (self.clock_slews[i] + self.clock_slews[i + 1]), 0.5 * (self.data_slews[j] + self.data_slews[j + 1]))
     }
 
-    /// The next wave: grid points not yet searched, or else the centres of cells not yet checked.
-    /// Points inside a searched grid start from a bracket around the interpolated values.
+    /// The next wave: grid points not yet searched (the kit's under both criteria from the sweep's
+    /// bracket, the added ones under the second around the interpolated value), or else the centres
+    /// of cells not yet decided, or else the misses of the final grid, searched for their size.
     fn start_wave(&mut self) -> Result<()> {
-        let mut places = Vec::new();
+        let mut grid = Vec::new();
         for clock_slew in &self.clock_slews {
             for data_slew in &self.data_slews {
                 if !self.values.contains_key(&key(*clock_slew, *data_slew)) {
-                    places.push((Place::Grid(key(*clock_slew, *data_slew)), *clock_slew, *data_slew));
+                    grid.push((*clock_slew, *data_slew));
                 }
             }
         }
-        if places.is_empty() {
-            for (i, j) in self.cells() {
-                let cell = self.cell_key(i, j);
-                if !self.centres.contains_key(&cell) {
-                    let (clock_slew, data_slew) = self.centre(i, j);
-                    places.push((Place::Centre(cell), clock_slew, data_slew));
+        if !grid.is_empty() {
+            for (clock_slew, data_slew) in grid {
+                let place = Place::Grid(key(clock_slew, data_slew));
+                let settings = self.settings(clock_slew, data_slew);
+                for state in 0..self.states.len() {
+                    let search = match &self.known {
+                        None => {
+                            let (low, high) = self.bracket(clock_slew, data_slew)?;
+                            Searching::Both(Search::new(low, high, settings)?)
+                        }
+                        Some((second, pass_fail)) => {
+                            let predicted = second.at(clock_slew, data_slew)?;
+                            Searching::Second(SecondSearch::new(predicted - PREDICTED, predicted + PREDICTED, settings, self.reference(pass_fail, clock_slew, data_slew)?)?)
+                        }
+                    };
+                    self.jobs.push(Job { place, clock_slew, data_slew, state, search });
                 }
             }
+            return Ok(());
         }
-        for (place, clock_slew, data_slew) in places {
-            let (low, high) = match &self.known {
-                Some(pass_fail) => {
-                    let predicted = pass_fail.at(clock_slew, data_slew)?;
-                    (predicted - PREDICTED, predicted + PREDICTED)
+        let (second, pass_fail) = self.known.clone().context("no complete grid yet")?;
+        let mut centres = Vec::new();
+        let mut misses = Vec::new();
+        for (i, j) in self.cells() {
+            let cell = self.cell_key(i, j);
+            match self.centres.get(&cell) {
+                None => centres.push((cell, self.centre(i, j))),
+                Some(centre) if centre.miss() && centre.searched.is_none() => misses.push((cell, centre.clone())),
+                Some(_) => {}
+            }
+        }
+        if !centres.is_empty() {
+            for (cell, (clock_slew, data_slew)) in centres {
+                let interpolated = second.at(clock_slew, data_slew)?;
+                let settings = self.settings(clock_slew, data_slew);
+                for state in 0..self.states.len() {
+                    let search = SecondSearch::decide(interpolated - BOUND_SECONDS, interpolated + BOUND_SECONDS, settings, self.reference(&pass_fail, clock_slew, data_slew)?)?;
+                    self.jobs.push(Job { place: Place::Centre(cell), clock_slew, data_slew, state, search: Searching::Second(search) });
                 }
-                None => self.bracket(clock_slew, data_slew)?,
+            }
+            return Ok(());
+        }
+        for (cell, centre) in misses {
+            let (low, high) = match centre.decision {
+                Decision::Below => (centre.interpolated - PREDICTED, centre.interpolated - BOUND_SECONDS),
+                Decision::Above => (centre.interpolated + BOUND_SECONDS, centre.interpolated + PREDICTED),
+                Decision::Within => continue,
+            };
+            let settings = self.settings(centre.clock_slew, centre.data_slew);
+            let reference = match self.centre_settled.get(&cell).copied().flatten() {
+                Some(delay) => Reference::Known(delay),
+                None => self.reference(&pass_fail, centre.clock_slew, centre.data_slew)?,
             };
             for state in 0..self.states.len() {
-                let search = Search::new(low, high, self.settings(clock_slew, data_slew))?;
-                self.jobs.push(Job { place, clock_slew, data_slew, state, search });
+                let search = SecondSearch::new(low, high, settings, reference)?;
+                self.jobs.push(Job { place: Place::Miss(cell), clock_slew: centre.clock_slew, data_slew: centre.data_slew, state, search: Searching::Second(search) });
             }
         }
         Ok(())
     }
 
-    fn table(&self, pick: impl Fn(&Value) -> Option<f64>) -> Result<Table> {
-        let values = self
-            .clock_slews
+    fn table(&self, clock_slews: &[f64], data_slews: &[f64], pick: impl Fn(&Value) -> Option<f64>) -> Result<Table> {
+        let values = clock_slews
             .iter()
             .map(|clock_slew| {
-                self.data_slews
+                data_slews
                     .iter()
                     .map(|data_slew| self.values.get(&key(*clock_slew, *data_slew)).and_then(&pick).context("grid point not searched"))
                     .collect()
             })
             .collect::<Result<Vec<Vec<f64>>>>()?;
-        Table::new(self.clock_slews.clone(), self.data_slews.clone(), values)
+        Table::new(clock_slews.to_vec(), data_slews.to_vec(), values)
     }
 
-    /// After a wave of grid points the centres follow. After a wave of centres each one is judged.
-    /// Of the cells that miss, the one that misses most on each axis that bends adds its midpoint to
-    /// that axis, at most twice an axis. One point an axis a pass keeps a table to 25 grid points,
-    /// because a point costs a whole search (some 25 transients); adding the midpoints of every missed
-    /// cell took dfxtp_2 to 64 grid points and 68 centres a table, 11,382 transients for the four.
-    fn end_wave(&mut self) -> Result<()> {
-        let mut by_place: BTreeMap<(u8, Key), Vec<Found>> = BTreeMap::new();
-        for job in self.jobs.drain(..) {
-            let found = job.search.finish().with_context(|| format!("state {} at clock slew {:e}, data slew {:e}", job.state, job.clock_slew, job.data_slew))?;
-            self.simulated += found.simulated;
-            let slot = match job.place {
-                Place::Grid(key) => (0, key),
-                Place::Centre(key) => (1, key),
-            };
-            by_place.entry(slot).or_default().push(found);
-        }
-        let mut centre_values = BTreeMap::new();
-        for ((kind, key), found) in by_place {
-            let value = worst_value(&found)?;
-            if kind == 0 {
-                self.values.insert(key, value);
-            } else {
-                centre_values.insert(key, value);
-            }
-        }
-        if centre_values.is_empty() {
-            self.known = Some(self.table(|value| Some(value.pass_fail))?);
-            self.start_wave()?;
-            if self.jobs.is_empty() {
-                self.phase = Phase::Done;
-            }
-            return Ok(());
-        }
+    fn second_table(&self) -> Result<Table> {
+        self.table(&self.clock_slews, &self.data_slews, |value| Some(value.second))
+    }
 
-        let second = self.table(|value| Some(value.second))?;
-        let mut worst: [Option<(f64, f64)>; 2] = [None, None];
-        for (i, j) in self.cells() {
-            let cell = self.cell_key(i, j);
-            let Some(value) = centre_values.get(&cell) else { continue };
-            let (clock_slew, data_slew) = self.centre(i, j);
-            let centre = ConstraintCentre { clock_slew, data_slew, searched: value.second, interpolated: second.at(clock_slew, data_slew)?, last: false };
-            if centre.miss() {
-                let miss = (centre.interpolated - centre.searched).abs();
-                for (axis, (bends, midpoint)) in bending_axes(&second, i, j).into_iter().zip([clock_slew, data_slew]).enumerate() {
-                    if bends && worst[axis].is_none_or(|(most, _)| miss > most) {
-                        worst[axis] = Some((miss, midpoint));
+    fn kit_pass_fail(&self) -> Result<Table> {
+        self.table(&self.kit[0], &self.kit[1], |value| value.pass_fail)
+    }
+
+    /// After a wave of grid points the centres follow. After a wave of centres, every cell that misses
+    /// adds the logarithmic midpoint of its interval to each axis along which it bends, at most
+    /// PASSES times an axis; a pass that adds nothing leaves the misses of the final grid to be
+    /// searched for their size, and then the table is done.
+    fn end_wave(&mut self) -> Result<()> {
+        let mut grid: BTreeMap<Key, Vec<Found>> = BTreeMap::new();
+        let mut added: BTreeMap<Key, Vec<SecondFound>> = BTreeMap::new();
+        let mut decided: BTreeMap<Key, (f64, f64, Vec<SecondFound>)> = BTreeMap::new();
+        let mut measured: BTreeMap<Key, Vec<SecondFound>> = BTreeMap::new();
+        for job in self.jobs.drain(..) {
+            let context = || format!("state {} at clock slew {:e}, data slew {:e}", job.state, job.clock_slew, job.data_slew);
+            match job.search {
+                Searching::Both(search) => {
+                    let found = search.finish().with_context(context)?;
+                    self.simulated += found.simulated;
+                    let Place::Grid(key) = job.place else { bail!("a search under both criteria off the grid") };
+                    grid.entry(key).or_default().push(found);
+                }
+                Searching::Second(search) => {
+                    let found = search.finish().with_context(context)?;
+                    self.simulated += found.simulated;
+                    match job.place {
+                        Place::Grid(key) => added.entry(key).or_default().push(found),
+                        Place::Centre(key) => decided.entry(key).or_insert_with(|| (job.clock_slew, job.data_slew, Vec::new())).2.push(found),
+                        Place::Miss(key) => measured.entry(key).or_default().push(found),
                     }
                 }
             }
-            self.centres.insert(cell, vec![centre]);
         }
-        let added = worst.map(|pick| pick.map(|(_, midpoint)| vec![midpoint]).unwrap_or_default());
+        let grid_wave = !grid.is_empty() || !added.is_empty();
+        for (key, found) in grid {
+            self.values.insert(key, worst_value(&found)?);
+        }
+        for (key, found) in added {
+            self.values.insert(key, worst_second(&found)?);
+        }
+        if grid_wave {
+            let pass_fail = match &self.known {
+                Some((_, pass_fail)) => pass_fail.clone(),
+                None => self.kit_pass_fail()?,
+            };
+            self.known = Some((self.second_table()?, pass_fail));
+            return self.next_wave();
+        }
+        if !measured.is_empty() {
+            for (cell, found) in measured {
+                let value = worst_second(&found)?;
+                let centre = self.centres.get_mut(&cell).context("a measured miss without its centre")?;
+                centre.searched = Some(value.second);
+            }
+            self.phase = Phase::Done;
+            return Ok(());
+        }
 
-        let mut grown = false;
-        for (axis, points) in added.into_iter().enumerate() {
+        let second = self.second_table()?;
+        let mut grow: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
+        for (i, j) in self.cells() {
+            let cell = self.cell_key(i, j);
+            let Some((clock_slew, data_slew, found)) = decided.remove(&cell) else { continue };
+            let decision = worst_decision(&found.iter().map(|f| f.decision.context("a centre without a decision")).collect::<Result<Vec<_>>>()?)?;
+            let interpolated = second.at(clock_slew, data_slew)?;
+            let centre = ConstraintCentre { clock_slew, data_slew, interpolated, decision, searched: None, last: false };
+            if centre.miss() {
+                let bounds = [(self.clock_slews[i], self.clock_slews[i + 1]), (self.data_slews[j], self.data_slews[j + 1])];
+                for (axis, bends) in bending_axes(&second, i, j).into_iter().enumerate() {
+                    if bends {
+                        grow[axis].push(added_slew(bounds[axis].0, bounds[axis].1));
+                    }
+                }
+            }
+            self.centre_settled.insert(cell, found.iter().find_map(|f| f.settled));
+            self.centres.insert(cell, centre);
+        }
+        if !decided.is_empty() {
+            bail!("{} decided centres belong to no cell of the grid", decided.len());
+        }
+        for (axis, points) in grow.into_iter().enumerate() {
             if points.is_empty() || self.passes[axis] >= PASSES {
                 continue;
             }
@@ -655,12 +812,14 @@ impl ConstraintTable {
             let index = if axis == 0 { &mut self.clock_slews } else { &mut self.data_slews };
             let wider = merged(index, &points);
             self.added[axis].extend(wider.iter().filter(|point| !index.contains(point)));
+            self.added[axis].sort_by(f64::total_cmp);
             *index = wider;
-            grown = true;
         }
-        if grown {
-            self.start_wave()?;
-        }
+        self.next_wave()
+    }
+
+    fn next_wave(&mut self) -> Result<()> {
+        self.start_wave()?;
         if self.jobs.is_empty() {
             self.phase = Phase::Done;
         }
@@ -675,16 +834,14 @@ impl ConstraintTable {
         let centres = self
             .centres
             .iter()
-            .flat_map(|(cell, list)| {
-                let last = current.contains(cell);
-                list.iter().cloned().map(move |mut centre| {
-                    centre.last = last;
-                    centre
-                })
+            .map(|(cell, centre)| {
+                let mut centre = centre.clone();
+                centre.last = current.contains(cell);
+                centre
             })
             .collect();
         let settled = match self.criterion {
-            Criterion::Pushout { .. } => Some(self.table(|value| value.settled)?),
+            Criterion::Pushout { .. } => Some(self.table(&self.clock_slews, &self.data_slews, |value| value.settled)?),
             Criterion::Disturbance { .. } | Criterion::PassFail => None,
         };
         Ok(ConstraintTables {
@@ -695,8 +852,8 @@ impl ConstraintTable {
             criterion: self.criterion.name().to_string(),
             output: self.constraint.output.clone(),
             load: self.load,
-            pass_fail: self.table(|value| Some(value.pass_fail))?,
-            second: self.table(|value| Some(value.second))?,
+            pass_fail: self.kit_pass_fail()?,
+            second: self.second_table()?,
             settled,
             added: self.added.clone(),
             centres,
@@ -704,7 +861,6 @@ impl ConstraintTable {
             simulated: self.simulated + self.sweep.as_ref().map_or(0, |sweep| sweep.points.len()),
         })
     }
-
 }
 
 impl Group for ConstraintTable {
@@ -728,7 +884,7 @@ impl Group for ConstraintTable {
                 for index in 0..self.jobs.len() {
                     let offsets = {
                         let job = &mut self.jobs[index];
-                        job.search.propose().with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?
+                        job.propose().with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?
                     };
                     let job = &self.jobs[index];
                     self.asked.push((index, offsets.len()));
@@ -758,12 +914,12 @@ impl Group for ConstraintTable {
                     }
                     let (mine, after) = rest.split_at(count);
                     rest = after;
-                    let asked = self.jobs[index].search.asked().to_vec();
+                    let asked = self.jobs[index].asked();
                     let judged = asked.iter().zip(mine).map(|(offset, outcome)| self.judge(*offset, outcome)).collect::<Result<Vec<_>>>()?;
                     let job = &mut self.jobs[index];
-                    job.search.accept(judged).with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?;
+                    job.accept(judged).with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?;
                 }
-                if self.jobs.iter().all(|job| job.search.done()) {
+                if self.jobs.iter().all(Job::done) {
                     self.end_wave()?;
                 }
                 Ok(())
@@ -1060,13 +1216,112 @@ mod tests {
     }
 
     #[test]
-    fn a_centre_misses_just_past_two_picoseconds_either_way() {
-        let centre = |interpolated: f64| ConstraintCentre { clock_slew: 0.0, data_slew: 0.0, searched: 100e-12, interpolated, last: true };
-        assert!(!centre(101.99e-12).miss());
-        assert!(centre(102.01e-12).miss());
-        assert!(!centre(98.01e-12).miss());
-        assert!(centre(97.99e-12).miss());
-        assert!(centre(f64::NAN).miss());
+    fn a_centre_misses_unless_its_boundary_lies_within_the_bracket() {
+        let centre = |decision: Decision, searched: Option<f64>| ConstraintCentre { clock_slew: 0.0, data_slew: 0.0, interpolated: 100e-12, decision, searched, last: true };
+        assert!(!centre(Decision::Within, None).miss());
+        assert!(centre(Decision::Below, None).miss());
+        assert!(centre(Decision::Above, None).miss());
+        assert_eq!(centre(Decision::Above, None).missed_by(), None);
+        assert!((centre(Decision::Above, Some(103.5e-12)).missed_by().unwrap() - 3.5e-12).abs() < 1e-18);
+        assert!((centre(Decision::Below, Some(96.5e-12)).missed_by().unwrap() - 3.5e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn the_worst_decision_over_states_in_either_order() {
+        use Decision::*;
+        assert_eq!(worst_decision(&[Within, Above]).unwrap(), Above);
+        assert_eq!(worst_decision(&[Above, Within]).unwrap(), Above);
+        assert_eq!(worst_decision(&[Below, Within]).unwrap(), Within);
+        assert_eq!(worst_decision(&[Within, Below]).unwrap(), Within);
+        assert_eq!(worst_decision(&[Below, Below]).unwrap(), Below);
+        assert!(worst_decision(&[]).is_err());
+    }
+
+    #[test]
+    fn the_added_slew_is_the_logarithmic_midpoint_to_a_tenth_of_a_picosecond() {
+        assert_eq!(added_slew(0.01e-9, 0.5e-9), 70.7e-12);
+        assert_eq!(added_slew(0.5e-9, 1.5e-9), 866.0e-12);
+        assert_eq!(added_slew(0.01e-9, 0.0707e-9), 26.6e-12);
+    }
+
+    /// A flop whose setup boundary under pushout is `boundary(clock slew, data slew)`: Q rises from
+    /// that offset on with a delay of 300 ps, and 20 ps earlier it captures with a delay 40 ps longer.
+    fn fake_flop(boundary: fn(f64, f64) -> f64) -> crate::engine::fake::Fake {
+        crate::engine::fake::Fake::new(move |name, point| {
+            let edge = boundary(point.get("clk_slew"), point.get("data_slew"));
+            let offset = point.get("offset");
+            let captured = offset >= edge - 20e-12;
+            Some(match name {
+                "q_end" | "q_high" => if captured { 1.8 } else { 0.0 },
+                "q_low" => 0.0,
+                "delay_rise" if captured => if offset >= edge { 300e-12 } else { 340e-12 },
+                _ => return None,
+            })
+        })
+    }
+
+    fn run_flop(boundary: fn(f64, f64) -> f64) -> ConstraintTables {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
+        let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
+        let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
+        let cell = "sky130_fd_sc_hd__dfxtp_2";
+        let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, cell).unwrap();
+        let description = crate::cell::Cell::load(&root, cell).unwrap();
+        let bench = Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
+        let template = Arc::new(Template::load(&root, "constraint").unwrap());
+        let constraint = bench.cell.constraints[0].clone();
+        let setup = ConstraintTable::setup(&bench, &constraint, 5e-15, "reltol=1e-4");
+        let index = vec![0.01e-9, 0.5e-9, 1.5e-9];
+        let mut table = ConstraintTable::measured(&bench, template, setup, &constraint, true, index.clone(), index, 5e-15).unwrap();
+        let scratch = std::env::temp_dir().join(format!("imsettle-constraint-{}-{}", std::process::id(), boundary(0.3e-9, 0.7e-9).to_bits()));
+        crate::engine::Engine::new(fake_flop(boundary), 2, scratch, None).run(&mut [&mut table]).unwrap();
+        table.finish().unwrap()
+    }
+
+    #[test]
+    fn a_flat_table_adds_no_point_and_decides_each_centre_in_four_runs() {
+        let tables = run_flop(|clock, data| 40e-12 - 0.05 * clock + 0.1 * data);
+        assert!(tables.added[0].is_empty() && tables.added[1].is_empty());
+        assert_eq!(tables.centres.len(), 4);
+        assert!(tables.centres.iter().all(|centre| centre.last && centre.decision == Decision::Within && centre.searched.is_none()));
+        assert_eq!((tables.pass_fail.index_1.len(), tables.second.index_1.len()), (3, 3));
+        let at = tables.second.at(1.5e-9, 0.5e-9).unwrap();
+        let expected = 40e-12 - 0.05 * 1.5e-9 + 0.1 * 0.5e-9;
+        assert!(at >= expected && at - expected < search::RESOLUTION, "{at:e} against {expected:e}");
+        let pass_fail = tables.pass_fail.at(1.5e-9, 0.5e-9).unwrap();
+        assert!(pass_fail >= expected - 20e-12 && pass_fail - (expected - 20e-12) < search::RESOLUTION, "{pass_fail:e}");
+    }
+
+    #[test]
+    fn a_table_that_bends_along_the_clock_grows_that_axis_until_its_centres_hold() {
+        // 200 ps of bend within the first 0.3 ns of clock slew, linear in the data slew
+        let tables = run_flop(|clock, data| 40e-12 + 200e-12 * (1.0 - (-clock / 0.3e-9).exp()) + 0.1 * data);
+        assert!(!tables.added[0].is_empty() && tables.added[1].is_empty(), "{:?}", tables.added);
+        assert!(tables.added[0].contains(&70.7e-12), "{:?}", tables.added);
+        assert!(tables.centres.iter().filter(|centre| centre.last).all(|centre| !centre.miss()));
+        assert!(tables.centres.iter().any(|centre| !centre.last && centre.miss()));
+        // pass-fail stays on the kit's grid; the second criterion covers the grown one
+        assert_eq!(tables.pass_fail.index_1, vec![0.01e-9, 0.5e-9, 1.5e-9]);
+        assert_eq!(tables.second.index_1.len(), 3 + tables.added[0].len());
+        for (i, clock) in tables.second.index_1.iter().enumerate() {
+            let expected = 40e-12 + 200e-12 * (1.0 - (-clock / 0.3e-9).exp()) + 0.1 * 0.01e-9;
+            let value = tables.second.values[i][0];
+            assert!(value >= expected && value - expected < search::RESOLUTION, "{clock:e}: {value:e} against {expected:e}");
+        }
+    }
+
+    #[test]
+    fn a_step_that_four_passes_cannot_follow_is_searched_for_its_miss() {
+        // a 50 ps step at 1.2 ns of clock slew
+        let tables = run_flop(|clock, _| 40e-12 + if clock > 1.2e-9 { 50e-12 } else { 0.0 });
+        assert_eq!(tables.added[0].len(), 4, "{:?}", tables.added);
+        let misses: Vec<&ConstraintCentre> = tables.centres.iter().filter(|centre| centre.last && centre.miss()).collect();
+        assert!(!misses.is_empty());
+        for centre in misses {
+            let missed_by = centre.missed_by().expect("a final miss is searched");
+            assert!(missed_by > BOUND_SECONDS, "{centre:?}");
+        }
     }
 
     #[test]
