@@ -29,8 +29,10 @@ pub const TIME_STEP: f64 = 5e-12;
 const SETTLE: f64 = 1.5e-9;
 /// The settled reference lies beyond the pass-fail boundary by both full ramps and this.
 const REFERENCE_MARGIN: f64 = 200e-12;
-/// Half width of the first bracket of a point inside a searched grid, around the interpolated
-/// pass-fail offset. The centres of dfxtp_2 missed interpolation by at most 14 ps.
+/// Half width of the first bracket of a point added to a searched grid, around the interpolated
+/// value of the table's criterion, and the far end of the bracket of a missed centre. On the kit's
+/// grid the centres of dfxtp_2 and dlxtp_1 missed interpolation by at most 13.8 ps (imsettle measure
+/// on 2026-12-23, before this refinement); a bracket that misses is widened.
 const PREDICTED: f64 = 20e-12;
 
 /// Which check, which edge of the constrained pin, and the levels that the bench drives.
@@ -1224,6 +1226,23 @@ mod tests {
         assert_eq!(centre(Decision::Above, None).missed_by(), None);
         assert!((centre(Decision::Above, Some(103.5e-12)).missed_by().unwrap() - 3.5e-12).abs() < 1e-18);
         assert!((centre(Decision::Below, Some(96.5e-12)).missed_by().unwrap() - 3.5e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn the_finer_gate_passes_within_two_picoseconds_either_way_and_fails_without_a_result() {
+        let point = |second: Option<f64>| FinerPoint {
+            place: "middle".into(),
+            clock_slew: 0.5e-9,
+            data_slew: 0.5e-9,
+            written: 100e-12,
+            found: second.map(|second| Found { pass_fail: second - 20e-12, second, settled: Some(300e-12), simulated: 20, widenings: 0, rounds: 20 }),
+        };
+        assert!(point(Some(101.99e-12)).pass());
+        assert!(!point(Some(102.01e-12)).pass());
+        assert!(point(Some(98.01e-12)).pass());
+        assert!(!point(Some(97.99e-12)).pass());
+        assert!(!point(Some(f64::NAN)).pass());
+        assert!(!point(None).pass());
     }
 
     #[test]
