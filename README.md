@@ -115,8 +115,9 @@ The tests need ngspice, Magic, Yosys, OpenSTA and the kit at `$PDK_ROOT`, and fa
 (`.ci/run`) re-extracts the seven cells into `build/netlists/`, runs the tests, characterises dfxtp_2
 and dlxtp_1 at tt with `imsettle run`, runs both sign-off configurations and prints the open items. It
 fails when a built accuracy gate stands on the list. On two cores (`taskset -c 0,1 bash .ci/run` on a
-clean clone, 2026-12-22) it took 43 min at commit 42516cf, 32 min of them in `imsettle run`, and 33
-min at commit b4e4cb5 with fewer benches on a less loaded host.
+clean clone, 2026-12-23) it took 34 min at commit 04cd3ad, with the refined setup and hold grids:
+27 min in `imsettle run` (the measure 13,674 transients, 2,736 CPU s and 1,373 s wall; verify
+1,793 transients, 482 CPU s and 242 s wall), 2.8 min of tests and 3.6 min of sign-off.
 
 ## Sign-off
 
