@@ -120,74 +120,15 @@ impl Search {
         Ok(Search { settings, phase: Phase::Check, low, high, second_low: 0.0, second_high: 0.0, widenings: 0, rounds: 0, settled: None, points: Vec::new(), asked: Vec::new() })
     }
 
-    pub fn done(&self) -> bool {
-        self.phase == Phase::Done
-    }
-
-    /// The offsets of the last proposal, in order.
-    pub fn asked(&self) -> &[f64] {
-        &self.asked
-    }
-
     pub fn points(&self) -> &[Judged] {
         &self.points
     }
 
-    /// Offsets to simulate next; empty once the search has ended.
-    pub fn propose(&mut self) -> Result<Vec<f64>> {
-        let asked = match self.phase {
-            Phase::Check => [self.low, self.high].into_iter().filter(|offset| !self.points.iter().any(|point| point.offset == *offset)).collect(),
-            Phase::PassFail => vec![0.5 * (self.low + self.high)],
-            Phase::Reference => {
-                let first = self.high + self.settings.reference;
-                vec![first, first + CONFIRM]
-            }
-            Phase::Second => vec![0.5 * (self.second_low + self.second_high)],
-            Phase::Done => vec![],
-        };
-        self.asked = counted(&mut self.rounds, asked, (self.low, self.high))?;
-        Ok(self.asked.clone())
-    }
-
-    pub fn accept(&mut self, judged: Vec<Judged>) -> Result<()> {
-        answers(&judged, &self.asked)?;
-        self.points.extend(judged.iter().cloned());
-        match self.phase {
-            Phase::Check => self.check(),
-            Phase::PassFail => {
-                if judged[0].captured { self.high = judged[0].offset } else { self.low = judged[0].offset }
-                self.after_pass_fail()
-            }
-            Phase::Reference => self.reference(&judged),
-            Phase::Second => {
-                let point = &judged[0];
-                if self.settings.criterion.passes(point, self.settled)? { self.second_high = point.offset } else { self.second_low = point.offset }
-                self.after_second();
-                Ok(())
-            }
-            Phase::Done => bail!("outcomes after the search ended"),
-        }
-    }
-
     fn check(&mut self) -> Result<()> {
         let verdict = |offset: f64| self.points.iter().find(|point| point.offset == offset).map(|point| point.captured);
-        let (low, high) = (verdict(self.low), verdict(self.high));
-        let width = self.high - self.low;
-        match (low, high) {
+        match (verdict(self.low), verdict(self.high)) {
             (Some(false), Some(true)) => self.after_pass_fail(),
-            _ => {
-                if self.widenings == WIDENINGS {
-                    bail!("no pass-fail bracket after {WIDENINGS} widenings: [{:e}, {:e}] {}", self.low, self.high, describe(low, high));
-                }
-                self.widenings += 1;
-                if low == Some(true) {
-                    self.low -= width;
-                }
-                if high == Some(false) {
-                    self.high += width;
-                }
-                Ok(())
-            }
+            ends => widen(&mut self.low, &mut self.high, &mut self.widenings, ends, "pass-fail"),
         }
     }
 
@@ -208,12 +149,7 @@ impl Search {
     }
 
     fn reference(&mut self, judged: &[Judged]) -> Result<()> {
-        let delays: Vec<f64> = judged.iter().filter(|point| point.captured).filter_map(|point| point.delay).collect();
-        let [first, second] = delays[..] else {
-            bail!("the settled references at {:e} and {:e} did not both capture with a delay", judged[0].offset, judged[1].offset);
-        };
-        settled(first, second)?;
-        self.settled = Some(first);
+        self.settled = Some(reference_delay(judged)?);
         self.start_second()
     }
 
@@ -266,6 +202,93 @@ impl Search {
             rounds: self.rounds,
         })
     }
+}
+
+impl Rounds for Search {
+    fn propose(&mut self) -> Result<Vec<f64>> {
+        let asked = match self.phase {
+            Phase::Check => unsimulated(self.low, self.high, &self.points),
+            Phase::PassFail => vec![0.5 * (self.low + self.high)],
+            Phase::Reference => {
+                let first = self.high + self.settings.reference;
+                vec![first, first + CONFIRM]
+            }
+            Phase::Second => vec![0.5 * (self.second_low + self.second_high)],
+            Phase::Done => vec![],
+        };
+        self.asked = counted(&mut self.rounds, asked, (self.low, self.high))?;
+        Ok(self.asked.clone())
+    }
+
+    fn accept(&mut self, judged: Vec<Judged>) -> Result<()> {
+        answers(&judged, &self.asked)?;
+        self.points.extend(judged.iter().cloned());
+        match self.phase {
+            Phase::Check => self.check(),
+            Phase::PassFail => {
+                if judged[0].captured { self.high = judged[0].offset } else { self.low = judged[0].offset }
+                self.after_pass_fail()
+            }
+            Phase::Reference => self.reference(&judged),
+            Phase::Second => {
+                let point = &judged[0];
+                if self.settings.criterion.passes(point, self.settled)? { self.second_high = point.offset } else { self.second_low = point.offset }
+                self.after_second();
+                Ok(())
+            }
+            Phase::Done => bail!("outcomes after the search ended"),
+        }
+    }
+
+    fn asked(&self) -> &[f64] {
+        &self.asked
+    }
+
+    fn done(&self) -> bool {
+        self.phase == Phase::Done
+    }
+}
+
+/// The calls by which a table drives a search, a round at a time.
+pub trait Rounds {
+    /// Offsets to simulate next; empty once the search has ended.
+    fn propose(&mut self) -> Result<Vec<f64>>;
+    /// The outcomes at the offsets of the last proposal, in order.
+    fn accept(&mut self, judged: Vec<Judged>) -> Result<()>;
+    /// The offsets of the last proposal, in order.
+    fn asked(&self) -> &[f64];
+    fn done(&self) -> bool;
+}
+
+/// The ends of a bracket that are not simulated yet.
+fn unsimulated(low: f64, high: f64, points: &[Judged]) -> Vec<f64> {
+    [low, high].into_iter().filter(|offset| !points.iter().any(|point| point.offset == *offset)).collect()
+}
+
+/// Widens a bracket whose ends do not fail and pass: by its width below where the low end passes,
+/// above where the high end fails, at most WIDENINGS times a search.
+fn widen(low: &mut f64, high: &mut f64, widenings: &mut usize, ends: (Option<bool>, Option<bool>), criterion: &str) -> Result<()> {
+    if *widenings == WIDENINGS {
+        bail!("no {criterion} bracket after {WIDENINGS} widenings: [{:e}, {:e}] {}", *low, *high, describe(ends.0, ends.1));
+    }
+    *widenings += 1;
+    let width = *high - *low;
+    if ends.0 == Some(true) {
+        *low -= width;
+    }
+    if ends.1 == Some(false) {
+        *high += width;
+    }
+    Ok(())
+}
+
+/// The settled delay from the two reference points, which must both capture with a delay.
+fn reference_delay(judged: &[Judged]) -> Result<f64> {
+    let delays: Vec<f64> = judged.iter().filter(|point| point.captured).filter_map(|point| point.delay).collect();
+    let [first, second] = delays[..] else {
+        bail!("the settled references at {:e} and {:e} did not both capture with a delay", judged[0].offset, judged[1].offset);
+    };
+    settled(first, second)
 }
 
 /// Counts a round that asks for points, at most ROUNDS a search.
@@ -388,21 +411,27 @@ impl SecondSearch {
         Ok(SecondSearch { settings, reference, decide, phase, low, high, widenings: 0, rounds: 0, settled, decision: None, points: Vec::new(), asked: Vec::new() })
     }
 
-    pub fn done(&self) -> bool {
-        self.phase == SecondPhase::Done
+    fn after_bisect(&mut self) {
+        self.phase = if self.high - self.low < self.settings.resolution { SecondPhase::Done } else { SecondPhase::Bisect };
     }
 
-    pub fn asked(&self) -> &[f64] {
-        &self.asked
+    pub fn finish(&self) -> Result<SecondFound> {
+        if self.phase != SecondPhase::Done {
+            bail!("the search has not ended");
+        }
+        let simulated = self.points.len() + if matches!(self.reference, Reference::At(_)) { 2 } else { 0 };
+        Ok(SecondFound { second: (!self.decide).then_some(self.high), decision: self.decision, settled: self.settled, simulated, widenings: self.widenings })
     }
+}
 
-    pub fn propose(&mut self) -> Result<Vec<f64>> {
+impl Rounds for SecondSearch {
+    fn propose(&mut self) -> Result<Vec<f64>> {
         let asked = match self.phase {
             SecondPhase::Reference => match self.reference {
                 Reference::At(offset) => vec![offset, offset + CONFIRM],
                 _ => bail!("no reference offset"),
             },
-            SecondPhase::Check => [self.low, self.high].into_iter().filter(|offset| !self.points.iter().any(|point| point.offset == *offset)).collect(),
+            SecondPhase::Check => unsimulated(self.low, self.high, &self.points),
             SecondPhase::Bisect => vec![0.5 * (self.low + self.high)],
             SecondPhase::Done => vec![],
         };
@@ -410,15 +439,11 @@ impl SecondSearch {
         Ok(self.asked.clone())
     }
 
-    pub fn accept(&mut self, judged: Vec<Judged>) -> Result<()> {
+    fn accept(&mut self, judged: Vec<Judged>) -> Result<()> {
         answers(&judged, &self.asked)?;
         match self.phase {
             SecondPhase::Reference => {
-                let delays: Vec<f64> = judged.iter().filter(|point| point.captured).filter_map(|point| point.delay).collect();
-                let [first, second] = delays[..] else {
-                    bail!("the settled references at {:e} and {:e} did not both capture with a delay", judged[0].offset, judged[1].offset);
-                };
-                self.settled = Some(settled(first, second)?);
+                self.settled = Some(reference_delay(&judged)?);
                 self.phase = SecondPhase::Check;
             }
             SecondPhase::Check => {
@@ -441,19 +466,7 @@ impl SecondSearch {
                 }
                 match (low, high) {
                     (Some(false), Some(true)) => self.after_bisect(),
-                    _ => {
-                        if self.widenings == WIDENINGS {
-                            bail!("no {} bracket after {WIDENINGS} widenings: [{:e}, {:e}] {}", self.settings.criterion.name(), self.low, self.high, describe(low, high));
-                        }
-                        self.widenings += 1;
-                        let width = self.high - self.low;
-                        if low == Some(true) {
-                            self.low -= width;
-                        }
-                        if high == Some(false) {
-                            self.high += width;
-                        }
-                    }
+                    ends => widen(&mut self.low, &mut self.high, &mut self.widenings, ends, self.settings.criterion.name())?,
                 }
             }
             SecondPhase::Bisect => {
@@ -467,16 +480,12 @@ impl SecondSearch {
         Ok(())
     }
 
-    fn after_bisect(&mut self) {
-        self.phase = if self.high - self.low < self.settings.resolution { SecondPhase::Done } else { SecondPhase::Bisect };
+    fn asked(&self) -> &[f64] {
+        &self.asked
     }
 
-    pub fn finish(&self) -> Result<SecondFound> {
-        if self.phase != SecondPhase::Done {
-            bail!("the search has not ended");
-        }
-        let simulated = self.points.len() + if matches!(self.reference, Reference::At(_)) { 2 } else { 0 };
-        Ok(SecondFound { second: (!self.decide).then_some(self.high), decision: self.decision, settled: self.settled, simulated, widenings: self.widenings })
+    fn done(&self) -> bool {
+        self.phase == SecondPhase::Done
     }
 }
 
@@ -507,14 +516,25 @@ mod tests {
         Settings { resolution, criterion: Criterion::Pushout { degrade: DEGRADE }, reference: 0.3e-9 }
     }
 
-    fn run(search: &mut Search, simulate: &dyn Fn(f64) -> Judged) -> Result<Found> {
+    /// Drives a search to its end on a simulator of offsets.
+    fn drive(search: &mut dyn Rounds, simulate: &dyn Fn(f64) -> Judged) -> Result<()> {
         loop {
             let offsets = search.propose()?;
             if offsets.is_empty() {
-                return search.finish();
+                return Ok(());
             }
             search.accept(offsets.into_iter().map(simulate).collect())?;
         }
+    }
+
+    fn run(search: &mut Search, simulate: &dyn Fn(f64) -> Judged) -> Result<Found> {
+        drive(search, simulate)?;
+        search.finish()
+    }
+
+    fn run_second(search: &mut SecondSearch, simulate: &dyn Fn(f64) -> Judged) -> Result<SecondFound> {
+        drive(search, simulate)?;
+        search.finish()
     }
 
     #[test]
@@ -635,16 +655,6 @@ mod tests {
         assert_eq!(worst(&[-25e-12, -40e-12]).unwrap(), -25e-12);
         assert!(worst(&[]).is_err());
         assert!(worst(&[1e-12, f64::NAN]).is_err());
-    }
-
-    fn run_second(search: &mut SecondSearch, simulate: &dyn Fn(f64) -> Judged) -> Result<SecondFound> {
-        loop {
-            let offsets = search.propose()?;
-            if offsets.is_empty() {
-                return search.finish();
-            }
-            search.accept(offsets.into_iter().map(simulate).collect())?;
-        }
     }
 
     #[test]

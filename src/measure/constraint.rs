@@ -7,7 +7,7 @@ use super::Bench;
 use crate::cell::Constraint;
 use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
-use crate::search::{self, Criterion, Decision, Found, Judged, Reference, Search, SecondFound, SecondSearch, Settings};
+use crate::search::{self, Criterion, Decision, Found, Judged, Reference, Rounds, Search, SecondFound, SecondSearch, Settings};
 use crate::table::{Table, merged};
 
 /// Error allowed between a constraint table and a search of the same point.
@@ -346,31 +346,10 @@ struct Job {
 }
 
 impl Job {
-    fn propose(&mut self) -> Result<Vec<f64>> {
+    fn rounds(&mut self) -> &mut dyn Rounds {
         match &mut self.search {
-            Searching::Both(search) => search.propose(),
-            Searching::Second(search) => search.propose(),
-        }
-    }
-
-    fn asked(&self) -> Vec<f64> {
-        match &self.search {
-            Searching::Both(search) => search.asked().to_vec(),
-            Searching::Second(search) => search.asked().to_vec(),
-        }
-    }
-
-    fn accept(&mut self, judged: Vec<Judged>) -> Result<()> {
-        match &mut self.search {
-            Searching::Both(search) => search.accept(judged),
-            Searching::Second(search) => search.accept(judged),
-        }
-    }
-
-    fn done(&self) -> bool {
-        match &self.search {
-            Searching::Both(search) => search.done(),
-            Searching::Second(search) => search.done(),
+            Searching::Both(search) => search,
+            Searching::Second(search) => search,
         }
     }
 }
@@ -886,7 +865,7 @@ impl Group for ConstraintTable {
                 for index in 0..self.jobs.len() {
                     let offsets = {
                         let job = &mut self.jobs[index];
-                        job.propose().with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?
+                        job.rounds().propose().with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?
                     };
                     let job = &self.jobs[index];
                     self.asked.push((index, offsets.len()));
@@ -916,12 +895,12 @@ impl Group for ConstraintTable {
                     }
                     let (mine, after) = rest.split_at(count);
                     rest = after;
-                    let asked = self.jobs[index].asked();
+                    let asked = self.jobs[index].rounds().asked().to_vec();
                     let judged = asked.iter().zip(mine).map(|(offset, outcome)| self.judge(*offset, outcome)).collect::<Result<Vec<_>>>()?;
                     let job = &mut self.jobs[index];
-                    job.accept(judged).with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?;
+                    job.rounds().accept(judged).with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?;
                 }
-                if self.jobs.iter().all(Job::done) {
+                if self.jobs.iter_mut().all(|job| job.rounds().done()) {
                     self.end_wave()?;
                 }
                 Ok(())

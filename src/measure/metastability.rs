@@ -3,7 +3,7 @@ use serde::{Deserialize, Serialize};
 
 use super::constraint::{ConstraintTable, GrowingSweep, Sweep};
 use crate::engine::{Group, Outcome, Request};
-use crate::search::{Criterion, Found, Judged, Search, Settings};
+use crate::search::{Criterion, Found, Judged, Rounds, Search, Settings};
 
 /// Tolerances of the metastable point and the sweeps near it.
 pub const META_OPTIONS: &str = "reltol=1e-8 abstol=1e-16 vntol=1e-10";

@@ -7,7 +7,7 @@ use crate::cell::Pulse;
 use crate::deck::{Point, Setup, Template};
 use crate::engine::{Group, Outcome, Request};
 use crate::kit::Header;
-use crate::search::{self, BAND, Criterion, Found, Judged, Search, Settings};
+use crate::search::{self, BAND, Criterion, Found, Judged, Rounds, Search, Settings};
 use crate::table::Table;
 
 /// The failing end of every first bracket, far below any pulse that a latch or flop could keep.
