@@ -151,7 +151,7 @@ cover it.
        either side of interpolation, with its reference beyond the pass-fail boundary interpolated on
        the kit's grid. Pass-fail is searched and reported on the kit's grid. ``imsettle measure
        --cells dfxtp_2,dlxtp_1`` on 2026-12-23 held every final centre of all eight tables, on grids of
-       7 by 8 to 14 by 9 slews.
+       8 by 7 to 14 by 9 slews (clock by data).
      - ``search::tests::a_decision_tells_within_from_either_side_just_past_the_bracket``,
        ``measure::constraint::tests::a_table_that_bends_along_the_clock_grows_that_axis_until_its_centres_hold``
        and ``measure::constraint::tests::a_step_that_four_passes_cannot_follow_is_searched_for_its_miss``;

@@ -283,8 +283,8 @@ searched for the size of its miss, and its table is left out of the Liberty file
 each is searched and the Liberty value is the largest.
 
 At tt (``imsettle measure --cells dfxtp_2,dlxtp_1`` on 2026-12-23) every final centre of the eight
-tables holds, on grids of 7 by 8 to 14 by 9 slews, and all are written. Two passes of one midpoint an
-axis had left every table out, 3.8 to 15.6 ps off at a centre. Design review R13 has the probe
+tables holds, on grids of 8 by 7 to 14 by 9 slews (clock by data), and all are written. Two passes
+of one midpoint an axis had left every table out, 3.8 to 15.6 ps off at a centre. Design review R13 has the probe
 behind the change.
 
 ``imsettle verify`` runs a separate bisection to 0.01 ps at ``reltol=1e-5`` with its own settled

@@ -13,8 +13,9 @@ pushout, and metastability (the metastable point, tau and T0, MTBF of a two-flop
 inv_1 and K = tau/FO4). The latch sky130_fd_sc_hd__dlxtp_1 has the same, timed from its data and the
 closing GATE edge, with its D to Q arc and the shortest GATE high pulse. The setup and hold tables of
 both cells start on the kit's 3 by 3 grid and gain slews until bilinear interpolation holds every
-grid-cell centre within 2 ps (7 by 8 to 14 by 9 slews at tt). The other cells are not built yet. The ss and ff corners run, but stay out of the
-library (see "Other corners"). The method, with every bound, is in `doc/method.rst`.
+grid-cell centre within 2 ps (8 by 7 to 14 by 9 clock by data slews at tt, in `imsettle measure
+--cells dfxtp_2,dlxtp_1` on 2026-12-23). The other cells are not built yet. The ss and ff corners
+run, but stay out of the library (see "Other corners"). The method, with every bound, is in `doc/method.rst`.
 
 ## Requirements
 
