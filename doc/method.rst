@@ -284,8 +284,8 @@ each is searched and the Liberty value is the largest.
 
 At tt (``imsettle measure --cells dfxtp_2,dlxtp_1`` on 2026-12-23) every final centre of the eight
 tables holds, on grids of 8 by 7 to 14 by 9 slews (clock by data), and all are written. Two passes
-of one midpoint an axis had left every table out, 3.8 to 15.6 ps off at a centre. Design review R13 has the probe
-behind the change.
+of one midpoint an axis had left every table out, 3.8 to 15.6 ps off at a centre. Design review R13
+has the probe behind the change.
 
 ``imsettle verify`` runs a separate bisection to 0.01 ps at ``reltol=1e-5`` with its own settled
 reference. A table in the library is checked at its four corners, its middle grid point, a third
@@ -352,12 +352,15 @@ Delays and transitions are compared with the shipped tables in percent at the ki
 
 Setup and hold are compared in picoseconds at the kit's grid points. Each class of arc (setup, hold)
 gets one absolute figure, 2 ps, the bound within which the finer bisection of ``imsettle verify``
-holds each grid value of ours. No interpolation enters at the grid points, so the misses of our
-tables between them do not widen it. A shipped constraint is trusted only when it lies within
-that figure of ours in absolute value. One smaller than ours by more than the figure is optimistic, and one larger by
-more is pessimistic. Both are listed as misses by cell and arc, because a value far on the safe side is
-still a wrong reference number, and because a bench error that made our constraints too small would
-otherwise make every shipped value look safe.
+holds each grid value of ours. No interpolation enters at the grid points, so the interpolation
+bound between them does not widen it. A shipped constraint is trusted only when it lies within that
+figure of ours in absolute value. One smaller than ours by more than the figure is optimistic, and
+one larger by more is pessimistic. Both are listed as misses by cell and arc, because a value far on
+the safe side is still a wrong reference number, and because a bench error that made our constraints
+too small would otherwise make every shipped value look safe. The differences, shipped less ours, are
+drawn as one histogram a class, in 10 ps bins from -100 to +100 ps with an outer bar on each side. At
+tt their medians are -9.6 ps (setup) and -0.9 ps (hold) over 36 points each (``imsettle report
+--cells dfxtp_2,dlxtp_1`` on 2026-12-23, from the measure of CI at commit 72c8588).
 
 Mapping
 -------

@@ -69,16 +69,47 @@ pub fn median(errors: &[f64]) -> Result<f64> {
     Ok(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
 }
 
-fn histogram(errors: &[f64], title: &str) -> String {
-    const BINS: usize = 20;
-    const LOW: f64 = -20.0;
-    const WIDTH: f64 = 2.0;
+/// The value of the largest size, either sign.
+fn largest_by_size(values: &[f64]) -> Result<f64> {
+    if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
+        bail!("no largest of {} values", values.len());
+    }
+    Ok(values.iter().copied().fold(0.0f64, |most, value| if value.abs() > most.abs() { value } else { most }))
+}
+
+/// The bars of a histogram: BINS bins of `width` from `low`, and an outer bar on each side that
+/// gathers all beyond them.
+const BINS: usize = 20;
+
+/// What a histogram counts, and where its bars lie.
+struct Axis {
+    low: f64,
+    width: f64,
+    unit: &'static str,
+    caption: &'static str,
+}
+
+/// Clock-to-Q errors in percent of the shipped value.
+const PERCENT: Axis = Axis { low: -20.0, width: 2.0, unit: "%", caption: "error against the shipped table; the outer bars gather all beyond +-20%" };
+/// Setup and hold differences in ps, the shipped value less ours.
+const PICOSECONDS: Axis = Axis { low: -100.0, width: 10.0, unit: " ps", caption: "shipped value less ours; the outer bars gather all beyond +-100 ps" };
+
+/// Counts of each bar: a value on a bin's lower edge falls in that bin.
+fn bins(values: &[f64], axis: &Axis) -> Result<[usize; BINS + 2]> {
     let mut counts = [0usize; BINS + 2];
-    for error in errors {
-        let percent = 100.0 * error;
-        let bin = if percent < LOW { 0 } else { (((percent - LOW) / WIDTH) as usize + 1).min(BINS + 1) };
+    for value in values {
+        if !value.is_finite() {
+            bail!("a histogram of {} values holds {value}", values.len());
+        }
+        let bin = if *value < axis.low { 0 } else { (((value - axis.low) / axis.width).floor() as usize + 1).min(BINS + 1) };
         counts[bin] += 1;
     }
+    Ok(counts)
+}
+
+/// An SVG histogram of values already in the axis's unit.
+fn histogram(values: &[f64], title: &str, axis: &Axis) -> Result<String> {
+    let counts = bins(values, axis)?;
     let most = *counts.iter().max().unwrap_or(&1).max(&1) as f64;
     let (left, bottom, bar, height) = (40.0, 220.0, 20.0, 180.0);
     let mut svg = format!(
@@ -88,17 +119,17 @@ fn histogram(errors: &[f64], title: &str) -> String {
     for (bin, count) in counts.iter().enumerate() {
         let h = height * *count as f64 / most;
         let x = left + bar * bin as f64;
-        let _ = writeln!(svg, "<rect x=\"{x}\" y=\"{}\" width=\"{}\" height=\"{h}\" fill=\"#4a7ab5\"/>", bottom - h, bar - 2.0);
+        writeln!(svg, "<rect x=\"{x}\" y=\"{}\" width=\"{}\" height=\"{h}\" fill=\"#4a7ab5\"/>", bottom - h, bar - 2.0)?;
         if *count > 0 {
-            let _ = writeln!(svg, "<text x=\"{}\" y=\"{}\">{count}</text>", x + 2.0, bottom - h - 2.0);
+            writeln!(svg, "<text x=\"{}\" y=\"{}\">{count}</text>", x + 2.0, bottom - h - 2.0)?;
         }
     }
     for tick in (0..=BINS).step_by(5) {
         let x = left + bar * (tick + 1) as f64;
-        let _ = writeln!(svg, "<text x=\"{}\" y=\"{}\">{:+.0}%</text>", x - 8.0, bottom + 14.0, LOW + WIDTH * tick as f64);
+        writeln!(svg, "<text x=\"{}\" y=\"{}\">{:+.0}{}</text>", x - 8.0, bottom + 14.0, axis.low + axis.width * tick as f64, axis.unit)?;
     }
-    let _ = writeln!(svg, "<text x=\"{left}\" y=\"{}\">error against the shipped table; the outer bars gather all beyond +-20%</text>\n</svg>", bottom + 32.0);
-    svg
+    writeln!(svg, "<text x=\"{left}\" y=\"{}\">{}</text>\n</svg>", bottom + 32.0, axis.caption)?;
+    Ok(svg)
 }
 
 pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &Path) -> Result<()> {
@@ -195,6 +226,7 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     let figure = |_: &str| crate::findings::CLASS_FIGURE;
     let mut constraint_csv = String::from("cell,arc,clock_slew_ns,data_slew_ns,shipped_ps,ours_ps,difference_ps,criterion,pass_fail_ps,q_load_pf,verdict\n");
     let mut misses = Vec::new();
+    let mut differences: Vec<(&'static str, Vec<f64>)> = classes.iter().map(|class| (*class, Vec::new())).collect();
     summary.push_str("\n## Setup and hold against the shipped tables\n\nOur value is the pushout criterion (the delay at most 10% over its settled value) where the capture is an output edge, and the disturbance criterion where the output holds. A shipped value is trusted when it lies within the figure of its class of ours, either way.\n\n| class | figure ps | set by |\n|---|---|---|\n");
     for class in &classes {
         writeln!(summary, "| {class} | {:.1} | the finer-bisection gate of `imsettle verify`, which holds each grid value of ours within it against a separate bisection to 0.01 ps at reltol=1e-5 |", crate::findings::CLASS_FIGURE * 1e12)?;
@@ -207,7 +239,7 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
         for arc in arcs {
             let mine: Vec<&crate::findings::Finding> = findings.iter().filter(|finding| finding.arc == arc).collect();
             let count = |verdict: crate::findings::Verdict| mine.iter().filter(|finding| finding.verdict == verdict).count();
-            let largest = mine.iter().map(|finding| finding.shipped - finding.second).fold(0.0f64, |most, difference| if difference.abs() > most.abs() { difference } else { most });
+            let largest = largest_by_size(&mine.iter().map(|finding| finding.shipped - finding.second).collect::<Vec<_>>())?;
             writeln!(
                 summary,
                 "| {} | {arc} | {} | {} | {} | {} | {:+.1} |",
@@ -220,6 +252,8 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
             )?;
         }
         for finding in &findings {
+            let (_, list) = differences.iter_mut().find(|(class, _)| *class == finding.class).context("a finding of no measured class")?;
+            list.push((finding.shipped - finding.second) * 1e12);
             writeln!(
                 constraint_csv,
                 "{},{},{:.4},{:.4},{:.2},{:.2},{:+.2},{},{:.2},{:.5},{}",
@@ -254,6 +288,11 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     if classes.is_empty() {
         summary.push_str("\nNo constraint was measured for these cells.\n");
     } else {
+        for (class, list) in &differences {
+            let file = format!("constraint_{class}_differences.svg");
+            std::fs::write(folder.join(&file), histogram(list, &format!("{class}, {} points: shipped less ours", list.len()), &PICOSECONDS)?)?;
+            writeln!(summary, "\nThe {} {class} differences, shipped less ours, are drawn in `{file}`; their median is {:+.1} ps and the median of their sizes {:.1} ps.", list.len(), median(list)?, median_abs(list)?)?;
+        }
         writeln!(summary, "\n### Misses\n\n{} shipped values lie outside the figure of ours.\n", misses.len())?;
         for line in &misses {
             writeln!(summary, "{line}")?;
@@ -308,7 +347,8 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
 
     std::fs::write(folder.join("findings.csv"), csv)?;
     std::fs::write(folder.join("summary.md"), summary)?;
-    std::fs::write(folder.join("clock_to_q_errors.svg"), histogram(&every, &format!("clock-to-Q, {} entries", every.len())))?;
+    let percent: Vec<f64> = every.iter().map(|error| 100.0 * error).collect();
+    std::fs::write(folder.join("clock_to_q_errors.svg"), histogram(&percent, &format!("clock-to-Q, {} entries", every.len()), &PERCENT)?)?;
     println!("wrote {}", relative(&options.root, folder));
     Ok(())
 }
@@ -316,6 +356,30 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_difference_just_past_either_end_goes_to_the_outer_bar() {
+        let counts = bins(&[-100.01, -100.0, -99.99, -90.01, -90.0, 99.99, 100.0, 250.0], &PICOSECONDS).unwrap();
+        assert_eq!((counts[0], counts[1], counts[2], counts[BINS], counts[BINS + 1]), (1, 3, 1, 1, 2));
+        assert_eq!(counts.iter().sum::<usize>(), 8);
+        // a clock-to-Q error of +5% lies in the bin from +4% to +6%, the thirteenth
+        assert_eq!(bins(&[5.0], &PERCENT).unwrap()[13], 1);
+        assert!(bins(&[1.0, f64::NAN], &PICOSECONDS).is_err());
+        assert!(bins(&[f64::INFINITY], &PERCENT).is_err());
+        let svg = histogram(&[-82.9, 62.6, 1.0], "hold, 3 points", &PICOSECONDS).unwrap();
+        assert_eq!(svg.matches("<rect").count(), BINS + 2);
+        assert!(svg.contains("+100 ps") && svg.contains("-100 ps"), "{svg}");
+    }
+
+    #[test]
+    fn the_largest_difference_keeps_its_sign_in_either_order() {
+        assert_eq!(largest_by_size(&[-3.0, 2.0]).unwrap(), -3.0);
+        assert_eq!(largest_by_size(&[2.0, -3.0]).unwrap(), -3.0);
+        assert_eq!(largest_by_size(&[3.0, -2.0]).unwrap(), 3.0);
+        assert_eq!(largest_by_size(&[-2.0, 3.0]).unwrap(), 3.0);
+        assert!(largest_by_size(&[]).is_err());
+        assert!(largest_by_size(&[1.0, f64::NAN]).is_err());
+    }
 
     #[test]
     fn medians_of_odd_and_even_lists() {

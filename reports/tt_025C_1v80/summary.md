@@ -87,6 +87,10 @@ Our value is the pushout criterion (the delay at most 10% over its settled value
 | sky130_fd_sc_hd__dlxtp_1 | hold_falling GATE->D rise_constraint | 9 | 1 | 7 | 1 | -82.9 |
 | sky130_fd_sc_hd__dlxtp_1 | hold_falling GATE->D fall_constraint | 9 | 1 | 5 | 3 | -61.2 |
 
+The 36 setup differences, shipped less ours, are drawn in `constraint_setup_differences.svg`; their median is -9.6 ps and the median of their sizes 17.9 ps.
+
+The 36 hold differences, shipped less ours, are drawn in `constraint_hold_differences.svg`; their median is -0.9 ps and the median of their sizes 15.0 ps.
+
 ### Misses
 
 66 shipped values lie outside the figure of ours.
