@@ -71,7 +71,7 @@ cover it.
      - high
      - Decks include only the combined library's FET files. t_m starts from the setup search's pass-fail
        bracket and stops at 1e-16 s. Pass-fail and pushout share points.
-     - ``tests/models.rs`` keeps the lean files equal to the whole section within 0.05%;
+     - ``tests/device_models.rs`` keeps the lean files equal to the whole section within 0.05%;
        ``search::tests::the_metastable_point_stops_under_its_bracket_of_a_tenth_of_a_femtosecond``; the
        CI run on two cores (``taskset -c 0,1 bash .ci/run`` on a clean clone), whose stage
        times the CI log prints.

@@ -41,7 +41,7 @@ of the 7 by 7 grid) was rerun with ``ngspice -b`` at fixed steps on 2026-12-22. 
 
 The decks load only the FET files of ``libs.tech/combined`` that the corner's section names. One
 dfxtp_2 clock-to-Q deck of a single point took 1.8 s with them and 5.6 s with the whole section (run
-with ``ngspice -b`` on 2026-12-22). ``tests/models.rs`` keeps the two equal within 0.05% at one grid
+with ``ngspice -b`` on 2026-12-22). ``tests/device_models.rs`` keeps the two equal within 0.05% at one grid
 cell of dfxtp_2.
 
 Engine

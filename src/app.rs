@@ -4,110 +4,14 @@ use std::sync::Arc;
 use std::time::Instant;
 
 use crate::cell::Cell;
-use crate::corner::{self, Corner};
 use crate::deck::Template;
-use crate::engine::{Cache, Engine, Group, Ngspice, cpu_seconds};
-use crate::kit::{self, Kit, liberty::KitLibrary};
+use crate::engine::{Group, cpu_seconds};
+use crate::kit::{self, Kit};
 use crate::liberty::Axes;
-use crate::measure::metastability::Metastability;
-use crate::measure::{Bench, clock_to_q::ClockToQ, constraint::{CellConstraints, ConstraintTable}, pins};
-use crate::models;
-use crate::netlist::{Kind, Netlist};
-use crate::progress;
+use crate::measure::metastability::{self, Metastability};
+use crate::measure::{Bench, clock_to_q::ClockToQ, constraint, pins};
+use crate::options::{Options, relative};
 use crate::results::{self, Benches, Fo4Results, MetaResults, Results, Stage};
-
-pub struct Options {
-    pub root: PathBuf,
-    pub kit: Kit,
-    pub corner: Corner,
-    pub cells: Vec<String>,
-    pub netlist: Kind,
-    pub models: models::Set,
-    pub workers: usize,
-}
-
-impl Options {
-    pub fn new(corner: &str, cells: &[String], netlist: Kind, models: models::Set, workers: Option<usize>) -> Result<Options> {
-        let root = std::env::current_dir()?;
-        let workers = workers.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-        if workers == 0 {
-            bail!("--workers must be at least 1");
-        }
-        Ok(Options {
-            corner: corner::find(&root, corner)?,
-            kit: Kit::from_env()?,
-            cells: cells.iter().map(|cell| kit::full_name(cell)).collect(),
-            netlist,
-            models,
-            workers,
-            root,
-        })
-    }
-
-    pub fn build(&self) -> PathBuf {
-        self.models.build(&self.netlist.build(&self.root))
-    }
-
-    pub fn models(&self) -> Result<models::Models> {
-        models::load(&self.kit, self.models, &self.corner.process)
-    }
-
-    pub fn results(&self, cell: &str) -> PathBuf {
-        results::path(&self.build(), &self.corner.name, cell)
-    }
-
-    pub fn library(&self, cell: &str) -> PathBuf {
-        self.build().join("lib").join(&self.corner.name).join(format!("{cell}.lib"))
-    }
-
-    /// The metastability model of the cells of a model run.
-    pub fn metastability_csv(&self) -> PathBuf {
-        self.build().join("meta").join(&self.corner.name).join("metastability.csv")
-    }
-
-    /// FO4 of the corner, refused when it was measured on another inverter netlist.
-    pub fn fo4(&self) -> Result<Fo4Results> {
-        let inverter = self.netlist(crate::measure::fo4::INVERTER)?;
-        Fo4Results::read_for(&results::fo4_path(&self.build(), &self.corner.name), &inverter, self.models)
-    }
-
-    /// Arcs of a cell left out of its library, with their errors; empty when none is.
-    pub fn left_out(&self, cell: &str) -> PathBuf {
-        self.build().join("left_out").join(&self.corner.name).join(format!("{cell}.txt"))
-    }
-
-    pub fn netlist(&self, cell: &str) -> Result<Netlist> {
-        Netlist::locate(&self.root, &self.kit, self.netlist, cell)
-    }
-
-    pub fn shipped(&self) -> Result<KitLibrary> {
-        KitLibrary::read(&self.kit.liberty(&self.corner.name))
-    }
-
-    pub fn command(&self, stage: &str) -> String {
-        let mut line = format!("imsettle {stage} --corner {} --cells {}", self.corner.name, self.cells.iter().map(|c| kit::short_name(c)).collect::<Vec<_>>().join(","));
-        if self.netlist == Kind::Plain {
-            line.push_str(" --netlist plain");
-        }
-        if self.models == models::Set::Discrete {
-            line.push_str(" --models discrete");
-        }
-        line
-    }
-
-    pub fn engine(&self) -> Engine<Ngspice> {
-        let build = self.build();
-        let mut engine = Engine::new(Ngspice, self.workers, build.join("runs").join(&self.corner.name), Some(Cache::new(build.join("cache"))));
-        engine.progress = progress::Mode::of_stdout();
-        engine
-    }
-
-    pub fn bench(&self, shipped: &KitLibrary, cell: &str) -> Result<Bench> {
-        let description = Cell::load(&self.root, cell)?;
-        let models = self.models()?;
-        Bench::new(self.corner.clone(), shipped.header.clone(), models, self.netlist(cell)?, self.build().join("netlists"), description)
-    }
-}
 
 /// Wall and CPU time of a stage, with the engine's counts. Each stage adds a line to the run log of
 /// its corner, so that results files hold no timings and two runs give equal ones.
@@ -177,7 +81,7 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
         arcs: Vec<ClockToQ>,
         capacitance: pins::Capacitance,
         leakage: pins::Leakage,
-        constraints: CellConstraints,
+        constraints: constraint::CellConstraints,
         metastability: Vec<Metastability>,
         pulses: Vec<crate::measure::pulse_width::PulseWidth>,
     }
@@ -199,8 +103,8 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
         let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
         let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;
         let constraint_template = if bench.cell.latch.is_some() { latch_constraint.clone() } else { flop_constraint.clone() };
-        let constraints = constraint_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)?;
-        let metastability = metastability_groups(&bench, &shipped, constraint_template, &grid.index_2, &["rise", "fall"])?;
+        let constraints = constraint::cell_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)?;
+        let metastability = metastability::groups(&bench, &shipped, constraint_template, &grid.index_2, &["rise", "fall"])?;
         let mut pulses = Vec::new();
         for pulse in &bench.cell.pulses {
             let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
@@ -310,31 +214,6 @@ fn write_metastability(options: &Options, bench: &Bench, sweeps: &[Metastability
     Ok(())
 }
 
-/// The metastable point and the sweep near it for each asked edge of the data pin of the cell's
-/// setup check, at the first slews of its table.
-pub fn metastability_groups(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, loads: &[f64], edges: &[&str]) -> Result<Vec<Metastability>> {
-    let Some(constraint) = bench.cell.constraints.iter().find(|constraint| constraint.timing_type.starts_with("setup")) else {
-        return Ok(Vec::new());
-    };
-    let load = *loads.get(1).context("the clock arc's load index has fewer than two entries")?;
-    let table_setup = ConstraintTable::setup(bench, constraint, load, crate::measure::TABLE_OPTIONS);
-    let tight_setup = ConstraintTable::setup(bench, constraint, load, crate::measure::metastability::META_OPTIONS);
-    let mut groups = Vec::new();
-    for edge in edges {
-        let rising = match *edge {
-            "rise" => true,
-            "fall" => false,
-            other => bail!("edge {other} is neither rise nor fall"),
-        };
-        let name = if rising { "rise_constraint" } else { "fall_constraint" };
-        let grid = shipped.table(&bench.cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, name, Axes::RelatedConstrained)?.table;
-        let table = ConstraintTable::measured(bench, template.clone(), table_setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?;
-        let tight = ConstraintTable::measured(bench, template.clone(), tight_setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?;
-        groups.push(Metastability::new(table, tight, crate::measure::metastability::distances())?);
-    }
-    Ok(groups)
-}
-
 /// Only the metastable points and sweeps of some edges, with the setup search that seeds them.
 pub fn metastability(options: &Options, edges: &[String]) -> Result<()> {
     let timer = Timer::start("metastability", options)?;
@@ -345,7 +224,7 @@ pub fn metastability(options: &Options, edges: &[String]) -> Result<()> {
         let bench = options.bench(&shipped, cell)?;
         let arc = bench.cell.arcs.first().with_context(|| format!("{cell} lists no clock arc"))?;
         let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
-        let groups = metastability_groups(&bench, &shipped, constraint_template(options, &bench)?, &grid.index_2, &edges)?;
+        let groups = metastability::groups(&bench, &shipped, constraint::template(&options.root, &bench)?, &grid.index_2, &edges)?;
         if groups.is_empty() {
             bail!("{cell} has no setup check to find a metastable point on");
         }
@@ -361,41 +240,6 @@ pub fn metastability(options: &Options, edges: &[String]) -> Result<()> {
         write_metastability(options, bench, groups)?;
     }
     Ok(())
-}
-
-/// The constraint bench of a flop or of a latch.
-pub fn constraint_template(options: &Options, bench: &Bench) -> Result<Arc<Template>> {
-    let name = if bench.cell.latch.is_some() { "constraint_latch" } else { "constraint" };
-    Ok(Arc::new(Template::load(&options.root, name)?))
-}
-
-/// Every constraint of a cell, both edges of its pin, on the kit's grid of the same arc. The captured
-/// output carries the second load index of the clock arc.
-pub fn constraint_tables(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, loads: &[f64]) -> Result<CellConstraints> {
-    let load = *loads.get(1).context("the clock arc's load index has fewer than two entries")?;
-    let mut setups: Vec<((String, String, String), Arc<crate::deck::Setup>)> = Vec::new();
-    let mut tables = Vec::new();
-    for constraint in &bench.cell.constraints {
-        let pins = (constraint.pin.clone(), constraint.related_pin.clone(), constraint.output.clone());
-        let setup = match setups.iter().find(|(known, _)| *known == pins) {
-            Some((_, setup)) => setup.clone(),
-            None => {
-                let setup = ConstraintTable::setup(bench, constraint, load, crate::measure::TABLE_OPTIONS);
-                setups.push((pins, setup.clone()));
-                setup
-            }
-        };
-        for rising in [true, false] {
-            let name = if rising { "rise_constraint" } else { "fall_constraint" };
-            let grid = shipped.table(&bench.cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, name, Axes::RelatedConstrained)?.table;
-            tables.push(ConstraintTable::measured(bench, template.clone(), setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?);
-        }
-    }
-    Ok(CellConstraints::new(&bench.cell.name, tables))
-}
-
-pub fn relative(root: &Path, path: &Path) -> String {
-    path.strip_prefix(root).unwrap_or(path).display().to_string()
 }
 
 pub fn model(options: &Options) -> Result<()> {

@@ -1,5 +1,6 @@
 pub mod app;
 pub mod cell;
+pub mod check;
 pub mod corner;
 pub mod deck;
 pub mod engine;
@@ -11,8 +12,9 @@ pub mod kit;
 pub mod liberty;
 pub mod mapping;
 pub mod measure;
-pub mod models;
+pub mod device_models;
 pub mod netlist;
+pub mod options;
 pub mod paths;
 pub mod plot;
 pub mod progress;

@@ -3,7 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
 use imsettle::{app, interrupt};
-use imsettle::models;
+use imsettle::device_models;
 use imsettle::netlist::Kind;
 use imsettle::results::Benches;
 
@@ -63,7 +63,7 @@ struct RunArgs {
     /// device models: the continuous set that the sign-off simulates, or the kit's discrete set,
     /// whose outputs go under build/discrete/ for comparison only
     #[arg(long, value_enum, default_value = "combined")]
-    models: models::Set,
+    models: device_models::Set,
     /// ngspice processes at once (default: the processors this process may use)
     #[arg(long)]
     workers: Option<usize>,
@@ -99,8 +99,8 @@ struct VerifyArgs {
 }
 
 impl RunArgs {
-    fn options(&self) -> Result<app::Options> {
-        app::Options::new(&self.corner, &self.cells, self.netlist, self.models, self.workers)
+    fn options(&self) -> Result<imsettle::options::Options> {
+        imsettle::options::Options::new(&self.corner, &self.cells, self.netlist, self.models, self.workers)
     }
 }
 

@@ -1,6 +1,6 @@
 use anyhow::{Context, Result, bail};
 
-use crate::app::Options;
+use crate::options::Options;
 use crate::cell::Cell as Description;
 use crate::kit::Header;
 use crate::liberty::{Axes, Cell, Direction, Leakage, Library, NamedTable, PgPin, Pin, Provenance, Timing};

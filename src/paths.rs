@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
-use crate::verify::{Row, relative_row};
+use crate::check::{Row, relative_row};
 
 pub const SCRIPT: &str = "tcl/paths.tcl";
 pub const DESIGN: &str = "tcl/paths.v";

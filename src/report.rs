@@ -2,7 +2,7 @@ use anyhow::{Context, Result, bail};
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::app::{Options, relative};
+use crate::options::{Options, relative};
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::Axes;
 use crate::results::Results;
@@ -142,8 +142,8 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
         options.netlist.name(),
         options.models.name(),
         match options.models {
-            crate::models::Set::Combined => "continuous, as the sign-off simulates",
-            crate::models::Set::Discrete => "binned, for comparison only",
+            crate::device_models::Set::Combined => "continuous, as the sign-off simulates",
+            crate::device_models::Set::Discrete => "binned, for comparison only",
         }
     );
     let mut every = Vec::new();

@@ -3,7 +3,7 @@ use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
 pub use crate::measure::constraint::ConstraintTables;
-use crate::models::Set;
+use crate::device_models::Set;
 use crate::netlist::{Kind, Netlist};
 use crate::table::Table;
 

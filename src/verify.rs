@@ -3,7 +3,8 @@ use std::fmt::Write as _;
 use std::path::Path;
 use std::sync::Arc;
 
-use crate::app::{Options, relative};
+use crate::check::{Row, relative_row};
+use crate::options::{Options, relative};
 use crate::deck::Template;
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::Axes;
@@ -19,22 +20,6 @@ use crate::results::{self, MetaResults, Results};
 /// which differs from charge over the whole swing by some percent.
 pub const CAPACITANCE_PCT: f64 = 25.0;
 pub const LEAKAGE_PCT: f64 = 1.0;
-
-#[derive(Debug, Clone)]
-pub struct Row {
-    pub check: String,
-    pub item: String,
-    pub value: f64,
-    pub reference: f64,
-    pub bound: f64,
-    pub pass: bool,
-}
-
-/// A value against a reference, by relative error.
-pub fn relative_row(check: &str, item: &str, value: f64, reference: f64, bound_pct: f64) -> Row {
-    let error = ((value - reference) / reference).abs();
-    Row { check: check.into(), item: item.into(), value, reference, bound: bound_pct, pass: error.is_finite() && error <= bound_pct / 100.0 }
-}
 
 /// Every check of verify, in the order they run. `--checks` picks some.
 pub const CHECKS: [&str; 10] = ["leakage_ground", "capacitance_second_method", "finer_bisection", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau", "mapping", "timed_paths"];
@@ -60,7 +45,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     }
     let wanted = |name: &str| checks.iter().any(|check| check == name || check == "all");
     // The committed report was simulated with the combined models, so it is no reference for another set.
-    if options.models != crate::models::Set::Combined && wanted("committed_tau") {
+    if options.models != crate::device_models::Set::Combined && wanted("committed_tau") {
         bail!("committed_tau compares with the committed report of the combined models, not the {} ones; name the other checks with --checks", options.models.name());
     }
     let shipped = options.shipped()?;
@@ -73,7 +58,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
         let bench = options.bench(&shipped, cell)?;
-        let constraint_template = crate::app::constraint_template(options, &bench)?;
+        let constraint_template = crate::measure::constraint::template(&options.root, &bench)?;
         let arc = bench.cell.arcs.first().context("no clock arc")?.clone();
         let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
         let constraint_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
@@ -130,7 +115,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
                     if !wanted(check) {
                         continue;
                     }
-                    let group = crate::app::metastability_groups(&bench, &shipped, constraint_template.clone(), &grid.index_2, &[edge])?.pop().context("no setup check")?;
+                    let group = crate::measure::metastability::groups(&bench, &shipped, constraint_template.clone(), &grid.index_2, &[edge])?.pop().context("no setup check")?;
                     let (table, tight) = group.into_benches();
                     near.push((check, row.clone(), sweep.clone(), Metastability::near(table, tight, &sweep, distances, check)?));
                 }
@@ -360,7 +345,7 @@ pub fn mtbf_rows(root: &Path, csv: &Path) -> Result<Vec<Row>> {
 }
 
 /// The written library must name the netlist and the model set that the results came from.
-pub fn check_library_header(path: &Path, kind: &str, hash: &str, models: crate::models::Set) -> Result<()> {
+pub fn check_library_header(path: &Path, kind: &str, hash: &str, models: crate::device_models::Set) -> Result<()> {
     let text = std::fs::read_to_string(path).with_context(|| format!("{}: no library; run imsettle model first", path.display()))?;
     let head: String = text.lines().take(12).collect::<Vec<_>>().join("\n");
     if !head.contains(hash) || !head.contains(kind) {
@@ -375,7 +360,7 @@ pub fn check_library_header(path: &Path, kind: &str, hash: &str, models: crate::
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::models::Set;
+    use crate::device_models::Set;
 
     #[test]
     fn second_method_just_inside_and_past_its_bound_both_ways() {

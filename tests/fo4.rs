@@ -6,7 +6,7 @@ use imsettle::deck::Template;
 use imsettle::engine::{Engine, Ngspice};
 use imsettle::kit::Kit;
 use imsettle::measure::fo4::{self, Chain, INVERTER, Ring, ring_check};
-use imsettle::models;
+use imsettle::device_models;
 use imsettle::netlist::{Kind, Netlist};
 
 /// FO4 of the chain at tt, and the period of the ring against it.
@@ -15,7 +15,7 @@ fn ring_period_agrees_with_the_chain_fo4() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
     let corner = corner::find(&root, "tt_025C_1v80").unwrap();
-    let models = models::lean(&kit, &corner.process).unwrap();
+    let models = device_models::lean(&kit, &corner.process).unwrap();
     let netlist = Netlist::locate(&root, &kit, Kind::Extracted, INVERTER).unwrap();
     let scratch = std::env::temp_dir().join(format!("imsettle-fo4-ring-{}", std::process::id()));
     let setup = fo4::setup(&corner, &models, &netlist, &scratch).unwrap();

@@ -8,7 +8,7 @@ use imsettle::engine::{Engine, Ngspice};
 use imsettle::kit::{Kit, liberty::KitLibrary};
 use imsettle::liberty::Axes;
 use imsettle::measure::{Bench, clock_to_q::{ClockToQ, Drive}, pins, pulse_width::PulseWidth};
-use imsettle::models;
+use imsettle::device_models;
 use imsettle::netlist::{Kind, Netlist};
 use imsettle::search::RESOLUTION;
 
@@ -19,7 +19,7 @@ fn parts() -> (PathBuf, KitLibrary, Bench, PathBuf) {
     let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
     let corner = corner::find(&root, "tt_025C_1v80").unwrap();
     let shipped = KitLibrary::read(&kit.liberty(&corner.name)).unwrap();
-    let models = models::lean(&kit, &corner.process).unwrap();
+    let models = device_models::lean(&kit, &corner.process).unwrap();
     let netlist = Netlist::locate(&root, &kit, Kind::Extracted, CELL).unwrap();
     let scratch = std::env::temp_dir().join(format!("imsettle-latch-{}", std::process::id()));
     let bench = Bench::new(corner, shipped.header.clone(), models, netlist, scratch.join("netlists"), Cell::load(&root, CELL).unwrap()).unwrap();

@@ -10,7 +10,7 @@ use imsettle::engine::{DeckJob, Engine, Ngspice, Simulator};
 use imsettle::kit::{Kit, liberty::KitLibrary};
 use imsettle::liberty::Axes;
 use imsettle::measure::{Bench, pins::Leakage};
-use imsettle::models;
+use imsettle::device_models;
 use imsettle::netlist::{Kind, Netlist};
 
 fn root() -> PathBuf {
@@ -23,7 +23,7 @@ fn leakage(corner: &str, cell: &str, scratch: &PathBuf) -> Leakage {
     let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
     let corner = corner::find(&root, corner).unwrap();
     let shipped = KitLibrary::read(&kit.liberty(&corner.name)).unwrap();
-    let models = models::lean(&kit, &corner.process).unwrap();
+    let models = device_models::lean(&kit, &corner.process).unwrap();
     let netlist = Netlist::locate(&root, &kit, Kind::Extracted, cell).unwrap();
     let bench = Bench::new(corner, shipped.header.clone(), models, netlist, scratch.join("netlists"), Cell::load(&root, cell).unwrap()).unwrap();
     let arc = bench.cell.arcs[0].clone();

@@ -10,7 +10,7 @@ use imsettle::liberty::Axes;
 use imsettle::mapping;
 use imsettle::measure::Bench;
 use imsettle::measure::timed_path::{self, FLOP, LATCH, TimedPath};
-use imsettle::models;
+use imsettle::device_models;
 use imsettle::netlist::{Kind, Netlist};
 use imsettle::paths;
 
@@ -75,7 +75,7 @@ fn committed_libraries_time_the_path_within_ten_percent_of_ngspice() {
     let root = root();
     let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
     let corner = corner::find(&root, CORNER).unwrap();
-    let models = models::lean(&kit, &corner.process).unwrap();
+    let models = device_models::lean(&kit, &corner.process).unwrap();
     let folder = scratch("gate");
     let bench = |cell: &str| {
         let header = KitLibrary::read(&root.join("liberty").join(CORNER).join(format!("{cell}.lib"))).unwrap().header;

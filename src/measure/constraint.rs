@@ -1,12 +1,15 @@
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
+use std::path::Path;
 use std::sync::Arc;
 
 use super::Bench;
 use crate::cell::Constraint;
 use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
+use crate::kit::liberty::KitLibrary;
+use crate::liberty::Axes;
 use crate::search::{self, Criterion, Decision, Found, Judged, Reference, Rounds, Search, SecondFound, SecondSearch, Settings};
 use crate::table::{Table, merged};
 
@@ -910,6 +913,37 @@ impl Group for ConstraintTable {
     }
 }
 
+/// The constraint bench of a flop or of a latch.
+pub fn template(root: &Path, bench: &Bench) -> Result<Arc<Template>> {
+    let name = if bench.cell.latch.is_some() { "constraint_latch" } else { "constraint" };
+    Ok(Arc::new(Template::load(root, name)?))
+}
+
+/// Every constraint of a cell, both edges of its pin, on the kit's grid of the same arc. The captured
+/// output carries the second load index of the clock arc.
+pub fn cell_tables(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, loads: &[f64]) -> Result<CellConstraints> {
+    let load = *loads.get(1).context("the clock arc's load index has fewer than two entries")?;
+    let mut setups: Vec<((String, String, String), Arc<Setup>)> = Vec::new();
+    let mut tables = Vec::new();
+    for constraint in &bench.cell.constraints {
+        let pins = (constraint.pin.clone(), constraint.related_pin.clone(), constraint.output.clone());
+        let setup = match setups.iter().find(|(known, _)| *known == pins) {
+            Some((_, setup)) => setup.clone(),
+            None => {
+                let setup = ConstraintTable::setup(bench, constraint, load, super::TABLE_OPTIONS);
+                setups.push((pins, setup.clone()));
+                setup
+            }
+        };
+        for rising in [true, false] {
+            let name = if rising { "rise_constraint" } else { "fall_constraint" };
+            let grid = shipped.table(&bench.cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, name, Axes::RelatedConstrained)?.table;
+            tables.push(ConstraintTable::measured(bench, template.clone(), setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?);
+        }
+    }
+    Ok(CellConstraints::new(&bench.cell.name, tables))
+}
+
 /// Tolerance and resolution of the separate, finer bisection that verify runs.
 pub const FINER_OPTIONS: &str = "reltol=1e-5";
 pub const FINER_RESOLUTION: f64 = 0.01e-12;
@@ -1266,7 +1300,7 @@ mod tests {
         let cell = "sky130_fd_sc_hd__dfxtp_2";
         let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, cell).unwrap();
         let description = crate::cell::Cell::load(&root, cell).unwrap();
-        let bench = Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
+        let bench = Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
         let template = Arc::new(Template::load(&root, "constraint").unwrap());
         let constraint = bench.cell.constraints[0].clone();
         let setup = ConstraintTable::setup(&bench, &constraint, 5e-15, "reltol=1e-4");

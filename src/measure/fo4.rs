@@ -8,7 +8,7 @@ use super::TABLE_OPTIONS;
 use crate::corner::Corner;
 use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
-use crate::models::Models;
+use crate::device_models::Models;
 use crate::netlist::{self, Kind, Netlist};
 
 pub const INVERTER: &str = "sky130_fd_sc_hd__inv_1";
@@ -326,7 +326,7 @@ mod tests {
     #[test]
     fn a_netlist_without_the_inverter_fails() {
         let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
-        let models = crate::models::lean(&kit, "tt").unwrap();
+        let models = crate::device_models::lean(&kit, "tt").unwrap();
         let scratch = std::env::temp_dir().join(format!("imsettle-fo4-setup-{}", std::process::id()));
         let netlist = Netlist::locate(&root(), &kit, Kind::Extracted, INVERTER).unwrap();
         let made = setup(&corner(), &models, &netlist, &scratch).unwrap();

@@ -1,7 +1,13 @@
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
+use std::sync::Arc;
+
+use super::Bench;
 use super::constraint::{ConstraintTable, GrowingSweep, Sweep};
+use crate::deck::Template;
+use crate::kit::liberty::KitLibrary;
+use crate::liberty::Axes;
 use crate::engine::{Group, Outcome, Request};
 use crate::search::{Criterion, Found, Judged, Rounds, Search, Settings};
 
@@ -269,6 +275,31 @@ impl Group for Metastability {
         }
         Ok(())
     }
+}
+
+/// The metastable point and the sweep near it for each asked edge of the data pin of the cell's
+/// setup check, at the first slews of its table.
+pub fn groups(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, loads: &[f64], edges: &[&str]) -> Result<Vec<Metastability>> {
+    let Some(constraint) = bench.cell.constraints.iter().find(|constraint| constraint.timing_type.starts_with("setup")) else {
+        return Ok(Vec::new());
+    };
+    let load = *loads.get(1).context("the clock arc's load index has fewer than two entries")?;
+    let table_setup = ConstraintTable::setup(bench, constraint, load, super::TABLE_OPTIONS);
+    let tight_setup = ConstraintTable::setup(bench, constraint, load, META_OPTIONS);
+    let mut groups = Vec::new();
+    for edge in edges {
+        let rising = match *edge {
+            "rise" => true,
+            "fall" => false,
+            other => bail!("edge {other} is neither rise nor fall"),
+        };
+        let name = if rising { "rise_constraint" } else { "fall_constraint" };
+        let grid = shipped.table(&bench.cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, name, Axes::RelatedConstrained)?.table;
+        let table = ConstraintTable::measured(bench, template.clone(), table_setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?;
+        let tight = ConstraintTable::measured(bench, template.clone(), tight_setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?;
+        groups.push(Metastability::new(table, tight, distances())?);
+    }
+    Ok(groups)
 }
 
 #[cfg(test)]

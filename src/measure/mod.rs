@@ -15,7 +15,7 @@ use crate::cell::Cell;
 use crate::corner::Corner;
 use crate::deck::{Setup, number};
 use crate::kit::Header;
-use crate::models::Models;
+use crate::device_models::Models;
 use crate::netlist::{self, Kind, Netlist};
 
 /// Tolerance of table and search benches.

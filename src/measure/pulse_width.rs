@@ -398,7 +398,7 @@ mod tests {
         let header = KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
         let netlist = Netlist::locate(&root, &kit, Kind::Extracted, cell).unwrap();
         let description = crate::cell::Cell::load(&root, cell).unwrap();
-        Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap()
+        Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap()
     }
 
     fn template(level: &str) -> Arc<Template> {

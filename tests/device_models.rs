@@ -7,7 +7,7 @@ use imsettle::deck::Template;
 use imsettle::engine::{DeckJob, Engine, Group, Ngspice, Outcome, Simulator};
 use imsettle::kit::{Kit, liberty::KitLibrary};
 use imsettle::measure::{Bench, clock_to_q::ClockToQ};
-use imsettle::models::{self, Models, Set};
+use imsettle::device_models::{self, Models, Set};
 use imsettle::netlist::{Kind, Netlist};
 
 const CELL: &str = "sky130_fd_sc_hd__dfxtp_2";
@@ -42,8 +42,8 @@ const LOADS: [f64; 2] = [4.2314e-15, 12.3095e-15];
 #[test]
 fn lean_models_equal_the_whole_section() {
     let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
-    let lean = clock_to_q(models::lean(&kit, "tt").unwrap(), "lean", SLEWS.to_vec(), LOADS.to_vec());
-    let whole = clock_to_q(models::whole(&kit, Set::Combined, "tt").unwrap(), "whole", SLEWS.to_vec(), LOADS.to_vec());
+    let lean = clock_to_q(device_models::lean(&kit, "tt").unwrap(), "lean", SLEWS.to_vec(), LOADS.to_vec());
+    let whole = clock_to_q(device_models::whole(&kit, Set::Combined, "tt").unwrap(), "whole", SLEWS.to_vec(), LOADS.to_vec());
     for (a, b) in lean.iter().zip(&whole) {
         assert!(((a - b) / b).abs() <= 5e-4, "lean {a:e} against whole {b:e}");
     }
@@ -64,9 +64,9 @@ fn first_point(models: Models, folder: &str) -> Outcome {
 #[test]
 fn lean_discrete_models_equal_the_whole_section() {
     let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
-    let lean = first_point(models::discrete(&kit, "tt").unwrap(), "discrete_lean");
-    let whole = first_point(models::whole(&kit, Set::Discrete, "tt").unwrap(), "discrete_whole");
-    let combined = first_point(models::lean(&kit, "tt").unwrap(), "discrete_combined");
+    let lean = first_point(device_models::discrete(&kit, "tt").unwrap(), "discrete_lean");
+    let whole = first_point(device_models::whole(&kit, Set::Discrete, "tt").unwrap(), "discrete_whole");
+    let combined = first_point(device_models::lean(&kit, "tt").unwrap(), "discrete_combined");
     assert_eq!(lean.len(), 4);
     for (name, a) in &lean {
         let (b, c) = (whole[name], combined[name]);
