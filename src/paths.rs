@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
-use crate::check::{Row, relative_row};
+use crate::check::{Quantity, Row, relative_row};
 
 pub const SCRIPT: &str = "tcl/paths.tcl";
 pub const DESIGN: &str = "tcl/paths.v";
@@ -212,7 +212,7 @@ pub fn compare(sta: &[Arrival], spice: &[Arrival]) -> Result<Vec<Row>> {
         for rising in [true, false] {
             let timed = one(sta, place.pin, rising, "OpenSTA")?;
             let simulated = one(spice, place.pin, rising, "ngspice")?;
-            rows.push(relative_row("timed_paths", &format!("{} {} (launched by {})", place.pin, edge(rising), place.register), timed, simulated, PATH_PCT));
+            rows.push(relative_row("timed_paths", &format!("{} {} (launched by {})", place.pin, edge(rising), place.register), Quantity::Time, timed, simulated, PATH_PCT));
         }
     }
     Ok(rows)

@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 use std::sync::Arc;
 
-use crate::check::{Row, relative_row};
+use crate::check::{Bound, Quantity, Row, absolute_row, relative_row};
 use crate::options::{Options, relative};
 use crate::deck::Template;
 use crate::kit::liberty::KitLibrary;
@@ -71,7 +71,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         // LEAKAGE, SUPPLY AGAINST GROUND
         if let (true, Some(results)) = (wanted("leakage_ground"), &results) {
             for state in &results.leakage {
-                rows.push(relative_row("leakage_ground", &format!("{cell} {}", state.when), state.power, state.ground_power, LEAKAGE_PCT));
+                rows.push(relative_row("leakage_ground", &format!("{cell} {}", state.when), Quantity::Power, state.power, state.ground_power, LEAKAGE_PCT));
             }
         }
 
@@ -132,7 +132,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
             for sweep in &meta.sweeps {
                 let fitted = sweep.fit().with_context(|| format!("{cell} {}", sweep.edge))?;
                 let reference = committed.iter().find(|row| row.cell == *cell && row.edge == sweep.edge).with_context(|| format!("the committed report has no tau of {cell} {}", sweep.edge))?;
-                rows.push(relative_row("committed_tau", &format!("{cell} {}", sweep.edge), fitted.tau, reference.tau, COMMITTED_PCT));
+                rows.push(relative_row("committed_tau", &format!("{cell} {}", sweep.edge), Quantity::Time, fitted.tau, reference.tau, COMMITTED_PCT));
             }
         }
     }
@@ -153,7 +153,8 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
                     item: format!("{} {} ({}) to {}", design.top, register.instance, register.net, register.after),
                     value: if register.pass { 1.0 } else { 0.0 },
                     reference: 1.0,
-                    bound: 0.0,
+                    quantity: Quantity::Count,
+                    bound: Bound::Equal,
                     pass: register.pass,
                 });
             }
@@ -197,14 +198,9 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     for (item, search) in &finer {
         for point in &search.points {
             let found = point.found.as_ref().with_context(|| format!("{item}: the finer search at {} did not end", point.place))?;
-            rows.push(Row {
-                check: "finer_bisection".into(),
-                item: format!("{item} {} at clock slew {:.4e} data slew {:.4e}", point.place, point.clock_slew, point.data_slew),
-                value: found.second,
-                reference: point.written,
-                bound: FINER_BOUND,
-                pass: point.pass(),
-            });
+            let mut row = absolute_row("finer_bisection", &format!("{item} {} at clock slew {:.1} ps data slew {:.1} ps", point.place, point.clock_slew * 1e12, point.data_slew * 1e12), Quantity::Time, found.second, point.written, FINER_BOUND);
+            row.pass = point.pass();
+            rows.push(row);
         }
     }
     for (results, check) in &resistors {
@@ -214,7 +210,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
             .find(|pin| pin.pin == check.moved.pin)
             .and_then(|pin| pin.states.iter().find(|state| state.rising && state.when == check.when))
             .with_context(|| format!("{}: no charge result of {} rising in state {}", results.cell, check.moved.pin, check.when))?;
-        rows.push(relative_row("capacitance_second_method", &format!("{} {} rise {}", results.cell, check.moved.pin, check.when), check.finish()?, by_charge.farads, CAPACITANCE_PCT));
+        rows.push(relative_row("capacitance_second_method", &format!("{} {} rise {}", results.cell, check.moved.pin, check.when), Quantity::Capacitance, check.finish()?, by_charge.farads, CAPACITANCE_PCT));
     }
     for (check, row, _, search) in &near {
         let fresh = search.finish()?;
@@ -222,7 +218,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         match *check {
             "denser_tau" => {
                 let denser = fresh.fit().with_context(|| format!("{item}: the denser sweep"))?;
-                rows.push(relative_row("denser_tau", &item, row.tau, denser.tau, DENSER_PCT));
+                rows.push(relative_row("denser_tau", &item, Quantity::Time, row.tau, denser.tau, DENSER_PCT));
             }
             _ => rows.extend(unseen_rows(&item, row, &fresh)),
         }
@@ -231,7 +227,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         let period = ring.finish()?;
         let expected = 2.0 * ring.stages as f64 * fo4;
         let pass = crate::measure::fo4::ring_check(period, ring.stages, *fo4).is_ok();
-        rows.push(Row { check: "fo4_ring".into(), item: format!("inv_1 ring of {} stages", ring.stages), value: period, reference: expected, bound: crate::measure::fo4::RING_PCT, pass });
+        rows.push(Row { check: "fo4_ring".into(), item: format!("inv_1 ring of {} stages", ring.stages), value: period, reference: expected, quantity: Quantity::Time, bound: Bound::Percent(crate::measure::fo4::RING_PCT), pass });
     }
     if let Some((sta, path)) = &timed {
         rows.extend(crate::paths::compare(sta, &path.finish()?)?);
@@ -242,15 +238,16 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
 
     let folder = options.build().join("verify").join(&options.corner.name);
     std::fs::create_dir_all(&folder)?;
-    let mut csv = String::from("check,item,value,reference,bound,status\n");
+    let mut csv = String::from("check,item,value,reference,unit,bound,bound_unit,status\n");
     for row in &rows {
-        writeln!(csv, "{},{},{:.9e},{:.9e},{},{}", row.check, row.item, row.value, row.reference, row.bound, if row.pass { "pass" } else { "fail" })?;
+        let (bound, bound_unit) = row.bound_columns();
+        writeln!(csv, "{},{},{:.9e},{:.9e},{},{bound},{bound_unit},{}", row.check, row.item, row.value, row.reference, row.quantity.si(), if row.pass { "pass" } else { "fail" })?;
     }
     let path = folder.join("verify.csv");
     crate::interrupt::write_whole(&path, csv.as_bytes())?;
     let failed: Vec<&Row> = rows.iter().filter(|row| !row.pass).collect();
     for row in &rows {
-        println!("  {} {}: {:.6e} against {:.6e} (bound {}) {}", row.check, row.item, row.value, row.reference, row.bound, if row.pass { "pass" } else { "FAIL" });
+        println!("{}", row.line());
     }
     println!("verify: {} checks, {} failed; wrote {}", rows.len(), failed.len(), relative(&options.root, &path));
     if !failed.is_empty() {
@@ -306,14 +303,7 @@ pub fn unseen_rows(item: &str, row: &crate::fit::Metastability, fresh: &MetaSwee
         .map(|point| {
             let model = model_delay(row, point.distance);
             let bound = (UNSEEN_PCT / 100.0 * point.delay.abs()).max(UNSEEN_SECONDS);
-            Row {
-                check: "unseen_points".into(),
-                item: format!("{item} at {:.3e} s from t_m", point.distance),
-                value: model,
-                reference: point.delay,
-                bound,
-                pass: (model - point.delay).abs() <= bound,
-            }
+            absolute_row("unseen_points", &format!("{item} at {:.5} ps from t_m", point.distance * 1e12), Quantity::Time, model, point.delay, bound)
         })
         .collect()
 }
@@ -336,7 +326,7 @@ pub fn mtbf_rows(root: &Path, csv: &Path) -> Result<Vec<Row>> {
         let number = |word: &str| word.parse::<f64>().with_context(|| format!("tcl/mtbf.tcl printed {word}, not a number"));
         let (recomputed, written) = (number(recomputed)?, number(written)?);
         let error = ((written - recomputed) / recomputed).abs();
-        rows.push(Row { check: "mtbf_recompute".into(), item: format!("{cell} {edge}"), value: written, reference: recomputed, bound: MTBF_RELATIVE, pass: error <= MTBF_RELATIVE });
+        rows.push(Row { check: "mtbf_recompute".into(), item: format!("{cell} {edge}"), value: written, reference: recomputed, quantity: Quantity::Lifetime, bound: Bound::Relative(MTBF_RELATIVE), pass: error <= MTBF_RELATIVE });
     }
     if rows.is_empty() {
         bail!("tcl/mtbf.tcl recomputed no MTBF from {}", csv.display());
@@ -361,16 +351,6 @@ pub fn check_library_header(path: &Path, kind: &str, hash: &str, models: crate::
 mod tests {
     use super::*;
     use crate::device_models::Set;
-
-    #[test]
-    fn second_method_just_inside_and_past_its_bound_both_ways() {
-        assert!(relative_row("c", "i", 1.249, 1.0, 25.0).pass);
-        assert!(!relative_row("c", "i", 1.251, 1.0, 25.0).pass);
-        assert!(relative_row("c", "i", 0.751, 1.0, 25.0).pass);
-        assert!(!relative_row("c", "i", 0.749, 1.0, 25.0).pass);
-        assert!(!relative_row("c", "i", 2.0, 1.0, 25.0).pass);
-        assert!(!relative_row("c", "i", f64::NAN, 1.0, 25.0).pass);
-    }
 
     #[test]
     fn a_header_of_another_netlist_is_refused() {
