@@ -8,7 +8,7 @@ use std::time::Instant;
 use crate::deck::{self, Point, Reading, Setup, Template};
 use crate::interrupt;
 use crate::netlist::hash_bytes;
-use crate::progress::{self, Mode, Progress};
+use crate::progress::{self, Mode, Output, Progress};
 
 pub type Outcome = BTreeMap<String, f64>;
 
@@ -60,17 +60,25 @@ pub struct DeckJob {
     pub folder: PathBuf,
 }
 
+/// What a deck gave back.
+#[derive(Debug)]
+pub struct Settled {
+    /// results of every point in order; a result that the run did not give is absent
+    pub outcomes: Vec<Outcome>,
+    /// points run again after "timestep too small", each one more transient
+    pub reruns: usize,
+}
+
 pub trait Simulator: Sync + Send {
-    /// Results of every point in order; a result that the run did not give is absent.
-    fn run(&self, deck: &DeckJob) -> Result<Vec<Outcome>>;
+    fn run(&self, deck: &DeckJob) -> Result<Settled>;
 }
 
 /// ngspice in batch mode, one process and one thread a deck, in the deck's own folder.
 pub struct Ngspice;
 
 impl Simulator for Ngspice {
-    fn run(&self, deck: &DeckJob) -> Result<Vec<Outcome>> {
-        settle(deck, simulate)
+    fn run(&self, deck: &DeckJob) -> Result<Settled> {
+        settle(deck, |job| read(job, &simulate(job)?))
     }
 }
 
@@ -111,9 +119,10 @@ fn simulate(deck: &DeckJob) -> Result<String> {
 
 /// Outcomes of a deck, each aborted point run again once in a deck of its own with a tenth of its
 /// time step. A second abort fails the run.
-fn settle(deck: &DeckJob, simulate: impl Fn(&DeckJob) -> Result<String>) -> Result<Vec<Outcome>> {
-    let readings = read(deck, &simulate(deck)?)?;
+fn settle(deck: &DeckJob, simulate: impl Fn(&DeckJob) -> Result<Vec<Reading>>) -> Result<Settled> {
+    let readings = simulate(deck)?;
     let mut outcomes = Vec::with_capacity(readings.len());
+    let mut reruns = 0;
     for (number, reading) in readings.into_iter().enumerate() {
         let outcome = match reading {
             Reading::Done(outcome) => outcome,
@@ -125,7 +134,8 @@ fn settle(deck: &DeckJob, simulate: impl Fn(&DeckJob) -> Result<String>) -> Resu
                 *step /= 10.0;
                 let rerun = DeckJob { template: deck.template.clone(), setup: deck.setup.clone(), points: vec![finer], folder: deck.folder.join(format!("rerun-{number}")) };
                 progress::say(&format!("  {place}: time step too small, run again with a tenth of its tstep in {}", rerun.folder.display()));
-                match read(&rerun, &simulate(&rerun)?)?.pop() {
+                reruns += 1;
+                match simulate(&rerun)?.pop() {
                     Some(Reading::Done(outcome)) => outcome,
                     _ => bail!("{place}: time step too small, and again with a tenth of its tstep in {}", rerun.folder.join("deck.sp").display()),
                 }
@@ -133,7 +143,7 @@ fn settle(deck: &DeckJob, simulate: impl Fn(&DeckJob) -> Result<String>) -> Resu
         };
         outcomes.push(outcome);
     }
-    Ok(outcomes)
+    Ok(Settled { outcomes, reruns })
 }
 
 fn read(deck: &DeckJob, log: &str) -> Result<Vec<Reading>> {
@@ -203,7 +213,7 @@ impl Cache {
 /// Counts of a stage, for the budget.
 #[derive(Clone, Debug, Default)]
 pub struct Stats {
-    pub transients: usize,
+    pub transients: usize, // reruns included
     pub cached: usize,
     pub decks: usize,
 }
@@ -243,6 +253,8 @@ pub struct Engine<S: Simulator> {
     pub stats: Stats,
     /// Lines unless the caller sets Bars, because bars are drawn past the capture of test output
     pub progress: Mode,
+    /// where the lines go when no bars are drawn
+    pub lines: Output,
     started: Instant,
 }
 
@@ -256,12 +268,12 @@ struct Round {
 }
 
 enum Message {
-    Done { group: usize, round: usize, slots: Vec<usize>, folder: PathBuf, result: Result<Vec<Outcome>> },
+    Done { group: usize, round: usize, slots: Vec<usize>, folder: PathBuf, result: Result<Settled> },
 }
 
 impl<S: Simulator + 'static> Engine<S> {
     pub fn new(simulator: S, workers: usize, runs: PathBuf, cache: Option<Cache>) -> Engine<S> {
-        Engine { simulator: Arc::new(simulator), workers: workers.max(1), runs, cache: cache.map(Arc::new), stats: Stats::default(), progress: Mode::Lines, started: Instant::now() }
+        Engine { simulator: Arc::new(simulator), workers: workers.max(1), runs, cache: cache.map(Arc::new), stats: Stats::default(), progress: Mode::Lines, lines: Output::Stdout, started: Instant::now() }
     }
 
     /// Run every group to its end. Groups advance independently; a failed point stops the whole run.
@@ -279,7 +291,7 @@ impl<S: Simulator + 'static> Engine<S> {
         let mut finished = vec![false; groups.len()];
         let mut in_flight = 0usize;
         let mut idle: Vec<usize> = (0..groups.len()).rev().collect();
-        let mut progress = Progress::new(self.progress, self.started, groups.iter().map(|group| group.name()).collect());
+        let mut progress = Progress::new(self.progress, self.lines.clone(), self.started, groups.iter().map(|group| group.name()).collect());
 
         loop {
             // PROPOSE
@@ -379,7 +391,9 @@ impl<S: Simulator + 'static> Engine<S> {
             // COLLECT
             let Message::Done { group, round: number, slots, folder, result } = receiver.recv()?;
             in_flight -= 1;
-            let outcomes = result.with_context(|| format!("group {}, round {number}, deck {}", groups[group].name(), folder.display()))?;
+            let Settled { outcomes, reruns } = result.with_context(|| format!("group {}, round {number}, deck {}", groups[group].name(), folder.display()))?;
+            self.stats.transients += reruns;
+            self.stats.decks += reruns;
             let round = rounds[group].as_mut().context("a deck came back for a group with no open round")?;
             if outcomes.len() != slots.len() {
                 bail!("{}: {} points sent, {} results read", folder.display(), slots.len(), outcomes.len());
@@ -436,29 +450,42 @@ pub mod fake {
     use super::*;
 
     type Formula = Box<dyn Fn(&str, &Point) -> Option<f64> + Send + Sync>;
+    type Stops = Box<dyn Fn(&Point) -> bool + Send + Sync>;
 
     /// A closed-form simulator: each result is a function of the point's parameters.
     pub struct Fake {
         pub formula: Formula,
+        /// points whose transient stops with a time step too small
+        pub stops: Stops,
+        /// points of every deck run, reruns included
         pub decks: Mutex<Vec<usize>>,
     }
 
     impl Fake {
         pub fn new(formula: impl Fn(&str, &Point) -> Option<f64> + Send + Sync + 'static) -> Fake {
-            Fake { formula: Box::new(formula), decks: Mutex::new(Vec::new()) }
+            Fake { formula: Box::new(formula), stops: Box::new(|_| false), decks: Mutex::new(Vec::new()) }
+        }
+
+        pub fn stopping(self, stops: impl Fn(&Point) -> bool + Send + Sync + 'static) -> Fake {
+            Fake { stops: Box::new(stops), ..self }
         }
     }
 
     impl Simulator for Fake {
-        fn run(&self, deck: &DeckJob) -> Result<Vec<Outcome>> {
-            self.decks.lock().unwrap().push(deck.points.len());
-            Ok(deck
-                .points
-                .iter()
-                .map(|point| {
-                    deck.template.results().iter().filter_map(|name| (self.formula)(name, point).map(|value| (name.to_lowercase(), value))).collect()
-                })
-                .collect())
+        fn run(&self, deck: &DeckJob) -> Result<Settled> {
+            settle(deck, |job| {
+                self.decks.lock().unwrap().push(job.points.len());
+                Ok(job
+                    .points
+                    .iter()
+                    .map(|point| {
+                        if (self.stops)(point) {
+                            return Reading::Aborted;
+                        }
+                        Reading::Done(job.template.results().iter().filter_map(|name| (self.formula)(name, point).map(|value| (name.to_lowercase(), value))).collect())
+                    })
+                    .collect())
+            })
         }
     }
 }
@@ -522,7 +549,7 @@ mod tests {
                 return Ok(vec![]);
             }
             Ok((0..self.count)
-                .map(|k| Request { template: self.template.clone(), setup: self.setup.clone(), point: Point::new(&[("x", k as f64)]), optional: vec![] })
+                .map(|k| Request { template: self.template.clone(), setup: self.setup.clone(), point: Point::new(&[("x", k as f64), ("tstep", 1e-11)]), optional: vec![] })
                 .collect())
         }
         fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
@@ -650,6 +677,69 @@ mod tests {
         }
     }
 
+    #[test]
+    fn a_simulated_round_prints_one_line_and_a_round_from_the_cache_none() {
+        let folder = scratch("lines");
+        let (template, setup) = parts();
+        for (simulated, closing) in [(true, "  many: 3 points, 3 simulated, 1 rounds"), (false, "  many: 3 points, 0 simulated, 1 rounds")] {
+            let mut many = Many { count: 3, done: false, template: template.clone(), setup: setup.clone(), seen: vec![] };
+            let mut engine = Engine::new(Fake::new(|_, point| Some(point.get("x"))), 2, folder.join("runs"), Some(Cache::new(folder.join("cache"))));
+            let lines = Arc::new(Mutex::new(Vec::new()));
+            engine.progress = Mode::Lines;
+            engine.lines = Output::Buffer(lines.clone());
+            engine.run(&mut [&mut many]).unwrap();
+            let lines = lines.lock().unwrap().clone();
+            let rounds: Vec<&String> = lines.iter().filter(|line| line.contains(": round ")).collect();
+            if simulated {
+                assert_eq!(rounds.len(), 1, "{lines:?}");
+                let seconds = rounds[0].strip_prefix("  many: round 1, 0 of 3 points, ").and_then(|rest| rest.strip_suffix(" s")).unwrap_or_else(|| panic!("{lines:?}"));
+                assert!(seconds.parse::<u64>().is_ok(), "{lines:?}");
+            } else {
+                assert!(rounds.is_empty(), "{lines:?}");
+            }
+            assert_eq!(lines.last().map(|line| line.as_str()), Some(closing), "{lines:?}");
+            assert_eq!(lines.len(), rounds.len() + 1, "{lines:?}");
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_rerun_after_a_time_step_too_small_counts_as_a_transient() {
+        let folder = scratch("rerun");
+        let (template, setup) = parts();
+        for (transients, cached) in [(4, 0), (0, 3)] {
+            let mut many = Many { count: 3, done: false, template: template.clone(), setup: setup.clone(), seen: vec![] };
+            let fake = Fake::new(|_, point| Some(point.get("x"))).stopping(|point| point.get("x") == 1.0 && point.get("tstep") == 1e-11);
+            let mut engine = Engine::new(fake, 1, folder.join("runs"), Some(Cache::new(folder.join("cache"))));
+            engine.run(&mut [&mut many]).unwrap();
+            assert_eq!(many.seen, [0.0, 1.0, 2.0]);
+            assert_eq!((engine.stats.transients, engine.stats.cached), (transients, cached));
+        }
+
+        // two stops in one deck, each run again in a deck of its own
+        let mut many = Many { count: 3, done: false, template, setup, seen: vec![] };
+        let fake = Fake::new(|_, point| Some(point.get("x"))).stopping(|point| point.get("x") != 1.0 && point.get("tstep") == 1e-11);
+        let mut engine = Engine::new(fake, 1, folder.join("two"), None);
+        engine.run(&mut [&mut many]).unwrap();
+        assert_eq!(many.seen, [0.0, 1.0, 2.0]);
+        assert_eq!((engine.stats.transients, engine.stats.decks), (5, 3));
+        assert_eq!(*engine.simulator.decks.lock().unwrap(), [3, 1, 1]);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_second_stop_of_a_rerun_fails_the_engine_run() {
+        let (template, setup) = parts();
+        let mut many = Many { count: 3, done: false, template, setup, seen: vec![] };
+        let fake = Fake::new(|_, point| Some(point.get("x"))).stopping(|point| point.get("x") == 1.0);
+        let folder = scratch("stops");
+        let mut engine = Engine::new(fake, 1, folder.clone(), None);
+        let error = format!("{:#}", engine.run(&mut [&mut many]).unwrap_err());
+        assert!(error.contains("point 1 (tstep=1e-11 x=1e0)") && error.contains("and again with a tenth of its tstep") && error.contains("round-1/deck-0/rerun-1/deck.sp"), "{error}");
+        assert!(many.seen.is_empty());
+        assert_eq!(*engine.simulator.decks.lock().unwrap(), [3, 1]);
+    }
+
     // CPU TIME
     const STAT: &str = "4242 (imsettle) S 1 4242 4242 0 -1 4194560 2000 0 0 0 150 30 12 8 20 0 9 0 100 0 0 18446744073709551615\n";
 
@@ -685,16 +775,18 @@ mod tests {
     #[test]
     fn an_aborted_point_is_run_again_with_a_tenth_of_its_step() {
         let decks = Mutex::new(Vec::new());
-        let outcomes = settle(&three_points(), |deck| {
+        let settled = settle(&three_points(), |deck| {
             decks.lock().unwrap().push((deck.folder.clone(), deck.points.clone()));
-            Ok(match deck.points.len() {
+            let log = match deck.points.len() {
                 3 => [point_log(0, false, 1.0), point_log(1, true, 99.0), point_log(2, false, 3.0)].concat(),
                 _ => point_log(0, false, 2.0),
-            })
+            };
+            read(deck, &log)
         })
         .unwrap();
-        let values: Vec<f64> = outcomes.iter().map(|outcome| outcome["y"]).collect();
+        let values: Vec<f64> = settled.outcomes.iter().map(|outcome| outcome["y"]).collect();
         assert_eq!(values, [1.0, 2.0, 3.0]);
+        assert_eq!(settled.reruns, 1);
         let decks = decks.into_inner().unwrap();
         assert_eq!(decks.len(), 2);
         assert_eq!(decks[1].0, PathBuf::from("/runs/deck-0/rerun-1"));
@@ -704,10 +796,11 @@ mod tests {
     #[test]
     fn a_second_abort_fails_and_names_the_point() {
         let error = settle(&three_points(), |deck| {
-            Ok(match deck.points.len() {
+            let log = match deck.points.len() {
                 3 => [point_log(0, false, 1.0), point_log(1, true, 99.0), point_log(2, false, 3.0)].concat(),
                 _ => point_log(0, true, 2.0),
-            })
+            };
+            read(deck, &log)
         })
         .unwrap_err();
         let text = format!("{error:#}");
@@ -718,7 +811,7 @@ mod tests {
     fn an_aborted_point_without_a_time_step_fails() {
         let mut deck = three_points();
         deck.points[1].params.remove("tstep");
-        let logs = |deck: &DeckJob| Ok(if deck.points.len() == 3 { [point_log(0, false, 1.0), point_log(1, true, 99.0), point_log(2, false, 3.0)].concat() } else { point_log(0, false, 2.0) });
+        let logs = |deck: &DeckJob| read(deck, &if deck.points.len() == 3 { [point_log(0, false, 1.0), point_log(1, true, 99.0), point_log(2, false, 3.0)].concat() } else { point_log(0, false, 2.0) });
         let error = format!("{:#}", settle(&deck, logs).unwrap_err());
         assert!(error.contains("point 1 (x=1e0)") && error.contains("no tstep"), "{error}");
     }
@@ -732,7 +825,8 @@ mod tests {
         let deck = |points: Vec<Point>, name: &str| DeckJob { template: template.clone(), setup: setup.clone(), points, folder: folder.join(name) };
 
         let good = Ngspice.run(&deck(vec![point(-0.2), point(-0.3)], "good")).unwrap();
-        assert_eq!(good.iter().map(|outcome| outcome["y"]).collect::<Vec<_>>(), [1.0, 1.0]);
+        assert_eq!(good.outcomes.iter().map(|outcome| outcome["y"]).collect::<Vec<_>>(), [1.0, 1.0]);
+        assert_eq!(good.reruns, 0);
 
         let error = format!("{:#}", Ngspice.run(&deck(vec![point(-0.2), point(2.0), point(-0.3)], "aborted")).unwrap_err());
         assert!(error.contains("point 1 (tstep=1e-11 vh=2e0)") && error.contains("aborted/rerun-1/deck.sp"), "{error}");

@@ -1,7 +1,7 @@
 use indicatif::{MultiProgress, ProgressBar, ProgressDrawTarget, ProgressState, ProgressStyle};
 use std::fmt::Write;
 use std::io::IsTerminal;
-use std::sync::{Mutex, MutexGuard};
+use std::sync::{Arc, Mutex, MutexGuard};
 use std::time::{Duration, Instant};
 
 /// How a run shows the progress of its groups.
@@ -21,6 +21,24 @@ impl Mode {
     /// Bars when standard output is a terminal, since the bars are drawn there.
     pub fn of_stdout() -> Mode {
         Mode::of(std::io::stdout().is_terminal())
+    }
+}
+
+/// Where the lines of a run go when no bars are drawn.
+#[derive(Clone, Debug, Default)]
+pub enum Output {
+    #[default]
+    Stdout,
+    /// kept for a test to read
+    Buffer(Arc<Mutex<Vec<String>>>),
+}
+
+impl Output {
+    fn line(&self, text: &str) {
+        match self {
+            Output::Stdout => println!("{text}"),
+            Output::Buffer(lines) => lines.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).push(text.to_string()),
+        }
     }
 }
 
@@ -69,19 +87,20 @@ struct Track {
 pub struct Progress {
     started: Instant,
     bars: Option<MultiProgress>,
+    output: Output,
     tracks: Vec<Track>,
     width: usize,
 }
 
 impl Progress {
-    pub fn new(mode: Mode, started: Instant, names: Vec<String>) -> Progress {
+    pub fn new(mode: Mode, output: Output, started: Instant, names: Vec<String>) -> Progress {
         let bars = (mode == Mode::Bars).then(|| MultiProgress::with_draw_target(ProgressDrawTarget::stdout()));
         if let Some(bars) = &bars {
             *drawn() = Some(bars.clone());
         }
         let width = names.iter().map(|name| name.chars().count()).max().unwrap_or(0);
         let tracks = names.into_iter().map(|name| Track { name, done: 0, planned: 0, bar: None }).collect();
-        Progress { started, bars, tracks, width }
+        Progress { started, bars, output, tracks, width }
     }
 
     /// A round of `points` was proposed, `cached` of them already known.
@@ -104,7 +123,7 @@ impl Progress {
                 bar.set_message(number.to_string());
             }
             // rounds taken whole from the cache take no time and get no line
-            None if cached < points => println!("{}", round_line(&track.name, number, track.done, track.planned, elapsed)),
+            None if cached < points => self.output.line(&round_line(&track.name, number, track.done, track.planned, elapsed)),
             None => {}
         }
     }
@@ -126,7 +145,10 @@ impl Progress {
                 bars.remove(&bar);
             }
         }
-        say(line);
+        match &self.bars {
+            Some(_) => say(line),
+            None => self.output.line(line),
+        }
     }
 }
 
@@ -152,6 +174,11 @@ mod tests {
         let line = round_line("dfxtp_2 constraints", 12, 340, 410, Duration::from_millis(95_900));
         assert_eq!(line, "  dfxtp_2 constraints: round 12, 340 of 410 points, 95 s");
         assert_eq!(round_line("fo4", 1, 0, 7, Duration::ZERO), "  fo4: round 1, 0 of 7 points, 0 s");
+
+        // seconds are cut, not rounded, and counts have no separators
+        assert_eq!(round_line("fo4", 2, 7, 7, Duration::from_millis(999)), "  fo4: round 2, 7 of 7 points, 0 s");
+        assert_eq!(round_line("fo4", 2, 7, 7, Duration::from_millis(1000)), "  fo4: round 2, 7 of 7 points, 1 s");
+        assert_eq!(round_line("dlxtp_1 width", 105, 13674, 20000, Duration::from_secs(3725)), "  dlxtp_1 width: round 105, 13674 of 20000 points, 3725 s");
     }
 
     #[test]
@@ -167,12 +194,27 @@ mod tests {
 
     #[test]
     fn lines_count_cached_points_as_done() {
-        let mut progress = Progress::new(Mode::Lines, Instant::now(), vec!["root".into(), "many".into()]);
+        let mut progress = Progress::new(Mode::Lines, Output::default(), Instant::now(), vec!["root".into(), "many".into()]);
         progress.round(1, 1, 10, 4);
         progress.deck(1, 3);
         progress.round(1, 2, 5, 0);
         assert_eq!((progress.tracks[1].done, progress.tracks[1].planned), (7, 15));
         assert_eq!((progress.tracks[0].done, progress.tracks[0].planned), (0, 0));
         assert!(progress.tracks.iter().all(|track| track.bar.is_none()));
+    }
+
+    #[test]
+    fn a_round_with_one_point_to_simulate_gets_a_line_and_one_all_cached_none() {
+        let lines = Arc::new(Mutex::new(Vec::new()));
+        let mut progress = Progress::new(Mode::Lines, Output::Buffer(lines.clone()), Instant::now(), vec!["many".into()]);
+        progress.round(0, 1, 5, 4);
+        progress.deck(0, 1);
+        progress.round(0, 2, 5, 5);
+        progress.finish(0, "  many: 10 points, 1 simulated, 2 rounds");
+        let lines = lines.lock().unwrap().clone();
+        assert_eq!(lines.len(), 2, "{lines:?}");
+        let seconds = lines[0].strip_prefix("  many: round 1, 4 of 5 points, ").and_then(|rest| rest.strip_suffix(" s")).unwrap_or_else(|| panic!("{lines:?}"));
+        assert!(seconds.parse::<u64>().is_ok(), "{lines:?}");
+        assert_eq!(lines[1], "  many: 10 points, 1 simulated, 2 rounds");
     }
 }

@@ -66,7 +66,7 @@ fn the_ff_state_that_lost_its_level_keeps_it() {
 
     let request = bench.operating_point(index, &voltages).unwrap();
     let deck = DeckJob { template: request.template, setup: request.setup, points: vec![request.point], folder: folder.join("operating_point") };
-    let outcome = Ngspice.run(&deck).unwrap().pop().unwrap();
+    let outcome = Ngspice.run(&deck).unwrap().outcomes.pop().unwrap();
     let state = bench.state(index, &outcome).unwrap();
     assert_eq!(state.when, "!CLK&D&Q");
     std::fs::remove_dir_all(&folder).unwrap();

@@ -55,7 +55,7 @@ fn first_point(models: Models, folder: &str) -> Outcome {
     let request = group.propose().unwrap().remove(0);
     let scratch = std::env::temp_dir().join(format!("imsettle-models-{folder}-{}", std::process::id()));
     let deck = DeckJob { template: request.template, setup: request.setup, points: vec![request.point], folder: scratch.clone() };
-    let outcome = Ngspice.run(&deck).unwrap().remove(0);
+    let outcome = Ngspice.run(&deck).unwrap().outcomes.remove(0);
     std::fs::remove_dir_all(&scratch).unwrap();
     outcome
 }

@@ -58,7 +58,8 @@ above from crates.io into cargo's home, and later builds use those copies.
 `--workers` sets the number of ngspice processes at once, and defaults to the processors that the
 process may use. On a shared machine it should be set lower. The measure stage of the main job above took 3059 CPU s and
 584 s wall on 7 workers (`imsettle measure --cells dfxtp_2,dlxtp_1`, run on 2026-12-22). Every stage
-prints its CPU seconds, wall time and transient count.
+prints its CPU seconds, wall time and transient count, in which a point run again after "timestep too
+small" counts twice.
 
 `run` does `measure`, `model`, `report` and `verify` in order; each can be run alone, and each
 subcommand's `--help` gives an example. `imsettle metastability --edges rise` rebuilds the metastability
