@@ -145,9 +145,19 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
         engine.run(&mut groups)?;
     }
     // The metastability groups start with the same sweep and setup search as the constraint
-    // tables, so they run after them and take those points from the cache.
+    // tables, so they run after them and take those points from the cache. The other histories
+    // start from the written values, so they run with them.
+    let mut written = Vec::new();
+    let mut histories = Vec::new();
     if every {
+        for item in &work {
+            let tables = item.constraints.finish()?;
+            let pulses = item.pulses.iter().map(|pulse| pulse.finish()).collect::<Result<Vec<_>>>()?;
+            histories.push(history_group(&item.bench, &shipped, &tables, &pulses, &grid_loads(&shipped, &item.bench)?, &options.root)?);
+            written.push((tables, pulses));
+        }
         let mut groups: Vec<&mut dyn Group> = work.iter_mut().flat_map(|item| item.metastability.iter_mut().map(|sweep| sweep as &mut dyn Group)).collect();
+        groups.extend(histories.iter_mut().map(|group| group as &mut dyn Group));
         engine.run(&mut groups)?;
     }
     timer.stop(engine.stats.transients, engine.stats.cached)?;
@@ -169,7 +179,18 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
 
     // Where the clock-to-Q tables ran alone, the other sections stay empty and the results say so.
     let generator = if every { options.command("measure") } else { options.command("measure") + " --benches clock-to-q" };
+    let mut written = written.into_iter();
+    let mut histories = histories.into_iter();
     for item in &work {
+        let (constraints, pulses) = match (written.next(), histories.next()) {
+            (Some((mut tables, pulses)), Some(history)) => {
+                for (table, values) in tables.iter_mut().zip(history.finish()?) {
+                    table.history = values;
+                }
+                (tables, pulses)
+            }
+            _ => (Vec::new(), Vec::new()),
+        };
         let results = Results {
             cell: item.bench.cell.name.clone(),
             corner: options.corner.name.clone(),
@@ -182,8 +203,8 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
             clock_to_q: item.arcs.iter().map(|arc| arc.finish()).collect::<Result<_>>()?,
             capacitance: if every { item.capacitance.finish()? } else { Vec::new() },
             leakage: if every { item.leakage.finish()? } else { Vec::new() },
-            constraints: if every { item.constraints.finish()? } else { Vec::new() },
-            pulses: if every { item.pulses.iter().map(|pulse| pulse.finish()).collect::<Result<_>>()? } else { Vec::new() },
+            constraints,
+            pulses,
         };
         let path = options.results(&item.bench.cell.name);
         results.write(&path)?;
@@ -193,6 +214,32 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// Loads of the first clock arc, whose second entry every constraint bench carries.
+fn grid_loads(shipped: &crate::kit::liberty::KitLibrary, bench: &Bench) -> Result<Vec<f64>> {
+    let arc = bench.cell.arcs.first().with_context(|| format!("{} lists no clock arc", bench.cell.name))?;
+    Ok(shipped.table(&bench.cell.name, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table.index_2)
+}
+
+/// The searches of every constraint table of a cell at its first slews under the other histories
+/// of its bench. A flop's short-low history takes the written low pulse width of its clock at the
+/// table's first clock slew.
+fn history_group(bench: &Bench, shipped: &crate::kit::liberty::KitLibrary, tables: &[crate::results::ConstraintTables], pulses: &[crate::measure::pulse_width::PulseWidths], loads: &[f64], root: &std::path::Path) -> Result<crate::measure::history::Histories> {
+    let template = constraint::template(root, bench)?;
+    let latch = bench.cell.latch.is_some();
+    let mut per_table: Vec<Vec<(constraint::History, Result<constraint::ConstraintTable>)>> = tables.iter().map(|_| Vec::new()).collect();
+    for (index, table) in tables.iter().enumerate() {
+        let low = pulses.iter().find(|pulse| pulse.pin == table.related_pin && pulse.level == "low").map(|pulse| pulse.table.at(table.second.index_1[0], 0.0)).transpose()?;
+        for history in crate::measure::history::histories(latch, low).with_context(|| format!("{} {} {}", bench.cell.name, table.timing_type, table.table))? {
+            let mut fresh = constraint::cell_tables(bench, shipped, template.clone(), loads)?.tables;
+            if fresh.len() != tables.len() {
+                bail!("{}: {} constraint benches for {} written tables", bench.cell.name, fresh.len(), tables.len());
+            }
+            per_table[index].push((history, fresh.swap_remove(index).with_history(history)));
+        }
+    }
+    crate::measure::history::Histories::new(&bench.cell.name, tables, per_table)
 }
 
 fn write_metastability(options: &Options, bench: &Bench, sweeps: &[Metastability]) -> Result<()> {

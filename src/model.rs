@@ -346,6 +346,7 @@ mod tests {
             centres,
             sweep: Sweep { clock_slew: 1e-11, data_slew: 1e-11, points: vec![] },
             simulated: 0,
+            history: vec![],
         }
     }
 

@@ -8,7 +8,9 @@ use crate::options::{Options, relative};
 use crate::deck::Template;
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::Axes;
-use crate::measure::constraint::{ConstraintTable, FINER_BOUND, FINER_OPTIONS, FINER_RESOLUTION, FinerSearch};
+use crate::measure::constraint::HISTORY;
+use crate::measure::second_bench::{self, SecondBench, SecondCheck};
+use crate::measure::history::{SETTLED_BOUND, SETTLED_TIME, SHORT_LOW, settled_pair};
 use crate::measure::pins::{self, Move};
 use crate::measure::metastability::{MetaSweep, Metastability, denser_distances};
 use crate::measure::timed_path::{self, TimedPath};
@@ -22,7 +24,7 @@ pub const CAPACITANCE_PCT: f64 = 25.0;
 pub const LEAKAGE_PCT: f64 = 1.0;
 
 /// Every check of verify, in the order they run. `--checks` picks some.
-pub const CHECKS: [&str; 10] = ["leakage_ground", "capacitance_second_method", "finer_bisection", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau", "mapping", "timed_paths"];
+pub const CHECKS: [&str; 11] = ["leakage_ground", "capacitance_second_method", "bench_history", "second_bench", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau", "mapping", "timed_paths"];
 
 /// Agreement asked of tau with a denser sweep, of the model with fresh runs at points it never
 /// saw, of MTBF recomputed by Tcl, and of tau with the committed report.
@@ -52,7 +54,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     let template = Arc::new(Template::load(&options.root, "pin_rc")?);
     let mut rows = Vec::new();
     let mut resistors = Vec::new();
-    let mut finer = Vec::new();
+    let mut seconds = Vec::new();
     let mut near = Vec::new();
 
     for cell in &options.cells {
@@ -62,7 +64,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         let arc = bench.cell.arcs.first().context("no clock arc")?.clone();
         let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
         let constraint_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
-        let needs_results = ["leakage_ground", "capacitance_second_method", "finer_bisection"].iter().any(|name| wanted(name));
+        let needs_results = ["leakage_ground", "capacitance_second_method", "bench_history", "second_bench"].iter().any(|name| wanted(name));
         let results = if needs_results { Some(Results::read_for(&options.results(cell), &netlist, options.models)?) } else { None };
         if let Some(results) = &results {
             results.require_every_bench(&options.results(cell))?;
@@ -82,24 +84,43 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
             resistors.push((results.clone(), pins::ResistorDelay::new(&bench, template.clone(), &arc.related_pin, &arc.data, &arc.pin, moved, load)?));
         }
 
-        // FINER BISECTION
+        // BENCH HISTORY
+        // The written values must not move when the state-setting edges end later than 2 ns before.
+        if let (true, Some(results)) = (wanted("bench_history"), &results) {
+            for table in &results.constraints {
+                let (later, written) = settled_pair(table)?;
+                let item = format!("{cell} {} {}->{} {} at the first slews, {} ns against {} ns", table.timing_type, table.related_pin, table.pin, table.table, SETTLED_TIME * 1e9, HISTORY.settle * 1e9);
+                rows.push(absolute_row("bench_history", &item, Quantity::Time, later, written, SETTLED_BOUND));
+            }
+        }
+
+        // SECOND BENCH
         // A table in the library is checked on and between its grid points against the written values;
-        // one left out is checked on its grid against the measured values.
-        if let (true, Some(results)) = (wanted("finer_bisection"), &results) {
+        // one left out is checked on its grid against the measured values. A flop's tables are also
+        // checked at their first slews with the clock low for 0.5 ns, against the measured history.
+        if let (true, Some(results)) = (wanted("second_bench"), &results) {
             let library = options.library(cell);
             check_library_header(&library, netlist.kind.name(), &netlist.hash, options.models)?;
             let written = crate::kit::liberty::KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))?;
+            let states = second_bench::side_states(&bench)?;
+            let template = Arc::new(Template::load(&options.root, if bench.cell.latch.is_some() { "second_constraint_latch" } else { "second_constraint" })?);
             for table in &results.constraints {
                 let description = bench.cell.constraints.iter().find(|c| c.pin == table.pin && c.related_pin == table.related_pin && c.timing_type == table.timing_type).with_context(|| format!("{cell}: the description has no constraint {} of {}", table.timing_type, table.pin))?;
-                let setup = ConstraintTable::setup(&bench, description, constraint_load, FINER_OPTIONS);
                 let rising = table.table == "rise_constraint";
-                let probe = ConstraintTable::new(&bench, constraint_template.clone(), setup, description, rising, table.second.index_1.clone(), table.second.index_2.clone(), constraint_load, FINER_RESOLUTION)?;
+                let first = (table.second.index_1[0], table.second.index_2[0]);
+                let second = || SecondBench::new(&bench, template.clone(), description, rising, first, constraint_load, states.clone());
                 let in_library = written.table(cell, &table.pin, &table.related_pin, &table.timing_type, &table.table, Axes::RelatedConstrained).ok();
-                let search = match &in_library {
-                    Some(named) => FinerSearch::new(probe, &named.table, true)?,
-                    None => FinerSearch::new(probe, &table.second, false)?,
+                let item = format!("{cell} {} {}->{} {}{}", table.timing_type, table.related_pin, table.pin, table.table, if in_library.is_some() { "" } else { " (left out)" });
+                let check = match &in_library {
+                    Some(named) => SecondCheck::new(second()?, second_bench::check_points(&named.table, true)?)?,
+                    None => SecondCheck::new(second()?, second_bench::check_points(&table.second, false)?)?,
                 };
-                finer.push((format!("{cell} {} {}->{} {}{}", table.timing_type, table.related_pin, table.pin, table.table, if in_library.is_some() { "" } else { " (left out)" }), search));
+                seconds.push((item.clone(), check));
+                if bench.cell.latch.is_none() {
+                    let measured = table.history.iter().find(|value| value.clock_low == Some(SHORT_LOW)).and_then(|value| value.second).with_context(|| format!("{item}: no measured value with the clock low for {:.1} ps", SHORT_LOW * 1e12))?;
+                    let place = (format!("first slews, clock low for {:.1} ps", SHORT_LOW * 1e12), first.0, first.1, measured);
+                    seconds.push((item, SecondCheck::new(second()?.with_clock_low(SHORT_LOW)?, vec![place])?));
+                }
             }
         }
 
@@ -185,7 +206,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     let mut engine = options.engine();
     {
         let mut groups: Vec<&mut dyn crate::engine::Group> = resistors.iter_mut().map(|(_, check)| check as &mut dyn crate::engine::Group).collect();
-        groups.extend(finer.iter_mut().map(|(_, search)| search as &mut dyn crate::engine::Group));
+        groups.extend(seconds.iter_mut().map(|(_, check)| check as &mut dyn crate::engine::Group));
         groups.extend(near.iter_mut().map(|(_, _, _, search)| search as &mut dyn crate::engine::Group));
         if let Some((_, ring)) = ring.as_mut() {
             groups.push(ring);
@@ -195,12 +216,12 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         }
         engine.run(&mut groups)?;
     }
-    for (item, search) in &finer {
-        for point in &search.points {
-            let found = point.found.as_ref().with_context(|| format!("{item}: the finer search at {} did not end", point.place))?;
-            let mut row = absolute_row("finer_bisection", &format!("{item} {} at clock slew {:.1} ps data slew {:.1} ps", point.place, point.clock_slew * 1e12, point.data_slew * 1e12), Quantity::Time, found.second, point.written, FINER_BOUND);
-            row.pass = point.pass();
-            rows.push(row);
+    for (item, check) in &seconds {
+        for point in &check.points {
+            let worst = point.worst().with_context(|| format!("{item}: the second bench at {} did not end in every state", point.place))?;
+            let state = point.worst_state().map_or(String::new(), |state| format!(", worst state {}", check.bench.states[state].name));
+            let place = format!("{item} {} at clock slew {:.1} ps data slew {:.1} ps{state}", point.place, point.clock_slew * 1e12, point.data_slew * 1e12);
+            rows.push(absolute_row("second_bench", &place, Quantity::Time, worst, point.written, second_bench::BOUND));
         }
     }
     for (results, check) in &resistors {

@@ -13,12 +13,12 @@ Vvgnd VGND 0 0
 Vvnb VNB 0 0
 
 * STIMULUS
-* The clock stores the initial level at its first edge and captures at the second; the pin takes
-* its prior level while the clock is high and moves to its final level at the offset. Only the
-* capture edge and the move at the offset take the point's slews; the edges before them, which only
-* set the state, take the ramps of the grid's first slews.
+* The pin moves to the level that the first clock edge stores, takes its prior level while the clock
+* is high and moves to its final level at the offset; the clock captures at its second edge. Every
+* edge before the tested ones ends at least 2 ns before them, so the master has settled, and takes the
+* ramps of the grid's first slews so that a slow point does not spend its time on them.
 Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+set_rise} {vdd} {fall} {vdd} {fall+set_fall} 0 {capture} 0 {capture+clk_ramp} {vdd})
-Vdata {{data}} 0 pwl(0 {initial*vdd} {before} {initial*vdd} {before+set_data} {prior*vdd} {move} {prior*vdd} {move+data_ramp} {final*vdd})
+Vdata {{data}} 0 pwl(0 {start*vdd} {early} {start*vdd} {early+set_data} {stored*vdd} {before} {stored*vdd} {before+set_data} {prior*vdd} {move} {prior*vdd} {move+data_ramp} {final*vdd})
 {{side_sources}}
 
 * DEVICE UNDER TEST

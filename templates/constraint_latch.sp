@@ -13,12 +13,13 @@ Vvgnd VGND 0 0
 Vvnb VNB 0 0
 
 * STIMULUS
-* The enable is high from the start, so the output takes the initial level; the pin takes its prior
-* level, moves to its final level at the offset from the closing edge, and takes its last level once
-* the latch is closed, which a passing capture must not pass on. That move back only tests the stored
-* level, so it takes the ramp of the grid's first data slew.
+* The enable is high from the start, so the output follows the pin. The pin moves to its prior level
+* at least 2 ns before the tested edges, because an internal node of the latch settles over
+* nanoseconds, then to its final level at the offset from the closing edge, and takes its last level
+* once the latch is closed, which a passing capture must not pass on. The edges that only set a state
+* take the ramp of the grid's first data slew.
 Vclock {{clock}} 0 pwl(0 {vdd} {capture} {vdd} {capture+clk_ramp} 0)
-Vdata {{data}} 0 pwl(0 {initial*vdd} {before} {initial*vdd} {before+set_data} {prior*vdd} {move} {prior*vdd} {move+data_ramp} {final*vdd} {back} {final*vdd} {back+set_data} {last*vdd})
+Vdata {{data}} 0 pwl(0 {start*vdd} {before} {start*vdd} {before+set_data} {prior*vdd} {move} {prior*vdd} {move+data_ramp} {final*vdd} {back} {final*vdd} {back+set_data} {last*vdd})
 {{side_sources}}
 
 * DEVICE UNDER TEST

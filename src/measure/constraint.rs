@@ -47,30 +47,46 @@ pub struct Kind {
     pub latch: bool,
 }
 
+/// Levels of the constrained pin through one point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Levels {
+    /// at the operating point
+    pub start: bool,
+    /// at a flop's first clock edge, which stores it
+    pub stored: bool,
+    /// before the move at the offset
+    pub prior: bool,
+    /// after the move at the offset
+    pub next: bool,
+}
+
 impl Kind {
     pub fn setup(&self) -> bool {
         self.timing_type.starts_with("setup")
     }
 
-    /// Levels of the constrained pin: at the first edge, before the offset, and after it. A latch is
-    /// transparent before it closes, so its output already holds the prior level in a hold search.
-    pub fn levels(&self) -> (bool, bool, bool) {
+    /// Levels under the stated history: the pin starts at the level opposite to its prior one, so
+    /// that the prior level arrives by a transition. A flop stores the level that the capture must
+    /// move away from, so every capture is an output edge; a latch is transparent until it closes,
+    /// so its output follows the prior level.
+    pub fn levels(&self) -> Levels {
         let (from, to) = if self.rising { (false, true) } else { (true, false) };
-        if self.setup() || self.latch { (from, from, to) } else { (to, from, to) }
+        let stored = if self.setup() || self.latch { from } else { to };
+        Levels { start: !from, stored, prior: from, next: to }
     }
 
     /// The level of the pin once a latch has closed: back to the prior level after a setup, so that a
     /// capture that did not hold shows.
     pub fn last(&self) -> bool {
-        let (_, prior, last) = self.levels();
-        if self.setup() { prior } else { last }
+        let levels = self.levels();
+        if self.setup() { levels.prior } else { levels.next }
     }
 
     /// The level that a passing capture leaves on the output: the new one for setup, the prior one
-    /// for hold. For a flop the first edge stored the other level, so the capture is an output edge.
+    /// for hold.
     pub fn target(&self) -> bool {
-        let (_, prior, last) = self.levels();
-        if self.setup() { last } else { prior }
+        let levels = self.levels();
+        if self.setup() { levels.next } else { levels.prior }
     }
 
     pub fn table_name(&self) -> &'static str {
@@ -82,10 +98,59 @@ impl Kind {
     }
 }
 
-/// Edge times of one point. The offset is `x` from the data threshold crossing to the clock's,
-/// positive when data leads; every event before the capture is placed so that none overlaps.
+/// What the cell went through before the tested edges. Hold moves by several picoseconds with
+/// the time that a flop's master or a latch's internal nodes had to settle, so every bench states it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct History {
+    /// every state-setting edge ends this long before the tested edges
+    pub settle: f64,
+    /// of a flop: the clock falls this long before the capture edge, between their threshold
+    /// crossings, whatever `settle` asks of the other edges
+    pub clock_low: Option<f64>,
+    /// the constrained pin holds its prior level from the operating point instead of reaching it
+    /// by a transition
+    pub operating_point: bool,
+}
+
+/// The history of every written value.
+pub const HISTORY: History = History { settle: 2e-9, clock_low: None, operating_point: false };
+
+impl History {
+    pub fn settled(settle: f64) -> History {
+        History { settle, ..HISTORY }
+    }
+
+    /// Whether a bench of this kind can run under it. A flop's hold stores the level opposite to the
+    /// captured one from the data pin, so its prior level always arrives by a transition.
+    pub fn check(&self, kind: &Kind) -> Result<()> {
+        if self.operating_point && !kind.latch && !kind.setup() {
+            bail!("a flop's {} stores the other level from its data pin, so the captured level cannot come from the operating point", kind.label());
+        }
+        if self.clock_low.is_some() && kind.latch {
+            bail!("a latch has no clock low before its closing edge");
+        }
+        if !(self.settle > 0.0) || self.clock_low.is_some_and(|low| !(low > 0.0)) {
+            bail!("a history needs positive times, not {self:?}");
+        }
+        Ok(())
+    }
+
+    pub fn describe(&self) -> String {
+        match (self.operating_point, self.clock_low) {
+            (true, _) => "prior level from the operating point".to_string(),
+            (false, Some(low)) => format!("clock low for {:.1} ps", low * 1e12),
+            (false, None) => format!("state-setting edges {:.0} ns before", self.settle * 1e9),
+        }
+    }
+}
+
+/// Edge times of one point of a flop. The offset is `x` from the data threshold crossing to the
+/// clock's, positive when data leads. The data pin reaches its stored level, the first clock edge
+/// stores it, the pin reaches its prior level while the clock is high, and the clock falls; each of
+/// these ends at least `history.settle` before the tested edges.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Timeline {
+    pub early: f64,
     pub first: f64,
     pub before: f64,
     pub fall: f64,
@@ -96,9 +161,10 @@ pub struct Timeline {
 }
 
 /// Ramps of the edges that only set a state before the timed edges: the first clock edge and its
-/// fall, and the data's move to its prior level (a latch: its move back once closed). They take the
-/// ramps of the grid's first slews at every point, so that a slow point does not spend its time on
-/// edges that nothing is measured from; at the first slews they equal the timed ramps.
+/// fall, and the data's moves to its stored and prior levels (a latch: also its move back once
+/// closed). They take the ramps of the grid's first slews at every point, so that a slow point
+/// does not spend its time on edges that nothing is measured from; at the first slews they equal
+/// the timed ramps.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct SetRamps {
     pub clock_rise: f64,
@@ -106,16 +172,34 @@ pub struct SetRamps {
     pub data: f64,
 }
 
-pub fn timeline(x: f64, clock_ramp: f64, data_ramp: f64, set: SetRamps, clock_share: f64, data_share: f64, load: f64) -> Timeline {
-    let first = 0.2e-9;
+/// Shares of a ramp before its threshold crossing.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Shares {
+    pub clock: f64,
+    pub clock_fall: f64,
+    pub data: f64,
+}
+
+pub fn timeline(x: f64, clock_ramp: f64, data_ramp: f64, set: SetRamps, shares: Shares, history: History, load: f64) -> Timeline {
+    let early = 0.2e-9;
+    let first = early + set.data + 0.3e-9;
     let before = first + set.clock_rise + 0.5e-9;
-    let fall = before + set.data + 0.3e-9;
-    let earliest = fall + set.clock_fall + 0.5e-9;
-    let clock_threshold = earliest + (clock_ramp * clock_share).max(x + data_ramp * data_share);
-    let capture = clock_threshold - clock_ramp * clock_share;
-    let moved = clock_threshold - x - data_ramp * data_share;
+    let data_set = before + set.data;
+    let tested = |earliest: f64| earliest + (clock_ramp * shares.clock).max(x + data_ramp * shares.data);
+    let (clock_threshold, fall) = match history.clock_low {
+        None => {
+            let fall = data_set + 0.3e-9;
+            (tested(fall + set.clock_fall + history.settle), fall)
+        }
+        Some(low) => {
+            let threshold = tested(data_set + history.settle).max(data_set + 0.3e-9 + set.clock_fall * shares.clock_fall + low);
+            (threshold, threshold - low - set.clock_fall * shares.clock_fall)
+        }
+    };
+    let capture = clock_threshold - clock_ramp * shares.clock;
+    let moved = clock_threshold - x - data_ramp * shares.data;
     let stop = (capture + clock_ramp).max(moved + data_ramp) + SETTLE + 12e3 * load;
-    Timeline { first, before, fall, capture, moved, read: stop - 20e-12, stop }
+    Timeline { early, first, before, fall, capture, moved, read: stop - 20e-12, stop }
 }
 
 /// The axes along which a missed cell bends, from the grid alone: the error of linear interpolation
@@ -140,7 +224,9 @@ pub fn bending_axes(table: &Table, i: usize, j: usize) -> [bool; 2] {
 }
 
 /// Edge times of one point of a latch. The offset is `x` from the data threshold crossing to the
-/// closing edge's, positive when data leads; the pin moves back once the latch is closed.
+/// closing edge's, positive when data leads. The enable is high from the operating point; the pin
+/// reaches its prior level at least `history.settle` before the tested edges and moves back once
+/// the latch is closed.
 #[derive(Clone, Debug, PartialEq)]
 pub struct LatchTimeline {
     pub before: f64,
@@ -151,9 +237,9 @@ pub struct LatchTimeline {
     pub stop: f64,
 }
 
-pub fn latch_timeline(x: f64, close_ramp: f64, data_ramp: f64, set: SetRamps, close_share: f64, data_share: f64, load: f64) -> LatchTimeline {
+pub fn latch_timeline(x: f64, close_ramp: f64, data_ramp: f64, set: SetRamps, close_share: f64, data_share: f64, history: History, load: f64) -> LatchTimeline {
     let before = 0.2e-9;
-    let earliest = before + set.data + 0.5e-9;
+    let earliest = before + set.data + history.settle;
     let close_threshold = earliest + (close_ramp * close_share).max(x + data_ramp * data_share);
     let close = close_threshold - close_ramp * close_share;
     let moved = close_threshold - x - data_ramp * data_share;
@@ -277,6 +363,8 @@ pub struct ConstraintTables {
     pub centres: Vec<ConstraintCentre>,
     pub sweep: Sweep,
     pub simulated: usize,
+    /// the first slews under other histories of the bench, beside the written value
+    pub history: Vec<super::history::HistoryValue>,
 }
 
 type Key = (u64, u64);
@@ -379,6 +467,7 @@ pub struct ConstraintTable {
     pub kind: Kind,
     criterion: Criterion,
     resolution: f64,
+    history: History,
     states: Vec<State>,
     template: Arc<Template>,
     kit: [Vec<f64>; 2],
@@ -423,6 +512,7 @@ impl ConstraintTable {
             kind,
             criterion,
             resolution,
+            history: HISTORY,
             states: vec![State { name: String::new(), setup }],
             template,
             kit: [clock_slews.clone(), data_slews.clone()],
@@ -444,6 +534,21 @@ impl ConstraintTable {
             simulated: 0,
             known: None,
         })
+    }
+
+    /// The same bench under another history, for the sensitivity of its first slews.
+    pub fn with_history(mut self, history: History) -> Result<ConstraintTable> {
+        history.check(&self.kind).with_context(|| self.label.clone())?;
+        self.history = history;
+        Ok(self)
+    }
+
+    pub fn history(&self) -> History {
+        self.history
+    }
+
+    pub fn state_count(&self) -> usize {
+        self.states.len()
     }
 
     /// Deck-wide values of one constraint's bench, shared by both edges and both checks of its pin,
@@ -490,13 +595,20 @@ impl ConstraintTable {
         (self.header.ramp(clock_slew, true), self.header.ramp(clock_slew, false), self.header.ramp(data_slew, self.kind.rising))
     }
 
-    /// Ramps of the state-setting edges: those of the first slews of the grid, the data's in the
-    /// direction of its move to the prior level (a latch: of its move back, the same pair of levels).
+    /// Ramps of the state-setting edges: those of the first slews of the grid. Every move of the data
+    /// pin before the offset, and a latch's move back, runs towards the prior level.
     fn set_ramps(&self) -> SetRamps {
         let (clock_slew, data_slew) = self.first_slews();
-        let (initial, prior, last) = self.kind.levels();
-        let rising = if self.kind.latch { self.kind.last() > last } else { prior > initial };
-        SetRamps { clock_rise: self.header.ramp(clock_slew, true), clock_fall: self.header.ramp(clock_slew, false), data: self.header.ramp(data_slew, rising) }
+        SetRamps { clock_rise: self.header.ramp(clock_slew, true), clock_fall: self.header.ramp(clock_slew, false), data: self.header.ramp(data_slew, self.kind.levels().prior) }
+    }
+
+    /// Levels of this bench: under the stated history, or with the prior level from the operating point.
+    fn levels(&self) -> Levels {
+        let mut levels = self.kind.levels();
+        if self.history.operating_point {
+            levels.start = levels.stored;
+        }
+        levels
     }
 
     /// Point parameters of an offset in the constraint's own sense.
@@ -505,12 +617,13 @@ impl ConstraintTable {
         let thresholds = &self.header.thresholds;
         // share of a ramp before its threshold crossing; a falling ramp crosses its threshold late
         let data_share = if self.kind.rising { thresholds.input_rise / 100.0 } else { 1.0 - thresholds.input_fall / 100.0 };
+        let fall_share = 1.0 - thresholds.input_fall / 100.0;
         let x = if self.kind.setup() { offset } else { -offset };
         let set = self.set_ramps();
+        let levels = self.levels();
+        let level = |high: bool| if high { 1.0 } else { 0.0 };
         if self.kind.latch {
-            let times = latch_timeline(x, clock_fall, data_ramp, set, 1.0 - thresholds.input_fall / 100.0, data_share, self.load);
-            let (initial, prior, last) = self.kind.levels();
-            let level = |high: bool| if high { 1.0 } else { 0.0 };
+            let times = latch_timeline(x, clock_fall, data_ramp, set, fall_share, data_share, self.history, self.load);
             return Point::new(&[
                 ("offset", offset),
                 ("clk_slew", clock_slew),
@@ -519,9 +632,9 @@ impl ConstraintTable {
                 ("data_ramp", data_ramp),
                 ("set_data", set.data),
                 ("load", self.load),
-                ("initial", level(initial)),
-                ("prior", level(prior)),
-                ("final", level(last)),
+                ("start", level(levels.start)),
+                ("prior", level(levels.prior)),
+                ("final", level(levels.next)),
                 ("last", level(self.kind.last())),
                 ("before", times.before),
                 ("capture", times.close),
@@ -532,9 +645,8 @@ impl ConstraintTable {
                 ("tstep", TIME_STEP),
             ]);
         }
-        let times = timeline(x, clock_ramp, data_ramp, set, thresholds.input_rise / 100.0, data_share, self.load);
-        let (initial, prior, last) = self.kind.levels();
-        let level = |high: bool| if high { 1.0 } else { 0.0 };
+        let shares = Shares { clock: thresholds.input_rise / 100.0, clock_fall: fall_share, data: data_share };
+        let times = timeline(x, clock_ramp, data_ramp, set, shares, self.history, self.load);
         Point::new(&[
             ("offset", offset),
             ("clk_slew", clock_slew),
@@ -545,9 +657,11 @@ impl ConstraintTable {
             ("set_fall", set.clock_fall),
             ("set_data", set.data),
             ("load", self.load),
-            ("initial", level(initial)),
-            ("prior", level(prior)),
-            ("final", level(last)),
+            ("start", level(levels.start)),
+            ("stored", level(levels.stored)),
+            ("prior", level(levels.prior)),
+            ("final", level(levels.next)),
+            ("early", times.early),
             ("first", times.first),
             ("before", times.before),
             ("fall", times.fall),
@@ -843,6 +957,7 @@ impl ConstraintTable {
             centres,
             sweep: self.sweep.clone().context("no sweep")?,
             simulated: self.simulated + self.sweep.as_ref().map_or(0, |sweep| sweep.points.len()),
+            history: Vec::new(),
         })
     }
 }
@@ -944,111 +1059,6 @@ pub fn cell_tables(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>,
     Ok(CellConstraints::new(&bench.cell.name, tables))
 }
 
-/// Tolerance and resolution of the separate, finer bisection that verify runs.
-pub const FINER_OPTIONS: &str = "reltol=1e-5";
-pub const FINER_RESOLUTION: f64 = 0.01e-12;
-/// Agreement asked of the finer bisection with the written table, on and between grid points.
-pub const FINER_BOUND: f64 = 2e-12;
-/// The finer bracket starts this far below and above the written value; pass-fail lies below it.
-const FINER_BELOW: f64 = 60e-12;
-const FINER_ABOVE: f64 = 10e-12;
-
-/// Where a written table is checked: its corners, its middle grid point, a point a third into its
-/// first interval on both axes and one two thirds into its last.
-pub fn check_points(table: &Table) -> Vec<(String, f64, f64)> {
-    let (first, second) = (&table.index_1, &table.index_2);
-    let (n, m) = (first.len(), second.len());
-    let between = |index: &[f64], k: usize, share: f64| index[k] + share * (index[k + 1] - index[k]);
-    vec![
-        ("corner".to_string(), first[0], second[0]),
-        ("corner".to_string(), first[0], second[m - 1]),
-        ("corner".to_string(), first[n - 1], second[0]),
-        ("corner".to_string(), first[n - 1], second[m - 1]),
-        ("middle".to_string(), first[n / 2], second[m / 2]),
-        ("first interval".to_string(), between(first, 0, 1.0 / 3.0), between(second, 0, 1.0 / 3.0)),
-        ("last interval".to_string(), between(first, n - 2, 2.0 / 3.0), between(second, m - 2, 2.0 / 3.0)),
-    ]
-}
-
-/// One checked point: the written value and the finer search's.
-#[derive(Clone, Debug)]
-pub struct FinerPoint {
-    pub place: String,
-    pub clock_slew: f64,
-    pub data_slew: f64,
-    pub written: f64,
-    pub found: Option<Found>,
-}
-
-impl FinerPoint {
-    pub fn pass(&self) -> bool {
-        self.found.as_ref().is_some_and(|found| (found.second - self.written).abs() <= FINER_BOUND)
-    }
-}
-
-/// The finer bisection of one written table at its check points, each from its own bracket
-/// around the written value, checked by simulation like every other.
-pub struct FinerSearch {
-    pub bench: ConstraintTable,
-    pub points: Vec<FinerPoint>,
-    searches: Vec<Search>,
-    counts: Vec<usize>,
-}
-
-impl FinerSearch {
-    /// `between` adds the two points between grid points; a table left out of the library is
-    /// checked on its grid alone.
-    pub fn new(bench: ConstraintTable, written: &Table, between: bool) -> Result<FinerSearch> {
-        let mut points = Vec::new();
-        let mut searches = Vec::new();
-        for (place, clock_slew, data_slew) in check_points(written).into_iter().filter(|(place, _, _)| between || place == "corner" || place == "middle") {
-            let value = written.at(clock_slew, data_slew)?;
-            let mut settings = bench.settings(clock_slew, data_slew);
-            settings.resolution = FINER_RESOLUTION;
-            searches.push(Search::new(value - FINER_BELOW, value + FINER_ABOVE, settings)?);
-            points.push(FinerPoint { place, clock_slew, data_slew, written: value, found: None });
-        }
-        Ok(FinerSearch { bench, points, searches, counts: Vec::new() })
-    }
-}
-
-impl Group for FinerSearch {
-    fn name(&self) -> String {
-        format!("{} finer", self.bench.label)
-    }
-
-    fn job(&self) -> String {
-        format!("{}/finer_{}", self.bench.cell, self.bench.kind.label().replace(' ', "_"))
-    }
-
-    fn propose(&mut self) -> Result<Vec<Request>> {
-        self.counts.clear();
-        let mut requests = Vec::new();
-        for (search, point) in self.searches.iter_mut().zip(&self.points) {
-            let offsets = search.propose().with_context(|| format!("{} at clock slew {:e}, data slew {:e}", point.place, point.clock_slew, point.data_slew))?;
-            self.counts.push(offsets.len());
-            requests.extend(offsets.into_iter().map(|offset| self.bench.request(0, offset, point.clock_slew, point.data_slew)));
-        }
-        Ok(requests)
-    }
-
-    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
-        let mut rest = outcomes.iter();
-        for ((search, point), count) in self.searches.iter_mut().zip(self.points.iter_mut()).zip(self.counts.clone()) {
-            if count == 0 {
-                continue;
-            }
-            let asked = search.asked().to_vec();
-            let judged = asked.iter().zip(rest.by_ref().take(count)).map(|(offset, outcome)| self.bench.judge(*offset, outcome)).collect::<Result<Vec<_>>>()?;
-            search.accept(judged).with_context(|| format!("{} at clock slew {:e}, data slew {:e}", point.place, point.clock_slew, point.data_slew))?;
-            if search.done() {
-                point.found = Some(search.finish()?);
-            }
-        }
-        Ok(())
-    }
-}
-
 /// Every constraint table of one cell as a single group, so that each round of all of them is
 /// packed into the same decks.
 pub struct CellConstraints {
@@ -1110,29 +1120,46 @@ mod tests {
         Kind { timing_type: timing_type.into(), rising, latch: false }
     }
 
+    fn levels(start: bool, stored: bool, prior: bool, next: bool) -> Levels {
+        Levels { start, stored, prior, next }
+    }
+
     #[test]
-    fn levels_make_every_capture_an_output_edge() {
-        // initial, prior and final level of the pin; the output starts at the initial level
-        assert_eq!(kind("setup_rising", true).levels(), (false, false, true));
-        assert_eq!(kind("setup_rising", false).levels(), (true, true, false));
-        assert_eq!(kind("hold_rising", true).levels(), (true, false, true));
-        assert_eq!(kind("hold_rising", false).levels(), (false, true, false));
+    fn levels_make_every_capture_an_output_edge_and_bring_the_prior_level_by_a_transition() {
+        assert_eq!(kind("setup_rising", true).levels(), levels(true, false, false, true));
+        assert_eq!(kind("setup_rising", false).levels(), levels(false, true, true, false));
+        assert_eq!(kind("hold_rising", true).levels(), levels(true, true, false, true));
+        assert_eq!(kind("hold_rising", false).levels(), levels(false, false, true, false));
         for (timing_type, rising) in [("setup_rising", true), ("setup_rising", false), ("hold_rising", true), ("hold_rising", false)] {
             let kind = kind(timing_type, rising);
-            assert_ne!(kind.levels().0, kind.target(), "{timing_type} {rising}");
+            assert_ne!(kind.levels().stored, kind.target(), "{timing_type} {rising}");
+            assert_ne!(kind.levels().start, kind.levels().prior, "{timing_type} {rising}");
         }
         assert_eq!(kind("hold_rising", true).table_name(), "rise_constraint");
     }
 
     #[test]
-    fn a_latch_holds_the_prior_level_before_a_hold_and_moves_back_after_a_setup() {
+    fn a_latch_follows_the_prior_level_before_a_hold_and_moves_back_after_a_setup() {
         let latch = |timing_type: &str, rising: bool| Kind { timing_type: timing_type.into(), rising, latch: true };
-        assert_eq!(latch("setup_falling", true).levels(), (false, false, true));
+        assert_eq!(latch("setup_falling", true).levels(), levels(true, false, false, true));
         assert!(latch("setup_falling", true).target() && !latch("setup_falling", true).last());
-        assert_eq!(latch("hold_falling", true).levels(), (false, false, true));
+        assert_eq!(latch("hold_falling", true).levels(), levels(true, false, false, true));
         assert!(!latch("hold_falling", true).target() && latch("hold_falling", true).last());
-        assert_eq!(latch("hold_falling", false).levels(), (true, true, false));
+        assert_eq!(latch("hold_falling", false).levels(), levels(false, true, true, false));
         assert!(latch("hold_falling", false).target());
+    }
+
+    #[test]
+    fn a_history_from_the_operating_point_is_refused_for_a_flop_hold_alone() {
+        let from_operating_point = History { operating_point: true, ..HISTORY };
+        assert!(from_operating_point.check(&kind("hold_rising", true)).is_err());
+        assert!(from_operating_point.check(&kind("setup_rising", true)).is_ok());
+        assert!(from_operating_point.check(&Kind { timing_type: "hold_falling".into(), rising: true, latch: true }).is_ok());
+        let short_low = History { clock_low: Some(0.5e-9), ..HISTORY };
+        assert!(short_low.check(&kind("hold_rising", true)).is_ok());
+        assert!(short_low.check(&Kind { timing_type: "hold_falling".into(), rising: true, latch: true }).is_err());
+        assert!(History { clock_low: Some(0.0), ..HISTORY }.check(&kind("hold_rising", true)).is_err());
+        assert!(History::settled(-1e-9).check(&kind("hold_rising", true)).is_err());
     }
 
     /// State-setting ramps equal to the timed ones, and short against long timed ramps.
@@ -1140,37 +1167,61 @@ mod tests {
         [SetRamps { clock_rise: ramp, clock_fall: ramp, data: ramp }, SetRamps { clock_rise: 16.7e-12, clock_fall: 16.7e-12, data: 16.7e-12 }]
     }
 
+    const SHARES: Shares = Shares { clock: 0.5, clock_fall: 0.5, data: 0.5 };
+
     #[test]
     fn the_latch_timeline_closes_at_the_offset_and_moves_back_after() {
         let ramp = 2.5e-9;
         for set in set_cases(ramp) {
-            for x in [-6e-9, 0.0, 0.05e-9, 6e-9] {
-                let t = latch_timeline(x, ramp, ramp, set, 0.5, 0.5, 1.5e-15);
-                assert!(t.before + set.data < t.moved && t.before + set.data < t.close, "{x}: {t:?}");
-                assert!(((t.close + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
-                assert!(t.back > t.close + ramp && t.back > t.moved + ramp && t.read > t.back + set.data && t.stop > t.read);
+            for history in [HISTORY, History::settled(1e-9), History::settled(4e-9)] {
+                for x in [-6e-9, 0.0, 0.05e-9, 6e-9] {
+                    let t = latch_timeline(x, ramp, ramp, set, 0.5, 0.5, history, 1.5e-15);
+                    // the prior level arrives at least the settling time before both tested edges
+                    assert!(t.before + set.data + history.settle <= t.moved.min(t.close) + 1e-21, "{x}: {t:?}");
+                    assert!(((t.close + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
+                    assert!(t.back > t.close + ramp && t.back > t.moved + ramp && t.read > t.back + set.data && t.stop > t.read);
+                }
             }
         }
         // short state-setting ramps shorten the slowest point
-        let [slow, fast] = set_cases(ramp).map(|set| latch_timeline(0.0, ramp, ramp, set, 0.5, 0.5, 1.5e-15).stop);
+        let [slow, fast] = set_cases(ramp).map(|set| latch_timeline(0.0, ramp, ramp, set, 0.5, 0.5, HISTORY, 1.5e-15).stop);
         assert!(fast < slow - 4e-9, "{fast:e} against {slow:e}");
     }
 
     #[test]
-    fn the_timeline_keeps_every_event_in_order() {
+    fn every_state_setting_edge_of_a_flop_ends_the_settling_time_before_the_tested_edges() {
         let ramp = 2.5e-9;
         for set in set_cases(ramp) {
-            for x in [-6e-9, -0.1e-9, 0.0, 0.05e-9, 6e-9] {
-                let t = timeline(x, ramp, ramp, set, 0.5, 0.5, 1.5e-15);
-                assert!(t.first + set.clock_rise < t.before && t.before + set.data < t.fall && t.fall + set.clock_fall < t.capture, "{x}: {t:?}");
-                assert!(t.fall + set.clock_fall < t.moved, "{x}: {t:?}");
-                // the offset between the two threshold crossings is exactly x
-                assert!(((t.capture + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
-                assert!(t.read > t.capture + ramp && t.read > t.moved + ramp && t.stop > t.read);
+            for history in [HISTORY, History::settled(1e-9), History::settled(4e-9)] {
+                for x in [-6e-9, -0.1e-9, 0.0, 0.05e-9, 6e-9] {
+                    let t = timeline(x, ramp, ramp, set, SHARES, history, 1.5e-15);
+                    assert!(t.early + set.data < t.first && t.first + set.clock_rise < t.before && t.before + set.data < t.fall, "{x}: {t:?}");
+                    let tested = t.capture.min(t.moved);
+                    assert!(t.fall + set.clock_fall + history.settle <= tested + 1e-21, "{x}: {t:?}");
+                    // the offset between the two threshold crossings is exactly x
+                    assert!(((t.capture + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
+                    assert!(t.read > t.capture + ramp && t.read > t.moved + ramp && t.stop > t.read);
+                }
             }
         }
-        let [slow, fast] = set_cases(ramp).map(|set| timeline(0.0, ramp, ramp, set, 0.5, 0.5, 1.5e-15).stop);
+        let [slow, fast] = set_cases(ramp).map(|set| timeline(0.0, ramp, ramp, set, SHARES, HISTORY, 1.5e-15).stop);
         assert!(fast < slow - 7e-9, "{fast:e} against {slow:e}");
+    }
+
+    #[test]
+    fn a_short_low_clock_falls_exactly_its_width_before_the_capture() {
+        let set = set_cases(16.7e-12)[1];
+        for low in [220.9e-12, 0.5e-9] {
+            for x in [-0.3e-9, 0.0, 0.1e-9, 0.4e-9] {
+                let history = History { clock_low: Some(low), ..HISTORY };
+                let t = timeline(x, 16.7e-12, 16.7e-12, set, SHARES, history, 1.5e-15);
+                let width = (t.capture + 0.5 * 16.7e-12) - (t.fall + 0.5 * set.clock_fall);
+                assert!((width - low).abs() < 1e-21, "{low:e} {x:e}: {width:e}");
+                // the data pin still settles for the whole time before both tested edges
+                assert!(t.before + set.data + history.settle <= t.capture.min(t.moved) + 1e-21, "{t:?}");
+                assert!(t.before + set.data < t.fall, "{t:?}");
+            }
+        }
     }
 
     fn point(offset: f64, captured: bool) -> Judged {
@@ -1239,23 +1290,6 @@ mod tests {
         assert_eq!(centre(Decision::Above, None).missed_by(), None);
         assert!((centre(Decision::Above, Some(103.5e-12)).missed_by().unwrap() - 3.5e-12).abs() < 1e-18);
         assert!((centre(Decision::Below, Some(96.5e-12)).missed_by().unwrap() - 3.5e-12).abs() < 1e-18);
-    }
-
-    #[test]
-    fn the_finer_gate_passes_within_two_picoseconds_either_way_and_fails_without_a_result() {
-        let point = |second: Option<f64>| FinerPoint {
-            place: "middle".into(),
-            clock_slew: 0.5e-9,
-            data_slew: 0.5e-9,
-            written: 100e-12,
-            found: second.map(|second| Found { pass_fail: second - 20e-12, second, settled: Some(300e-12), simulated: 20, widenings: 0, rounds: 20 }),
-        };
-        assert!(point(Some(101.99e-12)).pass());
-        assert!(!point(Some(102.01e-12)).pass());
-        assert!(point(Some(98.01e-12)).pass());
-        assert!(!point(Some(97.99e-12)).pass());
-        assert!(!point(Some(f64::NAN)).pass());
-        assert!(!point(None).pass());
     }
 
     #[test]

@@ -1,9 +1,11 @@
 pub mod clock_to_q;
 pub mod constraint;
 pub mod fo4;
+pub mod history;
 pub mod metastability;
 pub mod pins;
 pub mod pulse_width;
+pub mod second_bench;
 pub mod timed_path;
 
 use anyhow::{Context, Result, bail};

@@ -1,0 +1,225 @@
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+
+use super::constraint::{ConstraintTable, ConstraintTables, HISTORY, History};
+use crate::engine::{Group, Outcome, Request};
+use crate::search::{self, Reference, Rounds, Search, SecondSearch};
+
+/// Settling times of the state-setting edges reported beside the written 2 ns.
+pub const SETTLE_TIMES: [f64; 2] = [1e-9, 4e-9];
+/// A flop's clock low before the capture, beside its written low min_pulse_width.
+pub const SHORT_LOW: f64 = 0.5e-9;
+/// Largest move of a value at the first slews when the state-setting edges end 4 ns instead of
+/// 2 ns before the tested edges. A larger one means the stated history has not settled the cell.
+pub const SETTLED_BOUND: f64 = 0.5e-12;
+pub const SETTLED_TIME: f64 = 4e-9;
+/// The search of another history starts this far outside the written values.
+const MARGIN: f64 = 30e-12;
+
+/// One history of the bench at the first slews of a table, and what its search found.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct HistoryValue {
+    pub condition: String,
+    pub settle: f64,
+    pub clock_low: Option<f64>,
+    pub operating_point: bool,
+    /// why this history cannot be set up on the bench; nothing is simulated then
+    pub refused: Option<String>,
+    /// the worst over states under both criteria
+    pub pass_fail: Option<f64>,
+    pub second: Option<f64>,
+}
+
+impl HistoryValue {
+    fn of(history: History) -> HistoryValue {
+        HistoryValue { condition: history.describe(), settle: history.settle, clock_low: history.clock_low, operating_point: history.operating_point, refused: None, pass_fail: None, second: None }
+    }
+}
+
+/// The histories reported for a table: the state-setting edges at 1 ns and 4 ns, the prior level
+/// from the operating point, and for a flop the clock low only for its written low pulse width and
+/// for 0.5 ns.
+pub fn histories(latch: bool, low_pulse: Option<f64>) -> Result<Vec<History>> {
+    let mut list: Vec<History> = SETTLE_TIMES.iter().map(|settle| History::settled(*settle)).collect();
+    list.push(History { operating_point: true, ..HISTORY });
+    if !latch {
+        let low = low_pulse.context("a flop needs its written low min_pulse_width of the clock for the short-low history")?;
+        for clock_low in [low, SHORT_LOW] {
+            list.push(History { clock_low: Some(clock_low), ..HISTORY });
+        }
+    }
+    Ok(list)
+}
+
+/// Under a short-low clock the settled reference of the table stands, because a data edge that
+/// comes before the clock falls meets a master that is still closed, and the far reference then
+/// times the pulse width instead of the data.
+enum Probing {
+    Both(Search),
+    Second(SecondSearch),
+}
+
+impl Probing {
+    fn rounds(&mut self) -> &mut dyn Rounds {
+        match self {
+            Probing::Both(search) => search,
+            Probing::Second(search) => search,
+        }
+    }
+
+    fn done(&self) -> bool {
+        match self {
+            Probing::Both(search) => search.done(),
+            Probing::Second(search) => search.done(),
+        }
+    }
+
+    /// Pass-fail where it was searched, and the second criterion.
+    fn found(&self) -> Result<(Option<f64>, f64)> {
+        Ok(match self {
+            Probing::Both(search) => {
+                let found = search.finish()?;
+                (Some(found.pass_fail), found.second)
+            }
+            Probing::Second(search) => (None, search.finish()?.second.context("the search ended without a boundary")?),
+        })
+    }
+}
+
+struct Probe {
+    table: usize,
+    value: usize,
+    state: usize,
+    bench: std::sync::Arc<ConstraintTable>,
+    search: Probing,
+}
+
+/// Searches of one cell's tables at their first slews under other histories.
+pub struct Histories {
+    cell: String,
+    pub values: Vec<Vec<HistoryValue>>,
+    probes: Vec<Probe>,
+    found: Vec<(usize, usize, (Option<f64>, f64))>,
+    counts: Vec<usize>,
+}
+
+impl Histories {
+    /// `benches` holds, for each table in the order of `written`, one bench per history of
+    /// `histories`; a bench is None where that history was refused, with the reason.
+    pub fn new(cell: &str, written: &[ConstraintTables], benches: Vec<Vec<(History, Result<ConstraintTable>)>>) -> Result<Histories> {
+        if benches.len() != written.len() {
+            bail!("{cell}: {} tables written and {} sets of history benches", written.len(), benches.len());
+        }
+        let mut values = Vec::new();
+        let mut probes = Vec::new();
+        for (table, (tables, benches)) in written.iter().zip(benches).enumerate() {
+            let (clock_slew, data_slew) = (tables.second.index_1[0], tables.second.index_2[0]);
+            let low = tables.pass_fail.values[0][0] - MARGIN;
+            let high = tables.second.values[0][0] + MARGIN;
+            let mut mine = Vec::new();
+            for (value, (history, bench)) in benches.into_iter().enumerate() {
+                let mut entry = HistoryValue::of(history);
+                match bench {
+                    Err(error) => entry.refused = Some(format!("{error:#}")),
+                    Ok(bench) => {
+                        let bench = std::sync::Arc::new(bench);
+                        if bench.first_slews() != (clock_slew, data_slew) {
+                            bail!("{}: the history bench starts at other slews than the written table", bench.label);
+                        }
+                        let mut settings = bench.settings(clock_slew, data_slew);
+                        settings.resolution = search::RESOLUTION;
+                        for state in 0..bench.state_count() {
+                            let search = match (history.clock_low, &tables.settled) {
+                                (None, _) => Probing::Both(Search::new(low, high, settings)?),
+                                (Some(_), Some(settled)) => Probing::Second(SecondSearch::new(low, high, settings, Reference::Known(settled.values[0][0]))?),
+                                (Some(_), None) => bail!("{}: a short-low clock needs the settled delay of a pushout table", bench.label),
+                            };
+                            probes.push(Probe { table, value, state, bench: bench.clone(), search });
+                        }
+                    }
+                }
+                mine.push(entry);
+            }
+            values.push(mine);
+        }
+        Ok(Histories { cell: crate::kit::short_name(cell).to_string(), values, probes, found: Vec::new(), counts: Vec::new() })
+    }
+
+    /// Every value with the worst over its states.
+    pub fn finish(mut self) -> Result<Vec<Vec<HistoryValue>>> {
+        for probe in &self.probes {
+            if !probe.search.done() {
+                bail!("{}: the search under {} did not end", probe.bench.label, probe.bench.history().describe());
+            }
+        }
+        for (table, values) in self.values.iter_mut().enumerate() {
+            for (index, value) in values.iter_mut().enumerate() {
+                if value.refused.is_some() {
+                    continue;
+                }
+                let found: Vec<(Option<f64>, f64)> = self.found.iter().filter(|(t, v, _)| *t == table && *v == index).map(|(_, _, found)| *found).collect();
+                let context = || format!("{} table {table}: {}", self.cell, value.condition);
+                let pass_fail: Option<Vec<f64>> = found.iter().map(|(pass_fail, _)| *pass_fail).collect();
+                value.pass_fail = pass_fail.map(|values| search::worst(&values)).transpose().with_context(context)?;
+                value.second = Some(search::worst(&found.iter().map(|(_, second)| *second).collect::<Vec<_>>()).with_context(context)?);
+            }
+        }
+        Ok(self.values)
+    }
+}
+
+impl Group for Histories {
+    fn name(&self) -> String {
+        format!("{} bench history", self.cell)
+    }
+
+    fn job(&self) -> String {
+        format!("{}/history", self.cell)
+    }
+
+    fn propose(&mut self) -> Result<Vec<Request>> {
+        self.counts.clear();
+        let mut requests = Vec::new();
+        for probe in self.probes.iter_mut() {
+            let offsets = probe.search.rounds().propose().with_context(|| format!("{} under {}", probe.bench.label, probe.bench.history().describe()))?;
+            self.counts.push(offsets.len());
+            let (clock_slew, data_slew) = probe.bench.first_slews();
+            requests.extend(offsets.into_iter().map(|offset| probe.bench.request(probe.state, offset, clock_slew, data_slew)));
+        }
+        Ok(requests)
+    }
+
+    fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
+        if outcomes.len() != self.counts.iter().sum::<usize>() {
+            bail!("{} outcomes for {} points asked", outcomes.len(), self.counts.iter().sum::<usize>());
+        }
+        let mut rest = outcomes.iter();
+        for (probe, count) in self.probes.iter_mut().zip(self.counts.clone()) {
+            if count == 0 {
+                continue;
+            }
+            let asked = probe.search.rounds().asked().to_vec();
+            let judged = asked.iter().zip(rest.by_ref().take(count)).map(|(offset, outcome)| probe.bench.judge(*offset, outcome)).collect::<Result<Vec<_>>>()?;
+            probe.search.rounds().accept(judged).with_context(|| format!("{} under {}", probe.bench.label, probe.bench.history().describe()))?;
+            if probe.search.done() {
+                self.found.push((probe.table, probe.value, probe.search.found()?));
+            }
+        }
+        Ok(())
+    }
+}
+
+/// The value of a table at its first slews with the state-setting edges 4 ns before the tested
+/// edges, against the written one at 2 ns.
+pub fn settled_pair(table: &ConstraintTables) -> Result<(f64, f64)> {
+    let label = format!("{} {}->{} {}", table.timing_type, table.related_pin, table.pin, table.table);
+    let later = table
+        .history
+        .iter()
+        .find(|value| value.settle == SETTLED_TIME && value.clock_low.is_none() && !value.operating_point)
+        .with_context(|| format!("{label}: no value with the state-setting edges {} ns before", SETTLED_TIME * 1e9))?;
+    let second = later.second.with_context(|| format!("{label}: the search with the state-setting edges {} ns before gave no value", SETTLED_TIME * 1e9))?;
+    let written = *table.second.values.first().and_then(|row| row.first()).with_context(|| format!("{label}: an empty table"))?;
+    Ok((second, written))
+}
