@@ -18,7 +18,8 @@ the corner's supply, VGND and VNB to ground.
      - value
    * - input edge
      - ideal ramp, full swing in index * ``slew_derate_from_library`` / (upper - lower slew threshold as
-       a part of the swing), so the time between the slew thresholds is the table index times the derate
+       a part of the swing), so the time between the slew thresholds is the table index times the derate.
+       Every edge takes the thresholds of its own direction.
    * - delay
      - 50% of the input to 50% of the output
    * - transition

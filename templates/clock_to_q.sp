@@ -13,8 +13,8 @@ Vvgnd VGND 0 0
 Vvnb VNB 0 0
 
 * STIMULUS
-Vclock {{clock}} 0 pulse(0 {vdd} {start} {clk_ramp} {clk_ramp} {period/2-clk_ramp} {period})
-Vdata {{data}} 0 pwl(0 {vdd} {start+0.75*period} {vdd} {start+0.75*period+data_ramp} 0 {start+1.75*period} 0 {start+1.75*period+data_ramp} {vdd})
+Vclock {{clock}} 0 pulse(0 {vdd} {start} {clk_rise_ramp} {clk_fall_ramp} {period/2-clk_rise_ramp} {period})
+Vdata {{data}} 0 pwl(0 {vdd} {start+0.75*period} {vdd} {start+0.75*period+data_fall_ramp} 0 {start+1.75*period} 0 {start+1.75*period+data_rise_ramp} {vdd})
 {{side_sources}}
 
 * DEVICE UNDER TEST

@@ -14,10 +14,10 @@ Vvnb VNB 0 0
 
 * STIMULUS
 * The clock captures the stored level at t1, takes its side level at t2 and makes its last move at t3.
-* Data holds the stored level, moves to its side level at t2 plus two ramps and makes its last move at t3.
+* Data holds the stored level, moves to its side level two falling ramps after t2 and makes its last move at t3.
 * A latch enable that stays high from t1 passes that side level on, which then is the stored one.
-Vclock {{clock}} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} {clock_side*vdd} {t3} {clock_side*vdd} {t3+clock_ramp} {clock_last*vdd})
-Vdata {{data}} 0 pwl(0 {stored*vdd} {t2+2*ramp} {stored*vdd} {t2+3*ramp} {data_side*vdd} {t3} {data_side*vdd} {t3+data_ramp} {data_last*vdd})
+Vclock {{clock}} 0 pwl(0 0 {t1} 0 {t1+set_rise} {vdd} {t2} {vdd} {t2+set_fall} {clock_side*vdd} {t3} {clock_side*vdd} {t3+clock_ramp} {clock_last*vdd})
+Vdata {{data}} 0 pwl(0 {stored*vdd} {t2+2*set_fall} {stored*vdd} {t2+2*set_fall+set_data} {data_side*vdd} {t3} {data_side*vdd} {t3+data_ramp} {data_last*vdd})
 
 * DEVICE UNDER TEST
 Xdut {{ports}} {{cell}}

@@ -14,7 +14,7 @@ Vvnb VNB 0 0
 
 * STIMULUS
 * A second pulse narrower than its ramps never reaches the supply; top and down are then on its two sides.
-Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+data_ramp} {vdd} {close} {vdd} {close+data_ramp} 0 {open} 0 {top} {top_share*vdd} {down} {down_share*vdd} {gone} 0)
+Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+set_rise} {vdd} {close} {vdd} {close+set_fall} 0 {open} 0 {top} {top_share*vdd} {down} {down_share*vdd} {gone} 0)
 Vdata {{data}} 0 pwl(0 {old*vdd} {move} {old*vdd} {move+data_ramp} {new*vdd})
 
 * DEVICE UNDER TEST

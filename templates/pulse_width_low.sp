@@ -16,7 +16,7 @@ Vvnb VNB 0 0
 * The clock stays high from its first edge to the end, but for the measured pulse. A pulse narrower
 * than its ramps never reaches ground; top_share and down_share are then its depth below vdd at the
 * bottom and halfway back.
-Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+data_ramp} {vdd} {open} {vdd} {top} {(1-top_share)*vdd} {down} {(1-down_share)*vdd} {gone} {vdd})
+Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+set_rise} {vdd} {open} {vdd} {top} {(1-top_share)*vdd} {down} {(1-down_share)*vdd} {gone} {vdd})
 Vdata {{data}} 0 pwl(0 {old*vdd} {move} {old*vdd} {move+data_ramp} {new*vdd})
 
 * DEVICE UNDER TEST

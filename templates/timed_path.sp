@@ -16,8 +16,8 @@ Vvnb VNB 0 0
 * STIMULUS
 * The clock edges start at start + k * period. D is 0 at edge 0, 1 at edge 1 and 0 from edge 2 on,
 * so launch rises at edge 1 and falls at edge 2, and latch_q rises at edge 2 and falls at edge 3.
-Vclock CLK 0 pulse(0 {vdd} {start} {clk_ramp} {clk_ramp} {period/2-clk_ramp} {period})
-Vdata D 0 pwl(0 0 {start+0.75*period} 0 {start+0.75*period+data_ramp} {vdd} {start+1.75*period} {vdd} {start+1.75*period+data_ramp} 0)
+Vclock CLK 0 pulse(0 {vdd} {start} {clk_rise_ramp} {clk_fall_ramp} {period/2-clk_rise_ramp} {period})
+Vdata D 0 pwl(0 0 {start+0.75*period} 0 {start+0.75*period+data_rise_ramp} {vdd} {start+1.75*period} {vdd} {start+1.75*period+data_fall_ramp} 0)
 Vgate GATE 0 {vdd}
 
 * PATH

@@ -98,8 +98,10 @@ pub struct ClockToQ {
     phase: Phase,
     template: Arc<Template>,
     setup: Arc<Setup>,
-    /// full swing of the input that the table does not index: the data of a clock edge, the enable of a latch
-    data_ramp: f64,
+    /// full swings, rising and falling, of the input that the table does not index: the data of a
+    /// clock edge, the enable of a latch
+    other_rise_ramp: f64,
+    other_fall_ramp: f64,
     rise_ramp_per_slew: f64,
     fall_ramp_per_slew: f64,
 }
@@ -167,7 +169,8 @@ impl ClockToQ {
             phase: Phase::Grid,
             template,
             setup,
-            data_ramp: bench.ramp(data_slew, true),
+            other_rise_ramp: bench.ramp(data_slew, true),
+            other_fall_ramp: bench.ramp(data_slew, false),
             rise_ramp_per_slew: bench.ramp(1.0, true),
             fall_ramp_per_slew: bench.ramp(1.0, false),
         })
@@ -184,19 +187,21 @@ impl ClockToQ {
         }
     }
 
-    /// Edge times and run length for one point. The half period leaves room for the ramp,
-    /// the output edge into the load, and the data edge before the next clock.
+    /// Edge times and run length for one point. The half period leaves room for the longer clock
+    /// ramp, the output edge into the load, and the data edges before the next clock.
     fn clock_point(&self, slew: f64, load: f64) -> Point {
-        let clock_ramp = self.rise_ramp_per_slew * slew;
-        let settle = 1e-9 + 2.0 * self.data_ramp + 12e3 * load;
-        let period = 2.0 * (clock_ramp + settle);
+        let (clock_rise, clock_fall) = (self.rise_ramp_per_slew * slew, self.fall_ramp_per_slew * slew);
+        let settle = 1e-9 + self.other_rise_ramp + self.other_fall_ramp + 12e3 * load;
+        let period = 2.0 * (clock_rise.max(clock_fall) + settle);
         let start = 0.5e-9;
         let (edge_fall, edge_rise) = if self.arc.positive { (start + period, start + 2.0 * period) } else { (start + 2.0 * period, start + period) };
         let stop = start + 2.5 * period;
         Point::new(&[
             ("clk_slew", slew),
-            ("clk_ramp", clock_ramp),
-            ("data_ramp", self.data_ramp),
+            ("clk_rise_ramp", clock_rise),
+            ("clk_fall_ramp", clock_fall),
+            ("data_rise_ramp", self.other_rise_ramp),
+            ("data_fall_ramp", self.other_fall_ramp),
             ("load", load),
             ("period", period),
             ("start", start),
@@ -213,14 +218,14 @@ impl ClockToQ {
         let (fall_ramp, rise_ramp) = (self.fall_ramp_per_slew * slew, self.rise_ramp_per_slew * slew);
         let settle = 1e-9 + fall_ramp + rise_ramp + 12e3 * load;
         let start = 0.5e-9;
-        let first = start + self.data_ramp + settle;
+        let first = start + self.other_rise_ramp + settle;
         let second = first + fall_ramp + settle;
         let (edge_fall, edge_rise) = if self.arc.positive { (first, second) } else { (second, first) };
         Point::new(&[
             ("data_slew", slew),
             ("data_fall_ramp", fall_ramp),
             ("data_rise_ramp", rise_ramp),
-            ("enable_ramp", self.data_ramp),
+            ("enable_ramp", self.other_rise_ramp),
             ("load", load),
             ("start", start),
             ("first", first),
@@ -524,9 +529,34 @@ mod tests {
         let arc = bench.cell.arcs[0].clone();
         let group = ClockToQ::new(&bench, template, &arc, vec![1e-11, 0.4e-9], vec![0.5e-15, 12e-15], 0.4e-9).unwrap();
         let point = group.point(0.4e-9, 0.5e-15);
-        for name in ["clk_ramp", "data_ramp"] {
+        for name in ["clk_rise_ramp", "clk_fall_ramp", "data_rise_ramp", "data_fall_ramp"] {
             assert!((point.get(name) - 0.5e-9).abs() <= 1e-21, "{name} {}", point.get(name));
         }
+    }
+
+    // 20 to 80% rising and 30 to 70% falling at derate 0.5: 0.1 ns rises in 0.1 * 0.5 / 0.6 ns
+    // and falls in 0.1 * 0.5 / 0.4 ns
+    #[test]
+    fn each_edge_takes_the_span_of_its_own_direction() {
+        let close = |point: &Point, name: &str, expected: f64| assert!((point.get(name) - expected).abs() <= 1e-9 * expected, "{name} {:e}, not {expected:e}", point.get(name));
+        let mut flop = bench();
+        flop.header = header("unequal_spans.lib");
+        let arc = flop.cell.arcs[0].clone();
+        let point = ClockToQ::new(&flop, template("clock_to_q"), &arc, vec![1e-11, 0.2e-9], vec![0.5e-15, 12e-15], 0.1e-9).unwrap().point(0.2e-9, 0.5e-15);
+        close(&point, "clk_rise_ramp", 0.2e-9 * 0.5 / 0.6);
+        close(&point, "clk_fall_ramp", 0.2e-9 * 0.5 / 0.4);
+        close(&point, "data_rise_ramp", 0.1e-9 * 0.5 / 0.6);
+        close(&point, "data_fall_ramp", 0.1e-9 * 0.5 / 0.4);
+        // each half period holds the longer clock ramp, 0.25 ns, and both data ramps
+        close(&point, "period", 2.0 * (0.25e-9 + 1e-9 + 0.1e-9 * 0.5 / 0.6 + 0.1e-9 * 0.5 / 0.4 + 12e3 * 0.5e-15));
+
+        let mut latch = bench_of(LATCH);
+        latch.header = header("unequal_spans.lib");
+        let arc = latch.cell.arcs[1].clone();
+        let point = ClockToQ::new(&latch, template("data_to_q"), &arc, vec![1e-11, 0.2e-9], vec![0.5e-15, 12e-15], 0.1e-9).unwrap().point(0.2e-9, 0.5e-15);
+        close(&point, "enable_ramp", 0.1e-9 * 0.5 / 0.6);
+        close(&point, "data_rise_ramp", 0.2e-9 * 0.5 / 0.6);
+        close(&point, "data_fall_ramp", 0.2e-9 * 0.5 / 0.4);
     }
 
     // TRANSPARENT LATCH

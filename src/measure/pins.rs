@@ -8,6 +8,8 @@ use crate::results::{CapacitanceState, LeakageState, PinCapacitance};
 
 /// Settling allowed after each move of the state sequence.
 const SETTLE: f64 = 2e-9;
+/// Slew index of the edges that set the state.
+const SET_SLEW: f64 = 10e-12;
 
 /// The state in which a pin moves: the stored level and the other input's level.
 #[derive(Clone, Debug, PartialEq)]
@@ -25,12 +27,15 @@ fn level(on: bool) -> f64 {
 /// Times of the state sequence that the templates share: the clock stores the level at t1, the
 /// inputs take their side levels from t2, and the measured move comes at t3. A latch's enable
 /// passes the data from t1 instead, so where it stays high the data's side level is the stored one.
-fn timeline(bench: &Bench) -> [(&'static str, f64); 4] {
-    let ramp = bench.ramp(10e-12, true);
+/// The data's move to its side level takes the ramp of its own direction, and t3 leaves room for
+/// the longer one.
+fn timeline(bench: &Bench, stored: bool, data_side: bool) -> [(&'static str, f64); 6] {
+    let (rise, fall) = (bench.ramp(SET_SLEW, true), bench.ramp(SET_SLEW, false));
+    let data = if data_side && !stored { rise } else { fall };
     let t1 = 0.5e-9;
-    let t2 = t1 + ramp + SETTLE;
-    let t3 = t2 + 3.0 * ramp + SETTLE;
-    [("ramp", ramp), ("t1", t1), ("t2", t2), ("t3", t3)]
+    let t2 = t1 + rise + SETTLE;
+    let t3 = t2 + 2.0 * fall + rise.max(fall) + SETTLE;
+    [("set_rise", rise), ("set_fall", fall), ("set_data", data), ("t1", t1), ("t2", t2), ("t3", t3)]
 }
 
 /// Parameters of the sequence that ends with one pin's move.
@@ -40,7 +45,7 @@ fn sequence(bench: &Bench, clock: &str, moved: &Move) -> Vec<(&'static str, f64)
     } else {
         (level(moved.side), level(moved.side), level(!moved.rising), level(moved.rising))
     };
-    let mut pairs = timeline(bench).to_vec();
+    let mut pairs = timeline(bench, moved.stored, data_side > 0.5).to_vec();
     pairs.extend([
         ("stored", level(moved.stored)),
         ("clock_side", clock_side),
@@ -52,7 +57,7 @@ fn sequence(bench: &Bench, clock: &str, moved: &Move) -> Vec<(&'static str, f64)
 }
 
 fn t3(bench: &Bench) -> f64 {
-    timeline(bench)[3].1
+    timeline(bench, false, false)[5].1
 }
 
 fn loads(bench: &Bench, load: f64) -> String {
@@ -278,7 +283,7 @@ impl Leakage {
         let points = states
             .iter()
             .map(|(clock_high, data_high, stored)| {
-                let mut pairs = timeline(bench).to_vec();
+                let mut pairs = timeline(bench, *stored, *data_high).to_vec();
                 pairs.extend([
                     ("stored", level(*stored)),
                     ("clock_side", level(*clock_high)),
@@ -541,6 +546,46 @@ mod tests {
             let latch = crate::cell::Cell::load(&root, cell).unwrap().latch.is_some();
             assert_eq!((leakage_states(latch).len(), moves("C", "D", latch).len()), (states, moved), "{cell}");
         }
+    }
+
+    // 20 to 80% rising and 30 to 70% falling at derate 0.5: the 10 ps state edges rise in
+    // 10 * 0.5 / 0.6 ps and fall in 10 * 0.5 / 0.4 ps, and the measured move at 0.1 ns likewise
+    #[test]
+    fn each_edge_takes_the_span_of_its_own_direction() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
+        let cell = "sky130_fd_sc_hd__dfxtp_2";
+        let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
+        let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/unequal_spans.lib")).unwrap().header;
+        let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, cell).unwrap();
+        let description = crate::cell::Cell::load(&root, cell).unwrap();
+        let bench = Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
+        let template = |name: &str| Arc::new(Template::load(&root, name).unwrap());
+        let close = |point: &Point, name: &str, expected: f64| assert!((point.get(name) - expected).abs() <= 1e-9 * expected, "{name} {:e}, not {expected:e}: {point:?}", point.get(name));
+        let (rise, fall) = (10e-12 * 0.5 / 0.6, 10e-12 * 0.5 / 0.4);
+        let set = |point: &Point| {
+            close(point, "set_rise", rise);
+            close(point, "set_fall", fall);
+            let (stored, side) = (point.get("stored"), point.get("data_side"));
+            if stored != side {
+                close(point, "set_data", if side > stored { rise } else { fall });
+            }
+        };
+
+        let capacitance = Capacitance::new(&bench, template("pin_capacitance"), "CLK", "D", "Q", 0.1e-9, 1e-15);
+        assert_eq!(capacitance.points.len(), 16);
+        for (moved, point) in capacitance.moves.iter().zip(&capacitance.points) {
+            set(point);
+            let last = 0.1e-9 * 0.5 / if moved.rising { 0.6 } else { 0.4 };
+            close(point, "clock_ramp", last);
+            close(point, "data_ramp", last);
+        }
+        assert!(capacitance.points.iter().any(|point| point.get("stored") > point.get("data_side")));
+        assert!(capacitance.points.iter().any(|point| point.get("stored") < point.get("data_side")));
+
+        let leakage = Leakage::new(&bench, &template("leakage_state"), template("leakage"), "CLK", "D", "Q", 1e-15).unwrap();
+        assert_eq!(leakage.points.len(), 8);
+        leakage.points.iter().for_each(set);
     }
 
     #[test]

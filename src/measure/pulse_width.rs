@@ -126,7 +126,7 @@ pub struct PulseWidth {
     template: Arc<Template>,
     setup: Arc<Setup>,
     slews: Vec<f64>,
-    data_ramp: f64,
+    data_slew: f64,
     load: f64,
     vdd: f64,
     jobs: Vec<Job>,
@@ -166,7 +166,7 @@ impl PulseWidth {
             template,
             setup,
             slews: slews.clone(),
-            data_ramp: bench.ramp(data_slew, true),
+            data_slew,
             load,
             vdd: bench.vdd(),
             jobs: Vec::new(),
@@ -200,15 +200,18 @@ impl PulseWidth {
     /// A first rising edge stores the old level, the data then moves to the new one while the cell
     /// holds, and the measured pulse follows. The data holds until the end. Before a high pulse the
     /// first pulse has ended, so a latch is closed and a flop's master follows the data. Before a
-    /// low pulse the clock has stayed high, so a flop's master is closed.
+    /// low pulse the clock has stayed high, so a flop's master is closed. The data rises where the
+    /// output must.
     pub fn point(&self, width: f64, slew: f64, output_rising: bool) -> Point {
         let (rise_ramp, fall_ramp) = self.ramps(slew);
         let (rise_share, fall_share) = self.shares();
+        let (set_rise, set_fall) = self.ramps(self.data_slew);
+        let data_ramp = self.header.ramp(self.data_slew, output_rising);
         let output_time = 12e3 * self.load;
         let first = 0.2e-9;
-        let stored = first + self.data_ramp + 1e-9 + output_time;
-        let moved = if self.low { stored } else { stored + self.data_ramp + 0.5e-9 };
-        let open = moved + self.data_ramp + 0.5e-9;
+        let stored = first + set_rise + 1e-9 + output_time;
+        let moved = if self.low { stored } else { stored + set_fall + 0.5e-9 };
+        let open = moved + data_ramp + 0.5e-9;
         let shape = if self.low { dip(open, width, fall_ramp, rise_ramp, fall_share, rise_share) } else { shape(open, width, rise_ramp, fall_ramp, rise_share, fall_share) };
         let read = shape.gone + SETTLE + output_time;
         let level = |high: bool| if high { 1.0 } else { 0.0 };
@@ -218,7 +221,8 @@ impl PulseWidth {
             ("load", self.load),
             ("old", level(!output_rising)),
             ("new", level(output_rising)),
-            ("data_ramp", self.data_ramp),
+            ("set_rise", set_rise),
+            ("data_ramp", data_ramp),
             ("first", first),
             ("move", moved),
             ("open", open),
@@ -232,7 +236,7 @@ impl PulseWidth {
             ("tstep", time_step(transition_estimate(self.load).min(rise_ramp).min(fall_ramp))),
         ];
         if !self.low {
-            params.push(("close", stored));
+            params.extend([("close", stored), ("set_fall", set_fall)]);
         }
         Point::new(&params)
     }
@@ -513,11 +517,40 @@ mod tests {
             for (slew, rising) in [(0.01e-9, true), (1.5e-9, false)] {
                 let point = group.point(200e-12, slew, rising);
                 let at = |name: &str| point.get(name);
-                let edge = if pulse.level == "high" { at("close") } else { at("first") };
-                assert!(edge + at("data_ramp") + 0.5e-9 <= at("move"), "{} {}: {point:?}", pulse.pin, pulse.level);
+                let edge = if pulse.level == "high" { at("close") + at("set_fall") } else { at("first") + at("set_rise") };
+                assert!(edge + 0.5e-9 <= at("move"), "{} {}: {point:?}", pulse.pin, pulse.level);
                 assert!(at("move") + at("data_ramp") + 0.5e-9 <= at("open"), "{} {}: {point:?}", pulse.pin, pulse.level);
                 assert!(at("open") < at("top") && at("top") < at("down") && at("down") < at("gone") && at("gone") < at("read") && at("read") < at("tstop"), "{point:?}");
                 assert_eq!((at("old"), at("new")), if rising { (0.0, 1.0) } else { (1.0, 0.0) });
+            }
+        }
+    }
+
+    // 20 to 80% rising and 30 to 70% falling at derate 0.5: the first pulse and D have the 0.1 ns
+    // slew index, the measured pulse 0.2 ns, and a 2 ns pulse reaches the far rail
+    #[test]
+    fn each_edge_takes_the_span_of_its_own_direction() {
+        let spans = KitLibrary::read(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/unequal_spans.lib")).unwrap().header;
+        for (mut bench, pulse) in every_pulse() {
+            bench.header = spans.clone();
+            let group = PulseWidth::new(&bench, template(&pulse.level), &pulse, vec![0.2e-9], 0.1e-9, 1.3e-15).unwrap();
+            for rising in [true, false] {
+                let point = group.point(2e-9, 0.2e-9, rising);
+                let close = |value: f64, expected: f64, what: &str| assert!((value - expected).abs() <= 1e-9 * expected, "{} {} {what}: {value:e}, not {expected:e}", pulse.pin, pulse.level);
+                close(point.get("set_rise"), 0.1e-9 * 0.5 / 0.6, "first rise");
+                if pulse.level == "high" {
+                    close(point.get("set_fall"), 0.1e-9 * 0.5 / 0.4, "first fall");
+                }
+                close(point.get("data_ramp"), 0.1e-9 * 0.5 / if rising { 0.6 } else { 0.4 }, "data");
+                let (first, last) = (point.get("top") - point.get("open"), point.get("gone") - point.get("down"));
+                let (rise, fall) = (0.2e-9 * 0.5 / 0.6, 0.2e-9 * 0.5 / 0.4);
+                if pulse.level == "high" {
+                    close(first, rise, "pulse rise");
+                    close(last, fall, "pulse fall");
+                } else {
+                    close(first, fall, "pulse fall");
+                    close(last, rise, "pulse rise");
+                }
             }
         }
     }
@@ -528,7 +561,7 @@ mod tests {
         let group = group(&flop, &flop.cell.pulses[1], vec![0.01e-9]).unwrap();
         let deck = crate::deck::render(&group.template, &group.setup, &[group.point(200e-12, 0.01e-9, true)]).unwrap();
         assert!(!deck.contains("{{"), "{deck}");
-        assert!(deck.lines().any(|line| line.starts_with("Vclock CLK 0 pwl(0 0 {first} 0 {first+data_ramp} {vdd} {open} {vdd}")), "{deck}");
+        assert!(deck.lines().any(|line| line.starts_with("Vclock CLK 0 pwl(0 0 {first} 0 {first+set_rise} {vdd} {open} {vdd}")), "{deck}");
         let values = &group.setup.values;
         assert!(deck.contains(&format!("trig v(CLK) val={} fall=1", values["v_in_fall"])) && deck.contains(&format!("targ v(CLK) val={} rise=1", values["v_in_rise"])), "{deck}");
     }

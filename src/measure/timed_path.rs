@@ -76,13 +76,15 @@ pub struct TimedPath {
 impl TimedPath {
     /// `clock_slew` is a table index, turned into the full ramp by the library's thresholds.
     pub fn new(flop: &Bench, template: Arc<Template>, setup: Arc<Setup>, clock_slew: f64) -> TimedPath {
-        let ramp = flop.ramp(clock_slew, true);
+        let (rise, fall) = (flop.ramp(clock_slew, true), flop.ramp(clock_slew, false));
         let edge = |number: f64| START + number * PERIOD;
         let point = Point::new(&[
             ("start", START),
             ("period", PERIOD),
-            ("clk_ramp", ramp),
-            ("data_ramp", ramp),
+            ("clk_rise_ramp", rise),
+            ("clk_fall_ramp", fall),
+            ("data_rise_ramp", rise),
+            ("data_fall_ramp", fall),
             ("edge_1", edge(1.0)),
             ("edge_2", edge(2.0)),
             ("edge_3", edge(3.0)),
@@ -148,6 +150,24 @@ mod tests {
             let mut pairs = GOOD.to_vec();
             pairs[2].1 = bad;
             assert!(arrivals(&outcome(&pairs), PERIOD).is_err(), "{bad}");
+        }
+    }
+
+    // 20 to 80% rising and 30 to 70% falling at derate 0.5
+    #[test]
+    fn each_edge_takes_the_span_of_its_own_direction() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
+        let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
+        let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/unequal_spans.lib")).unwrap().header;
+        let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, FLOP).unwrap();
+        let description = crate::cell::Cell::load(&root, FLOP).unwrap();
+        let flop = Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
+        let template = Arc::new(Template::load(&root, "timed_path").unwrap());
+        let setup = flop.setup(TABLE_OPTIONS, &[]);
+        let path = TimedPath::new(&flop, template, setup, 0.1e-9);
+        for (name, expected) in [("clk_rise_ramp", 0.1e-9 * 0.5 / 0.6), ("clk_fall_ramp", 0.1e-9 * 0.5 / 0.4), ("data_rise_ramp", 0.1e-9 * 0.5 / 0.6), ("data_fall_ramp", 0.1e-9 * 0.5 / 0.4)] {
+            assert!((path.point.get(name) - expected).abs() <= 1e-9 * expected, "{name} {:e}, not {expected:e}", path.point.get(name));
         }
     }
 
