@@ -2,10 +2,13 @@ use anyhow::{Context, Result, bail};
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::options::{Options, relative};
+use crate::device_models::Set;
+use crate::findings::{self, Finding, Verdict};
+use crate::fit;
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::Axes;
-use crate::results::Results;
+use crate::options::{Options, relative};
+use crate::results::{Benches, MetaResults, Results};
 
 /// One compared entry of a delay or transition table, at a grid point the kit ships.
 #[derive(Clone, Debug)]
@@ -132,20 +135,43 @@ fn histogram(values: &[f64], title: &str, axis: &Axis) -> Result<String> {
     Ok(svg)
 }
 
+/// The report of one corner. Each section appends its part of summary.md and writes its own files;
+/// summary.md itself is written once every section has succeeded.
 pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &Path) -> Result<()> {
     std::fs::create_dir_all(folder)?;
-    let mut csv = String::from("cell,arc,table,slew_ns,load_pf,shipped,measured,error_pct\n");
-    let mut summary = format!(
-        "# Findings at {}\n\nMade by `{}` from the {} netlists with the {} device models ({}).\n\n## Clock-to-Q against the shipped tables\n\n| cell | table | entries | median error | median of absolute errors |\n|---|---|---|---|---|\n",
+    let mut summary = title(options);
+    clock_to_q(options, shipped, all, folder, &mut summary)?;
+    pin_capacitance(shipped, all, &mut summary)?;
+    leakage(shipped, all, &mut summary)?;
+    pulse_widths(shipped, all, &mut summary)?;
+    setup_and_hold(shipped, all, folder, &mut summary)?;
+    metastability(options, all, folder, &mut summary)?;
+    std::fs::write(folder.join("summary.md"), summary)?;
+    println!("wrote {}", relative(&options.root, folder));
+    Ok(())
+}
+
+// SECTIONS
+
+/// The title, and the command, netlists and device models the findings came from.
+fn title(options: &Options) -> String {
+    format!(
+        "# Findings at {}\n\nMade by `{}` from the {} netlists with the {} device models ({}).\n\n",
         options.corner.name,
         options.command("report"),
         options.netlist.name(),
         options.models.name(),
         match options.models {
-            crate::device_models::Set::Combined => "continuous, as the sign-off simulates",
-            crate::device_models::Set::Discrete => "binned, for comparison only",
+            Set::Combined => "continuous, as the sign-off simulates",
+            Set::Discrete => "binned, for comparison only",
         }
-    );
+    )
+}
+
+/// Medians a cell and table, every entry in findings.csv and the histogram of all errors.
+fn clock_to_q(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &Path, summary: &mut String) -> Result<()> {
+    summary.push_str("## Clock-to-Q against the shipped tables\n\n| cell | table | entries | median error | median of absolute errors |\n|---|---|---|---|---|\n");
+    let mut csv = String::from("cell,arc,table,slew_ns,load_pf,shipped,measured,error_pct\n");
     let mut every = Vec::new();
     for results in all {
         let entries = clock_to_q_entries(shipped, results)?;
@@ -163,7 +189,7 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     }
     let overall = median_abs(&every)?;
     writeln!(summary, "\nThe median of the absolute errors over all {} entries is {:.2}%.", every.len(), 100.0 * overall)?;
-    for results in all.iter().filter(|results| results.benches == crate::results::Benches::ClockToQ) {
+    for results in all.iter().filter(|results| results.benches == Benches::ClockToQ) {
         writeln!(summary, "\nOnly the clock-to-Q tables of {} were measured (`--benches clock-to-q`), so the sections below hold nothing of it.", results.cell)?;
     }
     println!(
@@ -173,7 +199,13 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
         options.netlist.name(),
         options.models.name()
     );
+    std::fs::write(folder.join("findings.csv"), csv)?;
+    let percent: Vec<f64> = every.iter().map(|error| 100.0 * error).collect();
+    std::fs::write(folder.join("clock_to_q_errors.svg"), histogram(&percent, &format!("clock-to-Q, {} entries", every.len()), &PERCENT)?)?;
+    Ok(())
+}
 
+fn pin_capacitance(shipped: &KitLibrary, all: &[Results], summary: &mut String) -> Result<()> {
     summary.push_str("\n## Pin capacitance\n\nOur value is the largest over the states in which the pin moves.\n\n| cell | pin | edge | shipped fF | measured fF | error |\n|---|---|---|---|---|---|\n");
     for results in all {
         for pin in &results.capacitance {
@@ -183,79 +215,81 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
             }
         }
     }
+    Ok(())
+}
+
+fn leakage(shipped: &KitLibrary, all: &[Results], summary: &mut String) -> Result<()> {
     summary.push_str("\n## Leakage\n\n| cell | state | shipped nW | measured nW | error |\n|---|---|---|---|---|\n");
     for results in all {
         let theirs = shipped.leakage(&results.cell)?;
         for state in &results.leakage {
-            let normal = |when: &str| {
-                let mut parts: Vec<&str> = when.split('&').map(str::trim).collect();
-                parts.sort();
-                parts.join("&")
-            };
-            match theirs.iter().find(|(when, _)| normal(when) == normal(&state.when)) {
+            match theirs.iter().find(|(when, _)| same_state(when, &state.when)) {
                 Some((_, watts)) => writeln!(summary, "| {} | {} | {:.4} | {:.4} | {:+.1}% |", results.cell, state.when, watts * 1e9, state.power * 1e9, 100.0 * (state.power / watts - 1.0))?,
                 None => writeln!(summary, "| {} | {} | not shipped | {:.4} | |", results.cell, state.when, state.power * 1e9)?,
             }
         }
     }
-    // PULSE WIDTHS
-    if all.iter().any(|results| !results.pulses.is_empty()) {
-        summary.push_str("\n## Pulse width\n\nOur value is the shortest pulse, between its 50% crossings, after which the output keeps the new level that the data took before the pulse, the larger of the two levels stored. A low pulse of a flop clock ends with the rising edge that stores.\n\n| cell | pin | level | slew ns | shipped ps | measured ps |\n|---|---|---|---|---|---|\n");
-        for results in all {
-            for pulse in &results.pulses {
-                let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
-                let theirs = shipped.table(&results.cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, crate::liberty::Axes::Related)?.table;
-                for (slew, row) in theirs.index_1.iter().zip(&theirs.values) {
-                    let ours = pulse.table.at(*slew, 0.0).with_context(|| format!("{} {}: the kit's slew {slew:e} lies outside our grid", results.cell, pulse.pin))?;
-                    writeln!(summary, "| {} | {} | {} | {:.3} | {:.2} | {:.2} |", results.cell, pulse.pin, pulse.level, slew * 1e9, row[0] * 1e12, ours * 1e12)?;
-                }
+    Ok(())
+}
+
+/// Two `when` conditions of a leakage state are the same whatever the order and spacing of their terms.
+fn same_state(first: &str, second: &str) -> bool {
+    fn terms(when: &str) -> Vec<&str> {
+        let mut parts: Vec<&str> = when.split('&').map(str::trim).collect();
+        parts.sort();
+        parts
+    }
+    terms(first) == terms(second)
+}
+
+/// Written only where some cell has a pulse width, at the kit's slews.
+fn pulse_widths(shipped: &KitLibrary, all: &[Results], summary: &mut String) -> Result<()> {
+    if all.iter().all(|results| results.pulses.is_empty()) {
+        return Ok(());
+    }
+    summary.push_str("\n## Pulse width\n\nOur value is the shortest pulse, between its 50% crossings, after which the output keeps the new level that the data took before the pulse, the larger of the two levels stored. A low pulse of a flop clock ends with the rising edge that stores.\n\n| cell | pin | level | slew ns | shipped ps | measured ps |\n|---|---|---|---|---|---|\n");
+    for results in all {
+        for pulse in &results.pulses {
+            let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
+            let theirs = shipped.table(&results.cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, Axes::Related)?.table;
+            for (slew, row) in theirs.index_1.iter().zip(&theirs.values) {
+                let ours = pulse.table.at(*slew, 0.0).with_context(|| format!("{} {}: the kit's slew {slew:e} lies outside our grid", results.cell, pulse.pin))?;
+                writeln!(summary, "| {} | {} | {} | {:.3} | {:.2} | {:.2} |", results.cell, pulse.pin, pulse.level, slew * 1e9, row[0] * 1e12, ours * 1e12)?;
             }
         }
     }
+    Ok(())
+}
 
-    // CONSTRAINTS
+/// Verdicts an arc, the misses, constraint_findings.csv, a histogram of differences a class and
+/// the offset sweep of each edge.
+fn setup_and_hold(shipped: &KitLibrary, all: &[Results], folder: &Path, summary: &mut String) -> Result<()> {
     let mut classes: Vec<&'static str> = Vec::new();
     for results in all {
         for table in &results.constraints {
-            let class = crate::findings::class(&table.timing_type);
+            let class = findings::class(&table.timing_type);
             if !classes.contains(&class) {
                 classes.push(class);
             }
         }
     }
-    let figure = |_: &str| crate::findings::CLASS_FIGURE;
-    let mut constraint_csv = String::from("cell,arc,clock_slew_ns,data_slew_ns,shipped_ps,ours_ps,difference_ps,criterion,pass_fail_ps,q_load_pf,verdict\n");
+    let figure = |_: &str| findings::CLASS_FIGURE;
+    let mut csv = String::from("cell,arc,clock_slew_ns,data_slew_ns,shipped_ps,ours_ps,difference_ps,criterion,pass_fail_ps,q_load_pf,verdict\n");
     let mut misses = Vec::new();
     let mut differences: Vec<(&'static str, Vec<f64>)> = classes.iter().map(|class| (*class, Vec::new())).collect();
     summary.push_str("\n## Setup and hold against the shipped tables\n\nOur value is the pushout criterion (the delay at most 10% over its settled value) where the capture is an output edge, and the disturbance criterion where the output holds. A shipped value is trusted when it lies within the figure of its class of ours, either way.\n\n| class | figure ps | set by |\n|---|---|---|\n");
     for class in &classes {
-        writeln!(summary, "| {class} | {:.1} | the finer-bisection gate of `imsettle verify`, which holds each grid value of ours within it against a separate bisection to 0.01 ps at reltol=1e-5 |", crate::findings::CLASS_FIGURE * 1e12)?;
+        writeln!(summary, "| {class} | {:.1} | the finer-bisection gate of `imsettle verify`, which holds each grid value of ours within it against a separate bisection to 0.01 ps at reltol=1e-5 |", findings::CLASS_FIGURE * 1e12)?;
     }
     summary.push_str("\n| cell | arc | points | trusted | optimistic | pessimistic | largest difference ps |\n|---|---|---|---|---|---|---|\n");
     for results in all {
-        let findings = crate::findings::constraint_findings(shipped, results, &figure)?;
-        let mut arcs: Vec<&str> = findings.iter().map(|finding| finding.arc.as_str()).collect();
-        arcs.dedup();
-        for arc in arcs {
-            let mine: Vec<&crate::findings::Finding> = findings.iter().filter(|finding| finding.arc == arc).collect();
-            let count = |verdict: crate::findings::Verdict| mine.iter().filter(|finding| finding.verdict == verdict).count();
-            let largest = largest_by_size(&mine.iter().map(|finding| finding.shipped - finding.second).collect::<Vec<_>>())?;
-            writeln!(
-                summary,
-                "| {} | {arc} | {} | {} | {} | {} | {:+.1} |",
-                results.cell,
-                mine.len(),
-                count(crate::findings::Verdict::Trusted),
-                count(crate::findings::Verdict::Optimistic),
-                count(crate::findings::Verdict::Pessimistic),
-                largest * 1e12
-            )?;
-        }
-        for finding in &findings {
+        let found = findings::constraint_findings(shipped, results, &figure)?;
+        verdict_rows(&results.cell, &found, summary)?;
+        for finding in &found {
             let (_, list) = differences.iter_mut().find(|(class, _)| *class == finding.class).context("a finding of no measured class")?;
             list.push((finding.shipped - finding.second) * 1e12);
             writeln!(
-                constraint_csv,
+                csv,
                 "{},{},{:.4},{:.4},{:.2},{:.2},{:+.2},{},{:.2},{:.5},{}",
                 finding.cell,
                 finding.arc,
@@ -269,21 +303,11 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
                 finding.load * 1e12,
                 finding.verdict.name()
             )?;
-            if finding.verdict != crate::findings::Verdict::Trusted {
+            if finding.verdict != Verdict::Trusted {
                 misses.push(format!("- {} {} at clock slew {:.3} ns, data slew {:.3} ns: shipped {:.1} ps, ours {:.1} ps ({})", finding.cell, finding.arc, finding.clock_slew * 1e9, finding.data_slew * 1e9, finding.shipped * 1e12, finding.second * 1e12, finding.verdict.name()));
             }
         }
-
-        // OFFSET SWEEPS
-        for name in ["rise_constraint", "fall_constraint"] {
-            let setup = results.constraints.iter().find(|table| table.table == name && table.timing_type.starts_with("setup"));
-            let hold = results.constraints.iter().find(|table| table.table == name && table.timing_type.starts_with("hold"));
-            if let (Some(setup), Some(hold)) = (setup, hold) {
-                let file = format!("{}_{}_sweep.svg", crate::kit::short_name(&results.cell), setup.pin);
-                let file = if name == "rise_constraint" { file.replace("_sweep", "_rise_sweep") } else { file.replace("_sweep", "_fall_sweep") };
-                std::fs::write(folder.join(&file), crate::findings::sweep_plot(&results.cell, setup, hold)?)?;
-            }
-        }
+        offset_sweeps(results, folder)?;
     }
     if classes.is_empty() {
         summary.push_str("\nNo constraint was measured for these cells.\n");
@@ -298,17 +322,60 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
             writeln!(summary, "{line}")?;
         }
     }
-    // METASTABILITY
+    std::fs::write(folder.join("constraint_findings.csv"), csv)?;
+    Ok(())
+}
+
+/// One row an arc of the cell, in the order of the findings.
+fn verdict_rows(cell: &str, found: &[Finding], summary: &mut String) -> Result<()> {
+    let mut arcs: Vec<&str> = found.iter().map(|finding| finding.arc.as_str()).collect();
+    arcs.dedup();
+    for arc in arcs {
+        let mine: Vec<&Finding> = found.iter().filter(|finding| finding.arc == arc).collect();
+        let count = |verdict: Verdict| mine.iter().filter(|finding| finding.verdict == verdict).count();
+        let largest = largest_by_size(&mine.iter().map(|finding| finding.shipped - finding.second).collect::<Vec<_>>())?;
+        writeln!(
+            summary,
+            "| {cell} | {arc} | {} | {} | {} | {} | {:+.1} |",
+            mine.len(),
+            count(Verdict::Trusted),
+            count(Verdict::Optimistic),
+            count(Verdict::Pessimistic),
+            largest * 1e12
+        )?;
+    }
+    Ok(())
+}
+
+/// A plot of clock-to-Q against the offset for each edge of the data pin with both a setup and a
+/// hold table.
+fn offset_sweeps(results: &Results, folder: &Path) -> Result<()> {
+    for name in ["rise_constraint", "fall_constraint"] {
+        let setup = results.constraints.iter().find(|table| table.table == name && table.timing_type.starts_with("setup"));
+        let hold = results.constraints.iter().find(|table| table.table == name && table.timing_type.starts_with("hold"));
+        if let (Some(setup), Some(hold)) = (setup, hold) {
+            let file = format!("{}_{}_sweep.svg", crate::kit::short_name(&results.cell), setup.pin);
+            let file = if name == "rise_constraint" { file.replace("_sweep", "_rise_sweep") } else { file.replace("_sweep", "_fall_sweep") };
+            std::fs::write(folder.join(&file), findings::sweep_plot(&results.cell, setup, hold)?)?;
+        }
+    }
+    Ok(())
+}
+
+/// The fitted model of each data edge with its plot, MTBF against the settling time and
+/// metastability.csv. A cell is left out when only its clock-to-Q tables were measured, or when it
+/// has neither metastability results nor a setup table.
+fn metastability(options: &Options, all: &[Results], folder: &Path, summary: &mut String) -> Result<()> {
     let mut rows = Vec::new();
     for results in all {
         let netlist = options.netlist(&results.cell)?;
         let meta_path = crate::results::meta_path(&options.build(), &options.corner.name, &results.cell);
-        if results.benches == crate::results::Benches::ClockToQ || (!meta_path.exists() && results.constraints.iter().all(|table| !table.timing_type.starts_with("setup"))) {
+        if results.benches == Benches::ClockToQ || (!meta_path.exists() && results.constraints.iter().all(|table| !table.timing_type.starts_with("setup"))) {
             continue;
         }
-        let meta = crate::results::MetaResults::read_for(&meta_path, &netlist, options.models)?;
+        let meta = MetaResults::read_for(&meta_path, &netlist, options.models)?;
         let fo4 = options.fo4()?;
-        for (row, edge) in crate::model::metastability_rows(&meta, fo4.fo4.fo4)?.into_iter().zip(crate::fit::EDGES) {
+        for (row, edge) in crate::model::metastability_rows(&meta, fo4.fo4.fo4)?.into_iter().zip(fit::EDGES) {
             let sweep = meta.sweep(edge)?;
             let (points, _) = sweep.fit_points()?;
             let fitted = sweep.fit()?;
@@ -319,38 +386,30 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     }
     if rows.is_empty() {
         summary.push_str("\nNo metastability was measured for these cells.\n");
-    } else {
-        summary.push_str("\n## Metastability\n\ntau and T0 come from the steepest window of five points on the semi-log plot of clock-to-Q against the distance from the metastable point, among the points pushed out by more than 10%. MTBF is that of a two-flop synchronizer at a 300 MHz clock and 150 MHz data, with S the clock period less the pushout setup of the same cell at the same slews.\n\n| cell | edge | t_m ps | tau ps | T0 s | window s | S ns | MTBF s | FO4 ps | K = tau/FO4 |\n|---|---|---|---|---|---|---|---|---|---|\n");
-        for row in &rows {
-            writeln!(
-                summary,
-                "| {} | {} | {:.4} | {:.3} | {:.4e} | {:.0e} to {:.0e} | {:.4} | {:.4e} | {:.2} | {:.4} |",
-                row.cell, row.edge, row.metastable_point * 1e12, row.tau * 1e12, row.t0, row.window_low, row.window_high, row.settling * 1e9, row.mtbf, row.fo4 * 1e12, row.k
-            )?;
-        }
-        summary.push_str("\nMTBF against the settling time S:\n\n| cell | edge |");
-        let settlings: Vec<f64> = (1..=8).map(|k| crate::kit::shift(k as f64 * 0.5, -9)).collect();
-        for settling in &settlings {
-            write!(summary, " {:.1} ns |", settling * 1e9)?;
-        }
-        writeln!(summary, "\n|---|---|{}", "---|".repeat(settlings.len()))?;
-        for row in &rows {
-            write!(summary, "| {} | {} |", row.cell, row.edge)?;
-            for (_, mtbf) in crate::fit::mtbf_table(row.tau, row.t0, &settlings, crate::fit::CLOCK, crate::fit::DATA)? {
-                write!(summary, " {mtbf:.3e} |")?;
-            }
-            summary.push('\n');
-        }
-        crate::fit::write_csv(&folder.join("metastability.csv"), &rows)?;
+        return Ok(());
     }
-    std::fs::write(folder.join("constraint_findings.csv"), constraint_csv)?;
-
-    std::fs::write(folder.join("findings.csv"), csv)?;
-    std::fs::write(folder.join("summary.md"), summary)?;
-    let percent: Vec<f64> = every.iter().map(|error| 100.0 * error).collect();
-    std::fs::write(folder.join("clock_to_q_errors.svg"), histogram(&percent, &format!("clock-to-Q, {} entries", every.len()), &PERCENT)?)?;
-    println!("wrote {}", relative(&options.root, folder));
-    Ok(())
+    summary.push_str("\n## Metastability\n\ntau and T0 come from the steepest window of five points on the semi-log plot of clock-to-Q against the distance from the metastable point, among the points pushed out by more than 10%. MTBF is that of a two-flop synchronizer at a 300 MHz clock and 150 MHz data, with S the clock period less the pushout setup of the same cell at the same slews.\n\n| cell | edge | t_m ps | tau ps | T0 s | window s | S ns | MTBF s | FO4 ps | K = tau/FO4 |\n|---|---|---|---|---|---|---|---|---|---|\n");
+    for row in &rows {
+        writeln!(
+            summary,
+            "| {} | {} | {:.4} | {:.3} | {:.4e} | {:.0e} to {:.0e} | {:.4} | {:.4e} | {:.2} | {:.4} |",
+            row.cell, row.edge, row.metastable_point * 1e12, row.tau * 1e12, row.t0, row.window_low, row.window_high, row.settling * 1e9, row.mtbf, row.fo4 * 1e12, row.k
+        )?;
+    }
+    summary.push_str("\nMTBF against the settling time S:\n\n| cell | edge |");
+    let settlings: Vec<f64> = (1..=8).map(|k| crate::kit::shift(k as f64 * 0.5, -9)).collect();
+    for settling in &settlings {
+        write!(summary, " {:.1} ns |", settling * 1e9)?;
+    }
+    writeln!(summary, "\n|---|---|{}", "---|".repeat(settlings.len()))?;
+    for row in &rows {
+        write!(summary, "| {} | {} |", row.cell, row.edge)?;
+        for (_, mtbf) in fit::mtbf_table(row.tau, row.t0, &settlings, fit::CLOCK, fit::DATA)? {
+            write!(summary, " {mtbf:.3e} |")?;
+        }
+        summary.push('\n');
+    }
+    fit::write_csv(&folder.join("metastability.csv"), &rows)
 }
 
 #[cfg(test)]
@@ -379,6 +438,15 @@ mod tests {
         assert_eq!(largest_by_size(&[-2.0, 3.0]).unwrap(), 3.0);
         assert!(largest_by_size(&[]).is_err());
         assert!(largest_by_size(&[1.0, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn a_leakage_state_matches_in_any_order_of_its_terms() {
+        assert!(same_state("CLK&!D&Q", "Q & !D & CLK"));
+        assert!(same_state("!D & CLK", "CLK&!D"));
+        assert!(!same_state("CLK&D&Q", "CLK&!D&Q"));
+        assert!(!same_state("CLK&D", "CLK&D&Q"));
+        assert!(!same_state("CLK&D&Q", "CLK&D"));
     }
 
     #[test]
