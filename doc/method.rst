@@ -368,8 +368,13 @@ Mapping
 The written libraries must map with Yosys. ``yosys/map.tcl`` elaborates a design without abc
 (``proc``, ``flatten``, ``opt_clean``, ``simplemap``) and maps its registers with one ``dfflibmap``
 over every library given. Yosys stops with "cannot be legalized" when no library holds a cell for a
-register, so a library of a latch alone cannot map a flop. The synchronizer is therefore mapped with
-every written library of the corner read together.
+register, so a library of a latch alone cannot map a flop. Every design is therefore mapped with
+every library of the corner read together. These are the library just built for each cell of the run
+and the committed one under ``liberty/CORNER/`` for every other cell, so every design of the table
+below is mapped whatever cells the run names. A design whose cell has no library fails, as does a
+library whose header names another netlist than the one now held for its cell, or another model set
+than the run's. A run of plain netlists or discrete models therefore fails on any committed library
+it reads.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +407,8 @@ the data arrival, relative to ngspice. The design ``tcl/paths.v`` chains two dfx
 U2.D), passes U2.Q through the latch L1 (dlxtp_1, GATE held high) and ends at the D of a third
 dfxtp_2, U3. All three flops are on CLK.
 
-``tcl/paths.tcl`` reads every written library of the corner, links the design and propagates the
+``tcl/paths.tcl`` reads the libraries of the corner chosen as for the mapping, in which dfxtp_2 and
+dlxtp_1 must both have one, built or committed. It links the design and propagates the
 clock over ideal wires, with no wire load, parasitics or ``set_load``, so each output sees only the
 pin capacitance of the next input. GATE is set to 1 by case analysis. The clock's input transition is
 the fourth slew of the kit's clock axis of dfxtp_2 (0.122 ns at tt). It is a grid value, so that both

@@ -9,6 +9,7 @@ pub mod findings;
 pub mod fit;
 pub mod interrupt;
 pub mod kit;
+pub mod libraries;
 pub mod liberty;
 pub mod mapping;
 pub mod measure;

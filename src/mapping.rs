@@ -4,16 +4,21 @@ use std::process::{Command, Stdio};
 
 pub const SCRIPT: &str = "yosys/map.tcl";
 
-/// A design of the mapping gate, with the number of registers that Yosys must find in it.
+/// A design of the mapping gate, with the number of registers that Yosys must find in it and the
+/// cell that each of them must become.
 #[derive(Debug, Clone, Copy)]
 pub struct Design {
     pub source: &'static str,
     pub top: &'static str,
     pub registers: usize,
+    pub cell: &'static str,
 }
 
-pub const SYNCHRONIZER: Design = Design { source: "yosys/synchronizer.v", top: "synchronizer", registers: 2 };
-pub const LATCH: Design = Design { source: "yosys/latch.v", top: "latch", registers: 1 };
+pub const SYNCHRONIZER: Design = Design { source: "yosys/synchronizer.v", top: "synchronizer", registers: 2, cell: "sky130_fd_sc_hd__dfxtp_2" };
+pub const LATCH: Design = Design { source: "yosys/latch.v", top: "latch", registers: 1, cell: "sky130_fd_sc_hd__dlxtp_1" };
+
+/// Every design that verify maps, whatever cells the run names.
+pub const DESIGNS: [Design; 2] = [SYNCHRONIZER, LATCH];
 
 /// One register of the design: its internal cell before mapping and the cell it became.
 #[derive(Debug, Clone, PartialEq)]
@@ -25,27 +30,10 @@ pub struct Register {
     pub pass: bool,
 }
 
-/// Every written library of a corner, in name order.
-pub fn libraries(folder: &Path) -> Result<Vec<PathBuf>> {
-    let entries = std::fs::read_dir(folder).with_context(|| format!("{}: cannot list the libraries of the corner", folder.display()))?;
-    let mut found = Vec::new();
-    for entry in entries {
-        let path = entry.with_context(|| format!("{}: cannot list the libraries of the corner", folder.display()))?.path();
-        if path.extension().is_some_and(|extension| extension == "lib") {
-            found.push(path);
-        }
-    }
-    if found.is_empty() {
-        bail!("{}: no Liberty file to map onto", folder.display());
-    }
-    found.sort();
-    Ok(found)
-}
-
 /// Maps a design onto the libraries read together with Yosys, and tells for each register whether
-/// it became the expected cell. A run that fails, prints anything unparsed or leaves a storage
+/// it became the design's cell. A run that fails, prints anything unparsed or leaves a storage
 /// cell unmapped is an error.
-pub fn map(root: &Path, design: &Design, libraries: &[PathBuf], expected: &str) -> Result<Vec<Register>> {
+pub fn map(root: &Path, design: &Design, libraries: &[PathBuf]) -> Result<Vec<Register>> {
     if libraries.is_empty() {
         bail!("{}: no Liberty file to map onto", design.source);
     }
@@ -76,7 +64,7 @@ pub fn map(root: &Path, design: &Design, libraries: &[PathBuf], expected: &str) 
         bail!("{}: Yosys stopped with {status} mapping onto {}: {said}; registers before mapping: {}", design.source, names(libraries), registers_before(&stdout));
     }
 
-    let registers = parse(&stdout, expected).with_context(|| format!("{}: Yosys mapping onto {}", design.source, names(libraries)))?;
+    let registers = parse(&stdout, design.cell).with_context(|| format!("{}: Yosys mapping onto {}", design.source, names(libraries)))?;
     if registers.len() != design.registers {
         bail!("{}: Yosys found {} registers, the design holds {}", design.source, registers.len(), design.registers);
     }
@@ -246,18 +234,5 @@ mod tests {
     #[test]
     fn a_design_without_registers_fails() {
         assert!(parse("cell a $_NOT_\ndone 0 1 0\n", DFXTP_2).unwrap_err().to_string().contains("no register"));
-    }
-
-    #[test]
-    fn a_missing_library_folder_or_an_empty_one_fails() {
-        let folder = std::env::temp_dir().join(format!("imsettle-mapping-{}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        assert!(libraries(&folder).is_err());
-        std::fs::write(folder.join("b.lib"), "").unwrap();
-        std::fs::write(folder.join("a.lib"), "").unwrap();
-        std::fs::write(folder.join("notes.txt"), "").unwrap();
-        assert_eq!(libraries(&folder).unwrap(), [folder.join("a.lib"), folder.join("b.lib")]);
-        assert!(libraries(&folder.join("nokit")).is_err());
-        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

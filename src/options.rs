@@ -6,6 +6,7 @@ use crate::corner::{self, Corner};
 use crate::device_models;
 use crate::engine::{Cache, Engine, Ngspice};
 use crate::kit::{self, Kit, liberty::KitLibrary};
+use crate::libraries::{self, CornerLibraries};
 use crate::measure::Bench;
 use crate::netlist::{Kind, Netlist};
 use crate::progress;
@@ -52,7 +53,20 @@ impl Options {
     }
 
     pub fn library(&self, cell: &str) -> PathBuf {
-        self.build().join("lib").join(&self.corner.name).join(format!("{cell}.lib"))
+        self.built_libraries().join(format!("{cell}.lib"))
+    }
+
+    fn built_libraries(&self) -> PathBuf {
+        self.build().join("lib").join(&self.corner.name)
+    }
+
+    /// The libraries that the mapping and timed paths read: the built ones of the cells of the run
+    /// and the committed ones of every other cell, each from the netlist the project now holds for
+    /// its cell and the models of the run.
+    pub fn corner_libraries(&self) -> Result<CornerLibraries> {
+        let chosen = CornerLibraries::choose(&self.built_libraries(), &libraries::committed(&self.root, &self.corner.name), &self.cells)?;
+        chosen.check_headers(|cell| self.netlist(cell), self.models)?;
+        Ok(chosen)
     }
 
     /// The metastability model of the cells of a model run.

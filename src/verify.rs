@@ -87,7 +87,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         // one left out is checked on its grid against the measured values.
         if let (true, Some(results)) = (wanted("finer_bisection"), &results) {
             let library = options.library(cell);
-            check_library_header(&library, netlist.kind.name(), &netlist.hash, options.models)?;
+            crate::libraries::check_header(&library, netlist.kind.name(), &netlist.hash, options.models)?;
             let written = crate::kit::liberty::KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))?;
             for table in &results.constraints {
                 let description = bench.cell.constraints.iter().find(|c| c.pin == table.pin && c.related_pin == table.related_pin && c.timing_type == table.timing_type).with_context(|| format!("{cell}: the description has no constraint {} of {}", table.timing_type, table.pin))?;
@@ -138,16 +138,15 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     }
 
     // MAPPING
-    // The synchronizer is mapped with every written library of the corner read together, because
-    // Yosys stops on a library that holds only a latch. The latch design needs the written latch.
+    // Every design is mapped with every library of the corner read together, because Yosys stops on
+    // a library that holds only a latch.
     if wanted("mapping") {
-        let libraries = crate::mapping::libraries(&options.build().join("lib").join(&options.corner.name))?;
-        let written = |cell: &str| libraries.iter().any(|path| path.file_stem().is_some_and(|stem| stem == cell));
-        for (design, cell) in [(&crate::mapping::SYNCHRONIZER, "sky130_fd_sc_hd__dfxtp_2"), (&crate::mapping::LATCH, "sky130_fd_sc_hd__dlxtp_1")] {
-            if !written(cell) {
-                continue;
-            }
-            for register in crate::mapping::map(&options.root, design, &libraries, cell)? {
+        let corner = options.corner_libraries()?;
+        for design in &crate::mapping::DESIGNS {
+            corner.of(design.cell, &format!("{} ({})", design.source, design.top))?;
+        }
+        for design in &crate::mapping::DESIGNS {
+            for register in crate::mapping::map(&options.root, design, &corner.paths())? {
                 rows.push(Row {
                     check: "mapping".into(),
                     item: format!("{} {} ({}) to {}", design.top, register.instance, register.net, register.after),
@@ -256,16 +255,15 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     Ok((engine.stats.transients, engine.stats.cached))
 }
 
-/// OpenSTA's arrivals on every written library of the corner, and the bench of the same path. Both
-/// cells must be written from the netlists that the bench simulates.
+/// OpenSTA's arrivals on every library of the corner, and the bench of the same path. Both cells
+/// need a library, built or committed, from the netlists that the bench simulates.
 fn timed_paths(options: &Options, shipped: &KitLibrary) -> Result<(Vec<Arrival>, TimedPath)> {
+    let corner = options.corner_libraries()?;
+    for cell in [timed_path::FLOP, timed_path::LATCH] {
+        corner.of(cell, "the timed paths")?;
+    }
     let flop = options.bench(shipped, timed_path::FLOP)?;
     let latch = options.bench(shipped, timed_path::LATCH)?;
-    for bench in [&flop, &latch] {
-        check_library_header(&options.library(&bench.cell.name), bench.netlist.kind.name(), &bench.netlist.hash, options.models)
-            .with_context(|| format!("the timed paths need the libraries of {} and {}", timed_path::FLOP, timed_path::LATCH))?;
-    }
-    let libraries = crate::mapping::libraries(&options.build().join("lib").join(&options.corner.name))?;
 
     // CLOCK SLEW FROM THE KIT'S GRID
     let arc = flop.cell.arcs.first().with_context(|| format!("{} lists no clock arc", timed_path::FLOP))?;
@@ -273,7 +271,7 @@ fn timed_paths(options: &Options, shipped: &KitLibrary) -> Result<(Vec<Arrival>,
     let clock_slew = *grid.index_1.get(timed_path::CLOCK_SLEW_INDEX).with_context(|| format!("{}: the clock slew axis has {} entries", timed_path::FLOP, grid.index_1.len()))?;
 
     let folder = options.build().join("verify").join(&options.corner.name);
-    let sta = crate::paths::run(&options.root, &libraries, clock_slew, timed_path::PERIOD, &folder)?;
+    let sta = crate::paths::run(&options.root, &corner.paths(), clock_slew, timed_path::PERIOD, &folder)?;
     let template = Arc::new(Template::load(&options.root, "timed_path")?);
     let setup = timed_path::setup(&flop, &latch)?;
     Ok((sta, TimedPath::new(&flop, template, setup, clock_slew)))
@@ -334,38 +332,9 @@ pub fn mtbf_rows(root: &Path, csv: &Path) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
-/// The written library must name the netlist and the model set that the results came from.
-pub fn check_library_header(path: &Path, kind: &str, hash: &str, models: crate::device_models::Set) -> Result<()> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("{}: no library; run imsettle model first", path.display()))?;
-    let head: String = text.lines().take(12).collect::<Vec<_>>().join("\n");
-    if !head.contains(hash) || !head.contains(kind) {
-        bail!("{}: the header names another netlist than the {kind} one with hash {}; rerun imsettle model", path.display(), &hash[..12.min(hash.len())]);
-    }
-    if !head.contains(&format!("models: {}", models.name())) {
-        bail!("{}: the header names no {} models; rerun imsettle model with --models {}", path.display(), models.name(), models.name());
-    }
-    Ok(())
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::device_models::Set;
-
-    #[test]
-    fn a_header_of_another_netlist_is_refused() {
-        let folder = std::env::temp_dir().join(format!("imsettle-verify-{}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let path = folder.join("x.lib");
-        std::fs::write(&path, "/* models: combined\n   netlist extracted sha256 abcdef0123456789 */\nlibrary (x) {\n}\n").unwrap();
-        assert!(check_library_header(&path, "extracted", "abcdef0123456789", Set::Combined).is_ok());
-        assert!(check_library_header(&path, "plain", "abcdef0123456789", Set::Combined).is_err());
-        assert!(check_library_header(&path, "extracted", "abcdef0123456780", Set::Combined).is_err());
-        assert!(check_library_header(&path, "extracted", "abcdef0123456789", Set::Discrete).is_err());
-        assert!(check_library_header(&folder.join("missing.lib"), "extracted", "abc", Set::Combined).is_err());
-        std::fs::write(&path, "/* netlist extracted sha256 abcdef0123456789 */\nlibrary (x) {\n}\n").unwrap();
-        assert!(check_library_header(&path, "extracted", "abcdef0123456789", Set::Combined).is_err());
-    }
 
     #[test]
     fn resistor_delays_give_the_ratio() {

@@ -1,16 +1,21 @@
 use std::path::{Path, PathBuf};
 
+use imsettle::device_models::Set;
+use imsettle::kit::Kit;
+use imsettle::libraries::{self, CornerLibraries};
 use imsettle::mapping::{self, LATCH, SYNCHRONIZER};
+use imsettle::netlist::{Kind, Netlist};
 
 const DFXTP_2: &str = "sky130_fd_sc_hd__dfxtp_2";
 const DLXTP_1: &str = "sky130_fd_sc_hd__dlxtp_1";
+const CORNER: &str = "tt_025C_1v80";
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
 fn committed(root: &Path) -> Vec<PathBuf> {
-    mapping::libraries(&root.join("liberty/tt_025C_1v80")).unwrap()
+    libraries::in_folder(&libraries::committed(root, CORNER)).unwrap()
 }
 
 fn case(root: &Path, name: &str) -> PathBuf {
@@ -20,7 +25,7 @@ fn case(root: &Path, name: &str) -> PathBuf {
 #[test]
 fn synchronizer_maps_both_flops_to_dfxtp_2() {
     let root = root();
-    let registers = mapping::map(&root, &SYNCHRONIZER, &committed(&root), DFXTP_2).unwrap();
+    let registers = mapping::map(&root, &SYNCHRONIZER, &committed(&root)).unwrap();
     let mut nets: Vec<&str> = registers.iter().map(|register| register.net.as_str()).collect();
     nets.sort();
     assert_eq!(nets, ["meta", "sync_out"]);
@@ -32,7 +37,7 @@ fn latch_maps_to_dlxtp_1_with_the_corner_read_together() {
     let root = root();
     let mut libraries = committed(&root);
     libraries.push(case(&root, "dlxtp_1.lib"));
-    let registers = mapping::map(&root, &LATCH, &libraries, DLXTP_1).unwrap();
+    let registers = mapping::map(&root, &LATCH, &libraries).unwrap();
     assert_eq!(registers.len(), 1);
     assert_eq!((registers[0].net.as_str(), registers[0].before.as_str(), registers[0].after.as_str()), ("q", "$_DLATCH_P_", DLXTP_1));
     assert!(registers[0].pass);
@@ -43,14 +48,14 @@ fn latch_without_a_latch_cell_fails_naming_it() {
     let root = root();
     let flops: Vec<PathBuf> = committed(&root).into_iter().filter(|library| !library.to_string_lossy().contains("dlxtp")).collect();
     assert!(!flops.is_empty());
-    let error = format!("{:#}", mapping::map(&root, &LATCH, &flops, DLXTP_1).unwrap_err());
+    let error = format!("{:#}", mapping::map(&root, &LATCH, &flops).unwrap_err());
     assert!(error.contains("$_DLATCH_P_") && error.contains("net q"), "{error}");
 }
 
 #[test]
 fn synchronizer_with_only_a_latch_library_fails() {
     let root = root();
-    let error = format!("{:#}", mapping::map(&root, &SYNCHRONIZER, &[case(&root, "dlxtp_1.lib")], DFXTP_2).unwrap_err());
+    let error = format!("{:#}", mapping::map(&root, &SYNCHRONIZER, &[case(&root, "dlxtp_1.lib")]).unwrap_err());
     assert!(error.contains("$_DFF_P_") && error.contains("net meta") && error.contains("net sync_out"), "{error}");
 }
 
@@ -59,7 +64,7 @@ fn a_smaller_plain_flop_takes_the_synchronizer_and_misses() {
     let root = root();
     let mut libraries = committed(&root);
     libraries.push(case(&root, "small_flop.lib"));
-    let registers = mapping::map(&root, &SYNCHRONIZER, &libraries, DFXTP_2).unwrap();
+    let registers = mapping::map(&root, &SYNCHRONIZER, &libraries).unwrap();
     assert_eq!(registers.len(), 2);
     assert!(registers.iter().all(|register| !register.pass && register.after == "small_flop"), "{registers:?}");
 }
@@ -67,6 +72,29 @@ fn a_smaller_plain_flop_takes_the_synchronizer_and_misses() {
 #[test]
 fn a_missing_library_fails_before_yosys_runs() {
     let root = root();
-    let error = format!("{:#}", mapping::map(&root, &SYNCHRONIZER, &[case(&root, "nokit.lib")], DFXTP_2).unwrap_err());
+    let error = format!("{:#}", mapping::map(&root, &SYNCHRONIZER, &[case(&root, "nokit.lib")]).unwrap_err());
     assert!(error.contains("nokit.lib"), "{error}");
+}
+
+/// A run of dfxtp_2 alone: its built library (here a copy of the committed one) shadows the committed
+/// dfxtp_2, and the latch design maps onto the committed dlxtp_1.
+#[test]
+fn latch_of_a_run_of_dfxtp_2_alone_maps_onto_the_committed_dlxtp_1() {
+    let root = root();
+    let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
+    let committed = libraries::committed(&root, CORNER);
+    let built = std::env::temp_dir().join(format!("imsettle-mapping-built-{}", std::process::id()));
+    std::fs::create_dir_all(&built).unwrap();
+    std::fs::copy(committed.join(format!("{DFXTP_2}.lib")), built.join(format!("{DFXTP_2}.lib"))).unwrap();
+
+    let corner = CornerLibraries::choose(&built, &committed, &[DFXTP_2.to_string()]).unwrap();
+    corner.check_headers(|cell| Netlist::locate(&root, &kit, Kind::Extracted, cell), Set::Combined).unwrap();
+    assert_eq!(corner.of(DFXTP_2, "synchronizer").unwrap().path, built.join(format!("{DFXTP_2}.lib")));
+    let latch = corner.of(LATCH.cell, "latch").unwrap();
+    assert!(!latch.built && latch.path == committed.join(format!("{DLXTP_1}.lib")), "{latch:?}");
+
+    let registers = mapping::map(&root, &LATCH, &corner.paths()).unwrap();
+    assert_eq!(registers.len(), 1);
+    assert!(registers[0].pass && registers[0].after == DLXTP_1, "{registers:?}");
+    std::fs::remove_dir_all(&built).unwrap();
 }

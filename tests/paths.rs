@@ -7,7 +7,7 @@ use imsettle::deck::Template;
 use imsettle::engine::{Engine, Ngspice};
 use imsettle::kit::{Kit, liberty::KitLibrary};
 use imsettle::liberty::Axes;
-use imsettle::mapping;
+use imsettle::libraries;
 use imsettle::measure::Bench;
 use imsettle::measure::timed_path::{self, FLOP, LATCH, TimedPath};
 use imsettle::device_models;
@@ -21,7 +21,7 @@ fn root() -> PathBuf {
 }
 
 fn committed(root: &Path) -> Vec<PathBuf> {
-    mapping::libraries(&root.join("liberty").join(CORNER)).unwrap()
+    libraries::in_folder(&libraries::committed(root, CORNER)).unwrap()
 }
 
 fn scratch(name: &str) -> PathBuf {
