@@ -559,7 +559,7 @@ mod tests {
         let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/unequal_spans.lib")).unwrap().header;
         let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, cell).unwrap();
         let description = crate::cell::Cell::load(&root, cell).unwrap();
-        let bench = Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
+        let bench = Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
         let template = |name: &str| Arc::new(Template::load(&root, name).unwrap());
         let close = |point: &Point, name: &str, expected: f64| assert!((point.get(name) - expected).abs() <= 1e-9 * expected, "{name} {:e}, not {expected:e}: {point:?}", point.get(name));
         let (rise, fall) = (10e-12 * 0.5 / 0.6, 10e-12 * 0.5 / 0.4);

@@ -162,7 +162,7 @@ mod tests {
         let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/unequal_spans.lib")).unwrap().header;
         let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, FLOP).unwrap();
         let description = crate::cell::Cell::load(&root, FLOP).unwrap();
-        let flop = Bench::new(corner, header, crate::models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
+        let flop = Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
         let template = Arc::new(Template::load(&root, "timed_path").unwrap());
         let setup = flop.setup(TABLE_OPTIONS, &[]);
         let path = TimedPath::new(&flop, template, setup, 0.1e-9);
