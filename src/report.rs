@@ -145,6 +145,7 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     leakage(shipped, all, &mut summary)?;
     pulse_widths(shipped, all, &mut summary)?;
     setup_and_hold(shipped, all, folder, &mut summary)?;
+    bench_history(all, folder, &mut summary)?;
     metastability(options, all, folder, &mut summary)?;
     std::fs::write(folder.join("summary.md"), summary)?;
     println!("wrote {}", relative(&options.root, folder));
@@ -279,7 +280,7 @@ fn setup_and_hold(shipped: &KitLibrary, all: &[Results], folder: &Path, summary:
     let mut differences: Vec<(&'static str, Vec<f64>)> = classes.iter().map(|class| (*class, Vec::new())).collect();
     summary.push_str("\n## Setup and hold against the shipped tables\n\nOur value is the pushout criterion (the delay at most 10% over its settled value) where the capture is an output edge, and the disturbance criterion where the output holds. A shipped value is trusted when it lies within the figure of its class of ours, either way.\n\n| class | figure ps | set by |\n|---|---|---|\n");
     for class in &classes {
-        writeln!(summary, "| {class} | {:.1} | the finer-bisection gate of `imsettle verify`, which holds each grid value of ours within it against a separate bisection to 0.01 ps at reltol=1e-5 |", findings::CLASS_FIGURE * 1e12)?;
+        writeln!(summary, "| {class} | {:.1} | the second-bench gate of `imsettle verify`, which holds each written value of ours within it against a bench of its own deck and timeline, bisected to 0.01 ps at reltol=1e-5 |", findings::CLASS_FIGURE * 1e12)?;
     }
     summary.push_str("\n| cell | arc | points | trusted | optimistic | pessimistic | largest difference ps |\n|---|---|---|---|---|---|---|\n");
     for results in all {
@@ -323,6 +324,86 @@ fn setup_and_hold(shipped: &KitLibrary, all: &[Results], folder: &Path, summary:
         }
     }
     std::fs::write(folder.join("constraint_findings.csv"), csv)?;
+    Ok(())
+}
+
+/// Each constraint table at its first slews under the other histories of its bench, beside the
+/// written value, and history.csv.
+fn bench_history(all: &[Results], folder: &Path, summary: &mut String) -> Result<()> {
+    let tables: Vec<(&str, &crate::results::ConstraintTables)> = all.iter().flat_map(|results| results.constraints.iter().map(move |table| (results.cell.as_str(), table))).collect();
+    if tables.is_empty() {
+        return Ok(());
+    }
+    summary.push_str("\n## Bench history at the first slews\n\nEvery written constraint comes from a bench whose prior level arrives by a transition and whose state-setting edges end 2 ns before the tested edges. Each table's value at its first slews under other histories follows, in ps, with its change from the written value in parentheses. A flop's clock low for a short time before the capture is legal, and no NLDM axis holds it, so hold can be longer in a design than the library says.\n\n| cell | table | criterion | written | edges 1 ns before | edges 4 ns before | prior level from the operating point | clock low for its low pulse width | clock low for 500 ps |\n|---|---|---|---|---|---|---|---|---|\n");
+    let mut csv = String::from("cell,pin,related_pin,timing_type,table,criterion,condition,settle_ns,clock_low_ps,operating_point,pass_fail_ps,value_ps,written_ps,change_ps,note\n");
+    let mut notes = Vec::new();
+    for (cell, table) in tables {
+        let written = *table.second.values.first().and_then(|row| row.first()).context("an empty constraint table")?;
+        let name = format!("{} {}->{} {}", table.timing_type, table.related_pin, table.pin, table.table);
+        let cell_text = |value: Option<&crate::measure::history::HistoryValue>| -> String {
+            match value {
+                None => "not run".to_string(),
+                Some(value) => match (value.second, &value.refused, &value.failed) {
+                    (Some(second), _, _) => format!("{:.2} ({:+.2})", second * 1e12, (second - written) * 1e12),
+                    (None, Some(_), _) => "not applicable".to_string(),
+                    (None, None, Some(_)) => "no value".to_string(),
+                    (None, None, None) => "not run".to_string(),
+                },
+            }
+        };
+        let find = |test: &dyn Fn(&crate::measure::history::HistoryValue) -> bool| table.history.iter().find(|value| test(value));
+        let plain = |settle: f64| find(&|value| value.clock_low.is_none() && !value.operating_point && value.settle == settle);
+        let lows: Vec<&crate::measure::history::HistoryValue> = table.history.iter().filter(|value| value.clock_low.is_some()).collect();
+        let pulse = lows.iter().copied().find(|value| value.clock_low != Some(crate::measure::history::SHORT_LOW));
+        let short = lows.iter().copied().find(|value| value.clock_low == Some(crate::measure::history::SHORT_LOW));
+        writeln!(
+            summary,
+            "| {cell} | {name} | {} | {:.2} | {} | {} | {} | {} | {} |",
+            table.criterion,
+            written * 1e12,
+            cell_text(plain(1e-9)),
+            cell_text(plain(4e-9)),
+            cell_text(find(&|value| value.operating_point)),
+            match pulse {
+                Some(value) => format!("{} at {:.1} ps", cell_text(Some(value)), value.clock_low.unwrap_or(0.0) * 1e12),
+                None => "not applicable".to_string(),
+            },
+            if short.is_some() { cell_text(short) } else { "not applicable".to_string() },
+        )?;
+        for value in &table.history {
+            let note = value.refused.clone().or_else(|| value.failed.clone()).unwrap_or_default();
+            if value.second.is_none() {
+                notes.push(format!("- {cell} {name}, {}: {note}", value.condition));
+            }
+            let number = |value: Option<f64>| value.map_or(String::new(), |value| format!("{:.3}", value * 1e12));
+            writeln!(
+                csv,
+                "{cell},{},{},{},{},{},{},{:.3},{},{},{},{},{:.3},{},\"{}\"",
+                table.pin,
+                table.related_pin,
+                table.timing_type,
+                table.table,
+                table.criterion,
+                value.condition,
+                value.settle * 1e9,
+                number(value.clock_low),
+                value.operating_point,
+                number(value.pass_fail),
+                number(value.second),
+                written * 1e12,
+                number(value.second.map(|second| second - written)),
+                note.replace('"', "'")
+            )?;
+        }
+    }
+    if !notes.is_empty() {
+        summary.push_str("\nHistories without a value:\n\n");
+        for note in notes {
+            writeln!(summary, "{note}")?;
+        }
+    }
+    writeln!(summary, "\nEvery value and note is in `history.csv`.")?;
+    std::fs::write(folder.join("history.csv"), csv)?;
     Ok(())
 }
 

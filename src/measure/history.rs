@@ -26,6 +26,9 @@ pub struct HistoryValue {
     pub operating_point: bool,
     /// why this history cannot be set up on the bench; nothing is simulated then
     pub refused: Option<String>,
+    /// why a search under this history ended without a value, such as a capture pushed out at
+    /// every offset by a clock low for its shortest legal time
+    pub failed: Option<String>,
     /// the worst over states under both criteria
     pub pass_fail: Option<f64>,
     pub second: Option<f64>,
@@ -33,7 +36,7 @@ pub struct HistoryValue {
 
 impl HistoryValue {
     fn of(history: History) -> HistoryValue {
-        HistoryValue { condition: history.describe(), settle: history.settle, clock_low: history.clock_low, operating_point: history.operating_point, refused: None, pass_fail: None, second: None }
+        HistoryValue { condition: history.describe(), settle: history.settle, clock_low: history.clock_low, operating_point: history.operating_point, refused: None, failed: None, pass_fail: None, second: None }
     }
 }
 
@@ -93,6 +96,7 @@ struct Probe {
     state: usize,
     bench: std::sync::Arc<ConstraintTable>,
     search: Probing,
+    failed: Option<String>,
 }
 
 /// Searches of one cell's tables at their first slews under other histories.
@@ -135,7 +139,7 @@ impl Histories {
                                 (Some(_), Some(settled)) => Probing::Second(SecondSearch::new(low, high, settings, Reference::Known(settled.values[0][0]))?),
                                 (Some(_), None) => bail!("{}: a short-low clock needs the settled delay of a pushout table", bench.label),
                             };
-                            probes.push(Probe { table, value, state, bench: bench.clone(), search });
+                            probes.push(Probe { table, value, state, bench: bench.clone(), search, failed: None });
                         }
                     }
                 }
@@ -149,13 +153,20 @@ impl Histories {
     /// Every value with the worst over its states.
     pub fn finish(mut self) -> Result<Vec<Vec<HistoryValue>>> {
         for probe in &self.probes {
+            if let Some(reason) = &probe.failed {
+                let value = &mut self.values[probe.table][probe.value];
+                if value.failed.is_none() {
+                    value.failed = Some(format!("state {}: {reason}", probe.state));
+                }
+                continue;
+            }
             if !probe.search.done() {
                 bail!("{}: the search under {} did not end", probe.bench.label, probe.bench.history().describe());
             }
         }
         for (table, values) in self.values.iter_mut().enumerate() {
             for (index, value) in values.iter_mut().enumerate() {
-                if value.refused.is_some() {
+                if value.refused.is_some() || value.failed.is_some() {
                     continue;
                 }
                 let found: Vec<(Option<f64>, f64)> = self.found.iter().filter(|(t, v, _)| *t == table && *v == index).map(|(_, _, found)| *found).collect();
@@ -182,6 +193,10 @@ impl Group for Histories {
         self.counts.clear();
         let mut requests = Vec::new();
         for probe in self.probes.iter_mut() {
+            if probe.failed.is_some() {
+                self.counts.push(0);
+                continue;
+            }
             let offsets = probe.search.rounds().propose().with_context(|| format!("{} under {}", probe.bench.label, probe.bench.history().describe()))?;
             self.counts.push(offsets.len());
             let (clock_slew, data_slew) = probe.bench.first_slews();
@@ -200,8 +215,14 @@ impl Group for Histories {
                 continue;
             }
             let asked = probe.search.rounds().asked().to_vec();
-            let judged = asked.iter().zip(rest.by_ref().take(count)).map(|(offset, outcome)| probe.bench.judge(*offset, outcome)).collect::<Result<Vec<_>>>()?;
-            probe.search.rounds().accept(judged).with_context(|| format!("{} under {}", probe.bench.label, probe.bench.history().describe()))?;
+            let mine: Vec<&Outcome> = rest.by_ref().take(count).collect();
+            // A search that cannot end is a finding of this history, not an error of the run: the
+            // written values never come from it.
+            let step = asked.iter().zip(mine).map(|(offset, outcome)| probe.bench.judge(*offset, outcome)).collect::<Result<Vec<_>>>().and_then(|judged| probe.search.rounds().accept(judged));
+            if let Err(error) = step {
+                probe.failed = Some(format!("{error:#}"));
+                continue;
+            }
             if probe.search.done() {
                 self.found.push((probe.table, probe.value, probe.search.found()?));
             }
@@ -219,7 +240,121 @@ pub fn settled_pair(table: &ConstraintTables) -> Result<(f64, f64)> {
         .iter()
         .find(|value| value.settle == SETTLED_TIME && value.clock_low.is_none() && !value.operating_point)
         .with_context(|| format!("{label}: no value with the state-setting edges {} ns before", SETTLED_TIME * 1e9))?;
-    let second = later.second.with_context(|| format!("{label}: the search with the state-setting edges {} ns before gave no value", SETTLED_TIME * 1e9))?;
+    let second = later.second.with_context(|| format!("{label}: the search with the state-setting edges {} ns before gave no value{}", SETTLED_TIME * 1e9, later.failed.as_ref().map_or(String::new(), |reason| format!(" ({reason})"))))?;
     let written = *table.second.values.first().and_then(|row| row.first()).with_context(|| format!("{label}: an empty table"))?;
     Ok((second, written))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::measure::constraint::Sweep;
+    use crate::table::Table;
+    use std::sync::Arc;
+
+    #[test]
+    fn a_flop_gets_five_histories_and_a_latch_three() {
+        let flop = histories(false, Some(220.9e-12)).unwrap();
+        assert_eq!(flop.len(), 5);
+        assert_eq!(flop.iter().filter(|history| history.clock_low.is_none() && !history.operating_point).map(|history| history.settle).collect::<Vec<_>>(), vec![1e-9, 4e-9]);
+        assert_eq!(flop.iter().filter_map(|history| history.clock_low).collect::<Vec<_>>(), vec![220.9e-12, 0.5e-9]);
+        assert_eq!(histories(true, None).unwrap().len(), 3);
+        assert!(histories(false, None).is_err());
+    }
+
+    fn written(history: Vec<HistoryValue>) -> ConstraintTables {
+        let grid = Table::new(vec![1e-11, 1.5e-9], vec![1e-11, 1.5e-9], vec![vec![40e-12, 60e-12], vec![-30e-12, 10e-12]]).unwrap();
+        let pass_fail = Table::new(grid.index_1.clone(), grid.index_2.clone(), vec![vec![20e-12, 40e-12], vec![-50e-12, -10e-12]]).unwrap();
+        let settled = Table::new(grid.index_1.clone(), grid.index_2.clone(), vec![vec![300e-12; 2]; 2]).unwrap();
+        ConstraintTables {
+            pin: "D".into(),
+            related_pin: "CLK".into(),
+            timing_type: "setup_rising".into(),
+            table: "rise_constraint".into(),
+            criterion: "pushout".into(),
+            output: "Q".into(),
+            load: 1.45e-15,
+            pass_fail,
+            second: grid,
+            settled: Some(settled),
+            added: [vec![], vec![]],
+            centres: vec![],
+            sweep: Sweep { clock_slew: 1e-11, data_slew: 1e-11, points: vec![] },
+            simulated: 0,
+            history,
+        }
+    }
+
+    fn value(settle: f64, second: Option<f64>) -> HistoryValue {
+        HistoryValue { second, ..HistoryValue::of(History::settled(settle)) }
+    }
+
+    #[test]
+    fn the_later_history_is_compared_with_the_written_value_and_a_missing_one_fails() {
+        let pair = |later: f64| settled_pair(&written(vec![value(1e-9, Some(0.0)), value(SETTLED_TIME, Some(later))])).unwrap();
+        let row = |later: f64| {
+            let (later, written) = pair(later);
+            crate::check::absolute_row("bench_history", "t", crate::check::Quantity::Time, later, written, SETTLED_BOUND).pass
+        };
+        assert_eq!(pair(40.3e-12), (40.3e-12, 40e-12));
+        assert!(row(40.49e-12) && !row(40.51e-12) && row(39.51e-12) && !row(39.49e-12));
+        assert!(settled_pair(&written(vec![value(1e-9, Some(40e-12))])).is_err());
+        let mut failed = value(SETTLED_TIME, None);
+        failed.failed = Some("no pushout bracket".into());
+        let error = settled_pair(&written(vec![failed])).unwrap_err().to_string();
+        assert!(error.contains("no pushout bracket"), "{error}");
+    }
+
+    /// dfxtp_2's setup under pushout, 45 ps with the clock low for less than 1 ns and 40 ps
+    /// otherwise; a bench that holds the prior level from the operating point ends between the rails.
+    fn fake() -> crate::engine::fake::Fake {
+        crate::engine::fake::Fake::new(|name, point| {
+            let low = point.get("capture") - point.get("fall");
+            let boundary = if low < 1e-9 { 45e-12 } else { 40e-12 };
+            let offset = point.get("offset");
+            let captured = offset >= boundary - 20e-12;
+            let from_operating_point = point.get("start") == point.get("stored");
+            Some(match name {
+                "q_end" if from_operating_point => 0.9,
+                "q_end" | "q_high" => if captured { 1.8 } else { 0.0 },
+                "q_low" => 0.0,
+                "delay_rise" if captured => if offset >= boundary { 300e-12 } else { 340e-12 },
+                _ => return None,
+            })
+        })
+    }
+
+    #[test]
+    fn each_history_is_searched_and_one_that_cannot_end_is_a_finding() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
+        let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
+        let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
+        let cell = "sky130_fd_sc_hd__dfxtp_2";
+        let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, cell).unwrap();
+        let description = crate::cell::Cell::load(&root, cell).unwrap();
+        let bench = crate::measure::Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
+        let template = Arc::new(crate::deck::Template::load(&root, "constraint").unwrap());
+        let constraint = bench.cell.constraints[0].clone();
+        let setup = ConstraintTable::setup(&bench, &constraint, 1.45e-15, "reltol=1e-4");
+        let index = vec![1e-11, 1.5e-9];
+        let list = histories(false, Some(220.9e-12)).unwrap();
+        let benches = list.iter().map(|history| (*history, ConstraintTable::measured(&bench, template.clone(), setup.clone(), &constraint, true, index.clone(), index.clone(), 1.45e-15).unwrap().with_history(*history))).collect();
+        let mut group = Histories::new(cell, &[written(vec![])], vec![benches]).unwrap();
+        let scratch = std::env::temp_dir().join(format!("imsettle-history-{}", std::process::id()));
+        crate::engine::Engine::new(fake(), 2, scratch, None).run(&mut [&mut group]).unwrap();
+        let values = group.finish().unwrap().pop().unwrap();
+        for value in &values {
+            match (value.operating_point, value.clock_low) {
+                (true, _) => assert!(value.second.is_none() && value.failed.as_ref().is_some_and(|reason| reason.contains("near neither rail")), "{value:?}"),
+                (false, low) => {
+                    let expected = if low.is_some() { 45e-12 } else { 40e-12 };
+                    let second = value.second.unwrap();
+                    assert!(second >= expected && second - expected < search::RESOLUTION, "{value:?}");
+                    // the short-low histories take the written settled delay, so they search pushout alone
+                    assert_eq!(value.pass_fail.is_none(), low.is_some(), "{value:?}");
+                }
+            }
+        }
+    }
 }
