@@ -113,8 +113,8 @@ cover it.
      - medium
      - Centres of constraint grid cells are searched and midpoints added where interpolation misses by
        more than 2 ps. The finer bisection also runs between grid points.
-     - The centre check of ``imsettle measure`` and the ``finer_bisection`` check of ``imsettle verify``
-       at 7 points of each of the eight tables (row R13).
+     - The centre check of ``imsettle measure`` and the ``second_bench`` check of ``imsettle verify``
+       at 7 points of each of the eight tables (rows R13 and R23).
    * - R12
      - "The largest slope" of delay against ln(distance) picks the least negative slope, the smallest
        tau, so MTBF comes out high by about 10^16.
@@ -156,7 +156,7 @@ cover it.
        ``measure::constraint::tests::a_table_that_bends_along_the_clock_grows_that_axis_until_its_centres_hold``
        and ``measure::constraint::tests::a_step_that_four_passes_cannot_follow_is_searched_for_its_miss``;
        the ``left:`` rows of ``signoff/pending``, which ``imsettle model`` checks, and the
-       ``finer_bisection`` check of ``imsettle verify``.
+       ``second_bench`` check of ``imsettle verify``.
    * - R14
      - The feedback-length fault changes the dfxtp_2 netlist, and every results file carries the hash
        of its netlist, so rebuilding the metastability alone made the whole results file refused.
@@ -203,3 +203,44 @@ cover it.
        ``report_check_types -min_pulse_width`` on 2026-12-23), the written 503.6 ps. No check of the
        project compares the widths that STA reads yet.
      - Not covered yet (``plan:sta:min_pulse_width``).
+   * - R19
+     - dfxtp_2 hold with D rising at the first slews. The bench dropped the clock 0.52 ns before the
+       capture and wrote -27.96 ps, 3.7 ps above a bench whose clock was low for 1.5 ns. A dlxtp_1
+       latch whose D level came from the DC operating point held 2.5 ps longer than one whose level
+       arrived 2 ns before the close. A legal clock that is low only for its written min_pulse_width
+       lengthens hold further.
+     - high
+     - Every constraint bench brings the prior level by a transition and ends every state-setting edge
+       at least 2 ns before the tested edges, and the written value is taken under this history. The
+       report gives each table's value at its first slews with the edges 1 ns and 4 ns before, with
+       the prior level from the operating point, and for a flop with the clock low for its written low
+       pulse width and for 0.5 ns. Taking the short-low worst into the tables was not taken up,
+       because NLDM has no axis for the clock's low time.
+     - ``measure::constraint::tests::every_state_setting_edge_of_a_flop_ends_the_settling_time_before_the_tested_edges``,
+       ``measure::constraint::tests::a_short_low_clock_falls_exactly_its_width_before_the_capture``,
+       ``measure::history::tests::each_history_is_searched_and_one_that_cannot_end_is_a_finding``; the
+       ``bench_history`` check of ``imsettle verify`` (4 ns against 2 ns within 0.5 ps) and the
+       history section of the report.
+   * - R20
+     - The mapping and timed-path checks read only the libraries just built, and ``imsettle verify``
+       skipped a mapping design whose cell had none, so the designs of cells outside the CI sample
+       would never run in CI.
+     - high
+     - Both checks read every library of the corner: the one just built for each cell of the run and
+       the committed one under ``liberty/`` for every other cell, each with its header held to the
+       netlist and models. A design or path whose cell has no library fails.
+     - ``libraries::tests`` and ``tests/mapping.rs``
+       (``latch_of_a_run_of_dfxtp_2_alone_maps_onto_the_committed_dlxtp_1``); the ``mapping`` and
+       ``timed_paths`` rows of ``imsettle verify`` in CI.
+   * - R23
+     - A table whose worst side state changes across the grid. The finer bisection of verify searched
+       state 0 alone, so at a point where another state is worst it compared unlike values. It also
+       ran the measuring bench at a finer step, so it shared that bench's history and passed the two
+       hold values of R19.
+     - medium
+     - The check of verify is a second bench with its own deck, timeline and measurement (state-setting
+       edges at least 3 ns before, a clock edge fixed for each check point, 1 ps steps,
+       ``reltol=1e-5``, 0.01 ps). It searches every side state at each check point and compares the
+       worst with the written value.
+     - ``measure::second_bench::tests::every_state_is_searched_and_the_worst_one_changes_between_check_points``
+       on the fake simulator; the ``second_bench`` check of ``imsettle verify`` in CI.

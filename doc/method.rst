@@ -228,28 +228,55 @@ from the clock's crossing to the data's, positive when data changes after the cl
 (``templates/constraint.sp``) stores the other level with a first clock edge, so every capture is an
 edge of Q, and Q carries the second load index of the clock arc (1.45 fF for dfxtp_2). Only the
 capture edge and the data's move at the offset take the point's slews. The edges before them, which
-only set the stored level, take the ramps of the grid's first slews, so a point at 1.5 ns slews does
-not spend 7.5 ns on them. This cut the measure of dfxtp_2 and dlxtp_1 from 3786 to 3059 CPU s
-(``imsettle measure --cells dfxtp_2,dlxtp_1 --workers 7`` before and after, on 2026-12-22).
+only set the state, take the ramps of the grid's first slews, so a point at 1.5 ns slews does not
+spend 7.5 ns on them.
+
+Every constraint bench has one stated history. The level that D holds before the offset arrives by a
+transition, never from the DC operating point, and every state-setting edge (D, the first clock edge
+and its fall) ends at least 2 ns before the tested edges, so a flop's clock is low for at least 2 ns
+before its capture. The settled reference of pushout is simulated in the same timeline. Hold depends on
+this history. In the bench before this rule, dfxtp_2's clock fell only 0.52 ns before the capture, and
+its hold with D rising at the first slews came out -27.96 ps, against -31.56 ps now. dlxtp_1 started
+D from the operating point, and its hold with D rising came out -195.23 ps, against -193.05 ps now
+(both from ``imsettle measure --cells dfxtp_2,dlxtp_1`` on 2026-12-23). The second bench of
+``imsettle verify`` gives -31.66 and -193.00 ps at the same points (``imsettle verify --cells
+dfxtp_2,dlxtp_1`` on 2026-12-23).
 
 .. list-table::
    :header-rows: 1
 
    * - check, D edge
-     - D at the first edge, before the offset, after it
+     - D at the operating point, at the first clock edge, before the offset, after it
      - Q after a passing capture
    * - setup, rise
-     - 0, 0, 1
+     - 1, 0, 0, 1
      - 1
    * - setup, fall
-     - 1, 1, 0
+     - 0, 1, 1, 0
      - 0
    * - hold, rise
-     - 1, 0, 1
+     - 1, 1, 0, 1
      - 0
    * - hold, fall
-     - 0, 1, 0
+     - 0, 0, 1, 0
      - 1
+
+The latch bench (``templates/constraint_latch.sp``) holds GATE high from the operating point, so Q
+follows D until GATE falls. D starts at the level opposite to its prior one and reaches the prior
+level at least 2 ns before the tested edges, because an internal node of dlxtp_1 settles over
+nanoseconds. After a setup, D moves back to its prior level once GATE has fallen, which a stored level
+must not follow.
+
+Liberty's constraints are read under relaxed conditions, so the written value keeps this history. The
+report gives, at the first slews of every table, the value with the state-setting edges 1 ns and 4 ns
+before the tested edges, with the prior level from the operating point, and for a flop with the clock
+low before the capture only for its written low min_pulse_width and for 0.5 ns. The short-low searches
+take the settled delay of the written table as their reference, because a far reference puts the data
+edge before the clock's fall, where the capture times the pulse width instead of the data. A flop's
+hold stores the other level from D, so its prior level cannot come from the operating point, and a
+search that cannot end under a history is listed with its reason. Moving the state-setting edges from
+2 ns to 4 ns must move no value by more than 0.5 ps, which the ``bench_history`` check of ``imsettle
+verify`` holds.
 
 Each point is decided by two criteria on the same transient. Pass-fail asks that Q ends within 10% of
 the supply of the intended rail; a Q between the rails at the end is an error. Pushout also asks that
@@ -283,17 +310,29 @@ searched for the size of its miss, and its table is left out of the Liberty file
 ``signoff/pending`` with its worst miss. Where more than one state of the other pins or of Q is legal,
 each is searched and the Liberty value is the largest.
 
-At tt (``imsettle measure --cells dfxtp_2,dlxtp_1`` on 2026-12-23) every final centre of the eight
-tables holds, on grids of 8 by 7 to 14 by 9 slews (clock by data), and all are written. Two passes
+At tt (``imsettle measure --cells dfxtp_2,dlxtp_1`` on 2026-12-23, with the stated history) every
+final centre of the eight tables holds, on grids of 7 by 8 to 14 by 9 slews (clock by data), and all
+are written. Two passes
 of one midpoint an axis had left every table out, 3.8 to 15.6 ps off at a centre. Design review R13
 has the probe behind the change.
 
-``imsettle verify`` runs a separate bisection to 0.01 ps at ``reltol=1e-5`` with its own settled
-reference. A table in the library is checked at its four corners, its middle grid point, a third
-into its first interval and two thirds into its last on both axes, against the written value. A table
-left out is checked at its corners and middle grid point against the measured value. Every point must
-agree within 2 ps. At tt the 56 points of the eight tables agree within 1.61 ps (``imsettle verify
---cells dfxtp_2,dlxtp_1`` on 2026-12-23).
+``imsettle verify`` checks every table with a second bench that shares only the cell with the first
+(``templates/second_constraint.sp`` and ``templates/second_constraint_latch.sp``). It keeps the same
+stated history with the state-setting edges at least 3 ns before the tested edges. A flop's state is set
+by one clock pulse and one move of D, before the pulse for setup and after it for hold. The tested clock
+edge stays at one time for every offset of a check point, and only the data edge moves. Q is read as
+the last crossing of its threshold after the tested edges, its average over the last 50 ps and its
+extremes, and Q must stand at the level that the state set just before the tested edges. The search
+bisects pass-fail to 1 ps, takes the settled reference 300 ps beyond both full ramps, and bisects the
+table's criterion to 0.01 ps, at ``reltol=1e-5`` with a largest step of 1 ps. A table in the library is
+checked at its four corners, its middle grid point, a third into its first interval and two thirds into
+its last on both axes, against the written value. A table left out is checked at its corners and middle
+grid point against the measured value. Where a table is the worst over several side states, every state
+is searched at every check point and the worst is compared. Every point must agree within 2 ps. A
+flop's tables are also checked at their first slews with the clock low for 0.5 ns, against the measured
+history. At tt the 60 points of the eight tables agree within 1.71 ps, the largest at the first
+interval of the dfxtp_2 setup with D falling (``imsettle verify --cells dfxtp_2,dlxtp_1`` on
+2026-12-23).
 
 Metastability
 -------------
@@ -352,7 +391,7 @@ Findings report
 Delays and transitions are compared with the shipped tables in percent at the kit's grid points.
 
 Setup and hold are compared in picoseconds at the kit's grid points. Each class of arc (setup, hold)
-gets one absolute figure, 2 ps, the bound within which the finer bisection of ``imsettle verify``
+gets one absolute figure, 2 ps, the bound within which the second bench of ``imsettle verify``
 holds each grid value of ours. No interpolation enters at the grid points, so the interpolation
 bound between them does not widen it. A shipped constraint is trusted only when it lies within that
 figure of ours in absolute value. One smaller than ours by more than the figure is optimistic, and
@@ -360,8 +399,9 @@ one larger by more is pessimistic. Both are listed as misses by cell and arc, be
 the safe side is still a wrong reference number, and because a bench error that made our constraints
 too small would otherwise make every shipped value look safe. The differences, shipped less ours, are
 drawn as one histogram a class, in 10 ps bins from -100 to +100 ps with an outer bar on each side. At
-tt their medians are -9.6 ps (setup) and -0.9 ps (hold) over 36 points each (``imsettle report
---cells dfxtp_2,dlxtp_1`` on 2026-12-23, from the measure of CI at commit 72c8588).
+tt their medians are -8.0 ps (setup) and -1.8 ps (hold) over 36 points each (``imsettle report
+--cells dfxtp_2,dlxtp_1`` on 2026-12-23, from ``imsettle measure --cells dfxtp_2,dlxtp_1`` with the
+stated bench history).
 
 Mapping
 -------

@@ -13,8 +13,10 @@ pushout, and metastability (the metastable point, tau and T0, MTBF of a two-flop
 inv_1 and K = tau/FO4). The latch sky130_fd_sc_hd__dlxtp_1 has the same, timed from its data and the
 closing GATE edge, with its D to Q arc and the shortest GATE high pulse. The setup and hold tables of
 both cells start on the kit's 3 by 3 grid and gain slews until bilinear interpolation holds every
-grid-cell centre within 2 ps (8 by 7 to 14 by 9 clock by data slews at tt, in `imsettle measure
---cells dfxtp_2,dlxtp_1` on 2026-12-23). The other cells are not built yet. The ss and ff corners
+grid-cell centre within 2 ps (7 by 8 to 14 by 9 clock by data slews at tt, in `imsettle measure
+--cells dfxtp_2,dlxtp_1` on 2026-12-23). Every constraint bench brings the captured level by a
+transition and ends every state-setting edge 2 ns before the tested edges, and the report gives each
+table's value at its first slews under other histories. The other cells are not built yet. The ss and ff corners
 run, but stay out of the library (see "Other corners"). The method, with every bound, is in `doc/method.rst`.
 
 ## Requirements
@@ -36,6 +38,7 @@ The crates are those of `Cargo.toml`, at the versions that `Cargo.lock` fixes:
 |---|---|
 | anyhow | errors with their context |
 | clap | the command line |
+| indicatif | the progress bars on a terminal |
 | libc | signals and waits for the ngspice process groups |
 | nom | the Liberty reader |
 | rayon | the pool of ngspice workers |
@@ -89,8 +92,8 @@ None of this reaches the results or the Liberty file. The outputs are:
 | `build/lib/CORNER/CELL.lib` | the Liberty file, a whole library, with the metastability model as `define`d attributes |
 | `build/meta/CORNER/metastability.csv` | t_m, tau, T0, the fit's window, MTBF, FO4 and K, every number in its shortest exact form |
 | `build/left_out/CORNER/CELL.txt` | arcs left out of the Liberty file with their measured misses |
-| `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `metastability.csv`, the histograms of clock-to-Q errors (`clock_to_q_errors.svg`) and of setup and hold differences a class (`constraint_setup_differences.svg`, `constraint_hold_differences.svg`), and plots |
-| `build/verify/CORNER/verify.csv` | each verification check with both values |
+| `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `history.csv` (each constraint table at its first slews under other bench histories), `metastability.csv`, the histograms of clock-to-Q errors (`clock_to_q_errors.svg`) and of setup and hold differences a class (`constraint_setup_differences.svg`, `constraint_hold_differences.svg`), and plots |
+| `build/verify/CORNER/verify.csv` | each verification check with both values, their unit and its bound |
 | `build/verify/CORNER/timed_paths.tcl` | the OpenSTA run of the timed paths, to rerun with `sta -no_init -no_splash -exit`, and its `.log` |
 | `build/runs/CORNER/CELL/JOB/round-N/deck-K/` | every deck and its ngspice log, to rerun with `ngspice -b` |
 | `build/runs/CORNER/stages.log` | one line a stage run: the command, transients, CPU and wall seconds |
