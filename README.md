@@ -72,9 +72,11 @@ ngspice of the same transistors. The `mapping` and `timed_paths` checks read the
 for each cell of `--cells` and the committed one under `liberty/CORNER/` for every other cell, so
 `--cells dfxtp_2` maps the latch design onto the committed dlxtp_1. A design or path whose cell has
 no library fails, and so does a library whose header names another netlist or model set than the
-run's. Ctrl-C or SIGTERM
-ends every running ngspice process and exits with status 130 or 143, leaving no partial output, and
-the next run takes up the cached points.
+run's. `second_bench` checks every constraint table against a bench with its own deck and timeline,
+and `bench_history` holds the value of each table at its first slews, with the state-setting edges
+4 ns before the tested edges, within 0.5 ps of the written one. Ctrl-C or SIGTERM ends every running
+ngspice process and exits with status 130 or 143, leaving no partial output, and the next run takes
+up the cached points.
 
 While simulating, a terminal shows one bar for each running group, with its points done of the
 points proposed so far (the total grows as adaptive searches propose rounds), its round and the
