@@ -59,8 +59,8 @@ above from crates.io into cargo's home, and later builds use those copies.
     target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1
 
 `--workers` sets the number of ngspice processes at once, and defaults to the processors that the
-process may use. On a shared machine it should be set lower. The measure stage of the main job above took 3059 CPU s and
-584 s wall on 7 workers (`imsettle measure --cells dfxtp_2,dlxtp_1`, run on 2026-12-22). Every stage
+process may use. On a shared machine it should be set lower. The measure stage of the main job above
+took 3,308 CPU s and 1,661 s wall on 2 workers (the CI run at commit 44d3bd8 on 2026-12-23). Every stage
 prints its CPU seconds, wall time and transient count, in which a point run again after "timestep too
 small" counts twice.
 
@@ -126,9 +126,11 @@ The tests need ngspice, Magic, Yosys, OpenSTA and the kit at `$PDK_ROOT`, and fa
 (`.ci/run`) re-extracts the seven cells into `build/netlists/`, runs the tests, characterises dfxtp_2
 and dlxtp_1 at tt with `imsettle run`, runs both sign-off configurations and prints the open items. It
 fails when a built accuracy gate stands on the list. On two cores (`taskset -c 0,1 bash .ci/run` on a
-clean clone, 2026-12-23) it took 34 min at commit 04cd3ad, with the refined setup and hold grids:
-27 min in `imsettle run` (the measure 13,674 transients, 2,736 CPU s and 1,373 s wall; verify
-1,793 transients, 482 CPU s and 242 s wall), 2.8 min of tests and 3.6 min of sign-off.
+clean clone, 2026-12-23) it took 47.5 min at commit 44d3bd8, with the stated bench history and the
+second bench of verify: 40 min in `imsettle run` (the measure 13,942 transients, 3,308 CPU s and
+1,661 s wall; verify 1,556 transients, 1,456 CPU s and 729 s wall), 3.5 min of tests and 3.1 min of
+sign-off. The second bench runs at a largest step of 1 ps, so verify costs three times what the
+finer bisection of the measuring bench did (482 CPU s at commit 04cd3ad).
 
 ## Sign-off
 
