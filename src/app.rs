@@ -84,6 +84,8 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
         constraints: constraint::CellConstraints,
         metastability: Vec<Metastability>,
         pulses: Vec<crate::measure::pulse_width::PulseWidth>,
+        constraint_template: Arc<Template>,
+        loads: Vec<f64>,
     }
     let mut work = Vec::new();
     for cell in &options.cells {
@@ -104,7 +106,7 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
         let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;
         let constraint_template = if bench.cell.latch.is_some() { latch_constraint.clone() } else { flop_constraint.clone() };
         let constraints = constraint::cell_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)?;
-        let metastability = metastability::groups(&bench, &shipped, constraint_template, &grid.index_2, &["rise", "fall"])?;
+        let metastability = metastability::groups(&bench, &shipped, constraint_template.clone(), &grid.index_2, &["rise", "fall"])?;
         let mut pulses = Vec::new();
         for pulse in &bench.cell.pulses {
             let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
@@ -113,7 +115,7 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
             let template = if pulse.level == "high" { high_pulse.clone() } else { low_pulse.clone() };
             pulses.push(crate::measure::pulse_width::PulseWidth::new(&bench, template, pulse, pulse_grid.index_1.clone(), slew, pulse_load)?);
         }
-        work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability, pulses });
+        work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability, pulses, constraint_template, loads: grid.index_2.clone() });
     }
 
     // FO4 OF THE CORNER
@@ -153,7 +155,7 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
         for item in &work {
             let tables = item.constraints.finish()?;
             let pulses = item.pulses.iter().map(|pulse| pulse.finish()).collect::<Result<Vec<_>>>()?;
-            histories.push(history_group(&item.bench, &shipped, &tables, &pulses, &grid_loads(&shipped, &item.bench)?, &options.root)?);
+            histories.push(history_group(&item.bench, &shipped, &tables, &pulses, item.constraint_template.clone(), &item.loads)?);
             written.push((tables, pulses));
         }
         let mut groups: Vec<&mut dyn Group> = work.iter_mut().flat_map(|item| item.metastability.iter_mut().map(|sweep| sweep as &mut dyn Group)).collect();
@@ -216,28 +218,29 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
     Ok(())
 }
 
-/// Loads of the first clock arc, whose second entry every constraint bench carries.
-fn grid_loads(shipped: &crate::kit::liberty::KitLibrary, bench: &Bench) -> Result<Vec<f64>> {
-    let arc = bench.cell.arcs.first().with_context(|| format!("{} lists no clock arc", bench.cell.name))?;
-    Ok(shipped.table(&bench.cell.name, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table.index_2)
-}
-
 /// The searches of every constraint table of a cell at its first slews under the other histories
 /// of its bench. A flop's short-low history takes the written low pulse width of its clock at the
-/// table's first clock slew.
-fn history_group(bench: &Bench, shipped: &crate::kit::liberty::KitLibrary, tables: &[crate::results::ConstraintTables], pulses: &[crate::measure::pulse_width::PulseWidths], loads: &[f64], root: &std::path::Path) -> Result<crate::measure::history::Histories> {
-    let template = constraint::template(root, bench)?;
+/// table's first clock slew. The benches of one history are built together, in the order of `tables`.
+fn history_group(bench: &Bench, shipped: &crate::kit::liberty::KitLibrary, tables: &[crate::results::ConstraintTables], pulses: &[crate::measure::pulse_width::PulseWidths], template: Arc<Template>, loads: &[f64]) -> Result<crate::measure::history::Histories> {
     let latch = bench.cell.latch.is_some();
-    let mut per_table: Vec<Vec<(constraint::History, Result<constraint::ConstraintTable>)>> = tables.iter().map(|_| Vec::new()).collect();
+    let mut built: Vec<(constraint::History, Vec<Option<constraint::ConstraintTable>>)> = Vec::new();
+    let mut per_table = Vec::new();
     for (index, table) in tables.iter().enumerate() {
         let low = pulses.iter().find(|pulse| pulse.pin == table.related_pin && pulse.level == "low").map(|pulse| pulse.table.at(table.second.index_1[0], 0.0)).transpose()?;
+        let mut mine = Vec::new();
         for history in crate::measure::history::histories(latch, low).with_context(|| format!("{} {} {}", bench.cell.name, table.timing_type, table.table))? {
-            let mut fresh = constraint::cell_tables(bench, shipped, template.clone(), loads)?.tables;
-            if fresh.len() != tables.len() {
-                bail!("{}: {} constraint benches for {} written tables", bench.cell.name, fresh.len(), tables.len());
+            if !built.iter().any(|(known, _)| *known == history) {
+                let fresh = constraint::cell_tables(bench, shipped, template.clone(), loads)?.tables;
+                if fresh.len() != tables.len() {
+                    bail!("{}: {} constraint benches for {} written tables", bench.cell.name, fresh.len(), tables.len());
+                }
+                built.push((history, fresh.into_iter().map(Some).collect()));
             }
-            per_table[index].push((history, fresh.swap_remove(index).with_history(history)));
+            let (_, benches) = built.iter_mut().find(|(known, _)| *known == history).context("a history without its benches")?;
+            let fresh = benches[index].take().context("a history bench taken twice")?;
+            mine.push((history, fresh.with_history(history)));
         }
+        per_table.push(mine);
     }
     crate::measure::history::Histories::new(&bench.cell.name, tables, per_table)
 }
