@@ -129,8 +129,10 @@ fails when a built accuracy gate stands on the list. On two cores (`taskset -c 0
 clean clone, 2026-12-23) it took 47.5 min at commit 44d3bd8, with the stated bench history and the
 second bench of verify: 40 min in `imsettle run` (the measure 13,942 transients, 3,308 CPU s and
 1,661 s wall; verify 1,556 transients, 1,456 CPU s and 729 s wall), 3.5 min of tests and 3.1 min of
-sign-off. The second bench runs at a largest step of 1 ps, so verify costs three times what the
-finer bisection of the measuring bench did (482 CPU s at commit 04cd3ad).
+sign-off. At commit 420c754 the same 13,942 and 1,556 transients took 3,738 and 1,555 CPU s, and CI
+52.3 min, so the same work varies by about 10% between runs and CI has 8 to 12 min to spare. The
+second bench runs at a largest step of 1 ps, so verify costs three times what the finer bisection of
+the measuring bench did (482 CPU s at commit 04cd3ad).
 
 ## Sign-off
 
