@@ -33,7 +33,8 @@ pub struct Cell {
 pub struct Constraint {
     pub pin: String,
     pub related_pin: String,
-    /// setup_rising or hold_rising
+    /// setup_rising, hold_rising, setup_falling or hold_falling of a data pin, recovery_rising or
+    /// removal_rising of an async pin
     pub timing_type: String,
     /// output whose capture decides pass or fail
     pub output: String,
@@ -62,11 +63,11 @@ pub struct PinRole {
     #[serde(default)]
     pub clock: bool,
     pub function: Option<String>,
-    /// data, clock, output
+    /// data, clock, async (a clear or preset) or output
     pub role: String,
 }
 
-/// An output arc from a clock pin.
+/// An output arc from a clock pin, or from an async pin (clear or preset).
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Arc {
@@ -119,7 +120,7 @@ impl Cell {
             if !matches!(pin.direction.as_str(), "input" | "output") {
                 bail!("pin {} has direction {}", pin.name, pin.direction);
             }
-            if !matches!(pin.role.as_str(), "data" | "clock" | "output") {
+            if !matches!(pin.role.as_str(), "data" | "clock" | "async" | "output") {
                 bail!("pin {} has role {}", pin.name, pin.role);
             }
         }
@@ -127,8 +128,11 @@ impl Cell {
             for name in [&arc.pin, &arc.related_pin, &arc.data].into_iter().chain(&arc.held_high) {
                 self.pin(name)?;
             }
-            if !matches!(arc.timing_type.as_str(), "rising_edge" | "combinational") {
-                bail!("arc {} to {} has timing_type {}, and only rising_edge and combinational are measured", arc.related_pin, arc.pin, arc.timing_type);
+            match arc.timing_type.as_str() {
+                "rising_edge" | "combinational" => {}
+                "clear" | "preset" if self.pin(&arc.related_pin)?.role == "async" => {}
+                "clear" | "preset" => bail!("arc {} to {} is a {}, but {} is no async pin", arc.related_pin, arc.pin, arc.timing_type, arc.related_pin),
+                other => bail!("arc {} to {} has timing_type {other}, and only rising_edge, combinational, clear and preset are measured", arc.related_pin, arc.pin),
             }
         }
         for pulse in &self.pulses {
@@ -143,14 +147,18 @@ impl Cell {
             for name in [&constraint.pin, &constraint.related_pin, &constraint.output] {
                 self.pin(name)?;
             }
-            if !matches!(constraint.timing_type.as_str(), "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling") {
-                bail!("constraint of pin {} has timing_type {}, and only setup and hold on a rising or falling edge are measured", constraint.pin, constraint.timing_type);
+            let asynchronous = self.pin(&constraint.pin)?.role == "async";
+            match constraint.timing_type.as_str() {
+                "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling" if !asynchronous => {}
+                "recovery_rising" | "removal_rising" if asynchronous => {}
+                other => bail!("constraint of pin {} has timing_type {other}, and only setup and hold of a data pin, or recovery and removal of an async pin, on a clock edge are measured", constraint.pin),
             }
             if !matches!(constraint.criterion.as_str(), "pushout" | "disturbance") {
                 bail!("constraint of pin {} has criterion {}, which is neither pushout nor disturbance", constraint.pin, constraint.criterion);
             }
         }
         self.sequential()?;
+        crate::function::Function::of(self)?;
         for (port, net) in &self.supplies {
             if net != "vdd" && net != "0" {
                 bail!("supply {port} ties to {net}, which is neither vdd nor 0");
@@ -215,7 +223,7 @@ fn optional(group: &str, attribute: &str, value: Option<&String>) -> Result<Opti
 mod tests {
     use super::*;
 
-    const FF: &str = "name = \"x\"\nsupplies = { VPWR = \"vdd\", VGND = \"0\" }\n\n[ff]\nstate = \"IQ\"\ninverted = \"IQ_N\"\nclocked_on = \"CLK\"\nnext_state = \"D\"\n\n[[pin]]\nname = \"CLK\"\ndirection = \"input\"\nrole = \"clock\"\n";
+    const FF: &str = "name = \"x\"\nsupplies = { VPWR = \"vdd\", VGND = \"0\" }\n\n[ff]\nstate = \"IQ\"\ninverted = \"IQ_N\"\nclocked_on = \"CLK\"\nnext_state = \"D\"\n\n[[pin]]\nname = \"CLK\"\ndirection = \"input\"\nrole = \"clock\"\n\n[[pin]]\nname = \"D\"\ndirection = \"input\"\nrole = \"data\"\n";
 
     fn parse(text: &str) -> Result<Cell> {
         Cell::parse(text, Path::new("cells/x.toml"))
@@ -250,6 +258,17 @@ mod tests {
         assert!(text.contains("cells/x.toml") && text.contains("[latch] has no enable"), "{text}");
         let text = error(&latch.replace("clocked_on", "enable").replace("next_state = \"D\"\n", ""));
         assert!(text.contains("cells/x.toml") && text.contains("[latch] has no data_in"), "{text}");
+    }
+
+    #[test]
+    fn a_clear_must_name_an_async_pin_and_every_async_pin_must_act() {
+        let async_pin = "\n[[pin]]\nname = \"RESET_B\"\ndirection = \"input\"\nrole = \"async\"\n";
+        let with_clear = FF.replace("next_state = \"D\"\n", "next_state = \"D\"\nclear = \"!RESET_B\"\n");
+        assert!(parse(&format!("{with_clear}{async_pin}")).is_ok());
+        assert!(error(&format!("{with_clear}{}", async_pin.replace("async", "data"))).contains("its role must be async"));
+        assert!(error(&format!("{FF}{async_pin}")).contains("neither clears nor presets"));
+        assert!(error(&format!("{}{async_pin}", with_clear.replace("!RESET_B", "!RESET_B&D"))).contains("only a single pin"));
+        assert!(error(&format!("{}", with_clear.replace("!RESET_B", "!NOPIN"))).contains("no pin NOPIN"));
     }
 
     #[test]

@@ -7,6 +7,7 @@ pub mod engine;
 pub mod extract;
 pub mod findings;
 pub mod fit;
+pub mod function;
 pub mod interrupt;
 pub mod kit;
 pub mod libraries;

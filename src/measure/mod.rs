@@ -18,6 +18,7 @@ use crate::corner::Corner;
 use crate::deck::{Setup, number};
 use crate::kit::Header;
 use crate::device_models::Models;
+use crate::function::Function;
 use crate::netlist::{self, Kind, Netlist};
 
 /// Tolerance of table and search benches.
@@ -32,6 +33,7 @@ pub struct Bench {
     /// the file that the decks include
     pub include: PathBuf,
     pub cell: Cell,
+    pub function: Function,
     pub ports: Vec<String>,
 }
 
@@ -60,7 +62,8 @@ impl Bench {
                 path
             }
         };
-        Ok(Bench { corner, header, models, netlist, include, cell, ports })
+        let function = Function::of(&cell)?;
+        Ok(Bench { corner, header, models, netlist, include, cell, function, ports })
     }
 
     pub fn vdd(&self) -> f64 {
@@ -98,6 +101,15 @@ impl Bench {
         let mut inputs = self.models.files.clone();
         inputs.push(self.include.clone());
         Arc::new(Setup { values, inputs })
+    }
+
+    /// Sources that hold every asynchronous pin that a bench does not drive at its idle level.
+    pub fn idle_sources(&self, driven: &[&str]) -> String {
+        crate::function::idle_levels(&self.function, driven)
+            .iter()
+            .map(|(pin, high)| format!("Vidle_{pin} {pin} 0 {}", if *high { "{vdd}" } else { "0" }))
+            .collect::<Vec<_>>()
+            .join("\n")
     }
 
     /// Full swing time of an input ramp whose table index is `slew`.
