@@ -95,10 +95,10 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
         let (slew, load) = (first(&grid.index_1)?, first(&grid.index_2)?);
         let mut arcs = Vec::new();
         for arc in &bench.cell.arcs {
-            let drive = crate::measure::clock_to_q::Drive::of(arc)?;
+            let drive = crate::measure::clock_to_q::Drive::of(arc, &bench.function).with_context(|| cell.clone())?;
             let template = Arc::new(Template::load(&options.root, drive.template())?);
-            let arc_grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad)?.table;
-            // the data edge of a clock arc, or the enable that opens a transparent one, at the first slew
+            let arc_grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, drive.tables()[0], Axes::SlewLoad)?.table;
+            // the data edge of a clock arc, the enable that opens a transparent one, or the clock of an asynchronous one, at the first slew
             arcs.push(ClockToQ::new(&bench, template, arc, arc_grid.index_1.clone(), arc_grid.index_2.clone(), slew)?);
         }
         let arc = first_arc;

@@ -289,6 +289,7 @@ mod tests {
             tables: crate::measure::clock_to_q::TABLES.iter().map(|name| (name.to_string(), table.clone())).collect(),
             added: [vec![], vec![]],
             centres,
+            clock_levels: vec![],
         }
     }
 

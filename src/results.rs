@@ -47,11 +47,34 @@ pub struct ArcTables {
     pub related_pin: String,
     pub timing_type: String,
     pub timing_sense: String,
-    /// cell_rise, cell_fall, rise_transition, fall_transition
+    /// cell_rise, cell_fall, rise_transition, fall_transition of a clock arc; the delay and
+    /// transition of its output edge for a clear or preset
     pub tables: Vec<(String, Table)>,
     /// midpoints added to each axis
     pub added: [Vec<f64>; 2],
     pub centres: Vec<Centre>,
+    /// of an asynchronous arc, the clock level that set each entry of each table
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub clock_levels: Vec<ClockLevels>,
+}
+
+/// An asynchronous arc runs every point with the clock low and high and writes the slower value;
+/// this says which run set each entry of one table.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ClockLevels {
+    pub table: String,
+    pub clock: String,
+    /// true where the clock high was slower, by slew and load as the table's values
+    pub high: Vec<Vec<bool>>,
+}
+
+impl ClockLevels {
+    /// Points set by the clock high, and all points.
+    pub fn count(&self) -> (usize, usize) {
+        let points = self.high.iter().map(Vec::len).sum();
+        let high = self.high.iter().flatten().filter(|high| **high).count();
+        (high, points)
+    }
 }
 
 /// A grid cell's centre, simulated and interpolated from its four corners.
@@ -252,6 +275,19 @@ mod tests {
     fn whole() -> serde_json::Value {
         let results = Results { cell: "c".into(), corner: "tt".into(), netlist_kind: Some(Kind::Extracted), netlist_hash: "aa".into(), models: Some(Set::Combined), ..Default::default() };
         serde_json::to_value(&results).unwrap()
+    }
+
+    #[test]
+    fn clock_levels_are_written_for_asynchronous_arcs_alone() {
+        let table = Table::new(vec![1e-11, 1e-9], vec![1e-15, 1e-13], vec![vec![1e-10, 2e-10], vec![3e-10, 5e-10]]).unwrap();
+        let clock = ArcTables { pin: "Q".into(), related_pin: "CLK".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(), tables: vec![("cell_rise".into(), table)], added: [vec![], vec![]], centres: vec![], clock_levels: vec![] };
+        let text = serde_json::to_string(&clock).unwrap();
+        assert!(!text.contains("clock_levels"));
+        assert!(serde_json::from_str::<ArcTables>(&text).unwrap().clock_levels.is_empty());
+        let levels = ClockLevels { table: "cell_fall".into(), clock: "CLK".into(), high: vec![vec![true, false], vec![false, false]] };
+        assert_eq!(levels.count(), (1, 4));
+        let clear = ArcTables { clock_levels: vec![levels.clone()], ..clock };
+        assert_eq!(serde_json::from_str::<ArcTables>(&serde_json::to_string(&clear).unwrap()).unwrap().clock_levels, vec![levels]);
     }
 
     #[test]

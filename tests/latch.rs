@@ -47,7 +47,7 @@ fn every_latch_bench_runs_on_dlxtp_1() {
     let mut leakage = pins::Leakage::new(&bench, &Template::load(&root, "leakage_state").unwrap(), template("leakage"), &gate.related_pin, &gate.data, &gate.pin, load).unwrap();
 
     let data = &bench.cell.arcs[1];
-    let drive = Drive::of(data).unwrap();
+    let drive = Drive::of(data, &bench.function).unwrap();
     let data_grid = shipped.table(CELL, "Q", "D", "combinational", "cell_rise", Axes::SlewLoad).unwrap().table;
     let mut arc = ClockToQ::new(&bench, template(drive.template()), data, data_grid.index_1[..2].to_vec(), data_grid.index_2[..2].to_vec(), slew).unwrap();
 
