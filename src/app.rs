@@ -105,10 +105,12 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
         let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
         let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;
         let constraint_template = if bench.cell.latch.is_some() { latch_constraint.clone() } else { flop_constraint.clone() };
-        let constraints = constraint::cell_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)?;
-        let metastability = metastability::groups(&bench, &shipped, constraint_template.clone(), &grid.index_2, &["rise", "fall"])?;
+        // The constraint, metastability and pulse benches are built only where they run, so that
+        // --benches clock-to-q measures every output arc of a cell whose other benches are not ready.
+        let constraints = if every { constraint::cell_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)? } else { constraint::CellConstraints::new(cell, Vec::new()) };
+        let metastability = if every { metastability::groups(&bench, &shipped, constraint_template.clone(), &grid.index_2, &["rise", "fall"])? } else { Vec::new() };
         let mut pulses = Vec::new();
-        for pulse in &bench.cell.pulses {
+        for pulse in bench.cell.pulses.iter().filter(|_| every) {
             let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
             let pulse_grid = shipped.table(cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, Axes::Related)?.table;
             let pulse_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
