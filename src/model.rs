@@ -118,18 +118,24 @@ pub fn metastability_attributes(rows: &[fit::Metastability], fo4: f64) -> Vec<(S
     attributes
 }
 
-/// Every arc of the description must have been measured, with all four tables.
+/// Every arc of the description must have been measured, with the tables of the edges it makes:
+/// all four of a clock arc, the delay and transition of the one edge of a clear or preset.
 fn check_arcs(description: &Description, results: &Results) -> Result<()> {
+    let function = crate::function::Function::of(description)?;
     for arc in &description.arcs {
         let found = results
             .clock_to_q
             .iter()
             .find(|tables| tables.pin == arc.pin && tables.related_pin == arc.related_pin && tables.timing_type == arc.timing_type)
             .with_context(|| format!("results of {}: section clock_to_q has no arc {} to {} ({})", results.cell, arc.related_pin, arc.pin, arc.timing_type))?;
-        for name in crate::measure::clock_to_q::TABLES {
+        let wanted = crate::measure::clock_to_q::Drive::of(arc, &function).with_context(|| description.name.clone())?.tables();
+        for name in &wanted {
             if !found.tables.iter().any(|(table, _)| table == name) {
                 bail!("results of {}: section clock_to_q, arc {} to {} ({}), has no {name} table", results.cell, arc.related_pin, arc.pin, arc.timing_type);
             }
+        }
+        if let Some((name, _)) = found.tables.iter().find(|(name, _)| !wanted.contains(&name.as_str())) {
+            bail!("results of {}: section clock_to_q, arc {} to {} ({}), has a {name} table, which its output edge does not make", results.cell, arc.related_pin, arc.pin, arc.timing_type);
         }
     }
     for pulse in &description.pulses {
@@ -163,6 +169,18 @@ fn pulse_timing(results: &Results, pin: &str) -> Result<Option<Timing>> {
     }
     tables.sort_by_key(|table| table.name != "rise_constraint");
     Ok((!tables.is_empty()).then(|| Timing { related_pin: pin.to_string(), timing_type: "min_pulse_width".to_string(), timing_sense: None, when: None, tables }))
+}
+
+/// The timing group of an output arc: a clock arc with its four tables, a clear or preset with the
+/// two of its edge, each with the description's timing_sense.
+fn arc_timing(arc: &ArcTables) -> Timing {
+    Timing {
+        related_pin: arc.related_pin.clone(),
+        timing_type: arc.timing_type.clone(),
+        timing_sense: Some(arc.timing_sense.clone()),
+        when: None,
+        tables: arc.tables.iter().map(|(name, table)| NamedTable { name: name.clone(), axes: Axes::SlewLoad, table: table.clone() }).collect(),
+    }
 }
 
 fn pg_pin(name: &str) -> Result<PgPin> {
@@ -215,15 +233,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
             pin.rise_capacitance = Some(measured.rise);
             pin.fall_capacitance = Some(measured.fall);
         }
-        for arc in results.clock_to_q.iter().filter(|arc| arc.pin == role.name && kept(arc)) {
-            pin.timing.push(Timing {
-                related_pin: arc.related_pin.clone(),
-                timing_type: arc.timing_type.clone(),
-                timing_sense: Some(arc.timing_sense.clone()),
-                when: None,
-                tables: arc.tables.iter().map(|(name, table)| NamedTable { name: name.clone(), axes: Axes::SlewLoad, table: table.clone() }).collect(),
-            });
-        }
+        pin.timing.extend(results.clock_to_q.iter().filter(|arc| arc.pin == role.name && kept(arc)).map(arc_timing));
         pin.timing.extend(pulse_timing(results, &role.name)?);
         for constraint in description.constraints.iter().filter(|constraint| constraint.pin == role.name) {
             let tables: Vec<NamedTable> = results
@@ -427,5 +437,55 @@ mod tests {
         short.tables.retain(|(name, _)| name != "fall_transition");
         let error = check_arcs(&description, &results(vec![short])).unwrap_err().to_string();
         assert!(error.contains("has no fall_transition table"), "{error}");
+    }
+
+    fn edge_arc(related_pin: &str, pin: &str, timing_type: &str, timing_sense: &str, names: &[&str]) -> ArcTables {
+        let mut tables = arc(vec![]);
+        tables.tables.retain(|(name, _)| names.contains(&name.as_str()));
+        ArcTables { pin: pin.into(), related_pin: related_pin.into(), timing_type: timing_type.into(), timing_sense: timing_sense.into(), ..tables }
+    }
+
+    fn every_bench(description: &Description, arcs: Vec<ArcTables>) -> Results {
+        let mut whole = results(arcs);
+        whole.cell = description.name.clone();
+        for found in &description.constraints {
+            for name in ["rise_constraint", "fall_constraint"] {
+                whole.constraints.push(ConstraintTables { pin: found.pin.clone(), ..constraint(&found.timing_type, name, vec![]) });
+            }
+        }
+        whole.pulses = description.pulses.iter().map(|found| crate::measure::pulse_width::PulseWidths { pin: found.pin.clone(), ..pulse(&found.level, 2e-10) }).collect();
+        whole
+    }
+
+    #[test]
+    fn a_clear_or_preset_needs_the_two_tables_of_its_edge_alone() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let rise = ["cell_rise", "rise_transition"];
+        let fall = ["cell_fall", "fall_transition"];
+        let set = Description::load(root, "sky130_fd_sc_hd__dfsbp_1").unwrap();
+        let clock = |pin: &str| ArcTables { pin: pin.into(), ..arc(vec![]) };
+        let arcs = |preset: &[&str], clear: &[&str]| vec![clock("Q"), clock("Q_N"), edge_arc("SET_B", "Q", "preset", "negative_unate", preset), edge_arc("SET_B", "Q_N", "clear", "positive_unate", clear)];
+        assert!(check_arcs(&set, &every_bench(&set, arcs(&rise, &fall))).is_ok());
+        let error = check_arcs(&set, &every_bench(&set, arcs(&fall, &fall))).unwrap_err().to_string();
+        assert!(error.contains("arc SET_B to Q (preset), has no cell_rise table"), "{error}");
+        let error = check_arcs(&set, &every_bench(&set, arcs(&rise, &["cell_fall"]))).unwrap_err().to_string();
+        assert!(error.contains("arc SET_B to Q_N (clear), has no fall_transition table"), "{error}");
+        let error = check_arcs(&set, &every_bench(&set, arcs(&rise, &crate::measure::clock_to_q::TABLES))).unwrap_err().to_string();
+        assert!(error.contains("has a cell_rise table, which its output edge does not make"), "{error}");
+        let error = check_arcs(&set, &every_bench(&set, arcs(&rise, &fall)[..3].to_vec())).unwrap_err().to_string();
+        assert!(error.contains("has no arc SET_B to Q_N (clear)"), "{error}");
+
+        let reset = Description::load(root, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let clear = edge_arc("RESET_B", "Q", "clear", "positive_unate", &fall);
+        assert!(check_arcs(&reset, &every_bench(&reset, vec![arc(vec![]), clear.clone()])).is_ok());
+        assert!(check_arcs(&reset, &every_bench(&reset, vec![arc(vec![]), edge_arc("RESET_B", "Q", "clear", "positive_unate", &rise)])).is_err());
+
+        // the timing group carries the two tables and the description's timing_sense
+        let timing = arc_timing(&clear);
+        assert_eq!((timing.related_pin.as_str(), timing.timing_type.as_str(), timing.timing_sense.as_deref()), ("RESET_B", "clear", Some("positive_unate")));
+        assert_eq!(timing.tables.iter().map(|table| (table.name.as_str(), table.axes)).collect::<Vec<_>>(), [("cell_fall", Axes::SlewLoad), ("fall_transition", Axes::SlewLoad)]);
+        let timing = arc_timing(&edge_arc("SET_B", "Q", "preset", "negative_unate", &rise));
+        assert_eq!(timing.tables.iter().map(|table| table.name.as_str()).collect::<Vec<_>>(), rise);
+        assert_eq!(timing.timing_sense.as_deref(), Some("negative_unate"));
     }
 }
