@@ -171,7 +171,7 @@ fn title(options: &Options) -> String {
 
 /// Medians a cell and table, every entry in findings.csv and the histogram of all errors.
 fn clock_to_q(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &Path, summary: &mut String) -> Result<()> {
-    summary.push_str("## Clock-to-Q against the shipped tables\n\n| cell | table | entries | median error | median of absolute errors |\n|---|---|---|---|---|\n");
+    summary.push_str("## Clock-to-Q against the shipped tables\n\n| cell | arc | table | entries | median error | median of absolute errors |\n|---|---|---|---|---|---|\n");
     let mut csv = String::from("cell,arc,table,slew_ns,load_pf,shipped,measured,error_pct\n");
     let mut every = Vec::new();
     for results in all {
@@ -179,17 +179,22 @@ fn clock_to_q(options: &Options, shipped: &KitLibrary, all: &[Results], folder: 
         for entry in &entries {
             writeln!(csv, "{},{},{},{:.6},{:.7},{:.6e},{:.6e},{:.3}", entry.cell, entry.arc, entry.table, entry.slew * 1e9, entry.load * 1e12, entry.shipped, entry.measured, 100.0 * entry.error())?;
         }
-        for table in crate::measure::clock_to_q::TABLES {
-            let errors: Vec<f64> = entries.iter().filter(|e| e.table == table).map(Entry::error).collect();
-            if errors.is_empty() {
-                continue;
+        let mut arcs: Vec<&str> = entries.iter().map(|entry| entry.arc.as_str()).collect();
+        arcs.dedup();
+        for arc in arcs {
+            for table in crate::measure::clock_to_q::TABLES {
+                let errors: Vec<f64> = entries.iter().filter(|e| e.arc == arc && e.table == table).map(Entry::error).collect();
+                if errors.is_empty() {
+                    continue;
+                }
+                writeln!(summary, "| {} | {arc} | {table} | {} | {:+.1}% | {:.1}% |", results.cell, errors.len(), 100.0 * median(&errors)?, 100.0 * median_abs(&errors)?)?;
             }
-            writeln!(summary, "| {} | {table} | {} | {:+.1}% | {:.1}% |", results.cell, errors.len(), 100.0 * median(&errors)?, 100.0 * median_abs(&errors)?)?;
         }
         every.extend(entries.iter().map(Entry::error));
     }
     let overall = median_abs(&every)?;
     writeln!(summary, "\nThe median of the absolute errors over all {} entries is {:.2}%.", every.len(), 100.0 * overall)?;
+    clock_levels(all, summary)?;
     for results in all.iter().filter(|results| results.benches == Benches::ClockToQ) {
         writeln!(summary, "\nOnly the clock-to-Q tables of {} were measured (`--benches clock-to-q`), so the sections below hold nothing of it.", results.cell)?;
     }
@@ -204,6 +209,37 @@ fn clock_to_q(options: &Options, shipped: &KitLibrary, all: &[Results], folder: 
     let percent: Vec<f64> = every.iter().map(|error| 100.0 * error).collect();
     std::fs::write(folder.join("clock_to_q_errors.svg"), histogram(&percent, &format!("clock-to-Q, {} entries", every.len()), &PERCENT)?)?;
     Ok(())
+}
+
+/// The Liberty states no clock level for a clear or preset, so every point ran with the clock low
+/// and high and the slower value is written; one row a table says which level that was.
+fn clock_levels(all: &[Results], summary: &mut String) -> Result<()> {
+    let mut rows = String::new();
+    for results in all {
+        for arc in &results.clock_to_q {
+            for levels in &arc.clock_levels {
+                let (high, points) = levels.count();
+                if points == 0 {
+                    bail!("{} {}->{} {}: no clock level recorded", results.cell, arc.related_pin, arc.pin, levels.table);
+                }
+                writeln!(rows, "| {} | {} {}->{} | {} | {} |", results.cell, arc.timing_type, arc.related_pin, arc.pin, levels.table, slower_level(&levels.clock, high, points))?;
+            }
+        }
+    }
+    if !rows.is_empty() {
+        summary.push_str("\nThe Liberty states no clock level for a clear or preset, so each of their points ran with the clock low and with it high, and the slower value is written.\n\n| cell | arc | table | slower clock level |\n|---|---|---|---|\n");
+        summary.push_str(&rows);
+    }
+    Ok(())
+}
+
+/// "CLK high at 41 of 49 points", or the level that set them all.
+fn slower_level(clock: &str, high: usize, points: usize) -> String {
+    match high {
+        0 => format!("{clock} low at all {points} points"),
+        _ if high == points => format!("{clock} high at all {points} points"),
+        _ => format!("{clock} high at {high} of {points} points, low at {}", points - high),
+    }
 }
 
 fn pin_capacitance(shipped: &KitLibrary, all: &[Results], summary: &mut String) -> Result<()> {
@@ -543,5 +579,33 @@ mod tests {
     fn error_is_relative_to_the_shipped_value() {
         let entry = Entry { cell: "c".into(), arc: "a".into(), table: "cell_rise".into(), slew: 0.0, load: 0.0, shipped: 2e-10, measured: 2.2e-10 };
         assert!((entry.error() - 0.1).abs() < 1e-12);
+    }
+
+    #[test]
+    fn each_asynchronous_table_names_its_slower_clock_level() {
+        assert_eq!(slower_level("CLK", 41, 49), "CLK high at 41 of 49 points, low at 8");
+        assert_eq!(slower_level("CLK", 0, 49), "CLK low at all 49 points");
+        assert_eq!(slower_level("CLK", 49, 49), "CLK high at all 49 points");
+        let levels = crate::results::ClockLevels { table: "cell_fall".into(), clock: "CLK".into(), high: vec![vec![true, false], vec![true, true]] };
+        let arc = crate::results::ArcTables {
+            pin: "Q".into(),
+            related_pin: "RESET_B".into(),
+            timing_type: "clear".into(),
+            timing_sense: "positive_unate".into(),
+            tables: vec![],
+            added: [vec![], vec![]],
+            centres: vec![],
+            clock_levels: vec![levels.clone()],
+        };
+        let mut results = Results { cell: "c".into(), clock_to_q: vec![arc.clone()], ..Default::default() };
+        let mut summary = String::new();
+        clock_levels(std::slice::from_ref(&results), &mut summary).unwrap();
+        assert!(summary.contains("| c | clear RESET_B->Q | cell_fall | CLK high at 3 of 4 points, low at 1 |"), "{summary}");
+        // clock arcs alone add nothing, and a table without levels fails
+        let mut none = String::new();
+        clock_levels(&[Results { clock_to_q: vec![crate::results::ArcTables { clock_levels: vec![], ..arc.clone() }], ..results.clone() }], &mut none).unwrap();
+        assert!(none.is_empty());
+        results.clock_to_q[0].clock_levels[0].high = vec![];
+        assert!(clock_levels(&[results], &mut String::new()).unwrap_err().to_string().contains("no clock level recorded"));
     }
 }
