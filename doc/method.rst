@@ -92,6 +92,29 @@ edge at the point's slew. A point is refused unless Q lies within 10% of the sup
 before D's first edge, and GATE stays above 90% of the supply from then to the end. Each delay
 must be positive, so Q crosses after D.
 
+Every clock-to-Q bench of a cell with a clear or preset holds that pin at its idle level, and an
+output that the arc does not measure (Q_N beside Q of dfsbp_1, and Q beside Q_N) carries the first
+load of the grid.
+
+The clear and preset arcs (RESET_B to Q of dfrtp_1, SET_B to Q and to Q_N of dfsbp_1) run on the
+kit's grid of the same arc, 7 slews of the asynchronous pin by 7 loads, with the same centre check and
+refinement (``templates/async_to_q.sp``). D is held at the level opposite the value that the pin
+forces, and a rising clock edge at the first slew index stores it, so the output starts at the other
+level. Once the output has settled, the clock moves to its resting level, and 2 ns after that the pin
+asserts with the ramp of the point's slew in its own direction (falling, for these active-low pins).
+The delay runs from the pin's input threshold to the output's, and the transition is taken between the
+slew thresholds of the output edge. A point is refused unless the output lies within 10% of the supply
+of the rail that it leaves just before the pin asserts.
+
+Only the tables of the output edge are measured and written. The edge comes from the level that the
+asserted pin leaves on the output, as the storage group gives it, so RESET_B to Q and SET_B to Q_N have
+cell_fall and fall_transition and SET_B to Q has cell_rise and rise_transition. An arc whose
+timing_type says otherwise (a clear whose output rises) is refused.
+
+The Liberty states no clock level for these arcs, so every point runs once with the clock resting low
+and once with it resting high, and the larger value of each table is written, point by point. The
+results record the level that set each entry, and the report counts them for every table.
+
 Pin capacitance
 ---------------
 
