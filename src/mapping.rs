@@ -2,6 +2,8 @@ use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
+use crate::libraries::CornerLibraries;
+
 pub const SCRIPT: &str = "yosys/map.tcl";
 
 /// A design of the mapping gate, with the number of registers that Yosys must find in it and the
@@ -16,9 +18,20 @@ pub struct Design {
 
 pub const SYNCHRONIZER: Design = Design { source: "yosys/synchronizer.v", top: "synchronizer", registers: 2, cell: "sky130_fd_sc_hd__dfxtp_2" };
 pub const LATCH: Design = Design { source: "yosys/latch.v", top: "latch", registers: 1, cell: "sky130_fd_sc_hd__dlxtp_1" };
+pub const RESET_FLOP: Design = Design { source: "yosys/reset_flop.v", top: "reset_flop", registers: 1, cell: "sky130_fd_sc_hd__dfrtp_1" };
+pub const SET_FLOP: Design = Design { source: "yosys/set_flop.v", top: "set_flop", registers: 1, cell: "sky130_fd_sc_hd__dfsbp_1" };
 
 /// Every design that verify maps, whatever cells the run names.
-pub const DESIGNS: [Design; 2] = [SYNCHRONIZER, LATCH];
+pub const DESIGNS: [Design; 4] = [SYNCHRONIZER, LATCH, RESET_FLOP, SET_FLOP];
+
+/// The libraries that every design is mapped onto: all of the corner, once the cell of each design
+/// is found among them.
+pub fn libraries(corner: &CornerLibraries) -> Result<Vec<PathBuf>> {
+    for design in &DESIGNS {
+        corner.of(design.cell, &format!("{} ({})", design.source, design.top))?;
+    }
+    Ok(corner.paths())
+}
 
 /// One register of the design: its internal cell before mapping and the cell it became.
 #[derive(Debug, Clone, PartialEq)]
@@ -195,6 +208,23 @@ mod tests {
     fn a_latch_left_unmapped_fails_with_its_name() {
         let error = parse(include_str!("../tests/cases/mapping/latch_left.out"), "sky130_fd_sc_hd__dlxtp_1").unwrap_err().to_string();
         assert!(error.contains("left unmapped") && error.contains("$_DLATCH_P_") && error.contains("net q"), "{error}");
+    }
+
+    #[test]
+    fn a_reset_flop_on_the_set_cell_is_a_miss() {
+        let text = include_str!("../tests/cases/mapping/reset_flop_on_dfsbp_1.out");
+        let registers = parse(text, RESET_FLOP.cell).unwrap();
+        assert_eq!(registers.len(), 1);
+        let register = &registers[0];
+        assert!(!register.pass && register.before == "$_DFF_PN0_" && register.after == SET_FLOP.cell && register.net == "q", "{register:?}");
+        assert!(parse(text, SET_FLOP.cell).unwrap()[0].pass);
+    }
+
+    /// Captured as the latch case was, with the reset flop against the dfxtp_2 and dlxtp_1 case libraries.
+    #[test]
+    fn a_reset_flop_left_unmapped_fails_with_its_name() {
+        let error = parse(include_str!("../tests/cases/mapping/reset_flop_left.out"), RESET_FLOP.cell).unwrap_err().to_string();
+        assert!(error.contains("left unmapped") && error.contains("$_DFF_PN0_") && error.contains("net q"), "{error}");
     }
 
     #[test]

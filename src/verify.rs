@@ -162,12 +162,9 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     // Every design is mapped with every library of the corner read together, because Yosys stops on
     // a library that holds only a latch.
     if wanted("mapping") {
-        let corner = options.corner_libraries()?;
+        let libraries = crate::mapping::libraries(&options.corner_libraries()?)?;
         for design in &crate::mapping::DESIGNS {
-            corner.of(design.cell, &format!("{} ({})", design.source, design.top))?;
-        }
-        for design in &crate::mapping::DESIGNS {
-            for register in crate::mapping::map(&options.root, design, &corner.paths())? {
+            for register in crate::mapping::map(&options.root, design, &libraries)? {
                 rows.push(Row {
                     check: "mapping".into(),
                     item: format!("{} {} ({}) to {}", design.top, register.instance, register.net, register.after),

@@ -3,11 +3,13 @@ use std::path::{Path, PathBuf};
 use imsettle::device_models::Set;
 use imsettle::kit::Kit;
 use imsettle::libraries::{self, CornerLibraries};
-use imsettle::mapping::{self, LATCH, SYNCHRONIZER};
+use imsettle::mapping::{self, DESIGNS, LATCH, RESET_FLOP, SET_FLOP, SYNCHRONIZER};
 use imsettle::netlist::{Kind, Netlist};
 
 const DFXTP_2: &str = "sky130_fd_sc_hd__dfxtp_2";
 const DLXTP_1: &str = "sky130_fd_sc_hd__dlxtp_1";
+const DFRTP_1: &str = "sky130_fd_sc_hd__dfrtp_1";
+const DFSBP_1: &str = "sky130_fd_sc_hd__dfsbp_1";
 const CORNER: &str = "tt_025C_1v80";
 
 fn root() -> PathBuf {
@@ -21,6 +23,13 @@ fn committed(root: &Path) -> Vec<PathBuf> {
 fn case(root: &Path, name: &str) -> PathBuf {
     root.join("tests/cases/mapping").join(name)
 }
+
+/// Case libraries of some of the four cells, named by their short names.
+fn cases(root: &Path, cells: &[&str]) -> Vec<PathBuf> {
+    cells.iter().map(|cell| case(root, &format!("{cell}.lib"))).collect()
+}
+
+const ALL: [&str; 4] = ["dfxtp_2", "dlxtp_1", "dfrtp_1", "dfsbp_1"];
 
 #[test]
 fn synchronizer_maps_both_flops_to_dfxtp_2() {
@@ -97,4 +106,84 @@ fn latch_of_a_run_of_dfxtp_2_alone_maps_onto_the_committed_dlxtp_1() {
     assert_eq!(registers.len(), 1);
     assert!(registers[0].pass && registers[0].after == DLXTP_1, "{registers:?}");
     std::fs::remove_dir_all(&built).unwrap();
+}
+
+#[test]
+fn every_design_maps_onto_the_case_libraries_read_together() {
+    let root = root();
+    let before = [("synchronizer", "$_DFF_P_"), ("latch", "$_DLATCH_P_"), ("reset_flop", "$_DFF_PN0_"), ("set_flop", "$_DFF_PN1_")];
+    let mut reversed = ALL;
+    reversed.reverse();
+    for order in [ALL, reversed] {
+        for design in &DESIGNS {
+            let registers = mapping::map(&root, design, &cases(&root, &order)).unwrap();
+            let (_, kind) = before.iter().find(|(top, _)| *top == design.top).unwrap();
+            assert_eq!(registers.len(), design.registers);
+            assert!(registers.iter().all(|register| register.pass && register.after == design.cell && register.before == *kind), "{}: {registers:?}", design.top);
+        }
+    }
+}
+
+#[test]
+fn reset_flop_without_dfrtp_1_takes_dfsbp_1_and_misses() {
+    let root = root();
+    let registers = mapping::map(&root, &RESET_FLOP, &cases(&root, &["dfxtp_2", "dlxtp_1", "dfsbp_1"])).unwrap();
+    assert_eq!(registers.len(), 1);
+    assert!(!registers[0].pass && registers[0].after == DFSBP_1 && registers[0].net == "q", "{registers:?}");
+}
+
+#[test]
+fn set_flop_without_dfsbp_1_takes_dfrtp_1_and_misses() {
+    let root = root();
+    let registers = mapping::map(&root, &SET_FLOP, &cases(&root, &["dfxtp_2", "dlxtp_1", "dfrtp_1"])).unwrap();
+    assert_eq!(registers.len(), 1);
+    assert!(!registers[0].pass && registers[0].after == DFRTP_1, "{registers:?}");
+}
+
+#[test]
+fn reset_and_set_flops_without_either_cell_fail_naming_the_register() {
+    let root = root();
+    for (design, kind) in [(RESET_FLOP, "$_DFF_PN0_"), (SET_FLOP, "$_DFF_PN1_")] {
+        let error = format!("{:#}", mapping::map(&root, &design, &cases(&root, &["dfxtp_2", "dlxtp_1"])).unwrap_err());
+        assert!(error.contains("Yosys stopped") && error.contains(kind) && error.contains("net q"), "{error}");
+    }
+}
+
+#[test]
+fn a_smaller_reset_flop_takes_the_reset_design_and_misses() {
+    let root = root();
+    let mut libraries = cases(&root, &ALL);
+    libraries.push(case(&root, "small_reset_flop.lib"));
+    let registers = mapping::map(&root, &RESET_FLOP, &libraries).unwrap();
+    assert!(registers.len() == 1 && !registers[0].pass && registers[0].after == "small_reset_flop", "{registers:?}");
+    // the set design keeps its own cell
+    assert!(mapping::map(&root, &SET_FLOP, &libraries).unwrap()[0].pass);
+}
+
+/// A corner whose libraries miss one of the four cells fails on that cell's design, before Yosys runs.
+#[test]
+fn a_design_whose_cell_has_no_library_fails() {
+    let root = root();
+    let folder = std::env::temp_dir().join(format!("imsettle-mapping-corner-{}", std::process::id()));
+    let (built, committed) = (folder.join("built"), folder.join("committed"));
+    for (missing, design) in [(DFRTP_1, "yosys/reset_flop.v"), (DFSBP_1, "yosys/set_flop.v"), (DLXTP_1, "yosys/latch.v"), (DFXTP_2, "yosys/synchronizer.v")] {
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&built).unwrap();
+        std::fs::create_dir_all(&committed).unwrap();
+        for cell in ALL {
+            let full = format!("sky130_fd_sc_hd__{cell}");
+            if full != missing {
+                std::fs::copy(case(&root, &format!("{cell}.lib")), committed.join(format!("{full}.lib"))).unwrap();
+            }
+        }
+        let corner = CornerLibraries::choose(&built, &committed, &[]).unwrap();
+        let error = format!("{:#}", mapping::libraries(&corner).unwrap_err());
+        assert!(error.contains(design) && error.contains(&format!("{missing}.lib")), "{error}");
+    }
+
+    // all four present, the last one missing restored
+    std::fs::copy(case(&root, "dfxtp_2.lib"), committed.join(format!("{DFXTP_2}.lib"))).unwrap();
+    let corner = CornerLibraries::choose(&built, &committed, &[]).unwrap();
+    assert_eq!(mapping::libraries(&corner).unwrap().len(), 4);
+    std::fs::remove_dir_all(&folder).unwrap();
 }

@@ -1,4 +1,6 @@
-library ("mapping_dlxtp_1") {
+/* Test case of the mapping and timed-path checks. The interface, function and storage group follow
+   the cell; every table is a made-up constant that no simulation gave. */
+library ("case_dlxtp_1") {
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -7,27 +9,55 @@ library ("mapping_dlxtp_1") {
     leakage_power_unit : "1nW";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit (1, "pf");
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
     nom_process : 1;
     nom_voltage : 1.8;
     nom_temperature : 25;
 
     cell ("sky130_fd_sc_hd__dlxtp_1") {
-        area : 15.0144;
+        area : 15;
         cell_footprint : "sky130_fd_sc_hd__dlxtp";
         latch ("IQ", "IQ_N") {
             enable : "GATE";
             data_in : "D";
         }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.002;
+        }
         pin ("GATE") {
             direction : "input";
             clock : "true";
-        }
-        pin ("D") {
-            direction : "input";
+            capacitance : 0.002;
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
+            timing () {
+                related_pin : "D";
+                timing_sense : "positive_unate";
+                cell_rise (scalar) { values ("0.25"); }
+                rise_transition (scalar) { values ("0.05"); }
+                cell_fall (scalar) { values ("0.2"); }
+                fall_transition (scalar) { values ("0.04"); }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise (scalar) { values ("0.27"); }
+                rise_transition (scalar) { values ("0.05"); }
+                cell_fall (scalar) { values ("0.22"); }
+                fall_transition (scalar) { values ("0.04"); }
+            }
         }
     }
 }

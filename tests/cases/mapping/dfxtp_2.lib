@@ -1,0 +1,55 @@
+/* Test case of the mapping and timed-path checks. The interface, function and storage group follow
+   the cell; every table is a made-up constant that no simulation gave. */
+library ("case_dfxtp_2") {
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (1, "pf");
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
+    nom_process : 1;
+    nom_voltage : 1.8;
+    nom_temperature : 25;
+
+    cell ("sky130_fd_sc_hd__dfxtp_2") {
+        area : 20;
+        cell_footprint : "sky130_fd_sc_hd__dfxtp";
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.002;
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise (scalar) { values ("0.3"); }
+                rise_transition (scalar) { values ("0.05"); }
+                cell_fall (scalar) { values ("0.35"); }
+                fall_transition (scalar) { values ("0.04"); }
+            }
+        }
+    }
+}
