@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
 use crate::check::{Quantity, Row, relative_row};
+use crate::libraries::CornerLibraries;
 
 pub const SCRIPT: &str = "tcl/paths.tcl";
 pub const DESIGN: &str = "tcl/paths.v";
@@ -24,13 +25,23 @@ pub struct Place {
     pub register: &'static str,
 }
 
-pub const PLACES: [Place; 3] = [
+pub const PLACES: [Place; 4] = [
     Place { pin: "U2/D", endpoint: "U2/D", launch: "U1/Q", register: "U1" },
     Place { pin: "L1/Q", endpoint: "U3/D", launch: "U2/Q", register: "U2" },
     Place { pin: "U3/D", endpoint: "U3/D", launch: "U2/Q", register: "U2" },
+    Place { pin: "S1/D", endpoint: "S1/D", launch: "R1/Q", register: "R1" },
 ];
 
-const CLOCK_PINS: [&str; 3] = ["U1/CLK", "U2/CLK", "U3/CLK"];
+const CLOCK_PINS: [&str; 5] = ["U1/CLK", "U2/CLK", "U3/CLK", "R1/CLK", "S1/CLK"];
+
+/// The libraries that OpenSTA reads: all of the corner, once every cell of the design is found
+/// among them.
+pub fn libraries(corner: &CornerLibraries) -> Result<Vec<PathBuf>> {
+    for cell in crate::measure::timed_path::CELLS {
+        corner.of(cell.name, &format!("{DESIGN} (the timed paths)"))?;
+    }
+    Ok(corner.paths())
+}
 
 /// Data arrival at a pin after the launching clock edge, in seconds.
 #[derive(Debug, Clone, PartialEq)]
@@ -96,7 +107,8 @@ pub fn run(root: &Path, libraries: &[PathBuf], clock_slew: f64, clock_period: f6
     std::fs::write(&log, format!("{stdout}{stderr}"))?;
     if !output.status.success() {
         let status = output.status.code().map_or("a signal".to_string(), |code| format!("status {code}"));
-        let warnings = stdout.lines().filter(|line| line.starts_with("Warning") || line.starts_with("Error"));
+        // OpenSTA sends what the script puts on stderr to stdout with its own messages.
+        let warnings = stdout.lines().filter(|line| line.starts_with("Warning") || line.starts_with("Error") || line.starts_with("paths.tcl:"));
         let said = warnings.chain(stderr.trim().lines().last()).collect::<Vec<_>>().join("; ");
         bail!("OpenSTA stopped with {status} on {}: {said}", driver_path.display());
     }
@@ -224,15 +236,15 @@ mod tests {
 
     const SLEW: f64 = 1.22474e-10;
 
-    /// What tcl/paths.tcl printed on the committed libraries of tt_025C_1v80 at the fourth clock slew
-    /// of the kit's grid, as tests/paths.rs runs it.
+    /// What tcl/paths.tcl printed on the case libraries of tests/cases/mapping, whose constant
+    /// tables give each pin an arrival of its own, at a clock slew of 0.122474 ns.
     fn good() -> &'static str {
-        include_str!("../tests/cases/paths/sta.out")
+        include_str!("../tests/cases/paths/case_libraries.out")
     }
 
     fn figures(scale: f64) -> Vec<Arrival> {
         let mut all = Vec::new();
-        for (pin, rise, fall) in [("U2/D", 3.3e-10, 3.5e-10), ("L1/Q", 6.5e-10, 5.7e-10), ("U3/D", 6.5e-10, 5.7e-10)] {
+        for (pin, rise, fall) in [("U2/D", 3.3e-10, 3.5e-10), ("L1/Q", 6.5e-10, 5.7e-10), ("U3/D", 6.5e-10, 5.7e-10), ("S1/D", 3.9e-10, 4.3e-10)] {
             all.push(Arrival { pin: pin.into(), rising: true, seconds: rise * scale });
             all.push(Arrival { pin: pin.into(), rising: false, seconds: fall * scale });
         }
@@ -240,12 +252,34 @@ mod tests {
     }
 
     #[test]
-    fn the_committed_run_gives_six_arrivals() {
+    fn the_case_run_gives_eight_arrivals_on_their_own_pins_and_edges() {
         let arrivals = parse(good(), SLEW).unwrap();
-        assert_eq!(arrivals.len(), 6);
-        assert_eq!(arrivals[0], Arrival { pin: "U2/D".into(), rising: true, seconds: 3.27885e-10 });
-        assert_eq!(arrivals[3], Arrival { pin: "L1/Q".into(), rising: false, seconds: 5.71177e-10 });
-        assert_eq!(arrivals[4].seconds, arrivals[2].seconds);
+        let found: Vec<(&str, bool, f64)> = arrivals.iter().map(|arrival| (arrival.pin.as_str(), arrival.rising, arrival.seconds)).collect();
+        let expected = [
+            ("U2/D", true, 0.3e-9),
+            ("U2/D", false, 0.35e-9),
+            ("L1/Q", true, 0.55e-9),
+            ("L1/Q", false, 0.56e-9),
+            ("U3/D", true, 0.55e-9),
+            ("U3/D", false, 0.56e-9),
+            ("S1/D", true, 0.4e-9),
+            ("S1/D", false, 0.45e-9),
+        ];
+        assert_eq!(found.len(), expected.len());
+        for ((pin, rising, seconds), (want_pin, want_rising, want)) in found.iter().zip(expected) {
+            assert!(*pin == want_pin && *rising == want_rising && (seconds - want).abs() < 1e-18, "{pin} {rising} {seconds:e}, not {want_pin} {want_rising} {want:e}");
+        }
+    }
+
+    /// What tcl/paths.tcl printed on the committed libraries of tt_025C_1v80 before the path from
+    /// R1 to S1 was added: it names no S1/D and no clock of R1 or S1.
+    #[test]
+    fn an_output_without_the_reset_and_set_path_fails() {
+        let error = parse(include_str!("../tests/cases/paths/sta.out"), SLEW).unwrap_err().to_string();
+        assert!(error.contains("R1/CLK"), "{error}");
+        let clocks = include_str!("../tests/cases/paths/sta.out").replace("done 7", "clock R1/CLK 0.000000 0.122474\nclock S1/CLK 0.000000 0.122474\ndone 9");
+        let error = parse(&clocks, SLEW).unwrap_err().to_string();
+        assert!(error.contains("no path to S1/D rise"), "{error}");
     }
 
     #[test]
@@ -253,30 +287,40 @@ mod tests {
         let spice = figures(1.0);
         for (scale, pass) in [(1.0999, true), (1.1001, false), (0.9001, true), (0.8999, false)] {
             let rows = compare(&figures(scale), &spice).unwrap();
-            assert_eq!(rows.len(), 6);
+            assert_eq!(rows.len(), 8);
             assert!(rows.iter().all(|row| row.pass == pass), "{scale}: {rows:?}");
         }
         let mut one_off = figures(1.0);
         one_off[3].seconds *= 1.1001;
         let rows = compare(&one_off, &spice).unwrap();
         assert_eq!(rows.iter().filter(|row| !row.pass).map(|row| row.item.as_str()).collect::<Vec<_>>(), ["L1/Q fall (launched by U2)"]);
+        for (index, item) in [(6, "S1/D rise (launched by R1)"), (7, "S1/D fall (launched by R1)")] {
+            for scale in [1.1001, 0.8999] {
+                let mut one_off = figures(1.0);
+                one_off[index].seconds *= scale;
+                let rows = compare(&one_off, &spice).unwrap();
+                assert_eq!(rows.iter().filter(|row| !row.pass).map(|row| row.item.as_str()).collect::<Vec<_>>(), [item]);
+            }
+        }
     }
 
     #[test]
     fn a_missing_doubled_or_non_positive_figure_fails() {
         let spice = figures(1.0);
         let mut missing = figures(1.0);
-        missing.remove(5);
-        assert!(compare(&missing, &spice).unwrap_err().to_string().contains("OpenSTA gives no arrival at U3/D fall"));
-        assert!(compare(&spice, &missing).unwrap_err().to_string().contains("ngspice gives no arrival at U3/D fall"));
+        missing.remove(7);
+        assert!(compare(&missing, &spice).unwrap_err().to_string().contains("OpenSTA gives no arrival at S1/D fall"));
+        assert!(compare(&spice, &missing).unwrap_err().to_string().contains("ngspice gives no arrival at S1/D fall"));
         let mut doubled = figures(1.0);
         doubled.push(doubled[0].clone());
         assert!(compare(&doubled, &spice).is_err());
         for bad in [0.0, -3.3e-10, f64::NAN, f64::INFINITY] {
-            let mut broken = figures(1.0);
-            broken[0].seconds = bad;
-            assert!(compare(&broken, &spice).is_err(), "{bad}");
-            assert!(compare(&spice, &broken).is_err(), "{bad}");
+            for index in [0, 6] {
+                let mut broken = figures(1.0);
+                broken[index].seconds = bad;
+                assert!(compare(&broken, &spice).is_err(), "{bad}");
+                assert!(compare(&spice, &broken).is_err(), "{bad}");
+            }
         }
     }
 
@@ -284,24 +328,31 @@ mod tests {
     fn a_garbled_or_cut_sta_output_fails() {
         let good = good();
         let cases = [
-            good.replace("U2/D 0.327885", "U2/D 0.32x885"),
-            good.replace("U2/D 0.327885", "U2/D"),
-            good.replace("L1/Q 0.654580", "L1/Q -INF"),
-            good.replace("L1/Q 0.571177", "L1/Q INF"),
+            good.replace("U2/D 0.300000", "U2/D 0.30x000"),
+            good.replace("U2/D 0.300000", "U2/D"),
+            good.replace("L1/Q 0.550000", "L1/Q -INF"),
+            good.replace("L1/Q 0.560000", "L1/Q INF"),
             good.replace("path U2/D rise", "path U2/D up"),
             good.replace("path U2/D fall", "path U2/D rise"),
-            good.replace("L1/Q 0.654580 ", ""),
-            good.replace("U2/Q 0.328881", "U1/Q 0.328881"),
+            good.replace("path S1/D fall", "path S1/D rise"),
+            good.replace("path S1/D rise R1/Q 0.400000 S1/D 0.400000\n", ""),
+            good.replace("L1/Q 0.550000 ", ""),
+            good.replace("S1/D 0.450000", "S1/Q 0.450000"),
+            good.replace("U2/Q 0.300000", "U1/Q 0.300000"),
+            good.replace("R1/Q 0.400000", "U1/Q 0.400000"),
             good.replace("clock U2/CLK 0.000000", "clock U2/CLK 0.010000"),
+            good.replace("clock S1/CLK 0.000000", "clock S1/CLK 0.010000"),
             good.replace("clock U3/CLK 0.000000 0.122474", "clock U3/CLK 0.000000 0.122480"),
+            good.replace("clock R1/CLK 0.000000 0.122474", "clock R1/CLK 0.000000 0.122480"),
             good.replace("clock U1/CLK", "clock U2/CLK"),
-            good.replace("done 7", "done 6"),
-            good.replace("done 7", "done seven"),
-            good.replace("done 7\n", ""),
+            good.replace("clock S1/CLK", "clock R1/CLK"),
+            good.replace("done 11", "done 10"),
+            good.replace("done 11", "done eleven"),
+            good.replace("done 11\n", ""),
             good.replace("path U2/D", "Warning: path U2/D"),
             format!("Warning: something\n{good}"),
             format!("{good}\n"),
-            format!("{good}done 7\n"),
+            format!("{good}done 11\n"),
             good.replace(' ', "  "),
             String::new(),
         ];

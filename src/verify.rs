@@ -273,15 +273,12 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     Ok((engine.stats.transients, engine.stats.cached))
 }
 
-/// OpenSTA's arrivals on every library of the corner, and the bench of the same path. Both cells
-/// need a library, built or committed, from the netlists that the bench simulates.
+/// OpenSTA's arrivals on every library of the corner, and the bench of the same path. Every cell
+/// needs a library, built or committed, from the netlists that the bench simulates.
 fn timed_paths(options: &Options, shipped: &KitLibrary) -> Result<(Vec<Arrival>, TimedPath)> {
-    let corner = options.corner_libraries()?;
-    for cell in [timed_path::FLOP, timed_path::LATCH] {
-        corner.of(cell, "the timed paths")?;
-    }
-    let flop = options.bench(shipped, timed_path::FLOP)?;
-    let latch = options.bench(shipped, timed_path::LATCH)?;
+    let libraries = crate::paths::libraries(&options.corner_libraries()?)?;
+    let benches = timed_path::CELLS.iter().map(|cell| options.bench(shipped, cell.name)).collect::<Result<Vec<_>>>()?;
+    let flop = &benches[0];
 
     // CLOCK SLEW FROM THE KIT'S GRID
     let arc = flop.cell.arcs.first().with_context(|| format!("{} lists no clock arc", timed_path::FLOP))?;
@@ -289,10 +286,10 @@ fn timed_paths(options: &Options, shipped: &KitLibrary) -> Result<(Vec<Arrival>,
     let clock_slew = *grid.index_1.get(timed_path::CLOCK_SLEW_INDEX).with_context(|| format!("{}: the clock slew axis has {} entries", timed_path::FLOP, grid.index_1.len()))?;
 
     let folder = options.build().join("verify").join(&options.corner.name);
-    let sta = crate::paths::run(&options.root, &corner.paths(), clock_slew, timed_path::PERIOD, &folder)?;
+    let sta = crate::paths::run(&options.root, &libraries, clock_slew, timed_path::PERIOD, &folder)?;
     let template = Arc::new(Template::load(&options.root, "timed_path")?);
-    let setup = timed_path::setup(&flop, &latch)?;
-    Ok((sta, TimedPath::new(&flop, template, setup, clock_slew)))
+    let setup = timed_path::setup(&benches.iter().collect::<Vec<_>>())?;
+    Ok((sta, TimedPath::new(flop, template, setup, clock_slew)))
 }
 
 /// Points the fit never saw: the geometric middle of each pair of neighbours in the winning window.

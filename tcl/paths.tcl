@@ -20,20 +20,29 @@ read_verilog $design
 link_design paths
 set_cmd_units -time ns
 
+# OpenSTA links a cell that no library holds as a black box with only a warning, and its pins then
+# load nothing.
+foreach instance [get_cells *] {
+    set cell [get_property $instance ref_name]
+    if {[llength [get_lib_cells -quiet */$cell]] == 0} {
+        fail "no library holds $cell of [get_full_name $instance]"
+    }
+}
+
 # CONSTRAINTS
 # The clock is propagated over ideal wires, so every register sees the input transition. An ideal
 # clock would take set_clock_transition instead, which defaults to zero.
 create_clock -name CLK -period $clock_period [get_ports CLK]
 set_propagated_clock [get_clocks CLK]
 set_input_transition $clock_slew [get_ports CLK]
-set_case_analysis 1 [get_ports GATE]
+set_case_analysis 1 [get_ports {GATE RESET_B SET_B}]
 
 # PATHS
-# The flops and the latch carry setup and hold tables, so the paths to U2/D and U3/D are constrained;
-# -unconstrained keeps a path that no check constrains in the list as well.
+# The flops and the latch carry setup and hold tables, so the paths to U2/D, U3/D and S1/D are
+# constrained; -unconstrained keeps a path that no check constrains in the list as well.
 # The latch output is read on the path to U3/D, because OpenSTA finds no path that ends at L1/Q.
 set lines {}
-foreach endpoint {U2/D U3/D} {
+foreach endpoint {U2/D U3/D S1/D} {
     foreach edge {rise fall} {
         set ends [find_timing_paths -${edge}_to [get_pins $endpoint] -unconstrained -path_delay max]
         if {[llength $ends] != 1} {
@@ -50,7 +59,7 @@ foreach endpoint {U2/D U3/D} {
 # CLOCK AT EACH REGISTER
 # Read after the paths, because OpenSTA crashes on an arrival property read before the timing is
 # updated.
-foreach pin {U1/CLK U2/CLK U3/CLK} {
+foreach pin {U1/CLK U2/CLK U3/CLK R1/CLK S1/CLK} {
     set object [get_pins $pin]
     lappend lines "clock $pin [get_property $object arrival_max_rise] [get_property $object slew_max_rise]"
 }

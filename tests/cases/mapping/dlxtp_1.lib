@@ -46,7 +46,7 @@ library ("case_dlxtp_1") {
                 timing_sense : "positive_unate";
                 cell_rise (scalar) { values ("0.25"); }
                 rise_transition (scalar) { values ("0.05"); }
-                cell_fall (scalar) { values ("0.2"); }
+                cell_fall (scalar) { values ("0.21"); }
                 fall_transition (scalar) { values ("0.04"); }
             }
             timing () {
