@@ -429,6 +429,12 @@ it reads.
    * - ``yosys/latch.v``
      - one latch, transparent while the enable is high
      - sky130_fd_sc_hd__dlxtp_1
+   * - ``yosys/reset_flop.v``
+     - one rising-edge flop cleared to 0 while the active-low reset is low
+     - sky130_fd_sc_hd__dfrtp_1
+   * - ``yosys/set_flop.v``
+     - one rising-edge flop set to 1 while the active-low set is low
+     - sky130_fd_sc_hd__dfsbp_1
 
 The script prints a ``register`` line for each storage cell before mapping, a ``cell`` line for each
 cell after it and an ``unmapped`` line for each storage cell left, then ``done`` with the three counts
@@ -440,30 +446,45 @@ and an output pin whose function is the group's state. Among cells that fit a re
 one of least area. A copy of the dfxtp_2 library renamed to dfxtp_1 with less area took both flops
 of the synchronizer, so a second plain D flop in the corner moves the expected cell.
 
+A register with an asynchronous reset or set can also be legalized onto a flop of the opposite
+kind, with inverters at D and Q. Without dfrtp_1 in the corner the reset flop becomes dfsbp_1 and an
+inverter, and without dfsbp_1 the set flop becomes dfrtp_1 and two inverters. Both are misses of the
+check, as is a cell of less area with the same clear, and without either cell Yosys stops with
+"dffs with async set or reset are not supported". ``tests/mapping.rs`` runs these cases on the case
+libraries under ``tests/cases/mapping/``, which hold the interface and storage group of each of the
+four cells with made-up constant tables.
+
 Timed paths
 -----------
 
 OpenSTA must time a path of the written cells as ngspice times the same transistors, within 10% of
 the data arrival, relative to ngspice. The design ``tcl/paths.v`` chains two dfxtp_2 (U1.Q drives
 U2.D), passes U2.Q through the latch L1 (dlxtp_1, GATE held high) and ends at the D of a third
-dfxtp_2, U3. All three flops are on CLK.
+dfxtp_2, U3. A second path runs from the reset flop R1 (dfrtp_1, D from the design's D) to the D of
+the set flop S1 (dfsbp_1), whose Q and Q_N drive output ports only. RESET_B and SET_B are held at
+their idle level, high. All five flops are on CLK.
 
-``tcl/paths.tcl`` reads the libraries of the corner chosen as for the mapping, in which dfxtp_2 and
-dlxtp_1 must both have one, built or committed. It links the design and propagates the
-clock over ideal wires, with no wire load, parasitics or ``set_load``, so each output sees only the
-pin capacitance of the next input. GATE is set to 1 by case analysis. The clock's input transition is
+``tcl/paths.tcl`` reads the libraries of the corner chosen as for the mapping, in which dfxtp_2,
+dlxtp_1, dfrtp_1 and dfsbp_1 must each have one, built or committed. A cell that no library holds
+fails the check, because OpenSTA would otherwise link it as a black box with a warning. The script
+links the design and propagates the clock over ideal wires, with no wire load, parasitics or
+``set_load``, so each output sees only the pin capacitance of the next input and an output port
+loads nothing. GATE, RESET_B and SET_B are set to 1 by case analysis. The clock's input transition is
 the fourth slew of the kit's clock axis of dfxtp_2 (0.122 ns at tt). It is a grid value, so that both
 tools see exactly the same clock edge, and not the first, 10 ps, which is sharper than a clock net
 delivers. Neither cell has a setup table in the library, so the paths are unconstrained, and the
-script prints the arrival of every pin of the paths to U2/D and U3/D, rise and fall. OpenSTA finds no
-path that ends at L1/Q, so the latch output is read on the path to U3/D. The script also prints the
+script prints the arrival of every pin of the paths to U2/D, U3/D and S1/D, rise and fall. OpenSTA
+finds no path that ends at L1/Q, so the latch output is read on the path to U3/D. The script also prints the
 arrival and slew of the clock at each flop, which must be zero and the asked slew.
 
-``templates/timed_path.sp`` places the same four instances from the extracted netlists, with GATE
-tied to the supply and the clock a ramp of the same slew by the library's thresholds and derate. D
-of U1 is low at the first clock edge, high at the second and low from the third on. One transient
-of four edges, 4 ns apart, then launches a rising and a falling edge at U2.D and, one edge later, at
-L1.Q. Each arrival runs from the clock's 50% crossing to the output's, at ``reltol=1e-4`` with a
+``templates/timed_path.sp`` places the same six instances from the extracted netlists, with GATE
+tied to the supply, RESET_B and SET_B held by the idle sources of their cells' benches, and the
+clock a ramp of the same slew by the library's thresholds and derate. S1's outputs carry no load,
+as in OpenSTA. D of U1 and R1 is low at the first clock edge, high at the second and low from the
+third on. One transient of four edges, 4 ns apart, then launches a rising and a falling edge at U2.D
+and S1.D and, one edge later, at L1.Q. A unit test holds the instances, pins and nets of the deck
+equal to those of ``tcl/paths.v``, and the ports tied high by the deck equal to those of the case
+analysis. Each arrival runs from the clock's 50% crossing to the output's, at ``reltol=1e-4`` with a
 largest step of 1 ps, and must fall within the period. L1/Q and U3/D are one net, so they share
 their measure. A missing figure, a line of OpenSTA output that does not parse, an OpenSTA warning
 or error, or a clock at a flop other than asked fails the check.

@@ -67,8 +67,8 @@ small" counts twice.
 `run` does `measure`, `model`, `report` and `verify` in order; each can be run alone, and each
 subcommand's `--help` gives an example. `imsettle metastability --edges rise` rebuilds the metastability
 results alone, and `imsettle verify --checks committed_tau` runs some checks only. Among the checks,
-`timed_paths` times `tcl/paths.v` in OpenSTA on the libraries of dfxtp_2 and dlxtp_1 against
-ngspice of the same transistors. The `mapping` and `timed_paths` checks read the library just built
+`timed_paths` times `tcl/paths.v` in OpenSTA on the libraries of dfxtp_2, dlxtp_1, dfrtp_1 and
+dfsbp_1 against ngspice of the same transistors. The `mapping` and `timed_paths` checks read the library just built
 for each cell of `--cells` and the committed one under `liberty/CORNER/` for every other cell, so
 `--cells dfxtp_2` maps the latch design onto the committed dlxtp_1. A design or path whose cell has
 no library fails, and so does a library whose header names another netlist or model set than the
