@@ -162,12 +162,9 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     // Every design is mapped with every library of the corner read together, because Yosys stops on
     // a library that holds only a latch.
     if wanted("mapping") {
-        let corner = options.corner_libraries()?;
+        let libraries = crate::mapping::libraries(&options.corner_libraries()?)?;
         for design in &crate::mapping::DESIGNS {
-            corner.of(design.cell, &format!("{} ({})", design.source, design.top))?;
-        }
-        for design in &crate::mapping::DESIGNS {
-            for register in crate::mapping::map(&options.root, design, &corner.paths())? {
+            for register in crate::mapping::map(&options.root, design, &libraries)? {
                 rows.push(Row {
                     check: "mapping".into(),
                     item: format!("{} {} ({}) to {}", design.top, register.instance, register.net, register.after),
@@ -276,15 +273,12 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     Ok((engine.stats.transients, engine.stats.cached))
 }
 
-/// OpenSTA's arrivals on every library of the corner, and the bench of the same path. Both cells
-/// need a library, built or committed, from the netlists that the bench simulates.
+/// OpenSTA's arrivals on every library of the corner, and the bench of the same path. Every cell
+/// needs a library, built or committed, from the netlists that the bench simulates.
 fn timed_paths(options: &Options, shipped: &KitLibrary) -> Result<(Vec<Arrival>, TimedPath)> {
-    let corner = options.corner_libraries()?;
-    for cell in [timed_path::FLOP, timed_path::LATCH] {
-        corner.of(cell, "the timed paths")?;
-    }
-    let flop = options.bench(shipped, timed_path::FLOP)?;
-    let latch = options.bench(shipped, timed_path::LATCH)?;
+    let libraries = crate::paths::libraries(&options.corner_libraries()?)?;
+    let benches = timed_path::CELLS.iter().map(|cell| options.bench(shipped, cell.name)).collect::<Result<Vec<_>>>()?;
+    let flop = &benches[0];
 
     // CLOCK SLEW FROM THE KIT'S GRID
     let arc = flop.cell.arcs.first().with_context(|| format!("{} lists no clock arc", timed_path::FLOP))?;
@@ -292,10 +286,10 @@ fn timed_paths(options: &Options, shipped: &KitLibrary) -> Result<(Vec<Arrival>,
     let clock_slew = *grid.index_1.get(timed_path::CLOCK_SLEW_INDEX).with_context(|| format!("{}: the clock slew axis has {} entries", timed_path::FLOP, grid.index_1.len()))?;
 
     let folder = options.build().join("verify").join(&options.corner.name);
-    let sta = crate::paths::run(&options.root, &corner.paths(), clock_slew, timed_path::PERIOD, &folder)?;
+    let sta = crate::paths::run(&options.root, &libraries, clock_slew, timed_path::PERIOD, &folder)?;
     let template = Arc::new(Template::load(&options.root, "timed_path")?);
-    let setup = timed_path::setup(&flop, &latch)?;
-    Ok((sta, TimedPath::new(&flop, template, setup, clock_slew)))
+    let setup = timed_path::setup(&benches.iter().collect::<Vec<_>>())?;
+    Ok((sta, TimedPath::new(flop, template, setup, clock_slew)))
 }
 
 /// Points the fit never saw: the geometric middle of each pair of neighbours in the winning window.
