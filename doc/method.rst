@@ -112,8 +112,13 @@ cell_fall and fall_transition and SET_B to Q has cell_rise and rise_transition. 
 timing_type says otherwise (a clear whose output rises) is refused.
 
 The Liberty states no clock level for these arcs, so every point runs once with the clock resting low
-and once with it resting high, and the larger value of each table is written, point by point. The
-results record the level that set each entry, and the report counts them for every table.
+and once with it resting high, and the run with the larger delay is written, its transition with it.
+Each point of the tables is then one state of the cell, which is the state that a check of the slowest
+side state simulates. Taking the larger of each table on its own would pair a delay of one state with
+a transition of the other: on SET_B to Q_N of dfsbp_1 the delay is slower with the clock high and the
+transition with the clock low (47.4 ps against 33.2 ps at the lightest load, in ``imsettle measure
+--cells dfrtp_1,dfsbp_1 --benches clock-to-q`` on 2026-12-23). The results record the level that set
+each point, and the report counts them for every table.
 
 Pin capacitance
 ---------------
