@@ -70,9 +70,9 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
     let shipped = options.shipped()?;
     let high_pulse = Arc::new(Template::load(&options.root, crate::measure::pulse_width::template_name("high")?)?);
     let low_pulse = Arc::new(Template::load(&options.root, crate::measure::pulse_width::template_name("low")?)?);
-    let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
+    let capacitance_template = Template::load(&options.root, "pin_capacitance")?;
     let state_template = Template::load(&options.root, "leakage_state")?;
-    let leakage_template = Arc::new(Template::load(&options.root, "leakage")?);
+    let leakage_template = Template::load(&options.root, "leakage")?;
     let flop_constraint = Arc::new(Template::load(&options.root, "constraint")?);
     let latch_constraint = Arc::new(Template::load(&options.root, "constraint_latch")?);
 
@@ -101,9 +101,8 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
             // the data edge of a clock arc, or the enable that opens a transparent one, at the first slew
             arcs.push(ClockToQ::new(&bench, template, arc, arc_grid.index_1.clone(), arc_grid.index_2.clone(), slew)?);
         }
-        let arc = first_arc;
-        let capacitance = pins::Capacitance::new(&bench, capacitance_template.clone(), &arc.related_pin, &arc.data, &arc.pin, slew, load);
-        let leakage = pins::Leakage::new(&bench, &state_template, leakage_template.clone(), &arc.related_pin, &arc.data, &arc.pin, load)?;
+        let capacitance = pins::Capacitance::new(&bench, &capacitance_template, slew, load)?;
+        let leakage = pins::Leakage::new(&bench, &state_template, &leakage_template, load)?;
         let constraint_template = if bench.cell.latch.is_some() { latch_constraint.clone() } else { flop_constraint.clone() };
         let constraints = constraint::cell_tables(&bench, &shipped, constraint_template.clone(), &grid.index_2)?;
         let metastability = metastability::groups(&bench, &shipped, constraint_template.clone(), &grid.index_2, &["rise", "fall"])?;

@@ -11,7 +11,7 @@ use crate::liberty::Axes;
 use crate::measure::constraint::HISTORY;
 use crate::measure::second_bench::{self, SecondBench, SecondCheck};
 use crate::measure::history::{SETTLED_BOUND, SETTLED_TIME, SHORT_LOW, settled_pair};
-use crate::measure::pins::{self, Move};
+use crate::measure::pins;
 use crate::measure::metastability::{MetaSweep, Metastability, denser_distances};
 use crate::measure::timed_path::{self, TimedPath};
 use crate::paths::Arrival;
@@ -79,9 +79,10 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
 
         // CAPACITANCE BY A SECOND METHOD
         if let (true, Some(results)) = (wanted("capacitance_second_method"), &results) {
-            let moved = Move { pin: arc.data.clone(), rising: true, stored: false, side: false };
             let load = *grid.index_2.first().context("empty load index")?;
-            resistors.push((results.clone(), pins::ResistorDelay::new(&bench, template.clone(), &arc.related_pin, &arc.data, &arc.pin, moved, load)?));
+            for moved in pins::resistor_moves(&bench.function)? {
+                resistors.push((results.clone(), pins::ResistorDelay::new(&bench, &template, moved, load)?));
+            }
         }
 
         // BENCH HISTORY

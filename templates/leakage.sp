@@ -13,8 +13,7 @@ Vvgnd VGND 0 0
 Vvnb VNB 0 0
 
 * INPUTS
-Vclock {{clock}} 0 {clock_side*vdd}
-Vdata {{data}} 0 {data_side*vdd}
+{{sources}}
 
 * DEVICE UNDER TEST
 Xdut {{ports}} {{cell}}
@@ -37,9 +36,7 @@ let i_vpwr = i(Vvpwr)
 let i_vpb = i(Vvpb)
 let i_vgnd = i(Vvgnd)
 let i_vnb = i(Vvnb)
-let i_clock = i(Vclock)
-let i_data = i(Vdata)
-let output = v({{output}})
+{{measures}}
 * END POINT
 .endc
 .end

@@ -1,4 +1,4 @@
-* State of a rising-edge flop or a latch set by an earlier clock or enable edge: the voltage of every inner net at the end
+* State of a rising-edge flop or a latch set by an earlier clock or enable edge and, where it asserts one, an asynchronous pin: the voltage of every inner net at the end
 {{models}}
 .include "{{netlist}}"
 .temp {{temp}}
@@ -13,8 +13,8 @@ Vvgnd VGND 0 0
 Vvnb VNB 0 0
 
 * STIMULUS
-Vclock {{clock}} 0 pwl(0 0 {t1} 0 {t1+set_rise} {vdd} {t2} {vdd} {t2+set_fall} {clock_side*vdd})
-Vdata {{data}} 0 pwl(0 {stored*vdd} {t2+2*set_fall} {stored*vdd} {t2+2*set_fall+set_data} {data_side*vdd})
+* The clock stores at t1 and takes its side level at t2, every other input from two falling ramps after t2.
+{{sources}}
 
 * DEVICE UNDER TEST
 Xdut {{ports}} {{cell}}

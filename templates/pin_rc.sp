@@ -14,10 +14,7 @@ Vvnb VNB 0 0
 
 * STIMULUS
 * Same sequence as the charge bench; the measured pin is driven through the resistor.
-Vclock clock_drive 0 pwl(0 0 {t1} 0 {t1+set_rise} {vdd} {t2} {vdd} {t2+set_fall} {clock_side*vdd} {t3} {clock_side*vdd} {t3+step} {clock_last*vdd})
-Vdata data_drive 0 pwl(0 {stored*vdd} {t2+2*set_fall} {stored*vdd} {t2+2*set_fall+set_data} {data_side*vdd} {t3} {data_side*vdd} {t3+step} {data_last*vdd})
-Rclock clock_drive {{clock}} {clock_ohms}
-Rdata data_drive {{data}} {data_ohms}
+{{sources}}
 
 * REFERENCE
 Vreference reference_drive 0 pwl(0 0 {t3} 0 {t3+step} {vdd})

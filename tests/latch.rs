@@ -38,13 +38,12 @@ fn normal(when: &str) -> Vec<String> {
 #[test]
 fn every_latch_bench_runs_on_dlxtp_1() {
     let (root, shipped, bench, scratch) = parts();
-    let gate = &bench.cell.arcs[0];
     let grid = shipped.table(CELL, "Q", "GATE", "rising_edge", "cell_rise", Axes::SlewLoad).unwrap().table;
     let (slew, load) = (grid.index_1[0], grid.index_2[0]);
     let template = |name: &str| Arc::new(Template::load(&root, name).unwrap());
 
-    let mut capacitance = pins::Capacitance::new(&bench, template("pin_capacitance"), &gate.related_pin, &gate.data, &gate.pin, slew, load);
-    let mut leakage = pins::Leakage::new(&bench, &Template::load(&root, "leakage_state").unwrap(), template("leakage"), &gate.related_pin, &gate.data, &gate.pin, load).unwrap();
+    let mut capacitance = pins::Capacitance::new(&bench, &template("pin_capacitance"), slew, load).unwrap();
+    let mut leakage = pins::Leakage::new(&bench, &template("leakage_state"), &template("leakage"), load).unwrap();
 
     let data = &bench.cell.arcs[1];
     let drive = Drive::of(data).unwrap();

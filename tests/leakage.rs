@@ -1,7 +1,6 @@
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
-use std::sync::Arc;
 
 use imsettle::cell::Cell;
 use imsettle::corner;
@@ -28,9 +27,7 @@ fn leakage(corner: &str, cell: &str, scratch: &PathBuf) -> Leakage {
     let bench = Bench::new(corner, shipped.header.clone(), models, netlist, scratch.join("netlists"), Cell::load(&root, cell).unwrap()).unwrap();
     let arc = bench.cell.arcs[0].clone();
     let grid = shipped.table(cell, &arc.pin, &arc.related_pin, &arc.timing_type, "cell_rise", Axes::SlewLoad).unwrap().table;
-    let state_template = Template::load(&root, "leakage_state").unwrap();
-    let operating_template = Arc::new(Template::load(&root, "leakage").unwrap());
-    Leakage::new(&bench, &state_template, operating_template, &arc.related_pin, &arc.data, &arc.pin, grid.index_2[0]).unwrap()
+    Leakage::new(&bench, &Template::load(&root, "leakage_state").unwrap(), &Template::load(&root, "leakage").unwrap(), grid.index_2[0]).unwrap()
 }
 
 fn scratch(name: &str) -> PathBuf {
@@ -56,7 +53,8 @@ fn the_ff_state_that_lost_its_level_keeps_it() {
     let case: CarriedState = toml::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
     let folder = scratch("carried");
     let bench = leakage(&case.corner, &case.cell, &folder);
-    let index = bench.index(case.clock_high, case.data_high, case.stored).unwrap();
+    let levels = [("CLK".to_string(), case.clock_high), ("D".to_string(), case.data_high)].into();
+    let index = bench.index(&levels, case.stored).unwrap();
     let mut voltages = BTreeMap::new();
     for (k, net) in bench.nets().iter().enumerate() {
         let volts = case.voltages.get(net).unwrap_or_else(|| panic!("{}: no voltage of {net}", path.display()));
