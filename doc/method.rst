@@ -95,9 +95,17 @@ must be positive, so Q crosses after D.
 Pin capacitance
 ---------------
 
-Each input moves once in every state that the other input and the stored value allow, at the first
+Each input moves once in every state that the other inputs and the stored value allow, at the first
 slew index. Its capacitance is the charge drawn from its source over the edge and the settling after
 it, divided by the swing. Liberty gets the largest value of each edge over the states.
+
+The clock stores the level at its first edge with every asynchronous pin idle. The other inputs then
+take their side levels, so an asserted RESET_B or SET_B holds the value that was stored. A state in
+which an asserted pin would hold the other value never stands and is left out. dfrtp_1 and dfsbp_1
+then have 36 moves each (12 a pin) and 12 leakage states, the twelve that the kit lists. Before the
+move, every output must lie within 10% of the supply of its level (Q_N the inverse of the stored
+value), or the run stops and names the state. The ``when`` of a state names the inputs in the order of
+the cell description and then every output (``CLK&D&RESET_B&!Q``).
 
 While a latch's enable is high, Q follows D, so a state with the enable high and a stored level unlike
 D's never stands and is left out, here and in leakage. dlxtp_1 then has 12 moves where dfxtp_2 has 16,
@@ -105,8 +113,9 @@ and 6 leakage states (the six that the kit lists) where dfxtp_2 has 8. Both kind
 sequence. The enable is high from the first edge on, so where it stays high, the level that D then
 takes is the stored one.
 
-As a second method, ``imsettle verify`` drives D through 50 kOhm with CLK low and Q at 0 and compares the
-50% delay with that of the same resistor into 2 fF. The two must agree within 25%.
+As a second method, ``imsettle verify`` drives D through 50 kOhm with CLK low, every asynchronous pin
+idle and Q at 0, and compares the 50% delay with that of the same resistor into 2 fF. The two must
+agree within 25%. Each asynchronous pin is released through the same resistor with CLK and D low.
 
 Leakage
 -------
@@ -120,7 +129,7 @@ The default gmin of 1e-12 S adds 1.8 pA at every off junction, more than the dev
 The power is the current drawn from VPWR, VPB and the inputs held high, times the supply. As a check,
 the current returned through VGND, VNB and the inputs held low must give the same power within 1%.
 
-Q must keep its stored level within 10% of the supply at the operating point, or the run stops, and
+Every output must keep its level within 10% of the supply at the operating point, or the run stops, and
 the operating point must be reached by Newton iteration from the carried voltages. Every fallback of
 ngspice (gmin stepping, source stepping, the transient operating point) starts again from zero volts,
 and at ff_n40C_1v95 three of the eight states of dfxtp_2 fell back and stored the other level. The
@@ -131,6 +140,16 @@ needs up to 347 steps against the default limit of 100 (``itl1``). The limit is 
 dlxtp_1 holds at tt, ss and ff, where the iteration took at most 41, 31 and 347 steps (the decks of
 ``tests/leakage.rs`` with ``rusage totiter`` after the ``op``, run on 2026-12-22). The state that failed
 first is kept as ``tests/cases/leakage/dfxtp_2_ff_not_clk_d_q.toml``.
+
+An edge can leave an inner node between two off transistors some 0.3 V beyond a rail, where no DC
+level lies, so every nodeset is clamped to the rails. At tt the state CLK&!D&!RESET_B&!Q of dfrtp_1
+took 2182 steps from the voltages of its transient and 29 from the clamped ones. The clamp moved the
+leakage of dfxtp_2 and dlxtp_1 by at most 1.1e-6 of its value.
+
+At ff_n40C_1v95 the iteration does not converge in two states of dfrtp_1 (CLK&!D&!RESET_B&!Q and
+CLK&D&!RESET_B&!Q) and in the six states of dfsbp_1 with Q high and CLK or SET_B low, and the bench
+refuses them. For CLK&!D&!RESET_B&!Q it did not converge within 100000 steps, nor from the solution
+that it reaches in 352 steps at ``reltol=1e-5``, so that corner has no leakage of these two cells yet.
 
 Pulse width
 -----------
