@@ -68,8 +68,6 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
     let every = benches == Benches::All;
     let timer = Timer::start("measure", options)?;
     let shipped = options.shipped()?;
-    let high_pulse = Arc::new(Template::load(&options.root, crate::measure::pulse_width::template_name("high")?)?);
-    let low_pulse = Arc::new(Template::load(&options.root, crate::measure::pulse_width::template_name("low")?)?);
     let capacitance_template = Arc::new(Template::load(&options.root, "pin_capacitance")?);
     let state_template = Template::load(&options.root, "leakage_state")?;
     let leakage_template = Arc::new(Template::load(&options.root, "leakage")?);
@@ -112,7 +110,7 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
             let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
             let pulse_grid = shipped.table(cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, Axes::Related)?.table;
             let pulse_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
-            let template = if pulse.level == "high" { high_pulse.clone() } else { low_pulse.clone() };
+            let template = Arc::new(Template::load(&options.root, crate::measure::pulse_width::template_name(&bench, pulse)?)?);
             pulses.push(crate::measure::pulse_width::PulseWidth::new(&bench, template, pulse, pulse_grid.index_1.clone(), slew, pulse_load)?);
         }
         work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability, pulses, constraint_template, loads: grid.index_2.clone() });

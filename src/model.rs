@@ -376,6 +376,7 @@ mod tests {
             output: "Q".into(),
             load: 1.45e-15,
             table: Table::new(vec![1e-11, 5e-10], vec![], vec![vec![width], vec![width + 1e-10]]).unwrap(),
+            worst_states: vec!["D&!IQ".into(), "!D&IQ".into()],
             searches: vec![],
         }
     }

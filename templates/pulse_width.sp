@@ -16,12 +16,14 @@ Vvnb VNB 0 0
 * A second pulse narrower than its ramps never reaches the supply; top and down are then on its two sides.
 Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+set_rise} {vdd} {close} {vdd} {close+set_fall} 0 {open} 0 {top} {top_share*vdd} {down} {down_share*vdd} {gone} 0)
 Vdata {{data}} 0 pwl(0 {old*vdd} {move} {old*vdd} {move+data_ramp} {new*vdd})
+{{side_sources}}
 
 * DEVICE UNDER TEST
 Xdut {{ports}} {{cell}}
 
 * LOADS
 Cload {{output}} 0 {load}
+{{side_loads}}
 
 .control
 * POINT

@@ -18,12 +18,14 @@ Vvnb VNB 0 0
 * bottom and halfway back.
 Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+set_rise} {vdd} {open} {vdd} {top} {(1-top_share)*vdd} {down} {(1-down_share)*vdd} {gone} {vdd})
 Vdata {{data}} 0 pwl(0 {old*vdd} {move} {old*vdd} {move+data_ramp} {new*vdd})
+{{side_sources}}
 
 * DEVICE UNDER TEST
 Xdut {{ports}} {{cell}}
 
 * LOADS
 Cload {{output}} 0 {load}
+{{side_loads}}
 
 .control
 * POINT

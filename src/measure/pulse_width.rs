@@ -4,8 +4,9 @@ use std::sync::Arc;
 
 use super::{Bench, TABLE_OPTIONS, time_step, transition_estimate};
 use crate::cell::Pulse;
-use crate::deck::{Point, Setup, Template};
+use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
+use crate::function::{self, Function, Levels, SideState};
 use crate::kit::Header;
 use crate::search::{self, BAND, Criterion, Found, Judged, Rounds, Search, Settings};
 use crate::table::Table;
@@ -16,6 +17,8 @@ pub const SHORTEST: f64 = 10e-12;
 pub const BEYOND_SWING: f64 = 1e-9;
 /// Room for the output after the pulse, before its level is read.
 const SETTLE: f64 = 1.5e-9;
+/// Rest after each state-setting edge ends, before the next edge starts.
+const REST: f64 = 0.5e-9;
 /// The pulse measured in the deck must be the one asked for within this.
 pub const WIDTH_TOLERANCE: f64 = 0.01e-12;
 
@@ -60,17 +63,53 @@ pub fn constraint_name(level: &str) -> Result<&'static str> {
     }
 }
 
-/// The template of a bench by the level of its pulse.
-pub fn template_name(level: &str) -> Result<&'static str> {
-    match level {
-        "high" => Ok("pulse_width"),
-        "low" => Ok("pulse_width_low"),
-        other => bail!("a pulse is high or low, not {other}"),
+/// What the pulsed pin does in the storage group, which decides the bench.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    /// the enable of a latch open high, or the clock of a rising-edge flop, pulsed high or low
+    Clock { low: bool },
+    /// an asynchronous pin asserted low, pulsed low
+    Asynchronous,
+}
+
+impl Kind {
+    pub fn of(bench: &Bench, pulse: &Pulse) -> Result<Kind> {
+        let cell = &bench.cell;
+        if let Some(pin) = bench.function.asynchronous_pin(&pulse.pin) {
+            if pin.active || pulse.level != "low" {
+                bail!("{}: the pulse width of an asynchronous pin is measured low on a pin asserted low, and {} {} is not", cell.name, pulse.pin, pulse.level);
+            }
+            return Ok(Kind::Asynchronous);
+        }
+        let pin = Some(pulse.pin.as_str());
+        // A flop's clocked_on that is the bare pin name stores on the rising edge.
+        let measured = match (&cell.latch, &cell.ff) {
+            (Some(latch), _) => latch.enable.as_deref() == pin && pulse.level == "high",
+            (None, Some(ff)) => ff.clocked_on.as_deref() == pin,
+            (None, None) => false,
+        };
+        if !measured {
+            bail!("{}: the pulse width is measured high on the enable of a latch open high, high and low on the clock of a rising-edge flop, or low on an asynchronous pin, and {} {} is none of these", cell.name, pulse.pin, pulse.level);
+        }
+        Ok(Kind::Clock { low: pulse.level == "low" })
+    }
+
+    pub fn template(self) -> &'static str {
+        match self {
+            Kind::Clock { low: false } => "pulse_width",
+            Kind::Clock { low: true } => "pulse_width_low",
+            Kind::Asynchronous => "pulse_width_async",
+        }
     }
 }
 
+/// The template of a pulse's bench.
+pub fn template_name(bench: &Bench, pulse: &Pulse) -> Result<&'static str> {
+    Ok(Kind::of(bench, pulse)?.template())
+}
+
 /// Pass-fail of one pulse. The output passes within 10% of the supply of the level that the pulse
-/// had to store and fails within 10% of the level it held before. Anywhere else is an error.
+/// had to leave and fails within 10% of the level it held before. Anywhere else is an error.
 pub fn captured(end: f64, target: bool, vdd: f64) -> Result<bool> {
     let rail = if target { vdd } else { 0.0 };
     if (end - rail).abs() <= BAND * vdd {
@@ -82,11 +121,78 @@ pub fn captured(end: f64, target: bool, vdd: f64) -> Result<bool> {
     }
 }
 
-/// One searched pulse: its slew, the output edge that it must make, and the search's result.
+/// How the bench drives one state of `function::pulse_states`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Setting {
+    /// the state in Liberty's `when` form
+    pub name: String,
+    /// the data level that a first clock edge stores, and the data level through the pulse
+    pub old: bool,
+    pub new: bool,
+    /// the clock level through the pulse of an asynchronous pin
+    pub clock: Option<bool>,
+    /// the output before the pulse, and after a pulse long enough
+    pub before: bool,
+    pub after: bool,
+}
+
+impl Setting {
+    pub fn new(function: &Function, pulse: &Pulse, kind: Kind, state: &SideState) -> Result<Setting> {
+        let name = state.describe(&function.state);
+        let stored = state.stored.with_context(|| format!("the state {name} names no stored value"))?;
+        let level = |pin: &str| state.levels.get(pin).copied().with_context(|| format!("the state {name} gives no level of {pin}"));
+        let new = level(&pulse.data)?;
+        let clock = match kind {
+            Kind::Clock { .. } => None,
+            Kind::Asynchronous => Some(level(&function.clock)?),
+        };
+
+        // The bench drives the pulsed pin, the clock and the data, and holds every asynchronous pin
+        // besides them idle, so a state must leave the other pins there.
+        let driven = [pulse.pin.as_str(), function.clock.as_str(), pulse.data.as_str()];
+        let held: Levels = state.levels.iter().filter(|(pin, _)| !driven.contains(&pin.as_str())).map(|(pin, high)| (pin.clone(), *high)).collect();
+        let idle = function::idle_levels(function, &driven);
+        if held != idle {
+            let text = |levels: &Levels| SideState { levels: levels.clone(), stored: None }.describe(&function.state);
+            bail!("the state {name} sets {}, and the bench holds only the asynchronous pins idle ({})", text(&held), text(&idle));
+        }
+
+        // the data level whose clock edge, with the pulsed pin idle, stores the value whatever the
+        // cell held before
+        let asserted = function.asynchronous_pin(&pulse.pin).map(|pin| pin.active);
+        let mut old = None;
+        for data in [stored, !stored] {
+            let mut storing = state.levels.clone();
+            if let Some(active) = asserted {
+                storing.insert(pulse.pin.clone(), !active);
+            }
+            storing.insert(function.clock.clone(), true);
+            storing.insert(pulse.data.clone(), data);
+            if function.captured(&storing, false)? == stored && function.captured(&storing, true)? == stored {
+                old = Some(data);
+                break;
+            }
+        }
+        let old = old.with_context(|| format!("no level of {} lets a clock edge store the value of the state {name}", pulse.data))?;
+
+        // a clock pulse of either level brings one capturing level
+        let mut during = state.levels.clone();
+        during.insert(pulse.pin.clone(), asserted.unwrap_or(true));
+        let value = function.captured(&during, stored)?;
+        if value == stored {
+            bail!("a long pulse on {} keeps the stored value of the state {name}", pulse.pin);
+        }
+        Ok(Setting { name, old, new, clock, before: function.output(&pulse.output, stored)?, after: function.output(&pulse.output, value)? })
+    }
+}
+
+/// One searched pulse: its slew, the state it ran in, the output edge that it must make, and the
+/// search's result.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct PulseSearch {
     pub slew: f64,
+    pub state: String,
     pub output_rising: bool,
     /// the shortest pulse that passed, and the longest that failed
     pub width: f64,
@@ -103,29 +209,42 @@ pub struct PulseWidths {
     pub level: String,
     pub output: String,
     pub load: f64,
-    /// index_1 the pin's slews; each value the larger of the two output edges
+    /// index_1 the pin's slews; each value the largest over the states
     pub table: Table,
+    /// the state of the largest width at each slew of index_1
+    pub worst_states: Vec<String>,
     pub searches: Vec<PulseSearch>,
+}
+
+/// The widest pulse over the states searched at one slew, and the state that needs it.
+pub fn widest(searches: &[&PulseSearch]) -> Result<(f64, String)> {
+    if let Some(search) = searches.iter().find(|search| !search.width.is_finite()) {
+        bail!("the state {} gave a width of {}", search.state, search.width);
+    }
+    let widths: Vec<f64> = searches.iter().map(|search| search.width).collect();
+    let worst = search::worst(&widths)?;
+    let state = searches.iter().find(|search| search.width == worst).map(|search| search.state.clone()).context("no state gave the widest pulse")?;
+    Ok((worst, state))
 }
 
 struct Job {
     slew: f64,
-    output_rising: bool,
+    setting: usize,
     search: Search,
 }
 
-/// Bisection of the shortest pulse after which the output keeps the data, for both levels that the
-/// data can store, at every slew of the pulsed pin. The pin is the enable of a latch open high
-/// (high pulse) or the clock of a rising-edge flop (high or low pulse).
+/// Bisection of the shortest pulse after which the output takes its new value, in every state that
+/// `function::pulse_states` gives, at every slew of the pulsed pin.
 pub struct PulseWidth {
     pub label: String,
     cell: String,
     pulse: Pulse,
-    low: bool,
+    kind: Kind,
     header: Header,
     template: Arc<Template>,
     setup: Arc<Setup>,
     slews: Vec<f64>,
+    settings: Vec<Setting>,
     data_slew: f64,
     load: f64,
     vdd: f64,
@@ -134,38 +253,46 @@ pub struct PulseWidth {
 }
 
 impl PulseWidth {
-    /// `data_slew` sets the data edge and the edges of the first pulse, which stores the old level.
-    /// `load` is the output's.
+    /// `data_slew` sets the data edge and the clock edges that store the old value. `load` is on
+    /// every output.
     pub fn new(bench: &Bench, template: Arc<Template>, pulse: &Pulse, slews: Vec<f64>, data_slew: f64, load: f64) -> Result<PulseWidth> {
         let cell = &bench.cell;
         let short = crate::kit::short_name(&cell.name).to_string();
-        let pin = Some(pulse.pin.as_str());
-        // A flop's clocked_on that is the bare pin name stores on the rising edge.
-        let measured = match (&cell.latch, &cell.ff) {
-            (Some(latch), _) => latch.enable.as_deref() == pin && pulse.level == "high",
-            (None, Some(ff)) => ff.clocked_on.as_deref() == pin,
-            (None, None) => false,
-        };
-        if !measured {
-            bail!("{}: the pulse width is measured high on the enable of a latch open high, or high and low on the clock of a rising-edge flop, and {} {} is neither", cell.name, pulse.pin, pulse.level);
-        }
-        let name = template_name(&pulse.level)?;
-        if template.name != name {
-            bail!("{} {} {}: the bench is {name}, not {}", cell.name, pulse.pin, pulse.level, template.name);
+        let kind = Kind::of(bench, pulse)?;
+        if template.name != kind.template() {
+            bail!("{} {} {}: the bench is {}, not {}", cell.name, pulse.pin, pulse.level, kind.template(), template.name);
         }
         if slews.is_empty() {
             bail!("{} {}: no slew to measure the pulse width at", cell.name, pulse.pin);
         }
-        let setup = bench.setup(TABLE_OPTIONS, &[("clock", pulse.pin.clone()), ("data", pulse.data.clone()), ("output", pulse.output.clone())]);
+        let function = &bench.function;
+        let settings = function::pulse_states(function, pulse)
+            .and_then(|states| states.iter().map(|state| Setting::new(function, pulse, kind, state)).collect::<Result<Vec<_>>>())
+            .with_context(|| format!("{} {} {}", cell.name, pulse.pin, pulse.level))?;
+        let others: Vec<&str> = cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != pulse.output).collect();
+        let side_loads = others.iter().map(|name| format!("Cside_{name} {name} 0 {}", number(load))).collect::<Vec<_>>().join("\n");
+        let side_sources = bench.idle_sources(&[pulse.pin.as_str(), function.clock.as_str(), pulse.data.as_str()]);
+        let setup = bench.setup(
+            TABLE_OPTIONS,
+            &[
+                ("clock", function.clock.clone()),
+                ("pin", pulse.pin.clone()),
+                ("data", pulse.data.clone()),
+                ("output", pulse.output.clone()),
+                ("side_sources", side_sources),
+                ("side_loads", side_loads),
+            ],
+        );
         let mut group = PulseWidth {
             label: format!("{short} {} {} {}", pulse.pin, pulse.timing_type, pulse.level),
             cell: short,
             pulse: pulse.clone(),
-            low: pulse.level == "low",
+            kind,
             header: bench.header.clone(),
             template,
             setup,
             slews: slews.clone(),
+            settings,
             data_slew,
             load,
             vdd: bench.vdd(),
@@ -173,13 +300,18 @@ impl PulseWidth {
             counts: Vec::new(),
         };
         for slew in slews {
-            for output_rising in [true, false] {
+            for setting in 0..group.settings.len() {
                 let settings = Settings { resolution: search::RESOLUTION, criterion: Criterion::PassFail, reference: 0.0 };
                 let search = Search::new(SHORTEST, group.swing(slew) + BEYOND_SWING, settings)?;
-                group.jobs.push(Job { slew, output_rising, search });
+                group.jobs.push(Job { slew, setting, search });
             }
         }
         Ok(group)
+    }
+
+    /// The states searched at every slew, in the order of `function::pulse_states`.
+    pub fn settings(&self) -> &[Setting] {
+        &self.settings
     }
 
     fn ramps(&self, slew: f64) -> (f64, f64) {
@@ -197,30 +329,36 @@ impl PulseWidth {
         rise_share * rise_ramp + (1.0 - fall_share) * fall_ramp
     }
 
+    /// The deck values of one pulse in one state.
+    pub fn point(&self, width: f64, slew: f64, setting: &Setting) -> Point {
+        match self.kind {
+            Kind::Clock { low } => self.clock_point(width, slew, setting, low),
+            Kind::Asynchronous => self.asynchronous_point(width, slew, setting),
+        }
+    }
+
     /// A first rising edge stores the old level, the data then moves to the new one while the cell
     /// holds, and the measured pulse follows. The data holds until the end. Before a high pulse the
     /// first pulse has ended, so a latch is closed and a flop's master follows the data. Before a
-    /// low pulse the clock has stayed high, so a flop's master is closed. The data rises where the
-    /// output must.
-    pub fn point(&self, width: f64, slew: f64, output_rising: bool) -> Point {
+    /// low pulse the clock has stayed high, so a flop's master is closed.
+    fn clock_point(&self, width: f64, slew: f64, setting: &Setting, low: bool) -> Point {
         let (rise_ramp, fall_ramp) = self.ramps(slew);
         let (rise_share, fall_share) = self.shares();
         let (set_rise, set_fall) = self.ramps(self.data_slew);
-        let data_ramp = self.header.ramp(self.data_slew, output_rising);
+        let data_ramp = self.header.ramp(self.data_slew, setting.new);
         let output_time = 12e3 * self.load;
         let first = 0.2e-9;
         let stored = first + set_rise + 1e-9 + output_time;
-        let moved = if self.low { stored } else { stored + set_fall + 0.5e-9 };
-        let open = moved + data_ramp + 0.5e-9;
-        let shape = if self.low { dip(open, width, fall_ramp, rise_ramp, fall_share, rise_share) } else { shape(open, width, rise_ramp, fall_ramp, rise_share, fall_share) };
+        let moved = if low { stored } else { stored + set_fall + REST };
+        let open = moved + data_ramp + REST;
+        let shape = if low { dip(open, width, fall_ramp, rise_ramp, fall_share, rise_share) } else { shape(open, width, rise_ramp, fall_ramp, rise_share, fall_share) };
         let read = shape.gone + SETTLE + output_time;
-        let level = |high: bool| if high { 1.0 } else { 0.0 };
         let mut params = vec![
             ("wanted", width),
             ("slew", slew),
             ("load", self.load),
-            ("old", level(!output_rising)),
-            ("new", level(output_rising)),
+            ("old", level(setting.old)),
+            ("new", level(setting.new)),
             ("set_rise", set_rise),
             ("data_ramp", data_ramp),
             ("first", first),
@@ -235,42 +373,83 @@ impl PulseWidth {
             ("tstop", read + 20e-12),
             ("tstep", time_step(transition_estimate(self.load).min(rise_ramp).min(fall_ramp))),
         ];
-        if !self.low {
+        if !low {
             params.extend([("close", stored), ("set_fall", set_fall)]);
         }
         Point::new(&params)
     }
 
-    /// Pass-fail of one outcome, once the deck shows the pulse asked for and the old level before it.
-    pub fn judge(&self, width: f64, output_rising: bool, outcome: &Outcome) -> Result<Judged> {
+    /// A first clock pulse stores the old level. The clock then stays high or falls, as the state
+    /// has it, the data moves to its level, and the asynchronous pin dips after both have rested.
+    fn asynchronous_point(&self, width: f64, slew: f64, setting: &Setting) -> Point {
+        let (rise_ramp, fall_ramp) = self.ramps(slew);
+        let (rise_share, fall_share) = self.shares();
+        let (set_rise, set_fall) = self.ramps(self.data_slew);
+        let data_ramp = self.header.ramp(self.data_slew, setting.new);
+        let output_time = 12e3 * self.load;
+        let first = 0.2e-9;
+        let close = first + set_rise + 1e-9 + output_time;
+        let moved = close + set_fall + REST;
+        let open = moved + data_ramp + REST;
+        let shape = dip(open, width, fall_ramp, rise_ramp, fall_share, rise_share);
+        let read = shape.gone + SETTLE + output_time;
+        Point::new(&[
+            ("wanted", width),
+            ("slew", slew),
+            ("load", self.load),
+            ("old", level(setting.old)),
+            ("new", level(setting.new)),
+            ("clock_end", level(setting.clock.unwrap_or(false))),
+            ("set_rise", set_rise),
+            ("set_fall", set_fall),
+            ("data_ramp", data_ramp),
+            ("first", first),
+            ("close", close),
+            ("move", moved),
+            ("open", open),
+            ("top", shape.top),
+            ("top_share", shape.top_share),
+            ("down", shape.down),
+            ("down_share", shape.down_share),
+            ("gone", shape.gone),
+            ("read", read),
+            ("tstop", read + 20e-12),
+            ("tstep", time_step(transition_estimate(self.load).min(rise_ramp).min(fall_ramp))),
+        ])
+    }
+
+    /// Pass-fail of one outcome, once the deck shows the pulse asked for and the old output level
+    /// before it.
+    pub fn judge(&self, width: f64, setting: &Setting, outcome: &Outcome) -> Result<Judged> {
         let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
         let measured = get("measured_width")?;
         if !((measured - width).abs() <= WIDTH_TOLERANCE) {
             bail!("the pulse measured {:.4} ps between its crossings, not the {:.4} ps asked", measured * 1e12, width * 1e12);
         }
         let before = get("q_before")?;
-        if captured(before, !output_rising, self.vdd).ok() != Some(true) {
+        if captured(before, setting.before, self.vdd).ok() != Some(true) {
             bail!("{} lies at {before:.3} V before the pulse, so the first edge did not store the old level", self.pulse.output);
         }
         let end = get("q_end")?;
-        let captured = captured(end, output_rising, self.vdd).with_context(|| format!("after a pulse of {:.4} ps", width * 1e12))?;
+        let captured = captured(end, setting.after, self.vdd).with_context(|| format!("after a pulse of {:.4} ps", width * 1e12))?;
         Ok(Judged { offset: width, captured, delay: None, closing: None, low: get("q_low")?, high: get("q_high")? })
     }
 
     pub fn finish(&self) -> Result<PulseWidths> {
         let mut searches = Vec::new();
         for job in &self.jobs {
-            let found = job.search.finish().with_context(|| format!("{}: slew {:e}, output {}", self.label, job.slew, if job.output_rising { "rising" } else { "falling" }))?;
-            searches.push(PulseSearch { slew: job.slew, output_rising: job.output_rising, width: found.pass_fail, failed: job.search.bracket().0, found });
+            let setting = &self.settings[job.setting];
+            let found = job.search.finish().with_context(|| format!("{}: slew {:e}, state {}", self.label, job.slew, setting.name))?;
+            searches.push(PulseSearch { slew: job.slew, state: setting.name.clone(), output_rising: setting.after, width: found.pass_fail, failed: job.search.bracket().0, found });
         }
-        let values = self
-            .slews
-            .iter()
-            .map(|slew| {
-                let widths: Vec<f64> = searches.iter().filter(|found| found.slew == *slew).map(|found| found.width).collect();
-                Ok(vec![search::worst(&widths)?])
-            })
-            .collect::<Result<Vec<_>>>()?;
+        let mut values = Vec::new();
+        let mut worst_states = Vec::new();
+        for slew in &self.slews {
+            let mine: Vec<&PulseSearch> = searches.iter().filter(|found| found.slew == *slew).collect();
+            let (width, state) = widest(&mine).with_context(|| format!("{}: slew {slew:e}", self.label))?;
+            values.push(vec![width]);
+            worst_states.push(state);
+        }
         Ok(PulseWidths {
             pin: self.pulse.pin.clone(),
             timing_type: self.pulse.timing_type.clone(),
@@ -278,9 +457,14 @@ impl PulseWidth {
             output: self.pulse.output.clone(),
             load: self.load,
             table: Table::new(self.slews.clone(), Vec::new(), values)?,
+            worst_states,
             searches,
         })
     }
+}
+
+fn level(high: bool) -> f64 {
+    if high { 1.0 } else { 0.0 }
 }
 
 impl Group for PulseWidth {
@@ -296,11 +480,11 @@ impl Group for PulseWidth {
         self.counts.clear();
         let mut requests = Vec::new();
         for index in 0..self.jobs.len() {
-            let (slew, output_rising) = (self.jobs[index].slew, self.jobs[index].output_rising);
-            let widths = self.jobs[index].search.propose().with_context(|| format!("{}: slew {slew:e}", self.label))?;
+            let (slew, setting) = (self.jobs[index].slew, self.jobs[index].setting);
+            let widths = self.jobs[index].search.propose().with_context(|| format!("{}: slew {slew:e}, state {}", self.label, self.settings[setting].name))?;
             self.counts.push(widths.len());
             for width in widths {
-                requests.push(Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point(width, slew, output_rising), optional: vec![] });
+                requests.push(Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point(width, slew, &self.settings[setting]), optional: vec![] });
             }
         }
         Ok(requests)
@@ -315,14 +499,14 @@ impl Group for PulseWidth {
             if count == 0 {
                 continue;
             }
-            let (slew, output_rising) = (self.jobs[index].slew, self.jobs[index].output_rising);
+            let (slew, setting) = (self.jobs[index].slew, &self.settings[self.jobs[index].setting]);
             let asked = self.jobs[index].search.asked().to_vec();
             let judged = asked
                 .iter()
                 .zip(rest.by_ref().take(count))
-                .map(|(width, outcome)| self.judge(*width, output_rising, outcome))
+                .map(|(width, outcome)| self.judge(*width, setting, outcome))
                 .collect::<Result<Vec<_>>>()
-                .with_context(|| format!("slew {slew:e}, output {}", if output_rising { "rising" } else { "falling" }))?;
+                .with_context(|| format!("slew {slew:e}, state {}", setting.name))?;
             self.jobs[index].search.accept(judged).with_context(|| format!("slew {slew:e}"))?;
         }
         Ok(())
@@ -334,11 +518,14 @@ mod tests {
     use super::*;
     use crate::engine::{Engine, fake::Fake};
     use crate::kit::{Kit, liberty::KitLibrary};
-    use crate::netlist::{Kind, Netlist};
+    use crate::netlist::{Kind as NetlistKind, Netlist};
     use std::path::PathBuf;
+    use std::sync::Mutex;
 
     const LATCH: &str = "sky130_fd_sc_hd__dlxtp_1";
     const FLOP: &str = "sky130_fd_sc_hd__dfxtp_2";
+    const RESET: &str = "sky130_fd_sc_hd__dfrtp_1";
+    const SET: &str = "sky130_fd_sc_hd__dfsbp_1";
     const VDD: f64 = 1.8;
 
     #[test]
@@ -400,30 +587,42 @@ mod tests {
         let kit = Kit::from_env().expect("PDK_ROOT must name the kit");
         let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
         let header = KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
-        let netlist = Netlist::locate(&root, &kit, Kind::Extracted, cell).unwrap();
+        let netlist = Netlist::locate(&root, &kit, NetlistKind::Extracted, cell).unwrap();
         let description = crate::cell::Cell::load(&root, cell).unwrap();
         Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap()
     }
 
-    fn template(level: &str) -> Arc<Template> {
-        Arc::new(Template::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), template_name(level).unwrap()).unwrap())
+    fn template(name: &str) -> Arc<Template> {
+        Arc::new(Template::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), name).unwrap())
     }
 
     fn group(bench: &Bench, pulse: &Pulse, slews: Vec<f64>) -> Result<PulseWidth> {
-        PulseWidth::new(bench, template(&pulse.level), pulse, slews, 0.01e-9, 1.3e-15)
+        PulseWidth::new(bench, template(template_name(bench, pulse)?), pulse, slews, 0.01e-9, 1.3e-15)
     }
 
     fn refused(result: Result<PulseWidth>) -> String {
         match result {
             Ok(group) => panic!("{} was accepted", group.label),
-            Err(error) => error.to_string(),
+            Err(error) => format!("{error:#}"),
         }
     }
 
-    /// The shortest pulse that keeps each level, by slew; the rising output needs more at the
-    /// first slew and the falling one at the second.
-    fn limit(slew: f64, rising: bool) -> f64 {
-        match (slew < 0.1e-9, rising) {
+    fn pulse_of(bench: &Bench, pin: &str, level: &str) -> Pulse {
+        bench.cell.pulses.iter().find(|pulse| pulse.pin == pin && pulse.level == level).unwrap().clone()
+    }
+
+    /// The output before the pulse and after a long one, from the deck values: Q carries the data
+    /// that the first edge stored, and takes the new data after a clock pulse or the other value
+    /// after an asynchronous one.
+    fn outputs(point: &Point) -> (f64, f64) {
+        let old = point.get("old");
+        if point.params.contains_key("clock_end") { (old, 1.0 - old) } else { (old, point.get("new")) }
+    }
+
+    /// The shortest pulse that keeps each level of a clock pulse, by slew; the rising output needs
+    /// more at the first slew and the falling one at the second.
+    fn limit(point: &Point) -> f64 {
+        match (point.get("slew") < 0.1e-9, outputs(point).1 > 0.5) {
             (true, true) => 177e-12,
             (true, false) => 150e-12,
             (false, true) => 380e-12,
@@ -431,16 +630,23 @@ mod tests {
         }
     }
 
-    fn run(bench: &Bench, pulse: &Pulse, stuck: bool) -> Result<PulseWidths> {
-        let mut group = group(bench, pulse, vec![0.01e-9, 0.5e-9])?;
+    /// Runs a group on the fake simulator, with the output stuck at its old level if asked, and
+    /// gives its widths and every point simulated.
+    fn run(bench: &Bench, pulse: &Pulse, slews: Vec<f64>, stuck: bool, limit: impl Fn(&Point) -> f64 + Send + Sync + 'static) -> Result<(PulseWidths, Vec<Point>)> {
+        let mut group = group(bench, pulse, slews)?;
         let vdd = bench.vdd();
+        let points = Arc::new(Mutex::new(Vec::new()));
+        let seen = points.clone();
         let fake = Fake::new(move |name, point| {
-            let (width, old, new) = (point.get("wanted"), point.get("old"), point.get("new"));
-            let kept = width >= limit(point.get("slew"), new > 0.5);
-            let end = if kept && !stuck { new } else { old } * vdd;
+            if name == "measured_width" {
+                seen.lock().unwrap().push(point.clone());
+            }
+            let (before, after) = outputs(point);
+            let kept = point.get("wanted") >= limit(point);
+            let end = if kept && !stuck { after } else { before } * vdd;
             Some(match name {
-                "measured_width" => width,
-                "q_before" => old * vdd,
+                "measured_width" => point.get("wanted"),
+                "q_before" => before * vdd,
                 "q_end" | "q_low" | "q_high" => end,
                 _ => return None,
             })
@@ -448,11 +654,13 @@ mod tests {
         let scratch = std::env::temp_dir().join(format!("imsettle-pulse-{}-{}", std::process::id(), group.label.replace(' ', "-")));
         let mut engine = Engine::new(fake, 2, scratch, None);
         engine.run(&mut [&mut group])?;
-        group.finish()
+        let widths = group.finish()?;
+        let points = points.lock().unwrap().clone();
+        Ok((widths, points))
     }
 
-    /// Every pulse of both cells: the latch's enable high, the flop's clock high and low.
-    fn every_pulse() -> Vec<(Bench, Pulse)> {
+    /// Every pulse of the latch and the plain flop: the latch's enable high, the flop's clock high and low.
+    fn every_clock_pulse() -> Vec<(Bench, Pulse)> {
         let mut all = Vec::new();
         for cell in [LATCH, FLOP] {
             for pulse in bench(cell).cell.pulses {
@@ -463,19 +671,36 @@ mod tests {
         all
     }
 
+    /// Every pulse of the four cells.
+    fn every_pulse() -> Vec<(Bench, Pulse)> {
+        let mut all = Vec::new();
+        for cell in [LATCH, FLOP, RESET, SET] {
+            for pulse in bench(cell).cell.pulses {
+                all.push((bench(cell), pulse));
+            }
+        }
+        assert_eq!(all.len(), 9);
+        all
+    }
+
     #[test]
-    fn each_slew_keeps_the_wider_of_its_two_edges() {
-        for (bench, pulse) in every_pulse() {
-            let widths = run(&bench, &pulse, false).unwrap();
+    fn each_slew_keeps_the_wider_of_the_two_stored_levels() {
+        for (bench, pulse) in every_clock_pulse() {
+            let (widths, _) = run(&bench, &pulse, vec![0.01e-9, 0.5e-9], false, limit).unwrap();
             assert_eq!((widths.pin.as_str(), widths.level.as_str()), (pulse.pin.as_str(), pulse.level.as_str()));
             assert_eq!(widths.table.index_1, vec![0.01e-9, 0.5e-9]);
             assert!(widths.table.index_2.is_empty());
             for (row, expected) in widths.table.values.iter().zip([177e-12, 412e-12]) {
                 assert!(row[0] >= expected && row[0] - expected < search::RESOLUTION, "{} {}: {row:?}", pulse.pin, pulse.level);
             }
+            // D rising into a Q that held 0 sets the first slew, D falling the second
+            assert_eq!(widths.worst_states, ["D&!IQ", "!D&IQ"], "{} {}", pulse.pin, pulse.level);
             assert_eq!(widths.searches.len(), 4);
             for found in &widths.searches {
-                assert!(found.failed < limit(found.slew, found.output_rising) && found.width - found.failed < search::RESOLUTION, "{found:?}");
+                let rising = found.state == "D&!IQ";
+                assert_eq!(found.output_rising, rising);
+                let expected = if found.slew < 0.1e-9 { if rising { 177e-12 } else { 150e-12 } } else if rising { 380e-12 } else { 412e-12 };
+                assert!(found.failed < expected && found.width >= expected && found.width - found.failed < search::RESOLUTION, "{found:?}");
             }
         }
     }
@@ -505,51 +730,206 @@ mod tests {
     #[test]
     fn a_cell_that_never_takes_the_new_level_fails() {
         for (bench, pulse) in every_pulse() {
-            let error = format!("{:#}", run(&bench, &pulse, true).unwrap_err());
+            let error = format!("{:#}", run(&bench, &pulse, vec![0.01e-9], true, limit).unwrap_err());
             assert!(error.contains("no pass-fail bracket after 4 widenings"), "{} {}: {error}", pulse.pin, pulse.level);
         }
     }
 
     #[test]
-    fn the_data_settles_before_the_measured_pulse() {
-        for (bench, pulse) in every_pulse() {
+    fn the_states_of_every_pulse_come_from_the_function() {
+        fn levels(group: &PulseWidth) -> Vec<(&str, bool, bool, Option<bool>, bool, bool)> {
+            group.settings().iter().map(|setting| (setting.name.as_str(), setting.old, setting.new, setting.clock, setting.before, setting.after)).collect()
+        }
+        // the bench of the plain flop and the latch stores the old level and moves D to the other
+        for (bench, pulse) in every_clock_pulse() {
             let group = group(&bench, &pulse, vec![0.01e-9]).unwrap();
-            for (slew, rising) in [(0.01e-9, true), (1.5e-9, false)] {
-                let point = group.point(200e-12, slew, rising);
+            assert_eq!(levels(&group), [("!D&IQ", true, false, None, true, false), ("D&!IQ", false, true, None, false, true)], "{} {}", pulse.pin, pulse.level);
+        }
+        // a clock pulse of the reset and set flops runs with the asynchronous pin idle
+        let reset = bench(RESET);
+        for level in ["high", "low"] {
+            let group = group(&reset, &pulse_of(&reset, "CLK", level), vec![0.01e-9]).unwrap();
+            assert_eq!(levels(&group), [("!D&RESET_B&IQ", true, false, None, true, false), ("D&RESET_B&!IQ", false, true, None, false, true)]);
+        }
+        let set = bench(SET);
+        let widths = group(&set, &pulse_of(&set, "CLK", "low"), vec![0.01e-9]).unwrap();
+        assert_eq!(levels(&widths), [("!D&SET_B&IQ", true, false, None, true, false), ("D&SET_B&!IQ", false, true, None, false, true)]);
+        // a reset pulse runs only where Q holds 1, at both clock levels and both data levels
+        let widths = group(&reset, &pulse_of(&reset, "RESET_B", "low"), vec![0.01e-9]).unwrap();
+        assert_eq!(
+            levels(&widths),
+            [
+                ("!CLK&!D&IQ", true, false, Some(false), true, false),
+                ("!CLK&D&IQ", true, true, Some(false), true, false),
+                ("CLK&!D&IQ", true, false, Some(true), true, false),
+                ("CLK&D&IQ", true, true, Some(true), true, false),
+            ]
+        );
+        let widths = group(&set, &pulse_of(&set, "SET_B", "low"), vec![0.01e-9]).unwrap();
+        assert_eq!(
+            levels(&widths),
+            [
+                ("!CLK&!D&!IQ", false, false, Some(false), false, true),
+                ("!CLK&D&!IQ", false, true, Some(false), false, true),
+                ("CLK&!D&!IQ", false, false, Some(true), false, true),
+                ("CLK&D&!IQ", false, true, Some(true), false, true),
+            ]
+        );
+    }
+
+    #[test]
+    fn a_state_that_the_bench_cannot_drive_is_refused() {
+        let reset = bench(RESET);
+        let function = &reset.function;
+        let clock = pulse_of(&reset, "CLK", "high");
+        let state = |pairs: &[(&str, bool)], stored: Option<bool>| SideState { levels: pairs.iter().map(|(pin, high)| (pin.to_string(), *high)).collect(), stored };
+        let refused = |pulse: &Pulse, kind: Kind, state: SideState| format!("{:#}", Setting::new(function, pulse, kind, &state).unwrap_err());
+        let kind = Kind::Clock { low: false };
+        assert!(Setting::new(function, &clock, kind, &state(&[("D", true), ("RESET_B", true)], Some(false))).is_ok());
+        assert!(refused(&clock, kind, state(&[("D", true), ("RESET_B", false)], Some(false))).contains("sets !RESET_B, and the bench holds only the asynchronous pins idle (RESET_B)"));
+        assert!(refused(&clock, kind, state(&[("D", true), ("RESET_B", true)], None)).contains("names no stored value"));
+        assert!(refused(&clock, kind, state(&[("RESET_B", true)], Some(false))).contains("gives no level of D"));
+        assert!(refused(&clock, kind, state(&[("D", true), ("RESET_B", true)], Some(true))).contains("keeps the stored value"));
+        let asynchronous = pulse_of(&reset, "RESET_B", "low");
+        assert!(refused(&asynchronous, Kind::Asynchronous, state(&[("D", true)], Some(true))).contains("gives no level of CLK"));
+        assert!(refused(&asynchronous, Kind::Asynchronous, state(&[("CLK", true), ("D", true)], Some(false))).contains("keeps the stored value"));
+    }
+
+    fn search_at(slew: f64, state: &str, width: f64) -> PulseSearch {
+        let found = Found { pass_fail: width, second: width, settled: None, simulated: 12, widenings: 0, rounds: 12 };
+        PulseSearch { slew, state: state.into(), output_rising: false, width, failed: width - 0.05e-12, found }
+    }
+
+    #[test]
+    fn the_widest_state_wins_in_either_order() {
+        let narrow = search_at(0.01e-9, "!CLK&D&IQ", 180.7e-12);
+        let wide = search_at(0.01e-9, "CLK&D&IQ", 402.3e-12);
+        for pair in [[&narrow, &wide], [&wide, &narrow]] {
+            assert_eq!(widest(&pair).unwrap(), (402.3e-12, "CLK&D&IQ".to_string()));
+        }
+        assert!(widest(&[]).is_err());
+        let broken = search_at(0.01e-9, "CLK&!D&IQ", f64::NAN);
+        for pair in [[&broken, &wide], [&wide, &broken]] {
+            assert!(widest(&pair).unwrap_err().to_string().contains("the state CLK&!D&IQ gave a width of NaN"));
+        }
+    }
+
+    /// The reset of dfrtp_1 in its four states at two slews, the clock-high states needing the
+    /// longer pulse or the clock-low ones, and every point that reached the simulator.
+    fn reset_run(high_longer: bool) -> (PulseWidths, Vec<Point>) {
+        let reset = bench(RESET);
+        let pulse = pulse_of(&reset, "RESET_B", "low");
+        run(&reset, &pulse, vec![0.01e-9, 0.5e-9], false, move |point| {
+            let slower = (point.get("clock_end") > 0.5) == high_longer;
+            let base = if point.get("slew") < 0.1e-9 { 180e-12 } else { 300e-12 };
+            base + if slower { 220e-12 } else { 0.0 } + if point.get("new") > 0.5 { 5e-12 } else { 0.0 }
+        })
+        .unwrap()
+    }
+
+    #[test]
+    fn the_reset_pulse_writes_its_widest_state_in_either_order() {
+        for (high_longer, first, second, state) in [(true, 405e-12, 525e-12, "CLK&D&IQ"), (false, 405e-12, 525e-12, "!CLK&D&IQ")] {
+            let (widths, _) = reset_run(high_longer);
+            assert_eq!(widths.searches.len(), 8);
+            for (row, expected) in widths.table.values.iter().zip([first, second]) {
+                assert!(row[0] >= expected && row[0] - expected < search::RESOLUTION, "{high_longer}: {row:?}");
+            }
+            assert_eq!(widths.worst_states, [state, state]);
+            assert!(widths.searches.iter().all(|found| !found.output_rising));
+        }
+    }
+
+    #[test]
+    fn a_state_that_pulse_states_refuses_is_never_simulated() {
+        // Q holding 0 before a reset, or 1 before a set, is no state of the search
+        let (_, points) = reset_run(true);
+        assert!(!points.is_empty());
+        assert!(points.iter().all(|point| point.get("old") == 1.0), "a reset pulse ran on a stored 0");
+        let mut states: Vec<(u8, u8)> = points.iter().map(|point| (point.get("clock_end") as u8, point.get("new") as u8)).collect();
+        states.sort();
+        states.dedup();
+        assert_eq!(states, [(0, 0), (0, 1), (1, 0), (1, 1)]);
+
+        let set = bench(SET);
+        let (widths, points) = run(&set, &pulse_of(&set, "SET_B", "low"), vec![0.01e-9], false, |_| 190e-12).unwrap();
+        assert!(points.iter().all(|point| point.get("old") == 0.0), "a set pulse ran on a stored 1");
+        assert_eq!(widths.searches.len(), 4);
+        assert!(widths.searches.iter().all(|found| found.output_rising));
+    }
+
+    #[test]
+    fn the_data_settles_before_the_measured_pulse() {
+        for (bench, pulse) in every_clock_pulse() {
+            let group = group(&bench, &pulse, vec![0.01e-9]).unwrap();
+            for (slew, setting) in [(0.01e-9, &group.settings()[1]), (1.5e-9, &group.settings()[0])] {
+                let point = group.point(200e-12, slew, setting);
                 let at = |name: &str| point.get(name);
                 let edge = if pulse.level == "high" { at("close") + at("set_fall") } else { at("first") + at("set_rise") };
                 assert!(edge + 0.5e-9 <= at("move"), "{} {}: {point:?}", pulse.pin, pulse.level);
                 assert!(at("move") + at("data_ramp") + 0.5e-9 <= at("open"), "{} {}: {point:?}", pulse.pin, pulse.level);
                 assert!(at("open") < at("top") && at("top") < at("down") && at("down") < at("gone") && at("gone") < at("read") && at("read") < at("tstop"), "{point:?}");
-                assert_eq!((at("old"), at("new")), if rising { (0.0, 1.0) } else { (1.0, 0.0) });
+                assert_eq!((at("old"), at("new")), if setting.new { (0.0, 1.0) } else { (1.0, 0.0) });
             }
         }
     }
 
-    // 20 to 80% rising and 30 to 70% falling at derate 0.5: the first pulse and D have the 0.1 ns
+    #[test]
+    fn an_asynchronous_pulse_follows_a_stored_value_and_a_settled_state() {
+        for (cell, pin) in [(RESET, "RESET_B"), (SET, "SET_B")] {
+            let bench = bench(cell);
+            let group = group(&bench, &pulse_of(&bench, pin, "low"), vec![0.01e-9]).unwrap();
+            for setting in group.settings() {
+                for (slew, width) in [(0.01e-9, 200e-12), (1.5e-9, 3e-9)] {
+                    let point = group.point(width, slew, setting);
+                    let at = |name: &str| point.get(name);
+                    // the first clock edge stores the old level, and D holds it until then
+                    assert_eq!(at("old"), if setting.before { 1.0 } else { 0.0 }, "{}", setting.name);
+                    assert!(at("first") > 0.0 && at("first") + at("set_rise") + 1e-9 <= at("close"), "{point:?}");
+                    // the clock ends at the level of the state, and D moves after it has rested
+                    assert_eq!(at("clock_end"), if setting.clock == Some(true) { 1.0 } else { 0.0 }, "{}", setting.name);
+                    assert_eq!(at("new"), if setting.new { 1.0 } else { 0.0 });
+                    assert!(at("close") + at("set_fall") + 0.5e-9 <= at("move"), "{point:?}");
+                    assert!(at("move") + at("data_ramp") + 0.5e-9 <= at("open"), "{point:?}");
+                    assert!(at("open") < at("top") && at("top") < at("down") && at("down") < at("gone") && at("gone") + 1.5e-9 <= at("read") && at("read") < at("tstop"), "{point:?}");
+                    assert_eq!(at("wanted"), width);
+                }
+            }
+        }
+    }
+
+    // 20 to 80% rising and 30 to 70% falling at derate 0.5: the first edges and D have the 0.1 ns
     // slew index, the measured pulse 0.2 ns, and a 2 ns pulse reaches the far rail
     #[test]
     fn each_edge_takes_the_span_of_its_own_direction() {
         let spans = KitLibrary::read(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/unequal_spans.lib")).unwrap().header;
+        let (rise, fall) = (0.2e-9 * 0.5 / 0.6, 0.2e-9 * 0.5 / 0.4);
         for (mut bench, pulse) in every_pulse() {
             bench.header = spans.clone();
-            let group = PulseWidth::new(&bench, template(&pulse.level), &pulse, vec![0.2e-9], 0.1e-9, 1.3e-15).unwrap();
-            for rising in [true, false] {
-                let point = group.point(2e-9, 0.2e-9, rising);
-                let close = |value: f64, expected: f64, what: &str| assert!((value - expected).abs() <= 1e-9 * expected, "{} {} {what}: {value:e}, not {expected:e}", pulse.pin, pulse.level);
+            let group = PulseWidth::new(&bench, template(template_name(&bench, &pulse).unwrap()), &pulse, vec![0.2e-9], 0.1e-9, 1.3e-15).unwrap();
+            let asynchronous = group.kind == Kind::Asynchronous;
+            for setting in group.settings() {
+                let point = group.point(2e-9, 0.2e-9, setting);
+                let what = format!("{} {} {}", pulse.pin, pulse.level, setting.name);
+                let close = |value: f64, expected: f64, part: &str| assert!((value - expected).abs() <= 1e-9 * expected, "{what} {part}: {value:e}, not {expected:e}");
                 close(point.get("set_rise"), 0.1e-9 * 0.5 / 0.6, "first rise");
-                if pulse.level == "high" {
+                if pulse.level == "high" || asynchronous {
                     close(point.get("set_fall"), 0.1e-9 * 0.5 / 0.4, "first fall");
                 }
-                close(point.get("data_ramp"), 0.1e-9 * 0.5 / if rising { 0.6 } else { 0.4 }, "data");
+                close(point.get("data_ramp"), 0.1e-9 * 0.5 / if setting.new { 0.6 } else { 0.4 }, "data");
                 let (first, last) = (point.get("top") - point.get("open"), point.get("gone") - point.get("down"));
-                let (rise, fall) = (0.2e-9 * 0.5 / 0.6, 0.2e-9 * 0.5 / 0.4);
                 if pulse.level == "high" {
                     close(first, rise, "pulse rise");
                     close(last, fall, "pulse fall");
                 } else {
                     close(first, fall, "pulse fall");
                     close(last, rise, "pulse rise");
+                }
+                // the dip crosses 50% half its fall ramp after it opens, and 2 ns later on its way back
+                if asynchronous {
+                    let falling = point.get("open") + 0.5 * fall;
+                    let rising = point.get("down") + 0.5 * rise;
+                    close(rising - falling, 2e-9, "width");
                 }
             }
         }
@@ -559,21 +939,45 @@ mod tests {
     fn the_low_bench_fills_every_value() {
         let flop = bench(FLOP);
         let group = group(&flop, &flop.cell.pulses[1], vec![0.01e-9]).unwrap();
-        let deck = crate::deck::render(&group.template, &group.setup, &[group.point(200e-12, 0.01e-9, true)]).unwrap();
+        let deck = crate::deck::render(&group.template, &group.setup, &[group.point(200e-12, 0.01e-9, &group.settings()[1])]).unwrap();
         assert!(!deck.contains("{{"), "{deck}");
         assert!(deck.lines().any(|line| line.starts_with("Vclock CLK 0 pwl(0 0 {first} 0 {first+set_rise} {vdd} {open} {vdd}")), "{deck}");
         let values = &group.setup.values;
         assert!(deck.contains(&format!("trig v(CLK) val={} fall=1", values["v_in_fall"])) && deck.contains(&format!("targ v(CLK) val={} rise=1", values["v_in_rise"])), "{deck}");
+        assert!(!deck.contains("Vidle_") && !deck.contains("Cside_"), "{deck}");
     }
 
     #[test]
-    fn a_pulse_is_measured_on_a_latch_enable_or_a_rising_flop_clock() {
+    fn every_bench_of_the_reset_and_set_flops_drives_each_input_and_loads_each_output() {
+        for (cell, pin) in [(RESET, "RESET_B"), (SET, "SET_B")] {
+            let bench = bench(cell);
+            for pulse in bench.cell.pulses.clone() {
+                let group = group(&bench, &pulse, vec![0.01e-9]).unwrap();
+                let deck = crate::deck::render(&group.template, &group.setup, &[group.point(200e-12, 0.01e-9, &group.settings()[0])]).unwrap();
+                assert!(!deck.contains("{{"), "{deck}");
+                assert!(deck.lines().any(|line| line.starts_with("Vclock CLK 0 pwl(")) && deck.lines().any(|line| line.starts_with("Vdata D 0 pwl(")), "{deck}");
+                if pulse.pin == pin {
+                    assert!(deck.lines().any(|line| line == format!("Vpulse {pin} 0 pwl(0 {{vdd}} {{open}} {{vdd}} {{top}} {{(1-top_share)*vdd}} {{down}} {{(1-down_share)*vdd}} {{gone}} {{vdd}})")), "{deck}");
+                    assert!(!deck.contains("Vidle_"), "{deck}");
+                    let values = &group.setup.values;
+                    assert!(deck.contains(&format!("trig v({pin}) val={} fall=1", values["v_in_fall"])) && deck.contains(&format!("targ v({pin}) val={} rise=1", values["v_in_rise"])), "{deck}");
+                } else {
+                    assert!(deck.lines().any(|line| line == format!("Vidle_{pin} {pin} 0 {{vdd}}")), "{deck}");
+                }
+                assert!(deck.lines().any(|line| line == "Cload Q 0 {load}"), "{deck}");
+                assert_eq!(deck.lines().any(|line| line == "Cside_Q_N Q_N 0 1.3e-15"), cell == SET, "{deck}");
+            }
+        }
+    }
+
+    #[test]
+    fn a_pulse_is_measured_on_a_latch_enable_a_rising_flop_clock_or_an_asynchronous_pin_asserted_low() {
         let latch = bench(LATCH);
         let mut pulse = latch.cell.pulses[0].clone();
         assert!(group(&latch, &pulse, vec![0.01e-9]).is_ok());
         assert!(refused(group(&latch, &pulse, vec![])).contains("no slew"));
         pulse.level = "low".into();
-        assert!(refused(group(&latch, &pulse, vec![0.01e-9])).contains("GATE low is neither"));
+        assert!(refused(group(&latch, &pulse, vec![0.01e-9])).contains("GATE low is none of these"));
 
         let mut flop = bench(FLOP);
         for pulse in &flop.cell.pulses {
@@ -581,12 +985,23 @@ mod tests {
         }
         let mut data = flop.cell.pulses[0].clone();
         data.pin = "D".into();
-        assert!(refused(group(&flop, &data, vec![0.01e-9])).contains("D high is neither"));
+        assert!(refused(group(&flop, &data, vec![0.01e-9])).contains("D high is none of these"));
         let low = flop.cell.pulses[1].clone();
-        let error = refused(PulseWidth::new(&flop, template("high"), &low, vec![0.01e-9], 0.01e-9, 1.3e-15));
+        let error = refused(PulseWidth::new(&flop, template("pulse_width"), &low, vec![0.01e-9], 0.01e-9, 1.3e-15));
         assert!(error.contains("the bench is pulse_width_low, not pulse_width"), "{error}");
         flop.cell.ff.as_mut().unwrap().clocked_on = Some("!CLK".into());
-        assert!(refused(group(&flop, &low, vec![0.01e-9])).contains("CLK low is neither"));
+        assert!(refused(group(&flop, &low, vec![0.01e-9])).contains("CLK low is none of these"));
+
+        let reset = bench(RESET);
+        let mut pulse = pulse_of(&reset, "RESET_B", "low");
+        let error = refused(PulseWidth::new(&reset, template("pulse_width_low"), &pulse, vec![0.01e-9], 0.01e-9, 1.3e-15));
+        assert!(error.contains("the bench is pulse_width_async, not pulse_width_low"), "{error}");
+        pulse.level = "high".into();
+        assert!(refused(group(&reset, &pulse, vec![0.01e-9])).contains("measured low on a pin asserted low, and RESET_B high is not"));
+        // a reset asserted high, as a cell description could give it
+        let mut high = bench(RESET);
+        high.function.asynchronous[0].active = true;
+        assert!(refused(group(&high, &pulse, vec![0.01e-9])).contains("RESET_B high is not"));
     }
 
     fn outcome(pairs: &[(&str, f64)]) -> Outcome {
@@ -597,25 +1012,39 @@ mod tests {
     fn a_wrong_pulse_a_missing_old_level_or_a_garbled_end_fails() {
         for (bench, pulse) in every_pulse() {
             let group = group(&bench, &pulse, vec![0.01e-9]).unwrap();
-            let good = [("measured_width", 200e-12), ("q_before", 0.0), ("q_end", 1.8), ("q_low", 1.7), ("q_high", 1.8)];
-            assert!(group.judge(200e-12, true, &outcome(&good)).unwrap().captured);
-            let mut short = good;
-            short[2].1 = 0.01;
-            assert!(!group.judge(200e-12, true, &outcome(&short)).unwrap().captured);
-            let mut wide = good;
-            wide[0].1 = 200.02e-12;
-            assert!(group.judge(200e-12, true, &outcome(&wide)).unwrap_err().to_string().contains("not the 200.0000 ps asked"));
-            let mut unstored = good;
-            unstored[1].1 = 1.8;
-            assert!(group.judge(200e-12, true, &outcome(&unstored)).unwrap_err().to_string().contains("did not store the old level"));
-            assert!(group.judge(200e-12, true, &outcome(&good[1..])).is_err());
-            let mut between = good;
-            between[2].1 = 0.9;
-            assert!(format!("{:#}", group.judge(200e-12, true, &outcome(&between)).unwrap_err()).contains("near neither rail"));
-            between[2].1 = f64::NAN;
-            assert!(group.judge(200e-12, true, &outcome(&between)).is_err());
-            let missing: Vec<(&str, f64)> = good.iter().copied().filter(|(name, _)| *name != "q_end").collect();
-            assert!(group.judge(200e-12, true, &outcome(&missing)).unwrap_err().to_string().contains("no q_end"));
+            for setting in group.settings() {
+                let what = format!("{} {} {}", pulse.pin, pulse.level, setting.name);
+                // volts at the rail of a level, and moved a distance towards the middle
+                let rail = |high: bool, inward: f64| if high { VDD - inward } else { inward };
+                let good = [("measured_width", 200e-12), ("q_before", rail(setting.before, 0.0)), ("q_end", rail(setting.after, 0.0)), ("q_low", 0.0), ("q_high", VDD)];
+                let judge = |values: &[(&str, f64)]| group.judge(200e-12, setting, &outcome(values));
+                assert!(judge(&good).unwrap().captured, "{what}");
+                // 10% of 1.8 V is 0.18 V: just inside and just past the band of each rail
+                let mut end = good;
+                end[2].1 = rail(setting.after, 0.179);
+                assert!(judge(&end).unwrap().captured, "{what}");
+                end[2].1 = rail(setting.after, 0.181);
+                assert!(format!("{:#}", judge(&end).unwrap_err()).contains("near neither rail"), "{what}");
+                end[2].1 = rail(setting.before, 0.179);
+                assert!(!judge(&end).unwrap().captured, "{what}");
+                end[2].1 = rail(setting.before, 0.181);
+                assert!(judge(&end).is_err(), "{what}");
+                end[2].1 = f64::NAN;
+                assert!(judge(&end).is_err(), "{what}");
+
+                let mut wide = good;
+                wide[0].1 = 200.02e-12;
+                assert!(judge(&wide).unwrap_err().to_string().contains("not the 200.0000 ps asked"), "{what}");
+                let mut unstored = good;
+                unstored[1].1 = rail(setting.after, 0.0);
+                assert!(judge(&unstored).unwrap_err().to_string().contains("did not store the old level"), "{what}");
+                unstored[1].1 = rail(setting.before, 0.181);
+                assert!(judge(&unstored).is_err(), "{what}");
+                for name in ["measured_width", "q_before", "q_end", "q_low", "q_high"] {
+                    let missing: Vec<(&str, f64)> = good.iter().copied().filter(|(known, _)| *known != name).collect();
+                    assert!(judge(&missing).unwrap_err().to_string().contains(&format!("no {name}")), "{what} {name}");
+                }
+            }
         }
     }
 }
