@@ -491,9 +491,8 @@ impl Rounds for SecondSearch {
 
 /// The Liberty value over side states or initial states: the largest constraint.
 pub fn worst(values: &[f64]) -> Result<f64> {
-    let mut iter = values.iter().copied();
-    let first = iter.next().ok_or_else(|| anyhow::anyhow!("no state to pick the worst of"))?;
-    iter.try_fold(first, |most, value| if value.is_finite() { Ok(most.max(value)) } else { bail!("a state gave {value}") })
+    let first = *values.first().ok_or_else(|| anyhow::anyhow!("no state to pick the worst of"))?;
+    values.iter().try_fold(first, |most, &value| if value.is_finite() { Ok(most.max(value)) } else { bail!("a state gave {value}") })
 }
 
 #[cfg(test)]
@@ -655,6 +654,7 @@ mod tests {
         assert_eq!(worst(&[-25e-12, -40e-12]).unwrap(), -25e-12);
         assert!(worst(&[]).is_err());
         assert!(worst(&[1e-12, f64::NAN]).is_err());
+        assert!(worst(&[f64::NAN, 1e-12]).is_err());
     }
 
     #[test]
