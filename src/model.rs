@@ -148,13 +148,19 @@ fn check_arcs(description: &Description, results: &Results) -> Result<()> {
 }
 
 /// The min_pulse_width group of a pin, its high pulse as rise_constraint and its low pulse as
-/// fall_constraint, or none when no pulse of the pin was measured.
+/// fall_constraint, related to the output that both time, or none when no pulse of the pin was
+/// measured.
 fn pulse_timing(results: &Results, pin: &str) -> Result<Option<Timing>> {
     let mut tables: Vec<NamedTable> = Vec::new();
+    let mut output: Option<&str> = None;
     for pulse in results.pulses.iter().filter(|pulse| pulse.pin == pin) {
         if pulse.timing_type != "min_pulse_width" {
             bail!("results of {}: pulse of {pin} has timing_type {}, not min_pulse_width", results.cell, pulse.timing_type);
         }
+        if output.is_some_and(|known| known != pulse.output) {
+            bail!("results of {}: the pulses of {pin} time {} and {}, and one timing group relates to one output", results.cell, output.unwrap_or_default(), pulse.output);
+        }
+        output = Some(&pulse.output);
         let name = crate::measure::pulse_width::constraint_name(&pulse.level).with_context(|| format!("results of {}: pulse of {pin}", results.cell))?;
         if tables.iter().any(|table| table.name == name) {
             bail!("results of {}: pin {pin} has two {} pulses", results.cell, pulse.level);
@@ -162,7 +168,7 @@ fn pulse_timing(results: &Results, pin: &str) -> Result<Option<Timing>> {
         tables.push(NamedTable { name: name.to_string(), axes: Axes::Related, table: pulse.table.clone() });
     }
     tables.sort_by_key(|table| table.name != "rise_constraint");
-    Ok((!tables.is_empty()).then(|| Timing { related_pin: pin.to_string(), timing_type: "min_pulse_width".to_string(), timing_sense: None, when: None, tables }))
+    Ok((!tables.is_empty()).then(|| Timing { related_pin: pin.to_string(), related_output_pin: output.map(String::from), timing_type: "min_pulse_width".to_string(), timing_sense: None, when: None, tables }))
 }
 
 fn pg_pin(name: &str) -> Result<PgPin> {
@@ -218,6 +224,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
         for arc in results.clock_to_q.iter().filter(|arc| arc.pin == role.name && kept(arc)) {
             pin.timing.push(Timing {
                 related_pin: arc.related_pin.clone(),
+                related_output_pin: None,
                 timing_type: arc.timing_type.clone(),
                 timing_sense: Some(arc.timing_sense.clone()),
                 when: None,
@@ -234,7 +241,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
                 .map(|table| NamedTable { name: table.table.clone(), axes: Axes::RelatedConstrained, table: table.second.clone() })
                 .collect();
             if !tables.is_empty() {
-                pin.timing.push(Timing { related_pin: constraint.related_pin.clone(), timing_type: constraint.timing_type.clone(), timing_sense: None, when: None, tables });
+                pin.timing.push(Timing { related_pin: constraint.related_pin.clone(), related_output_pin: None, timing_type: constraint.timing_type.clone(), timing_sense: None, when: None, tables });
             }
         }
         pins.push(pin);
@@ -387,7 +394,7 @@ mod tests {
         both.pulses = vec![pulse("low", 2.1e-10), pulse("high", 1.8e-10)];
         for _ in 0..2 {
             let timing = pulse_timing(&both, "CLK").unwrap().unwrap();
-            assert_eq!((timing.related_pin.as_str(), timing.timing_type.as_str()), ("CLK", "min_pulse_width"));
+            assert_eq!((timing.related_pin.as_str(), timing.related_output_pin.as_deref(), timing.timing_type.as_str()), ("CLK", Some("Q"), "min_pulse_width"));
             let tables: Vec<(&str, f64)> = timing.tables.iter().map(|table| (table.name.as_str(), table.table.values[0][0])).collect();
             assert_eq!(tables, [("rise_constraint", 1.8e-10), ("fall_constraint", 2.1e-10)]);
             both.pulses.reverse();
@@ -397,12 +404,28 @@ mod tests {
         twice.pulses[0].level = "high".into();
         twice.pulses[1].level = "high".into();
         assert!(pulse_timing(&twice, "CLK").unwrap_err().to_string().contains("pin CLK has two high pulses"));
+        let mut two_outputs = both.clone();
+        two_outputs.pulses[1].output = "Q_N".into();
+        assert!(pulse_timing(&two_outputs, "CLK").unwrap_err().to_string().contains("the pulses of CLK time Q and Q_N"));
         let mut garbled = both.clone();
         garbled.pulses[0].level = "middle".into();
         assert!(format!("{:#}", pulse_timing(&garbled, "CLK").unwrap_err()).contains("not middle"));
         garbled.pulses[0].level = "high".into();
         garbled.pulses[0].timing_type = "min_period".into();
         assert!(pulse_timing(&garbled, "CLK").is_err());
+    }
+
+    #[test]
+    fn a_reset_pulse_is_a_fall_constraint_related_to_its_output() {
+        let mut reset = results(vec![]);
+        let mut low = pulse("low", 2.3e-10);
+        low.pin = "RESET_B".into();
+        reset.pulses = vec![pulse("high", 1.8e-10), low];
+        let timing = pulse_timing(&reset, "RESET_B").unwrap().unwrap();
+        assert_eq!((timing.related_pin.as_str(), timing.related_output_pin.as_deref()), ("RESET_B", Some("Q")));
+        let tables: Vec<(&str, f64)> = timing.tables.iter().map(|table| (table.name.as_str(), table.table.values[0][0])).collect();
+        assert_eq!(tables, [("fall_constraint", 2.3e-10)]);
+        assert_eq!(pulse_timing(&reset, "CLK").unwrap().unwrap().tables.len(), 1);
     }
 
     #[test]

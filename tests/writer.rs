@@ -112,6 +112,7 @@ fn flop() -> Cell {
     data.fall_capacitance = Some(1.6e-15);
     data.timing.push(Timing {
         related_pin: "CLK".to_string(),
+        related_output_pin: None,
         timing_type: "setup_rising".to_string(),
         timing_sense: None,
         when: None,
@@ -124,6 +125,7 @@ fn flop() -> Cell {
     output.max_capacitance = Some(1e-13);
     output.timing.push(Timing {
         related_pin: "CLK".to_string(),
+        related_output_pin: None,
         timing_type: "rising_edge".to_string(),
         timing_sense: Some("non_unate".to_string()),
         when: None,
@@ -279,6 +281,7 @@ fn one_dimensional_table_gets_one_variable() {
     let table = Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], vec![vec![2.1e-10], vec![8.3e-10], vec![2.5e-9]]).unwrap();
     library.cells[0].pins[0].timing.push(Timing {
         related_pin: "CLK".to_string(),
+        related_output_pin: None,
         timing_type: "min_pulse_width".to_string(),
         timing_sense: None,
         when: None,
@@ -298,6 +301,7 @@ fn axes_that_do_not_fit_the_table_are_refused() {
         let mut library = small();
         library.cells[0].pins[0].timing.push(Timing {
             related_pin: "CLK".to_string(),
+            related_output_pin: None,
             timing_type: "min_pulse_width".to_string(),
             timing_sense: None,
             when: None,
@@ -442,5 +446,86 @@ fn write_file_creates_the_folder() {
     broken.provenance.netlist_hash.clear();
     assert!(write_file(&broken, &path).is_err());
     assert_eq!(std::fs::read_to_string(&path).unwrap(), write(&small()).unwrap());
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+// READERS
+/// The small library with both pulse widths of CLK in one min_pulse_width group that names `output`.
+fn with_pulse_widths(output: &str) -> String {
+    let mut library = small();
+    let table = |values: [f64; 3]| Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], values.iter().map(|value| vec![*value]).collect()).unwrap();
+    library.cells[0].pins[0].timing.push(Timing {
+        related_pin: "CLK".to_string(),
+        related_output_pin: Some(output.to_string()),
+        timing_type: "min_pulse_width".to_string(),
+        timing_sense: None,
+        when: None,
+        tables: vec![
+            NamedTable { name: "rise_constraint".to_string(), axes: Axes::Related, table: table([1.6e-10, 2.8e-10, 3.6e-10]) },
+            NamedTable { name: "fall_constraint".to_string(), axes: Axes::Related, table: table([2.2e-10, 5.0e-10, 9.2e-10]) },
+        ],
+    });
+    write(&library).unwrap()
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("imsettle_readers_{name}_{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// What OpenSTA prints reading a library, with the cells it found.
+fn opensta_reads(folder: &std::path::Path, text: &str) -> String {
+    let library = folder.join("pulses.lib");
+    std::fs::write(&library, text).unwrap();
+    let script = folder.join("read.tcl");
+    std::fs::write(&script, format!("read_liberty {}\nputs \"cells: [get_name [get_lib_cells */*]]\"\n", library.display())).unwrap();
+    let output = std::process::Command::new("sta").args(["-no_init", "-no_splash", "-exit"]).arg(&script).output().expect("OpenSTA (sta) must be on PATH");
+    assert!(output.status.success(), "{output:?}");
+    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
+}
+
+#[test]
+fn a_pulse_group_names_its_output_as_the_kit_does() {
+    let text = with_pulse_widths("Q");
+    let group: Vec<&str> = text.lines().map(str::trim).skip_while(|line| *line != "related_pin : \"CLK\";").take(3).collect();
+    assert_eq!(group, ["related_pin : \"CLK\";", "related_output_pin : \"Q\";", "timing_type : \"min_pulse_width\";"]);
+    let mut library = small();
+    assert!(!write(&library).unwrap().contains("related_output_pin"));
+    library.cells[0].pins[0].timing.push(Timing {
+        related_pin: "CLK".to_string(),
+        related_output_pin: Some("Q\"".to_string()),
+        timing_type: "min_pulse_width".to_string(),
+        timing_sense: None,
+        when: None,
+        tables: vec![NamedTable { name: "rise_constraint".to_string(), axes: Axes::Related, table: Table::new(vec![1e-11], vec![], vec![vec![1.6e-10]]).unwrap() }],
+    });
+    assert!(error(&library).contains("related_output_pin"));
+}
+
+#[test]
+fn opensta_reads_the_output_of_a_pulse_group() {
+    let folder = scratch("sta");
+    let said = opensta_reads(&folder, &with_pulse_widths("Q"));
+    assert!(said.contains("cells: sky130_fd_sc_hd__dfxtp_2") && !said.contains("Warning") && !said.contains("Error"), "{said}");
+    // OpenSTA looks the output up, so a pin that the cell lacks is named
+    let said = opensta_reads(&folder, &with_pulse_widths("NOPIN"));
+    assert!(said.contains("port NOPIN not found"), "{said}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn yosys_maps_a_flop_onto_a_library_with_a_pulse_group() {
+    let folder = scratch("yosys");
+    let library = folder.join("pulses.lib");
+    std::fs::write(&library, with_pulse_widths("Q")).unwrap();
+    let design = folder.join("flop.v");
+    std::fs::write(&design, "module flop(input c, input d, output reg q);\nalways @(posedge c) q <= d;\nendmodule\n").unwrap();
+    let script = format!("read_liberty -lib {library}; read_verilog {design}; proc; simplemap; dfflibmap -liberty {library}; stat", library = library.display(), design = design.display());
+    let output = std::process::Command::new("yosys").arg("-p").arg(&script).env("TMPDIR", "/tmp").output().expect("Yosys must be on PATH");
+    let said = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "{said}");
+    assert!(said.contains("sky130_fd_sc_hd__dfxtp_2") && !said.contains("ERROR"), "{said}");
+    assert!(said.lines().any(|line| line.trim_start().starts_with('1') && line.contains("sky130_fd_sc_hd__dfxtp_2")), "{said}");
     std::fs::remove_dir_all(&folder).unwrap();
 }

@@ -84,6 +84,9 @@ pub struct Pin {
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Timing {
     pub related_pin: String,
+    /// the output whose change a min_pulse_width group times
+    #[serde(default)]
+    pub related_output_pin: Option<String>,
     pub timing_type: String,
     pub timing_sense: Option<String>,
     pub when: Option<String>,

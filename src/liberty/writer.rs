@@ -446,6 +446,9 @@ impl<'a> Body<'a> {
         }
         self.out.open("timing ()");
         self.out.text("related_pin", &timing.related_pin)?;
+        if let Some(output) = &timing.related_output_pin {
+            self.out.text("related_output_pin", output)?;
+        }
         self.out.text("timing_type", &timing.timing_type)?;
         if let Some(sense) = &timing.timing_sense {
             self.out.text("timing_sense", sense)?;
