@@ -3,8 +3,10 @@ use anyhow::{Context, Result, bail};
 use crate::kit::liberty::KitLibrary;
 use crate::liberty::Axes;
 use crate::measure::constraint::{BOUND_SECONDS, ConstraintTables};
+use crate::measure::pulse_width::PulseWidths;
 use crate::plot::{self, Series};
 use crate::results::Results;
+use crate::table::Table;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Verdict {
@@ -99,6 +101,53 @@ pub fn constraint_findings(shipped: &KitLibrary, results: &Results, figure: &dyn
     Ok(findings)
 }
 
+/// The figure of the pulse widths: the pass-fail bracket at which every search ends.
+pub const PULSE_FIGURE: f64 = crate::search::RESOLUTION;
+
+/// One pulse width of ours at a slew that the kit ships, judged against the shipped value.
+#[derive(Clone, Debug)]
+pub struct PulseFinding {
+    pub cell: String,
+    /// pin and level, "RESET_B low"
+    pub pulse: String,
+    pub slew: f64,
+    pub shipped: f64,
+    pub ours: f64,
+    /// the state whose width we wrote
+    pub state: String,
+    pub verdict: Verdict,
+}
+
+/// Every pulse width of ours at the kit's slews, judged against the shipped value.
+pub fn pulse_findings(shipped: &KitLibrary, results: &Results, figure: f64) -> Result<Vec<PulseFinding>> {
+    let mut findings = Vec::new();
+    for pulse in &results.pulses {
+        let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
+        let theirs = shipped.table(&results.cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, Axes::Related)?.table;
+        findings.extend(pulse_points(&results.cell, pulse, &theirs, figure)?);
+    }
+    Ok(findings)
+}
+
+/// The findings of one pulse against the kit's table of it. Our grid is the kit's, so the state
+/// that set each value is known at every shipped slew.
+pub fn pulse_points(cell: &str, pulse: &PulseWidths, theirs: &Table, figure: f64) -> Result<Vec<PulseFinding>> {
+    let label = format!("{} {}", pulse.pin, pulse.level);
+    if pulse.worst_states.len() != pulse.table.index_1.len() {
+        bail!("{cell} {label}: {} states for {} slews", pulse.worst_states.len(), pulse.table.index_1.len());
+    }
+    let mut findings = Vec::new();
+    for (slew, row) in theirs.index_1.iter().zip(&theirs.values) {
+        let index = pulse.table.index_1.iter().position(|ours| ours == slew).with_context(|| format!("{cell} {label}: the kit's slew {slew:e} is not one of ours"))?;
+        let (ours, shipped) = (pulse.table.values[index][0], row[0]);
+        if !ours.is_finite() || !shipped.is_finite() {
+            bail!("{cell} {label}: at slew {slew:e} ours is {ours} and the kit's {shipped}");
+        }
+        findings.push(PulseFinding { cell: cell.to_string(), pulse: label.clone(), slew: *slew, shipped, ours, state: pulse.worst_states[index].clone(), verdict: verdict(shipped, ours, figure) });
+    }
+    Ok(findings)
+}
+
 /// Clock-to-Q against the offset for one edge of the constrained pin, on a semi-log plot: the setup
 /// bench's captures of the new level and the hold bench's captures of the prior one, both placed
 /// by the time that data leads the clock.
@@ -137,6 +186,46 @@ mod tests {
         // a shipped value far on the safe side is a miss too
         assert_eq!(verdict(200e-12, 50e-12, 30e-12), Verdict::Pessimistic);
         assert_eq!(verdict(-40e-12, -28e-12, figure), Verdict::Optimistic);
+    }
+
+    fn widths(values: [f64; 3], states: [&str; 3]) -> PulseWidths {
+        PulseWidths {
+            pin: "RESET_B".into(),
+            timing_type: "min_pulse_width".into(),
+            level: "low".into(),
+            output: "Q".into(),
+            load: 1.45e-15,
+            table: Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], values.iter().map(|value| vec![*value]).collect()).unwrap(),
+            worst_states: states.iter().map(|state| state.to_string()).collect(),
+            searches: vec![],
+        }
+    }
+
+    #[test]
+    fn each_shipped_pulse_width_gets_a_verdict_and_its_state() {
+        // shipped 200 ps, 800 ps and 100 ps against ours just inside, just past and far from the figure
+        let theirs = Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], vec![vec![200e-12], vec![800e-12], vec![100e-12]]).unwrap();
+        let ours = widths([200.09e-12, 799.89e-12, 400e-12], ["CLK&D&IQ", "!CLK&D&IQ", "CLK&!D&IQ"]);
+        let found = pulse_points("sky130_fd_sc_hd__dfrtp_1", &ours, &theirs, PULSE_FIGURE).unwrap();
+        let seen: Vec<(f64, &str, Verdict)> = found.iter().map(|finding| (finding.slew, finding.state.as_str(), finding.verdict)).collect();
+        assert_eq!(seen, [(1e-11, "CLK&D&IQ", Verdict::Trusted), (5e-10, "!CLK&D&IQ", Verdict::Pessimistic), (1.5e-9, "CLK&!D&IQ", Verdict::Optimistic)]);
+        assert_eq!(found[0].pulse, "RESET_B low");
+        let just = widths([200.11e-12, 800e-12, 100e-12], ["CLK&D&IQ"; 3]);
+        assert_eq!(pulse_points("c", &just, &theirs, PULSE_FIGURE).unwrap()[0].verdict, Verdict::Optimistic);
+    }
+
+    #[test]
+    fn a_pulse_width_off_the_kit_grid_or_without_its_states_fails() {
+        let theirs = Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], vec![vec![200e-12], vec![800e-12], vec![100e-12]]).unwrap();
+        let mut short = widths([200e-12, 800e-12, 100e-12], ["CLK&D&IQ"; 3]);
+        short.worst_states.pop();
+        assert!(pulse_points("c", &short, &theirs, PULSE_FIGURE).unwrap_err().to_string().contains("2 states for 3 slews"));
+        let mut moved = widths([200e-12, 800e-12, 100e-12], ["CLK&D&IQ"; 3]);
+        moved.table.index_1[1] = 6e-10;
+        assert!(pulse_points("c", &moved, &theirs, PULSE_FIGURE).unwrap_err().to_string().contains("the kit's slew 5e-10 is not one of ours"));
+        let mut garbled = theirs.clone();
+        garbled.values[2][0] = f64::NAN;
+        assert!(pulse_points("c", &widths([200e-12, 800e-12, 100e-12], ["CLK&D&IQ"; 3]), &garbled, PULSE_FIGURE).is_err());
     }
 
     #[test]

@@ -143,7 +143,7 @@ pub fn write(options: &Options, shipped: &KitLibrary, all: &[Results], folder: &
     clock_to_q(options, shipped, all, folder, &mut summary)?;
     pin_capacitance(shipped, all, &mut summary)?;
     leakage(shipped, all, &mut summary)?;
-    pulse_widths(shipped, all, &mut summary)?;
+    pulse_widths(shipped, all, folder, &mut summary)?;
     setup_and_hold(shipped, all, folder, &mut summary)?;
     bench_history(all, folder, &mut summary)?;
     metastability(options, all, folder, &mut summary)?;
@@ -243,22 +243,51 @@ fn same_state(first: &str, second: &str) -> bool {
     terms(first) == terms(second)
 }
 
-/// Written only where some cell has a pulse width, at the kit's slews.
-fn pulse_widths(shipped: &KitLibrary, all: &[Results], summary: &mut String) -> Result<()> {
+/// Written only where some cell has a pulse width: each value at the kit's slews with the state that
+/// set it, the verdicts a pulse, pulse_findings.csv and a histogram of the differences.
+fn pulse_widths(shipped: &KitLibrary, all: &[Results], folder: &Path, summary: &mut String) -> Result<()> {
     if all.iter().all(|results| results.pulses.is_empty()) {
         return Ok(());
     }
-    summary.push_str("\n## Pulse width\n\nOur value is the shortest pulse, between its 50% crossings, after which the output keeps the new level that the data took before the pulse, the larger of the two levels stored. A low pulse of a flop clock ends with the rising edge that stores.\n\n| cell | pin | level | slew ns | shipped ps | measured ps |\n|---|---|---|---|---|---|\n");
+    let mut found = Vec::new();
     for results in all {
-        for pulse in &results.pulses {
-            let name = crate::measure::pulse_width::constraint_name(&pulse.level)?;
-            let theirs = shipped.table(&results.cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, Axes::Related)?.table;
-            for (slew, row) in theirs.index_1.iter().zip(&theirs.values) {
-                let ours = pulse.table.at(*slew, 0.0).with_context(|| format!("{} {}: the kit's slew {slew:e} lies outside our grid", results.cell, pulse.pin))?;
-                writeln!(summary, "| {} | {} | {} | {:.3} | {:.2} | {:.2} |", results.cell, pulse.pin, pulse.level, slew * 1e9, row[0] * 1e12, ours * 1e12)?;
-            }
+        found.extend(findings::pulse_findings(shipped, results, findings::PULSE_FIGURE)?);
+    }
+    summary.push_str("\n## Pulse width\n\nOur value is the shortest pulse, between its input threshold crossings, after which the output takes the value that the pulse must give it. A clock or enable pulse stores the data, and a pulse on an asynchronous pin forces its value. A low pulse of a flop clock ends with the rising edge that stores. Each pulse is searched in every state of the other inputs and the stored value in which a pulse too short leaves another value than a long one, and the largest width is written. The last column names the state that set it.\n\n| cell | pin | level | slew ns | shipped ps | measured ps | state |\n|---|---|---|---|---|---|---|\n");
+    for finding in &found {
+        let (pin, level) = finding.pulse.split_once(' ').context("a pulse without its level")?;
+        writeln!(summary, "| {} | {pin} | {level} | {:.3} | {:.2} | {:.2} | {} |", finding.cell, finding.slew * 1e9, finding.shipped * 1e12, finding.ours * 1e12, finding.state)?;
+    }
+    writeln!(
+        summary,
+        "\nA shipped width is trusted when it lies within the figure of ours, either way.\n\n| class | figure ps | set by |\n|---|---|---|\n| min_pulse_width | {:.1} | the pass-fail bracket at which every search of a width ends |\n\n| cell | pulse | points | trusted | optimistic | pessimistic | largest difference ps |\n|---|---|---|---|---|---|---|",
+        findings::PULSE_FIGURE * 1e12
+    )?;
+    let mut csv = String::from("cell,pulse,slew_ns,shipped_ps,ours_ps,difference_ps,state,verdict\n");
+    let mut misses = Vec::new();
+    let mut pulses: Vec<(&str, &str)> = found.iter().map(|finding| (finding.cell.as_str(), finding.pulse.as_str())).collect();
+    pulses.dedup();
+    for (cell, pulse) in pulses {
+        let mine: Vec<&findings::PulseFinding> = found.iter().filter(|finding| finding.cell == cell && finding.pulse == pulse).collect();
+        let count = |verdict: Verdict| mine.iter().filter(|finding| finding.verdict == verdict).count();
+        let largest = largest_by_size(&mine.iter().map(|finding| finding.shipped - finding.ours).collect::<Vec<_>>())?;
+        writeln!(summary, "| {cell} | {pulse} | {} | {} | {} | {} | {:+.1} |", mine.len(), count(Verdict::Trusted), count(Verdict::Optimistic), count(Verdict::Pessimistic), largest * 1e12)?;
+    }
+    for finding in &found {
+        writeln!(csv, "{},{},{:.4},{:.2},{:.2},{:+.2},{},{}", finding.cell, finding.pulse, finding.slew * 1e9, finding.shipped * 1e12, finding.ours * 1e12, (finding.shipped - finding.ours) * 1e12, finding.state, finding.verdict.name())?;
+        if finding.verdict != Verdict::Trusted {
+            misses.push(format!("- {} {} at slew {:.3} ns: shipped {:.1} ps, ours {:.1} ps in {} ({})", finding.cell, finding.pulse, finding.slew * 1e9, finding.shipped * 1e12, finding.ours * 1e12, finding.state, finding.verdict.name()));
         }
     }
+    let differences: Vec<f64> = found.iter().map(|finding| (finding.shipped - finding.ours) * 1e12).collect();
+    let file = "pulse_width_differences.svg";
+    std::fs::write(folder.join(file), histogram(&differences, &format!("min_pulse_width, {} points: shipped less ours", differences.len()), &PICOSECONDS)?)?;
+    writeln!(summary, "\nThe {} pulse width differences, shipped less ours, are drawn in `{file}`; their median is {:+.1} ps and the median of their sizes {:.1} ps. Every point is in `pulse_findings.csv`.", differences.len(), median(&differences)?, median_abs(&differences)?)?;
+    writeln!(summary, "\n### Pulse width misses\n\n{} shipped widths lie outside the figure of ours.\n", misses.len())?;
+    for line in &misses {
+        writeln!(summary, "{line}")?;
+    }
+    std::fs::write(folder.join("pulse_findings.csv"), csv)?;
     Ok(())
 }
 
@@ -519,6 +548,41 @@ mod tests {
         assert_eq!(largest_by_size(&[-2.0, 3.0]).unwrap(), 3.0);
         assert!(largest_by_size(&[]).is_err());
         assert!(largest_by_size(&[1.0, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn the_pulse_section_names_the_state_and_judges_every_shipped_point() {
+        let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
+        let shipped = KitLibrary::read(&kit.liberty("tt_025C_1v80")).unwrap();
+        let folder = std::env::temp_dir().join(format!("imsettle-report-pulses-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let mut summary = String::new();
+        pulse_widths(&shipped, &[Results::default()], &folder, &mut summary).unwrap();
+        assert!(summary.is_empty());
+
+        // the kit ships 180.77, 833.33 and 2500 ps; ours lies within the figure, below it and above it
+        let reset = crate::measure::pulse_width::PulseWidths {
+            pin: "RESET_B".into(),
+            timing_type: "min_pulse_width".into(),
+            level: "low".into(),
+            output: "Q".into(),
+            load: 1.45e-15,
+            table: crate::table::Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], vec![vec![180.8e-12], vec![700e-12], vec![2600e-12]]).unwrap(),
+            worst_states: vec!["CLK&D&IQ".into(), "CLK&!D&IQ".into(), "!CLK&D&IQ".into()],
+            searches: vec![],
+        };
+        let results = Results { cell: "sky130_fd_sc_hd__dfrtp_1".into(), corner: "tt_025C_1v80".into(), pulses: vec![reset], ..Default::default() };
+        pulse_widths(&shipped, &[results], &folder, &mut summary).unwrap();
+        assert!(summary.contains("| sky130_fd_sc_hd__dfrtp_1 | RESET_B | low | 0.010 | 180.77 | 180.80 | CLK&D&IQ |"), "{summary}");
+        assert!(summary.contains("| sky130_fd_sc_hd__dfrtp_1 | RESET_B | low | 0.500 | 833.33 | 700.00 | CLK&!D&IQ |"), "{summary}");
+        assert!(summary.contains("| min_pulse_width | 0.1 | "), "{summary}");
+        assert!(summary.contains("| sky130_fd_sc_hd__dfrtp_1 | RESET_B low | 3 | 1 | 1 | 1 | +133.3 |"), "{summary}");
+        assert!(summary.contains("2 shipped widths lie outside the figure of ours"), "{summary}");
+        let csv = std::fs::read_to_string(folder.join("pulse_findings.csv")).unwrap();
+        assert_eq!(csv.lines().count(), 4, "{csv}");
+        assert!(csv.contains("sky130_fd_sc_hd__dfrtp_1,RESET_B low,1.5000,2500.00,2600.00,-100.00,!CLK&D&IQ,optimistic"), "{csv}");
+        assert_eq!(std::fs::read_to_string(folder.join("pulse_width_differences.svg")).unwrap().matches("<rect").count(), BINS + 2);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
