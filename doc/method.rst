@@ -135,10 +135,19 @@ first is kept as ``tests/cases/leakage/dfxtp_2_ff_not_clk_d_q.toml``.
 Pulse width
 -----------
 
-The min_pulse_width of a latch's enable or of a flop's clock is the shortest pulse after which Q
-keeps the new level that D took before the pulse. An earlier rising edge of the same transient first
-stores the other level. D then moves, settles at least 0.5 ns before the measured pulse begins and
-holds to the end. The width runs between the 50% crossings of the pulse's two edges.
+The min_pulse_width of a latch's enable, of a flop's clock or of an asynchronous pin is the shortest
+pulse after which Q takes the value that the pulse must give it. A clock or enable pulse stores D,
+and a pulse on RESET_B or SET_B forces the value of its pin. An earlier clock edge of the same
+transient first stores the other value. D then moves, settles at least 0.5 ns before the measured
+pulse begins and holds to the end. The width runs between the 50% crossings of the pulse's two edges.
+
+Each pulse is searched in every state that ``function::pulse_states`` derives from the storage group.
+A state gives a level to every other input and the stored value, and it is kept where it can stand
+before the pulse and a pulse too short to act leaves another value than a long one. A state that
+cannot fail is refused before any simulation, such as a RESET_B pulse while Q already holds 0. A
+clock pulse therefore runs in the two stored values, with D opposite and every asynchronous pin idle.
+A RESET_B or SET_B pulse runs at both CLK levels and both D levels, with the stored value opposite the
+forced one, which makes four states.
 
 .. list-table::
    :header-rows: 1
@@ -164,26 +173,48 @@ holds to the end. The width runs between the 50% crossings of the pulse's two ed
      - a first rising edge stores the old level, CLK stays high, and D moves while the master is
        closed
      - the master taking D before the rising edge that ends the pulse closes it
+   * - dfrtp_1 and dfsbp_1 CLK high and low
+     - rise_constraint and fall_constraint
+     - as for dfxtp_2
+     - as for dfxtp_2, with RESET_B or SET_B held idle
+     - as for dfxtp_2
+   * - dfrtp_1 RESET_B low, dfsbp_1 SET_B low
+     - fall_constraint
+     - ``templates/pulse_width_async.sp``
+     - a first clock pulse stores the value opposite the forced one, CLK then falls or stays high as
+       the state has it, and D moves to its level 0.5 ns after CLK has settled
+     - the forced value reaching both latches, so that it stays after the pin is released
 
-Only the enable of a latch open high and the clock of a rising-edge flop (``clocked_on`` the bare pin
-name) are measured, and any other pulse in a cell description is refused. The high and low tables of
-one pin go in one min_pulse_width timing group, as in the kit's Liberty.
+Only the enable of a latch open high, the clock of a rising-edge flop (``clocked_on`` the bare pin
+name) and an asynchronous pin asserted low, pulsed low, are measured. Any other pulse in a cell
+description is refused. A bench drives the pulsed pin, CLK and D, and holds every other asynchronous
+pin at its idle level. Every output carries the load, so Q_N of dfsbp_1 is loaded as Q is. The high
+and low tables of one pin go in one min_pulse_width timing group, whose related_output_pin is Q, as in
+the kit's Liberty.
 
 The deck measures the width, and it must be the width asked within 0.01 ps. Both edges of the
 measured pulse take the ramp of the point's slew. A pulse narrower than its ramps allow never reaches
 the far rail and is the triangle that its two ramps make, peaking below vdd when high and dipping
 above ground when low. Q is read 1.5 ns after the pulse's last ramp ends, plus a margin for the load.
-It must lie within 10% of the supply of the new rail to pass and within 10% of the old one to fail,
-and anywhere else is an error. Q carries the second load index of the clock arc, and D and the first
-edges have the first slew index.
+It must lie within 10% of the supply of the rail that the pulse's value gives it to pass, and within
+10% of the rail of the stored value to fail. Anywhere else is an error. Q carries the second load
+index of the clock arc, and D and the first edges have the first slew index.
 
-Each slew of the kit's grid and each level of D is bisected under pass-fail to under 0.1 ps, from a
-bracket of 10 ps and the full swing plus 1 ns. The Liberty value is the larger of the two levels. The
+Each slew of the kit's grid and each state is bisected under pass-fail to under 0.1 ps, from a
+bracket of 10 ps and the full swing plus 1 ns. The Liberty value is the largest over the states, and
+the report names the state that set it (the first in the order of ``pulse_states`` where two tie). The
 time step follows the rule of the tables, taken from the faster of the pulse's ramp and the expected
 output edge, which gives 1 to 1.1 ps for both cells. At a fifth of that step the widths of dlxtp_1 at
 tt moved by less than 0.01 ps (the pulse group run on dlxtp_1 at both steps on 2026-12-22). For
 dfxtp_2, the last passing and the last failing pulse of each of its 12 searches were run again at a
 fifth of the step, and every one kept its outcome (rerun on 2026-12-22 from the results below).
+For RESET_B of dfrtp_1 and SET_B of dfsbp_1 the same rerun of their 24 searches (on 2026-12-23) kept
+47 of the 48 outcomes. The passing end of SET_B at 0.01 ns in !CLK&!D&!IQ, 224.13 ps, failed at a
+fifth of the step. Bisected again to under 0.1 ps, the edge of that state lay between 224.13 and
+224.20 ps at a fifth of the step and between 224.08 and 224.15 ps at a 25th. The state that sets the
+table there, !CLK&D&!IQ, lay between 224.28 and 224.36 ps and between 224.30 and 224.38 ps, against
+the 224.31 ps written. The edges of the asynchronous benches thus move by up to about 0.1 ps with the
+step, without a trend.
 
 The widths at tt, against the kit's, come from ``imsettle measure --cells dfxtp_2,dlxtp_1`` run on
 2026-12-22.
@@ -208,8 +239,67 @@ The widths at tt, against the kit's, come from ``imsettle measure --cells dfxtp_
      - 220.9, 503.6, 918.7
      - 209.3, 833.3, 2500
 
-At the slews 0.5 ns and 1.5 ns every passing pulse was a triangle. The passing low pulse of dfxtp_2
-at 1.5 ns dips to 32% of vdd. The kit's values there, 0.833 ns and 2.5 ns, are the full ramps of those
+The widths of the new pins by state, against the kit's, come from the pulse groups of dfrtp_1 and
+dfsbp_1 run alone at one worker on 2026-12-23, with the slews, loads and data slew that ``imsettle
+measure`` gives them. The clock pulses of dfxtp_2 at 0.01 ns gave 160.23 ps high and 220.93 ps low in
+the same run, the values above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pulse
+     - state
+     - ours ps at 0.01, 0.5, 1.5 ns
+     - kit ps
+   * - dfrtp_1 RESET_B low
+     - !CLK&!D&IQ
+     - 179.7, 549.9, 1035.5
+     - 180.8, 833.3, 2500
+   * -
+     - !CLK&D&IQ
+     - 179.8, 549.9, 1035.5
+     -
+   * -
+     - CLK&!D&IQ, written
+     - 299.3, 610.4, 1101.3
+     -
+   * -
+     - CLK&D&IQ
+     - 299.3, 610.4, 1101.3
+     -
+   * - dfsbp_1 SET_B low
+     - !CLK&!D&!IQ
+     - 224.1, 641.0, 1213.1
+     - 207.1, 833.3, 2500
+   * -
+     - !CLK&D&!IQ, written
+     - 224.3, 641.3, 1213.8
+     -
+   * -
+     - CLK&!D&!IQ
+     - 126.4, 451.6, 858.5
+     -
+   * -
+     - CLK&D&!IQ
+     - 126.4, 451.6, 858.5
+     -
+   * - dfrtp_1 CLK high
+     - !D&RESET_B&IQ, D&RESET_B&!IQ (written)
+     - 121.6 and 150.6 at 0.01 ns
+     - 154.4
+   * - dfrtp_1 CLK low
+     - !D&RESET_B&IQ (written), D&RESET_B&!IQ
+     - 222.2 and 174.9 at 0.01 ns
+     - 210.4
+
+A RESET_B pulse while CLK is high needs 299.3 ps at 0.01 ns, 118.5 ps more than the kit's 180.8 ps,
+while with CLK low it needs 179.8 ps, within 1 ps of the kit's. SET_B is the other way round: the
+states with CLK low need the longer pulse, 224.3 ps against the kit's 207.1 ps. The level of D
+changes the width by less than 0.7 ps in every state.
+
+At the slews 0.5 ns and 1.5 ns every passing pulse of dlxtp_1 and dfxtp_2 was a triangle, and so is
+every written RESET_B and SET_B width there, since each lies below the full ramp. The passing low
+pulse of dfxtp_2 at 1.5 ns dips to 32% of vdd. The kit's values there, 0.833 ns and 2.5 ns, are the full ramps of those
 slews, the shortest pulses that reach the far rail. Any pulse that reaches the far rail and is at
 least as wide as ours lies beyond our triangle at every instant.
 
