@@ -109,7 +109,7 @@ pub fn template_name(bench: &Bench, pulse: &Pulse) -> Result<&'static str> {
 }
 
 /// Pass-fail of one pulse. The output passes within 10% of the supply of the level that the pulse
-/// had to leave and fails within 10% of the level it held before. Anywhere else is an error.
+/// must give it and fails within 10% of the level it held before. Anywhere else is an error.
 pub fn captured(end: f64, target: bool, vdd: f64) -> Result<bool> {
     let rail = if target { vdd } else { 0.0 };
     if (end - rail).abs() <= BAND * vdd {
@@ -175,7 +175,7 @@ impl Setting {
         }
         let old = old.with_context(|| format!("no level of {} lets a clock edge store the value of the state {name}", pulse.data))?;
 
-        // a clock pulse of either level brings one capturing level
+        // an asynchronous pin asserted, or the capturing level that a clock pulse of either level brings
         let mut during = state.levels.clone();
         during.insert(pulse.pin.clone(), asserted.unwrap_or(true));
         let value = function.captured(&during, stored)?;
