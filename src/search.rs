@@ -80,6 +80,7 @@ enum Phase {
     Check,
     PassFail,
     Reference,
+    SecondEnd,
     Second,
     Done,
 }
@@ -104,7 +105,10 @@ pub struct Search {
     high: f64,
     second_low: f64,
     second_high: f64,
+    /// width of the first bracket, by which a second bracket without a passing end grows
+    span: f64,
     widenings: usize,
+    second_widenings: usize,
     rounds: usize,
     settled: Option<f64>,
     points: Vec<Judged>,
@@ -117,7 +121,7 @@ impl Search {
         if !(low < high) || !(settings.resolution > 0.0) {
             bail!("a search needs low < high and a positive resolution, not [{low:e}, {high:e}] at {:e}", settings.resolution);
         }
-        Ok(Search { settings, phase: Phase::Check, low, high, second_low: 0.0, second_high: 0.0, widenings: 0, rounds: 0, settled: None, points: Vec::new(), asked: Vec::new() })
+        Ok(Search { settings, phase: Phase::Check, low, high, second_low: 0.0, second_high: 0.0, span: high - low, widenings: 0, second_widenings: 0, rounds: 0, settled: None, points: Vec::new(), asked: Vec::new() })
     }
 
     pub fn points(&self) -> &[Judged] {
@@ -154,7 +158,8 @@ impl Search {
     }
 
     /// The second bracket starts from every point simulated so far: the last offset that fails it and
-    /// the first passing one above that.
+    /// the first passing one above that. Where every point fails it, as a disturbance that lasts past
+    /// the pass-fail bracket does, the bracket grows above them.
     fn start_second(&mut self) -> Result<()> {
         let mut low = f64::NEG_INFINITY;
         for point in &self.points {
@@ -168,13 +173,36 @@ impl Search {
                 high = high.min(point.offset);
             }
         }
-        if !low.is_finite() || !high.is_finite() {
+        if !low.is_finite() {
             bail!("no {} bracket among the {} points simulated", self.settings.criterion.name(), self.points.len());
         }
         self.second_low = low;
+        if !high.is_finite() {
+            self.second_high = low + self.span;
+            self.phase = Phase::SecondEnd;
+            return Ok(());
+        }
         self.second_high = high;
         self.phase = Phase::Second;
         self.after_second();
+        Ok(())
+    }
+
+    /// The high end of a grown second bracket: a pass starts the bisection, and a failure moves the
+    /// bracket above it at twice its width, at most WIDENINGS times.
+    fn second_end(&mut self, point: &Judged) -> Result<()> {
+        if self.settings.criterion.passes(point, self.settled)? {
+            self.phase = Phase::Second;
+            self.after_second();
+            return Ok(());
+        }
+        if self.second_widenings == WIDENINGS {
+            bail!("no {} bracket after {WIDENINGS} widenings: every offset up to {:e} fails it", self.settings.criterion.name(), self.second_high);
+        }
+        self.second_widenings += 1;
+        let width = self.second_high - self.second_low;
+        self.second_low = self.second_high;
+        self.second_high += 2.0 * width;
         Ok(())
     }
 
@@ -213,6 +241,7 @@ impl Rounds for Search {
                 let first = self.high + self.settings.reference;
                 vec![first, first + CONFIRM]
             }
+            Phase::SecondEnd => vec![self.second_high],
             Phase::Second => vec![0.5 * (self.second_low + self.second_high)],
             Phase::Done => vec![],
         };
@@ -230,6 +259,7 @@ impl Rounds for Search {
                 self.after_pass_fail()
             }
             Phase::Reference => self.reference(&judged),
+            Phase::SecondEnd => self.second_end(&judged[0]),
             Phase::Second => {
                 let point = &judged[0];
                 if self.settings.criterion.passes(point, self.settled)? { self.second_high = point.offset } else { self.second_low = point.offset }
@@ -619,6 +649,21 @@ mod tests {
         assert!(found.pass_fail - 40e-12 < RESOLUTION && found.pass_fail >= 40e-12);
         assert!(found.second - 55e-12 < RESOLUTION && found.second >= 55e-12, "{found:?}");
         assert_eq!(found.settled, None);
+    }
+
+    #[test]
+    fn a_disturbance_past_every_pass_fail_point_grows_its_bracket_above_them() {
+        // Q holds 0 from 40 ps on and strays past the band up to 90 ps, beyond the bracket's 50 ps;
+        // from the first pass at 50 ps the bracket grows to [50, 100] ps
+        let simulate = |end: f64| move |offset: f64| Judged { offset, closing: None, captured: offset >= 40e-12, delay: None, low: 0.0, high: if offset >= end { 0.05 } else { 0.9 } };
+        let settings = Settings { resolution: RESOLUTION, criterion: Criterion::Disturbance { band: BAND, vdd: VDD, rail: 0.0 }, reference: 0.3e-9 };
+        let found = run(&mut Search::new(0.0, 50e-12, settings).unwrap(), &simulate(90e-12)).unwrap();
+        assert!(found.pass_fail - 40e-12 < RESOLUTION && found.pass_fail >= 40e-12, "{found:?}");
+        assert!(found.second - 90e-12 < RESOLUTION && found.second >= 90e-12, "{found:?}");
+        // four widenings move the high end from 100 ps to 200, 400, 800 and 1600 ps and no further
+        assert!(run(&mut Search::new(0.0, 50e-12, settings).unwrap(), &simulate(1.59e-9)).is_ok());
+        let error = run(&mut Search::new(0.0, 50e-12, settings).unwrap(), &simulate(1.61e-9)).unwrap_err().to_string();
+        assert!(error.contains("no disturbance bracket after 4 widenings"), "{error}");
     }
 
     #[test]
