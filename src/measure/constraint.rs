@@ -61,8 +61,10 @@ pub struct Levels {
 }
 
 impl Kind {
+    /// Setup and recovery: a pass is the capture that the tested edge lets through. Hold and
+    /// removal: a pass keeps what stood before the tested edge.
     pub fn setup(&self) -> bool {
-        self.timing_type.starts_with("setup")
+        self.timing_type.starts_with("setup") || self.timing_type.starts_with("recovery")
     }
 
     /// Levels under the stated history: the pin starts at the level opposite to its prior one, so
@@ -82,8 +84,8 @@ impl Kind {
         if self.setup() { levels.prior } else { levels.next }
     }
 
-    /// The level that a passing capture leaves on the output: the new one for setup, the prior one
-    /// for hold.
+    /// The level of the pin that a passing capture sees: the new one for setup and recovery, the
+    /// prior one for hold and removal. What it leaves on the output comes from the function.
     pub fn target(&self) -> bool {
         let levels = self.levels();
         if self.setup() { levels.next } else { levels.prior }
@@ -124,7 +126,7 @@ impl History {
     /// captured one from the data pin, so its prior level always arrives by a transition.
     pub fn check(&self, kind: &Kind) -> Result<()> {
         if self.operating_point && !kind.latch && !kind.setup() {
-            bail!("a flop's {} stores the other level from its data pin, so the captured level cannot come from the operating point", kind.label());
+            bail!("the first clock edge of a flop's {} stores the level that a failure leaves, so the prior level cannot come from the operating point", kind.label());
         }
         if self.clock_low.is_some() && kind.latch {
             bail!("a latch has no clock low before its closing edge");
@@ -452,10 +454,36 @@ enum Phase {
     Done,
 }
 
-/// One bench state of the other pins; each state is searched and the worst one is kept.
+/// One state of the other pins, from the function. Each state is searched and the worst one is kept.
+#[derive(Clone, Debug)]
 pub struct State {
     pub name: String,
-    pub setup: Arc<Setup>,
+    pub levels: crate::function::Levels,
+}
+
+/// The states of one constraint's bench. A state that also fixes the stored value is refused,
+/// because the first clock edge of the bench sets it.
+pub fn states(bench: &Bench, constraint: &Constraint) -> Result<Vec<State>> {
+    let function = &bench.function;
+    let context = || format!("{} {} of {}", bench.cell.name, constraint.timing_type, constraint.pin);
+    let mut states = Vec::new();
+    for side in crate::function::constraint_states(function, constraint).with_context(context)? {
+        let name = side.describe(&function.state);
+        if side.stored.is_some() {
+            bail!("{}: the state {name} fixes the stored value, which this bench sets with its first clock edge", context());
+        }
+        states.push(State { name, levels: side.levels });
+    }
+    Ok(states)
+}
+
+/// Edges of the constrained pin that get a table: both for a data pin, and for an asynchronous pin
+/// its release alone, rising where its idle level is high.
+pub fn edges(function: &crate::function::Function, constraint: &Constraint) -> Vec<bool> {
+    match function.asynchronous_pin(&constraint.pin) {
+        Some(pin) => vec![pin.inactive()],
+        None => vec![true, false],
+    }
 }
 
 /// Searches of one constraint table: the offset sweep, the kit's grid under both criteria, the
@@ -465,10 +493,14 @@ pub struct ConstraintTable {
     pub cell: String,
     constraint: Constraint,
     pub kind: Kind,
-    criterion: Criterion,
+    /// pushout, or else disturbance around the level that a pass leaves
+    pushout: bool,
     resolution: f64,
     history: History,
+    setup: Arc<Setup>,
     states: Vec<State>,
+    /// the output's level after a pass, in each state
+    targets: Vec<bool>,
     template: Arc<Template>,
     kit: [Vec<f64>; 2],
     clock_slews: Vec<f64>,
@@ -497,23 +529,27 @@ impl ConstraintTable {
         if clock_slews.len() < 2 || data_slews.len() < 2 {
             bail!("{} {} {}: the grid needs at least two slews on each axis", bench.cell.name, constraint.pin, constraint.timing_type);
         }
+        let states = states(bench, constraint)?;
         let kind = Kind { timing_type: constraint.timing_type.clone(), rising, latch: bench.cell.latch.is_some() };
-        let vdd = bench.vdd();
-        let criterion = match constraint.criterion.as_str() {
-            "pushout" => Criterion::Pushout { degrade: search::DEGRADE },
-            "disturbance" => Criterion::Disturbance { band: search::BAND, vdd, rail: if kind.target() { vdd } else { 0.0 } },
+        let pushout = match constraint.criterion.as_str() {
+            "pushout" => true,
+            "disturbance" => false,
             other => bail!("unknown criterion {other}"),
         };
         let short = crate::kit::short_name(&bench.cell.name).to_string();
+        let label = format!("{short} {}->{} {}", constraint.related_pin, constraint.pin, kind.label());
+        let targets = states.iter().map(|state| target(&bench.function, constraint, &kind, &state.levels).with_context(|| format!("{label}, state {}", state.name))).collect::<Result<Vec<_>>>()?;
         Ok(ConstraintTable {
-            label: format!("{short} {}->{} {}", constraint.related_pin, constraint.pin, kind.label()),
+            label,
             cell: short,
             constraint: constraint.clone(),
             kind,
-            criterion,
+            pushout,
             resolution,
             history: HISTORY,
-            states: vec![State { name: String::new(), setup }],
+            setup,
+            states,
+            targets,
             template,
             kit: [clock_slews.clone(), data_slews.clone()],
             clock_slews,
@@ -521,7 +557,7 @@ impl ConstraintTable {
             added: [Vec::new(), Vec::new()],
             passes: [0, 0],
             header: bench.header.clone(),
-            vdd,
+            vdd: bench.vdd(),
             load,
             phase: Phase::Sweep,
             growing: GrowingSweep::default(),
@@ -551,9 +587,27 @@ impl ConstraintTable {
         self.states.len()
     }
 
+    pub fn state_name(&self, state: usize) -> &str {
+        &self.states[state].name
+    }
+
+    /// The criterion of the table in one state: a disturbance is judged around the level that a
+    /// pass leaves there.
+    pub fn criterion(&self, state: usize) -> Criterion {
+        if self.pushout {
+            return Criterion::Pushout { degrade: search::DEGRADE };
+        }
+        Criterion::Disturbance { band: search::BAND, vdd: self.vdd, rail: if self.targets[state] { self.vdd } else { 0.0 } }
+    }
+
     /// Deck-wide values of one constraint's bench, shared by both edges and both checks of its pin,
-    /// so that their points run in the same decks.
-    pub fn setup(bench: &Bench, constraint: &Constraint, load: f64, options: &str) -> Arc<Setup> {
+    /// so that their points run in the same decks. Each pin beside the clock and the constrained one
+    /// is held by a source whose level each point sets, as its state asks.
+    pub fn setup(bench: &Bench, constraint: &Constraint, load: f64, options: &str) -> Result<Arc<Setup>> {
+        let mut side: Vec<String> = states(bench, constraint)?.into_iter().flat_map(|state| state.levels.into_keys()).collect();
+        side.sort();
+        side.dedup();
+        let side_sources = side.iter().map(|pin| format!("Vside_{pin} {pin} 0 {{side_{pin}*vdd}}")).collect::<Vec<_>>().join("\n");
         let thresholds = &bench.header.thresholds;
         let level = |pct: f64| number(bench.vdd() * pct / 100.0);
         let others: Vec<&str> = bench.cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != constraint.output).collect();
@@ -563,7 +617,7 @@ impl ConstraintTable {
             ("data", constraint.pin.clone()),
             ("output", constraint.output.clone()),
             ("side_loads", side_loads),
-            ("side_sources", String::new()),
+            ("side_sources", side_sources),
             ("v_clock", level(thresholds.input_rise)),
             ("v_output_rise", level(thresholds.output_rise)),
             ("v_output_fall", level(thresholds.output_fall)),
@@ -574,7 +628,7 @@ impl ConstraintTable {
             values.push(("v_data_rise", level(thresholds.input_rise)));
             values.push(("v_data_fall", level(thresholds.input_fall)));
         }
-        bench.setup(options, &values)
+        Ok(bench.setup(options, &values))
     }
 
     /// The measured table at the search resolution.
@@ -611,8 +665,16 @@ impl ConstraintTable {
         levels
     }
 
-    /// Point parameters of an offset in the constraint's own sense.
-    pub fn point(&self, offset: f64, clock_slew: f64, data_slew: f64) -> Point {
+    /// Point parameters of an offset in the constraint's own sense, in one state.
+    pub fn point(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Point {
+        let mut point = self.timed(offset, clock_slew, data_slew);
+        for (pin, high) in &self.states[state].levels {
+            point.params.insert(format!("side_{pin}"), if *high { 1.0 } else { 0.0 });
+        }
+        point
+    }
+
+    fn timed(&self, offset: f64, clock_slew: f64, data_slew: f64) -> Point {
         let (clock_ramp, clock_fall, data_ramp) = self.ramps(clock_slew, data_slew);
         let thresholds = &self.header.thresholds;
         // share of a ramp before its threshold crossing; a falling ramp crosses its threshold late
@@ -667,6 +729,7 @@ impl ConstraintTable {
             ("fall", times.fall),
             ("capture", times.capture),
             ("move", times.moved),
+            ("watch", times.capture.min(times.moved)),
             ("read", times.read),
             ("tstop", times.stop),
             ("tstep", TIME_STEP),
@@ -674,14 +737,15 @@ impl ConstraintTable {
     }
 
     pub fn request(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Request {
-        Request { template: self.template.clone(), setup: self.states[state].setup.clone(), point: self.point(offset, clock_slew, data_slew), optional: ["delay_rise", "delay_fall", "closing_rise", "closing_fall"].map(String::from).to_vec() }
+        Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point(state, offset, clock_slew, data_slew), optional: ["delay_rise", "delay_fall", "closing_rise", "closing_fall"].map(String::from).to_vec() }
     }
 
-    /// Capture, delay and output extremes of one outcome.
-    pub fn judge(&self, offset: f64, outcome: &Outcome) -> Result<Judged> {
+    /// Capture, delay and output extremes of one outcome in one state.
+    pub fn judge(&self, state: usize, offset: f64, outcome: &Outcome) -> Result<Judged> {
         let get = |name: &str| outcome.get(name).copied().with_context(|| format!("no {name}"));
         let end = get("q_end")?;
-        let target = if self.kind.target() { self.vdd } else { 0.0 };
+        let high = *self.targets.get(state).with_context(|| format!("no state {state}"))?;
+        let target = if high { self.vdd } else { 0.0 };
         let other = self.vdd - target;
         let captured = if (end - target).abs() <= search::BAND * self.vdd {
             true
@@ -690,8 +754,8 @@ impl ConstraintTable {
         } else {
             bail!("{} settles at {end:.3} V, near neither rail, at offset {offset:e}", self.constraint.output);
         };
-        let delay = outcome.get(if self.kind.target() { "delay_rise" } else { "delay_fall" }).copied();
-        let closing = if self.kind.latch { outcome.get(if self.kind.target() { "closing_rise" } else { "closing_fall" }).copied() } else { None };
+        let delay = outcome.get(if high { "delay_rise" } else { "delay_fall" }).copied();
+        let closing = if self.kind.latch { outcome.get(if high { "closing_rise" } else { "closing_fall" }).copied() } else { None };
         Ok(Judged { offset, captured, delay, closing, low: get("q_low")?, high: get("q_high")? })
     }
 
@@ -704,18 +768,15 @@ impl ConstraintTable {
         Ok((fail - extra, pass + extra))
     }
 
-    pub fn settings(&self, clock_slew: f64, data_slew: f64) -> Settings {
+    pub fn settings(&self, state: usize, clock_slew: f64, data_slew: f64) -> Settings {
         let (clock_ramp, _, data_ramp) = self.ramps(clock_slew, data_slew);
-        Settings { resolution: self.resolution, criterion: self.criterion, reference: clock_ramp + data_ramp + REFERENCE_MARGIN }
+        Settings { resolution: self.resolution, criterion: self.criterion(state), reference: clock_ramp + data_ramp + REFERENCE_MARGIN }
     }
 
     /// The settled reference of a point whose pass-fail boundary is not searched: both full ramps and
     /// 200 ps beyond the boundary interpolated on the kit's grid.
     fn reference(&self, pass_fail: &Table, clock_slew: f64, data_slew: f64) -> Result<Reference> {
-        Ok(match self.criterion {
-            Criterion::Pushout { .. } => Reference::At(pass_fail.at(clock_slew, data_slew)? + self.settings(clock_slew, data_slew).reference),
-            Criterion::Disturbance { .. } | Criterion::PassFail => Reference::None,
-        })
+        Ok(if self.pushout { Reference::At(pass_fail.at(clock_slew, data_slew)? + self.settings(0, clock_slew, data_slew).reference) } else { Reference::None })
     }
 
     fn cells(&self) -> Vec<(usize, usize)> {
@@ -747,8 +808,8 @@ impl ConstraintTable {
         if !grid.is_empty() {
             for (clock_slew, data_slew) in grid {
                 let place = Place::Grid(key(clock_slew, data_slew));
-                let settings = self.settings(clock_slew, data_slew);
                 for state in 0..self.states.len() {
+                    let settings = self.settings(state, clock_slew, data_slew);
                     let search = match &self.known {
                         None => {
                             let (low, high) = self.bracket(clock_slew, data_slew)?;
@@ -778,8 +839,8 @@ impl ConstraintTable {
         if !centres.is_empty() {
             for (cell, (clock_slew, data_slew)) in centres {
                 let interpolated = second.at(clock_slew, data_slew)?;
-                let settings = self.settings(clock_slew, data_slew);
                 for state in 0..self.states.len() {
+                    let settings = self.settings(state, clock_slew, data_slew);
                     let search = SecondSearch::decide(interpolated - BOUND_SECONDS, interpolated + BOUND_SECONDS, settings, self.reference(&pass_fail, clock_slew, data_slew)?)?;
                     self.jobs.push(Job { place: Place::Centre(cell), clock_slew, data_slew, state, search: Searching::Second(search) });
                 }
@@ -792,13 +853,12 @@ impl ConstraintTable {
                 Decision::Above => (centre.interpolated + BOUND_SECONDS, centre.interpolated + PREDICTED),
                 Decision::Within => continue,
             };
-            let settings = self.settings(centre.clock_slew, centre.data_slew);
             let reference = match self.centre_settled.get(&cell).copied().flatten() {
                 Some(delay) => Reference::Known(delay),
                 None => self.reference(&pass_fail, centre.clock_slew, centre.data_slew)?,
             };
             for state in 0..self.states.len() {
-                let search = SecondSearch::new(low, high, settings, reference)?;
+                let search = SecondSearch::new(low, high, self.settings(state, centre.clock_slew, centre.data_slew), reference)?;
                 self.jobs.push(Job { place: Place::Miss(cell), clock_slew: centre.clock_slew, data_slew: centre.data_slew, state, search: Searching::Second(search) });
             }
         }
@@ -938,16 +998,13 @@ impl ConstraintTable {
                 centre
             })
             .collect();
-        let settled = match self.criterion {
-            Criterion::Pushout { .. } => Some(self.table(&self.clock_slews, &self.data_slews, |value| value.settled)?),
-            Criterion::Disturbance { .. } | Criterion::PassFail => None,
-        };
+        let settled = if self.pushout { Some(self.table(&self.clock_slews, &self.data_slews, |value| value.settled)?) } else { None };
         Ok(ConstraintTables {
             pin: self.constraint.pin.clone(),
             related_pin: self.constraint.related_pin.clone(),
             timing_type: self.constraint.timing_type.clone(),
             table: self.kind.table_name().to_string(),
-            criterion: self.criterion.name().to_string(),
+            criterion: self.criterion(0).name().to_string(),
             output: self.constraint.output.clone(),
             load: self.load,
             pass_fail: self.kit_pass_fail()?,
@@ -998,7 +1055,7 @@ impl Group for ConstraintTable {
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
         match self.phase {
             Phase::Sweep => {
-                let points = self.growing.offsets().into_iter().zip(&outcomes).map(|(offset, outcome)| self.judge(offset, outcome)).collect::<Result<Vec<_>>>().context("offset sweep")?;
+                let points = self.growing.offsets().into_iter().zip(&outcomes).map(|(offset, outcome)| self.judge(0, offset, outcome)).collect::<Result<Vec<_>>>().context("offset sweep")?;
                 let (clock_slew, data_slew) = (self.clock_slews[0], self.data_slews[0]);
                 let Some(sweep) = self.growing.accept(points, clock_slew, data_slew)? else { return Ok(()) };
                 self.sweep = Some(sweep);
@@ -1014,7 +1071,8 @@ impl Group for ConstraintTable {
                     let (mine, after) = rest.split_at(count);
                     rest = after;
                     let asked = self.jobs[index].rounds().asked().to_vec();
-                    let judged = asked.iter().zip(mine).map(|(offset, outcome)| self.judge(*offset, outcome)).collect::<Result<Vec<_>>>()?;
+                    let state = self.jobs[index].state;
+                    let judged = asked.iter().zip(mine).map(|(offset, outcome)| self.judge(state, *offset, outcome)).collect::<Result<Vec<_>>>()?;
                     let job = &mut self.jobs[index];
                     job.rounds().accept(judged).with_context(|| format!("clock slew {:e}, data slew {:e}", job.clock_slew, job.data_slew))?;
                 }
@@ -1028,14 +1086,25 @@ impl Group for ConstraintTable {
     }
 }
 
+/// The output's level after a passing capture in one side state: the value that the clock edge stores
+/// with the pin at the level that a pass sees, through the output's polarity. A recovery of a set pin
+/// thus makes Q fall, and its removal keeps Q high.
+pub fn target(function: &crate::function::Function, constraint: &Constraint, kind: &Kind, side: &crate::function::Levels) -> Result<bool> {
+    let mut levels = side.clone();
+    levels.insert(constraint.pin.clone(), kind.target());
+    levels.insert(function.clock.clone(), true);
+    let stored = function.captured(&levels, false)?;
+    function.output(&constraint.output, stored)
+}
+
 /// The constraint bench of a flop or of a latch.
 pub fn template(root: &Path, bench: &Bench) -> Result<Arc<Template>> {
     let name = if bench.cell.latch.is_some() { "constraint_latch" } else { "constraint" };
     Ok(Arc::new(Template::load(root, name)?))
 }
 
-/// Every constraint of a cell, both edges of its pin, on the kit's grid of the same arc. The captured
-/// output carries the second load index of the clock arc.
+/// Every constraint of a cell on the kit's grid of the same arc: both edges of a data pin, the
+/// release of an asynchronous pin. The captured output carries the second load index of the clock arc.
 pub fn cell_tables(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, loads: &[f64]) -> Result<CellConstraints> {
     let load = *loads.get(1).context("the clock arc's load index has fewer than two entries")?;
     let mut setups: Vec<((String, String, String), Arc<Setup>)> = Vec::new();
@@ -1045,12 +1114,12 @@ pub fn cell_tables(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>,
         let setup = match setups.iter().find(|(known, _)| *known == pins) {
             Some((_, setup)) => setup.clone(),
             None => {
-                let setup = ConstraintTable::setup(bench, constraint, load, super::TABLE_OPTIONS);
+                let setup = ConstraintTable::setup(bench, constraint, load, super::TABLE_OPTIONS)?;
                 setups.push((pins, setup.clone()));
                 setup
             }
         };
-        for rising in [true, false] {
+        for rising in edges(&bench.function, constraint) {
             let name = if rising { "rise_constraint" } else { "fall_constraint" };
             let grid = shipped.table(&bench.cell.name, &constraint.pin, &constraint.related_pin, &constraint.timing_type, name, Axes::RelatedConstrained)?.table;
             tables.push(ConstraintTable::measured(bench, template.clone(), setup.clone(), constraint, rising, grid.index_1.clone(), grid.index_2.clone(), load)?);
@@ -1337,7 +1406,7 @@ mod tests {
         let bench = Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
         let template = Arc::new(Template::load(&root, "constraint").unwrap());
         let constraint = bench.cell.constraints[0].clone();
-        let setup = ConstraintTable::setup(&bench, &constraint, 5e-15, "reltol=1e-4");
+        let setup = ConstraintTable::setup(&bench, &constraint, 5e-15, "reltol=1e-4").unwrap();
         let index = vec![0.01e-9, 0.5e-9, 1.5e-9];
         let mut table = ConstraintTable::measured(&bench, template, setup, &constraint, true, index.clone(), index, 5e-15).unwrap();
         let scratch = std::env::temp_dir().join(format!("imsettle-constraint-{}-{}", std::process::id(), boundary(0.3e-9, 0.7e-9).to_bits()));
@@ -1402,5 +1471,187 @@ mod tests {
         assert_eq!(bending_axes(&data, 0, 1), [false, true]);
         let both = table(&|c, d| 1e9 * ((c - 500e-12).powi(2) + (d - 500e-12).powi(2)));
         assert_eq!(bending_axes(&both, 0, 0), [true, true]);
+    }
+
+    fn bench(cell: &str) -> Bench {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
+        let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
+        let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
+        let name = crate::kit::full_name(cell);
+        let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, &name).unwrap();
+        let description = crate::cell::Cell::load(&root, &name).unwrap();
+        Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap()
+    }
+
+    fn table_of(bench: &Bench, timing_type: &str, rising: bool, index: Vec<f64>) -> ConstraintTable {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let template = Arc::new(Template::load(&root, "constraint").unwrap());
+        let constraint = bench.cell.constraints.iter().find(|constraint| constraint.timing_type == timing_type).unwrap().clone();
+        let setup = ConstraintTable::setup(bench, &constraint, 1.45e-15, "reltol=1e-4").unwrap();
+        ConstraintTable::measured(bench, template, setup, &constraint, rising, index.clone(), index, 1.45e-15).unwrap()
+    }
+
+    #[test]
+    fn only_the_release_of_an_asynchronous_pin_gets_a_table() {
+        for cell in ["dfrtp_1", "dfsbp_1"] {
+            let bench = bench(cell);
+            let tables: Vec<(String, bool)> = bench.cell.constraints.iter().flat_map(|constraint| edges(&bench.function, constraint).into_iter().map(|rising| (constraint.timing_type.clone(), rising))).collect();
+            let expected = [("setup_rising", true), ("setup_rising", false), ("hold_rising", true), ("hold_rising", false), ("recovery_rising", true), ("removal_rising", true)];
+            assert_eq!(tables, expected.map(|(timing_type, rising)| (timing_type.to_string(), rising)), "{cell}");
+        }
+    }
+
+    #[test]
+    fn the_pass_of_a_release_leaves_the_level_that_the_function_gives() {
+        // RESET_B recovery lets Q rise to D's 1 and its removal keeps Q at 0; SET_B the other way round
+        for (cell, recovery, removal) in [("dfrtp_1", true, false), ("dfsbp_1", false, true)] {
+            let bench = bench(cell);
+            let index = vec![0.01e-9, 1.5e-9];
+            let of = |timing_type: &str| table_of(&bench, timing_type, true, index.clone());
+            assert_eq!((of("recovery_rising").targets, of("removal_rising").targets), (vec![recovery], vec![removal]), "{cell}");
+            assert_eq!(of("removal_rising").criterion(0), Criterion::Disturbance { band: search::BAND, vdd: 1.8, rail: if removal { 1.8 } else { 0.0 } });
+            // the data pin's own tables keep the levels of its edges, the asynchronous pin held idle
+            assert_eq!((of("setup_rising").targets, of("hold_rising").targets), (vec![true], vec![false]), "{cell}");
+        }
+    }
+
+    #[test]
+    fn recovery_and_removal_benches_keep_the_stated_history() {
+        for cell in ["dfrtp_1", "dfsbp_1"] {
+            let bench = bench(cell);
+            let pin = &bench.function.asynchronous[0];
+            let thresholds = bench.header.thresholds.clone();
+            for timing_type in ["recovery_rising", "removal_rising"] {
+                let table = table_of(&bench, timing_type, true, vec![0.01e-9, 0.5e-9, 1.5e-9]);
+                let recovery = timing_type == "recovery_rising";
+                for (clock_slew, data_slew) in [(0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9)] {
+                    for offset in [-900e-12, -250e-12, 0.0, 40e-12, 600e-12] {
+                        let point = table.point(0, offset, clock_slew, data_slew);
+                        let get = |name: &str| point.get(name);
+                        let label = format!("{cell} {timing_type} {clock_slew:e} {data_slew:e} {offset:e}");
+                        // D holds the level opposite to the value that the pin forces
+                        assert_eq!(get("side_D"), if pin.forces { 0.0 } else { 1.0 }, "{label}");
+                        // the pin starts idle and asserts by an edge; for removal the first clock edge
+                        // stores D before that, and the pin asserts while the clock is high
+                        if recovery {
+                            assert_eq!([get("start"), get("stored"), get("prior"), get("final")], [1.0, 0.0, 0.0, 1.0], "{label}");
+                            assert!(get("early") + get("set_data") < get("first"), "{label}");
+                        } else {
+                            assert_eq!([get("start"), get("stored"), get("prior"), get("final")], [1.0, 1.0, 0.0, 1.0], "{label}");
+                            assert!(get("first") + get("set_rise") < get("before") && get("before") + get("set_data") < get("fall"), "{label}");
+                        }
+                        // every state-setting edge ends 2 ns before the tested edges
+                        let tested = get("capture").min(get("move"));
+                        for end in [get("early") + get("set_data"), get("first") + get("set_rise"), get("before") + get("set_data"), get("fall") + get("set_fall")] {
+                            assert!(end + 2e-9 <= tested + 1e-21, "{label}: {end:e} against {tested:e}");
+                        }
+                        assert!(get("capture") - (get("fall") + get("set_fall")) >= 2e-9 - 1e-21, "{label}");
+                        // Liberty's signs: recovery positive when the release leads the clock, removal when it trails
+                        let clock = get("capture") + get("clk_ramp") * thresholds.input_rise / 100.0;
+                        let release = get("move") + get("data_ramp") * thresholds.input_rise / 100.0;
+                        let lead = clock - release;
+                        assert!(((if recovery { lead } else { -lead }) - offset).abs() < 1e-18, "{label}: {lead:e}");
+                        // Q is watched from before the release and the clock edge
+                        assert!(get("watch") <= get("move") && get("watch") <= get("capture"), "{label}");
+                    }
+                }
+            }
+        }
+    }
+
+    /// A release whose pass-fail boundary is `b` = 40 ps + 0.05 x clock slew + 0.1 x data slew. From
+    /// b - 20 ps on Q takes the level of a pass; until b a recovery's clock-to-Q is `pushed` against
+    /// 300 ps settled, and a removal's Q strays `strayed` from its rail. A point whose side levels are
+    /// not `side`, or whose Q is watched from after the release, has no results.
+    fn fake_release(high: bool, pushed: f64, strayed: f64, side: &'static [(&'static str, f64)]) -> crate::engine::fake::Fake {
+        crate::engine::fake::Fake::new(move |name, point| {
+            let sides = point.params.iter().filter(|(key, _)| key.starts_with("side_")).map(|(key, value)| (key.trim_start_matches("side_"), *value)).collect::<Vec<_>>();
+            if sides != side || point.get("watch") > point.get("move") {
+                return None;
+            }
+            let boundary = 40e-12 + 0.05 * point.get("clk_slew") + 0.1 * point.get("data_slew");
+            let offset = point.get("offset");
+            let captured = offset >= boundary - 20e-12;
+            let rail = |up: bool| if up { 1.8 } else { 0.0 };
+            let level = if captured { rail(high) } else { rail(!high) };
+            let stray = if captured && offset < boundary { strayed } else { 0.01 };
+            Some(match name {
+                "q_end" => level,
+                "q_low" => if high { level - stray } else { level.min(0.0) },
+                "q_high" => if high { level.max(1.8) } else { level + stray },
+                "delay_rise" if captured && high => if offset >= boundary { 300e-12 } else { pushed },
+                "delay_fall" if captured && !high => if offset >= boundary { 300e-12 } else { pushed },
+                _ => return None,
+            })
+        })
+    }
+
+    fn run_release(cell: &str, timing_type: &str, fake: crate::engine::fake::Fake) -> Result<ConstraintTables> {
+        let bench = bench(cell);
+        let mut table = table_of(&bench, timing_type, true, vec![0.01e-9, 1.5e-9]);
+        let scratch = std::env::temp_dir().join(format!("imsettle-release-{}-{cell}-{timing_type}-{}", std::process::id(), COUNT.fetch_add(1, std::sync::atomic::Ordering::SeqCst)));
+        crate::engine::Engine::new(fake, 2, scratch, None).run(&mut [&mut table])?;
+        table.finish()
+    }
+
+    static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+
+    /// Every grid point of a table against the fake's boundary less `early`.
+    fn holds(tables: &ConstraintTables, early: f64) {
+        for (i, clock) in tables.second.index_1.iter().enumerate() {
+            for (j, data) in tables.second.index_2.iter().enumerate() {
+                let boundary = 40e-12 + 0.05 * clock + 0.1 * data;
+                let (second, pass_fail) = (tables.second.values[i][j], tables.pass_fail.values[i][j]);
+                assert!(second >= boundary - early && second - (boundary - early) < search::RESOLUTION, "{clock:e} {data:e}: {second:e}");
+                assert!(pass_fail >= boundary - 20e-12 && pass_fail - (boundary - 20e-12) < search::RESOLUTION, "{clock:e} {data:e}: {pass_fail:e}");
+            }
+        }
+    }
+
+    #[test]
+    fn recovery_of_reset_and_set_under_pushout_just_inside_and_past_its_limit() {
+        // RESET_B lets Q rise to D's 1, SET_B lets it fall to D's 0; 329.9 ps passes 10% over 300 ps and 330.1 ps does not
+        for (cell, high, side) in [("dfrtp_1", true, &[("D", 1.0)]), ("dfsbp_1", false, &[("D", 0.0)])] {
+            let inside = run_release(cell, "recovery_rising", fake_release(high, 329.9e-12, 0.0, side)).unwrap();
+            assert_eq!((inside.table.as_str(), inside.criterion.as_str()), ("rise_constraint", "pushout"));
+            holds(&inside, 20e-12);
+            assert!(inside.settled.as_ref().unwrap().values.iter().flatten().all(|delay| *delay == 300e-12));
+            holds(&run_release(cell, "recovery_rising", fake_release(high, 330.1e-12, 0.0, side)).unwrap(), 0.0);
+            // the level of the other reading is never taken for a pass
+            assert!(run_release(cell, "recovery_rising", fake_release(!high, 329.9e-12, 0.0, side)).is_err(), "{cell}");
+        }
+    }
+
+    #[test]
+    fn removal_of_reset_and_set_under_the_disturbance_bound_just_inside_and_past_it() {
+        // Q keeps 0 after a RESET_B removal and 1 after a SET_B one; 10% of 1.8 V is 0.18 V
+        for (cell, high, side) in [("dfrtp_1", false, &[("D", 1.0)]), ("dfsbp_1", true, &[("D", 0.0)])] {
+            let inside = run_release(cell, "removal_rising", fake_release(high, 0.0, 0.179, side)).unwrap();
+            assert_eq!((inside.criterion.as_str(), inside.settled.is_none()), ("disturbance", true));
+            holds(&inside, 20e-12);
+            holds(&run_release(cell, "removal_rising", fake_release(high, 0.0, 0.181, side)).unwrap(), 0.0);
+            assert!(run_release(cell, "removal_rising", fake_release(!high, 0.0, 0.179, side)).is_err(), "{cell}");
+        }
+    }
+
+    #[test]
+    fn a_state_that_the_function_refuses_is_never_simulated() {
+        // a recovery with D at the forced value cannot fail, and a D edge with the pin asserted cannot pass
+        let reset = bench("dfrtp_1");
+        let levels = |timing_type: &str| states(&reset, reset.cell.constraints.iter().find(|c| c.timing_type == timing_type).unwrap()).unwrap().into_iter().map(|state| state.levels.into_iter().collect::<Vec<_>>()).collect::<Vec<_>>();
+        assert_eq!(levels("recovery_rising"), vec![vec![("D".to_string(), true)]]);
+        assert_eq!(levels("setup_rising"), vec![vec![("RESET_B".to_string(), true)]]);
+        // the fake answers only points of the allowed state, so a point of another one fails the table
+        assert!(run_release("dfrtp_1", "recovery_rising", fake_release(true, 329.9e-12, 0.0, &[("D", 1.0)])).is_ok());
+        assert!(run_release("dfrtp_1", "recovery_rising", fake_release(true, 329.9e-12, 0.0, &[("D", 0.0)])).is_err());
+        let setup = table_of(&reset, "setup_rising", false, vec![0.01e-9, 1.5e-9]);
+        assert_eq!(setup.state_count(), 1);
+        assert_eq!(setup.point(0, 0.0, 0.01e-9, 0.01e-9).get("side_RESET_B"), 1.0);
+        assert!(setup.setup.values["side_sources"].contains("Vside_RESET_B RESET_B 0 {side_RESET_B*vdd}"));
+        // dfxtp_2 has no side pin, so its deck and points are those of a bench without one
+        let plain = table_of(&bench("dfxtp_2"), "setup_rising", true, vec![0.01e-9, 1.5e-9]);
+        assert_eq!(plain.setup.values["side_sources"], "");
+        assert!(!plain.point(0, 0.0, 0.01e-9, 0.01e-9).params.keys().any(|name| name.starts_with("side_")));
     }
 }

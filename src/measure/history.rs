@@ -3,7 +3,7 @@ use serde::{Deserialize, Serialize};
 
 use super::constraint::{ConstraintTable, ConstraintTables, HISTORY, History};
 use crate::engine::{Group, Outcome, Request};
-use crate::search::{self, Reference, Rounds, Search, SecondSearch};
+use crate::search::{self, Criterion, Reference, Rounds, Search, SecondSearch};
 
 /// Settling times of the state-setting edges reported beside the written 2 ns.
 pub const SETTLE_TIMES: [f64; 2] = [1e-9, 4e-9];
@@ -131,13 +131,14 @@ impl Histories {
                         if bench.first_slews() != (clock_slew, data_slew) {
                             bail!("{}: the history bench starts at other slews than the written table", bench.label);
                         }
-                        let mut settings = bench.settings(clock_slew, data_slew);
-                        settings.resolution = search::RESOLUTION;
                         for state in 0..bench.state_count() {
-                            let search = match (history.clock_low, &tables.settled) {
-                                (None, _) => Probing::Both(Search::new(low, high, settings)?),
-                                (Some(_), Some(settled)) => Probing::Second(SecondSearch::new(low, high, settings, Reference::Known(settled.values[0][0]))?),
-                                (Some(_), None) => bail!("{}: a short-low clock needs the settled delay of a pushout table", bench.label),
+                            let mut settings = bench.settings(state, clock_slew, data_slew);
+                            settings.resolution = search::RESOLUTION;
+                            // A disturbance needs no reference, so its short-low search takes both criteria.
+                            let search = match (history.clock_low, &tables.settled, settings.criterion) {
+                                (None, _, _) | (Some(_), None, Criterion::Disturbance { .. }) => Probing::Both(Search::new(low, high, settings)?),
+                                (Some(_), Some(settled), _) => Probing::Second(SecondSearch::new(low, high, settings, Reference::Known(settled.values[0][0]))?),
+                                (Some(_), None, _) => bail!("{}: a short-low clock needs the settled delay of a pushout table", bench.label),
                             };
                             probes.push(Probe { table, value, state, bench: bench.clone(), search, failed: None });
                         }
@@ -218,7 +219,7 @@ impl Group for Histories {
             let mine: Vec<&Outcome> = rest.by_ref().take(count).collect();
             // A search that cannot end is a finding of this history, not an error of the run: the
             // written values never come from it.
-            let step = asked.iter().zip(mine).map(|(offset, outcome)| probe.bench.judge(*offset, outcome)).collect::<Result<Vec<_>>>().and_then(|judged| probe.search.rounds().accept(judged));
+            let step = asked.iter().zip(mine).map(|(offset, outcome)| probe.bench.judge(probe.state, *offset, outcome)).collect::<Result<Vec<_>>>().and_then(|judged| probe.search.rounds().accept(judged));
             if let Err(error) = step {
                 probe.failed = Some(format!("{error:#}"));
                 continue;
@@ -336,7 +337,7 @@ mod tests {
         let bench = crate::measure::Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
         let template = Arc::new(crate::deck::Template::load(&root, "constraint").unwrap());
         let constraint = bench.cell.constraints[0].clone();
-        let setup = ConstraintTable::setup(&bench, &constraint, 1.45e-15, "reltol=1e-4");
+        let setup = ConstraintTable::setup(&bench, &constraint, 1.45e-15, "reltol=1e-4").unwrap();
         let index = vec![1e-11, 1.5e-9];
         let list = histories(false, Some(220.9e-12)).unwrap();
         let benches = list.iter().map(|history| (*history, ConstraintTable::measured(&bench, template.clone(), setup.clone(), &constraint, true, index.clone(), index.clone(), 1.45e-15).unwrap().with_history(*history))).collect();

@@ -138,8 +138,11 @@ impl Metastability {
     /// `table` runs at the table tolerance and `tight` at META_OPTIONS; both are benches of the
     /// setup check of one edge.
     pub fn new(table: ConstraintTable, tight: ConstraintTable, distances: Vec<f64>) -> Result<Metastability> {
-        if !table.kind.setup() || table.kind != tight.kind {
+        if !table.kind.timing_type.starts_with("setup") || table.kind != tight.kind {
             bail!("{}: the metastable point is found on the setup bench of one edge", table.label);
+        }
+        if table.state_count() != 1 || tight.state_count() != 1 {
+            bail!("{}: the metastable point is found in one bench state, not in {}", table.label, table.state_count());
         }
         Ok(Metastability { table, tight, distances, phase: Phase::Sweep, growing: GrowingSweep::default(), sweep: None, setup: None, found: None, point: None, asked: Vec::new(), result: None, purpose: "metastability".into() })
     }
@@ -208,13 +211,13 @@ impl Group for Metastability {
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
         let bench = if matches!(self.phase, Phase::Point | Phase::Near) { &self.tight } else { &self.table };
-        let judged = self.asked.iter().zip(&outcomes).map(|(offset, outcome)| bench.judge(*offset, outcome)).collect::<Result<Vec<Judged>>>()?;
+        let judged = self.asked.iter().zip(&outcomes).map(|(offset, outcome)| bench.judge(0, *offset, outcome)).collect::<Result<Vec<Judged>>>()?;
         let (clock_slew, data_slew) = self.first();
         match self.phase {
             Phase::Sweep => {
                 let Some(sweep) = self.growing.accept(judged, clock_slew, data_slew)? else { return Ok(()) };
                 let (low, high) = sweep.boundary()?;
-                self.setup = Some(Search::new(low, high, self.table.settings(clock_slew, data_slew))?);
+                self.setup = Some(Search::new(low, high, self.table.settings(0, clock_slew, data_slew))?);
                 self.sweep = Some(sweep);
                 self.phase = Phase::Setup;
             }
@@ -284,8 +287,8 @@ pub fn groups(bench: &Bench, shipped: &KitLibrary, template: Arc<Template>, load
         return Ok(Vec::new());
     };
     let load = *loads.get(1).context("the clock arc's load index has fewer than two entries")?;
-    let table_setup = ConstraintTable::setup(bench, constraint, load, super::TABLE_OPTIONS);
-    let tight_setup = ConstraintTable::setup(bench, constraint, load, META_OPTIONS);
+    let table_setup = ConstraintTable::setup(bench, constraint, load, super::TABLE_OPTIONS)?;
+    let tight_setup = ConstraintTable::setup(bench, constraint, load, META_OPTIONS)?;
     let mut groups = Vec::new();
     for edge in edges {
         let rising = match *edge {
