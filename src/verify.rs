@@ -102,10 +102,10 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
             let library = options.library(cell);
             crate::libraries::check_header(&library, netlist.kind.name(), &netlist.hash, options.models)?;
             let written = crate::kit::liberty::KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))?;
-            let states = second_bench::side_states(&bench)?;
             let template = Arc::new(Template::load(&options.root, if bench.cell.latch.is_some() { "second_constraint_latch" } else { "second_constraint" })?);
             for table in &results.constraints {
                 let description = bench.cell.constraints.iter().find(|c| c.pin == table.pin && c.related_pin == table.related_pin && c.timing_type == table.timing_type).with_context(|| format!("{cell}: the description has no constraint {} of {}", table.timing_type, table.pin))?;
+                let states = second_bench::side_states(&bench, description)?;
                 let rising = table.table == "rise_constraint";
                 let first = (table.second.index_1[0], table.second.index_2[0]);
                 let second = || SecondBench::new(&bench, template.clone(), description, rising, first, constraint_load, states.clone());

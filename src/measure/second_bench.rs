@@ -44,15 +44,21 @@ pub struct SideState {
     pub levels: Vec<(String, bool)>,
 }
 
-/// The side states of a cell. Both cells of the library so far have no pin beside clock, data and
-/// outputs, so they have one state; a cell with side pins needs its states derived from its function.
-pub fn side_states(bench: &Bench) -> Result<Vec<SideState>> {
-    let roles = ["clock", "data", "output"];
-    let side: Vec<&str> = bench.cell.pins.iter().filter(|pin| !roles.contains(&pin.role.as_str())).map(|pin| pin.name.as_str()).collect();
-    if !side.is_empty() {
-        bail!("{}: the side states of {} are not derived from the function yet", bench.cell.name, side.join(", "));
+/// The side states of one constraint, from the cell's function: every level of the other inputs
+/// that lets the constrained pin decide the capture. A state that also fixes the stored value is
+/// refused, because the bench sets it with its own clock pulse.
+pub fn side_states(bench: &Bench, constraint: &Constraint) -> Result<Vec<SideState>> {
+    let function = &bench.function;
+    let context = || format!("{} {} of {}", bench.cell.name, constraint.timing_type, constraint.pin);
+    let mut states = Vec::new();
+    for side in crate::function::constraint_states(function, constraint).with_context(context)? {
+        let name = side.describe(&function.state);
+        if side.stored.is_some() {
+            bail!("{}: the state {name} fixes the stored value, which the second bench sets with its clock pulse", context());
+        }
+        states.push(SideState { name, levels: side.levels.into_iter().collect() });
     }
-    Ok(vec![SideState { name: "no side pins".into(), levels: Vec::new() }])
+    Ok(states)
 }
 
 /// What the second bench asks of the output after the tested edges.
@@ -101,7 +107,10 @@ pub struct SecondBench {
     /// than the settling time
     pub clock_low: Option<f64>,
     template: Arc<Template>,
-    setup: Arc<Setup>,
+    /// one a state, each with the output threshold of its passing edge
+    setups: Vec<Arc<Setup>>,
+    /// the output's level before the tested edges and after a pass, in each state
+    outputs: Vec<(bool, bool)>,
     pub states: Vec<SideState>,
 }
 
@@ -112,8 +121,8 @@ impl SecondBench {
         }
         let latch = bench.cell.latch.is_some();
         let setup_check = match constraint.timing_type.as_str() {
-            "setup_rising" | "setup_falling" => true,
-            "hold_rising" | "hold_falling" => false,
+            "setup_rising" | "setup_falling" | "recovery_rising" => true,
+            "hold_rising" | "hold_falling" | "removal_rising" => false,
             other => bail!("the second bench has no {other}"),
         };
         let rule = match constraint.criterion.as_str() {
@@ -129,19 +138,26 @@ impl SecondBench {
         let side_sources = side_names.iter().map(|pin| format!("Vside_{pin} {pin} 0 {{side_{pin}*vdd}}")).collect::<Vec<_>>().join("\n");
         let outputs: Vec<&str> = bench.cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != constraint.output).collect();
         let side_loads = outputs.iter().map(|name| format!("Cside_{name} {name} 0 {}", number(load))).collect::<Vec<_>>().join("\n");
-        let passing = if setup_check { rising } else { !rising };
-        let v_q = level(if passing { thresholds.output_rise } else { thresholds.output_fall });
-        let setup = bench.setup(
-            OPTIONS,
-            &[
+        let kind = super::constraint::Kind { timing_type: constraint.timing_type.clone(), rising, latch };
+        let mut setups = Vec::new();
+        let mut output_levels = Vec::new();
+        for state in &states {
+            let side: crate::function::Levels = state.levels.iter().cloned().collect();
+            let context = || format!("{} {} {}, state {}", bench.cell.name, constraint.pin, kind.label(), state.name);
+            let passing = super::constraint::target(&bench.function, constraint, &kind, &side).with_context(context)?;
+            let before = standing(&bench.function, constraint, &kind, &side).with_context(context)?;
+            let v_q = level(if passing { thresholds.output_rise } else { thresholds.output_fall });
+            let values = [
                 ("clock", constraint.related_pin.clone()),
                 ("data", constraint.pin.clone()),
                 ("output", constraint.output.clone()),
-                ("side_sources", side_sources),
-                ("side_loads", side_loads),
+                ("side_sources", side_sources.clone()),
+                ("side_loads", side_loads.clone()),
                 ("v_q", v_q),
-            ],
-        );
+            ];
+            setups.push(bench.setup(OPTIONS, &values));
+            output_levels.push((before, passing));
+        }
         Ok(SecondBench {
             label: format!("{} {}->{} {} {}", crate::kit::short_name(&bench.cell.name), constraint.related_pin, constraint.pin, constraint.timing_type, if rising { "rise" } else { "fall" }),
             job: format!("{}/second_{}_{}_{}_{}", crate::kit::short_name(&bench.cell.name), constraint.timing_type, constraint.related_pin, constraint.pin, if rising { "rise" } else { "fall" }),
@@ -155,7 +171,8 @@ impl SecondBench {
             first,
             clock_low: None,
             template,
-            setup,
+            setups,
+            outputs: output_levels,
             states,
         })
     }
@@ -169,14 +186,12 @@ impl SecondBench {
         Ok(self)
     }
 
-    /// Levels of the data pin: at the operating point, before the tested edge, after it and, for a
-    /// latch, once closed; and the output's level before the tested edges and after a pass.
-    fn levels(&self) -> (bool, bool, bool, bool, bool, bool) {
+    /// Levels of the constrained pin: at the operating point, before the tested edge, after it and,
+    /// for a latch, once closed.
+    fn levels(&self) -> (bool, bool, bool, bool) {
         let (prior, next) = (!self.rising, self.rising);
         let last = if self.latch && self.setup_check { prior } else { next };
-        let passing = if self.setup_check { next } else { prior };
-        let before = if self.latch { prior } else { !passing };
-        (!prior, prior, next, last, before, passing)
+        (!prior, prior, next, last)
     }
 
     /// Edge times of an offset, in the constraint's own sense, at one check point. The tested clock
@@ -236,7 +251,7 @@ impl SecondBench {
 
     pub fn point(&self, offset: f64, clock_slew: f64, data_slew: f64, lead: f64, state: usize) -> Result<Point> {
         let events = self.events(offset, clock_slew, data_slew, lead)?;
-        let (dc_level, prior, next, last, _, _) = self.levels();
+        let (dc_level, prior, next, last) = self.levels();
         let level = |high: bool| if high { 1.0 } else { 0.0 };
         let clock_ramp = if self.latch { self.header.ramp(clock_slew, false) } else { self.header.ramp(clock_slew, true) };
         let mut pairs = vec![
@@ -271,9 +286,9 @@ impl SecondBench {
 
     /// The verdict of one outcome: the output's rail, its delay from the tested data edge (a latch)
     /// or clock edge (a flop), and its extremes after the tested edges.
-    pub fn judge(&self, events: &Events, outcome: &Outcome) -> Result<Verdict> {
+    pub fn judge(&self, state: usize, events: &Events, outcome: &Outcome) -> Result<Verdict> {
         let get = |name: &str| outcome.get(name).copied().with_context(|| format!("{}: no {name}", self.label));
-        let (_, _, _, _, before, passing) = self.levels();
+        let (before, passing) = *self.outputs.get(state).with_context(|| format!("{}: no state {state}", self.label))?;
         let rail = |high: bool| if high { self.vdd } else { 0.0 };
         let near = |value: f64, high: bool| (value - rail(high)).abs() <= BAND * self.vdd;
         let start = get("q_before")?;
@@ -299,8 +314,8 @@ impl SecondBench {
         Ok(Verdict { captured, delay, held })
     }
 
-    pub fn request(&self, point: Point) -> Request {
-        Request { template: self.template.clone(), setup: self.setup.clone(), point, optional: vec!["q_cross".to_string()] }
+    pub fn request(&self, state: usize, point: Point) -> Request {
+        Request { template: self.template.clone(), setup: self.setups[state].clone(), point, optional: vec!["q_cross".to_string()] }
     }
 
     /// The first bracket of a check point from the written value, and the lead that its clock edge
@@ -318,6 +333,23 @@ impl SecondBench {
         let first = boundary + ramps + REFERENCE;
         [first, first + CONFIRM]
     }
+}
+
+/// The output's level just before the tested edges. A latch follows the pin's prior level. A flop
+/// holds what its pulse stored, the pin at its prior level for setup and recovery and at the other
+/// level for hold and removal, unless the pin's prior level then forces a value, as an asserted
+/// reset or set does.
+pub fn standing(function: &crate::function::Function, constraint: &Constraint, kind: &super::constraint::Kind, side: &crate::function::Levels) -> Result<bool> {
+    let prior = !kind.rising;
+    let mut levels = side.clone();
+    levels.insert(function.clock.clone(), true);
+    levels.insert(constraint.pin.clone(), if kind.latch || kind.setup() { prior } else { !prior });
+    let mut stored = function.captured(&levels, false)?;
+    levels.insert(constraint.pin.clone(), prior);
+    if let Some(forced) = function.forced(&levels)? {
+        stored = forced;
+    }
+    function.output(&constraint.output, stored)
 }
 
 /// What one transient says.
@@ -613,7 +645,7 @@ impl Group for SecondCheck {
             let offsets = job.search.propose(|boundary| bench.references(boundary, clock_slew, data_slew)).with_context(|| format!("{} at {}", bench.label, point.place))?;
             self.counts.push(offsets.len());
             for offset in offsets {
-                requests.push(bench.request(bench.point(offset, clock_slew, data_slew, job.lead, job.state)?));
+                requests.push(bench.request(job.state, bench.point(offset, clock_slew, data_slew, job.lead, job.state)?));
             }
         }
         Ok(requests)
@@ -632,7 +664,7 @@ impl Group for SecondCheck {
             let mut verdicts = Vec::new();
             for (offset, outcome) in job.search.asked().to_vec().into_iter().zip(rest.by_ref().take(count)) {
                 let events = self.bench.events(offset, point.clock_slew, point.data_slew, job.lead)?;
-                verdicts.push(self.bench.judge(&events, outcome).with_context(|| format!("{} at {}, offset {offset:e} s", self.bench.label, point.place))?);
+                verdicts.push(self.bench.judge(job.state, &events, outcome).with_context(|| format!("{} at {}, offset {offset:e} s", self.bench.label, point.place))?);
             }
             job.search.accept(verdicts).with_context(|| format!("{} at {}, state {}", self.bench.label, point.place, self.bench.states[job.state].name))?;
             if job.search.done() {
@@ -818,13 +850,13 @@ mod tests {
         })
     }
 
-    fn side_states() -> Vec<SideState> {
+    fn crossing_states() -> Vec<SideState> {
         vec![SideState { name: "SIDE low".into(), levels: vec![("SIDE".into(), false)] }, SideState { name: "SIDE high".into(), levels: vec![("SIDE".into(), true)] }]
     }
 
     fn check(written: &Table, name: &str) -> SecondCheck {
         let flop = bench("sky130_fd_sc_hd__dfxtp_2");
-        let mut check = SecondCheck::new(second(&flop, 0, true, side_states()), check_points(written, true).unwrap()).unwrap();
+        let mut check = SecondCheck::new(second(&flop, 0, true, crossing_states()), check_points(written, true).unwrap()).unwrap();
         let scratch = std::env::temp_dir().join(format!("imsettle-second-{}-{name}", std::process::id()));
         crate::engine::Engine::new(fake_flop(), 2, scratch, None).run(&mut [&mut check]).unwrap();
         check
@@ -853,6 +885,127 @@ mod tests {
                 assert!(miss.abs() < RESOLUTION, "{point:?}");
             } else {
                 assert!(miss > BOUND && (miss - 20e-12).abs() < RESOLUTION, "{point:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn side_states_come_from_the_function_and_a_stored_value_is_refused() {
+        let names = |bench: &Bench, index: usize| side_states(bench, &bench.cell.constraints[index]).unwrap().into_iter().map(|state| (state.name, state.levels)).collect::<Vec<_>>();
+        let reset = bench("sky130_fd_sc_hd__dfrtp_1");
+        assert_eq!(names(&reset, 0), vec![("RESET_B".to_string(), vec![("RESET_B".to_string(), true)])]);
+        assert_eq!(names(&reset, 2), vec![("D".to_string(), vec![("D".to_string(), true)])]);
+        assert_eq!(names(&bench("sky130_fd_sc_hd__dfsbp_1"), 3), vec![("!D".to_string(), vec![("D".to_string(), false)])]);
+        assert_eq!(names(&bench("sky130_fd_sc_hd__dfxtp_2"), 1), vec![("no side pins".to_string(), vec![])]);
+        // an enable flop's next state reads the stored value, which the bench's pulse sets itself
+        let mut enable = bench("sky130_fd_sc_hd__dfxtp_2");
+        let mut cell = enable.cell.clone();
+        cell.ff.as_mut().unwrap().next_state = Some("(D&DE) | (IQ&!DE)".into());
+        cell.pins.push(crate::cell::PinRole { name: "DE".into(), direction: "input".into(), clock: false, function: None, role: "data".into() });
+        enable.function = crate::function::Function::of(&cell).unwrap();
+        let error = format!("{:#}", side_states(&enable, &cell.constraints[0]).unwrap_err());
+        assert!(error.contains("fixes the stored value"), "{error}");
+    }
+
+    fn own_states(bench: &Bench, constraint: usize) -> Vec<SideState> {
+        side_states(bench, &bench.cell.constraints[constraint]).unwrap()
+    }
+
+    #[test]
+    fn the_output_levels_before_the_tested_edges_and_after_a_pass_come_from_the_function() {
+        let cases = [
+            ("dfrtp_1", 2, (false, true)),
+            ("dfrtp_1", 3, (false, false)),
+            ("dfsbp_1", 2, (true, false)),
+            ("dfsbp_1", 3, (true, true)),
+            ("dfxtp_2", 0, (false, true)),
+            ("dfxtp_2", 1, (true, false)),
+            ("dlxtp_1", 0, (false, true)),
+            ("dlxtp_1", 1, (false, false)),
+        ];
+        for (cell, constraint, expected) in cases {
+            let bench = bench(&crate::kit::full_name(cell));
+            let second = second(&bench, constraint, true, own_states(&bench, constraint));
+            assert_eq!(second.outputs, vec![expected], "{cell} {}", bench.cell.constraints[constraint].timing_type);
+        }
+    }
+
+    #[test]
+    fn a_release_asserts_its_pin_three_nanoseconds_before_the_tested_edges() {
+        for cell in ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfsbp_1"] {
+            let bench = bench(cell);
+            for constraint in [2, 3] {
+                let second = second(&bench, constraint, true, own_states(&bench, constraint));
+                let recovery = constraint == 2;
+                let set_fall = second.header.ramp(0.01e-9, false);
+                for (clock_slew, data_slew) in [(0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9)] {
+                    for offset in [-600e-12, -20e-12, 0.0, 150e-12, 400e-12] {
+                        let events = second.events(offset, clock_slew, data_slew, 700e-12).unwrap();
+                        let label = format!("{} {offset:e}: {events:?}", second.label);
+                        // recovery asserts the pin before the pulse, removal after the pulse stored D
+                        if recovery {
+                            assert!(events.data_set + set_fall < events.pulse_on, "{label}");
+                        } else {
+                            assert!(events.pulse_off + set_fall < events.data_set, "{label}");
+                        }
+                        let state_end = (events.data_set + set_fall).max(events.pulse_off + set_fall);
+                        assert!(state_end + SETTLE <= events.window + 1e-21, "{label}");
+                        let x = if recovery { offset } else { -offset };
+                        assert!((events.clock_crossing - events.data_crossing - x).abs() < 1e-21, "{label}");
+                        assert!(events.window <= events.edge.min(events.data_edge), "{label}");
+                    }
+                }
+                let point = second.point(0.0, 0.01e-9, 0.01e-9, 500e-12, 0).unwrap();
+                assert_eq!([point.get("dc_level"), point.get("prior"), point.get("next")], [1.0, 0.0, 1.0]);
+                assert_eq!(point.get("side_D"), if cell.ends_with("dfrtp_1") { 1.0 } else { 0.0 });
+            }
+        }
+    }
+
+    /// A release whose recovery passes from 30 ps on, 40 ps late until 50 ps, and whose removal keeps
+    /// Q from 30 ps on but lets it stray 0.3 V towards the other rail until 55 ps. Q stands at the
+    /// forced level before the tested edges.
+    fn fake_release(forced: bool, recovery: bool) -> Fake {
+        Fake::new(move |name, point| {
+            let offset = point.get("offset");
+            let captured = offset >= 30e-12;
+            let rail = |high: bool| if high { 1.8 } else { 0.0 };
+            let passing = if recovery { !forced } else { forced };
+            let end = if captured { rail(passing) } else { rail(!passing) };
+            let stray = if !recovery && captured && offset < 55e-12 { 0.3 } else { 0.0 };
+            let crossing = point.get("edge") + 0.5 * point.get("clk_ramp") + if offset >= 50e-12 { 300e-12 } else { 340e-12 };
+            Some(match name {
+                "q_before" => rail(forced),
+                "q_final" => end,
+                "q_min" if recovery || !captured => 0.0,
+                "q_max" if recovery || !captured => 1.8,
+                "q_min" => if forced { 1.8 - stray } else { 0.0 },
+                "q_max" => if forced { 1.8 } else { stray },
+                "q_cross" if recovery && captured => crossing,
+                _ => return None,
+            })
+        })
+    }
+
+    #[test]
+    fn the_second_bench_finds_recovery_and_removal_of_reset_and_set() {
+        let slews = vec![0.01e-9, 1.5e-9];
+        for (cell, forced) in [("sky130_fd_sc_hd__dfrtp_1", false), ("sky130_fd_sc_hd__dfsbp_1", true)] {
+            let bench = bench(cell);
+            for (constraint, expected) in [(2, 50e-12), (3, 55e-12)] {
+                let written = Table::new(slews.clone(), slews.clone(), vec![vec![expected; 2]; 2]).unwrap();
+                let mut check = SecondCheck::new(second(&bench, constraint, true, own_states(&bench, constraint)), check_points(&written, true).unwrap()).unwrap();
+                let scratch = std::env::temp_dir().join(format!("imsettle-second-release-{}-{constraint}-{}", std::process::id(), forced));
+                crate::engine::Engine::new(fake_release(forced, constraint == 2), 2, scratch, None).run(&mut [&mut check]).unwrap();
+                for point in &check.points {
+                    let found = point.worst().unwrap();
+                    assert!(found >= expected && found - expected < RESOLUTION, "{cell} {constraint}: {point:?}");
+                }
+                // a bench that took Q for the other level before the tested edges stops
+                let mut check = SecondCheck::new(second(&bench, constraint, true, own_states(&bench, constraint)), check_points(&written, false).unwrap()).unwrap();
+                let scratch = std::env::temp_dir().join(format!("imsettle-second-release-other-{}-{constraint}-{}", std::process::id(), forced));
+                let error = crate::engine::Engine::new(fake_release(!forced, constraint == 2), 2, scratch, None).run(&mut [&mut check]).unwrap_err();
+                assert!(format!("{error:#}").contains("before the tested edges"), "{error:#}");
             }
         }
     }
