@@ -137,8 +137,11 @@ fn check_arcs(description: &Description, results: &Results) -> Result<()> {
             bail!("results of {}: section pulses has no {} of {} {}", results.cell, pulse.timing_type, pulse.pin, pulse.level);
         }
     }
+    let function = crate::function::Function::of(description)?;
     for constraint in &description.constraints {
-        for name in ["rise_constraint", "fall_constraint"] {
+        // an asynchronous pin has a table of its release edge alone
+        for rising in crate::measure::constraint::edges(&function, constraint) {
+            let name = if rising { "rise_constraint" } else { "fall_constraint" };
             if !results.constraints.iter().any(|table| table.pin == constraint.pin && table.related_pin == constraint.related_pin && table.timing_type == constraint.timing_type && table.table == name) {
                 bail!("results of {}: section constraints has no {name} of {} against {} ({})", results.cell, constraint.pin, constraint.related_pin, constraint.timing_type);
             }
@@ -426,5 +429,46 @@ mod tests {
         short.tables.retain(|(name, _)| name != "fall_transition");
         let error = check_arcs(&description, &results(vec![short])).unwrap_err().to_string();
         assert!(error.contains("has no fall_transition table"), "{error}");
+    }
+
+    #[test]
+    fn recovery_and_removal_are_written_on_the_asynchronous_pin_with_their_release_edge_alone() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let description = Description::load(root, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let mut whole = results(vec![arc(vec![]), ArcTables { related_pin: "RESET_B".into(), timing_type: "clear".into(), timing_sense: "positive_unate".into(), ..arc(vec![]) }]);
+        whole.cell = description.name.clone();
+        whole.netlist_kind = Some(crate::netlist::Kind::Extracted);
+        whole.models = Some(crate::device_models::Set::Combined);
+        whole.netlist_hash = "ab".repeat(32);
+        whole.pulses = vec![pulse("high", 1.8e-10), pulse("low", 2.1e-10), crate::measure::pulse_width::PulseWidths { pin: "RESET_B".into(), ..pulse("low", 2.0e-10) }];
+        whole.capacitance = ["CLK", "D", "RESET_B"].iter().map(|pin| crate::results::PinCapacitance { pin: pin.to_string(), rise: 1.7e-15, fall: 1.8e-15, states: vec![] }).collect();
+        whole.leakage = vec![crate::results::LeakageState { when: "!CLK&!D&RESET_B&!Q".into(), power: 1e-9, ground_power: 1e-9 }];
+        let release = |timing_type: &str| ConstraintTables { pin: "RESET_B".into(), ..constraint(timing_type, "rise_constraint", vec![]) };
+        whole.constraints = every_constraint();
+        whole.constraints.extend([release("recovery_rising"), release("removal_rising")]);
+        assert!(check_arcs(&description, &whole).is_ok());
+        // the release edge must be there, and no falling one is asked for
+        let mut short = whole.clone();
+        short.constraints.pop();
+        let error = check_arcs(&description, &short).unwrap_err().to_string();
+        assert!(error.contains("section constraints has no rise_constraint of RESET_B against CLK (removal_rising)"), "{error}");
+
+        let options = Options::new("tt_025C_1v80", &["dfrtp_1".to_string()], crate::netlist::Kind::Extracted, crate::device_models::Set::Combined, Some(1)).unwrap();
+        let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
+        let written = crate::liberty::writer::write(&library(&options, &header, &description, &whole, 20.0, &["build/results/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.json".to_string()]).unwrap()).unwrap();
+        let reset = &written[written.find("pin (\"RESET_B\")").unwrap()..written.find("pin (\"Q\")").unwrap()];
+        for timing_type in ["recovery_rising", "removal_rising"] {
+            let group = reset.split("timing ()").find(|group| group.contains(&format!("timing_type : \"{timing_type}\""))).unwrap_or_else(|| panic!("no {timing_type} on RESET_B:\n{reset}"));
+            assert!(group.contains("related_pin : \"CLK\"") && group.contains("rise_constraint") && !group.contains("fall_constraint"), "{group}");
+        }
+        // a table that misses a centre stays out, and its key is no longer kept
+        let centre = ConstraintCentre { clock_slew: 0.755e-9, data_slew: 0.755e-9, searched: Some(100e-12), interpolated: 103e-12, decision: Decision::Below, last: true };
+        let mut missed = whole.clone();
+        missed.constraints.last_mut().unwrap().centres = vec![centre];
+        assert_eq!(left_out(&missed), vec![LeftOut { key: "left:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/CLK/RESET_B/removal_rising/rise_constraint".into(), error: "misses a centre by 3.0 ps".into() }]);
+        assert!(kept_keys(&whole).contains(&"left:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/CLK/RESET_B/removal_rising/rise_constraint".to_string()));
+        assert!(!kept_keys(&missed).iter().any(|key| key.contains("removal_rising")));
+        let written = crate::liberty::writer::write(&library(&options, &header, &description, &missed, 20.0, &["build/results/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.json".to_string()]).unwrap()).unwrap();
+        assert!(written.contains("recovery_rising") && !written.contains("removal_rising"));
     }
 }
