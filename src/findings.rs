@@ -144,5 +144,51 @@ mod tests {
         assert_eq!(class("setup_falling"), "setup");
         assert_eq!(class("hold_rising"), "hold");
         assert_eq!(class("removal_rising"), "removal");
+        assert_eq!(class("recovery_rising"), "recovery");
+    }
+
+    #[test]
+    fn recovery_and_removal_get_a_verdict_at_every_shipped_point() {
+        let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
+        let shipped = KitLibrary::read(&kit.liberty("tt_025C_1v80")).unwrap();
+        let cell = "sky130_fd_sc_hd__dfrtp_1";
+        // ours a flat 0 ps on the kit's grid, so each verdict follows the shipped value's sign
+        let ours = |timing_type: &str| {
+            let grid = shipped.table(cell, "RESET_B", "CLK", timing_type, "rise_constraint", Axes::RelatedConstrained).unwrap().table;
+            let flat = crate::table::Table::new(grid.index_1.clone(), grid.index_2.clone(), vec![vec![0.0; grid.index_2.len()]; grid.index_1.len()]).unwrap();
+            ConstraintTables {
+                pin: "RESET_B".into(),
+                related_pin: "CLK".into(),
+                timing_type: timing_type.into(),
+                table: "rise_constraint".into(),
+                criterion: "pushout".into(),
+                output: "Q".into(),
+                load: 1.7e-15,
+                pass_fail: flat.clone(),
+                second: flat,
+                settled: None,
+                added: [vec![], vec![]],
+                centres: vec![],
+                sweep: crate::measure::constraint::Sweep { clock_slew: 1e-11, data_slew: 1e-11, points: vec![] },
+                simulated: 0,
+                history: vec![],
+            }
+        };
+        let results = Results { cell: cell.into(), constraints: vec![ours("recovery_rising"), ours("removal_rising")], ..Default::default() };
+        let found = constraint_findings(&shipped, &results, &|_| CLASS_FIGURE).unwrap();
+        assert_eq!(found.len(), 18);
+        for (class, timing_type) in [("recovery", "recovery_rising"), ("removal", "removal_rising")] {
+            let mine: Vec<&Finding> = found.iter().filter(|finding| finding.class == class).collect();
+            assert_eq!(mine.len(), 9);
+            for finding in mine {
+                assert!(finding.arc.starts_with(&format!("{timing_type} CLK->RESET_B rise_constraint")), "{}", finding.arc);
+                let expected = if finding.shipped.abs() <= CLASS_FIGURE { Verdict::Trusted } else if finding.shipped < 0.0 { Verdict::Optimistic } else { Verdict::Pessimistic };
+                assert_eq!(finding.verdict, expected, "{finding:?}");
+            }
+        }
+        // a table of ours that the shipped library does not hold fails
+        let mut stray = results.clone();
+        stray.constraints[0].table = "fall_constraint".into();
+        assert!(constraint_findings(&shipped, &stray, &|_| CLASS_FIGURE).is_err());
     }
 }

@@ -278,7 +278,7 @@ fn setup_and_hold(shipped: &KitLibrary, all: &[Results], folder: &Path, summary:
     let mut csv = String::from("cell,arc,clock_slew_ns,data_slew_ns,shipped_ps,ours_ps,difference_ps,criterion,pass_fail_ps,q_load_pf,verdict\n");
     let mut misses = Vec::new();
     let mut differences: Vec<(&'static str, Vec<f64>)> = classes.iter().map(|class| (*class, Vec::new())).collect();
-    summary.push_str("\n## Setup and hold against the shipped tables\n\nOur value is the pushout criterion (the delay at most 10% over its settled value) where the capture is an output edge, and the disturbance criterion where the output holds. A shipped value is trusted when it lies within the figure of its class of ours, either way.\n\n| class | figure ps | set by |\n|---|---|---|\n");
+    summary.push_str("\n## Setup, hold, recovery and removal against the shipped tables\n\nOur value is the pushout criterion (the delay at most 10% over its settled value) where the capture is an output edge, and the disturbance criterion where the output holds. Recovery and removal time the release of a reset or set pin against the clock edge, positive when the release must come before the clock edge (recovery) or after it (removal). A shipped value is trusted when it lies within the figure of its class of ours, either way.\n\n| class | figure ps | set by |\n|---|---|---|\n");
     for class in &classes {
         writeln!(summary, "| {class} | {:.1} | the second-bench gate of `imsettle verify`, which holds each written value of ours within it against a bench of its own deck and timeline, bisected to 0.01 ps at reltol=1e-5 |", findings::CLASS_FIGURE * 1e12)?;
     }
