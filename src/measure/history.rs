@@ -358,4 +358,75 @@ mod tests {
             }
         }
     }
+
+    /// dfrtp_1's release: Q captures D's 1 after a recovery from 20 ps on, 40 ps late until 40 ps, and
+    /// keeps 0 after a removal from 20 ps on, straying 0.3 V until 40 ps; both 5 ps later with the
+    /// clock low for less than 1 ns.
+    fn fake_release() -> crate::engine::fake::Fake {
+        crate::engine::fake::Fake::new(|name, point| {
+            let later = if point.get("capture") - point.get("fall") < 1e-9 { 5e-12 } else { 0.0 };
+            let offset = point.get("offset") - later;
+            let recovery = point.get("stored") == 0.0;
+            let captured = offset >= 20e-12;
+            let high = captured == recovery;
+            Some(match name {
+                "q_end" => if high { 1.8 } else { 0.0 },
+                "q_low" => 0.0,
+                "q_high" if !recovery && captured => if offset < 40e-12 { 0.3 } else { 0.01 },
+                "q_high" => 1.8,
+                "delay_rise" if recovery && captured => if offset >= 40e-12 { 300e-12 } else { 340e-12 },
+                _ => return None,
+            })
+        })
+    }
+
+    #[test]
+    fn recovery_and_removal_are_searched_under_each_history_that_applies() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
+        let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
+        let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
+        let cell = "sky130_fd_sc_hd__dfrtp_1";
+        let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, cell).unwrap();
+        let description = crate::cell::Cell::load(&root, cell).unwrap();
+        let bench = crate::measure::Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
+        let template = Arc::new(crate::deck::Template::load(&root, "constraint").unwrap());
+        let index = vec![1e-11, 1.5e-9];
+        let list = histories(false, Some(220.9e-12)).unwrap();
+        let mut tables = Vec::new();
+        let mut benches = Vec::new();
+        for (timing_type, criterion) in [("recovery_rising", "pushout"), ("removal_rising", "disturbance")] {
+            let constraint = bench.cell.constraints.iter().find(|constraint| constraint.timing_type == timing_type).unwrap().clone();
+            let setup = ConstraintTable::setup(&bench, &constraint, 1.45e-15, "reltol=1e-4").unwrap();
+            benches.push(list.iter().map(|history| (*history, ConstraintTable::measured(&bench, template.clone(), setup.clone(), &constraint, true, index.clone(), index.clone(), 1.45e-15).unwrap().with_history(*history))).collect());
+            let mut table = written(vec![]);
+            table.pin = "RESET_B".into();
+            table.timing_type = timing_type.into();
+            table.criterion = criterion.into();
+            table.pass_fail.values = vec![vec![20e-12; 2]; 2];
+            table.second.values = vec![vec![40e-12; 2]; 2];
+            if criterion == "disturbance" {
+                table.settled = None;
+            }
+            tables.push(table);
+        }
+        let mut group = Histories::new(cell, &tables, benches).unwrap();
+        let scratch = std::env::temp_dir().join(format!("imsettle-history-release-{}", std::process::id()));
+        crate::engine::Engine::new(fake_release(), 2, scratch, None).run(&mut [&mut group]).unwrap();
+        for (values, recovery) in group.finish().unwrap().into_iter().zip([true, false]) {
+            assert_eq!(values.len(), 5);
+            for value in &values {
+                // a removal's first clock edge stores D, so its asserted level cannot come from the operating point
+                if value.operating_point && !recovery {
+                    assert!(value.second.is_none() && value.refused.as_ref().is_some_and(|reason| reason.contains("operating point")), "{value:?}");
+                    continue;
+                }
+                let expected = if value.clock_low.is_some() { 45e-12 } else { 40e-12 };
+                let second = value.second.unwrap_or_else(|| panic!("{value:?}"));
+                assert!(second >= expected && second - expected < search::RESOLUTION, "{recovery} {value:?}");
+                // a removal's short-low search needs no reference, so it takes both criteria
+                assert_eq!(value.pass_fail.is_none(), recovery && value.clock_low.is_some(), "{recovery} {value:?}");
+            }
+        }
+    }
 }
