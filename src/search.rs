@@ -107,6 +107,9 @@ pub struct Search {
     second_high: f64,
     /// width of the first bracket, by which a second bracket without a passing end grows
     span: f64,
+    /// the settled reference lies its distance beyond the pass-fail boundary or beyond this offset,
+    /// whichever is larger
+    reference_from: f64,
     widenings: usize,
     second_widenings: usize,
     rounds: usize,
@@ -121,7 +124,13 @@ impl Search {
         if !(low < high) || !(settings.resolution > 0.0) {
             bail!("a search needs low < high and a positive resolution, not [{low:e}, {high:e}] at {:e}", settings.resolution);
         }
-        Ok(Search { settings, phase: Phase::Check, low, high, second_low: 0.0, second_high: 0.0, span: high - low, widenings: 0, second_widenings: 0, rounds: 0, settled: None, points: Vec::new(), asked: Vec::new() })
+        Ok(Search { settings, phase: Phase::Check, low, high, second_low: 0.0, second_high: 0.0, span: high - low, reference_from: f64::NEG_INFINITY, widenings: 0, second_widenings: 0, rounds: 0, settled: None, points: Vec::new(), asked: Vec::new() })
+    }
+
+    /// The search with its settled reference counted from `offset` where the boundary lies below it.
+    pub fn counted_from(mut self, offset: f64) -> Search {
+        self.reference_from = offset;
+        self
     }
 
     pub fn points(&self) -> &[Judged] {
@@ -238,7 +247,7 @@ impl Rounds for Search {
             Phase::Check => unsimulated(self.low, self.high, &self.points),
             Phase::PassFail => vec![0.5 * (self.low + self.high)],
             Phase::Reference => {
-                let first = self.high + self.settings.reference;
+                let first = self.high.max(self.reference_from) + self.settings.reference;
                 vec![first, first + CONFIRM]
             }
             Phase::SecondEnd => vec![self.second_high],
@@ -589,6 +598,24 @@ mod tests {
         assert!(error.contains("no pass-fail bracket after 4 widenings") && error.contains("the high end fails"), "{error}");
         let error = run(&mut Search::new(0.0, 10e-12, pushout(RESOLUTION)).unwrap(), &cell(-700e-12, 300e-12, 10e-12)).unwrap_err().to_string();
         assert!(error.contains("the low end passes"), "{error}");
+    }
+
+    #[test]
+    fn a_reference_counted_from_an_offset_lies_beyond_it() {
+        // the boundary at -200 ps: the reference 300 ps beyond it, or beyond 0 ps where counted from there
+        let simulate = cell(-200e-12, 300e-12, 10e-12);
+        let reference = |search: Search| {
+            let mut search = search;
+            drive(&mut search, &simulate).unwrap();
+            search.points().iter().map(|point| point.offset).fold(f64::NEG_INFINITY, f64::max) - CONFIRM
+        };
+        let plain = reference(Search::new(-300e-12, 100e-12, pushout(RESOLUTION)).unwrap());
+        assert!((plain - 100e-12).abs() < RESOLUTION, "{plain:e}");
+        let counted = reference(Search::new(-300e-12, 100e-12, pushout(RESOLUTION)).unwrap().counted_from(0.0));
+        assert!((counted - 300e-12).abs() < 1e-21, "{counted:e}");
+        // a boundary above the offset keeps its own distance
+        let above = reference(Search::new(-300e-12, 100e-12, pushout(RESOLUTION)).unwrap().counted_from(-250e-12));
+        assert_eq!(above, plain);
     }
 
     #[test]

@@ -91,6 +91,16 @@ impl Kind {
         if self.setup() { levels.next } else { levels.prior }
     }
 
+    /// The offset from which the settled reference is counted, where the boundary lies below it. A
+    /// release near the clock edge slows the capture by some picoseconds, so a recovery's reference
+    /// is counted from offset 0 and not from a boundary where the release trails the clock edge.
+    /// RESET_B of dfrtp_1 at the first slews (tt, 2026-12-23) captured from -211.9 ps on, and its
+    /// clock-to-Q was 308.4 ps at -60 ps, 314.8 ps at -10 ps, 309.5 ps at 200 ps and 309.47 ps 1 ns
+    /// beyond that; a reference at 21.5 ps read 312.5 ps, 1% off.
+    pub fn reference_from(&self) -> f64 {
+        if self.timing_type.starts_with("recovery") { 0.0 } else { f64::NEG_INFINITY }
+    }
+
     pub fn table_name(&self) -> &'static str {
         if self.rising { "rise_constraint" } else { "fall_constraint" }
     }
@@ -773,10 +783,16 @@ impl ConstraintTable {
         Settings { resolution: self.resolution, criterion: self.criterion(state), reference: clock_ramp + data_ramp + REFERENCE_MARGIN }
     }
 
+    /// A search of both criteria from `[low, high]` in one state.
+    pub fn search(&self, state: usize, low: f64, high: f64, clock_slew: f64, data_slew: f64) -> Result<Search> {
+        Ok(Search::new(low, high, self.settings(state, clock_slew, data_slew))?.counted_from(self.kind.reference_from()))
+    }
+
     /// The settled reference of a point whose pass-fail boundary is not searched: both full ramps and
     /// 200 ps beyond the boundary interpolated on the kit's grid.
     fn reference(&self, pass_fail: &Table, clock_slew: f64, data_slew: f64) -> Result<Reference> {
-        Ok(if self.pushout { Reference::At(pass_fail.at(clock_slew, data_slew)? + self.settings(0, clock_slew, data_slew).reference) } else { Reference::None })
+        let boundary = pass_fail.at(clock_slew, data_slew)?.max(self.kind.reference_from());
+        Ok(if self.pushout { Reference::At(boundary + self.settings(0, clock_slew, data_slew).reference) } else { Reference::None })
     }
 
     fn cells(&self) -> Vec<(usize, usize)> {
@@ -813,7 +829,7 @@ impl ConstraintTable {
                     let search = match &self.known {
                         None => {
                             let (low, high) = self.bracket(clock_slew, data_slew)?;
-                            Searching::Both(Search::new(low, high, settings)?)
+                            Searching::Both(self.search(state, low, high, clock_slew, data_slew)?)
                         }
                         Some((second, pass_fail)) => {
                             let predicted = second.at(clock_slew, data_slew)?;
@@ -1653,5 +1669,29 @@ mod tests {
         let plain = table_of(&bench("dfxtp_2"), "setup_rising", true, vec![0.01e-9, 1.5e-9]);
         assert_eq!(plain.setup.values["side_sources"], "");
         assert!(!plain.point(0, 0.0, 0.01e-9, 0.01e-9).params.keys().any(|name| name.starts_with("side_")));
+    }
+
+    #[test]
+    fn a_recovery_counts_its_settled_reference_from_the_clock_edge() {
+        assert_eq!(kind("recovery_rising", true).reference_from(), 0.0);
+        for timing_type in ["setup_rising", "hold_rising", "removal_rising"] {
+            assert_eq!(kind(timing_type, true).reference_from(), f64::NEG_INFINITY);
+        }
+        // Q captures D from -200 ps on, 20 ps later 40 ps late, and 15 ps late wherever the release
+        // lies within 100 ps of the clock edge; a reference counted from the boundary would meet it
+        let fake = crate::engine::fake::Fake::new(move |name, point| {
+            let offset = point.get("offset");
+            let captured = offset >= -220e-12;
+            Some(match name {
+                "q_end" | "q_high" => if captured { 1.8 } else { 0.0 },
+                "q_low" => 0.0,
+                "delay_rise" if captured => 300e-12 + if offset < -200e-12 { 40e-12 } else if offset.abs() < 100e-12 { 15e-12 } else { 0.0 },
+                _ => return None,
+            })
+        });
+        let tables = run_release("dfrtp_1", "recovery_rising", fake).unwrap();
+        assert!(tables.settled.as_ref().unwrap().values.iter().flatten().all(|delay| *delay == 300e-12));
+        let second = tables.second.values[0][0];
+        assert!(second >= -200e-12 && second + 200e-12 < search::RESOLUTION, "{second:e}");
     }
 }

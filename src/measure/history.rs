@@ -136,7 +136,7 @@ impl Histories {
                             settings.resolution = search::RESOLUTION;
                             // A disturbance needs no reference, so its short-low search takes both criteria.
                             let search = match (history.clock_low, &tables.settled, settings.criterion) {
-                                (None, _, _) | (Some(_), None, Criterion::Disturbance { .. }) => Probing::Both(Search::new(low, high, settings)?),
+                                (None, _, _) | (Some(_), None, Criterion::Disturbance { .. }) => Probing::Both(Search::new(low, high, settings)?.counted_from(bench.kind.reference_from())),
                                 (Some(_), Some(settled), _) => Probing::Second(SecondSearch::new(low, high, settings, Reference::Known(settled.values[0][0]))?),
                                 (Some(_), None, _) => bail!("{}: a short-low clock needs the settled delay of a pushout table", bench.label),
                             };

@@ -106,6 +106,8 @@ pub struct SecondBench {
     /// a flop's clock low before the tested edge, between threshold crossings, where it is shorter
     /// than the settling time
     pub clock_low: Option<f64>,
+    /// the references are counted from this offset where the boundary lies below it, as in the table
+    reference_from: f64,
     template: Arc<Template>,
     /// one a state, each with the output threshold of its passing edge
     setups: Vec<Arc<Setup>>,
@@ -170,6 +172,7 @@ impl SecondBench {
             load,
             first,
             clock_low: None,
+            reference_from: kind.reference_from(),
             template,
             setups,
             outputs: output_levels,
@@ -330,7 +333,7 @@ impl SecondBench {
     /// Reference offsets beyond a pass-fail boundary: both full ramps, then REFERENCE, then CONFIRM.
     fn references(&self, boundary: f64, clock_slew: f64, data_slew: f64) -> [f64; 2] {
         let ramps = self.header.ramp(clock_slew, !self.latch) + self.header.ramp(data_slew, self.rising);
-        let first = boundary + ramps + REFERENCE;
+        let first = boundary.max(self.reference_from) + ramps + REFERENCE;
         [first, first + CONFIRM]
     }
 }
@@ -957,6 +960,11 @@ mod tests {
                 }
                 let point = second.point(0.0, 0.01e-9, 0.01e-9, 500e-12, 0).unwrap();
                 assert_eq!([point.get("dc_level"), point.get("prior"), point.get("next")], [1.0, 0.0, 1.0]);
+                // a recovery's reference is counted from the clock edge where the release trails it
+                let ramps = second.header.ramp(0.01e-9, true) * 2.0;
+                let [reference, _] = second.references(-200e-12, 0.01e-9, 0.01e-9);
+                let expected = if recovery { ramps + REFERENCE } else { -200e-12 + ramps + REFERENCE };
+                assert!((reference - expected).abs() < 1e-21, "{reference:e}");
                 assert_eq!(point.get("side_D"), if cell.ends_with("dfrtp_1") { 1.0 } else { 0.0 });
             }
         }
