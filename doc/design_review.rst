@@ -33,9 +33,11 @@ cover it.
      - high
      - A disturbance bound (Q within 10% of the supply of its rail) replaces pushout on these arcs, and
        the report names the criterion of every table.
-     - ``search::tests::disturbance_just_inside_and_past_the_band`` and
-       ``search::tests::the_disturbance_search_needs_no_reference``; the hold of dlxtp_1 uses it. The
-       removal and DE arcs come with their cells.
+     - ``search::tests::disturbance_just_inside_and_past_the_band``,
+       ``search::tests::the_disturbance_search_needs_no_reference`` and
+       ``measure::constraint::tests::removal_of_reset_and_set_under_the_disturbance_bound_just_inside_and_past_it``;
+       the hold of dlxtp_1 and the removal of dfrtp_1 and dfsbp_1 use it. The DE arcs come with
+       edfxtp_1.
    * - R3
      - Yosys ``dfflibmap`` with a library holding only dlxtp_1 or only a scan flop stops with
        "$_DFF_P_ cannot be legalized", so mapping a synchronizer with each single-cell library fails.

@@ -310,6 +310,12 @@ searched for the size of its miss, and its table is left out of the Liberty file
 ``signoff/pending`` with its worst miss. Where more than one state of the other pins or of Q is legal,
 each is searched and the Liberty value is the largest.
 
+The states come from the cell's function. Every input beside the constrained pin and its clock is
+held by a source of its own, at each level that lets the constrained pin decide the capture, and a
+state that also fixes the stored value is refused because the first clock edge sets it. The D
+benches of dfrtp_1 and dfsbp_1 thus hold RESET_B or SET_B idle, and Q_N of dfsbp_1 carries the same
+load as Q. A state that the function refuses is never simulated.
+
 At tt (``imsettle measure --cells dfxtp_2,dlxtp_1`` on 2026-12-23, with the stated history) every
 final centre of the eight tables holds, on grids of 7 by 8 to 14 by 9 slews (clock by data), and all
 are written. Two passes
@@ -333,6 +339,118 @@ flop's tables are also checked at their first slews with the clock low for 0.5 n
 history. At tt the 60 points of the eight tables agree within 1.71 ps, the largest at the first
 interval of the dfxtp_2 setup with D falling (``imsettle verify --cells dfxtp_2,dlxtp_1`` on
 2026-12-23).
+
+Recovery and removal
+--------------------
+
+Recovery and removal time the release of RESET_B (dfrtp_1) or SET_B (dfsbp_1) against the rising
+edge of CLK. The release is the pin's rising edge, so each check has one table, ``rise_constraint``,
+on the kit's grid of the same arc (CLK slew on index_1, the pin's slew on index_2). D is held at the
+level opposite to the value that the pin forces, the only level at which the release decides the
+capture. The offsets carry Liberty's signs: recovery is positive when the release must come before
+the clock edge, and removal when it must come after it.
+
+The bench is the flop bench of setup and hold with the asynchronous pin in the place of D and D held
+by a side source. Recovery takes the setup levels and removal the hold levels of a rising edge. The
+level that a pass leaves on Q comes from the function and the output's polarity, and so do the delay
+measured and the rail of the disturbance bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - pin at the operating point, at the first clock edge, before the offset, after it
+     - Q before the tested edges
+     - Q after a pass
+   * - RESET_B recovery
+     - 1, 0, 0, 1
+     - 0
+     - 1 (D)
+   * - RESET_B removal
+     - 1, 1, 0, 1
+     - 0
+     - 0
+   * - SET_B recovery
+     - 1, 0, 0, 1
+     - 1
+     - 0 (D)
+   * - SET_B removal
+     - 1, 1, 0, 1
+     - 1
+     - 1
+
+The stated history holds as for setup and hold:
+
+- the pin asserts by an edge, for recovery before the first clock edge and for removal while the
+  clock is high after the first clock edge stored D, so that Q reaches the forced level by a
+  transition;
+- every state-setting edge ends at least 2 ns before the tested edges, so the clock is low for at
+  least 2 ns before its capture edge.
+
+Recovery is judged by pass-fail (the clock edge after the release brings D to Q) and pushout
+(that clock-to-Q at most 1.10 times its settled value). Its settled reference is counted from
+offset 0 where the boundary lies below it, because a release near the clock edge slows the capture.
+RESET_B of dfrtp_1 at the first slews captured from -211.9 ps on, and its clock-to-Q was 308.4 ps at
+-60 ps, 314.8 ps at -10 ps, 309.5 ps at 200 ps and 309.47 ps 1 ns beyond that. A reference counted from
+the boundary stood at 21.5 ps, read 312.5 ps and failed the 0.5% flatness check. Removal is judged by
+pass-fail (Q keeps the forced level) and the disturbance bound (Q within 10% of the supply of that
+level from the earlier of the release and the clock edge to the end of the run). A disturbance that
+lasts past every point of the pass-fail search grows its bracket above them, at most four times. The
+centre check, the refinement, the histories of the report (removal has no prior level from the
+operating point, because its first clock edge stores D) and the second bench apply as for setup and
+hold. In the second bench the pin asserts before the clock pulse for recovery and after it for
+removal.
+
+At tt the tables of both cells were run alone, with the D tables, by a scratch driver over these
+benches on the extracted netlists (2026-12-23, 20991 transients, 6590 CPU s at two workers). At the
+first slews (0.01 ns, 0.01 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - pass-fail ps
+     - written criterion ps
+     - kit ps
+     - final grid
+   * - dfrtp_1 RESET_B recovery
+     - -211.88
+     - -174.99 (pushout)
+     - -228.71
+     - 20 by 10
+   * - dfrtp_1 RESET_B removal
+     - 213.12
+     - 213.44 (disturbance)
+     - 301.07
+     - 14 by 10
+   * - dfsbp_1 SET_B recovery
+     - -157.27
+     - -136.90 (pushout)
+     - -131.06
+     - 9 by 8
+   * - dfsbp_1 SET_B removal
+     - 157.73
+     - 157.73 (disturbance)
+     - 148.48
+     - 9 by 8
+
+Every final centre of the eight D tables and of three of these holds. Ten final centres of the dfrtp_1
+recovery miss by 2.0 to 2.2 ps after four passes on the clock axis, so that table stays out of the
+Liberty file. At the largest RESET_B slew its pushout lies up to 836 ps above pass-fail (at a clock
+slew of 0.01 ns). With the state-setting edges 4 ns instead of 2 ns
+before the tested edges, the four tables moved by at most 0.17 ps at their first slews.
+
+The second bench at the first slews and the middle grid point agrees with the D tables of both cells
+within 1.22 ps and with both recovery tables within 0.19 ps. It does not agree with removal. It gives
+289.20 ps against the written 213.44 ps for RESET_B and 161.33 ps against 157.73 ps for SET_B at the
+first slews, and 87.6 ps and 4.4 ps more at the middle point. The two benches assert the pin at
+different clock levels, high in the table's bench and low in the second one, and both end it 2 ns or
+more before the tested edges. Inside dfrtp_1, 66 ps before the capture edge, the stack nodes
+``a_639_47#`` and ``a_805_47#`` stood at 0.93 V after an assert with the clock high and at -0.14 V after
+one with the clock low (``ngspice -b`` on two single-point decks). The removal of dfrtp_1 therefore
+depends on the clock level at the assert through charge that nothing drives, and the stated history
+does not yet fix that level, so the ``second_bench`` check of ``imsettle verify`` fails both removal
+tables.
 
 Metastability
 -------------
@@ -390,9 +508,9 @@ Findings report
 
 Delays and transitions are compared with the shipped tables in percent at the kit's grid points.
 
-Setup and hold are compared in picoseconds at the kit's grid points. Each class of arc (setup, hold)
-gets one absolute figure, 2 ps, the bound within which the second bench of ``imsettle verify``
-holds each grid value of ours. No interpolation enters at the grid points, so the interpolation
+Setup, hold, recovery and removal are compared in picoseconds at the kit's grid points. Each class
+of arc (setup, hold, recovery, removal) gets one absolute figure, 2 ps, the bound within which the
+second bench of ``imsettle verify`` holds each grid value of ours. No interpolation enters at the grid points, so the interpolation
 bound between them does not widen it. A shipped constraint is trusted only when it lies within that
 figure of ours in absolute value. One smaller than ours by more than the figure is optimistic, and
 one larger by more is pessimistic. Both are listed as misses by cell and arc, because a value far on

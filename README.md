@@ -94,7 +94,7 @@ None of this reaches the results or the Liberty file. The outputs are:
 | `build/lib/CORNER/CELL.lib` | the Liberty file, a whole library, with the metastability model as `define`d attributes |
 | `build/meta/CORNER/metastability.csv` | t_m, tau, T0, the fit's window, MTBF, FO4 and K, every number in its shortest exact form |
 | `build/left_out/CORNER/CELL.txt` | arcs left out of the Liberty file with their measured misses |
-| `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `history.csv` (each constraint table at its first slews under other bench histories), `metastability.csv`, the histograms of clock-to-Q errors (`clock_to_q_errors.svg`) and of setup and hold differences a class (`constraint_setup_differences.svg`, `constraint_hold_differences.svg`), and plots |
+| `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `history.csv` (each constraint table at its first slews under other bench histories), `metastability.csv`, the histograms of clock-to-Q errors (`clock_to_q_errors.svg`) and of constraint differences a class (`constraint_setup_differences.svg`, `constraint_hold_differences.svg`, and `constraint_recovery_differences.svg` and `constraint_removal_differences.svg` where a cell has them), and plots |
 | `build/verify/CORNER/verify.csv` | each verification check with both values, their unit and its bound |
 | `build/verify/CORNER/timed_paths.tcl` | the OpenSTA run of the timed paths, to rerun with `sta -no_init -no_splash -exit`, and its `.log` |
 | `build/runs/CORNER/CELL/JOB/round-N/deck-K/` | every deck and its ngspice log, to rerun with `ngspice -b` |
