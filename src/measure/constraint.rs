@@ -94,9 +94,6 @@ impl Kind {
     /// The offset from which the settled reference is counted, where the boundary lies below it. A
     /// release near the clock edge slows the capture by some picoseconds, so a recovery's reference
     /// is counted from offset 0 and not from a boundary where the release trails the clock edge.
-    /// RESET_B of dfrtp_1 at the first slews (tt, 2026-12-23) captured from -211.9 ps on, and its
-    /// clock-to-Q was 308.4 ps at -60 ps, 314.8 ps at -10 ps, 309.5 ps at 200 ps and 309.47 ps 1 ns
-    /// beyond that; a reference at 21.5 ps read 312.5 ps, 1% off.
     pub fn reference_from(&self) -> f64 {
         if self.timing_type.starts_with("recovery") { 0.0 } else { f64::NEG_INFINITY }
     }
