@@ -67,13 +67,19 @@ impl Kind {
         self.timing_type.starts_with("setup") || self.timing_type.starts_with("recovery")
     }
 
+    /// Recovery and removal time the release of an asynchronous pin.
+    pub fn asynchronous(&self) -> bool {
+        self.timing_type.starts_with("recovery") || self.timing_type.starts_with("removal")
+    }
+
     /// Levels under the stated history: the pin starts at the level opposite to its prior one, so
     /// that the prior level arrives by a transition. A flop stores the level that the capture must
     /// move away from, so every capture is an output edge; a latch is transparent until it closes,
-    /// so its output follows the prior level.
+    /// so its output follows the prior level. The first clock edge of a recovery or removal stores D
+    /// with the pin idle, so that Q reaches the forced level by a transition when the pin asserts.
     pub fn levels(&self) -> Levels {
         let (from, to) = if self.rising { (false, true) } else { (true, false) };
-        let stored = if self.setup() || self.latch { from } else { to };
+        let stored = if self.latch || (self.setup() && !self.asynchronous()) { from } else { to };
         Levels { start: !from, stored, prior: from, next: to }
     }
 
@@ -130,8 +136,12 @@ impl History {
     }
 
     /// Whether a bench of this kind can run under it. A flop's hold stores the level opposite to the
-    /// captured one from the data pin, so its prior level always arrives by a transition.
+    /// captured one from the data pin, so its prior level always arrives by a transition, and so does
+    /// the asserted level of a recovery or removal.
     pub fn check(&self, kind: &Kind) -> Result<()> {
+        if self.operating_point && kind.asynchronous() {
+            bail!("the first clock edge of a {} stores D with the pin idle, and the pin asserts after it, so the asserted level cannot come from the operating point", kind.label());
+        }
         if self.operating_point && !kind.latch && !kind.setup() {
             bail!("the first clock edge of a flop's {} stores the level that a failure leaves, so the prior level cannot come from the operating point", kind.label());
         }
@@ -155,8 +165,9 @@ impl History {
 
 /// Edge times of one point of a flop. The offset is `x` from the data threshold crossing to the
 /// clock's, positive when data leads. The data pin reaches its stored level, the first clock edge
-/// stores it, the pin reaches its prior level while the clock is high, and the clock falls; each of
-/// these ends at least `history.settle` before the tested edges.
+/// stores it, the pin reaches its prior level while the clock is high (or, `after_fall`, once the
+/// clock has fallen), and the clock falls; each of these ends at least `history.settle` before the
+/// tested edges.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Timeline {
     pub early: f64,
@@ -189,26 +200,33 @@ pub struct Shares {
     pub data: f64,
 }
 
-pub fn timeline(x: f64, clock_ramp: f64, data_ramp: f64, set: SetRamps, shares: Shares, history: History, load: f64) -> Timeline {
+pub fn timeline(x: f64, clock_ramp: f64, data_ramp: f64, set: SetRamps, shares: Shares, history: History, after_fall: bool, load: f64) -> Result<Timeline> {
     let early = 0.2e-9;
     let first = early + set.data + 0.3e-9;
-    let before = first + set.clock_rise + 0.5e-9;
-    let data_set = before + set.data;
+    let high = first + set.clock_rise + 0.5e-9;
     let tested = |earliest: f64| earliest + (clock_ramp * shares.clock).max(x + data_ramp * shares.data);
-    let (clock_threshold, fall) = match history.clock_low {
-        None => {
-            let fall = data_set + 0.3e-9;
-            (tested(fall + set.clock_fall + history.settle), fall)
+    let (before, clock_threshold, fall) = match (history.clock_low, after_fall) {
+        (None, false) => {
+            let fall = high + set.data + 0.3e-9;
+            (high, tested(fall + set.clock_fall + history.settle), fall)
         }
-        Some(low) => {
+        // The clock falls as it does for a move while it is high, and the move follows its fall.
+        (None, true) => {
+            let fall = high + set.data + 0.3e-9;
+            let before = fall + set.clock_fall + 0.3e-9;
+            (before, tested(before + set.data + history.settle), fall)
+        }
+        (Some(_), true) => bail!("a move after the clock's fall cannot end {:.1} ns before a capture that follows a short low clock", history.settle * 1e9),
+        (Some(low), false) => {
+            let data_set = high + set.data;
             let threshold = tested(data_set + history.settle).max(data_set + 0.3e-9 + set.clock_fall * shares.clock_fall + low);
-            (threshold, threshold - low - set.clock_fall * shares.clock_fall)
+            (high, threshold, threshold - low - set.clock_fall * shares.clock_fall)
         }
     };
     let capture = clock_threshold - clock_ramp * shares.clock;
     let moved = clock_threshold - x - data_ramp * shares.data;
     let stop = (capture + clock_ramp).max(moved + data_ramp) + SETTLE + 12e3 * load;
-    Timeline { early, first, before, fall, capture, moved, read: stop - 20e-12, stop }
+    Ok(Timeline { early, first, before, fall, capture, moved, read: stop - 20e-12, stop })
 }
 
 /// The axes along which a missed cell bends, from the grid alone: the error of linear interpolation
@@ -461,11 +479,32 @@ enum Phase {
     Done,
 }
 
-/// One state of the other pins, from the function. Each state is searched and the worst one is kept.
+/// One state of the other pins, from the function, and for an asynchronous pin the clock level
+/// while it asserts. Each state is searched and the worst one is kept.
 #[derive(Clone, Debug)]
 pub struct State {
     pub name: String,
     pub levels: crate::function::Levels,
+    /// the clock is high (true) or low while the asynchronous pin asserts; None for a data pin
+    pub assertion_clock: Option<bool>,
+}
+
+/// Clock levels at which the constrained pin asserts before the tested edges: both for an
+/// asynchronous pin, because charge left on undriven nodes of the cell while it is asserted
+/// depends on the clock level, and Liberty cannot say which one a design gives.
+pub fn assertion_clocks(function: &crate::function::Function, constraint: &Constraint) -> Vec<Option<bool>> {
+    match function.asynchronous_pin(&constraint.pin) {
+        Some(_) => vec![Some(true), Some(false)],
+        None => vec![None],
+    }
+}
+
+/// The name of a side state with the clock level of the assertion: "D, asserted with CLK low".
+pub fn assertion_name(side: &str, clock: &str, assertion_clock: Option<bool>) -> String {
+    match assertion_clock {
+        Some(high) => format!("{side}, asserted with {clock} {}", if high { "high" } else { "low" }),
+        None => side.to_string(),
+    }
 }
 
 /// The states of one constraint's bench. A state that also fixes the stored value is refused,
@@ -479,7 +518,9 @@ pub fn states(bench: &Bench, constraint: &Constraint) -> Result<Vec<State>> {
         if side.stored.is_some() {
             bail!("{}: the state {name} fixes the stored value, which this bench sets with its first clock edge", context());
         }
-        states.push(State { name, levels: side.levels });
+        for assertion_clock in assertion_clocks(function, constraint) {
+            states.push(State { name: assertion_name(&name, &function.clock, assertion_clock), levels: side.levels.clone(), assertion_clock });
+        }
     }
     Ok(states)
 }
@@ -508,6 +549,8 @@ pub struct ConstraintTable {
     states: Vec<State>,
     /// the output's level after a pass, in each state
     targets: Vec<bool>,
+    /// states of the written table that this history cannot set up
+    left_out: Vec<String>,
     template: Arc<Template>,
     kit: [Vec<f64>; 2],
     clock_slews: Vec<f64>,
@@ -518,8 +561,9 @@ pub struct ConstraintTable {
     vdd: f64,
     load: f64,
     phase: Phase,
-    growing: GrowingSweep,
-    sweep: Option<Sweep>,
+    /// the offset sweep of each state, whose boundary brackets that state's searches
+    growing: Vec<GrowingSweep>,
+    sweeps: Vec<Option<Sweep>>,
     jobs: Vec<Job>,
     values: BTreeMap<Key, Value>,
     centres: BTreeMap<Key, ConstraintCentre>,
@@ -546,6 +590,7 @@ impl ConstraintTable {
         let short = crate::kit::short_name(&bench.cell.name).to_string();
         let label = format!("{short} {}->{} {}", constraint.related_pin, constraint.pin, kind.label());
         let targets = states.iter().map(|state| target(&bench.function, constraint, &kind, &state.levels).with_context(|| format!("{label}, state {}", state.name))).collect::<Result<Vec<_>>>()?;
+        let count = states.len();
         Ok(ConstraintTable {
             label,
             cell: short,
@@ -557,6 +602,7 @@ impl ConstraintTable {
             setup,
             states,
             targets,
+            left_out: Vec::new(),
             template,
             kit: [clock_slews.clone(), data_slews.clone()],
             clock_slews,
@@ -567,8 +613,8 @@ impl ConstraintTable {
             vdd: bench.vdd(),
             load,
             phase: Phase::Sweep,
-            growing: GrowingSweep::default(),
-            sweep: None,
+            growing: vec![GrowingSweep::default(); count],
+            sweeps: vec![None; count],
             jobs: Vec::new(),
             values: BTreeMap::new(),
             centres: BTreeMap::new(),
@@ -579,11 +625,28 @@ impl ConstraintTable {
         })
     }
 
-    /// The same bench under another history, for the sensitivity of its first slews.
+    /// The same bench under another history, for the sensitivity of its first slews. A short low
+    /// clock leaves no room for an assertion after the clock's fall, so it keeps the states that
+    /// assert while the clock is high.
     pub fn with_history(mut self, history: History) -> Result<ConstraintTable> {
         history.check(&self.kind).with_context(|| self.label.clone())?;
+        if history.clock_low.is_some() {
+            let (kept, dropped): (Vec<_>, Vec<_>) = self.states.drain(..).zip(self.targets.drain(..)).partition(|(state, _)| state.assertion_clock != Some(false));
+            self.left_out = dropped.into_iter().map(|(state, _)| state.name).collect();
+            (self.states, self.targets) = kept.into_iter().unzip();
+            if self.states.is_empty() {
+                bail!("{}: no state can run under {}", self.label, history.describe());
+            }
+            self.growing.truncate(self.states.len());
+            self.sweeps.truncate(self.states.len());
+        }
         self.history = history;
         Ok(self)
+    }
+
+    /// States of the written table that this bench does not search.
+    pub fn left_out(&self) -> &[String] {
+        &self.left_out
     }
 
     pub fn history(&self) -> History {
@@ -673,15 +736,16 @@ impl ConstraintTable {
     }
 
     /// Point parameters of an offset in the constraint's own sense, in one state.
-    pub fn point(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Point {
-        let mut point = self.timed(offset, clock_slew, data_slew);
-        for (pin, high) in &self.states[state].levels {
+    pub fn point(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Result<Point> {
+        let side = self.states.get(state).with_context(|| format!("{}: no state {state}", self.label))?;
+        let mut point = self.timed(side.assertion_clock == Some(false), offset, clock_slew, data_slew).with_context(|| format!("{}, state {}", self.label, side.name))?;
+        for (pin, high) in &side.levels {
             point.params.insert(format!("side_{pin}"), if *high { 1.0 } else { 0.0 });
         }
-        point
+        Ok(point)
     }
 
-    fn timed(&self, offset: f64, clock_slew: f64, data_slew: f64) -> Point {
+    fn timed(&self, after_fall: bool, offset: f64, clock_slew: f64, data_slew: f64) -> Result<Point> {
         let (clock_ramp, clock_fall, data_ramp) = self.ramps(clock_slew, data_slew);
         let thresholds = &self.header.thresholds;
         // share of a ramp before its threshold crossing; a falling ramp crosses its threshold late
@@ -693,7 +757,7 @@ impl ConstraintTable {
         let level = |high: bool| if high { 1.0 } else { 0.0 };
         if self.kind.latch {
             let times = latch_timeline(x, clock_fall, data_ramp, set, fall_share, data_share, self.history, self.load);
-            return Point::new(&[
+            return Ok(Point::new(&[
                 ("offset", offset),
                 ("clk_slew", clock_slew),
                 ("data_slew", data_slew),
@@ -712,11 +776,11 @@ impl ConstraintTable {
                 ("read", times.read),
                 ("tstop", times.stop),
                 ("tstep", TIME_STEP),
-            ]);
+            ]));
         }
         let shares = Shares { clock: thresholds.input_rise / 100.0, clock_fall: fall_share, data: data_share };
-        let times = timeline(x, clock_ramp, data_ramp, set, shares, self.history, self.load);
-        Point::new(&[
+        let times = timeline(x, clock_ramp, data_ramp, set, shares, self.history, after_fall, self.load)?;
+        Ok(Point::new(&[
             ("offset", offset),
             ("clk_slew", clock_slew),
             ("data_slew", data_slew),
@@ -740,11 +804,11 @@ impl ConstraintTable {
             ("read", times.read),
             ("tstop", times.stop),
             ("tstep", TIME_STEP),
-        ])
+        ]))
     }
 
-    pub fn request(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Request {
-        Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point(state, offset, clock_slew, data_slew), optional: ["delay_rise", "delay_fall", "closing_rise", "closing_fall"].map(String::from).to_vec() }
+    pub fn request(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64) -> Result<Request> {
+        Ok(Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point(state, offset, clock_slew, data_slew)?, optional: ["delay_rise", "delay_fall", "closing_rise", "closing_fall"].map(String::from).to_vec() })
     }
 
     /// Capture, delay and output extremes of one outcome in one state.
@@ -766,8 +830,8 @@ impl ConstraintTable {
         Ok(Judged { offset, captured, delay, closing, low: get("q_low")?, high: get("q_high")? })
     }
 
-    fn bracket(&self, clock_slew: f64, data_slew: f64) -> Result<(f64, f64)> {
-        let sweep = self.sweep.as_ref().context("no sweep yet")?;
+    fn bracket(&self, state: usize, clock_slew: f64, data_slew: f64) -> Result<(f64, f64)> {
+        let sweep = self.sweeps.get(state).and_then(Option::as_ref).context("no sweep yet")?;
         let (fail, pass) = sweep.boundary()?;
         let (first_clock, _, first_data) = self.ramps(sweep.clock_slew, sweep.data_slew);
         let (clock_ramp, _, data_ramp) = self.ramps(clock_slew, data_slew);
@@ -825,7 +889,7 @@ impl ConstraintTable {
                     let settings = self.settings(state, clock_slew, data_slew);
                     let search = match &self.known {
                         None => {
-                            let (low, high) = self.bracket(clock_slew, data_slew)?;
+                            let (low, high) = self.bracket(state, clock_slew, data_slew)?;
                             Searching::Both(self.search(state, low, high, clock_slew, data_slew)?)
                         }
                         Some((second, pass_fail)) => {
@@ -1025,8 +1089,8 @@ impl ConstraintTable {
             settled,
             added: self.added.clone(),
             centres,
-            sweep: self.sweep.clone().context("no sweep")?,
-            simulated: self.simulated + self.sweep.as_ref().map_or(0, |sweep| sweep.points.len()),
+            sweep: self.sweeps.first().cloned().flatten().context("no sweep")?,
+            simulated: self.simulated + self.sweeps.iter().flatten().map(|sweep| sweep.points.len()).sum::<usize>(),
             history: Vec::new(),
         })
     }
@@ -1046,7 +1110,15 @@ impl Group for ConstraintTable {
         match self.phase {
             Phase::Sweep => {
                 let (clock_slew, data_slew) = (self.clock_slews[0], self.data_slews[0]);
-                Ok(self.growing.offsets().into_iter().map(|offset| self.request(0, offset, clock_slew, data_slew)).collect())
+                let mut requests = Vec::new();
+                for state in (0..self.states.len()).filter(|state| self.sweeps[*state].is_none()) {
+                    let offsets = self.growing[state].offsets();
+                    self.asked.push((state, offsets.len()));
+                    for offset in offsets {
+                        requests.push(self.request(state, offset, clock_slew, data_slew)?);
+                    }
+                }
+                Ok(requests)
             }
             Phase::Searches => {
                 let mut requests = Vec::new();
@@ -1057,7 +1129,9 @@ impl Group for ConstraintTable {
                     };
                     let job = &self.jobs[index];
                     self.asked.push((index, offsets.len()));
-                    requests.extend(offsets.into_iter().map(|offset| self.request(job.state, offset, job.clock_slew, job.data_slew)));
+                    for offset in offsets {
+                        requests.push(self.request(job.state, offset, job.clock_slew, job.data_slew)?);
+                    }
                 }
                 Ok(requests)
             }
@@ -1068,10 +1142,23 @@ impl Group for ConstraintTable {
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
         match self.phase {
             Phase::Sweep => {
-                let points = self.growing.offsets().into_iter().zip(&outcomes).map(|(offset, outcome)| self.judge(0, offset, outcome)).collect::<Result<Vec<_>>>().context("offset sweep")?;
                 let (clock_slew, data_slew) = (self.clock_slews[0], self.data_slews[0]);
-                let Some(sweep) = self.growing.accept(points, clock_slew, data_slew)? else { return Ok(()) };
-                self.sweep = Some(sweep);
+                let asked: usize = self.asked.iter().map(|(_, count)| count).sum();
+                if outcomes.len() != asked {
+                    bail!("{} outcomes for {asked} sweep points asked", outcomes.len());
+                }
+                let mut rest = outcomes.as_slice();
+                for (state, count) in std::mem::take(&mut self.asked) {
+                    let (mine, after) = rest.split_at(count);
+                    rest = after;
+                    let points = self.growing[state].offsets().into_iter().zip(mine).map(|(offset, outcome)| self.judge(state, offset, outcome)).collect::<Result<Vec<_>>>().with_context(|| format!("offset sweep, state {}", self.states[state].name))?;
+                    if let Some(sweep) = self.growing[state].accept(points, clock_slew, data_slew).with_context(|| format!("state {}", self.states[state].name))? {
+                        self.sweeps[state] = Some(sweep);
+                    }
+                }
+                if self.sweeps.iter().any(Option::is_none) {
+                    return Ok(());
+                }
                 self.phase = Phase::Searches;
                 self.start_wave()
             }
@@ -1218,6 +1305,11 @@ mod tests {
             assert_ne!(kind.levels().start, kind.levels().prior, "{timing_type} {rising}");
         }
         assert_eq!(kind("hold_rising", true).table_name(), "rise_constraint");
+        // a recovery or removal stores with the pin idle and asserts it before the release
+        for timing_type in ["recovery_rising", "removal_rising"] {
+            assert_eq!(kind(timing_type, true).levels(), levels(true, true, false, true), "{timing_type}");
+        }
+        assert!(kind("recovery_rising", true).target() && !kind("removal_rising", true).target());
     }
 
     #[test]
@@ -1232,10 +1324,14 @@ mod tests {
     }
 
     #[test]
-    fn a_history_from_the_operating_point_is_refused_for_a_flop_hold_alone() {
+    fn a_history_from_the_operating_point_is_refused_for_a_flop_hold_recovery_and_removal() {
         let from_operating_point = History { operating_point: true, ..HISTORY };
         assert!(from_operating_point.check(&kind("hold_rising", true)).is_err());
         assert!(from_operating_point.check(&kind("setup_rising", true)).is_ok());
+        for timing_type in ["recovery_rising", "removal_rising"] {
+            let reason = from_operating_point.check(&kind(timing_type, true)).unwrap_err().to_string();
+            assert!(reason.contains("stores D with the pin idle"), "{reason}");
+        }
         assert!(from_operating_point.check(&Kind { timing_type: "hold_falling".into(), rising: true, latch: true }).is_ok());
         let short_low = History { clock_low: Some(0.5e-9), ..HISTORY };
         assert!(short_low.check(&kind("hold_rising", true)).is_ok());
@@ -1276,17 +1372,26 @@ mod tests {
         for set in set_cases(ramp) {
             for history in [HISTORY, History::settled(1e-9), History::settled(4e-9)] {
                 for x in [-6e-9, -0.1e-9, 0.0, 0.05e-9, 6e-9] {
-                    let t = timeline(x, ramp, ramp, set, SHARES, history, 1.5e-15);
-                    assert!(t.early + set.data < t.first && t.first + set.clock_rise < t.before && t.before + set.data < t.fall, "{x}: {t:?}");
-                    let tested = t.capture.min(t.moved);
-                    assert!(t.fall + set.clock_fall + history.settle <= tested + 1e-21, "{x}: {t:?}");
-                    // the offset between the two threshold crossings is exactly x
-                    assert!(((t.capture + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
-                    assert!(t.read > t.capture + ramp && t.read > t.moved + ramp && t.stop > t.read);
+                    let high = timeline(x, ramp, ramp, set, SHARES, history, false, 1.5e-15).unwrap();
+                    let low = timeline(x, ramp, ramp, set, SHARES, history, true, 1.5e-15).unwrap();
+                    // the move to the prior level comes while the clock is high, or after its fall
+                    assert!(high.first + set.clock_rise < high.before && high.before + set.data < high.fall, "{x}: {high:?}");
+                    assert!(low.first + set.clock_rise < low.fall && low.fall + set.clock_fall < low.before, "{x}: {low:?}");
+                    assert_eq!((low.early, low.first, low.fall), (high.early, high.first, high.fall));
+                    for t in [high, low] {
+                        assert!(t.early + set.data < t.first, "{x}: {t:?}");
+                        let tested = t.capture.min(t.moved);
+                        for end in [t.early + set.data, t.first + set.clock_rise, t.before + set.data, t.fall + set.clock_fall] {
+                            assert!(end + history.settle <= tested + 1e-21, "{x}: {t:?}");
+                        }
+                        // the offset between the two threshold crossings is exactly x
+                        assert!(((t.capture + 0.5 * ramp) - (t.moved + 0.5 * ramp) - x).abs() < 1e-21, "{x}: {t:?}");
+                        assert!(t.read > t.capture + ramp && t.read > t.moved + ramp && t.stop > t.read);
+                    }
                 }
             }
         }
-        let [slow, fast] = set_cases(ramp).map(|set| timeline(0.0, ramp, ramp, set, SHARES, HISTORY, 1.5e-15).stop);
+        let [slow, fast] = set_cases(ramp).map(|set| timeline(0.0, ramp, ramp, set, SHARES, HISTORY, false, 1.5e-15).unwrap().stop);
         assert!(fast < slow - 7e-9, "{fast:e} against {slow:e}");
     }
 
@@ -1296,12 +1401,14 @@ mod tests {
         for low in [220.9e-12, 0.5e-9] {
             for x in [-0.3e-9, 0.0, 0.1e-9, 0.4e-9] {
                 let history = History { clock_low: Some(low), ..HISTORY };
-                let t = timeline(x, 16.7e-12, 16.7e-12, set, SHARES, history, 1.5e-15);
+                let t = timeline(x, 16.7e-12, 16.7e-12, set, SHARES, history, false, 1.5e-15).unwrap();
                 let width = (t.capture + 0.5 * 16.7e-12) - (t.fall + 0.5 * set.clock_fall);
                 assert!((width - low).abs() < 1e-21, "{low:e} {x:e}: {width:e}");
                 // the data pin still settles for the whole time before both tested edges
                 assert!(t.before + set.data + history.settle <= t.capture.min(t.moved) + 1e-21, "{t:?}");
                 assert!(t.before + set.data < t.fall, "{t:?}");
+                // a move after the clock's fall would end less than 2 ns before the capture
+                assert!(timeline(x, 16.7e-12, 16.7e-12, set, SHARES, history, true, 1.5e-15).is_err());
             }
         }
     }
@@ -1522,7 +1629,7 @@ mod tests {
             let bench = bench(cell);
             let index = vec![0.01e-9, 1.5e-9];
             let of = |timing_type: &str| table_of(&bench, timing_type, true, index.clone());
-            assert_eq!((of("recovery_rising").targets, of("removal_rising").targets), (vec![recovery], vec![removal]), "{cell}");
+            assert_eq!((of("recovery_rising").targets, of("removal_rising").targets), (vec![recovery; 2], vec![removal; 2]), "{cell}");
             assert_eq!(of("removal_rising").criterion(0), Criterion::Disturbance { band: search::BAND, vdd: 1.8, rail: if removal { 1.8 } else { 0.0 } });
             // the data pin's own tables keep the levels of its edges, the asynchronous pin held idle
             assert_eq!((of("setup_rising").targets, of("hold_rising").targets), (vec![true], vec![false]), "{cell}");
@@ -1530,60 +1637,77 @@ mod tests {
     }
 
     #[test]
-    fn recovery_and_removal_benches_keep_the_stated_history() {
+    fn recovery_and_removal_assert_the_pin_with_the_clock_high_and_low_under_the_stated_history() {
         for cell in ["dfrtp_1", "dfsbp_1"] {
             let bench = bench(cell);
             let pin = &bench.function.asynchronous[0];
             let thresholds = bench.header.thresholds.clone();
+            let side = if pin.forces { "!D" } else { "D" };
             for timing_type in ["recovery_rising", "removal_rising"] {
                 let table = table_of(&bench, timing_type, true, vec![0.01e-9, 0.5e-9, 1.5e-9]);
                 let recovery = timing_type == "recovery_rising";
-                for (clock_slew, data_slew) in [(0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9)] {
-                    for offset in [-900e-12, -250e-12, 0.0, 40e-12, 600e-12] {
-                        let point = table.point(0, offset, clock_slew, data_slew);
-                        let get = |name: &str| point.get(name);
-                        let label = format!("{cell} {timing_type} {clock_slew:e} {data_slew:e} {offset:e}");
-                        // D holds the level opposite to the value that the pin forces
-                        assert_eq!(get("side_D"), if pin.forces { 0.0 } else { 1.0 }, "{label}");
-                        // the pin starts idle and asserts by an edge; for removal the first clock edge
-                        // stores D before that, and the pin asserts while the clock is high
-                        if recovery {
-                            assert_eq!([get("start"), get("stored"), get("prior"), get("final")], [1.0, 0.0, 0.0, 1.0], "{label}");
-                            assert!(get("early") + get("set_data") < get("first"), "{label}");
-                        } else {
+                let names: Vec<&str> = (0..table.state_count()).map(|state| table.state_name(state)).collect();
+                assert_eq!(names, [format!("{side}, asserted with CLK high"), format!("{side}, asserted with CLK low")], "{cell} {timing_type}");
+                for (state, clock_high) in [(0, true), (1, false)] {
+                    for (clock_slew, data_slew) in [(0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9)] {
+                        for offset in [-900e-12, -250e-12, 0.0, 40e-12, 600e-12] {
+                            let point = table.point(state, offset, clock_slew, data_slew).unwrap();
+                            let get = |name: &str| point.get(name);
+                            let label = format!("{cell} {timing_type} {} {clock_slew:e} {data_slew:e} {offset:e}", names[state]);
+                            // D holds the level opposite to the value that the pin forces
+                            assert_eq!(get("side_D"), if pin.forces { 0.0 } else { 1.0 }, "{label}");
+                            // the first clock edge stores D with the pin idle, and the pin asserts by an edge after it
                             assert_eq!([get("start"), get("stored"), get("prior"), get("final")], [1.0, 1.0, 0.0, 1.0], "{label}");
-                            assert!(get("first") + get("set_rise") < get("before") && get("before") + get("set_data") < get("fall"), "{label}");
+                            let (rise_end, fall_end, assert_end) = (get("first") + get("set_rise"), get("fall") + get("set_fall"), get("before") + get("set_data"));
+                            assert!(rise_end < get("before"), "{label}");
+                            if clock_high {
+                                assert!(assert_end < get("fall"), "{label}");
+                            } else {
+                                assert!(fall_end < get("before"), "{label}");
+                            }
+                            // every state-setting edge, the assertion included, ends 2 ns before the tested edges
+                            let tested = get("capture").min(get("move"));
+                            for end in [get("early") + get("set_data"), rise_end, assert_end, fall_end] {
+                                assert!(end + 2e-9 <= tested + 1e-21, "{label}: {end:e} against {tested:e}");
+                            }
+                            assert!(get("capture") - fall_end >= 2e-9 - 1e-21, "{label}");
+                            // Liberty's signs: recovery positive when the release leads the clock, removal when it trails
+                            let clock = get("capture") + get("clk_ramp") * thresholds.input_rise / 100.0;
+                            let release = get("move") + get("data_ramp") * thresholds.input_rise / 100.0;
+                            let lead = clock - release;
+                            assert!(((if recovery { lead } else { -lead }) - offset).abs() < 1e-18, "{label}: {lead:e}");
+                            // Q is watched from before the release and the clock edge
+                            assert!(get("watch") <= get("move") && get("watch") <= get("capture"), "{label}");
                         }
-                        // every state-setting edge ends 2 ns before the tested edges
-                        let tested = get("capture").min(get("move"));
-                        for end in [get("early") + get("set_data"), get("first") + get("set_rise"), get("before") + get("set_data"), get("fall") + get("set_fall")] {
-                            assert!(end + 2e-9 <= tested + 1e-21, "{label}: {end:e} against {tested:e}");
-                        }
-                        assert!(get("capture") - (get("fall") + get("set_fall")) >= 2e-9 - 1e-21, "{label}");
-                        // Liberty's signs: recovery positive when the release leads the clock, removal when it trails
-                        let clock = get("capture") + get("clk_ramp") * thresholds.input_rise / 100.0;
-                        let release = get("move") + get("data_ramp") * thresholds.input_rise / 100.0;
-                        let lead = clock - release;
-                        assert!(((if recovery { lead } else { -lead }) - offset).abs() < 1e-18, "{label}: {lead:e}");
-                        // Q is watched from before the release and the clock edge
-                        assert!(get("watch") <= get("move") && get("watch") <= get("capture"), "{label}");
                     }
                 }
             }
         }
     }
 
-    /// A release whose pass-fail boundary is `b` = 40 ps + 0.05 x clock slew + 0.1 x data slew. From
-    /// b - 20 ps on Q takes the level of a pass; until b a recovery's clock-to-Q is `pushed` against
-    /// 300 ps settled, and a removal's Q strays `strayed` from its rail. A point whose side levels are
-    /// not `side`, or whose Q is watched from after the release, has no results.
+    /// 40 ps + 0.05 x clock slew + 0.1 x data slew, with the clock high or low at the assertion.
+    fn plain(_: bool, clock_slew: f64, data_slew: f64) -> f64 {
+        40e-12 + 0.05 * clock_slew + 0.1 * data_slew
+    }
+
+    /// A release whose pass-fail boundary is `b` = plain(). From b - 20 ps on Q takes the level of a
+    /// pass; until b a recovery's clock-to-Q is `pushed` against 300 ps settled, and a removal's Q
+    /// strays `strayed` from its rail. A point whose side levels are not `side`, or whose Q is watched
+    /// from after the release, has no results.
     fn fake_release(high: bool, pushed: f64, strayed: f64, side: &'static [(&'static str, f64)]) -> crate::engine::fake::Fake {
+        fake_asserted(high, pushed, strayed, side, plain)
+    }
+
+    /// As fake_release, with the boundary `b` of the clock level at the assertion, read from the
+    /// point: the pin asserts after the clock's fall or before it.
+    fn fake_asserted(high: bool, pushed: f64, strayed: f64, side: &'static [(&'static str, f64)], boundary: fn(bool, f64, f64) -> f64) -> crate::engine::fake::Fake {
         crate::engine::fake::Fake::new(move |name, point| {
             let sides = point.params.iter().filter(|(key, _)| key.starts_with("side_")).map(|(key, value)| (key.trim_start_matches("side_"), *value)).collect::<Vec<_>>();
             if sides != side || point.get("watch") > point.get("move") {
                 return None;
             }
-            let boundary = 40e-12 + 0.05 * point.get("clk_slew") + 0.1 * point.get("data_slew");
+            let clock_low = point.get("before") > point.get("fall");
+            let boundary = boundary(clock_low, point.get("clk_slew"), point.get("data_slew"));
             let offset = point.get("offset");
             let captured = offset >= boundary - 20e-12;
             let rail = |up: bool| if up { 1.8 } else { 0.0 };
@@ -1612,12 +1736,53 @@ mod tests {
 
     /// Every grid point of a table against the fake's boundary less `early`.
     fn holds(tables: &ConstraintTables, early: f64) {
+        holds_worst(tables, early, |clock, data| plain(false, clock, data));
+    }
+
+    /// Every grid point of a table against `boundary` less `early`; pass-fail is on the kit's grid.
+    fn holds_worst(tables: &ConstraintTables, early: f64, boundary: impl Fn(f64, f64) -> f64) {
         for (i, clock) in tables.second.index_1.iter().enumerate() {
             for (j, data) in tables.second.index_2.iter().enumerate() {
-                let boundary = 40e-12 + 0.05 * clock + 0.1 * data;
-                let (second, pass_fail) = (tables.second.values[i][j], tables.pass_fail.values[i][j]);
-                assert!(second >= boundary - early && second - (boundary - early) < search::RESOLUTION, "{clock:e} {data:e}: {second:e}");
-                assert!(pass_fail >= boundary - 20e-12 && pass_fail - (boundary - 20e-12) < search::RESOLUTION, "{clock:e} {data:e}: {pass_fail:e}");
+                let second = tables.second.values[i][j];
+                let expected = boundary(*clock, *data) - early;
+                assert!(second >= expected && second - expected < search::RESOLUTION, "{clock:e} {data:e}: {second:e} against {expected:e}");
+            }
+        }
+        for (i, clock) in tables.pass_fail.index_1.iter().enumerate() {
+            for (j, data) in tables.pass_fail.index_2.iter().enumerate() {
+                let pass_fail = tables.pass_fail.values[i][j];
+                let expected = boundary(*clock, *data) - 20e-12;
+                assert!(pass_fail >= expected && pass_fail - expected < search::RESOLUTION, "{clock:e} {data:e}: {pass_fail:e} against {expected:e}");
+            }
+        }
+    }
+
+    /// Removal boundaries that cross along the clock slew: asserted with the clock low, 70 ps at no
+    /// clock slew falling by 30 ps to 1.5 ns; with it high, 40 ps rising by 30 ps.
+    fn low_worse_first(clock_low: bool, clock_slew: f64, data_slew: f64) -> f64 {
+        let share = clock_slew / 1.5e-9;
+        0.1 * data_slew + if clock_low { 70e-12 - 30e-12 * share } else { 40e-12 + 30e-12 * share }
+    }
+
+    fn high_worse_first(clock_low: bool, clock_slew: f64, data_slew: f64) -> f64 {
+        low_worse_first(!clock_low, clock_slew, data_slew)
+    }
+
+    /// The low assertion 400 ps later than the high one, more than four widenings reach from a
+    /// bracket of the other state.
+    fn far_apart(clock_low: bool, clock_slew: f64, data_slew: f64) -> f64 {
+        plain(false, clock_slew, data_slew) + if clock_low { 400e-12 } else { 0.0 }
+    }
+
+    #[test]
+    fn a_removal_writes_the_worse_assertion_level_point_by_point_in_either_order() {
+        for (cell, high, side) in [("dfrtp_1", false, &[("D", 1.0)]), ("dfsbp_1", true, &[("D", 0.0)])] {
+            for boundary in [low_worse_first, high_worse_first, far_apart] {
+                let tables = run_release(cell, "removal_rising", fake_asserted(high, 0.0, 0.181, side, boundary)).unwrap();
+                let worst = |clock: f64, data: f64| boundary(true, clock, data).max(boundary(false, clock, data));
+                holds_worst(&tables, 0.0, worst);
+                // each state brackets its searches with an offset sweep of its own
+                assert!(tables.simulated > 2 * 41, "{cell}: {}", tables.simulated);
             }
         }
     }
@@ -1653,19 +1818,20 @@ mod tests {
         // a recovery with D at the forced value cannot fail, and a D edge with the pin asserted cannot pass
         let reset = bench("dfrtp_1");
         let levels = |timing_type: &str| states(&reset, reset.cell.constraints.iter().find(|c| c.timing_type == timing_type).unwrap()).unwrap().into_iter().map(|state| state.levels.into_iter().collect::<Vec<_>>()).collect::<Vec<_>>();
-        assert_eq!(levels("recovery_rising"), vec![vec![("D".to_string(), true)]]);
+        assert_eq!(levels("recovery_rising"), vec![vec![("D".to_string(), true)]; 2]);
         assert_eq!(levels("setup_rising"), vec![vec![("RESET_B".to_string(), true)]]);
         // the fake answers only points of the allowed state, so a point of another one fails the table
         assert!(run_release("dfrtp_1", "recovery_rising", fake_release(true, 329.9e-12, 0.0, &[("D", 1.0)])).is_ok());
         assert!(run_release("dfrtp_1", "recovery_rising", fake_release(true, 329.9e-12, 0.0, &[("D", 0.0)])).is_err());
         let setup = table_of(&reset, "setup_rising", false, vec![0.01e-9, 1.5e-9]);
         assert_eq!(setup.state_count(), 1);
-        assert_eq!(setup.point(0, 0.0, 0.01e-9, 0.01e-9).get("side_RESET_B"), 1.0);
+        assert_eq!(setup.point(0, 0.0, 0.01e-9, 0.01e-9).unwrap().get("side_RESET_B"), 1.0);
         assert!(setup.setup.values["side_sources"].contains("Vside_RESET_B RESET_B 0 {side_RESET_B*vdd}"));
         // dfxtp_2 has no side pin, so its deck and points are those of a bench without one
         let plain = table_of(&bench("dfxtp_2"), "setup_rising", true, vec![0.01e-9, 1.5e-9]);
         assert_eq!(plain.setup.values["side_sources"], "");
-        assert!(!plain.point(0, 0.0, 0.01e-9, 0.01e-9).params.keys().any(|name| name.starts_with("side_")));
+        assert!(!plain.point(0, 0.0, 0.01e-9, 0.01e-9).unwrap().params.keys().any(|name| name.starts_with("side_")));
+        assert!(setup.point(1, 0.0, 0.01e-9, 0.01e-9).is_err());
     }
 
     #[test]

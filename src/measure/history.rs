@@ -32,11 +32,17 @@ pub struct HistoryValue {
     /// the worst over states under both criteria
     pub pass_fail: Option<f64>,
     pub second: Option<f64>,
+    /// the states searched
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub states: Vec<String>,
+    /// why some states of the written table were not searched under this history
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub left_out: Option<String>,
 }
 
 impl HistoryValue {
     fn of(history: History) -> HistoryValue {
-        HistoryValue { condition: history.describe(), settle: history.settle, clock_low: history.clock_low, operating_point: history.operating_point, refused: None, failed: None, pass_fail: None, second: None }
+        HistoryValue { condition: history.describe(), settle: history.settle, clock_low: history.clock_low, operating_point: history.operating_point, refused: None, failed: None, pass_fail: None, second: None, states: Vec::new(), left_out: None }
     }
 }
 
@@ -131,6 +137,10 @@ impl Histories {
                         if bench.first_slews() != (clock_slew, data_slew) {
                             bail!("{}: the history bench starts at other slews than the written table", bench.label);
                         }
+                        entry.states = (0..bench.state_count()).map(|state| bench.state_name(state).to_string()).collect();
+                        if !bench.left_out().is_empty() {
+                            entry.left_out = Some(format!("{} not searched, because an assertion after the clock's fall cannot end {:.0} ns before a capture that follows a short low clock", bench.left_out().join("; "), history.settle * 1e9));
+                        }
                         for state in 0..bench.state_count() {
                             let mut settings = bench.settings(state, clock_slew, data_slew);
                             settings.resolution = search::RESOLUTION;
@@ -157,7 +167,7 @@ impl Histories {
             if let Some(reason) = &probe.failed {
                 let value = &mut self.values[probe.table][probe.value];
                 if value.failed.is_none() {
-                    value.failed = Some(format!("state {}: {reason}", probe.state));
+                    value.failed = Some(format!("state {}: {reason}", probe.bench.state_name(probe.state)));
                 }
                 continue;
             }
@@ -201,7 +211,9 @@ impl Group for Histories {
             let offsets = probe.search.rounds().propose().with_context(|| format!("{} under {}", probe.bench.label, probe.bench.history().describe()))?;
             self.counts.push(offsets.len());
             let (clock_slew, data_slew) = probe.bench.first_slews();
-            requests.extend(offsets.into_iter().map(|offset| probe.bench.request(probe.state, offset, clock_slew, data_slew)));
+            for offset in offsets {
+                requests.push(probe.bench.request(probe.state, offset, clock_slew, data_slew)?);
+            }
         }
         Ok(requests)
     }
@@ -241,6 +253,9 @@ pub fn settled_pair(table: &ConstraintTables) -> Result<(f64, f64)> {
         .iter()
         .find(|value| value.settle == SETTLED_TIME && value.clock_low.is_none() && !value.operating_point)
         .with_context(|| format!("{label}: no value with the state-setting edges {} ns before", SETTLED_TIME * 1e9))?;
+    if let Some(reason) = &later.left_out {
+        bail!("{label}: the search with the state-setting edges {} ns before covered some states alone: {reason}", SETTLED_TIME * 1e9);
+    }
     let second = later.second.with_context(|| format!("{label}: the search with the state-setting edges {} ns before gave no value{}", SETTLED_TIME * 1e9, later.failed.as_ref().map_or(String::new(), |reason| format!(" ({reason})"))))?;
     let written = *table.second.values.first().and_then(|row| row.first()).with_context(|| format!("{label}: an empty table"))?;
     Ok((second, written))
@@ -361,12 +376,12 @@ mod tests {
 
     /// dfrtp_1's release: Q captures D's 1 after a recovery from 20 ps on, 40 ps late until 40 ps, and
     /// keeps 0 after a removal from 20 ps on, straying 0.3 V until 40 ps; both 5 ps later with the
-    /// clock low for less than 1 ns.
-    fn fake_release() -> crate::engine::fake::Fake {
-        crate::engine::fake::Fake::new(|name, point| {
-            let later = if point.get("capture") - point.get("fall") < 1e-9 { 5e-12 } else { 0.0 };
-            let offset = point.get("offset") - later;
-            let recovery = point.get("stored") == 0.0;
+    /// clock low for less than 1 ns, and 8 ps later where the pin asserts after the clock's fall.
+    fn fake_release(recovery: bool) -> crate::engine::fake::Fake {
+        crate::engine::fake::Fake::new(move |name, point| {
+            let short = if point.get("capture") - point.get("fall") < 1e-9 { 5e-12 } else { 0.0 };
+            let after_fall = if point.get("before") > point.get("fall") { 8e-12 } else { 0.0 };
+            let offset = point.get("offset") - short - after_fall;
             let captured = offset >= 20e-12;
             let high = captured == recovery;
             Some(match name {
@@ -380,8 +395,7 @@ mod tests {
         })
     }
 
-    #[test]
-    fn recovery_and_removal_are_searched_under_each_history_that_applies() {
+    fn reset_bench() -> crate::measure::Bench {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
         let corner = crate::corner::find(&root, "tt_025C_1v80").unwrap();
@@ -389,44 +403,88 @@ mod tests {
         let cell = "sky130_fd_sc_hd__dfrtp_1";
         let netlist = crate::netlist::Netlist::locate(&root, &kit, crate::netlist::Kind::Extracted, cell).unwrap();
         let description = crate::cell::Cell::load(&root, cell).unwrap();
-        let bench = crate::measure::Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap();
+        crate::measure::Bench::new(corner, header, crate::device_models::lean(&kit, "tt").unwrap(), netlist, std::env::temp_dir(), description).unwrap()
+    }
+
+    /// The written table of a RESET_B check, 20 ps under pass-fail and 40 ps under its criterion,
+    /// and its bench under each history.
+    fn release(bench: &crate::measure::Bench, timing_type: &str, list: &[History]) -> (ConstraintTables, Vec<(History, Result<ConstraintTable>)>) {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let template = Arc::new(crate::deck::Template::load(&root, "constraint").unwrap());
         let index = vec![1e-11, 1.5e-9];
-        let list = histories(false, Some(220.9e-12)).unwrap();
-        let mut tables = Vec::new();
-        let mut benches = Vec::new();
-        for (timing_type, criterion) in [("recovery_rising", "pushout"), ("removal_rising", "disturbance")] {
-            let constraint = bench.cell.constraints.iter().find(|constraint| constraint.timing_type == timing_type).unwrap().clone();
-            let setup = ConstraintTable::setup(&bench, &constraint, 1.45e-15, "reltol=1e-4").unwrap();
-            benches.push(list.iter().map(|history| (*history, ConstraintTable::measured(&bench, template.clone(), setup.clone(), &constraint, true, index.clone(), index.clone(), 1.45e-15).unwrap().with_history(*history))).collect());
-            let mut table = written(vec![]);
-            table.pin = "RESET_B".into();
-            table.timing_type = timing_type.into();
-            table.criterion = criterion.into();
-            table.pass_fail.values = vec![vec![20e-12; 2]; 2];
-            table.second.values = vec![vec![40e-12; 2]; 2];
-            if criterion == "disturbance" {
-                table.settled = None;
-            }
-            tables.push(table);
+        let constraint = bench.cell.constraints.iter().find(|constraint| constraint.timing_type == timing_type).unwrap().clone();
+        let setup = ConstraintTable::setup(bench, &constraint, 1.45e-15, "reltol=1e-4").unwrap();
+        let benches = list.iter().map(|history| (*history, ConstraintTable::measured(bench, template.clone(), setup.clone(), &constraint, true, index.clone(), index.clone(), 1.45e-15).unwrap().with_history(*history))).collect();
+        let mut table = written(vec![]);
+        table.pin = "RESET_B".into();
+        table.timing_type = timing_type.into();
+        table.criterion = constraint.criterion.clone();
+        table.pass_fail.values = vec![vec![20e-12; 2]; 2];
+        table.second.values = vec![vec![40e-12; 2]; 2];
+        if constraint.criterion == "disturbance" {
+            table.settled = None;
         }
-        let mut group = Histories::new(cell, &tables, benches).unwrap();
-        let scratch = std::env::temp_dir().join(format!("imsettle-history-release-{}", std::process::id()));
-        crate::engine::Engine::new(fake_release(), 2, scratch, None).run(&mut [&mut group]).unwrap();
-        for (values, recovery) in group.finish().unwrap().into_iter().zip([true, false]) {
+        (table, benches)
+    }
+
+    #[test]
+    fn recovery_and_removal_are_searched_under_each_history_that_applies() {
+        let bench = reset_bench();
+        let list = histories(false, Some(220.9e-12)).unwrap();
+        for (timing_type, recovery) in [("recovery_rising", true), ("removal_rising", false)] {
+            let (table, benches) = release(&bench, timing_type, &list);
+            let mut group = Histories::new(&bench.cell.name, &[table], vec![benches]).unwrap();
+            let scratch = std::env::temp_dir().join(format!("imsettle-history-release-{}-{timing_type}", std::process::id()));
+            crate::engine::Engine::new(fake_release(recovery), 2, scratch, None).run(&mut [&mut group]).unwrap();
+            let values = group.finish().unwrap().pop().unwrap();
             assert_eq!(values.len(), 5);
             for value in &values {
-                // a removal's first clock edge stores D, so its asserted level cannot come from the operating point
-                if value.operating_point && !recovery {
-                    assert!(value.second.is_none() && value.refused.as_ref().is_some_and(|reason| reason.contains("operating point")), "{value:?}");
+                // the first clock edge stores D with the pin idle, so the asserted level cannot come from the operating point
+                if value.operating_point {
+                    assert!(value.second.is_none() && value.states.is_empty() && value.refused.as_ref().is_some_and(|reason| reason.contains("stores D with the pin idle")), "{value:?}");
                     continue;
                 }
-                let expected = if value.clock_low.is_some() { 45e-12 } else { 40e-12 };
+                // a short low clock searches the assertion with the clock high alone, and says so
+                let (expected, states) = match value.clock_low {
+                    Some(_) => (45e-12, vec!["D, asserted with CLK high"]),
+                    None => (48e-12, vec!["D, asserted with CLK high", "D, asserted with CLK low"]),
+                };
+                assert_eq!(value.states, states, "{value:?}");
+                assert_eq!(value.left_out.as_ref().is_some_and(|reason| reason.contains("D, asserted with CLK low not searched")), value.clock_low.is_some(), "{value:?}");
                 let second = value.second.unwrap_or_else(|| panic!("{value:?}"));
                 assert!(second >= expected && second - expected < search::RESOLUTION, "{recovery} {value:?}");
                 // a removal's short-low search needs no reference, so it takes both criteria
                 assert_eq!(value.pass_fail.is_none(), recovery && value.clock_low.is_some(), "{recovery} {value:?}");
             }
         }
+    }
+
+    #[test]
+    fn a_refused_history_is_never_simulated() {
+        let bench = reset_bench();
+        let from_operating_point = History { operating_point: true, ..HISTORY };
+        let (mut tables, mut benches) = (Vec::new(), Vec::new());
+        for timing_type in ["recovery_rising", "removal_rising"] {
+            let (table, mine) = release(&bench, timing_type, &[from_operating_point]);
+            tables.push(table);
+            benches.push(mine);
+        }
+        let mut group = Histories::new(&bench.cell.name, &tables, benches).unwrap();
+        let scratch = std::env::temp_dir().join(format!("imsettle-history-refused-{}", std::process::id()));
+        let mut engine = crate::engine::Engine::new(crate::engine::fake::Fake::new(|_, _| None), 1, scratch, None);
+        engine.run(&mut [&mut group]).unwrap();
+        assert_eq!(engine.stats.transients, 0);
+        assert!(engine.simulator.decks.lock().unwrap().is_empty());
+        for value in group.finish().unwrap().into_iter().flatten() {
+            assert!(value.second.is_none() && value.pass_fail.is_none() && value.refused.is_some(), "{value:?}");
+        }
+    }
+
+    #[test]
+    fn the_later_history_must_cover_every_state() {
+        let mut later = value(SETTLED_TIME, Some(40.2e-12));
+        later.left_out = Some("D, asserted with CLK low not searched".into());
+        let error = settled_pair(&written(vec![later])).unwrap_err().to_string();
+        assert!(error.contains("covered some states alone"), "{error}");
     }
 }

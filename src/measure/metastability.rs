@@ -206,7 +206,7 @@ impl Group for Metastability {
             Phase::Done => return Ok(vec![]),
         };
         self.asked = offsets.clone();
-        Ok(offsets.into_iter().map(|offset| bench.request(0, offset, clock_slew, data_slew)).collect())
+        offsets.into_iter().map(|offset| bench.request(0, offset, clock_slew, data_slew)).collect()
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
