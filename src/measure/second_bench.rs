@@ -37,16 +37,20 @@ const AVERAGE: f64 = 50e-12;
 /// first bracket and this much more; only an offset beyond that, such as a settled reference, moves it.
 const LEAD: f64 = 0.2e-9;
 
-/// One legal level of every pin beside the clock and the constrained one.
+/// One legal level of every pin beside the clock and the constrained one, and for an asynchronous
+/// pin the clock level while it asserts.
 #[derive(Clone, Debug, PartialEq)]
 pub struct SideState {
     pub name: String,
     pub levels: Vec<(String, bool)>,
+    /// the clock is high (true) or low while the asynchronous pin asserts; None for a data pin
+    pub assertion_clock: Option<bool>,
 }
 
 /// The side states of one constraint, from the cell's function: every level of the other inputs
-/// that lets the constrained pin decide the capture. A state that also fixes the stored value is
-/// refused, because the bench sets it with its own clock pulse.
+/// that lets the constrained pin decide the capture, and for an asynchronous pin each with the
+/// clock high and low while it asserts. A state that also fixes the stored value is refused,
+/// because the bench sets it with its own clock pulse.
 pub fn side_states(bench: &Bench, constraint: &Constraint) -> Result<Vec<SideState>> {
     let function = &bench.function;
     let context = || format!("{} {} of {}", bench.cell.name, constraint.timing_type, constraint.pin);
@@ -56,7 +60,9 @@ pub fn side_states(bench: &Bench, constraint: &Constraint) -> Result<Vec<SideSta
         if side.stored.is_some() {
             bail!("{}: the state {name} fixes the stored value, which the second bench sets with its clock pulse", context());
         }
-        states.push(SideState { name, levels: side.levels.into_iter().collect() });
+        for assertion_clock in super::constraint::assertion_clocks(function, constraint) {
+            states.push(SideState { name: super::constraint::assertion_name(&name, &function.clock, assertion_clock), levels: side.levels.clone().into_iter().collect(), assertion_clock });
+        }
     }
     Ok(states)
 }
@@ -180,10 +186,18 @@ impl SecondBench {
         })
     }
 
-    /// The bench with a flop's clock low for `low` before the tested edge.
+    /// The bench with a flop's clock low for `low` before the tested edge. An assertion after the
+    /// clock's fall cannot end the settling time before the tested edge, so only the states that
+    /// assert while the clock is high are kept.
     pub fn with_clock_low(mut self, low: f64) -> Result<SecondBench> {
         if self.latch || !(low > 0.0) {
             bail!("{}: a clock low of {low:e} s applies to a flop alone", self.label);
+        }
+        let all = std::mem::take(&mut self.states).into_iter().zip(std::mem::take(&mut self.setups)).zip(std::mem::take(&mut self.outputs));
+        for ((state, setup), output) in all.filter(|((state, _), _)| state.assertion_clock != Some(false)) {
+            self.states.push(state);
+            self.setups.push(setup);
+            self.outputs.push(output);
         }
         self.clock_low = Some(low);
         Ok(self)
@@ -197,10 +211,12 @@ impl SecondBench {
         (!prior, prior, next, last)
     }
 
-    /// Edge times of an offset, in the constraint's own sense, at one check point. The tested clock
-    /// edge is placed once for the point, far enough out that a data edge leading it by `lead` still
-    /// starts the settling time after the state-setting edges; a data edge that leads by more moves it.
-    pub fn events(&self, offset: f64, clock_slew: f64, data_slew: f64, lead: f64) -> Result<Events> {
+    /// Edge times of an offset, in the constraint's own sense, at one check point and in one state.
+    /// The tested clock edge is placed once for the point, far enough out that a data edge leading it
+    /// by `lead` still starts the settling time after the state-setting edges; a data edge that leads
+    /// by more moves it.
+    pub fn events(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64, lead: f64) -> Result<Events> {
+        let assertion_clock = self.states.get(state).with_context(|| format!("{}: no state {state}", self.label))?.assertion_clock;
         let thresholds = &self.header.thresholds;
         let (clock_ramp, clock_share) = if self.latch {
             (self.header.ramp(clock_slew, false), 1.0 - thresholds.input_fall / 100.0)
@@ -216,25 +232,33 @@ impl SecondBench {
 
         // STATE
         // A short-low clock keeps the pulse high until `low` before the tested edge, so a hold's data
-        // move then comes while the clock is high.
+        // move then comes while the clock is high. The pulse of a recovery or removal stores D with
+        // the pin idle, and the pin asserts during the pulse or after it.
         let x = if self.setup_check { offset } else { -offset };
         let lead = lead.max(x).max(0.0);
         let tested = |settled: f64| settled + SETTLE + (clock_ramp * clock_share).max(lead + data_ramp * data_share);
         let start = 0.1e-9;
-        let (pulse_on, pulse_off, data_set, clock_crossing) = match (self.latch, self.setup_check, self.clock_low) {
+        let data_first = self.setup_check && assertion_clock.is_none();
+        let (pulse_on, pulse_off, data_set, clock_crossing) = match (self.latch, self.clock_low, assertion_clock) {
             (true, _, _) => (0.0, 0.0, start, tested(start + set_data)),
-            (false, true, None) => {
+            (false, None, Some(true)) => {
+                let data_set = start + set_rise + 0.4e-9;
+                let pulse_off = data_set + set_data + 0.3e-9;
+                (start, pulse_off, data_set, tested(pulse_off + set_fall))
+            }
+            (false, None, _) if data_first => {
                 let pulse_on = start + set_data + 0.4e-9;
                 let pulse_off = pulse_on + set_rise + 0.6e-9;
                 (pulse_on, pulse_off, start, tested(pulse_off + set_fall))
             }
-            (false, false, None) => {
+            (false, None, _) => {
                 let pulse_off = start + set_rise + 0.6e-9;
                 let data_set = pulse_off + set_fall + 0.4e-9;
                 (start, pulse_off, data_set, tested(data_set + set_data))
             }
-            (false, setup_check, Some(low)) => {
-                let (pulse_on, data_set) = if setup_check { (start + set_data + 0.4e-9, start) } else { (start, start + set_rise + 0.4e-9) };
+            (false, Some(_), Some(false)) => bail!("{}: an assertion after the clock's fall cannot end {:.0} ns before the tested edge of a short low clock", self.label, SETTLE * 1e9),
+            (false, Some(low), _) => {
+                let (pulse_on, data_set) = if data_first { (start + set_data + 0.4e-9, start) } else { (start, start + set_rise + 0.4e-9) };
                 let high_until = (pulse_on + set_rise + 0.6e-9).max(data_set + set_data + 0.3e-9);
                 let crossing = tested(data_set + set_data).max(high_until + set_fall * fall_share + low);
                 (pulse_on, crossing - low - set_fall * fall_share, data_set, crossing)
@@ -253,7 +277,7 @@ impl SecondBench {
     }
 
     pub fn point(&self, offset: f64, clock_slew: f64, data_slew: f64, lead: f64, state: usize) -> Result<Point> {
-        let events = self.events(offset, clock_slew, data_slew, lead)?;
+        let events = self.events(state, offset, clock_slew, data_slew, lead)?;
         let (dc_level, prior, next, last) = self.levels();
         let level = |high: bool| if high { 1.0 } else { 0.0 };
         let clock_ramp = if self.latch { self.header.ramp(clock_slew, false) } else { self.header.ramp(clock_slew, true) };
@@ -339,14 +363,14 @@ impl SecondBench {
 }
 
 /// The output's level just before the tested edges. A latch follows the pin's prior level. A flop
-/// holds what its pulse stored, the pin at its prior level for setup and recovery and at the other
-/// level for hold and removal, unless the pin's prior level then forces a value, as an asserted
+/// holds what its pulse stored, the pin at its prior level for setup and at the other level for
+/// hold, recovery and removal, unless the pin's prior level then forces a value, as an asserted
 /// reset or set does.
 pub fn standing(function: &crate::function::Function, constraint: &Constraint, kind: &super::constraint::Kind, side: &crate::function::Levels) -> Result<bool> {
     let prior = !kind.rising;
     let mut levels = side.clone();
     levels.insert(function.clock.clone(), true);
-    levels.insert(constraint.pin.clone(), if kind.latch || kind.setup() { prior } else { !prior });
+    levels.insert(constraint.pin.clone(), kind.levels().stored);
     let mut stored = function.captured(&levels, false)?;
     levels.insert(constraint.pin.clone(), prior);
     if let Some(forced) = function.forced(&levels)? {
@@ -666,7 +690,7 @@ impl Group for SecondCheck {
             let point = &mut self.points[job.point];
             let mut verdicts = Vec::new();
             for (offset, outcome) in job.search.asked().to_vec().into_iter().zip(rest.by_ref().take(count)) {
-                let events = self.bench.events(offset, point.clock_slew, point.data_slew, job.lead)?;
+                let events = self.bench.events(job.state, offset, point.clock_slew, point.data_slew, job.lead)?;
                 verdicts.push(self.bench.judge(job.state, &events, outcome).with_context(|| format!("{} at {}, offset {offset:e} s", self.bench.label, point.place))?);
             }
             job.search.accept(verdicts).with_context(|| format!("{} at {}, state {}", self.bench.label, point.place, self.bench.states[job.state].name))?;
@@ -704,7 +728,7 @@ mod tests {
     }
 
     fn one_state() -> Vec<SideState> {
-        vec![SideState { name: "no side pins".into(), levels: vec![] }]
+        vec![SideState { name: "no side pins".into(), levels: vec![], assertion_clock: None }]
     }
 
     #[test]
@@ -716,7 +740,7 @@ mod tests {
                 let second = second(bench, constraint, rising, one_state());
                 for (clock_slew, data_slew) in [(0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9)] {
                     for offset in [-300e-12, -20e-12, 0.0, 150e-12, 400e-12] {
-                        let events = second.events(offset, clock_slew, data_slew, 500e-12).unwrap();
+                        let events = second.events(0, offset, clock_slew, data_slew, 500e-12).unwrap();
                         let set_data = second.header.ramp(0.01e-9, !rising);
                         let state_end = (events.data_set + set_data).max(if second.latch { 0.0 } else { events.pulse_off + second.header.ramp(0.01e-9, false) });
                         assert!(state_end + SETTLE <= events.window + 1e-21, "{} {rising} {offset:e}: {events:?}", second.label);
@@ -726,7 +750,7 @@ mod tests {
                     }
                 }
                 // one clock edge for every offset that the point was placed for, a later one past it
-                let [a, b, past] = [-20e-12, 150e-12, if constraint == 0 { 700e-12 } else { -700e-12 }].map(|offset| second.events(offset, 0.5e-9, 0.5e-9, 500e-12).unwrap().edge);
+                let [a, b, past] = [-20e-12, 150e-12, if constraint == 0 { 700e-12 } else { -700e-12 }].map(|offset| second.events(0, offset, 0.5e-9, 0.5e-9, 500e-12).unwrap().edge);
                 assert_eq!(a, b);
                 assert!(past > a);
             }
@@ -738,7 +762,7 @@ mod tests {
         let flop = bench("sky130_fd_sc_hd__dfxtp_2");
         for constraint in [0, 1] {
             let second = second(&flop, constraint, true, one_state()).with_clock_low(0.5e-9).unwrap();
-            let events = second.events(-30e-12, 0.01e-9, 0.01e-9, 1e-9).unwrap();
+            let events = second.events(0, -30e-12, 0.01e-9, 0.01e-9, 1e-9).unwrap();
             let set_fall = second.header.ramp(0.01e-9, false);
             // the test library's clock crosses 49% on its fall
             let width = events.clock_crossing - (events.pulse_off + 0.51 * set_fall);
@@ -854,7 +878,7 @@ mod tests {
     }
 
     fn crossing_states() -> Vec<SideState> {
-        vec![SideState { name: "SIDE low".into(), levels: vec![("SIDE".into(), false)] }, SideState { name: "SIDE high".into(), levels: vec![("SIDE".into(), true)] }]
+        vec![SideState { name: "SIDE low".into(), levels: vec![("SIDE".into(), false)], assertion_clock: None }, SideState { name: "SIDE high".into(), levels: vec![("SIDE".into(), true)], assertion_clock: None }]
     }
 
     fn check(written: &Table, name: &str) -> SecondCheck {
@@ -897,8 +921,9 @@ mod tests {
         let names = |bench: &Bench, index: usize| side_states(bench, &bench.cell.constraints[index]).unwrap().into_iter().map(|state| (state.name, state.levels)).collect::<Vec<_>>();
         let reset = bench("sky130_fd_sc_hd__dfrtp_1");
         assert_eq!(names(&reset, 0), vec![("RESET_B".to_string(), vec![("RESET_B".to_string(), true)])]);
-        assert_eq!(names(&reset, 2), vec![("D".to_string(), vec![("D".to_string(), true)])]);
-        assert_eq!(names(&bench("sky130_fd_sc_hd__dfsbp_1"), 3), vec![("!D".to_string(), vec![("D".to_string(), false)])]);
+        let asserted = |side: &str, level: bool| ["high", "low"].map(|clock| (format!("{side}, asserted with CLK {clock}"), vec![("D".to_string(), level)])).to_vec();
+        assert_eq!(names(&reset, 2), asserted("D", true));
+        assert_eq!(names(&bench("sky130_fd_sc_hd__dfsbp_1"), 3), asserted("!D", false));
         assert_eq!(names(&bench("sky130_fd_sc_hd__dfxtp_2"), 1), vec![("no side pins".to_string(), vec![])]);
         // an enable flop's next state reads the stored value, which the bench's pulse sets itself
         let mut enable = bench("sky130_fd_sc_hd__dfxtp_2");
@@ -929,44 +954,71 @@ mod tests {
         for (cell, constraint, expected) in cases {
             let bench = bench(&crate::kit::full_name(cell));
             let second = second(&bench, constraint, true, own_states(&bench, constraint));
-            assert_eq!(second.outputs, vec![expected], "{cell} {}", bench.cell.constraints[constraint].timing_type);
+            // a recovery or removal has one state with the clock high at the assertion and one with it low
+            let count = if bench.function.asynchronous_pin(&bench.cell.constraints[constraint].pin).is_some() { 2 } else { 1 };
+            assert_eq!(second.outputs, vec![expected; count], "{cell} {}", bench.cell.constraints[constraint].timing_type);
         }
     }
 
     #[test]
-    fn a_release_asserts_its_pin_three_nanoseconds_before_the_tested_edges() {
+    fn a_release_asserts_its_pin_during_the_pulse_or_after_it_three_nanoseconds_before_the_tested_edges() {
         for cell in ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfsbp_1"] {
             let bench = bench(cell);
             for constraint in [2, 3] {
                 let second = second(&bench, constraint, true, own_states(&bench, constraint));
                 let recovery = constraint == 2;
-                let set_fall = second.header.ramp(0.01e-9, false);
-                for (clock_slew, data_slew) in [(0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9)] {
-                    for offset in [-600e-12, -20e-12, 0.0, 150e-12, 400e-12] {
-                        let events = second.events(offset, clock_slew, data_slew, 700e-12).unwrap();
-                        let label = format!("{} {offset:e}: {events:?}", second.label);
-                        // recovery asserts the pin before the pulse, removal after the pulse stored D
-                        if recovery {
-                            assert!(events.data_set + set_fall < events.pulse_on, "{label}");
-                        } else {
-                            assert!(events.pulse_off + set_fall < events.data_set, "{label}");
+                assert_eq!(second.states.iter().map(|state| state.assertion_clock).collect::<Vec<_>>(), [Some(true), Some(false)]);
+                let (set_rise, set_fall) = (second.header.ramp(0.01e-9, true), second.header.ramp(0.01e-9, false));
+                for state in [0, 1] {
+                    for (clock_slew, data_slew) in [(0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9)] {
+                        for offset in [-600e-12, -20e-12, 0.0, 150e-12, 400e-12] {
+                            let events = second.events(state, offset, clock_slew, data_slew, 700e-12).unwrap();
+                            let label = format!("{} {}, {offset:e}: {events:?}", second.label, second.states[state].name);
+                            // the pulse stores D with the pin idle, and the pin asserts while the clock is high or once it has fallen
+                            assert!(events.pulse_on + set_rise < events.data_set, "{label}");
+                            if state == 0 {
+                                assert!(events.data_set + set_fall < events.pulse_off, "{label}");
+                            } else {
+                                assert!(events.pulse_off + set_fall < events.data_set, "{label}");
+                            }
+                            let state_end = (events.data_set + set_fall).max(events.pulse_off + set_fall);
+                            assert!(state_end + SETTLE <= events.window + 1e-21, "{label}");
+                            let x = if recovery { offset } else { -offset };
+                            assert!((events.clock_crossing - events.data_crossing - x).abs() < 1e-21, "{label}");
+                            assert!(events.window <= events.edge.min(events.data_edge), "{label}");
                         }
-                        let state_end = (events.data_set + set_fall).max(events.pulse_off + set_fall);
-                        assert!(state_end + SETTLE <= events.window + 1e-21, "{label}");
-                        let x = if recovery { offset } else { -offset };
-                        assert!((events.clock_crossing - events.data_crossing - x).abs() < 1e-21, "{label}");
-                        assert!(events.window <= events.edge.min(events.data_edge), "{label}");
                     }
+                    let point = second.point(0.0, 0.01e-9, 0.01e-9, 500e-12, state).unwrap();
+                    assert_eq!([point.get("dc_level"), point.get("prior"), point.get("next")], [1.0, 0.0, 1.0]);
+                    assert_eq!(point.get("side_D"), if cell.ends_with("dfrtp_1") { 1.0 } else { 0.0 });
                 }
-                let point = second.point(0.0, 0.01e-9, 0.01e-9, 500e-12, 0).unwrap();
-                assert_eq!([point.get("dc_level"), point.get("prior"), point.get("next")], [1.0, 0.0, 1.0]);
+                assert!(second.events(2, 0.0, 0.01e-9, 0.01e-9, 500e-12).is_err());
                 // a recovery's reference is counted from the clock edge where the release trails it
                 let ramps = second.header.ramp(0.01e-9, true) * 2.0;
                 let [reference, _] = second.references(-200e-12, 0.01e-9, 0.01e-9);
                 let expected = if recovery { ramps + REFERENCE } else { -200e-12 + ramps + REFERENCE };
                 assert!((reference - expected).abs() < 1e-21, "{reference:e}");
-                assert_eq!(point.get("side_D"), if cell.ends_with("dfrtp_1") { 1.0 } else { 0.0 });
             }
+        }
+    }
+
+    #[test]
+    fn a_short_low_clock_keeps_the_states_that_assert_while_the_clock_is_high() {
+        let bench = bench("sky130_fd_sc_hd__dfrtp_1");
+        for constraint in [2, 3] {
+            let both = second(&bench, constraint, true, own_states(&bench, constraint));
+            let low = both.events(1, 0.0, 0.01e-9, 0.01e-9, 500e-12).unwrap();
+            let short = second(&bench, constraint, true, own_states(&bench, constraint)).with_clock_low(0.5e-9).unwrap();
+            assert_eq!(short.states.iter().map(|state| state.name.as_str()).collect::<Vec<_>>(), ["D, asserted with CLK high"]);
+            assert_eq!((short.setups.len(), short.outputs.len()), (1, 1));
+            let events = short.events(0, 0.0, 0.01e-9, 0.01e-9, 500e-12).unwrap();
+            // the pin asserts during the pulse, which ends 0.5 ns before the tested edge
+            let set_fall = short.header.ramp(0.01e-9, false);
+            assert!(events.data_set + set_fall + SETTLE <= events.window + 1e-21 && events.data_set < events.pulse_off, "{events:?}");
+            assert!((events.clock_crossing - (events.pulse_off + 0.51 * set_fall) - 0.5e-9).abs() < 1e-21, "{events:?}");
+            // without it the low state's assertion follows the pulse
+            assert!(low.data_set > low.pulse_off);
+            assert!(short.events(1, 0.0, 0.01e-9, 0.01e-9, 500e-12).is_err());
         }
     }
 
@@ -1014,6 +1066,66 @@ mod tests {
                 let scratch = std::env::temp_dir().join(format!("imsettle-second-release-other-{}-{constraint}-{}", std::process::id(), forced));
                 let error = crate::engine::Engine::new(fake_release(!forced, constraint == 2), 2, scratch, None).run(&mut [&mut check]).unwrap_err();
                 assert!(format!("{error:#}").contains("before the tested edges"), "{error:#}");
+            }
+        }
+    }
+
+    /// A removal that keeps Q at the forced level from `boundary - 20 ps` on and lets it stray 0.3 V
+    /// until `boundary`. The boundary depends on whether the pin asserts after the pulse (the clock
+    /// low) or during it, and on the clock slew.
+    fn fake_removal(forced: bool, boundary: fn(bool, f64) -> f64) -> Fake {
+        Fake::new(move |name, point| {
+            let clock_low = point.get("data_set") > point.get("pulse_off");
+            let edge = boundary(clock_low, point.get("clk_slew"));
+            let offset = point.get("offset");
+            let captured = offset >= edge - 20e-12;
+            let rail = |high: bool| if high { 1.8 } else { 0.0 };
+            let stray = if captured && offset < edge { 0.3 } else { 0.0 };
+            Some(match name {
+                "q_before" => rail(forced),
+                "q_final" => if captured { rail(forced) } else { rail(!forced) },
+                "q_min" if !captured => 0.0,
+                "q_max" if !captured => 1.8,
+                "q_min" => if forced { 1.8 - stray } else { 0.0 },
+                "q_max" => if forced { 1.8 } else { stray },
+                _ => return None,
+            })
+        })
+    }
+
+    /// Boundaries that cross along the clock slew: asserted with the clock low, 70 ps at no clock slew
+    /// falling by 30 ps to 1.5 ns; with it high, 40 ps rising by 30 ps.
+    fn low_worse_first(clock_low: bool, clock_slew: f64) -> f64 {
+        let share = clock_slew / 1.5e-9;
+        if clock_low { 70e-12 - 30e-12 * share } else { 40e-12 + 30e-12 * share }
+    }
+
+    fn high_worse_first(clock_low: bool, clock_slew: f64) -> f64 {
+        low_worse_first(!clock_low, clock_slew)
+    }
+
+    #[test]
+    fn a_removal_takes_the_worse_assertion_level_at_each_check_point_in_either_order() {
+        let slews = vec![0.01e-9, 1.5e-9];
+        for (cell, forced) in [("sky130_fd_sc_hd__dfrtp_1", false), ("sky130_fd_sc_hd__dfsbp_1", true)] {
+            let bench = bench(cell);
+            for (name, boundary) in [("low", low_worse_first as fn(bool, f64) -> f64), ("high", high_worse_first)] {
+                let worst = |clock: f64| boundary(true, clock).max(boundary(false, clock));
+                let written = Table::new(slews.clone(), slews.clone(), slews.iter().map(|clock| vec![worst(*clock); 2]).collect()).unwrap();
+                let mut check = SecondCheck::new(second(&bench, 3, true, own_states(&bench, 3)), check_points(&written, true).unwrap()).unwrap();
+                let scratch = std::env::temp_dir().join(format!("imsettle-second-removal-{}-{forced}-{name}", std::process::id()));
+                crate::engine::Engine::new(fake_removal(forced, boundary), 2, scratch, None).run(&mut [&mut check]).unwrap();
+                let mut states = Vec::new();
+                for point in &check.points {
+                    let expected = worst(point.clock_slew);
+                    let found = point.worst().unwrap();
+                    assert!(found >= expected && found - expected < RESOLUTION, "{cell} {name}: {point:?}");
+                    // state 1 asserts with the clock low
+                    let low_worse = boundary(true, point.clock_slew) > boundary(false, point.clock_slew);
+                    assert_eq!(point.worst_state(), Some(if low_worse { 1 } else { 0 }), "{cell} {name}: {point:?}");
+                    states.push(point.worst_state());
+                }
+                assert!(states.contains(&Some(0)) && states.contains(&Some(1)), "{cell} {name}: {states:?}");
             }
         }
     }
