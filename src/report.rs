@@ -402,6 +402,7 @@ fn bench_history(all: &[Results], folder: &Path, summary: &mut String) -> Result
     summary.push_str("\n## Bench history at the first slews\n\nEvery written constraint comes from a bench whose prior level arrives by a transition and whose state-setting edges end 2 ns before the tested edges. Each table's value at its first slews under other histories follows, in ps, with its change from the written value in parentheses. A flop's clock low for a short time before the capture is legal, and no NLDM axis holds it, so hold can be longer in a design than the library says.\n\n| cell | table | criterion | written | edges 1 ns before | edges 4 ns before | prior level from the operating point | clock low for its low pulse width | clock low for 500 ps |\n|---|---|---|---|---|---|---|---|---|\n");
     let mut csv = String::from("cell,pin,related_pin,timing_type,table,criterion,condition,settle_ns,clock_low_ps,operating_point,pass_fail_ps,value_ps,written_ps,change_ps,note\n");
     let mut notes = Vec::new();
+    let mut parts = Vec::new();
     for (cell, table) in tables {
         let written = *table.second.values.first().and_then(|row| row.first()).context("an empty constraint table")?;
         let name = format!("{} {}->{} {}", table.timing_type, table.related_pin, table.pin, table.table);
@@ -409,7 +410,7 @@ fn bench_history(all: &[Results], folder: &Path, summary: &mut String) -> Result
             match value {
                 None => "not run".to_string(),
                 Some(value) => match (value.second, &value.refused, &value.failed) {
-                    (Some(second), _, _) => format!("{:.2} ({:+.2})", second * 1e12, (second - written) * 1e12),
+                    (Some(second), _, _) => format!("{:.2} ({:+.2}){}", second * 1e12, (second - written) * 1e12, if value.left_out.is_some() { " *" } else { "" }),
                     (None, Some(_), _) => "not applicable".to_string(),
                     (None, None, Some(_)) => "no value".to_string(),
                     (None, None, None) => "not run".to_string(),
@@ -436,9 +437,12 @@ fn bench_history(all: &[Results], folder: &Path, summary: &mut String) -> Result
             if short.is_some() { cell_text(short) } else { "not applicable".to_string() },
         )?;
         for value in &table.history {
-            let note = value.refused.clone().or_else(|| value.failed.clone()).unwrap_or_default();
+            let partial = value.left_out.as_ref().map(|reason| format!("states searched: {}. {reason}", value.states.join("; ")));
+            let note = value.refused.clone().or_else(|| value.failed.clone()).or_else(|| partial.clone()).unwrap_or_default();
             if value.second.is_none() {
                 notes.push(format!("- {cell} {name}, {}: {note}", value.condition));
+            } else if let Some(partial) = partial {
+                parts.push(format!("- {cell} {name}, {}: {partial}", value.condition));
             }
             let number = |value: Option<f64>| value.map_or(String::new(), |value| format!("{:.3}", value * 1e12));
             writeln!(
@@ -459,6 +463,12 @@ fn bench_history(all: &[Results], folder: &Path, summary: &mut String) -> Result
                 number(value.second.map(|second| second - written)),
                 note.replace('"', "'")
             )?;
+        }
+    }
+    if !parts.is_empty() {
+        summary.push_str("\nValues marked * cover some states of the table alone:\n\n");
+        for part in parts {
+            writeln!(summary, "{part}")?;
         }
     }
     if !notes.is_empty() {
@@ -671,5 +681,55 @@ mod tests {
         assert!(none.is_empty());
         results.clock_to_q[0].clock_levels[0].high = vec![];
         assert!(clock_levels(&[results], &mut String::new()).unwrap_err().to_string().contains("no clock level recorded"));
+    }
+
+    #[test]
+    fn a_history_value_that_covers_some_states_alone_names_them() {
+        use crate::measure::history::HistoryValue;
+        let grid = crate::table::Table::new(vec![1e-11, 1.5e-9], vec![1e-11, 1.5e-9], vec![vec![289.2e-12; 2]; 2]).unwrap();
+        let value = |condition: &str, settle: f64, clock_low: Option<f64>, second: f64, states: &[&str], left_out: Option<&str>| HistoryValue {
+            condition: condition.into(),
+            settle,
+            clock_low,
+            operating_point: false,
+            refused: None,
+            failed: None,
+            pass_fail: Some(second),
+            second: Some(second),
+            states: states.iter().map(|state| state.to_string()).collect(),
+            left_out: left_out.map(String::from),
+        };
+        let both = ["D, asserted with CLK high", "D, asserted with CLK low"];
+        let history = vec![
+            value("state-setting edges 4 ns before", 4e-9, None, 289.3e-12, &both, None),
+            value("clock low for 500.0 ps", 2e-9, Some(0.5e-9), 215.0e-12, &both[..1], Some("D, asserted with CLK low not searched, because an assertion after the clock's fall cannot end 2 ns before a capture that follows a short low clock")),
+        ];
+        let table = crate::results::ConstraintTables {
+            pin: "RESET_B".into(),
+            related_pin: "CLK".into(),
+            timing_type: "removal_rising".into(),
+            table: "rise_constraint".into(),
+            criterion: "disturbance".into(),
+            output: "Q".into(),
+            load: 1.45e-15,
+            pass_fail: grid.clone(),
+            second: grid,
+            settled: None,
+            added: [vec![], vec![]],
+            centres: vec![],
+            sweep: crate::measure::constraint::Sweep { clock_slew: 1e-11, data_slew: 1e-11, points: vec![] },
+            simulated: 0,
+            history,
+        };
+        let folder = std::env::temp_dir().join(format!("imsettle-report-history-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let mut summary = String::new();
+        bench_history(&[Results { cell: "dfrtp_1".into(), constraints: vec![table], ..Default::default() }], &folder, &mut summary).unwrap();
+        assert!(summary.contains("| 289.30 (+0.10) |") && summary.contains("| 215.00 (-74.20) * |"), "{summary}");
+        assert!(summary.contains("- dfrtp_1 removal_rising CLK->RESET_B rise_constraint, clock low for 500.0 ps: states searched: D, asserted with CLK high. D, asserted with CLK low not searched"), "{summary}");
+        let csv = std::fs::read_to_string(folder.join("history.csv")).unwrap();
+        assert!(csv.lines().nth(1).unwrap().ends_with(",\"\""), "{csv}");
+        assert!(csv.lines().nth(2).unwrap().contains("\"states searched: D, asserted with CLK high. D, asserted with CLK low not searched"), "{csv}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
