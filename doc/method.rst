@@ -488,9 +488,11 @@ capture. The offsets carry Liberty's signs: recovery is positive when the releas
 the clock edge, and removal when it must come after it.
 
 The bench is the flop bench of setup and hold with the asynchronous pin in the place of D and D held
-by a side source. Recovery takes the setup levels and removal the hold levels of a rising edge. The
-level that a pass leaves on Q comes from the function and the output's polarity, and so do the delay
-measured and the rail of the disturbance bound.
+by a side source. Both checks take the hold levels of a rising edge. The first clock edge stores D
+with the pin idle, so Q takes the level opposite to the forced one by a transition, and the pin then
+asserts, so Q reaches the forced level by a transition before the release. The level that a pass
+leaves on Q comes from the function and the output's polarity, and so do the delay measured and the
+rail of the disturbance bound.
 
 .. list-table::
    :header-rows: 1
@@ -500,7 +502,7 @@ measured and the rail of the disturbance bound.
      - Q before the tested edges
      - Q after a pass
    * - RESET_B recovery
-     - 1, 0, 0, 1
+     - 1, 1, 0, 1
      - 0
      - 1 (D)
    * - RESET_B removal
@@ -508,7 +510,7 @@ measured and the rail of the disturbance bound.
      - 0
      - 0
    * - SET_B recovery
-     - 1, 0, 0, 1
+     - 1, 1, 0, 1
      - 1
      - 0 (D)
    * - SET_B removal
@@ -516,31 +518,54 @@ measured and the rail of the disturbance bound.
      - 1
      - 1
 
+The clock level at which the pin asserts is a side state. Each state of D is searched twice, with the
+pin asserting while CLK is still high after the first clock edge and with it asserting after CLK has
+fallen, and the Liberty value is the larger of the two at every point. A state is named by both, for
+example "D, asserted with CLK low". Both are legal histories, and Liberty cannot say which one a
+design gives. The assertion level matters because dfrtp_1 leaves two stack nodes (``a_639_47#`` and
+``a_805_47#``) undriven while RESET_B is asserted. At 66 ps before the capture edge they stood at 0.93
+V after an assertion with the clock high and at -0.14 V after one with the clock low, 2 ns or more
+after either edge (``ngspice -b`` on two single-point decks). Each state takes an offset sweep of its
+own at the first slews, whose boundary brackets that state's searches, because the two states of the
+RESET_B recovery lie 75 ps apart there.
+
 The stated history holds as for setup and hold:
 
-- the pin asserts by an edge, for recovery before the first clock edge and for removal while the
-  clock is high after the first clock edge stored D, so that Q reaches the forced level by a
-  transition;
-- every state-setting edge ends at least 2 ns before the tested edges, so the clock is low for at
-  least 2 ns before its capture edge.
+- the pin asserts by an edge after the first clock edge stored D, either while the clock is high or
+  0.3 ns after the clock's fall ends, and the clock's first pulse is the same in both states;
+- every state-setting edge, the assertion included, ends at least 2 ns before the tested edges, so the
+  clock is low for at least 2 ns before its capture edge.
 
-Recovery is judged by pass-fail (the clock edge after the release brings D to Q) and pushout
-(that clock-to-Q at most 1.10 times its settled value). Its settled reference is counted from
-offset 0 where the boundary lies below it, because a release near the clock edge slows the capture.
-RESET_B of dfrtp_1 at the first slews captured from -211.9 ps on, and its clock-to-Q was 308.4 ps at
--60 ps, 314.8 ps at -10 ps, 309.5 ps at 200 ps and 309.47 ps 1 ns beyond that. A reference counted from
-the boundary stood at 21.5 ps, read 312.5 ps and failed the 0.5% flatness check. Removal is judged by
-pass-fail (Q keeps the forced level) and the disturbance bound (Q within 10% of the supply of that
-level from the earlier of the release and the clock edge to the end of the run). A disturbance that
-lasts past every point of the pass-fail search grows its bracket above them, at most four times. The
-centre check, the refinement, the histories of the report (removal has no prior level from the
-operating point, because its first clock edge stores D) and the second bench apply as for setup and
-hold. In the second bench the pin asserts before the clock pulse for recovery and after it for
-removal.
+Recovery is judged by pass-fail (the clock edge after the release brings D to Q) and pushout (that
+clock-to-Q at most 1.10 times its settled value). Its settled reference is counted from offset 0 where
+the boundary lies below it, because a release near the clock edge slows the capture. In the recovery
+bench before the assertion level was a state (below), RESET_B of dfrtp_1 at the first slews captured
+from -211.9 ps on, and its clock-to-Q was 308.4 ps at -60 ps, 314.8 ps at -10 ps, 309.5 ps at 200 ps
+and 309.47 ps 1 ns beyond that. A reference counted from the boundary stood at 21.5 ps, read 312.5 ps
+and failed the 0.5% flatness check. Removal is judged by pass-fail (Q keeps the forced level) and the
+disturbance bound (Q within 10% of the supply of that level from the earlier of the release and the
+clock edge to the end of the run). A disturbance that lasts past every point of the pass-fail search
+grows its bracket above them, at most four times. The centre check and the refinement apply as for
+setup and hold.
 
-At tt the tables of both cells were run alone, with the D tables, by a scratch driver over these
-benches on the extracted netlists (2026-12-23, 20991 transients, 6590 CPU s at two workers). At the
-first slews (0.01 ns, 0.01 ns):
+The histories of the report apply with two exceptions. Neither check has a prior level from the
+operating point, because the first clock edge stores D with the pin idle and the pin asserts after it.
+With the clock low for a short time before the capture, an assertion after the clock's fall cannot
+end 2 ns before the tested edges, so these histories search the states that assert while the clock is
+high. The report marks their values and names the states searched. The ``bench_history`` check of
+``imsettle verify`` takes the value with the state-setting edges 4 ns before, which covers both
+states.
+
+In the second bench the clock pulse stores D with the pin idle, and the pin asserts 0.4 ns after the
+pulse's rising edge (the clock high) or 0.4 ns after its falling edge (the clock low). Both end 3 ns
+or more before the tested edges, as the other state-setting edges do. Under the short low clock of
+``imsettle verify`` the second bench also keeps the states that assert while the clock is high.
+
+Before the assertion level was a state, the table bench asserted the pin while the clock was high for
+removal and before the first clock edge for recovery, and the second bench asserted it while the clock
+was low for both. The tables of both cells were then run alone at tt, with the D tables, by a scratch
+driver over these benches on the extracted netlists (2026-12-23, 20991 transients, 6590 CPU s at two
+workers). At the first slews (0.01 ns, 0.01 ns):
 
 .. list-table::
    :header-rows: 1
@@ -572,22 +597,77 @@ first slews (0.01 ns, 0.01 ns):
      - 9 by 8
 
 Every final centre of the eight D tables and of three of these holds. Ten final centres of the dfrtp_1
-recovery miss by 2.0 to 2.2 ps after four passes on the clock axis, so that table stays out of the
-Liberty file. At the largest RESET_B slew its pushout lies up to 836 ps above pass-fail (at a clock
-slew of 0.01 ns). With the state-setting edges 4 ns instead of 2 ns
-before the tested edges, the four tables moved by at most 0.17 ps at their first slews.
+recovery missed by 2.0 to 2.2 ps after four passes on the clock axis, so that table stayed out of the
+Liberty file. At the largest RESET_B slew its pushout lay up to 836 ps above pass-fail (at a clock
+slew of 0.01 ns). With the state-setting edges 4 ns instead of 2 ns before the tested edges, the four
+tables moved by at most 0.17 ps at their first slews. That second bench agreed with the D tables of
+both cells within 1.22 ps and with both recovery tables within 0.2 ps. It did not agree with removal.
+It gave 289.20 ps against the written 213.44 ps for RESET_B and 161.33 ps against 157.73 ps for SET_B,
+75.8 ps and 3.6 ps above the table at the first slews, and 87.6 ps and 4.4 ps above it at the middle
+grid point. The whole tables have not been run again with the assertion level as a state.
 
-The second bench at the first slews and the middle grid point agrees with the D tables of both cells
-within 1.22 ps and with both recovery tables within 0.19 ps. It does not agree with removal. It gives
-289.20 ps against the written 213.44 ps for RESET_B and 161.33 ps against 157.73 ps for SET_B at the
-first slews, and 87.6 ps and 4.4 ps more at the middle point. The two benches assert the pin at
-different clock levels, high in the table's bench and low in the second one, and both end it 2 ns or
-more before the tested edges. Inside dfrtp_1, 66 ps before the capture edge, the stack nodes
-``a_639_47#`` and ``a_805_47#`` stood at 0.93 V after an assert with the clock high and at -0.14 V after
-one with the clock low (``ngspice -b`` on two single-point decks). The removal of dfrtp_1 therefore
-depends on the clock level at the assert through charge that nothing drives, and the stated history
-does not yet fix that level, so the ``second_bench`` check of ``imsettle verify`` fails both removal
-tables.
+With both states, the recovery and removal of both cells were searched at their first slews in each
+state with both benches, by a scratch driver at one worker on the extracted netlists at tt
+(2026-12-24). The table bench ran its sweep and search in each state as the table does at its first
+grid point (266 transients and 69.7 CPU s, beside 363 points from the cache of identical decks). The
+second bench searched each state from the larger table value (146 transients, 203.1 CPU s). The
+values are in ps, with the written criterion:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - state
+     - pass-fail
+     - table bench
+     - second bench
+   * - dfrtp_1 RESET_B recovery (pushout)
+     - D, asserted with CLK high
+     - -213.05
+     - -175.26
+     - -175.21
+   * -
+     - D, asserted with CLK low
+     - -287.73
+     - -202.61
+     - -202.54
+   * - dfrtp_1 RESET_B removal (disturbance)
+     - D, asserted with CLK high
+     - 213.12
+     - 213.44
+     - 213.44
+   * -
+     - D, asserted with CLK low
+     - 287.81
+     - 288.91
+     - 289.20
+   * - dfsbp_1 SET_B recovery (pushout)
+     - !D, asserted with CLK high
+     - -157.66
+     - -137.46
+     - -137.08
+   * -
+     - !D, asserted with CLK low
+     - -161.48
+     - -141.75
+     - -141.43
+   * - dfsbp_1 SET_B removal (disturbance)
+     - !D, asserted with CLK high
+     - 157.73
+     - 157.73
+     - 157.46
+   * -
+     - !D, asserted with CLK low
+     - 161.56
+     - 161.56
+     - 161.33
+
+The assertion with the clock high sets both recoveries and the one with the clock low both removals.
+The two benches agree within 0.38 ps on the worse state and within 0.38 ps in every state. The removal
+of dfrtp_1 at its first slews is 288.91 ps, 75.5 ps above the value of the bench before, and that of
+dfsbp_1 is 161.56 ps, 3.8 ps above it. The high states of both removals keep the decks and values of
+the bench before. The recoveries moved by 0.27 ps and 0.56 ps, because their first clock edge now
+stores D before the pin asserts.
 
 Metastability
 -------------
