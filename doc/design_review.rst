@@ -47,9 +47,12 @@ cover it.
        structurally and its mapping stands on the pending list.
      - ``tests/mapping.rs`` maps the synchronizer with the committed tt libraries and the latch
        design with a case library of dlxtp_1, and fails a synchronizer mapped with that library
-       alone; the ``mapping`` check of ``imsettle verify`` on the libraries just written. The reset
-       and set flops come with dfrtp_1 and dfsbp_1, and sdfxtp_4 with its cell
-       (``plan:gate:mapping_reset_set_scan``).
+       alone. It maps the reset and set flops onto case libraries of the four cells read together
+       (``every_design_maps_onto_the_case_libraries_read_together``) and fails a reset flop taken by
+       dfsbp_1 or by a smaller reset cell, a set flop taken by dfrtp_1, and both flops without either
+       cell. The ``mapping`` check of ``imsettle verify`` maps every design onto the libraries of the
+       corner, the committed dfrtp_1 and dfsbp_1 among them in CI. sdfxtp_4 comes with its cell
+       (``plan:gate:mapping_scan``).
    * - R4
      - ss_100C_1v60, clock slew 0.01 ns, data slew 1.5 ns: shipped setups reach 2.07 ns, so a fixed
        2 ns settled reference is already pushed out and the setup found is optimistic.
@@ -234,6 +237,21 @@ cover it.
      - ``libraries::tests`` and ``tests/mapping.rs``
        (``latch_of_a_run_of_dfxtp_2_alone_maps_onto_the_committed_dlxtp_1``); the ``mapping`` and
        ``timed_paths`` rows of ``imsettle verify`` in CI.
+   * - R21
+     - edfxtp_1 DE setup with D equal to the stored value, or a RESET_B pulse while Q already holds 0.
+       The correct and the wrong outcome are the same, both ends of every bracket pass, and the search
+       stops with an error after four widenings.
+     - medium
+     - The side states of every constraint and pulse are derived from the cell's function, and a state
+       in which the outcomes cannot differ is refused before any simulation. The leakage and pin
+       capacitance states are every state of the inputs and the stored value that can stand.
+     - ``function::tests::constraint_states_of_the_reset_and_set_flops``,
+       ``function::tests::constraint_states_of_the_scan_and_enable_functions`` (the functions of
+       sdfxtp_4 and edfxtp_1), ``function::tests::pulse_states_refuse_a_pulse_that_cannot_change_the_value``
+       and ``function::tests::standing_states_match_the_twelve_leakage_states_of_the_kit``;
+       ``measure::pulse_width::tests::a_state_that_pulse_states_refuses_is_never_simulated`` and
+       ``measure::constraint::tests::a_state_that_the_function_refuses_is_never_simulated`` on the fake
+       simulator.
    * - R23
      - A table whose worst side state changes across the grid. The finer bisection of verify searched
        state 0 alone, so at a point where another state is worst it compared unlike values. It also

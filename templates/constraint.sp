@@ -13,12 +13,15 @@ Vvgnd VGND 0 0
 Vvnb VNB 0 0
 
 * STIMULUS
-* The pin moves to the level that the first clock edge stores, takes its prior level while the clock
-* is high and moves to its final level at the offset; the clock captures at its second edge. Every
-* edge before the tested ones ends at least 2 ns before them, so the master has settled, and takes the
-* ramps of the grid's first slews so that a slow point does not spend its time on them. An
-* asynchronous pin takes the place of the data pin, and the data pin is then held by a side source. Q
-* is watched from the earlier of the tested edges, because a release before the clock edge can move it.
+* The pin moves to the level that the first clock edge stores, takes its prior level and moves to its
+* final level at the offset; the clock captures at its second edge. Every edge before the tested ones
+* ends at least 2 ns before them, so the master has settled, and takes the ramps of the grid's first
+* slews so that a slow point does not spend its time on them. A data pin takes its prior level while
+* the clock is high. An asynchronous pin takes the data pin's place: it is idle at the first clock
+* edge, asserts while the clock is high or after it has fallen, as the state asks, and the data pin is
+* held by a side source. Q is watched from the earlier of the tested edges, because a release before
+* the clock edge can move it. A side source drives its pin through 1 Ohm, because an ideal source on
+* the reset pin of dfrtp_1 stopped the metastability tolerances at the capture edge.
 Vclock {{clock}} 0 pwl(0 0 {first} 0 {first+set_rise} {vdd} {fall} {vdd} {fall+set_fall} 0 {capture} 0 {capture+clk_ramp} {vdd})
 Vdata {{data}} 0 pwl(0 {start*vdd} {early} {start*vdd} {early+set_data} {stored*vdd} {before} {stored*vdd} {before+set_data} {prior*vdd} {move} {prior*vdd} {move+data_ramp} {final*vdd})
 {{side_sources}}

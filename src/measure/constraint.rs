@@ -677,7 +677,7 @@ impl ConstraintTable {
         let mut side: Vec<String> = states(bench, constraint)?.into_iter().flat_map(|state| state.levels.into_keys()).collect();
         side.sort();
         side.dedup();
-        let side_sources = side.iter().map(|pin| format!("Vside_{pin} {pin} 0 {{side_{pin}*vdd}}")).collect::<Vec<_>>().join("\n");
+        let side_sources = side.iter().map(|pin| format!("Vside_{pin} held_{pin} 0 {{side_{pin}*vdd}}\nRside_{pin} held_{pin} {pin} 1")).collect::<Vec<_>>().join("\n");
         let thresholds = &bench.header.thresholds;
         let level = |pct: f64| number(bench.vdd() * pct / 100.0);
         let others: Vec<&str> = bench.cell.outputs().map(|pin| pin.name.as_str()).filter(|name| *name != constraint.output).collect();
@@ -1826,7 +1826,7 @@ mod tests {
         let setup = table_of(&reset, "setup_rising", false, vec![0.01e-9, 1.5e-9]);
         assert_eq!(setup.state_count(), 1);
         assert_eq!(setup.point(0, 0.0, 0.01e-9, 0.01e-9).unwrap().get("side_RESET_B"), 1.0);
-        assert!(setup.setup.values["side_sources"].contains("Vside_RESET_B RESET_B 0 {side_RESET_B*vdd}"));
+        assert!(setup.setup.values["side_sources"].contains("Vside_RESET_B held_RESET_B 0 {side_RESET_B*vdd}\nRside_RESET_B held_RESET_B RESET_B 1"));
         // dfxtp_2 has no side pin, so its deck and points are those of a bench without one
         let plain = table_of(&bench("dfxtp_2"), "setup_rising", true, vec![0.01e-9, 1.5e-9]);
         assert_eq!(plain.setup.values["side_sources"], "");
