@@ -112,13 +112,15 @@ cell_fall and fall_transition and SET_B to Q has cell_rise and rise_transition. 
 timing_type says otherwise (a clear whose output rises) is refused.
 
 The Liberty states no clock level for these arcs, so every point runs once with the clock resting low
-and once with it resting high, and the run with the larger delay is written, its transition with it.
-Each point of the tables is then one state of the cell, which is the state that a check of the slowest
-side state simulates. Taking the larger of each table on its own would pair a delay of one state with
-a transition of the other: on SET_B to Q_N of dfsbp_1 the delay is slower with the clock high and the
-transition with the clock low (47.4 ps against 33.2 ps at the lightest load, in ``imsettle measure
---cells dfrtp_1,dfsbp_1 --benches clock-to-q`` on 2026-12-23). The results record the level that set
-each point, and the report counts them for every table.
+and once with it resting high, and the larger value of each table is written, point by point, as a
+when-less arc is merged from its states. A delay and a transition of one point can then come from
+different levels: on SET_B to Q_N of dfsbp_1 the delay is slower with the clock high and the transition
+with the clock low (47.4 ps against 33.2 ps at the lightest load, in ``imsettle measure --cells
+dfrtp_1,dfsbp_1 --benches clock-to-q`` on 2026-12-23). Taking both from the run with the slower delay
+was tried and left out: the transition table then jumps where the slower delay changes level, and two
+of the three async arcs of dfsbp_1 missed a centre by 7.6% and 14.1% (``imsettle run --cells
+dfxtp_2,dlxtp_1,dfrtp_1,dfsbp_1`` on 2026-12-24). The results record the level that set each entry,
+and the report counts them for every table.
 
 Pin capacitance
 ---------------
@@ -437,7 +439,7 @@ and reported. The centre of every grid cell is then decided: the table's criteri
 bilinear interpolation of the cell's corners less 2 ps and plus 2 ps, after the settled reference at
 that centre, and the centre holds when the lower run fails and the upper one passes. Every cell whose
 centre misses adds the midpoint of the logarithms of its interval, rounded to 0.1 ps, to each axis
-along which it bends, at most four passes an axis. The bend is judged from the grid, by the second
+along which it bends, at most six passes an axis. The bend is judged from the grid, by the second
 divided difference along each axis, and an axis is grown when its estimated error is at least half the
 other's. The logarithmic midpoint suits axes that span 0.01 to 1.5 ns, whose constraints bend most at
 the short slews. A point added to the grid is searched under the table's criterion alone, from 20 ps

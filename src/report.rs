@@ -212,7 +212,7 @@ fn clock_to_q(options: &Options, shipped: &KitLibrary, all: &[Results], folder: 
 }
 
 /// The Liberty states no clock level for a clear or preset, so every point ran with the clock low
-/// and high and the run with the slower delay is written; one row a table says which level that was.
+/// and high and the slower value of each table is written; one row a table says which level that was.
 fn clock_levels(all: &[Results], summary: &mut String) -> Result<()> {
     let mut rows = String::new();
     for results in all {
@@ -227,7 +227,7 @@ fn clock_levels(all: &[Results], summary: &mut String) -> Result<()> {
         }
     }
     if !rows.is_empty() {
-        summary.push_str("\nThe Liberty states no clock level for a clear or preset, so each of their points ran with the clock low and with it high, and the delay and transition of the run with the slower delay are written.\n\n| cell | arc | table | slower clock level |\n|---|---|---|---|\n");
+        summary.push_str("\nThe Liberty states no clock level for a clear or preset, so each of their points ran with the clock low and with it high, and the slower value of each table is written, so a delay and a transition of one point can come from different levels.\n\n| cell | arc | table | slower clock level |\n|---|---|---|---|\n");
         summary.push_str(&rows);
     }
     Ok(())

@@ -142,15 +142,13 @@ fn data_level(function: &Function, data: &str, pin: &Asynchronous) -> Result<boo
     Ok(!pin.forces)
 }
 
-/// The run with the slower delay, the first value, of the clock low and high, and whether the clock
-/// high set it; its transition comes with it, so that a point is one state of the cell. A tie goes
-/// to the clock low.
+/// The slower of the runs with the clock low and high, table by table, and whether the clock high
+/// set each. A tie goes to the clock low.
 pub fn slower(low: &[f64], high: &[f64]) -> Result<(Vec<f64>, Vec<bool>)> {
     if low.len() != high.len() || low.is_empty() {
         bail!("{} values with the clock low and {} with it high", low.len(), high.len());
     }
-    let clock_high = high[0] > low[0];
-    Ok((if clock_high { high.to_vec() } else { low.to_vec() }, vec![clock_high; low.len()]))
+    Ok(low.iter().zip(high).map(|(low, high)| if high > low { (*high, true) } else { (*low, false) }).unzip())
 }
 
 /// One output arc on the kit's grid, refined where interpolation between grid points misses. The
@@ -868,9 +866,8 @@ mod tests {
 
     #[test]
     fn the_slower_clock_level_is_picked_point_by_point_in_either_order() {
-        // the transition follows the delay's run, even where the other run's is slower
-        assert_eq!(slower(&[1.0, 5.0], &[2.0, 4.0]).unwrap(), (vec![2.0, 4.0], vec![true, true]));
-        assert_eq!(slower(&[2.0, 4.0], &[1.0, 5.0]).unwrap(), (vec![2.0, 4.0], vec![false, false]));
+        assert_eq!(slower(&[1.0, 5.0], &[2.0, 4.0]).unwrap(), (vec![2.0, 5.0], vec![true, false]));
+        assert_eq!(slower(&[2.0, 4.0], &[1.0, 5.0]).unwrap(), (vec![2.0, 5.0], vec![false, true]));
         // a tie goes to the clock low
         assert_eq!(slower(&[3.0], &[3.0]).unwrap(), (vec![3.0], vec![false]));
         assert!(slower(&[1.0, 2.0], &[1.0]).is_err());
@@ -892,10 +889,10 @@ mod tests {
                 for (j, load) in delay.index_2.iter().enumerate() {
                     let expected = 2e-10 + 2e3 * load + 0.2 * slew + 5e-12;
                     assert!((delay.values[i][j] - expected).abs() < 1e-18, "{slew:e} {load:e}");
-                    let high = (*slew < 0.5e-9) == high_slow_below;
-                    assert_eq!(tables.clock_levels[0].high[i][j], high, "{slew:e} {load:e}");
-                    assert_eq!(tables.clock_levels[1].high[i][j], high, "{slew:e} {load:e}");
-                    let transition = bench.header.transition(3e-11 + 5e3 * load + if high { 1e-12 } else { 0.0 });
+                    assert_eq!(tables.clock_levels[0].high[i][j], (*slew < 0.5e-9) == high_slow_below, "{slew:e} {load:e}");
+                    // the transition is slower with the clock high at every point, whichever delay is
+                    assert!(tables.clock_levels[1].high[i][j]);
+                    let transition = bench.header.transition(3e-11 + 5e3 * load + 1e-12);
                     assert!((tables.tables[1].1.values[i][j] - transition).abs() < 1e-18, "{slew:e} {load:e}");
                 }
             }

@@ -16,8 +16,9 @@ use crate::table::{Table, merged};
 /// Error allowed between a constraint table and a search of the same point.
 pub const BOUND_SECONDS: f64 = 2e-12;
 /// Refinement passes allowed on each axis. Each pass adds a point to every interval whose cell
-/// misses; the dfxtp_2 and dlxtp_1 tables of design review R13 needed more than two.
-pub const PASSES: usize = 4;
+/// misses; the dfxtp_2 and dlxtp_1 tables of design review R13 needed more than two, and the dfrtp_1
+/// recovery still missed by 2.1 ps after four.
+pub const PASSES: usize = 6;
 /// Offsets of the sweep at the first slews, in the constraint's own sense.
 pub const SWEEP_FROM: f64 = -200e-12;
 pub const SWEEP_TO: f64 = 200e-12;
@@ -1567,10 +1568,10 @@ mod tests {
     }
 
     #[test]
-    fn a_step_that_four_passes_cannot_follow_is_searched_for_its_miss() {
+    fn a_step_that_the_passes_cannot_follow_is_searched_for_its_miss() {
         // a 50 ps step at 1.2 ns of clock slew
         let tables = run_flop(|clock, _| 40e-12 + if clock > 1.2e-9 { 50e-12 } else { 0.0 });
-        assert_eq!(tables.added[0].len(), 4, "{:?}", tables.added);
+        assert_eq!(tables.added[0].len(), PASSES, "{:?}", tables.added);
         let misses: Vec<&ConstraintCentre> = tables.centres.iter().filter(|centre| centre.last && centre.miss()).collect();
         assert!(!misses.is_empty());
         for centre in misses {
