@@ -475,7 +475,11 @@ its last on both axes, against the written value. A table left out is checked at
 grid point against the measured value. Where a table is the worst over several side states, every state
 is searched at every check point and the worst is compared. Every point must agree within 2 ps. A
 flop's tables are also checked at their first slews with the clock low for 0.5 ns, against the measured
-history. At tt the 60 points of the eight tables agree within 1.71 ps, the largest at the first
+history. Their settled reference runs under the second bench's stated history, as the table's history
+keeps the table's, because a data edge far before a short low clock meets a master that is still
+closed: taken under the short low clock, the dfsbp_1 setup with D rising moved 0.52% over the 1 ns of
+its flatness check (576.9 ps against 579.9 ps, ``imsettle verify --cells
+dfxtp_2,dlxtp_1,dfrtp_1,dfsbp_1`` on 2026-12-24). At tt the 60 points of the eight tables agree within 1.71 ps, the largest at the first
 interval of the dfxtp_2 setup with D falling (``imsettle verify --cells dfxtp_2,dlxtp_1`` on
 2026-12-23).
 

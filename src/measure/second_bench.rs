@@ -216,6 +216,12 @@ impl SecondBench {
     /// by `lead` still starts the settling time after the state-setting edges; a data edge that leads
     /// by more moves it.
     pub fn events(&self, state: usize, offset: f64, clock_slew: f64, data_slew: f64, lead: f64) -> Result<Events> {
+        self.events_under(self.clock_low, state, offset, clock_slew, data_slew, lead)
+    }
+
+    /// The events of a point with the clock low for `clock_low` before the tested edge, or under the
+    /// stated history where it is None.
+    fn events_under(&self, clock_low: Option<f64>, state: usize, offset: f64, clock_slew: f64, data_slew: f64, lead: f64) -> Result<Events> {
         let assertion_clock = self.states.get(state).with_context(|| format!("{}: no state {state}", self.label))?.assertion_clock;
         let thresholds = &self.header.thresholds;
         let (clock_ramp, clock_share) = if self.latch {
@@ -239,7 +245,7 @@ impl SecondBench {
         let tested = |settled: f64| settled + SETTLE + (clock_ramp * clock_share).max(lead + data_ramp * data_share);
         let start = 0.1e-9;
         let data_first = self.setup_check && assertion_clock.is_none();
-        let (pulse_on, pulse_off, data_set, clock_crossing) = match (self.latch, self.clock_low, assertion_clock) {
+        let (pulse_on, pulse_off, data_set, clock_crossing) = match (self.latch, clock_low, assertion_clock) {
             (true, _, _) => (0.0, 0.0, start, tested(start + set_data)),
             (false, None, Some(true)) => {
                 let data_set = start + set_rise + 0.4e-9;
@@ -277,7 +283,18 @@ impl SecondBench {
     }
 
     pub fn point(&self, offset: f64, clock_slew: f64, data_slew: f64, lead: f64, state: usize) -> Result<Point> {
-        let events = self.events(state, offset, clock_slew, data_slew, lead)?;
+        self.point_under(self.clock_low, offset, clock_slew, data_slew, lead, state)
+    }
+
+    /// A point of the settled reference. Under a short-low clock a data edge far before the clock
+    /// meets a master that is still closed, so the reference would time the pulse and not the data;
+    /// it is taken under the stated history instead, as the table's history takes the table's.
+    pub fn reference_point(&self, offset: f64, clock_slew: f64, data_slew: f64, lead: f64, state: usize) -> Result<Point> {
+        self.point_under(None, offset, clock_slew, data_slew, lead, state)
+    }
+
+    fn point_under(&self, clock_low: Option<f64>, offset: f64, clock_slew: f64, data_slew: f64, lead: f64, state: usize) -> Result<Point> {
+        let events = self.events_under(clock_low, state, offset, clock_slew, data_slew, lead)?;
         let (dc_level, prior, next, last) = self.levels();
         let level = |high: bool| if high { 1.0 } else { 0.0 };
         let clock_ramp = if self.latch { self.header.ramp(clock_slew, false) } else { self.header.ramp(clock_slew, true) };
@@ -459,6 +476,11 @@ impl PointSearch {
 
     pub fn asked(&self) -> &[f64] {
         &self.asked
+    }
+
+    /// The offsets asked last are the settled reference.
+    pub fn referencing(&self) -> bool {
+        self.stage == Stage::Reference
     }
 
     pub fn accept(&mut self, verdicts: Vec<Verdict>) -> Result<()> {
@@ -671,8 +693,10 @@ impl Group for SecondCheck {
             let bench = &self.bench;
             let offsets = job.search.propose(|boundary| bench.references(boundary, clock_slew, data_slew)).with_context(|| format!("{} at {}", bench.label, point.place))?;
             self.counts.push(offsets.len());
+            let referencing = job.search.referencing();
             for offset in offsets {
-                requests.push(bench.request(job.state, bench.point(offset, clock_slew, data_slew, job.lead, job.state)?));
+                let point = if referencing { bench.reference_point(offset, clock_slew, data_slew, job.lead, job.state)? } else { bench.point(offset, clock_slew, data_slew, job.lead, job.state)? };
+                requests.push(bench.request(job.state, point));
             }
         }
         Ok(requests)
@@ -689,8 +713,9 @@ impl Group for SecondCheck {
             }
             let point = &mut self.points[job.point];
             let mut verdicts = Vec::new();
+            let clock_low = if job.search.referencing() { None } else { self.bench.clock_low };
             for (offset, outcome) in job.search.asked().to_vec().into_iter().zip(rest.by_ref().take(count)) {
-                let events = self.bench.events(job.state, offset, point.clock_slew, point.data_slew, job.lead)?;
+                let events = self.bench.events_under(clock_low, job.state, offset, point.clock_slew, point.data_slew, job.lead)?;
                 verdicts.push(self.bench.judge(job.state, &events, outcome).with_context(|| format!("{} at {}, offset {offset:e} s", self.bench.label, point.place))?);
             }
             job.search.accept(verdicts).with_context(|| format!("{} at {}, state {}", self.bench.label, point.place, self.bench.states[job.state].name))?;
@@ -770,6 +795,12 @@ mod tests {
             // the data pin settled 3 ns before, while the clock was still high
             assert!(events.data_set + second.header.ramp(0.01e-9, false) + SETTLE <= events.window + 1e-21 && events.data_set < events.pulse_off);
         }
+        // its settled reference runs under the stated history, whose clock falls far earlier
+        let stated = second(&flop, 0, true, one_state());
+        let short = second(&flop, 0, true, one_state()).with_clock_low(0.5e-9).unwrap();
+        let reference = short.reference_point(600e-12, 0.01e-9, 0.01e-9, 1e-9, 0).unwrap();
+        assert_eq!(reference, stated.point(600e-12, 0.01e-9, 0.01e-9, 1e-9, 0).unwrap());
+        assert_ne!(reference.get("pulse_off"), short.point(600e-12, 0.01e-9, 0.01e-9, 1e-9, 0).unwrap().get("pulse_off"));
         let latch = bench("sky130_fd_sc_hd__dlxtp_1");
         assert!(second(&latch, 1, true, one_state()).with_clock_low(0.5e-9).is_err());
         assert!(second(&flop, 1, true, one_state()).with_clock_low(0.0).is_err());
