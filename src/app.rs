@@ -296,6 +296,10 @@ pub fn model(options: &Options) -> Result<()> {
     let shipped = options.shipped()?;
     let mut left_all = Vec::new();
     let mut kept_all = Vec::new();
+    let mut measured = Vec::new();
+    let pending_path = options.root.join("signoff/pending");
+    let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("{}: cannot read the open items", pending_path.display()))?;
+    let refused = crate::model::second_bench_misses(&pending);
     let mut rows = Vec::new();
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
@@ -318,14 +322,14 @@ pub fn model(options: &Options) -> Result<()> {
             sources.push(relative(&options.root, &meta_path));
             sources.push(relative(&options.root, &results::fo4_path(&options.build(), &options.corner.name)));
         }
-        let mut library = crate::model::library(options, &shipped.header, &description, &results, width * height, &sources)?;
+        let mut library = crate::model::library(options, &shipped.header, &description, &results, width * height, &sources, &refused)?;
         library.cells[0].attributes = attributes;
         let target = options.library(cell);
         crate::liberty::writer::write_file(&library, &target)?;
         println!("wrote {}", relative(&options.root, &target));
 
         // LEFT OUT
-        let left = crate::model::left_out(&results);
+        let left = crate::model::left_out(&results, &refused);
         let list = options.left_out(cell);
         std::fs::create_dir_all(list.parent().context("no folder")?)?;
         std::fs::write(&list, left.iter().map(|arc| format!("{}  {}\n", arc.key, arc.error)).collect::<String>())?;
@@ -333,7 +337,8 @@ pub fn model(options: &Options) -> Result<()> {
             println!("left out of {}: {} {}", relative(&options.root, &target), arc.key, arc.error);
         }
         left_all.extend(left);
-        kept_all.extend(crate::model::kept_keys(&results));
+        kept_all.extend(crate::model::kept_keys(&results, &refused));
+        measured.extend(crate::model::kept_keys(&results, &[]));
     }
     if !rows.is_empty() {
         let csv = options.metastability_csv();
@@ -343,8 +348,7 @@ pub fn model(options: &Options) -> Result<()> {
         }
         println!("wrote {}", relative(&options.root, &csv));
     }
-    let pending_path = options.root.join("signoff/pending");
-    let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("{}: cannot read the open items", pending_path.display()))?;
+    crate::model::check_refused(&refused, &options.cells, &options.corner.name, &measured).with_context(|| format!("{}", pending_path.display()))?;
     crate::model::check_pending(&pending, &left_all, &kept_all).with_context(|| format!("{}", pending_path.display()))?;
     timer.stop(0, 0)?;
     Ok(())

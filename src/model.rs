@@ -25,21 +25,54 @@ pub struct LeftOut {
     pub error: String,
 }
 
-/// Arcs whose final grid still misses at a centre; they stay out of the library.
-pub fn left_out(results: &Results) -> Vec<LeftOut> {
+/// The words of a pending row whose constraint table missed the second bench of `imsettle verify`.
+pub const SECOND_BENCH_MISS: &str = "misses the second bench by";
+
+/// Keys of the constraint tables that the pending list holds out for a miss of the second bench.
+/// verify runs after model, so its misses come back to the library through the list, where each
+/// stands with its measured error.
+pub fn second_bench_misses(pending: &str) -> Vec<String> {
+    pending
+        .lines()
+        .map(str::trim)
+        .filter(|line| line.starts_with("left:"))
+        .filter_map(|line| line.split_once(char::is_whitespace))
+        .filter(|(_, reason)| reason.contains(SECOND_BENCH_MISS))
+        .map(|(key, _)| key.to_string())
+        .collect()
+}
+
+/// Arcs whose final grid still misses at a centre, and constraint tables that missed the second
+/// bench; they stay out of the library.
+pub fn left_out(results: &Results, refused: &[String]) -> Vec<LeftOut> {
     let delays = results.clock_to_q.iter().filter_map(|arc| worst_miss(arc).map(|error| LeftOut { key: arc_key(results, arc), error: format!("misses a centre by {:.1}%", 100.0 * error) }));
-    let constraints = results
-        .constraints
-        .iter()
-        .filter_map(|table| worst_constraint_miss(table).map(|error| LeftOut { key: constraint_key(results, table), error: format!("misses a centre by {:.1} ps", error * 1e12) }));
+    let constraints = results.constraints.iter().filter_map(|table| {
+        let key = constraint_key(results, table);
+        match worst_constraint_miss(table) {
+            Some(error) => Some(LeftOut { key, error: format!("misses a centre by {:.1} ps", error * 1e12) }),
+            None if refused.contains(&key) => Some(LeftOut { key, error: SECOND_BENCH_MISS.to_string() }),
+            None => None,
+        }
+    });
     delays.chain(constraints).collect()
 }
 
 /// Keys of the arcs measured and written, which no row of the list may claim.
-pub fn kept_keys(results: &Results) -> Vec<String> {
+pub fn kept_keys(results: &Results, refused: &[String]) -> Vec<String> {
     let delays = results.clock_to_q.iter().filter(|arc| kept(arc)).map(|arc| arc_key(results, arc));
-    let constraints = results.constraints.iter().filter(|table| worst_constraint_miss(table).is_none()).map(|table| constraint_key(results, table));
+    let constraints = results.constraints.iter().filter(|table| worst_constraint_miss(table).is_none()).map(|table| constraint_key(results, table)).filter(|key| !refused.contains(key));
     delays.chain(constraints).collect()
+}
+
+/// Every table that the list holds out for the second bench must be one of the cells' measured tables.
+pub fn check_refused(refused: &[String], cells: &[String], corner: &str, measured: &[String]) -> Result<()> {
+    for key in refused {
+        let of_run = cells.iter().any(|cell| key.starts_with(&format!("left:{corner}/{cell}/")));
+        if of_run && !measured.contains(key) {
+            bail!("{key} is held out for a miss of the second bench, but no such table was measured");
+        }
+    }
+    Ok(())
 }
 
 fn arc_key(results: &Results, arc: &ArcTables) -> String {
@@ -210,7 +243,7 @@ fn pg_pin(name: &str) -> Result<PgPin> {
     })
 }
 
-pub fn library(options: &Options, header: &Header, description: &Description, results: &Results, area: f64, sources: &[String]) -> Result<Library> {
+pub fn library(options: &Options, header: &Header, description: &Description, results: &Results, area: f64, sources: &[String], refused: &[String]) -> Result<Library> {
     if results.cell != description.name || results.corner != options.corner.name {
         bail!("results of {} at {} do not belong to {} at {}", results.cell, results.corner, description.name, options.corner.name);
     }
@@ -250,7 +283,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
                 .constraints
                 .iter()
                 .filter(|table| table.related_pin == constraint.related_pin && table.timing_type == constraint.timing_type && table.pin == role.name)
-                .filter(|table| worst_constraint_miss(table).is_none())
+                .filter(|table| worst_constraint_miss(table).is_none() && !refused.contains(&constraint_key(results, table)))
                 .map(|table| NamedTable { name: table.table.clone(), axes: Axes::RelatedConstrained, table: table.second.clone() })
                 .collect();
             if !tables.is_empty() {
@@ -337,17 +370,35 @@ mod tests {
     #[test]
     fn a_missed_centre_must_stand_on_the_list_with_its_error() {
         let results = results(vec![arc(vec![centre(100e-12, 106.2e-12, true)])]);
-        let left = left_out(&results);
+        let left = left_out(&results, &[]);
         assert_eq!(left, vec![LeftOut { key: "left:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/Q/rising_edge".into(), error: "misses a centre by 6.2%".into() }]);
         let listed = "# open items\nleft:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/Q/rising_edge   misses a centre by 6.2% after two passes\n";
-        assert!(kept_keys(&results).is_empty());
+        assert!(kept_keys(&results, &[]).is_empty());
         assert!(check_pending(listed, &left, &[]).is_ok());
         assert!(check_pending("plan:cell:x  not built\n", &left, &[]).is_err());
         assert!(check_pending(&listed.replace("6.2%", "5.2%"), &left, &[]).is_err());
         // a row for an arc that is kept now must go; one for an arc not measured in this run may stay
         let whole = super::tests::results(vec![arc(vec![])]);
-        assert!(check_pending(listed, &[], &kept_keys(&whole)).is_err());
+        assert!(check_pending(listed, &[], &kept_keys(&whole, &[])).is_err());
         assert!(check_pending(listed, &[], &[]).is_ok());
+    }
+
+    #[test]
+    fn a_table_held_out_for_the_second_bench_leaves_the_library_and_must_have_been_measured() {
+        let key = "left:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/D/hold_rising/fall_constraint";
+        let pending = format!("# open items\n{key}  misses the second bench by 3.4 ps at clock 0.01 ns, data 1.5 ns\nleft:tt_025C_1v80/x/CLK/D/setup_rising/rise_constraint  misses a centre by 2.1 ps\n");
+        let refused = second_bench_misses(&pending);
+        assert_eq!(refused, vec![key.to_string()]);
+        let mut whole = results(vec![]);
+        whole.constraints = vec![constraint("hold_rising", "rise_constraint", vec![]), constraint("hold_rising", "fall_constraint", vec![])];
+        assert_eq!(left_out(&whole, &refused), vec![LeftOut { key: key.into(), error: SECOND_BENCH_MISS.into() }]);
+        assert!(!kept_keys(&whole, &refused).contains(&key.to_string()) && kept_keys(&whole, &[]).contains(&key.to_string()));
+        assert!(check_pending(&pending, &left_out(&whole, &refused), &kept_keys(&whole, &refused)).is_ok());
+        // a held-out table of a cell of the run that was not measured, and one of another cell
+        let cells = ["sky130_fd_sc_hd__dfxtp_2".to_string()];
+        assert!(check_refused(&refused, &cells, "tt_025C_1v80", &kept_keys(&whole, &[])).is_ok());
+        assert!(check_refused(&refused, &cells, "tt_025C_1v80", &[]).unwrap_err().to_string().contains("no such table was measured"));
+        assert!(check_refused(&refused, &["sky130_fd_sc_hd__dlxtp_1".to_string()], "tt_025C_1v80", &[]).is_ok());
     }
 
     fn constraint(timing_type: &str, table: &str, centres: Vec<ConstraintCentre>) -> ConstraintTables {
@@ -380,7 +431,7 @@ mod tests {
         let centre = |interpolated: f64| ConstraintCentre { clock_slew: 0.755e-9, data_slew: 0.755e-9, searched: Some(100e-12), interpolated, decision: if (interpolated - 100e-12).abs() <= 2e-12 { Decision::Within } else if interpolated > 100e-12 { Decision::Below } else { Decision::Above }, last: true };
         let mut results = results(vec![arc(vec![])]);
         results.constraints = vec![constraint("setup_rising", "fall_constraint", vec![centre(101.9e-12)]), constraint("hold_rising", "rise_constraint", vec![centre(97.5e-12)])];
-        let left = left_out(&results);
+        let left = left_out(&results, &[]);
         assert_eq!(left, vec![LeftOut { key: "left:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/D/hold_rising/rise_constraint".into(), error: "misses a centre by 2.5 ps".into() }]);
         // the worst of unequal misses wins in either order
         let mut both = constraint("setup_rising", "rise_constraint", vec![centre(103e-12), centre(95e-12)]);
@@ -540,7 +591,7 @@ mod tests {
 
         let options = Options::new("tt_025C_1v80", &["dfrtp_1".to_string()], crate::netlist::Kind::Extracted, crate::device_models::Set::Combined, Some(1)).unwrap();
         let header = crate::kit::liberty::KitLibrary::read(&root.join("tests/cases/liberty/flop.lib")).unwrap().header;
-        let written = crate::liberty::writer::write(&library(&options, &header, &description, &whole, 20.0, &["build/results/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.json".to_string()]).unwrap()).unwrap();
+        let written = crate::liberty::writer::write(&library(&options, &header, &description, &whole, 20.0, &["build/results/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.json".to_string()], &[]).unwrap()).unwrap();
         let reset = &written[written.find("pin (\"RESET_B\")").unwrap()..written.find("pin (\"Q\")").unwrap()];
         for timing_type in ["recovery_rising", "removal_rising"] {
             let group = reset.split("timing ()").find(|group| group.contains(&format!("timing_type : \"{timing_type}\""))).unwrap_or_else(|| panic!("no {timing_type} on RESET_B:\n{reset}"));
@@ -550,10 +601,10 @@ mod tests {
         let centre = ConstraintCentre { clock_slew: 0.755e-9, data_slew: 0.755e-9, searched: Some(100e-12), interpolated: 103e-12, decision: Decision::Below, last: true };
         let mut missed = whole.clone();
         missed.constraints.last_mut().unwrap().centres = vec![centre];
-        assert_eq!(left_out(&missed), vec![LeftOut { key: "left:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/CLK/RESET_B/removal_rising/rise_constraint".into(), error: "misses a centre by 3.0 ps".into() }]);
-        assert!(kept_keys(&whole).contains(&"left:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/CLK/RESET_B/removal_rising/rise_constraint".to_string()));
-        assert!(!kept_keys(&missed).iter().any(|key| key.contains("removal_rising")));
-        let written = crate::liberty::writer::write(&library(&options, &header, &description, &missed, 20.0, &["build/results/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.json".to_string()]).unwrap()).unwrap();
+        assert_eq!(left_out(&missed, &[]), vec![LeftOut { key: "left:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/CLK/RESET_B/removal_rising/rise_constraint".into(), error: "misses a centre by 3.0 ps".into() }]);
+        assert!(kept_keys(&whole, &[]).contains(&"left:tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1/CLK/RESET_B/removal_rising/rise_constraint".to_string()));
+        assert!(!kept_keys(&missed, &[]).iter().any(|key| key.contains("removal_rising")));
+        let written = crate::liberty::writer::write(&library(&options, &header, &description, &missed, 20.0, &["build/results/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.json".to_string()], &[]).unwrap()).unwrap();
         assert!(written.contains("recovery_rising") && !written.contains("removal_rising"));
     }
 }

@@ -6,18 +6,21 @@ writes a Liberty file for each cell and corner, with the kit's units, thresholds
 report stage compares every measured table with the kit's shipped Liberty. Every number in its outputs
 comes from its own ngspice runs; the shipped values are read only for the comparison.
 
-Two cells are built at tt_025C_1v80. The flop sky130_fd_sc_hd__dfxtp_2 has clock-to-Q tables on the
+Four cells are built at tt_025C_1v80. The flop sky130_fd_sc_hd__dfxtp_2 has clock-to-Q tables on the
 kit's 7 by 7 grid, refined where interpolation between grid points misses, pin capacitance and leakage
 by state, the shortest high and low pulse on CLK, setup and hold by bisection under pass-fail and
 pushout, and metastability (the metastable point, tau and T0, MTBF of a two-flop synchronizer, FO4 of
 inv_1 and K = tau/FO4). The latch sky130_fd_sc_hd__dlxtp_1 has the same, timed from its data and the
-closing GATE edge, with its D to Q arc and the shortest GATE high pulse. The setup and hold tables of
-both cells start on the kit's 3 by 3 grid and gain slews until bilinear interpolation holds every
-grid-cell centre within 2 ps (7 by 8 to 14 by 9 clock by data slews at tt, in `imsettle measure
---cells dfxtp_2,dlxtp_1` on 2026-12-23). Every constraint bench brings the captured level by a
-transition and ends every state-setting edge 2 ns before the tested edges, and the report gives each
-table's value at its first slews under other histories. The other cells are not built yet. The ss and ff corners
-run, but stay out of the library (see "Other corners"). The method, with every bound, is in `doc/method.rst`.
+closing GATE edge, with its D to Q arc and the shortest GATE high pulse. The flops with an active-low
+reset (sky130_fd_sc_hd__dfrtp_1) and set (sky130_fd_sc_hd__dfsbp_1, with Q and Q_N) add the `clear` and
+`preset` arcs, the recovery and removal of RESET_B and SET_B against CLK, and their shortest low
+pulse. The side states of every constraint and pulse (the levels of the other pins and the stored
+value) are derived from the cell's function, and a table that depends on them is the worst over them.
+The constraint tables start on the kit's 3 by 3 grid and gain slews until bilinear interpolation holds
+every grid-cell centre within 2 ps. Every constraint bench brings the captured level by a transition
+and ends every state-setting edge 2 ns before the tested edges, and the report gives each table's value
+at its first slews under other histories. sdfxtp_4 and edfxtp_1 are not built yet. The ss and ff
+corners run, but stay out of the library (see "Other corners"). The method, with every bound, is in `doc/method.rst`.
 
 ## Requirements
 
@@ -56,11 +59,12 @@ above from crates.io into cargo's home, and later builds use those copies.
     export PATH=$HOME/.cargo/bin:$PATH
     cargo build --release --locked
     export PDK_ROOT=/opt/pdk
-    target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1
+    target/release/imsettle run --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1,dfrtp_1,dfsbp_1
 
 `--workers` sets the number of ngspice processes at once, and defaults to the processors that the
 process may use. On a shared machine it should be set lower. The measure stage of the main job above
-took 3,308 CPU s and 1,661 s wall on 2 workers (the CI run at commit 44d3bd8 on 2026-12-23). Every stage
+took 46,687 transients, 12,936 CPU s and 1,667 s wall on 8 workers (2026-12-24). dfxtp_2 and dlxtp_1
+alone, the CI sample, take 13,942 of those transients. Every stage
 prints its CPU seconds, wall time and transient count, in which a point run again after "timestep too
 small" counts twice.
 
@@ -102,7 +106,8 @@ None of this reaches the results or the Liberty file. The outputs are:
 | `build/cache/` | results by point, keyed by the deck and the contents of every file it includes, so no point is simulated twice |
 
 `liberty/tt_025C_1v80/` holds a committed copy of the Liberty file, made by `imsettle model` as its
-header comment says, and refreshed with `cp build/lib/tt_025C_1v80/*.lib liberty/tt_025C_1v80/`.
+header comment says, and refreshed with `cp build/lib/tt_025C_1v80/*.lib liberty/tt_025C_1v80/` after the
+main job above; the four committed files come from its run of 2026-12-24.
 `reports/tt_025C_1v80/` holds a short copy of the report (`summary.md` names the command that made
 it) and its `metastability.csv`, against which `imsettle verify` holds tau within 1%.
 `netlists/` holds the extracted netlists, made by `imsettle extract` with `tcl/extract.tcl`. Before it
