@@ -47,24 +47,14 @@ pub struct SideState {
     pub assertion_clock: Option<bool>,
 }
 
-/// The side states of one constraint, from the cell's function: every level of the other inputs
-/// that lets the constrained pin decide the capture, and for an asynchronous pin each with the
-/// clock high and low while it asserts. A state that also fixes the stored value is refused,
-/// because the bench sets it with its own clock pulse.
+/// The side states of one constraint, those of the table's bench: every level of the other inputs
+/// that lets the constrained pin decide the capture, from the cell's function, and for an
+/// asynchronous pin each with the clock high and low while it asserts.
 pub fn side_states(bench: &Bench, constraint: &Constraint) -> Result<Vec<SideState>> {
-    let function = &bench.function;
-    let context = || format!("{} {} of {}", bench.cell.name, constraint.timing_type, constraint.pin);
-    let mut states = Vec::new();
-    for side in crate::function::constraint_states(function, constraint).with_context(context)? {
-        let name = side.describe(&function.state);
-        if side.stored.is_some() {
-            bail!("{}: the state {name} fixes the stored value, which the second bench sets with its clock pulse", context());
-        }
-        for assertion_clock in super::constraint::assertion_clocks(function, constraint) {
-            states.push(SideState { name: super::constraint::assertion_name(&name, &function.clock, assertion_clock), levels: side.levels.clone().into_iter().collect(), assertion_clock });
-        }
-    }
-    Ok(states)
+    Ok(super::constraint::states(bench, constraint)?
+        .into_iter()
+        .map(|state| SideState { name: state.name, levels: state.levels.into_iter().collect(), assertion_clock: state.assertion_clock })
+        .collect())
 }
 
 /// What the second bench asks of the output after the tested edges.
