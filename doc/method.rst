@@ -4,6 +4,12 @@ Method
 These notes describe how imsettle measures a cell. The numbers that verification needs are given here
 once; the code takes the same values from its own constants.
 
+Where these notes name the four-cell run, the figures come from ``imsettle run --corner tt_025C_1v80
+--cells dfxtp_2,dlxtp_1,dfrtp_1,dfsbp_1 --workers 8`` on 2026-12-24. Its measure took 46,687
+transients, 12,936 CPU s and 1,667 s wall. After two code changes (the clear and preset tables and the
+refinement passes of the constraints, both below) a second measure ran 824 more transients and took
+the rest from the cache, and ``imsettle model``, ``report`` and ``verify`` followed with the same cells.
+
 Benches
 -------
 
@@ -114,13 +120,81 @@ timing_type says otherwise (a clear whose output rises) is refused.
 The Liberty states no clock level for these arcs, so every point runs once with the clock resting low
 and once with it resting high, and the larger value of each table is written, point by point, as a
 when-less arc is merged from its states. A delay and a transition of one point can then come from
-different levels: on SET_B to Q_N of dfsbp_1 the delay is slower with the clock high and the transition
-with the clock low (47.4 ps against 33.2 ps at the lightest load, in ``imsettle measure --cells
-dfrtp_1,dfsbp_1 --benches clock-to-q`` on 2026-12-23). Taking both from the run with the slower delay
-was tried and left out: the transition table then jumps where the slower delay changes level, and two
-of the three async arcs of dfsbp_1 missed a centre by 7.6% and 14.1% (``imsettle run --cells
-dfxtp_2,dlxtp_1,dfrtp_1,dfsbp_1`` on 2026-12-24). The results record the level that set each entry,
-and the report counts them for every table.
+different levels. Taking both from the run with the slower delay was tried and left out: the
+transition table then jumps where the slower delay changes level, and two of the three async arcs of
+dfsbp_1 missed a centre by 7.6% and 14.1% (the first measure of the four-cell run). The results record
+the level that set each entry, and the report counts them for every table.
+
+In the four-cell run every centre of every arc holds on the kit's 7 by 7 grid, and every arc is
+written. The median errors against the shipped tables, and for the clear and preset tables the
+points at which the clock resting high gives the slower value, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+     - CLK high slower, delay and transition
+   * - dfxtp_2 CLK to Q
+     - +0.2%
+     - +4.3%
+     - +6.3%
+     - +0.8%
+     -
+   * - dlxtp_1 GATE to Q
+     - +4.2%
+     - +3.5%
+     - +13.3%
+     - -1.8%
+     -
+   * - dlxtp_1 D to Q
+     - +6.3%
+     - +6.5%
+     - +13.3%
+     - -1.7%
+     -
+   * - dfrtp_1 CLK to Q
+     - +7.4%
+     - +4.0%
+     - +21.5%
+     - -0.8%
+     -
+   * - dfrtp_1 RESET_B to Q (clear)
+     -
+     - -0.2%
+     -
+     - -1.0%
+     - 28 and 21 of 49
+   * - dfsbp_1 CLK to Q
+     - +1.2%
+     - +3.1%
+     - +16.6%
+     - -1.4%
+     -
+   * - dfsbp_1 CLK to Q_N
+     - +8.9%
+     - -2.6%
+     - +18.7%
+     - -0.4%
+     -
+   * - dfsbp_1 SET_B to Q (preset)
+     - +5.1%
+     -
+     - +18.2%
+     -
+     - 42 and 7 of 49
+   * - dfsbp_1 SET_B to Q_N (clear)
+     -
+     - +1.7%
+     -
+     - +18.6%
+     - 45 and 7 of 49
+
+The median of the absolute errors over all 1470 entries is 5.47%. On both async arcs of dfsbp_1 the
+delay is slower with the clock high at most points and the transition with the clock low.
 
 Pin capacitance
 ---------------
@@ -146,6 +220,38 @@ takes is the stored one.
 As a second method, ``imsettle verify`` drives D through 50 kOhm with CLK low, every asynchronous pin
 idle and Q at 0, and compares the 50% delay with that of the same resistor into 2 fF. The two must
 agree within 25%. Each asynchronous pin is released through the same resistor with CLK and D low.
+
+In the four-cell run the written capacitances of dfrtp_1 and dfsbp_1 lie 0.8% below to 21.0% above
+the kit's, and those of dfxtp_2 and dlxtp_1 8.1% to 20.0% above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - ours fF, rise and fall
+     - kit fF, rise and fall
+   * - dfrtp_1 CLK
+     - 2.064, 2.064
+     - 1.871, 1.706
+   * - dfrtp_1 D
+     - 2.144, 2.144
+     - 2.006, 1.949
+   * - dfrtp_1 RESET_B
+     - 3.791, 3.922
+     - 3.632, 3.561
+   * - dfsbp_1 CLK
+     - 2.030, 2.030
+     - 1.852, 1.692
+   * - dfsbp_1 D
+     - 2.469, 2.469
+     - 2.488, 2.233
+   * - dfsbp_1 SET_B
+     - 3.822, 3.985
+     - 3.424, 3.337
+
+The second method of the same run gave 1.886 fF on D and 3.784 fF on RESET_B of dfrtp_1, and 2.245 fF
+on D and 3.633 fF on SET_B of dfsbp_1, which are -12.1%, +1.4%, -9.1% and -4.9% from the bench's value
+in the same state. On D of dfxtp_2 and dlxtp_1 it gave -12.2% and -16.0%.
 
 Leakage
 -------
@@ -176,10 +282,18 @@ level lies, so every nodeset is clamped to the rails. At tt the state CLK&!D&!RE
 took 2182 steps from the voltages of its transient and 29 from the clamped ones. The clamp moved the
 leakage of dfxtp_2 and dlxtp_1 by at most 1.1e-6 of its value.
 
+In the four-cell run the leakage of dfrtp_1 lies between 12.2 and 23.6 pW over its 12 states, against
+the kit's 5.7 to 15.5 pW, and that of dfsbp_1 between 11.2 and 29.0 pW, against 11.4 to 19.8 pW.
+State by state, dfrtp_1 lies 15.0% below to 295.7% above the kit's, the four states with Q high
+furthest above, and dfsbp_1 41.4% below to 115.6% above. dfxtp_2 lies 29.8% to 142.9% above and
+dlxtp_1 23.9% below to 43.3% above. In all 38 states the power returned through VGND, VNB and the low
+inputs agreed with the supplied power within 0.01%.
+
 At ff_n40C_1v95 the iteration does not converge in two states of dfrtp_1 (CLK&!D&!RESET_B&!Q and
 CLK&D&!RESET_B&!Q) and in the six states of dfsbp_1 with Q high and CLK or SET_B low, and the bench
-refuses them. For CLK&!D&!RESET_B&!Q it did not converge within 100000 steps, nor from the solution
-that it reaches in 352 steps at ``reltol=1e-5``, so that corner has no leakage of these two cells yet.
+refuses them (a leakage bench run of 2026-12-23). For CLK&!D&!RESET_B&!Q it did not converge within
+100000 steps, nor from the solution that it reaches in 352 steps at ``reltol=1e-5``, so that corner
+has no leakage of these two cells yet.
 
 Pulse width
 -----------
@@ -256,7 +370,7 @@ time step follows the rule of the tables, taken from the faster of the pulse's r
 output edge, which gives 1 to 1.1 ps for both cells. At a fifth of that step the widths of dlxtp_1 at
 tt moved by less than 0.01 ps (the pulse group run on dlxtp_1 at both steps on 2026-12-22). For
 dfxtp_2, the last passing and the last failing pulse of each of its 12 searches were run again at a
-fifth of the step, and every one kept its outcome (rerun on 2026-12-22 from the results below).
+fifth of the step, and every one kept its outcome (rerun on 2026-12-22 from the results of that day).
 For RESET_B of dfrtp_1 and SET_B of dfsbp_1 the same rerun of their 24 searches (on 2026-12-23) kept
 47 of the 48 outcomes. The passing end of SET_B at 0.01 ns in !CLK&!D&!IQ, 224.13 ps, failed at a
 fifth of the step. Bisected again to under 0.1 ps, the edge of that state lay between 224.13 and
@@ -265,98 +379,89 @@ table there, !CLK&D&!IQ, lay between 224.28 and 224.36 ps and between 224.30 and
 the 224.31 ps written. The edges of the asynchronous benches thus move by up to about 0.1 ps with the
 step, without a trend.
 
-The widths at tt, against the kit's, come from ``imsettle measure --cells dfxtp_2,dlxtp_1`` run on
-2026-12-22.
+The widths of the four-cell run follow, with the state that set each written width and the width
+of every other state at 0.01 ns. The kit gives 833.3 ps at 0.5 ns and 2500 ps at 1.5 ns for every
+pulse. To the 0.1 ps shown, the written widths of dfxtp_2 and dlxtp_1 equal those of ``imsettle
+measure --cells dfxtp_2,dlxtp_1`` on 2026-12-22, and the RESET_B and SET_B widths of every state equal
+those of the pulse groups of dfrtp_1 and dfsbp_1 run alone at one worker on 2026-12-23, the results
+that the reruns above started from. The clock pulses of dfrtp_1 and dfsbp_1 have not been rerun at a
+finer step.
 
 .. list-table::
    :header-rows: 1
 
    * - pulse
-     - slew ns
-     - ours ps
-     - kit ps
-   * - dlxtp_1 GATE high
-     - 0.01, 0.5, 1.5
-     - 171.6, 242.3, 278.8
-     - 177.5, 833.3, 2500
-   * - dfxtp_2 CLK high
-     - 0.01, 0.5, 1.5
-     - 160.2, 283.8, 355.3
-     - 178.6, 833.3, 2500
-   * - dfxtp_2 CLK low
-     - 0.01, 0.5, 1.5
-     - 220.9, 503.6, 918.7
-     - 209.3, 833.3, 2500
-
-The widths of the new pins by state, against the kit's, come from the pulse groups of dfrtp_1 and
-dfsbp_1 run alone at one worker on 2026-12-23, with the slews, loads and data slew that ``imsettle
-measure`` gives them. The clock pulses of dfxtp_2 at 0.01 ns gave 160.23 ps high and 220.93 ps low in
-the same run, the values above.
-
-.. list-table::
-   :header-rows: 1
-
-   * - pulse
-     - state
+     - written state
      - ours ps at 0.01, 0.5, 1.5 ns
-     - kit ps
-   * - dfrtp_1 RESET_B low
-     - !CLK&!D&IQ
-     - 179.7, 549.9, 1035.5
-     - 180.8, 833.3, 2500
-   * -
-     - !CLK&D&IQ
-     - 179.8, 549.9, 1035.5
-     -
-   * -
-     - CLK&!D&IQ, written
-     - 299.3, 610.4, 1101.3
-     -
-   * -
-     - CLK&D&IQ
-     - 299.3, 610.4, 1101.3
-     -
-   * - dfsbp_1 SET_B low
-     - !CLK&!D&!IQ
-     - 224.1, 641.0, 1213.1
-     - 207.1, 833.3, 2500
-   * -
-     - !CLK&D&!IQ, written
-     - 224.3, 641.3, 1213.8
-     -
-   * -
-     - CLK&!D&!IQ
-     - 126.4, 451.6, 858.5
-     -
-   * -
-     - CLK&D&!IQ
-     - 126.4, 451.6, 858.5
-     -
+     - kit ps at 0.01 ns
+     - other states at 0.01 ns, ps
+   * - dlxtp_1 GATE high
+     - D&!IQ
+     - 171.6, 242.3, 278.8
+     - 177.5
+     - 92.1 in !D&IQ
+   * - dfxtp_2 CLK high
+     - D&!IQ
+     - 160.2, 283.8, 355.3
+     - 178.6
+     - 118.6 in !D&IQ
+   * - dfxtp_2 CLK low
+     - !D&IQ
+     - 220.9, 503.6, 918.7
+     - 209.3
+     - 172.0 in D&!IQ
    * - dfrtp_1 CLK high
-     - !D&RESET_B&IQ, D&RESET_B&!IQ (written)
-     - 121.6 and 150.6 at 0.01 ns
+     - D&RESET_B&!IQ
+     - 150.6, 278.7, 345.2
      - 154.4
+     - 121.6 in !D&RESET_B&IQ
    * - dfrtp_1 CLK low
-     - !D&RESET_B&IQ (written), D&RESET_B&!IQ
-     - 222.2 and 174.9 at 0.01 ns
+     - !D&RESET_B&IQ
+     - 222.2, 509.5, 928.4
      - 210.4
+     - 174.9 in D&RESET_B&!IQ
+   * - dfrtp_1 RESET_B low
+     - CLK&!D&IQ
+     - 299.3, 610.4, 1101.3
+     - 180.8
+     - 299.3 in CLK&D&IQ, 179.8 in !CLK&D&IQ, 179.7 in !CLK&!D&IQ
+   * - dfsbp_1 CLK high
+     - D&SET_B&!IQ
+     - 390.1, 385.8, 458.6
+     - 412.6
+     - 149.6 in !D&SET_B&IQ
+   * - dfsbp_1 CLK low
+     - !D&SET_B&IQ
+     - 202.7, 500.6, 915.3
+     - 192.9
+     - 178.4 in D&SET_B&!IQ
+   * - dfsbp_1 SET_B low
+     - !CLK&D&!IQ
+     - 224.3, 641.3, 1213.8
+     - 207.1
+     - 224.1 in !CLK&!D&!IQ, 126.4 in CLK&!D&!IQ and CLK&D&!IQ
 
 A RESET_B pulse while CLK is high needs 299.3 ps at 0.01 ns, 118.5 ps more than the kit's 180.8 ps,
 while with CLK low it needs 179.8 ps, within 1 ps of the kit's. SET_B is the other way round: the
 states with CLK low need the longer pulse, 224.3 ps against the kit's 207.1 ps. The level of D
-changes the width by less than 0.7 ps in every state.
+changes the width by less than 0.7 ps in every state. The high clock pulse of dfsbp_1 needs 390.1 ps
+with D high, against 149.6 ps with D low, and it is the one written width that is shorter at 0.5 ns
+than at 0.01 ns.
 
-At the slews 0.5 ns and 1.5 ns every passing pulse of dlxtp_1 and dfxtp_2 was a triangle, and so is
-every written RESET_B and SET_B width there, since each lies below the full ramp. The passing low
-pulse of dfxtp_2 at 1.5 ns dips to 32% of vdd. The kit's values there, 0.833 ns and 2.5 ns, are the full ramps of those
+At the slews 0.5 ns and 1.5 ns every written width of the four cells lies below the full ramp of its
+slew, so each passing pulse there is a triangle. The passing low pulse of dfxtp_2 at 1.5 ns dips to
+32% of vdd. The kit's values there, 0.833 ns and 2.5 ns, are the full ramps of those
 slews, the shortest pulses that reach the far rail. Any pulse that reaches the far rail and is at
 least as wide as ours lies beyond our triangle at every instant.
 
 Note that OpenSTA 3.1.0 takes the required width from these tables only in a cell that also has a
-setup or hold arc. In our libraries, which leave both out, ``report_check_types -min_pulse_width``
-gives the check of CLK or GATE a required width of 0. With the kit's setup_rising group added to pin D
-of our dfxtp_2 library, it gave our values at every slew (``sta`` with ``read_liberty``, one
-dfxtp_2 and ``set_clock_transition``, run on 2026-12-22).
+setup or hold arc. Before the setup and hold tables were written, ``report_check_types
+-min_pulse_width`` gave the check of CLK or GATE a required width of 0, and with the kit's
+setup_rising group added to pin D of our dfxtp_2 library it gave our values at every slew (``sta``
+with ``read_liberty``, one dfxtp_2 and ``set_clock_transition``, run on 2026-12-22). With the setup
+tables written, it required a low pulse of 0.50 ns at U1/CLK of ``tcl/paths.v`` at a 0.5 ns
+transition (a probe on 2026-12-23). No check of the project compares the widths that OpenSTA reads
+with the written ones yet.
 
 Setup and hold
 --------------
@@ -455,11 +560,8 @@ state that also fixes the stored value is refused because the first clock edge s
 benches of dfrtp_1 and dfsbp_1 thus hold RESET_B or SET_B idle, and Q_N of dfsbp_1 carries the same
 load as Q. A state that the function refuses is never simulated.
 
-At tt (``imsettle measure --cells dfxtp_2,dlxtp_1`` on 2026-12-23, with the stated history) every
-final centre of the eight tables holds, on grids of 7 by 8 to 14 by 9 slews (clock by data), and all
-are written. Two passes
-of one midpoint an axis had left every table out, 3.8 to 15.6 ps off at a centre. Design review R13
-has the probe behind the change.
+Two passes of one midpoint an axis had left every table of dfxtp_2 and dlxtp_1 out, 3.8 to 15.6 ps
+off at a centre. Design review R13 has the probe behind the change.
 
 ``imsettle verify`` checks every table with a second bench that shares only the cell with the first
 (``templates/second_constraint.sp`` and ``templates/second_constraint_latch.sp``). It keeps the same
@@ -478,10 +580,57 @@ flop's tables are also checked at their first slews with the clock low for 0.5 n
 history. Their settled reference runs under the second bench's stated history, as the table's history
 keeps the table's, because a data edge far before a short low clock meets a master that is still
 closed: taken under the short low clock, the dfsbp_1 setup with D rising moved 0.52% over the 1 ns of
-its flatness check (576.9 ps against 579.9 ps, ``imsettle verify --cells
-dfxtp_2,dlxtp_1,dfrtp_1,dfsbp_1`` on 2026-12-24). At tt the 60 points of the eight tables agree within 1.71 ps, the largest at the first
-interval of the dfxtp_2 setup with D falling (``imsettle verify --cells dfxtp_2,dlxtp_1`` on
-2026-12-23).
+its flatness check (576.9 ps against 579.9 ps, in the first verify of the four-cell run).
+
+In the four-cell run every final centre of the 16 D tables holds. Their final grids (clock by data
+slews) and the largest difference of the second bench over the check points of each table are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - setup, D rising
+     - setup, D falling
+     - hold, D rising
+     - hold, D falling
+   * - dfxtp_2
+     - 9 by 10, 0.58 ps
+     - 14 by 9, 1.71 ps
+     - 7 by 9, 1.06 ps
+     - 9 by 9, 0.76 ps
+   * - dlxtp_1
+     - 8 by 7, 1.00 ps
+     - 11 by 9, 0.27 ps
+     - 7 by 8, 1.36 ps
+     - 10 by 9, 0.29 ps
+   * - dfrtp_1
+     - 10 by 9, 0.40 ps
+     - 14 by 9, 1.78 ps
+     - 7 by 9, 1.08 ps
+     - 9 by 9, 0.65 ps
+   * - dfsbp_1
+     - 8 by 9, 1.38 ps
+     - 9 by 8, 1.87 ps
+     - 7 by 9, 1.05 ps
+     - 9 by 9, 3.41 ps, left out
+
+The 116 check points of the 15 tables in the library agree within 1.87 ps, the largest at the first
+interval of the dfsbp_1 setup with D falling. The dfsbp_1 hold with D falling missed by 3.41 ps at a
+clock slew of 0.01 ns and a data slew of 1.5 ns (-394.39 ps written, -390.98 ps in the second bench),
+and by 2.14 and 2.12 ps at the 1.5 by 1.5 ns corner and in the last interval. At the first of these
+points the settled clock-to-Q of the two benches differs by 3 ps, and the pushout limit carries the
+difference to the offset. It is 580.3 ps in the table bench, where D reaches its prior level while
+CLK is high, and 577.3 ps in the second bench, where D reaches it while CLK is low. Reruns of the
+table bench's reference deck with ``ngspice -b`` on 2026-12-24 moved its value by 0.17 ps at a 1 ps
+step and ``reltol=1e-5``, and by 0.08 and 0.27 ps with 1 ns and 3 ns more settling, so the
+difference is not one of step or settling time. The table stays out of the library and stands on
+``signoff/pending`` with that error.
+
+``imsettle verify`` runs after ``imsettle model``, so a miss of the second bench reaches the library
+through the pending list. A ``left:`` row of ``signoff/pending`` whose reason says "misses the second
+bench by" makes ``imsettle model`` leave that table out of the Liberty file and list it under
+``build/left_out/``. A row for a table that the run of its cell did not measure stops the model. In
+the four-cell run ``model`` and ``report`` ran again once the row stood.
 
 Recovery and removal
 --------------------
@@ -544,11 +693,12 @@ The stated history holds as for setup and hold:
 
 Recovery is judged by pass-fail (the clock edge after the release brings D to Q) and pushout (that
 clock-to-Q at most 1.10 times its settled value). Its settled reference is counted from offset 0 where
-the boundary lies below it, because a release near the clock edge slows the capture. In the recovery
-bench before the assertion level was a state (below), RESET_B of dfrtp_1 at the first slews captured
-from -211.9 ps on, and its clock-to-Q was 308.4 ps at -60 ps, 314.8 ps at -10 ps, 309.5 ps at 200 ps
-and 309.47 ps 1 ns beyond that. A reference counted from the boundary stood at 21.5 ps, read 312.5 ps
-and failed the 0.5% flatness check. Removal is judged by pass-fail (Q keeps the forced level) and the
+the boundary lies below it, because a release near the clock edge slows the capture. In the four-cell
+run, RESET_B of dfrtp_1 asserted with CLK high captured from -213.05 ps on at the first slews, and the
+offset sweep gave a clock-to-Q of 308.4 ps at -60 ps, 314.7 ps at -10 ps and 309.5 ps at 200 ps. In
+the bench before the assertion level was a state, a reference counted from the boundary stood at
+21.5 ps, read 312.5 ps and failed the 0.5% flatness check (a scratch driver over the extracted
+netlists on 2026-12-23). Removal is judged by pass-fail (Q keeps the forced level) and the
 disturbance bound (Q within 10% of the supply of that level from the earlier of the release and the
 clock edge to the end of the run). A disturbance that lasts past every point of the pass-fail search
 grows its bracket above them, at most four times. The centre check and the refinement apply as for
@@ -567,57 +717,62 @@ pulse's rising edge (the clock high) or 0.4 ns after its falling edge (the clock
 or more before the tested edges, as the other state-setting edges do. Under the short low clock of
 ``imsettle verify`` the second bench also keeps the states that assert while the clock is high.
 
-Before the assertion level was a state, the table bench asserted the pin while the clock was high for
-removal and before the first clock edge for recovery, and the second bench asserted it while the clock
-was low for both. The tables of both cells were then run alone at tt, with the D tables, by a scratch
-driver over these benches on the extracted netlists (2026-12-23, 20991 transients, 6590 CPU s at two
-workers). At the first slews (0.01 ns, 0.01 ns):
+In the four-cell run every final centre of the four tables holds, and all four are written. At the
+first slews (0.01 ns, 0.01 ns):
 
 .. list-table::
    :header-rows: 1
 
    * - table
-     - pass-fail ps
-     - written criterion ps
+     - written ps
+     - state that set it
      - kit ps
      - final grid
-   * - dfrtp_1 RESET_B recovery
-     - -211.88
-     - -174.99 (pushout)
+     - second bench, largest difference
+   * - dfrtp_1 RESET_B recovery (pushout)
+     - -175.26
+     - D, asserted with CLK high
      - -228.71
-     - 20 by 10
-   * - dfrtp_1 RESET_B removal
-     - 213.12
-     - 213.44 (disturbance)
+     - 20 by 11
+     - 1.26 ps, first interval
+   * - dfrtp_1 RESET_B removal (disturbance)
+     - 288.91
+     - D, asserted with CLK low
      - 301.07
-     - 14 by 10
-   * - dfsbp_1 SET_B recovery
-     - -157.27
-     - -136.90 (pushout)
+     - 15 by 11
+     - 0.69 ps, last interval
+   * - dfsbp_1 SET_B recovery (pushout)
+     - -137.46
+     - !D, asserted with CLK high
      - -131.06
      - 9 by 8
-   * - dfsbp_1 SET_B removal
-     - 157.73
-     - 157.73 (disturbance)
+     - 1.35 ps, first interval
+   * - dfsbp_1 SET_B removal (disturbance)
+     - 161.56
+     - !D, asserted with CLK low
      - 148.48
      - 9 by 8
+     - 1.51 ps, first interval
 
-Every final centre of the eight D tables and of three of these holds. Ten final centres of the dfrtp_1
-recovery missed by 2.0 to 2.2 ps after four passes on the clock axis, so that table stayed out of the
-Liberty file. At the largest RESET_B slew its pushout lay up to 836 ps above pass-fail (at a clock
-slew of 0.01 ns). With the state-setting edges 4 ns instead of 2 ns before the tested edges, the four
-tables moved by at most 0.17 ps at their first slews. That second bench agreed with the D tables of
-both cells within 1.22 ps and with both recovery tables within 0.2 ps. It did not agree with removal.
-It gave 289.20 ps against the written 213.44 ps for RESET_B and 161.33 ps against 157.73 ps for SET_B,
-75.8 ps and 3.6 ps above the table at the first slews, and 87.6 ps and 4.4 ps above it at the middle
-grid point. The whole tables have not been run again with the assertion level as a state.
+The 32 check points of the second bench agree within 1.51 ps, and at the first slews its worse state
+is the one that set the table. With the state-setting edges 4 ns before the tested edges the four
+values moved by at most 0.16 ps (the ``bench_history`` check).
 
-With both states, the recovery and removal of both cells were searched at their first slews in each
-state with both benches, by a scratch driver at one worker on the extracted netlists at tt
-(2026-12-24). The table bench ran its sweep and search in each state as the table does at its first
-grid point (266 transients and 69.7 CPU s, beside 363 points from the cache of identical decks). The
-second bench searched each state from the larger table value (146 transients, 203.1 CPU s). The
-values are in ps, with the written criterion:
+In the first measure of the four-cell run the dfrtp_1 recovery still missed a centre by 2.1 ps after
+four passes an axis, every miss in one interval of the RESET_B slew. The refinement therefore allows
+six passes an axis, and the second measure ended that table on 20 by 11 slews.
+
+The bench before the assertion level was a state asserted the pin while the clock was high for
+removal, as the state "asserted with CLK high" does now, and gave the removal of dfrtp_1 at the first
+slews as 213.44 ps, 75.5 ps below the written value. Its second bench asserted the pin with the clock
+low and gave 289.20 ps there (a scratch driver over the extracted netlists on 2026-12-23).
+
+A scratch driver at one worker on the extracted netlists at tt searched both states at the first
+slews with both benches (2026-12-24). The table bench ran its sweep and search in each state as the
+table does at its first grid point (266 transients and 69.7 CPU s, beside 363 points from the cache of
+identical decks), and the second bench searched each state from the larger table value (146
+transients, 203.1 CPU s). It found the values that the four-cell run wrote, in the same states, and
+gives the other state as well. In ps, with the written criterion:
 
 .. list-table::
    :header-rows: 1
@@ -668,12 +823,7 @@ values are in ps, with the written criterion:
      - 161.56
      - 161.33
 
-The assertion with the clock high sets both recoveries and the one with the clock low both removals.
-The two benches agree within 0.38 ps on the worse state and within 0.38 ps in every state. The removal
-of dfrtp_1 at its first slews is 288.91 ps, 75.5 ps above the value of the bench before, and that of
-dfsbp_1 is 161.56 ps, 3.8 ps above it. The high states of both removals keep the decks and values of
-the bench before. The recoveries moved by 0.27 ps and 0.56 ps, because their first clock edge now
-stores D before the pin asserts.
+The two benches agree within 0.38 ps in every state.
 
 Metastability
 -------------
@@ -712,6 +862,82 @@ exact form, and to the cell's Liberty group as ``define``\ d attributes with the
 - tau within 1% of the committed ``reports/tt_025C_1v80/metastability.csv``, so that a change of the
   netlist or the fit shows.
 
+The four-cell run gave the following, with FO4 at 103.10 ps and MTBF at the S of each row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, D edge
+     - tau ps
+     - denser tau ps
+     - T0 s
+     - S ns
+     - MTBF s
+     - K
+   * - dfxtp_2, rise
+     - 68.92
+     - 71.39
+     - 7.54e-10
+     - 3.261
+     - 1.05e13
+     - 0.668
+   * - dfxtp_2, fall
+     - 64.30
+     - 73.69
+     - 2.12e-9
+     - 3.220
+     - 5.89e13
+     - 0.624
+   * - dlxtp_1, rise
+     - 50.80
+     - 51.45
+     - 2.99e-10
+     - 3.130
+     - 4.24e19
+     - 0.493
+   * - dlxtp_1, fall
+     - 60.78
+     - 61.55
+     - 3.29e-10
+     - 3.302
+     - 2.66e16
+     - 0.590
+   * - dfrtp_1, rise
+     - 75.09
+     - 77.09
+     - 8.32e-10
+     - 3.257
+     - 1.84e11
+     - 0.728
+   * - dfrtp_1, fall
+     - 74.24
+     - 75.84
+     - 2.94e-9
+     - 3.221
+     - 5.24e10
+     - 0.720
+   * - dfsbp_1, rise
+     - 71.10
+     - 71.63
+     - 4.74e-8
+     - 3.285
+     - 5.40e10
+     - 0.690
+   * - dfsbp_1, fall
+     - 73.02
+     - 74.07
+     - 7.30e-9
+     - 3.263
+     - 7.78e10
+     - 0.708
+
+The denser sweep agrees within 2.6% for dfrtp_1 and dfsbp_1 and within 12.7% for every row (dfxtp_2,
+D falling). The fitted line lies within 0.1% of every unseen point, 0.76 ps at most (dfrtp_1, D
+falling), and ``tcl/mtbf.tcl`` gives the same MTBF to the ten digits of ``verify.csv``. The rows of
+dfrtp_1 and dfsbp_1 in the committed file come from this run, so its committed-tau check compares
+the run with itself. The reset and set flops have a tau 3.2% to 15.5% above that of dfxtp_2 at the same
+edge, and MTBFs of 5.2e10 to 1.8e11 s, against 1.0e13 and 5.9e13 s for dfxtp_2.
+
 FO4
 ---
 
@@ -724,7 +950,8 @@ rising and falling 50% delays of the fourth stage, from one transient with both 
 
 As a second method, a ring of eleven such stages is started by holding one node low for the
 operating point. Its period, read between the fourth and fifth rising crossings of one node, must be
-twice the stage count times FO4 within 10%.
+twice the stage count times FO4 within 10%. In the four-cell run FO4 was 103.10 ps and the ring's
+period 2268.25 ps, within 0.01% of 22 times FO4.
 
 Findings report
 ---------------
@@ -739,10 +966,10 @@ figure of ours in absolute value. One smaller than ours by more than the figure 
 one larger by more is pessimistic. Both are listed as misses by cell and arc, because a value far on
 the safe side is still a wrong reference number, and because a bench error that made our constraints
 too small would otherwise make every shipped value look safe. The differences, shipped less ours, are
-drawn as one histogram a class, in 10 ps bins from -100 to +100 ps with an outer bar on each side. At
-tt their medians are -8.0 ps (setup) and -1.8 ps (hold) over 36 points each (``imsettle report
---cells dfxtp_2,dlxtp_1`` on 2026-12-23, from ``imsettle measure --cells dfxtp_2,dlxtp_1`` with the
-stated bench history).
+drawn as one histogram a class, in 10 ps bins from -100 to +100 ps with an outer bar on each side. In
+the four-cell run their medians are -15.5 ps (setup) and +3.3 ps (hold) over 72 points each, and
+-29.5 ps (recovery) and +5.4 ps (removal) over 18 points each. Of the 180 shipped values, 8 are
+trusted.
 
 Mapping
 -------
@@ -813,10 +1040,11 @@ links the design and propagates the clock over ideal wires, with no wire load, p
 loads nothing. GATE, RESET_B and SET_B are set to 1 by case analysis. The clock's input transition is
 the fourth slew of the kit's clock axis of dfxtp_2 (0.122 ns at tt). It is a grid value, so that both
 tools see exactly the same clock edge, and not the first, 10 ps, which is sharper than a clock net
-delivers. Neither cell has a setup table in the library, so the paths are unconstrained, and the
-script prints the arrival of every pin of the paths to U2/D, U3/D and S1/D, rise and fall. OpenSTA
-finds no path that ends at L1/Q, so the latch output is read on the path to U3/D. The script also prints the
-arrival and slew of the clock at each flop, which must be zero and the asked slew.
+delivers. The flops and the latch have setup and hold tables, so the paths to U2/D, U3/D and S1/D are
+constrained, and the script also asks for unconstrained paths, so that a path that no check
+constrains stays in the list. It prints the arrival of every pin of these paths, rise and fall.
+OpenSTA finds no path that ends at L1/Q, so the latch output is read on the path to U3/D. The script
+also prints the arrival and slew of the clock at each flop, which must be zero and the asked slew.
 
 ``templates/timed_path.sp`` places the same six instances from the extracted netlists, with GATE
 tied to the supply, RESET_B and SET_B held by the idle sources of their cells' benches, and the
@@ -834,8 +1062,8 @@ The deck was rerun with ``ngspice -b`` on 2026-12-22. At a 0.5 ps step the arriv
 0.01 ps. At a 2 ns period they moved by up to 0.5 ps, because D then changes 0.5 ns before the
 capturing edge, so the bench keeps 4 ns.
 
-At tt (``imsettle verify --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1 --checks timed_paths`` on
-2026-12-22, libraries and results of ``imsettle run --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1``):
+The four-cell run gave the arrivals below. Those of U2/D and L1/Q equal the ones of ``imsettle verify
+--corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1 --checks timed_paths`` on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -860,6 +1088,14 @@ At tt (``imsettle verify --corner tt_025C_1v80 --cells dfxtp_2,dlxtp_1 --checks 
      - 571.177 ps
      - 568.779 ps
      - +0.42%
+   * - S1/D rise, launched by R1
+     - 361.413 ps
+     - 358.176 ps
+     - +0.90%
+   * - S1/D fall, launched by R1
+     - 404.606 ps
+     - 400.995 ps
+     - +0.90%
 
 With cell_rise and cell_fall of the D to Q arc exchanged in a copy of the written dlxtp_1 library,
-the same command failed at L1/Q by -15.1% rising and +18.0% falling.
+the command of 2026-12-22 failed at L1/Q by -15.1% rising and +18.0% falling.
