@@ -31,42 +31,41 @@ pub const SECOND_BENCH_MISS: &str = "misses the second bench by";
 /// Keys of the constraint tables that the pending list holds out for a miss of the second bench.
 /// verify runs after model, so its misses come back to the library through the list, where each
 /// stands with its measured error.
-pub fn second_bench_misses(pending: &str) -> Vec<String> {
+pub fn second_bench_misses(pending: &str) -> Vec<(String, String)> {
     pending
         .lines()
         .map(str::trim)
         .filter(|line| line.starts_with("left:"))
         .filter_map(|line| line.split_once(char::is_whitespace))
         .filter(|(_, reason)| reason.contains(SECOND_BENCH_MISS))
-        .map(|(key, _)| key.to_string())
+        .map(|(key, reason)| (key.to_string(), reason.trim().to_string()))
         .collect()
 }
 
 /// Arcs whose final grid still misses at a centre, and constraint tables that missed the second
 /// bench; they stay out of the library.
-pub fn left_out(results: &Results, refused: &[String]) -> Vec<LeftOut> {
+pub fn left_out(results: &Results, refused: &[(String, String)]) -> Vec<LeftOut> {
     let delays = results.clock_to_q.iter().filter_map(|arc| worst_miss(arc).map(|error| LeftOut { key: arc_key(results, arc), error: format!("misses a centre by {:.1}%", 100.0 * error) }));
     let constraints = results.constraints.iter().filter_map(|table| {
         let key = constraint_key(results, table);
         match worst_constraint_miss(table) {
             Some(error) => Some(LeftOut { key, error: format!("misses a centre by {:.1} ps", error * 1e12) }),
-            None if refused.contains(&key) => Some(LeftOut { key, error: SECOND_BENCH_MISS.to_string() }),
-            None => None,
+            None => refused.iter().find(|(held, _)| *held == key).map(|(_, reason)| LeftOut { key, error: reason.clone() }),
         }
     });
     delays.chain(constraints).collect()
 }
 
 /// Keys of the arcs measured and written, which no row of the list may claim.
-pub fn kept_keys(results: &Results, refused: &[String]) -> Vec<String> {
+pub fn kept_keys(results: &Results, refused: &[(String, String)]) -> Vec<String> {
     let delays = results.clock_to_q.iter().filter(|arc| kept(arc)).map(|arc| arc_key(results, arc));
-    let constraints = results.constraints.iter().filter(|table| worst_constraint_miss(table).is_none()).map(|table| constraint_key(results, table)).filter(|key| !refused.contains(key));
+    let constraints = results.constraints.iter().filter(|table| worst_constraint_miss(table).is_none()).map(|table| constraint_key(results, table)).filter(|key| !refused.iter().any(|(held, _)| held == key));
     delays.chain(constraints).collect()
 }
 
 /// Every table that the list holds out for the second bench must be one of the cells' measured tables.
-pub fn check_refused(refused: &[String], cells: &[String], corner: &str, measured: &[String]) -> Result<()> {
-    for key in refused {
+pub fn check_refused(refused: &[(String, String)], cells: &[String], corner: &str, measured: &[String]) -> Result<()> {
+    for (key, _) in refused {
         let of_run = cells.iter().any(|cell| key.starts_with(&format!("left:{corner}/{cell}/")));
         if of_run && !measured.contains(key) {
             bail!("{key} is held out for a miss of the second bench, but no such table was measured");
@@ -243,7 +242,7 @@ fn pg_pin(name: &str) -> Result<PgPin> {
     })
 }
 
-pub fn library(options: &Options, header: &Header, description: &Description, results: &Results, area: f64, sources: &[String], refused: &[String]) -> Result<Library> {
+pub fn library(options: &Options, header: &Header, description: &Description, results: &Results, area: f64, sources: &[String], refused: &[(String, String)]) -> Result<Library> {
     if results.cell != description.name || results.corner != options.corner.name {
         bail!("results of {} at {} do not belong to {} at {}", results.cell, results.corner, description.name, options.corner.name);
     }
@@ -283,7 +282,7 @@ pub fn library(options: &Options, header: &Header, description: &Description, re
                 .constraints
                 .iter()
                 .filter(|table| table.related_pin == constraint.related_pin && table.timing_type == constraint.timing_type && table.pin == role.name)
-                .filter(|table| worst_constraint_miss(table).is_none() && !refused.contains(&constraint_key(results, table)))
+                .filter(|table| worst_constraint_miss(table).is_none() && !refused.iter().any(|(held, _)| *held == constraint_key(results, table)))
                 .map(|table| NamedTable { name: table.table.clone(), axes: Axes::RelatedConstrained, table: table.second.clone() })
                 .collect();
             if !tables.is_empty() {
@@ -388,10 +387,11 @@ mod tests {
         let key = "left:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_2/CLK/D/hold_rising/fall_constraint";
         let pending = format!("# open items\n{key}  misses the second bench by 3.4 ps at clock 0.01 ns, data 1.5 ns\nleft:tt_025C_1v80/x/CLK/D/setup_rising/rise_constraint  misses a centre by 2.1 ps\n");
         let refused = second_bench_misses(&pending);
-        assert_eq!(refused, vec![key.to_string()]);
+        let reason = "misses the second bench by 3.4 ps at clock 0.01 ns, data 1.5 ns";
+        assert_eq!(refused, vec![(key.to_string(), reason.to_string())]);
         let mut whole = results(vec![]);
         whole.constraints = vec![constraint("hold_rising", "rise_constraint", vec![]), constraint("hold_rising", "fall_constraint", vec![])];
-        assert_eq!(left_out(&whole, &refused), vec![LeftOut { key: key.into(), error: SECOND_BENCH_MISS.into() }]);
+        assert_eq!(left_out(&whole, &refused), vec![LeftOut { key: key.into(), error: reason.into() }]);
         assert!(!kept_keys(&whole, &refused).contains(&key.to_string()) && kept_keys(&whole, &[]).contains(&key.to_string()));
         assert!(check_pending(&pending, &left_out(&whole, &refused), &kept_keys(&whole, &refused)).is_ok());
         // a held-out table of a cell of the run that was not measured, and one of another cell
