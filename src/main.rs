@@ -93,7 +93,7 @@ struct VerifyArgs {
     #[command(flatten)]
     run: RunArgs,
     /// checks to run, separated by commas: leakage_ground, capacitance_second_method, bench_history,
-    /// second_bench, fo4_ring, denser_tau, unseen_points, mtbf_recompute, committed_tau, mapping, timed_paths
+    /// second_bench, pulse_midpoints, fo4_ring, denser_tau, unseen_points, mtbf_recompute, committed_tau, mapping, timed_paths
     #[arg(long, value_delimiter = ',', default_value = "all")]
     checks: Vec<String>,
 }

@@ -12,6 +12,7 @@ use crate::measure::constraint::HISTORY;
 use crate::measure::second_bench::{self, SecondBench, SecondCheck};
 use crate::measure::history::{SETTLED_BOUND, SETTLED_TIME, SHORT_LOW, settled_pair};
 use crate::measure::pins;
+use crate::measure::pulse_width;
 use crate::measure::metastability::{MetaSweep, Metastability, denser_distances};
 use crate::measure::timed_path::{self, TimedPath};
 use crate::paths::Arrival;
@@ -24,7 +25,7 @@ pub const CAPACITANCE_PCT: f64 = 25.0;
 pub const LEAKAGE_PCT: f64 = 1.0;
 
 /// Every check of verify, in the order they run. `--checks` picks some.
-pub const CHECKS: [&str; 11] = ["leakage_ground", "capacitance_second_method", "bench_history", "second_bench", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau", "mapping", "timed_paths"];
+pub const CHECKS: [&str; 12] = ["leakage_ground", "capacitance_second_method", "bench_history", "second_bench", "pulse_midpoints", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau", "mapping", "timed_paths"];
 
 /// Agreement asked of tau with a denser sweep, of the model with fresh runs at points it never
 /// saw, of MTBF recomputed by Tcl, and of tau with the committed report.
@@ -35,6 +36,19 @@ pub const MTBF_RELATIVE: f64 = 1e-9;
 pub const COMMITTED_PCT: f64 = 1.0;
 
 /// The committed short report, whose tau a change of the netlist or the fit must not move.
+/// The error allowed at a point that a table or fit never saw: 5% of the direct value or 2 ps,
+/// whichever is larger.
+pub fn unseen_bound(direct: f64) -> f64 {
+    (UNSEEN_PCT / 100.0 * direct.abs()).max(UNSEEN_SECONDS)
+}
+
+/// The written library of one cell of the run, whose header must name the netlist and models.
+fn written_library(options: &Options, cell: &str, netlist: &crate::netlist::Netlist) -> Result<KitLibrary> {
+    let library = options.library(cell);
+    crate::libraries::check_header(&library, netlist.kind.name(), &netlist.hash, options.models)?;
+    KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))
+}
+
 pub fn committed_report(root: &Path, corner: &str) -> std::path::PathBuf {
     root.join("reports").join(corner).join("metastability.csv")
 }
@@ -56,6 +70,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
     let mut resistors = Vec::new();
     let mut seconds = Vec::new();
     let mut near = Vec::new();
+    let mut pulses = Vec::new();
 
     for cell in &options.cells {
         let netlist = options.netlist(cell)?;
@@ -100,9 +115,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         // one left out is checked on its grid against the measured values. A flop's tables are also
         // checked at their first slews with the clock low for 0.5 ns, against the measured history.
         if let (true, Some(results)) = (wanted("second_bench"), &results) {
-            let library = options.library(cell);
-            crate::libraries::check_header(&library, netlist.kind.name(), &netlist.hash, options.models)?;
-            let written = crate::kit::liberty::KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))?;
+            let written = written_library(options, cell, &netlist)?;
             let template = Arc::new(Template::load(&options.root, if bench.cell.latch.is_some() { "second_constraint_latch" } else { "second_constraint" })?);
             for table in &results.constraints {
                 let description = bench.cell.constraints.iter().find(|c| c.pin == table.pin && c.related_pin == table.related_pin && c.timing_type == table.timing_type).with_context(|| format!("{cell}: the description has no constraint {} of {}", table.timing_type, table.pin))?;
@@ -122,6 +135,23 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
                     let place = (format!("first slews, clock low for {:.1} ps", SHORT_LOW * 1e12), first.0, first.1, measured);
                     seconds.push((item, SecondCheck::new(second()?.with_clock_low(SHORT_LOW)?, vec![place])?));
                 }
+            }
+        }
+
+        // PULSE WIDTHS BETWEEN SLEWS
+        // Every written min_pulse_width table is searched afresh at the midpoint of each interval of
+        // its slews, in every state, under the conditions of the measure: the data and the edges that
+        // set the state at the clock arc's first slew, and the outputs loaded with its second load.
+        if wanted("pulse_midpoints") && !bench.cell.pulses.is_empty() {
+            let written = written_library(options, cell, &netlist)?;
+            let data_slew = *grid.index_1.first().context("empty slew index")?;
+            for pulse in &bench.cell.pulses {
+                let name = pulse_width::constraint_name(&pulse.level)?;
+                let table = written.table(cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, Axes::Related).with_context(|| format!("{cell}: the written library has no {} {name} of {}", pulse.timing_type, pulse.pin))?.table;
+                let slews = pulse_width::midpoints(&table.index_1).with_context(|| format!("{cell} {} {}", pulse.pin, pulse.level))?;
+                let template = Arc::new(Template::load(&options.root, pulse_width::template_name(&bench, pulse)?)?);
+                let group = pulse_width::PulseWidth::new(&bench, template, pulse, slews, data_slew, constraint_load)?;
+                pulses.push((format!("{cell} {} {} {name}", pulse.pin, pulse.level), table, group));
             }
         }
 
@@ -205,6 +235,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         let mut groups: Vec<&mut dyn crate::engine::Group> = resistors.iter_mut().map(|(_, check)| check as &mut dyn crate::engine::Group).collect();
         groups.extend(seconds.iter_mut().map(|(_, check)| check as &mut dyn crate::engine::Group));
         groups.extend(near.iter_mut().map(|(_, _, _, search)| search as &mut dyn crate::engine::Group));
+        groups.extend(pulses.iter_mut().map(|(_, _, group)| group as &mut dyn crate::engine::Group));
         if let Some((_, ring)) = ring.as_mut() {
             groups.push(ring);
         }
@@ -220,6 +251,9 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
             let place = format!("{item} {} at clock slew {:.1} ps data slew {:.1} ps{state}", point.place, point.clock_slew * 1e12, point.data_slew * 1e12);
             rows.push(absolute_row("second_bench", &place, Quantity::Time, worst, point.written, second_bench::BOUND));
         }
+    }
+    for (item, written, group) in &pulses {
+        rows.extend(pulse_rows(item, written, &group.finish()?)?);
     }
     for (results, check) in &resistors {
         let by_charge = results
@@ -316,10 +350,27 @@ pub fn unseen_rows(item: &str, row: &crate::fit::Metastability, fresh: &MetaSwee
         .iter()
         .map(|point| {
             let model = model_delay(row, point.distance);
-            let bound = (UNSEEN_PCT / 100.0 * point.delay.abs()).max(UNSEEN_SECONDS);
-            absolute_row("unseen_points", &format!("{item} at {:.5} ps from t_m", point.distance * 1e12), Quantity::Time, model, point.delay, bound)
+            absolute_row("unseen_points", &format!("{item} at {:.5} ps from t_m", point.distance * 1e12), Quantity::Time, model, point.delay, unseen_bound(point.delay))
         })
         .collect()
+}
+
+/// The written table interpolated at each midpoint against the widest state searched there: worst
+/// error 5% or 2 ps, whichever is larger.
+pub fn pulse_rows(item: &str, written: &crate::table::Table, direct: &pulse_width::PulseWidths) -> Result<Vec<Row>> {
+    if direct.worst_states.len() != direct.table.index_1.len() {
+        bail!("{item}: {} states for {} midpoints", direct.worst_states.len(), direct.table.index_1.len());
+    }
+    let mut rows = Vec::new();
+    for ((slew, row), state) in direct.table.index_1.iter().zip(&direct.table.values).zip(&direct.worst_states) {
+        let interpolated = written.at(*slew, 0.0).with_context(|| format!("{item}: the written table at slew {slew:e}"))?;
+        let place = format!("{item} at slew {:.1} ps, widest state {state}", slew * 1e12);
+        rows.push(absolute_row("pulse_midpoints", &place, Quantity::Time, interpolated, row[0], unseen_bound(row[0])));
+    }
+    if rows.is_empty() {
+        bail!("{item}: no midpoint was searched");
+    }
+    Ok(rows)
 }
 
 /// MTBF as tcl/mtbf.tcl recomputes it from tau, T0 and S of the model file.
@@ -351,6 +402,60 @@ pub fn mtbf_rows(root: &Path, csv: &Path) -> Result<Vec<Row>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    use crate::measure::pulse_width::PulseWidths;
+    use crate::table::Table;
+
+    #[test]
+    fn the_unseen_bound_is_five_percent_or_two_picoseconds() {
+        // 5% of 100 ps is 5 ps; below 40 ps the 2 ps floor holds, on either sign
+        assert!((unseen_bound(100e-12) - 5e-12).abs() < 1e-24);
+        assert!((unseen_bound(-100e-12) - 5e-12).abs() < 1e-24);
+        assert_eq!(unseen_bound(39e-12), 2e-12);
+        assert!((unseen_bound(41e-12) - 2.05e-12).abs() < 1e-24);
+    }
+
+    fn direct(slews: Vec<f64>, widths: &[f64], states: &[&str]) -> PulseWidths {
+        PulseWidths {
+            pin: "CLK".into(),
+            timing_type: "min_pulse_width".into(),
+            level: "high".into(),
+            output: "Q".into(),
+            load: 1.45e-15,
+            table: Table::new(slews, vec![], widths.iter().map(|width| vec![*width]).collect()).unwrap(),
+            worst_states: states.iter().map(|state| state.to_string()).collect(),
+            searches: vec![],
+        }
+    }
+
+    #[test]
+    fn a_pulse_midpoint_passes_within_five_percent_of_the_direct_width_either_way() {
+        // the written 200, 240 and 300 ps interpolate to 220 ps at 0.255 ns and 270 ps at 1 ns, the
+        // last interval; 5% of the direct width bounds each
+        let written = Table::new(vec![0.01e-9, 0.5e-9, 1.5e-9], vec![], vec![vec![200e-12], vec![240e-12], vec![300e-12]]).unwrap();
+        let states = ["D&!IQ", "!D&IQ"];
+        let rows = |first: f64, second: f64| pulse_rows("c CLK high", &written, &direct(vec![0.255e-9, 1e-9], &[first, second], &states)).unwrap();
+        // 220 is 4.9% under 231.3 and 5.1% under 231.8; 270 is 5.1% over 256.9 and 4.9% over 257.4
+        assert_eq!(rows(231.3e-12, 257.4e-12).iter().map(|row| row.pass).collect::<Vec<_>>(), [true, true]);
+        assert_eq!(rows(231.8e-12, 256.9e-12).iter().map(|row| row.pass).collect::<Vec<_>>(), [false, false]);
+        let both = rows(231.3e-12, 256.9e-12);
+        assert!((both[0].value - 220e-12).abs() < 1e-21 && (both[1].value - 270e-12).abs() < 1e-21, "{both:?}");
+        assert!(both[1].item.contains("at slew 1000.0 ps, widest state !D&IQ"), "{}", both[1].item);
+    }
+
+    #[test]
+    fn a_pulse_midpoint_off_the_written_table_or_without_its_state_fails() {
+        let written = Table::new(vec![0.01e-9, 0.5e-9], vec![], vec![vec![200e-12], vec![240e-12]]).unwrap();
+        let outside = pulse_rows("c", &written, &direct(vec![1e-9], &[250e-12], &["D&!IQ"])).unwrap_err();
+        assert!(format!("{outside:#}").contains("the written table at slew 1e-9"), "{outside:#}");
+        let mut stateless = direct(vec![0.255e-9], &[220e-12], &["D&!IQ"]);
+        stateless.worst_states.clear();
+        assert!(pulse_rows("c", &written, &stateless).unwrap_err().to_string().contains("0 states for 1 midpoints"));
+        let mut nan = direct(vec![0.255e-9], &[220e-12], &["D&!IQ"]);
+        nan.table.values[0][0] = f64::NAN;
+        let garbled = pulse_rows("c", &written, &nan).unwrap();
+        assert!(!garbled[0].pass);
+    }
 
     #[test]
     fn resistor_delays_give_the_ratio() {

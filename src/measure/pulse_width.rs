@@ -54,6 +54,18 @@ pub fn dip(open: f64, width: f64, fall_ramp: f64, rise_ramp: f64, fall_share: f6
     shape(open, width, fall_ramp, rise_ramp, 1.0 - fall_share, 1.0 - rise_share)
 }
 
+/// The midpoint of each interval of a slew axis, where straight-line interpolation strays furthest
+/// from a width that bends one way along the interval.
+pub fn midpoints(slews: &[f64]) -> Result<Vec<f64>> {
+    if slews.len() < 2 {
+        bail!("a slew axis of {} entries has no interval", slews.len());
+    }
+    if slews.iter().any(|slew| !slew.is_finite()) || slews.windows(2).any(|pair| !(pair[0] < pair[1])) {
+        bail!("the slews {slews:?} do not rise");
+    }
+    Ok(slews.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect())
+}
+
 /// Liberty's table of a pulse level in a min_pulse_width group.
 pub fn constraint_name(level: &str) -> Result<&'static str> {
     match level {
@@ -546,6 +558,16 @@ mod tests {
         let rising = open + (shape.top - open) * rise_share / shape.top_share;
         let falling = shape.gone - (shape.gone - shape.down) * fall_share / shape.down_share;
         (rising, falling)
+    }
+
+    #[test]
+    fn each_interval_has_its_midpoint() {
+        assert_eq!(midpoints(&[0.01e-9, 0.5e-9, 1.5e-9]).unwrap(), [0.255e-9, 1e-9]);
+        assert!(midpoints(&[0.5e-9]).unwrap_err().to_string().contains("no interval"));
+        assert!(midpoints(&[]).is_err());
+        for garbled in [[0.5e-9, 0.01e-9, 1.5e-9], [0.01e-9, 0.5e-9, 0.5e-9], [0.01e-9, f64::NAN, 1.5e-9]] {
+            assert!(midpoints(&garbled).unwrap_err().to_string().contains("do not rise"), "{garbled:?}");
+        }
     }
 
     #[test]
