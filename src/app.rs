@@ -112,7 +112,7 @@ pub fn measure(options: &Options, benches: Benches) -> Result<()> {
             let pulse_grid = shipped.table(cell, &pulse.pin, &pulse.pin, &pulse.timing_type, name, Axes::Related)?.table;
             let pulse_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
             let template = Arc::new(Template::load(&options.root, crate::measure::pulse_width::template_name(&bench, pulse)?)?);
-            pulses.push(crate::measure::pulse_width::PulseWidth::new(&bench, template, pulse, pulse_grid.index_1.clone(), slew, pulse_load)?);
+            pulses.push(crate::measure::pulse_width::PulseWidth::new(&bench, template, pulse, pulse_grid.index_1.clone(), slew, pulse_load)?.refined()?);
         }
         work.push(Work { bench, arcs, capacitance, leakage, constraints, metastability, pulses, constraint_template, loads: grid.index_2.clone() });
     }

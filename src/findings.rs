@@ -129,8 +129,9 @@ pub fn pulse_findings(shipped: &KitLibrary, results: &Results, figure: f64) -> R
     Ok(findings)
 }
 
-/// The findings of one pulse against the kit's table of it. Our grid is the kit's, so the state
-/// that set each value is known at every shipped slew.
+/// The findings of one pulse against the kit's table of it, at the kit's slews alone. Our axis holds
+/// every slew of the kit's and the midpoints added between them, so the state that set each value
+/// is known at every shipped slew.
 pub fn pulse_points(cell: &str, pulse: &PulseWidths, theirs: &Table, figure: f64) -> Result<Vec<PulseFinding>> {
     let label = format!("{} {}", pulse.pin, pulse.level);
     if pulse.worst_states.len() != pulse.table.index_1.len() {
@@ -198,6 +199,8 @@ mod tests {
             table: Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], values.iter().map(|value| vec![*value]).collect()).unwrap(),
             worst_states: states.iter().map(|state| state.to_string()).collect(),
             searches: vec![],
+            added: vec![],
+            centres: vec![],
         }
     }
 
@@ -212,6 +215,17 @@ mod tests {
         assert_eq!(found[0].pulse, "RESET_B low");
         let just = widths([200.11e-12, 800e-12, 100e-12], ["CLK&D&IQ"; 3]);
         assert_eq!(pulse_points("c", &just, &theirs, PULSE_FIGURE).unwrap()[0].verdict, Verdict::Optimistic);
+    }
+
+    #[test]
+    fn an_added_slew_between_the_kits_gets_no_finding() {
+        let theirs = Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], vec![vec![200e-12], vec![800e-12], vec![100e-12]]).unwrap();
+        let mut ours = widths([200e-12, 800e-12, 100e-12], ["CLK&D&IQ", "!CLK&D&IQ", "CLK&!D&IQ"]);
+        ours.table = Table::new(vec![1e-11, 5e-10, 1e-9, 1.5e-9], vec![], vec![vec![200e-12], vec![800e-12], vec![900e-12], vec![100e-12]]).unwrap();
+        ours.worst_states.insert(2, "CLK&D&!IQ".into());
+        let found = pulse_points("c", &ours, &theirs, PULSE_FIGURE).unwrap();
+        let seen: Vec<(f64, f64, &str)> = found.iter().map(|finding| (finding.slew, finding.ours, finding.state.as_str())).collect();
+        assert_eq!(seen, [(1e-11, 200e-12, "CLK&D&IQ"), (5e-10, 800e-12, "!CLK&D&IQ"), (1.5e-9, 100e-12, "CLK&!D&IQ")]);
     }
 
     #[test]

@@ -450,6 +450,8 @@ mod tests {
             table: Table::new(vec![1e-11, 5e-10], vec![], vec![vec![width], vec![width + 1e-10]]).unwrap(),
             worst_states: vec!["D&!IQ".into(), "!D&IQ".into()],
             searches: vec![],
+            added: vec![],
+            centres: vec![],
         }
     }
 

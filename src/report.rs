@@ -323,7 +323,42 @@ fn pulse_widths(shipped: &KitLibrary, all: &[Results], folder: &Path, summary: &
     for line in &misses {
         writeln!(summary, "{line}")?;
     }
+    pulse_axes(all, summary)?;
     std::fs::write(folder.join("pulse_findings.csv"), csv)?;
+    Ok(())
+}
+
+/// The written slews of each pulse table: the kit's and the midpoints added where the centre of an
+/// interval missed, the widths there, and how many centres of the final axis hold.
+fn pulse_axes(all: &[Results], summary: &mut String) -> Result<()> {
+    summary.push_str("\n### Pulse width between the kit's slews\n\nThe centre of every interval of a pulse table's slews is decided in every state against the bracket in which the interpolated width lies within 5% or 2 ps of a direct run. An interval whose centre misses gains its midpoint, at most three times, and the centres of the new intervals are decided in turn.\n\n| cell | pulse | written slews ns | added slews: width ps, state | final centres within | centres that missed |\n|---|---|---|---|---|---|\n");
+    for results in all {
+        for pulse in &results.pulses {
+            if pulse.worst_states.len() != pulse.table.index_1.len() {
+                bail!("{} {} {}: {} states for {} slews", results.cell, pulse.pin, pulse.level, pulse.worst_states.len(), pulse.table.index_1.len());
+            }
+            let slews: Vec<String> = pulse.table.index_1.iter().map(|slew| format!("{}", crate::kit::shift(*slew, 9))).collect();
+            let mut added = Vec::new();
+            for slew in &pulse.added {
+                let index = pulse.table.index_1.iter().position(|ours| ours == slew).with_context(|| format!("{} {} {}: the added slew {slew:e} is not on the axis", results.cell, pulse.pin, pulse.level))?;
+                added.push(format!("{} ns: {:.1}, {}", crate::kit::shift(*slew, 9), pulse.table.values[index][0] * 1e12, pulse.worst_states[index]));
+            }
+            let last: Vec<_> = pulse.centres.iter().filter(|centre| centre.last).collect();
+            let missed: Vec<String> = pulse.centres.iter().filter(|centre| centre.miss()).map(|centre| format!("{} ns {}", crate::kit::shift(centre.slew, 9), if centre.last { "(final)" } else { "(split)" })).collect();
+            writeln!(
+                summary,
+                "| {} | {} {} | {} | {} | {} of {} | {} |",
+                results.cell,
+                pulse.pin,
+                pulse.level,
+                slews.join(", "),
+                if added.is_empty() { "none".to_string() } else { added.join("; ") },
+                last.iter().filter(|centre| !centre.miss()).count(),
+                last.len(),
+                if missed.is_empty() { "none".to_string() } else { missed.join(", ") }
+            )?;
+        }
+    }
     Ok(())
 }
 
@@ -598,6 +633,8 @@ mod tests {
 
     #[test]
     fn the_pulse_section_names_the_state_and_judges_every_shipped_point() {
+        use crate::measure::pulse_width::PulseCentre;
+        use crate::search::Decision;
         let kit = crate::kit::Kit::from_env().expect("PDK_ROOT must name the kit");
         let shipped = KitLibrary::read(&kit.liberty("tt_025C_1v80")).unwrap();
         let folder = std::env::temp_dir().join(format!("imsettle-report-pulses-{}", std::process::id()));
@@ -616,9 +653,28 @@ mod tests {
             table: crate::table::Table::new(vec![1e-11, 5e-10, 1.5e-9], vec![], vec![vec![180.8e-12], vec![700e-12], vec![2600e-12]]).unwrap(),
             worst_states: vec!["CLK&D&IQ".into(), "CLK&!D&IQ".into(), "!CLK&D&IQ".into()],
             searches: vec![],
+            added: vec![],
+            centres: vec![],
         };
+        // 1 ns added between the kit's last two slews, whose first centre missed
+        let centre = |interval: [f64; 2], decision: Decision, last: bool| PulseCentre { interval, slew: 0.5 * (interval[0] + interval[1]), interpolated: 1e-10, low: 0.9e-10, high: 1.1e-10, decision, last };
+        let mut refined = reset.clone();
+        refined.table = crate::table::Table::new(vec![1e-11, 5e-10, 1e-9, 1.5e-9], vec![], vec![vec![180.8e-12], vec![700e-12], vec![2000e-12], vec![2600e-12]]).unwrap();
+        refined.worst_states.insert(2, "CLK&D&IQ".into());
+        refined.added = vec![1e-9];
+        refined.centres = vec![centre([1e-11, 5e-10], Decision::Within, true), centre([5e-10, 1.5e-9], Decision::Above, false), centre([5e-10, 1e-9], Decision::Within, true), centre([1e-9, 1.5e-9], Decision::Below, true)];
+        let results = Results { cell: "sky130_fd_sc_hd__dfrtp_1".into(), corner: "tt_025C_1v80".into(), pulses: vec![refined], ..Default::default() };
+        pulse_widths(&shipped, &[results], &folder, &mut summary).unwrap();
+        assert!(summary.contains("| sky130_fd_sc_hd__dfrtp_1 | RESET_B low | 0.01, 0.5, 1, 1.5 | 1 ns: 2000.0, CLK&D&IQ | 2 of 3 | 1 ns (split), 1.25 ns (final) |"), "{summary}");
+        let mut astray = reset.clone();
+        astray.added = vec![1e-9];
+        let results = Results { cell: "sky130_fd_sc_hd__dfrtp_1".into(), corner: "tt_025C_1v80".into(), pulses: vec![astray], ..Default::default() };
+        assert!(pulse_widths(&shipped, &[results], &folder, &mut String::new()).unwrap_err().to_string().contains("the added slew 1e-9 is not on the axis"));
+
+        let mut summary = String::new();
         let results = Results { cell: "sky130_fd_sc_hd__dfrtp_1".into(), corner: "tt_025C_1v80".into(), pulses: vec![reset], ..Default::default() };
         pulse_widths(&shipped, &[results], &folder, &mut summary).unwrap();
+        assert!(summary.contains("| sky130_fd_sc_hd__dfrtp_1 | RESET_B low | 0.01, 0.5, 1.5 | none | 0 of 0 | none |"), "{summary}");
         assert!(summary.contains("| sky130_fd_sc_hd__dfrtp_1 | RESET_B | low | 0.010 | 180.77 | 180.80 | CLK&D&IQ |"), "{summary}");
         assert!(summary.contains("| sky130_fd_sc_hd__dfrtp_1 | RESET_B | low | 0.500 | 833.33 | 700.00 | CLK&!D&IQ |"), "{summary}");
         assert!(summary.contains("| min_pulse_width | 0.1 | "), "{summary}");

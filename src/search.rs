@@ -444,7 +444,7 @@ impl SecondSearch {
             (Criterion::Pushout { .. }, Reference::At(offset)) if offset.is_finite() => (SecondPhase::Reference, None),
             (Criterion::Pushout { .. }, Reference::Known(delay)) if delay > 0.0 => (SecondPhase::Check, Some(delay)),
             (Criterion::Pushout { .. }, _) => bail!("a pushout search needs a settled reference, not {reference:?}"),
-            (Criterion::Disturbance { .. }, Reference::None) => (SecondPhase::Check, None),
+            (Criterion::Disturbance { .. } | Criterion::PassFail, Reference::None) => (SecondPhase::Check, None),
             (criterion, _) => bail!("a second-criterion search of {} with {reference:?}", criterion.name()),
         };
         Ok(SecondSearch { settings, reference, decide, phase, low, high, widenings: 0, rounds: 0, settled, decision: None, points: Vec::new(), asked: Vec::new() })
@@ -764,6 +764,22 @@ mod tests {
         assert_eq!((within.decision, within.second, within.simulated), (Some(Decision::Within), None, 2));
         assert_eq!(decide(boundary + 0.01e-12, boundary + 4e-12).decision, Some(Decision::Below));
         assert_eq!(decide(boundary - 4e-12, boundary - 0.01e-12).decision, Some(Decision::Above));
+    }
+
+    #[test]
+    fn a_pass_fail_decision_tells_within_from_either_side_just_past_the_bracket() {
+        // a pulse width: the output keeps its new value from 250 ps on, and nothing else is judged
+        let boundary = 250e-12;
+        let simulate = |offset: f64| Judged { offset, closing: None, captured: offset >= boundary, delay: None, low: 0.0, high: VDD };
+        let settings = Settings { resolution: RESOLUTION, criterion: Criterion::PassFail, reference: 0.0 };
+        let decide = |low: f64, high: f64| run_second(&mut SecondSearch::decide(low, high, settings, Reference::None).unwrap(), &simulate).unwrap();
+        let within = decide(boundary - 2e-12, boundary + 2e-12);
+        assert_eq!((within.decision, within.second, within.settled, within.simulated), (Some(Decision::Within), None, None, 2));
+        assert_eq!(decide(boundary, boundary + 4e-12).decision, Some(Decision::Below));
+        assert_eq!(decide(boundary - 4e-12, boundary - 0.01e-12).decision, Some(Decision::Above));
+        // pass-fail has no settled reference to be given
+        assert!(SecondSearch::decide(0.0, 1e-12, settings, Reference::Known(300e-12)).is_err());
+        assert!(SecondSearch::decide(0.0, 1e-12, settings, Reference::At(0.0)).is_err());
     }
 
     #[test]

@@ -425,6 +425,8 @@ mod tests {
             table: Table::new(slews, vec![], widths.iter().map(|width| vec![*width]).collect()).unwrap(),
             worst_states: states.iter().map(|state| state.to_string()).collect(),
             searches: vec![],
+            added: vec![],
+            centres: vec![],
         }
     }
 

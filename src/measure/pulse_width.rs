@@ -8,7 +8,8 @@ use crate::deck::{Point, Setup, Template, number};
 use crate::engine::{Group, Outcome, Request};
 use crate::function::{self, Function, Levels, SideState};
 use crate::kit::Header;
-use crate::search::{self, BAND, Criterion, Found, Judged, Rounds, Search, Settings};
+use super::clock_to_q::{BOUND_PCT, BOUND_SECONDS};
+use crate::search::{self, BAND, Criterion, Decision, Found, Judged, Reference, Rounds, Search, SecondSearch, Settings};
 use crate::table::Table;
 
 /// The failing end of every first bracket, far below any pulse that a latch or flop could keep.
@@ -54,8 +55,8 @@ pub fn dip(open: f64, width: f64, fall_ramp: f64, rise_ramp: f64, fall_share: f6
     shape(open, width, fall_ramp, rise_ramp, 1.0 - fall_share, 1.0 - rise_share)
 }
 
-/// The midpoint of each interval of a slew axis, where straight-line interpolation strays furthest
-/// from a width that bends one way along the interval.
+/// The midpoint of each interval of a slew axis, rounded to 0.1 ps, where straight-line
+/// interpolation strays furthest from a width that bends one way along the interval.
 pub fn midpoints(slews: &[f64]) -> Result<Vec<f64>> {
     if slews.len() < 2 {
         bail!("a slew axis of {} entries has no interval", slews.len());
@@ -63,7 +64,7 @@ pub fn midpoints(slews: &[f64]) -> Result<Vec<f64>> {
     if slews.iter().any(|slew| !slew.is_finite()) || slews.windows(2).any(|pair| !(pair[0] < pair[1])) {
         bail!("the slews {slews:?} do not rise");
     }
-    Ok(slews.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect())
+    Ok(slews.windows(2).map(|pair| crate::kit::shift(crate::kit::shift(0.5 * (pair[0] + pair[1]), 13).round(), -13)).collect())
 }
 
 /// Liberty's table of a pulse level in a min_pulse_width group.
@@ -226,6 +227,46 @@ pub struct PulseWidths {
     /// the state of the largest width at each slew of index_1
     pub worst_states: Vec<String>,
     pub searches: Vec<PulseSearch>,
+    /// slews added to the kit's where the centre of an interval missed
+    pub added: Vec<f64>,
+    /// every interval's centre that was decided, on the final axis and on those before it
+    pub centres: Vec<PulseCentre>,
+}
+
+/// The midpoint of one interval of the slew axis: the table interpolated there, the bracket of
+/// `centre_bracket` around it, and where the widest state's width lies against that bracket.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PulseCentre {
+    /// the interval's ends on the axis when it was decided
+    pub interval: [f64; 2],
+    pub slew: f64,
+    pub interpolated: f64,
+    pub low: f64,
+    pub high: f64,
+    pub decision: Decision,
+    /// the interval is one of the written table
+    pub last: bool,
+}
+
+impl PulseCentre {
+    pub fn miss(&self) -> bool {
+        self.decision != Decision::Within
+    }
+}
+
+/// Passes of refinement: each adds the midpoint of every interval whose centre missed.
+pub const PASSES: usize = 3;
+
+/// The bracket of the direct widths that an interpolated width lies within 5% or 2 ps of, as the
+/// specification bounds the error against a direct run: the 5% is of the direct width, so the
+/// bracket reaches 5% of its high end above and 5% of its low end below.
+pub fn centre_bracket(interpolated: f64) -> Result<(f64, f64)> {
+    if !(interpolated > 0.0 && interpolated.is_finite()) {
+        bail!("an interpolated width of {interpolated:e} s");
+    }
+    let share = BOUND_PCT / 100.0;
+    Ok(((interpolated - BOUND_SECONDS).min(interpolated / (1.0 + share)), (interpolated + BOUND_SECONDS).max(interpolated / (1.0 - share))))
 }
 
 /// The widest pulse over the states searched at one slew, and the state that needs it.
@@ -239,14 +280,32 @@ pub fn widest(searches: &[&PulseSearch]) -> Result<(f64, String)> {
     Ok((worst, state))
 }
 
+/// A width searched to the resolution at a slew of the axis, or an interval's centre decided at
+/// the two ends of its bracket.
+enum Work {
+    Grid(Search),
+    Centre { interval: [f64; 2], interpolated: f64, search: SecondSearch },
+}
+
 struct Job {
     slew: f64,
     setting: usize,
-    search: Search,
+    work: Work,
+}
+
+impl Job {
+    fn rounds(&mut self) -> &mut dyn Rounds {
+        match &mut self.work {
+            Work::Grid(search) => search,
+            Work::Centre { search, .. } => search,
+        }
+    }
 }
 
 /// Bisection of the shortest pulse after which the output takes its new value, in every state that
-/// `function::pulse_states` gives, at every slew of the pulsed pin.
+/// `function::pulse_states` gives, at every slew of the pulsed pin. Refined, the group then decides
+/// the centre of each interval of the slews in every state, adds the midpoint of each interval
+/// whose centre misses, at most PASSES times, and decides the centres of the new intervals.
 pub struct PulseWidth {
     pub label: String,
     cell: String,
@@ -262,6 +321,11 @@ pub struct PulseWidth {
     vdd: f64,
     jobs: Vec<Job>,
     counts: Vec<usize>,
+    refine: bool,
+    passes: usize,
+    added: Vec<f64>,
+    searched: Vec<PulseSearch>,
+    centres: Vec<PulseCentre>,
 }
 
 impl PulseWidth {
@@ -310,15 +374,112 @@ impl PulseWidth {
             vdd: bench.vdd(),
             jobs: Vec::new(),
             counts: Vec::new(),
+            refine: false,
+            passes: 0,
+            added: Vec::new(),
+            searched: Vec::new(),
+            centres: Vec::new(),
         };
-        for slew in slews {
-            for setting in 0..group.settings.len() {
-                let settings = Settings { resolution: search::RESOLUTION, criterion: Criterion::PassFail, reference: 0.0 };
-                let search = Search::new(SHORTEST, group.swing(slew) + BEYOND_SWING, settings)?;
-                group.jobs.push(Job { slew, setting, search });
+        group.search_at(&slews)?;
+        Ok(group)
+    }
+
+    /// The group that also checks the centre of every interval of its slews and refines them.
+    pub fn refined(mut self) -> Result<PulseWidth> {
+        midpoints(&self.slews).with_context(|| format!("{}: no interval to refine", self.label))?;
+        self.refine = true;
+        Ok(self)
+    }
+
+    const SETTINGS: Settings = Settings { resolution: search::RESOLUTION, criterion: Criterion::PassFail, reference: 0.0 };
+
+    /// A search of every state at each slew.
+    fn search_at(&mut self, slews: &[f64]) -> Result<()> {
+        for &slew in slews {
+            for setting in 0..self.settings.len() {
+                let search = Search::new(SHORTEST, self.swing(slew) + BEYOND_SWING, Self::SETTINGS)?;
+                self.jobs.push(Job { slew, setting, work: Work::Grid(search) });
             }
         }
-        Ok(group)
+        Ok(())
+    }
+
+    /// The widest state at each slew of the axis, and the state that needs it.
+    fn widest_on_axis(&self) -> Result<(Table, Vec<String>)> {
+        let mut values = Vec::new();
+        let mut worst_states = Vec::new();
+        for slew in &self.slews {
+            let mine: Vec<&PulseSearch> = self.searched.iter().filter(|found| found.slew == *slew).collect();
+            let (width, state) = widest(&mine).with_context(|| format!("{}: slew {slew:e}", self.label))?;
+            values.push(vec![width]);
+            worst_states.push(state);
+        }
+        Ok((Table::new(self.slews.clone(), Vec::new(), values)?, worst_states))
+    }
+
+    fn intervals(&self) -> Vec<[f64; 2]> {
+        self.slews.windows(2).map(|pair| [pair[0], pair[1]]).collect()
+    }
+
+    /// Ends a wave whose searches have all finished and starts the next: after widths, the centres
+    /// of the intervals not yet decided; after centres, the midpoints of the intervals that missed,
+    /// while passes are left. False once nothing is left to simulate.
+    fn next_wave(&mut self) -> Result<bool> {
+        let mut decided: Vec<([f64; 2], f64, f64, Vec<Decision>)> = Vec::new();
+        for job in std::mem::take(&mut self.jobs) {
+            let setting = &self.settings[job.setting];
+            let context = || format!("{}: slew {:e}, state {}", self.label, job.slew, setting.name);
+            match job.work {
+                Work::Grid(search) => {
+                    let found = search.finish().with_context(context)?;
+                    self.searched.push(PulseSearch { slew: job.slew, state: setting.name.clone(), output_rising: setting.after, width: found.pass_fail, failed: search.bracket().0, found });
+                }
+                Work::Centre { interval, interpolated, search } => {
+                    let decision = search.finish().with_context(context)?.decision.with_context(|| format!("{}: no decision", context()))?;
+                    match decided.iter_mut().find(|(known, _, _, _)| *known == interval) {
+                        Some((_, _, _, decisions)) => decisions.push(decision),
+                        None => decided.push((interval, job.slew, interpolated, vec![decision])),
+                    }
+                }
+            }
+        }
+        if !self.refine {
+            return Ok(false);
+        }
+        let mut missed = Vec::new();
+        for (interval, slew, interpolated, decisions) in decided {
+            let (low, high) = centre_bracket(interpolated)?;
+            let decision = super::constraint::worst_decision(&decisions)?;
+            let centre = PulseCentre { interval, slew, interpolated, low, high, decision, last: false };
+            if centre.miss() {
+                missed.push(centre.slew);
+            }
+            self.centres.push(centre);
+        }
+        if !missed.is_empty() {
+            if self.passes == PASSES {
+                return Ok(false);
+            }
+            self.passes += 1;
+            self.added.extend(&missed);
+            self.slews.extend(&missed);
+            self.slews.sort_by(f64::total_cmp);
+            self.search_at(&missed)?;
+            return Ok(true);
+        }
+        let (table, _) = self.widest_on_axis()?;
+        for (interval, slew) in self.intervals().into_iter().zip(midpoints(&self.slews)?) {
+            if self.centres.iter().any(|centre| centre.interval == interval) {
+                continue;
+            }
+            let interpolated = table.at(slew, 0.0)?;
+            let (low, high) = centre_bracket(interpolated).with_context(|| format!("{}: centre at slew {slew:e}", self.label))?;
+            for setting in 0..self.settings.len() {
+                let search = SecondSearch::decide(low, high, Self::SETTINGS, Reference::None)?;
+                self.jobs.push(Job { slew, setting, work: Work::Centre { interval, interpolated, search } });
+            }
+        }
+        Ok(!self.jobs.is_empty())
     }
 
     /// The states searched at every slew, in the order of `function::pulse_states`.
@@ -448,29 +609,23 @@ impl PulseWidth {
     }
 
     pub fn finish(&self) -> Result<PulseWidths> {
-        let mut searches = Vec::new();
-        for job in &self.jobs {
-            let setting = &self.settings[job.setting];
-            let found = job.search.finish().with_context(|| format!("{}: slew {:e}, state {}", self.label, job.slew, setting.name))?;
-            searches.push(PulseSearch { slew: job.slew, state: setting.name.clone(), output_rising: setting.after, width: found.pass_fail, failed: job.search.bracket().0, found });
+        if !self.jobs.is_empty() {
+            bail!("{}: the searches have not ended", self.label);
         }
-        let mut values = Vec::new();
-        let mut worst_states = Vec::new();
-        for slew in &self.slews {
-            let mine: Vec<&PulseSearch> = searches.iter().filter(|found| found.slew == *slew).collect();
-            let (width, state) = widest(&mine).with_context(|| format!("{}: slew {slew:e}", self.label))?;
-            values.push(vec![width]);
-            worst_states.push(state);
-        }
+        let (table, worst_states) = self.widest_on_axis()?;
+        let intervals = self.intervals();
+        let centres = self.centres.iter().map(|centre| PulseCentre { last: intervals.contains(&centre.interval), ..centre.clone() }).collect();
         Ok(PulseWidths {
             pin: self.pulse.pin.clone(),
             timing_type: self.pulse.timing_type.clone(),
             level: self.pulse.level.clone(),
             output: self.pulse.output.clone(),
             load: self.load,
-            table: Table::new(self.slews.clone(), Vec::new(), values)?,
+            table,
             worst_states,
-            searches,
+            searches: self.searched.clone(),
+            added: self.added.clone(),
+            centres,
         })
     }
 }
@@ -489,17 +644,21 @@ impl Group for PulseWidth {
     }
 
     fn propose(&mut self) -> Result<Vec<Request>> {
-        self.counts.clear();
-        let mut requests = Vec::new();
-        for index in 0..self.jobs.len() {
-            let (slew, setting) = (self.jobs[index].slew, self.jobs[index].setting);
-            let widths = self.jobs[index].search.propose().with_context(|| format!("{}: slew {slew:e}, state {}", self.label, self.settings[setting].name))?;
-            self.counts.push(widths.len());
-            for width in widths {
-                requests.push(Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point(width, slew, &self.settings[setting]), optional: vec![] });
+        loop {
+            self.counts.clear();
+            let mut requests = Vec::new();
+            for index in 0..self.jobs.len() {
+                let (slew, setting) = (self.jobs[index].slew, self.jobs[index].setting);
+                let widths = self.jobs[index].rounds().propose().with_context(|| format!("{}: slew {slew:e}, state {}", self.label, self.settings[setting].name))?;
+                self.counts.push(widths.len());
+                for width in widths {
+                    requests.push(Request { template: self.template.clone(), setup: self.setup.clone(), point: self.point(width, slew, &self.settings[setting]), optional: vec![] });
+                }
+            }
+            if !requests.is_empty() || !self.next_wave()? {
+                return Ok(requests);
             }
         }
-        Ok(requests)
     }
 
     fn accept(&mut self, outcomes: Vec<Outcome>) -> Result<()> {
@@ -511,15 +670,15 @@ impl Group for PulseWidth {
             if count == 0 {
                 continue;
             }
-            let (slew, setting) = (self.jobs[index].slew, &self.settings[self.jobs[index].setting]);
-            let asked = self.jobs[index].search.asked().to_vec();
+            let (slew, setting) = (self.jobs[index].slew, self.jobs[index].setting);
+            let asked = self.jobs[index].rounds().asked().to_vec();
             let judged = asked
                 .iter()
                 .zip(rest.by_ref().take(count))
-                .map(|(width, outcome)| self.judge(*width, setting, outcome))
+                .map(|(width, outcome)| self.judge(*width, &self.settings[setting], outcome))
                 .collect::<Result<Vec<_>>>()
-                .with_context(|| format!("slew {slew:e}, state {}", setting.name))?;
-            self.jobs[index].search.accept(judged).with_context(|| format!("slew {slew:e}"))?;
+                .with_context(|| format!("slew {slew:e}, state {}", self.settings[setting].name))?;
+            self.jobs[index].rounds().accept(judged).with_context(|| format!("slew {slew:e}"))?;
         }
         Ok(())
     }
@@ -568,6 +727,91 @@ mod tests {
         for garbled in [[0.5e-9, 0.01e-9, 1.5e-9], [0.01e-9, 0.5e-9, 0.5e-9], [0.01e-9, f64::NAN, 1.5e-9]] {
             assert!(midpoints(&garbled).unwrap_err().to_string().contains("do not rise"), "{garbled:?}");
         }
+    }
+
+    #[test]
+    fn the_centre_bracket_holds_five_percent_of_the_direct_width_or_two_picoseconds() {
+        // a direct width within 5% of itself or 2 ps of the interpolated one, the bound of verify
+        let holds = |interpolated: f64, direct: f64| (direct - interpolated).abs() <= (0.05 * direct).max(2e-12) * (1.0 + 1e-12);
+        for interpolated in [300e-12, 20e-12] {
+            let (low, high) = centre_bracket(interpolated).unwrap();
+            assert!(holds(interpolated, low) && holds(interpolated, high), "{interpolated:e}: [{low:e}, {high:e}]");
+            assert!(!holds(interpolated, low - 0.01e-12) && !holds(interpolated, high + 0.01e-12), "{interpolated:e}: [{low:e}, {high:e}]");
+        }
+        // 300 ps is 5% over 285.71 ps and 5% under 315.79 ps; at 20 ps the 2 ps floor holds either way
+        let (low, high) = centre_bracket(300e-12).unwrap();
+        assert!((high - 300e-12 / 0.95).abs() < 1e-21 && (low - 300e-12 / 1.05).abs() < 1e-21, "[{low:e}, {high:e}]");
+        let (low, high) = centre_bracket(20e-12).unwrap();
+        assert!((low - 18e-12).abs() < 1e-24 && (high - 22e-12).abs() < 1e-24, "[{low:e}, {high:e}]");
+        for garbled in [0.0, -1e-12, f64::NAN, f64::INFINITY] {
+            assert!(centre_bracket(garbled).is_err(), "{garbled}");
+        }
+    }
+
+    /// A clock pulse of dfxtp_2 on the kit's three slews, refined, with each state's width from the
+    /// slew alone: the state whose output rises follows `rising`, the other lies 100 ps under it, or
+    /// the other way round.
+    fn refined_run(rising_wider: bool, width: fn(f64) -> f64) -> (PulseWidths, Vec<Point>) {
+        let flop = bench(FLOP);
+        let pulse = flop.cell.pulses[0].clone();
+        let group = group(&flop, &pulse, vec![0.01e-9, 0.5e-9, 1.5e-9]).unwrap().refined().unwrap();
+        run_group(&flop, group, false, move |point| width(point.get("slew")) - if (outputs(point).1 > 0.5) == rising_wider { 0.0 } else { 100e-12 }).unwrap()
+    }
+
+    /// 150 ps rising to 450 ps at 0.6 ns and flat beyond: a straight line from 0.5 to 1.5 ns misses
+    /// its midpoint by 25 ps, 5.9% of 425 ps, and so does each line across the knee until 0.625 ns.
+    fn knee(slew: f64) -> f64 {
+        150e-12 + 300e-12 * (slew / 0.6e-9).min(1.0)
+    }
+
+    #[test]
+    fn a_bend_between_the_kits_slews_adds_midpoints_until_every_centre_holds() {
+        for rising_wider in [true, false] {
+            let (widths, _) = refined_run(rising_wider, knee);
+            assert_eq!(widths.added, [1e-9, 0.75e-9, 0.625e-9], "{rising_wider}");
+            assert_eq!(widths.table.index_1, [0.01e-9, 0.5e-9, 0.625e-9, 0.75e-9, 1e-9, 1.5e-9]);
+            for (slew, row) in widths.table.index_1.iter().zip(&widths.table.values) {
+                assert!(row[0] >= knee(*slew) && row[0] - knee(*slew) < search::RESOLUTION, "{slew:e}: {row:?}");
+            }
+            assert_eq!(widths.worst_states.len(), 6);
+            assert!(widths.worst_states.iter().all(|state| state == if rising_wider { "D&!IQ" } else { "!D&IQ" }), "{:?}", widths.worst_states);
+            // the centres of the five final intervals hold; the three that missed were split
+            let last: Vec<&PulseCentre> = widths.centres.iter().filter(|centre| centre.last).collect();
+            assert_eq!(last.len(), 5);
+            assert!(last.iter().all(|centre| !centre.miss()), "{last:?}");
+            let missed: Vec<f64> = widths.centres.iter().filter(|centre| centre.miss()).map(|centre| centre.slew).collect();
+            assert_eq!(missed, [1e-9, 0.75e-9, 0.625e-9]);
+            assert!(widths.centres.iter().filter(|centre| centre.miss()).all(|centre| !centre.last && centre.decision == Decision::Above));
+        }
+    }
+
+    #[test]
+    fn a_straight_width_needs_no_added_slew() {
+        let (widths, points) = refined_run(true, |slew| 150e-12 + 200e-12 * slew / 1.5e-9);
+        assert!(widths.added.is_empty());
+        assert_eq!(widths.table.index_1, [0.01e-9, 0.5e-9, 1.5e-9]);
+        assert_eq!(widths.centres.iter().map(|centre| (centre.slew, centre.last, centre.decision)).collect::<Vec<_>>(), [(0.255e-9, true, Decision::Within), (1e-9, true, Decision::Within)]);
+        // each centre is two points in each of the two states
+        assert_eq!(points.iter().filter(|point| [0.255e-9, 1e-9].contains(&point.get("slew"))).count(), 2 * 2 * 2);
+    }
+
+    #[test]
+    fn refinement_stops_after_three_passes_with_the_miss_left_on_the_final_axis() {
+        // a step of 300 ps at 0.6 ns is too sharp for three halvings
+        let (widths, _) = refined_run(true, |slew| if slew < 0.6e-9 { 150e-12 } else { 450e-12 });
+        assert_eq!(widths.added, [1e-9, 0.75e-9, 0.625e-9]);
+        let last_misses: Vec<(f64, Decision)> = widths.centres.iter().filter(|centre| centre.last && centre.miss()).map(|centre| (centre.slew, centre.decision)).collect();
+        assert_eq!(last_misses, [(0.5625e-9, Decision::Below)]);
+    }
+
+    #[test]
+    fn an_unrefined_group_decides_no_centre_and_a_single_slew_cannot_be_refined() {
+        let flop = bench(FLOP);
+        let pulse = flop.cell.pulses[0].clone();
+        let (widths, points) = run(&flop, &pulse, vec![0.5e-9, 1.5e-9], false, |point| knee(point.get("slew"))).unwrap();
+        assert!(widths.centres.is_empty() && widths.added.is_empty());
+        assert!(points.iter().all(|point| [0.5e-9, 1.5e-9].contains(&point.get("slew"))));
+        assert!(refused(group(&flop, &pulse, vec![0.5e-9]).and_then(PulseWidth::refined)).contains("no interval to refine"));
     }
 
     #[test]
@@ -655,7 +899,10 @@ mod tests {
     /// Runs a group on the fake simulator, with the output stuck at its old level if asked, and
     /// gives its widths and every point simulated.
     fn run(bench: &Bench, pulse: &Pulse, slews: Vec<f64>, stuck: bool, limit: impl Fn(&Point) -> f64 + Send + Sync + 'static) -> Result<(PulseWidths, Vec<Point>)> {
-        let mut group = group(bench, pulse, slews)?;
+        run_group(bench, group(bench, pulse, slews)?, stuck, limit)
+    }
+
+    fn run_group(bench: &Bench, mut group: PulseWidth, stuck: bool, limit: impl Fn(&Point) -> f64 + Send + Sync + 'static) -> Result<(PulseWidths, Vec<Point>)> {
         let vdd = bench.vdd();
         let points = Arc::new(Mutex::new(Vec::new()));
         let seen = points.clone();

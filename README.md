@@ -17,7 +17,8 @@ reset (sky130_fd_sc_hd__dfrtp_1) and set (sky130_fd_sc_hd__dfsbp_1, with Q and Q
 pulse. The side states of every constraint and pulse (the levels of the other pins and the stored
 value) are derived from the cell's function, and a table that depends on them is the worst over them.
 The constraint tables start on the kit's 3 by 3 grid and gain slews until bilinear interpolation holds
-every grid-cell centre within 2 ps. Every constraint bench brings the captured level by a transition
+every grid-cell centre within 2 ps. The pulse width tables start on the kit's three slews and gain the
+midpoint of each interval whose centre lies more than 5% or 2 ps from interpolation. Every constraint bench brings the captured level by a transition
 and ends every state-setting edge 2 ns before the tested edges, and the report gives each table's value
 at its first slews under other histories. sdfxtp_4 and edfxtp_1 are not built yet. The ss and ff
 corners run, but stay out of the library (see "Other corners"). The method, with every bound, is in `doc/method.rst`.
