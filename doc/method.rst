@@ -363,10 +363,22 @@ It must lie within 10% of the supply of the rail that the pulse's value gives it
 10% of the rail of the stored value to fail. Anywhere else is an error. Q carries the second load
 index of the clock arc, and D and the first edges have the first slew index.
 
-Each slew of the kit's grid and each state is bisected under pass-fail to under 0.1 ps, from a
-bracket of 10 ps and the full swing plus 1 ns. The Liberty value is the largest over the states, and
-the report names the state that set it (the first in the order of ``pulse_states`` where two tie). The
-time step follows the rule of the tables, taken from the faster of the pulse's ramp and the expected
+Each slew of the axis and each state is bisected under pass-fail to under 0.1 ps, from a bracket of
+10 ps and the full swing plus 1 ns. The Liberty value is the largest over the states, and the report
+names the state that set it (the first in the order of ``pulse_states`` where two tie). The axis
+starts on the kit's three slews, which stay on it. The midpoint of each interval, rounded to 0.1 ps,
+is then decided in every state at the two ends of the bracket of direct widths that the interpolated
+width lies within 5% or 2 ps of, the specification's bound against a direct run. The 5% is of the
+direct width, so the bracket runs from the interpolated width over 1.05 to the interpolated width
+over 0.95, or 2 ps either side where that is wider. The widest state decides: the centre misses above
+if any state fails at the high end, and below if every state passes at the low end. An interval whose
+centre misses gains its midpoint as a slew, searched in every state, at most three times, and the
+centres of the new intervals are decided in turn. The report lists each table's slews, the added
+widths and the centres. The ``pulse_midpoints`` check of ``imsettle verify`` searches every written
+table afresh at the midpoint of each interval of its slews, in every state under the same
+conditions, and the widest state must lie within 5% or 2 ps of the written table interpolated there.
+Its searches use the measuring bench, so it checks the interpolation between searched widths and not
+the bench. The time step follows the rule of the tables, taken from the faster of the pulse's ramp and the expected
 output edge, which gives 1 to 1.1 ps for both cells. At a fifth of that step the widths of dlxtp_1 at
 tt moved by less than 0.01 ps (the pulse group run on dlxtp_1 at both steps on 2026-12-22). For
 dfxtp_2, the last passing and the last failing pulse of each of its 12 searches were run again at a
@@ -379,9 +391,11 @@ table there, !CLK&D&!IQ, lay between 224.28 and 224.36 ps and between 224.30 and
 the 224.31 ps written. The edges of the asynchronous benches thus move by up to about 0.1 ps with the
 step, without a trend.
 
-The widths of the four-cell run follow, with the state that set each written width and the width
-of every other state at 0.01 ns. The kit gives 833.3 ps at 0.5 ns and 2500 ps at 1.5 ns for every
-pulse. To the 0.1 ps shown, the written widths of dfxtp_2 and dlxtp_1 equal those of ``imsettle
+The widths of the four-cell run of 2026-12-24 follow (``imsettle run --cells
+dfxtp_2,dlxtp_1,dfrtp_1,dfsbp_1`` after the centre check), with the state that set each written
+width, the width at the one slew added, and the width of every other state at 0.01 ns. The widths
+at the kit's slews equal those of the run before the centre check. The kit gives 833.3 ps at 0.5 ns
+and 2500 ps at 1.5 ns for every pulse. To the 0.1 ps shown, the written widths of dfxtp_2 and dlxtp_1 equal those of ``imsettle
 measure --cells dfxtp_2,dlxtp_1`` on 2026-12-22, and the RESET_B and SET_B widths of every state equal
 those of the pulse groups of dfrtp_1 and dfsbp_1 run alone at one worker on 2026-12-23, the results
 that the reruns above started from. The clock pulses of dfrtp_1 and dfsbp_1 have not been rerun at a
@@ -393,51 +407,61 @@ finer step.
    * - pulse
      - written state
      - ours ps at 0.01, 0.5, 1.5 ns
+     - added at 1.0 ns, ps
      - kit ps at 0.01 ns
      - other states at 0.01 ns, ps
    * - dlxtp_1 GATE high
      - D&!IQ
      - 171.6, 242.3, 278.8
+     - 276.2
      - 177.5
      - 92.1 in !D&IQ
    * - dfxtp_2 CLK high
      - D&!IQ
      - 160.2, 283.8, 355.3
+     - 337.5
      - 178.6
      - 118.6 in !D&IQ
    * - dfxtp_2 CLK low
      - !D&IQ
      - 220.9, 503.6, 918.7
+     - none
      - 209.3
      - 172.0 in D&!IQ
    * - dfrtp_1 CLK high
      - D&RESET_B&!IQ
      - 150.6, 278.7, 345.2
+     - 329.5
      - 154.4
      - 121.6 in !D&RESET_B&IQ
    * - dfrtp_1 CLK low
      - !D&RESET_B&IQ
      - 222.2, 509.5, 928.4
+     - none
      - 210.4
      - 174.9 in D&RESET_B&!IQ
    * - dfrtp_1 RESET_B low
      - CLK&!D&IQ
      - 299.3, 610.4, 1101.3
+     - none
      - 180.8
      - 299.3 in CLK&D&IQ, 179.8 in !CLK&D&IQ, 179.7 in !CLK&!D&IQ
    * - dfsbp_1 CLK high
      - D&SET_B&!IQ
      - 390.1, 385.8, 458.6
+     - none
      - 412.6
      - 149.6 in !D&SET_B&IQ
    * - dfsbp_1 CLK low
      - !D&SET_B&IQ
      - 202.7, 500.6, 915.3
+     - none
      - 192.9
      - 178.4 in D&SET_B&!IQ
    * - dfsbp_1 SET_B low
      - !CLK&D&!IQ
      - 224.3, 641.3, 1213.8
+     - none
      - 207.1
      - 224.1 in !CLK&!D&!IQ, 126.4 in CLK&!D&!IQ and CLK&D&!IQ
 
@@ -448,8 +472,16 @@ changes the width by less than 0.7 ps in every state. The high clock pulse of df
 with D high, against 149.6 ps with D low, and it is the one written width that is shorter at 0.5 ns
 than at 0.01 ns.
 
-At the slews 0.5 ns and 1.5 ns every written width of the four cells lies below the full ramp of its
-slew, so each passing pulse there is a triangle. The passing low pulse of dfxtp_2 at 1.5 ns dips to
+In that run the centres at 1.0 ns of the high clock pulses of dfxtp_2 and dfrtp_1 and of the GATE
+pulse of dlxtp_1 missed above (interpolated 319.6, 311.9 and 260.6 ps, against brackets that end at
+336.4, 328.4 and 274.3 ps), so those three tables gained 1.0 ns. Every other centre, and every centre
+of the final axes, lay within its bracket. The ``pulse_midpoints`` check of the same run held all 21
+midpoints of the written tables. The largest error was that of dfrtp_1 CLK high at 0.255 ns, 214.7 ps
+written against 224.2 ps searched (4.2% short, against a bound of 11.2 ps). At 0.75 and 1.25 ns the
+three refined tables lie 0.9% to 2.1% under the searched widths.
+
+At the slews 0.5, 1.0 and 1.5 ns every written width of the four cells lies below the full ramp of
+its slew, so each passing pulse there is a triangle. The passing low pulse of dfxtp_2 at 1.5 ns dips to
 32% of vdd. The kit's values there, 0.833 ns and 2.5 ns, are the full ramps of those
 slews, the shortest pulses that reach the far rail. Any pulse that reaches the far rail and is at
 least as wide as ours lies beyond our triangle at every instant.

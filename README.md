@@ -64,7 +64,8 @@ above from crates.io into cargo's home, and later builds use those copies.
 
 `--workers` sets the number of ngspice processes at once, and defaults to the processors that the
 process may use. On a shared machine it should be set lower. The measure stage of the main job above
-took 46,687 transients, 12,936 CPU s and 1,667 s wall on 8 workers (2026-12-24). dfxtp_2 and dlxtp_1
+took 49,181 transients, 11,458 CPU s and 1,675 s wall on 7 workers, and took 876 more points from
+the cache (2026-12-24, with the centre check of the pulse widths). dfxtp_2 and dlxtp_1
 alone, the CI sample, take 13,942 of those transients. Every stage
 prints its CPU seconds, wall time and transient count, in which a point run again after "timestep too
 small" counts twice.
@@ -79,7 +80,9 @@ for each cell of `--cells` and the committed one under `liberty/CORNER/` for eve
 no library fails, and so does a library whose header names another netlist or model set than the
 run's. `second_bench` checks every constraint table against a bench with its own deck and timeline,
 and `bench_history` holds the value of each table at its first slews, with the state-setting edges
-4 ns before the tested edges, within 0.5 ps of the written one. Ctrl-C or SIGTERM ends every running
+4 ns before the tested edges, within 0.5 ps of the written one. `pulse_midpoints` searches every
+written pulse width table afresh at the midpoint of each interval of its slews, in every state, and
+holds the written table within 5% or 2 ps of the widest state there. Ctrl-C or SIGTERM ends every running
 ngspice process and exits with status 130 or 143, leaving no partial output, and the next run takes
 up the cached points.
 
@@ -99,7 +102,7 @@ None of this reaches the results or the Liberty file. The outputs are:
 | `build/lib/CORNER/CELL.lib` | the Liberty file, a whole library, with the metastability model as `define`d attributes |
 | `build/meta/CORNER/metastability.csv` | t_m, tau, T0, the fit's window, MTBF, FO4 and K, every number in its shortest exact form |
 | `build/left_out/CORNER/CELL.txt` | arcs left out of the Liberty file with their measured misses |
-| `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `pulse_findings.csv` (each pulse width at the kit's slews with the state that set it), `history.csv` (each constraint table at its first slews under other bench histories), `metastability.csv`, the histograms of clock-to-Q errors (`clock_to_q_errors.svg`), of constraint differences a class (`constraint_setup_differences.svg`, `constraint_hold_differences.svg`, and `constraint_recovery_differences.svg` and `constraint_removal_differences.svg` where a cell has them) and of pulse width differences (`pulse_width_differences.svg`), and plots |
+| `build/reports/CORNER/` | `summary.md`, `findings.csv`, `constraint_findings.csv`, `pulse_findings.csv` (each pulse width at the kit's slews with the state that set it; the summary also lists the slews added between them), `history.csv` (each constraint table at its first slews under other bench histories), `metastability.csv`, the histograms of clock-to-Q errors (`clock_to_q_errors.svg`), of constraint differences a class (`constraint_setup_differences.svg`, `constraint_hold_differences.svg`, and `constraint_recovery_differences.svg` and `constraint_removal_differences.svg` where a cell has them) and of pulse width differences (`pulse_width_differences.svg`), and plots |
 | `build/verify/CORNER/verify.csv` | each verification check with both values, their unit and its bound |
 | `build/verify/CORNER/timed_paths.tcl` | the OpenSTA run of the timed paths, to rerun with `sta -no_init -no_splash -exit`, and its `.log` |
 | `build/runs/CORNER/CELL/JOB/round-N/deck-K/` | every deck and its ngspice log, to rerun with `ngspice -b` |

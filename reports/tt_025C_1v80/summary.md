@@ -206,6 +206,22 @@ The 27 pulse width differences, shipped less ours, are drawn in `pulse_width_dif
 - sky130_fd_sc_hd__dfsbp_1 SET_B low at slew 0.500 ns: shipped 833.3 ps, ours 641.3 ps in !CLK&D&!IQ (pessimistic)
 - sky130_fd_sc_hd__dfsbp_1 SET_B low at slew 1.500 ns: shipped 2500.0 ps, ours 1213.8 ps in !CLK&D&!IQ (pessimistic)
 
+### Pulse width between the kit's slews
+
+The centre of every interval of a pulse table's slews is decided in every state against the bracket in which the interpolated width lies within 5% or 2 ps of a direct run. An interval whose centre misses gains its midpoint, at most three times, and the centres of the new intervals are decided in turn.
+
+| cell | pulse | written slews ns | added slews: width ps, state | final centres within | centres that missed |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_2 | CLK high | 0.01, 0.5, 1, 1.5 | 1 ns: 337.5, D&!IQ | 3 of 3 | 1 ns (split) |
+| sky130_fd_sc_hd__dfxtp_2 | CLK low | 0.01, 0.5, 1.5 | none | 2 of 2 | none |
+| sky130_fd_sc_hd__dlxtp_1 | GATE high | 0.01, 0.5, 1, 1.5 | 1 ns: 276.2, D&!IQ | 3 of 3 | 1 ns (split) |
+| sky130_fd_sc_hd__dfrtp_1 | CLK high | 0.01, 0.5, 1, 1.5 | 1 ns: 329.5, D&RESET_B&!IQ | 3 of 3 | 1 ns (split) |
+| sky130_fd_sc_hd__dfrtp_1 | CLK low | 0.01, 0.5, 1.5 | none | 2 of 2 | none |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B low | 0.01, 0.5, 1.5 | none | 2 of 2 | none |
+| sky130_fd_sc_hd__dfsbp_1 | CLK high | 0.01, 0.5, 1.5 | none | 2 of 2 | none |
+| sky130_fd_sc_hd__dfsbp_1 | CLK low | 0.01, 0.5, 1.5 | none | 2 of 2 | none |
+| sky130_fd_sc_hd__dfsbp_1 | SET_B low | 0.01, 0.5, 1.5 | none | 2 of 2 | none |
+
 ## Setup, hold, recovery and removal against the shipped tables
 
 Our value is the pushout criterion (the delay at most 10% over its settled value) where the capture is an output edge, and the disturbance criterion where the output holds. Recovery and removal time the release of a reset or set pin against the clock edge, positive when the release must come before the clock edge (recovery) or after it (removal). A shipped value is trusted when it lies within the figure of its class of ours, either way.
