@@ -213,7 +213,8 @@ pub struct PulseSearch {
     pub found: Found,
 }
 
-/// The min_pulse_width table of one pin on the kit's grid, with every search behind it.
+/// The min_pulse_width table of one pin on its final slews, the kit's and any added between them,
+/// with every search and decided centre behind it.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct PulseWidths {
@@ -749,8 +750,8 @@ mod tests {
     }
 
     /// A clock pulse of dfxtp_2 on the kit's three slews, refined, with each state's width from the
-    /// slew alone: the state whose output rises follows `rising`, the other lies 100 ps under it, or
-    /// the other way round.
+    /// slew alone: the state whose output rises follows `width`, and the other lies 100 ps under it,
+    /// or the other way round.
     fn refined_run(rising_wider: bool, width: fn(f64) -> f64) -> (PulseWidths, Vec<Point>) {
         let flop = bench(FLOP);
         let pulse = flop.cell.pulses[0].clone();

@@ -66,7 +66,7 @@ above from crates.io into cargo's home, and later builds use those copies.
 process may use. On a shared machine it should be set lower. The measure stage of the main job above
 took 49,181 transients, 11,458 CPU s and 1,675 s wall on 7 workers, and took 876 more points from
 the cache (2026-12-24, with the centre check of the pulse widths). dfxtp_2 and dlxtp_1
-alone, the CI sample, take 13,942 of those transients. Every stage
+alone, the CI sample, took 14,050 transients in the CI run of 2026-12-24. Every stage
 prints its CPU seconds, wall time and transient count, in which a point run again after "timestep too
 small" counts twice.
 
@@ -135,13 +135,15 @@ The tests need ngspice, Magic, Yosys, OpenSTA and the kit at `$PDK_ROOT`, and fa
 (`.ci/run`) re-extracts the seven cells into `build/netlists/`, runs the tests, characterises dfxtp_2
 and dlxtp_1 at tt with `imsettle run`, runs both sign-off configurations and prints the open items. It
 fails when a built accuracy gate stands on the list. On two cores (`taskset -c 0,1 bash .ci/run` on a
-clean clone, 2026-12-23) it took 47.5 min at commit 44d3bd8, with the stated bench history and the
-second bench of verify: 40 min in `imsettle run` (the measure 13,942 transients, 3,308 CPU s and
-1,661 s wall; verify 1,556 transients, 1,456 CPU s and 729 s wall), 3.5 min of tests and 3.1 min of
-sign-off. At commit 420c754 the same 13,942 and 1,556 transients took 3,738 and 1,555 CPU s, and CI
-52.3 min, so the same work varies by about 10% between runs and CI has 8 to 12 min to spare. The
-second bench runs at a largest step of 1 ps, so verify costs three times what the finer bisection of
-the measuring bench did (482 CPU s at commit 04cd3ad).
+clean clone, 2026-12-24) it took 43.9 min at commit 93b9315, with the stated bench history, the
+second bench and the pulse midpoints of verify: 36.5 min in `imsettle run` (the measure 14,050
+transients, 2,979 CPU s and 1,494 s wall; verify 1,822 transients, 1,394 CPU s and 697 s wall),
+2.7 min of tests and 3.7 min of sign-off. Before the pulse centre check, the 13,942 and 1,556
+transients of that time took 3,308 and 1,456 CPU s and CI 47.5 min at commit 44d3bd8, and 3,738 and
+1,555 CPU s and CI 52.3 min at commit 420c754, so the same work varies by about 10% between runs, and
+the slowest of these runs left 7.7 min of the hour. The second bench runs at a
+largest step of 1 ps, so verify costs three times what the finer bisection of the measuring bench did
+(482 CPU s at commit 04cd3ad).
 
 ## Sign-off
 
