@@ -265,8 +265,8 @@ cover it.
      - ``measure::second_bench::tests::every_state_is_searched_and_the_worst_one_changes_between_check_points``
        on the fake simulator; the ``second_bench`` check of ``imsettle verify`` in CI.
    * - R24
-     - min_pulse_width on the kit's slews alone: the width bends between 0.5 and 1.5 ns, and
-       interpolation fell 5.3% short at 1.0 ns.
+     - min_pulse_width on the kit's slews alone bends between 0.5 and 1.5 ns; interpolation fell 5.3%
+       short at 1.0 ns (verify, 2026-12-24).
      - high
      - Each interval's centre is decided in every state; misses add midpoints.
      - ``pulse_midpoints`` of ``imsettle verify``, in CI.

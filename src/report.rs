@@ -331,7 +331,8 @@ fn pulse_widths(shipped: &KitLibrary, all: &[Results], folder: &Path, summary: &
 /// The written slews of each pulse table: the kit's and the midpoints added where the centre of an
 /// interval missed, the widths there, and how many centres of the final axis hold.
 fn pulse_axes(all: &[Results], summary: &mut String) -> Result<()> {
-    summary.push_str("\n### Pulse width between the kit's slews\n\nThe centre of every interval of a pulse table's slews is decided in every state against the bracket in which the interpolated width lies within 5% or 2 ps of a direct run. An interval whose centre misses gains its midpoint, at most three times, and the centres of the new intervals are decided in turn.\n\n| cell | pulse | written slews ns | added slews: width ps, state | final centres within | centres that missed |\n|---|---|---|---|---|---|\n");
+    let passes = crate::measure::pulse_width::PASSES;
+    write!(summary, "\n### Pulse width between the kit's slews\n\nThe centre of every interval of a pulse table's slews is decided in every state against the bracket in which the interpolated width lies within 5% or 2 ps of a direct run. An interval whose centre misses gains its midpoint, in at most {passes} passes, and the centres of the new intervals are decided in turn.\n\n| cell | pulse | written slews ns | added slews: width ps, state | final centres within | centres that missed |\n|---|---|---|---|---|---|\n")?;
     for results in all {
         for pulse in &results.pulses {
             if pulse.worst_states.len() != pulse.table.index_1.len() {

@@ -12,6 +12,7 @@ use crate::measure::constraint::HISTORY;
 use crate::measure::second_bench::{self, SecondBench, SecondCheck};
 use crate::measure::history::{SETTLED_BOUND, SETTLED_TIME, SHORT_LOW, settled_pair};
 use crate::measure::pins;
+use crate::measure::clock_to_q::bound;
 use crate::measure::pulse_width;
 use crate::measure::metastability::{MetaSweep, Metastability, denser_distances};
 use crate::measure::timed_path::{self, TimedPath};
@@ -27,20 +28,13 @@ pub const LEAKAGE_PCT: f64 = 1.0;
 /// Every check of verify, in the order they run. `--checks` picks some.
 pub const CHECKS: [&str; 12] = ["leakage_ground", "capacitance_second_method", "bench_history", "second_bench", "pulse_midpoints", "fo4_ring", "denser_tau", "unseen_points", "mtbf_recompute", "committed_tau", "mapping", "timed_paths"];
 
-/// Agreement asked of tau with a denser sweep, of the model with fresh runs at points it never
-/// saw, of MTBF recomputed by Tcl, and of tau with the committed report.
+/// Agreement asked of tau with a denser sweep, of MTBF recomputed by Tcl, and of tau with the
+/// committed report. The model against fresh runs at points it never saw, and a written pulse width
+/// against a search between its slews, are held to `clock_to_q::bound`, the specification's 5% or
+/// 2 ps, which the refinement of the tables also uses.
 pub const DENSER_PCT: f64 = 25.0;
-pub const UNSEEN_PCT: f64 = 5.0;
-pub const UNSEEN_SECONDS: f64 = 2e-12;
 pub const MTBF_RELATIVE: f64 = 1e-9;
 pub const COMMITTED_PCT: f64 = 1.0;
-
-/// The committed short report, whose tau a change of the netlist or the fit must not move.
-/// The error allowed at a point that a table or fit never saw: 5% of the direct value or 2 ps,
-/// whichever is larger.
-pub fn unseen_bound(direct: f64) -> f64 {
-    (UNSEEN_PCT / 100.0 * direct.abs()).max(UNSEEN_SECONDS)
-}
 
 /// The written library of one cell of the run, whose header must name the netlist and models.
 fn written_library(options: &Options, cell: &str, netlist: &crate::netlist::Netlist) -> Result<KitLibrary> {
@@ -49,6 +43,7 @@ fn written_library(options: &Options, cell: &str, netlist: &crate::netlist::Netl
     KitLibrary::read(&library).with_context(|| format!("{}: cannot read our own library back", library.display()))
 }
 
+/// The committed short report, whose tau a change of the netlist or the fit must not move.
 pub fn committed_report(root: &Path, corner: &str) -> std::path::PathBuf {
     root.join("reports").join(corner).join("metastability.csv")
 }
@@ -81,6 +76,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         let constraint_load = *grid.index_2.get(1).context("the clock arc's load index has fewer than two entries")?;
         let needs_results = ["leakage_ground", "capacitance_second_method", "bench_history", "second_bench"].iter().any(|name| wanted(name));
         let results = if needs_results { Some(Results::read_for(&options.results(cell), &netlist, options.models)?) } else { None };
+        let written = if wanted("second_bench") || wanted("pulse_midpoints") { Some(written_library(options, cell, &netlist)?) } else { None };
         if let Some(results) = &results {
             results.require_every_bench(&options.results(cell))?;
         }
@@ -114,8 +110,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         // A table in the library is checked on and between its grid points against the written values;
         // one left out is checked on its grid against the measured values. A flop's tables are also
         // checked at their first slews with the clock low for 0.5 ns, against the measured history.
-        if let (true, Some(results)) = (wanted("second_bench"), &results) {
-            let written = written_library(options, cell, &netlist)?;
+        if let (true, Some(results), Some(written)) = (wanted("second_bench"), &results, &written) {
             let template = Arc::new(Template::load(&options.root, if bench.cell.latch.is_some() { "second_constraint_latch" } else { "second_constraint" })?);
             for table in &results.constraints {
                 let description = bench.cell.constraints.iter().find(|c| c.pin == table.pin && c.related_pin == table.related_pin && c.timing_type == table.timing_type).with_context(|| format!("{cell}: the description has no constraint {} of {}", table.timing_type, table.pin))?;
@@ -142,8 +137,7 @@ pub fn run(options: &Options, checks: &[String]) -> Result<(usize, usize)> {
         // Every written min_pulse_width table is searched afresh at the midpoint of each interval of
         // its slews, in every state, under the conditions of the measure: the data and the edges that
         // set the state at the clock arc's first slew, and the outputs loaded with its second load.
-        if wanted("pulse_midpoints") && !bench.cell.pulses.is_empty() {
-            let written = written_library(options, cell, &netlist)?;
+        if let (true, Some(written)) = (wanted("pulse_midpoints"), &written) {
             let data_slew = *grid.index_1.first().context("empty slew index")?;
             for pulse in &bench.cell.pulses {
                 let name = pulse_width::constraint_name(&pulse.level)?;
@@ -350,7 +344,7 @@ pub fn unseen_rows(item: &str, row: &crate::fit::Metastability, fresh: &MetaSwee
         .iter()
         .map(|point| {
             let model = model_delay(row, point.distance);
-            absolute_row("unseen_points", &format!("{item} at {:.5} ps from t_m", point.distance * 1e12), Quantity::Time, model, point.delay, unseen_bound(point.delay))
+            absolute_row("unseen_points", &format!("{item} at {:.5} ps from t_m", point.distance * 1e12), Quantity::Time, model, point.delay, bound(point.delay))
         })
         .collect()
 }
@@ -365,7 +359,7 @@ pub fn pulse_rows(item: &str, written: &crate::table::Table, direct: &pulse_widt
     for ((slew, row), state) in direct.table.index_1.iter().zip(&direct.table.values).zip(&direct.worst_states) {
         let interpolated = written.at(*slew, 0.0).with_context(|| format!("{item}: the written table at slew {slew:e}"))?;
         let place = format!("{item} at slew {:.1} ps, widest state {state}", slew * 1e12);
-        rows.push(absolute_row("pulse_midpoints", &place, Quantity::Time, interpolated, row[0], unseen_bound(row[0])));
+        rows.push(absolute_row("pulse_midpoints", &place, Quantity::Time, interpolated, row[0], bound(row[0])));
     }
     if rows.is_empty() {
         bail!("{item}: no midpoint was searched");
@@ -405,15 +399,6 @@ mod tests {
 
     use crate::measure::pulse_width::PulseWidths;
     use crate::table::Table;
-
-    #[test]
-    fn the_unseen_bound_is_five_percent_or_two_picoseconds() {
-        // 5% of 100 ps is 5 ps; below 40 ps the 2 ps floor holds, on either sign
-        assert!((unseen_bound(100e-12) - 5e-12).abs() < 1e-24);
-        assert!((unseen_bound(-100e-12) - 5e-12).abs() < 1e-24);
-        assert_eq!(unseen_bound(39e-12), 2e-12);
-        assert!((unseen_bound(41e-12) - 2.05e-12).abs() < 1e-24);
-    }
 
     fn direct(slews: Vec<f64>, widths: &[f64], states: &[&str]) -> PulseWidths {
         PulseWidths {

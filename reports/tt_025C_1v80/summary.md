@@ -208,7 +208,7 @@ The 27 pulse width differences, shipped less ours, are drawn in `pulse_width_dif
 
 ### Pulse width between the kit's slews
 
-The centre of every interval of a pulse table's slews is decided in every state against the bracket in which the interpolated width lies within 5% or 2 ps of a direct run. An interval whose centre misses gains its midpoint, at most three times, and the centres of the new intervals are decided in turn.
+The centre of every interval of a pulse table's slews is decided in every state against the bracket in which the interpolated width lies within 5% or 2 ps of a direct run. An interval whose centre misses gains its midpoint, in at most 3 passes, and the centres of the new intervals are decided in turn.
 
 | cell | pulse | written slews ns | added slews: width ps, state | final centres within | centres that missed |
 |---|---|---|---|---|---|
